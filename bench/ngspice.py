@@ -12,7 +12,7 @@ ERROR = re.compile(
     r"undefined parameter|no such vector|could not find|cannot compute|too (few|many) parameters",
     re.I | re.M)
 FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", re.I | re.M)
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+\w+=.*)?\s*$", re.M)
 
 
 class SimulationError(RuntimeError):
@@ -23,7 +23,8 @@ class Corner:
     """The corner of this run, from signoff's environment."""
 
     def __init__(self, environ=os.environ):
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not environ.get(name)]
+        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+        missing = [name for name in names if not environ.get(name)]
         if missing:
             raise SimulationError(f"not run by signoff: {' '.join(missing)} unset")
         self.header = Path(environ["SIGNOFF_HEADER"])
@@ -81,7 +82,10 @@ def read_table(path, names):
     path = Path(path)
     if not path.exists() or path.stat().st_size == 0:
         raise SimulationError(f"{path}: no data")
-    data = np.loadtxt(path, ndmin=2)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: {error}") from None
     if data.shape[1] != len(names) + 1:
         raise SimulationError(f"{path}: {data.shape[1]} columns, expected {len(names) + 1}")
     return {"time": data[:, 0], **{name: data[:, index + 1] for index, name in enumerate(names)}}

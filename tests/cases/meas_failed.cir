@@ -1,0 +1,13 @@
+measure parsing, failed measure
+va a 0 pwl(0 0 1n 1)
+r1 a 0 1k
+.option method=trap
+.tran 10p 2n
+.meas tran half when v(a)=0.5 rise=1
+.meas tran never when v(a)=2 rise=1
+.control
+set num_threads=1
+run
+quit
+.endc
+.end
