@@ -26,3 +26,41 @@ test:
 
 clean:
 	rm -rf build
+
+# loop logic, its unit bench, the d_cosim wrapper and the real-number model
+RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/fine_dither.sv rtl/loop_core.sv
+MODEL := model/model_params.sv model/dco_model.sv model/divider_model.sv model/retime_model.sv \
+	model/pfd_tdc_model.sv model/loop_tb.sv
+IVERILOG := iverilog -g2012 -Wall
+
+.PHONY: logic lint tb logic-check model loop-design
+
+logic: build/logic/loop_logic.vvp
+
+build/logic/loop_logic.vvp: bench/loop_logic.sv $(RTL)
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -s loop_logic -o $@ $^
+
+build/logic/loop_core_tb.vvp: tb/loop_core_tb.sv $(RTL)
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -s loop_core_tb -o $@ $^
+
+build/model/loop_tb.vvp: $(MODEL) bench/loop_logic.sv $(RTL)
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -s loop_tb -o $@ $^
+
+lint:
+	verilator --lint-only -Wall --top-module loop_core $(RTL)
+	yosys -q -p 'read_slang $(RTL) --top loop_core; hierarchy -check -top loop_core'
+
+tb: build/logic/loop_core_tb.vvp
+	vvp -n $<
+
+logic-check: build/logic/loop_logic.vvp
+	cd build/logic && ngspice -b ../../bench/loop_logic_check.sp
+
+model: build/model/loop_tb.vvp
+	python3 model/run_loop.py
+
+loop-design:
+	python3 model/loop_design.py

@@ -1,0 +1,79 @@
+`timescale 1ps/1fs
+
+module dco_model
+    import model_params::*;
+(
+    input  logic [2:0] stage_sel,
+    input  logic [5:0] ring_en,
+    input  logic [7:0] fine,
+    input  logic       ref_clk,
+    input  logic       hold,
+    output logic       dco_clk
+);
+
+    real  rate = 0.0;
+    real  phase = 0.0;
+    real  updated = 0.0;
+    real  target;
+    logic running = 1'b0;
+    logic armed = 1'b0;
+    event retune;
+
+    initial dco_clk = 1'b0;
+
+    // phase in cycles since the last rising edge, rate in cycles per ps
+    task automatic advance();
+        phase = phase + ($realtime - updated) * rate;
+        updated = $realtime;
+    endtask
+
+    // start gate
+    always @(posedge hold) begin
+        running = 1'b0;
+        armed = 1'b0;
+        dco_clk = 1'b0;
+        -> retune;
+    end
+
+    always @(negedge hold) armed = 1'b1;
+
+    always @(posedge ref_clk) begin
+        if (armed && !hold) begin
+            armed = 1'b0;
+            #(start_delay_ps);
+            rate = dco_mhz(stage_sel, ring_en, fine) * 1e-6;
+            phase = 0.0;
+            updated = $realtime;
+            running = 1'b1;
+            dco_clk = 1'b1;
+            -> retune;
+        end
+    end
+
+    // a code change acts from the moment it arrives
+    always @(fine or ring_en or stage_sel) begin
+        if (running) begin
+            advance();
+            rate = dco_mhz(stage_sel, ring_en, fine) * 1e-6;
+            -> retune;
+        end
+    end
+
+    always begin
+        wait (running);
+        target = phase < 0.5 ? 0.5 : 1.0;
+        fork
+            #((target - phase) / rate);
+            @(retune);
+        join_any
+        disable fork;
+        if (running) begin
+            advance();
+            if (phase >= target - 1e-6) begin
+                phase = target == 1.0 ? 0.0 : 0.5;
+                dco_clk = target == 1.0;
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,84 @@
+`timescale 1ps/1fs
+
+module pfd_tdc_model
+    import model_params::*;
+(
+    input  logic       ref_clk,
+    input  logic       div,
+    input  logic       dco_clk,
+    input  logic       hold,
+    output logic [7:0] therm,
+    output logic       tlead,
+    output logic [4:0] coarse
+);
+
+    localparam int TAPS = 8;
+    localparam int COUNT_TOP = 31;
+
+    real  ref_time;
+    real  div_time;
+    real  error_ps = 0.0;
+    logic ref_seen = 1'b0;
+    logic div_seen = 1'b0;
+    logic enabled = 1'b0;
+    int   periods = 0;
+    int   pairs = 0;
+    event paired;
+
+    initial begin
+        therm = '0;
+        tlead = 1'b0;
+        coarse = '0;
+    end
+
+    // error > 0 when the divided edge comes after the reference edge
+    task automatic measure();
+        int steps;
+
+        error_ps = div_time - ref_time;
+        steps = int'($floor($abs(error_ps) / step_ps));
+        if (steps > TAPS) steps = TAPS;
+        therm <= #(tdc_settle_ps) 8'((16'd1 << steps) - 16'd1);
+        tlead <= #(tdc_settle_ps) error_ps > 0.0;
+        coarse <= #(tdc_settle_ps) 5'(periods > COUNT_TOP ? COUNT_TOP : periods);
+        ref_seen = 1'b0;
+        div_seen = 1'b0;
+        periods = 0;
+        pairs = pairs + 1;
+        -> paired;
+    endtask
+
+    // held in reset, released by the reference edge that restarts the DCO, which it does not keep
+    always @(posedge hold) begin
+        enabled = 1'b0;
+        ref_seen = 1'b0;
+        div_seen = 1'b0;
+        periods = 0;
+    end
+
+    always @(posedge ref_clk) begin
+        if (!hold) begin
+            if (!enabled) begin
+                enabled = 1'b1;
+            end else if (!ref_seen) begin
+                ref_seen = 1'b1;
+                ref_time = $realtime;
+                if (div_seen) measure();
+            end
+        end
+    end
+
+    always @(posedge div) begin
+        if (enabled && !div_seen) begin
+            div_seen = 1'b1;
+            div_time = $realtime;
+            if (ref_seen) measure();
+        end
+    end
+
+    // coarse count of DCO periods while only the first edge has arrived
+    always @(posedge dco_clk) begin
+        if (enabled && (ref_seen != div_seen)) periods = periods + 1;
+    end
+
+endmodule

@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+"""Runs the real-number loop model at the operating setting from preset codes and a phase error."""
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop_design  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+SCALARS = ("ref_mhz", "ratio", "target_mhz", "operating_stages", "operating_rings", "step_ps",
+           "div_delay_ps", "start_delay_ps", "retime_delay_ps", "tdc_settle_ps", "update_delay_ps")
+CYCLE = re.compile(r"^cycle (\d+) error_ps (\S+) word (\d+) fine (\d+)$")
+DONE = re.compile(r"^done (\d+)$")
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def read_params(path):
+    """Scalars by name and the DCO lines by (stages, rings), as the model's package reads them."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no parameter file")
+    params = {"dco": {}}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        try:
+            if fields[0] == "dco":
+                if len(fields) != 5:
+                    raise ValueError
+                stages, rings = int(fields[1]), int(fields[2])
+                f0, kd = float(fields[3]), float(fields[4])
+                if stages not in (3, 5, 7) or not 1 <= rings <= 6 or f0 <= 0 or kd <= 0:
+                    raise ValueError
+                params["dco"][(stages, rings)] = (f0, kd)
+            elif fields[0] in SCALARS and len(fields) == 2:
+                params[fields[0]] = float(fields[1])
+            else:
+                raise ValueError
+        except ValueError:
+            raise ModelError(f"{path}:{number}: cannot read '{line.strip()}'") from None
+    missing = [name for name in SCALARS if name not in params]
+    if missing:
+        raise ModelError(f"{path}: missing {' '.join(missing)}")
+    setting = (int(params["operating_stages"]), int(params["operating_rings"]))
+    if setting not in params["dco"]:
+        raise ModelError(f"{path}: no dco line for the operating setting {setting}")
+    return params
+
+
+def preset_word(f0_mhz, kd_mhz, target_mhz):
+    """8.4 fine word that puts the fitted line on the target frequency."""
+    code = (target_mhz - f0_mhz) / kd_mhz
+    word = round(code * 16)
+    if not 0 <= word <= 4095:
+        raise ModelError(f"target {target_mhz} MHz needs fine code {code:.2f}, outside 0 to 255")
+    return word
+
+
+def reference_shift(params, word, error_ps):
+    """Shift of the reference after its release edge that makes the first divided edge late by error_ps."""
+    stages, rings = int(params["operating_stages"]), int(params["operating_rings"])
+    f0, kd = params["dco"][(stages, rings)]
+    frequency = f0 + kd * (word >> 4)
+    first_edge = params["start_delay_ps"] + params["ratio"] * 1e6 / frequency + params["div_delay_ps"]
+    shift = first_edge - 1e6 / params["ref_mhz"] - error_ps
+    if abs(shift) > 0.5e6 / params["ref_mhz"]:
+        raise ModelError(f"reference shift {shift:.1f} ps is over half a period")
+    return shift
+
+
+def parse_run(text):
+    """Phase errors in ps, cycle 1 first; the run must have ended on its own count."""
+    errors = []
+    done = None
+    for line in text.splitlines():
+        line = line.strip()
+        match = CYCLE.match(line)
+        if match:
+            cycle = int(match.group(1))
+            if cycle != len(errors) + 1:
+                raise ModelError(f"cycle {cycle} out of order after {len(errors)}")
+            value = float(match.group(2))
+            if not math.isfinite(value):
+                raise ModelError(f"cycle {cycle}: error {match.group(2)}")
+            errors.append(value)
+            continue
+        match = DONE.match(line)
+        if match:
+            done = int(match.group(1))
+    if not errors:
+        raise ModelError("no phase errors in the run")
+    if done != len(errors):
+        raise ModelError(f"run ended after {len(errors)} cycles without its end line")
+    return errors
+
+
+def settling_cycle(errors, threshold_ps):
+    """First cycle from which every |error| stays within the threshold."""
+    if not errors:
+        raise ModelError("no phase errors")
+    if abs(errors[-1]) > threshold_ps:
+        raise ModelError(f"not settled: last error {errors[-1]:.1f} ps")
+    cycle = len(errors)
+    while cycle > 1 and abs(errors[cycle - 2]) <= threshold_ps:
+        cycle -= 1
+    return cycle
+
+
+def lock_error(errors, window, settled):
+    """Largest |error| over the last window cycles, which must all follow the settling cycle."""
+    if window < 1 or len(errors) < window:
+        raise ModelError(f"{len(errors)} cycles, hold window of {window}")
+    if settled > len(errors) - window + 1:
+        raise ModelError(f"settled at cycle {settled}, too late for a hold window of {window}")
+    return max(abs(value) for value in errors[-window:])
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", default="model/typ.params")
+    parser.add_argument("--vvp", default="build/model/loop_tb.vvp")
+    parser.add_argument("--error-ps", type=float, default=300.0, help="first phase error, divided clock late")
+    parser.add_argument("--cycles", type=int, default=100)
+    parser.add_argument("--window", type=int, default=32)
+    parser.add_argument("--threshold-ps", type=float, default=150.0)
+    parser.add_argument("--hold-edges", type=int, default=2)
+    parser.add_argument("--acquire", action="store_true", help="run in the acquisition gear")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = arguments(argv)
+    params = read_params(ROOT / args.params)
+    stages, rings = int(params["operating_stages"]), int(params["operating_rings"])
+    f0, kd = params["dco"][(stages, rings)]
+    fref = params["ref_mhz"] * 1e6
+    fout = params["target_mhz"] * 1e6
+    if abs(fout - params["ratio"] * fref) > 1.0:
+        raise ModelError(f"target {params['target_mhz']} MHz is not ratio times the reference")
+
+    # gains from the fitted DCO gain and the TDC step
+    gain = loop_design.plant_gain(kd * 1e6, params["step_ps"] * 1e-12, fout, fref)
+    # clk_dig follows the DCO edge after the one that launched the divided edge
+    update_s = (params["retime_delay_ps"] - params["div_delay_ps"] + params["update_delay_ps"]) * 1e-12
+    alpha = loop_design.update_fraction(fout, fref, 1.0, update_s)
+    kpg, kig, _, _ = loop_design.tracking(2.0e6, 0.4, alpha, fref)
+    track = loop_design.gain_words(kpg / gain, kig / gain)
+    kp_acq, ki_acq = loop_design.acquisition(2.4, 0.45, 0.3, alpha, fref)
+    acq = loop_design.gain_words(kp_acq, ki_acq, 1 / (params["step_ps"] * 1e-12 * fout))
+
+    word = preset_word(f0, kd, params["target_mhz"])
+    shift = reference_shift(params, word, args.error_ps)
+    plusargs = {
+        "params": str(ROOT / args.params), "fine": word, "rings": rings, "stages": stages,
+        "track_kp": track["kp"], "track_ki": track["ki"],
+        "acq_kp": acq["kp"], "acq_ki": acq["ki"],
+        "acq_kp_coarse": acq["kp_coarse"], "acq_ki_coarse": acq["ki_coarse"],
+        "hold_edges": args.hold_edges, "ref_shift_ps": f"{shift:.3f}", "cycles": args.cycles,
+        "acquire": int(args.acquire),
+    }
+    vvp = ROOT / args.vvp
+    if not vvp.is_file():
+        raise ModelError(f"{vvp}: not built (make model)")
+    command = ["vvp", "-n", str(vvp)] + [f"+{key}={value}" for key, value in plusargs.items()]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    if done.returncode != 0:
+        sys.stderr.write(done.stdout[-2000:] + done.stderr[-2000:])
+        raise ModelError(f"vvp exited with {done.returncode}")
+    errors = parse_run(done.stdout)
+
+    for cycle, value in enumerate(errors, 1):
+        print(f"cycle {cycle:3d} {value:9.2f} ps")
+    settled = settling_cycle(errors, args.threshold_ps)
+    print(f"plant_gain = {gain:.4f}")
+    print(f"update_fraction = {alpha:.4f}")
+    print(f"preset_word = {word}")
+    for name, value in track.items():
+        print(f"track_{name} = {value}")
+    for name, value in acq.items():
+        print(f"acq_{name} = {value}")
+    print(f"first_error_ps = {errors[0]:.2f}")
+    print(f"settle_cycle = {settled}")
+    print(f"lock_error_ps = {lock_error(errors, args.window, settled):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ModelError, loop_design.DesignError) as error:
+        print(f"run_loop: {error}", file=sys.stderr)
+        sys.exit(1)

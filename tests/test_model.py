@@ -1,0 +1,246 @@
+import math
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import loop_design  # noqa: E402
+import run_loop  # noqa: E402
+
+FREF = 50e6
+
+MODEL_SOURCES = ["model/model_params.sv", "model/dco_model.sv", "model/divider_model.sv", "model/retime_model.sv",
+                 "model/pfd_tdc_model.sv", "model/loop_tb.sv", "bench/loop_logic.sv", "rtl/tdc_decode.sv",
+                 "rtl/loop_filter.sv", "rtl/fine_dither.sv", "rtl/loop_core.sv"]
+
+SHORT_PARAMS = """\
+ref_mhz 50
+ratio 12
+target_mhz 600
+operating_stages 5
+operating_rings 6
+step_ps 30
+div_delay_ps 150
+start_delay_ps 200
+retime_delay_ps 60
+tdc_settle_ps 1000
+update_delay_ps 2000
+dco 5 6 523.2 0.6
+"""
+
+
+def write(folder, name, text):
+    path = Path(folder) / name
+    path.write_text(text)
+    return path
+
+
+class PlantTest(unittest.TestCase):
+
+    def test_plant_gain(self):
+        self.assertAlmostEqual(loop_design.plant_gain(0.6e6, 30e-12, 600e6, FREF), 2 / 3, places=9)
+        self.assertAlmostEqual(loop_design.plant_gain(0.6e6, 15e-12, 400e6, FREF), 2.0, places=9)
+
+    def test_plant_gain_rejects_zero(self):
+        with self.assertRaises(loop_design.DesignError):
+            loop_design.plant_gain(0.6e6, 0.0, 600e6, FREF)
+
+    def test_update_fraction(self):
+        self.assertAlmostEqual(loop_design.update_fraction(600e6, FREF, 1.5, 2e-9), 0.225, places=9)
+        with self.assertRaises(loop_design.DesignError):
+            loop_design.update_fraction(600e6, FREF, 1.5, 25e-9)
+
+
+class ResponseTest(unittest.TestCase):
+
+    def test_first_order_bandwidth(self):
+        # T = k / (z - 1 + k): |T| = 1/sqrt(2) where cos(wT) = (1 + (1-k)^2 - 2k^2) / (2 (1-k))
+        k = 0.2
+        expected = math.acos((1 + (1 - k) ** 2 - 2 * k * k) / (2 * (1 - k))) / (2 * math.pi) * FREF
+        bandwidth, peaking = loop_design.bandwidth_peaking(k, 0.0, 0.0, FREF)
+        self.assertAlmostEqual(bandwidth / expected, 1.0, delta=0.003)
+        self.assertLess(peaking, 0.01)
+
+    def test_latency_lowers_margin(self):
+        # with a whole cycle of latency, KpG = 0.6 peaks; with none it does not
+        self.assertGreater(loop_design.bandwidth_peaking(0.6, 0.0, 1.0, FREF)[1], 1.0)
+        self.assertLess(loop_design.bandwidth_peaking(0.6, 0.0, 0.0, FREF)[1], 0.01)
+
+    def test_unstable_loop_fails(self):
+        with self.assertRaises(loop_design.DesignError):
+            loop_design.bandwidth_peaking(1.2, 0.0, 1.0, FREF)
+
+    def test_damping_real_pair(self):
+        # poles at 0.9 and 0.8 with no latency: z^2 - 1.7 z + 0.72
+        s1, s2 = math.log(0.9), math.log(0.8)
+        expected = -(s1 + s2) / (2 * math.sqrt(s1 * s2))
+        self.assertAlmostEqual(loop_design.damping(0.28, 0.02, 0.0, FREF), expected, places=6)
+
+    def test_damping_complex_pair(self):
+        # poles at 0.9 +/- 0.1j: z^2 - 1.8 z + 0.82
+        s = complex(math.log(abs(0.9 + 0.1j)), math.atan2(0.1, 0.9))
+        self.assertAlmostEqual(loop_design.damping(0.18, 0.02, 0.0, FREF), -s.real / abs(s), places=6)
+
+    def test_place_round_trip(self):
+        kpg, kig = loop_design.place(1.5, 2 * math.pi * 0.3e6, 0.2, FREF)
+        self.assertAlmostEqual(loop_design.damping(kpg, kig, 0.2, FREF), 1.5, places=4)
+
+
+class DesignTest(unittest.TestCase):
+
+    def test_tracking_meets_targets(self):
+        kpg, kig, _, _ = loop_design.tracking(2.0e6, 0.4, 0.2, FREF)
+        bandwidth, peaking = loop_design.bandwidth_peaking(kpg, kig, 0.2, FREF)
+        self.assertAlmostEqual(bandwidth / 2.0e6, 1.0, delta=0.01)
+        self.assertAlmostEqual(peaking, 0.4, delta=0.02)
+        self.assertGreaterEqual(loop_design.damping(0.75 * kpg, 0.75 * kig, 0.2, FREF), 1.0)
+
+    def test_acquisition_limits(self):
+        kp, ki = loop_design.acquisition(2.4, 0.45, 0.3, 0.2, FREF)
+        self.assertAlmostEqual(kp * 2.4, 0.45, places=9)
+        self.assertAlmostEqual(loop_design.damping(kp * 0.3, ki * 0.3, 0.2, FREF), 1.0, delta=0.01)
+
+    def test_gain_words(self):
+        words = loop_design.gain_words(0.25, 1 / 1024, steps_per_period=64)
+        self.assertEqual(words, {"kp": 1024, "ki": 256, "kp_coarse": 4096, "ki_coarse": 1024})
+        self.assertEqual(loop_design.word_gains(words), (0.25, 1 / 1024))
+
+    def test_gain_words_out_of_range(self):
+        with self.assertRaises(loop_design.DesignError):
+            loop_design.gain_words(20.0, 0.001)
+        with self.assertRaises(loop_design.DesignError):
+            loop_design.gain_words(0.2, 0.0)
+
+
+class ParamsTest(unittest.TestCase):
+
+    def test_typical_file(self):
+        params = run_loop.read_params(ROOT / "model/typ.params")
+        self.assertEqual(len(params["dco"]), 18)
+        self.assertEqual(params["dco"][(5, 6)], (523.2, 0.6))
+
+    def test_missing_file(self):
+        with self.assertRaises(run_loop.ModelError):
+            run_loop.read_params(ROOT / "model/absent.params")
+
+    def test_garbled_files(self):
+        cases = {
+            "unknown key": SHORT_PARAMS + "stray_ps 3\n",
+            "short dco line": SHORT_PARAMS + "dco 5 5 423.2\n",
+            "bad stage count": SHORT_PARAMS + "dco 4 5 423.2 0.6\n",
+            "no value": SHORT_PARAMS.replace("step_ps 30", "step_ps thirty"),
+            "missing scalar": SHORT_PARAMS.replace("div_delay_ps 150\n", ""),
+            "no operating line": SHORT_PARAMS.replace("dco 5 6", "dco 5 5"),
+        }
+        with tempfile.TemporaryDirectory() as folder:
+            for name, text in cases.items():
+                with self.subTest(name), self.assertRaises(run_loop.ModelError):
+                    run_loop.read_params(write(folder, "case.params", text))
+
+    def test_preset_word(self):
+        self.assertEqual(run_loop.preset_word(523.2, 0.6, 600.0), 2048)
+        self.assertEqual(run_loop.preset_word(523.2, 0.6, 523.2 + 0.6 * 100.5), 1608)
+        with self.assertRaises(run_loop.ModelError):
+            run_loop.preset_word(523.2, 0.6, 700.0)
+
+    def test_reference_shift(self):
+        with tempfile.TemporaryDirectory() as folder:
+            params = run_loop.read_params(write(folder, "short.params", SHORT_PARAMS))
+        self.assertAlmostEqual(run_loop.reference_shift(params, 2048, 300.0), 50.0, places=6)
+        self.assertAlmostEqual(run_loop.reference_shift(params, 2048, -300.0), 650.0, places=6)
+
+
+class MeasureTest(unittest.TestCase):
+
+    def run_text(self, values, done=True):
+        lines = [f"cycle {index} error_ps {value:.3f} word 2048 fine 128" for index, value in enumerate(values, 1)]
+        if done:
+            lines.append(f"done {len(values)}")
+        return "\n".join(lines) + "\n"
+
+    def test_parse(self):
+        self.assertEqual(run_loop.parse_run(self.run_text([300.0, -20.5, 1.0])), [300.0, -20.5, 1.0])
+
+    def test_parse_failures(self):
+        good = self.run_text([300.0, 200.0, 100.0])
+        cases = {
+            "empty": "",
+            "no end line": self.run_text([300.0, 200.0], done=False),
+            "short end count": good.replace("done 3", "done 2"),
+            "missing cycle": good.replace("cycle 2 error_ps 200.000 word 2048 fine 128\n", ""),
+            "truncated line": good.replace("cycle 2 error_ps 200.000 word 2048 fine 128", "cycle 2 error_ps 200.0"),
+            "not a number": good.replace("error_ps 200.000", "error_ps nan"),
+        }
+        for name, text in cases.items():
+            with self.subTest(name), self.assertRaises(run_loop.ModelError):
+                run_loop.parse_run(text)
+
+    def test_settling_cycle(self):
+        self.assertEqual(run_loop.settling_cycle([300, 200, 100, 160, 50, 20], 150), 5)
+        self.assertEqual(run_loop.settling_cycle([300, -200, -100, -160, -50, 20], 150), 5)
+        self.assertEqual(run_loop.settling_cycle([10, 20, 30], 150), 1)
+        with self.assertRaises(run_loop.ModelError):
+            run_loop.settling_cycle([100, 50, 151], 150)
+
+    def test_lock_error_both_orders(self):
+        errors = [300.0, 100.0, 10.0, -40.0, 20.0]
+        self.assertEqual(run_loop.lock_error(errors, 3, 3), 40.0)
+        self.assertEqual(run_loop.lock_error(errors[:2] + errors[2:][::-1], 3, 3), 40.0)
+        self.assertEqual(run_loop.lock_error([300.0, 100.0, 10.0, 40.0, -20.0], 3, 3), 40.0)
+
+    def test_lock_error_window(self):
+        with self.assertRaises(run_loop.ModelError):
+            run_loop.lock_error([1.0, 2.0], 3, 1)
+        with self.assertRaises(run_loop.ModelError):
+            run_loop.lock_error([300.0, 200.0, 10.0, 5.0], 3, 3)
+
+
+class ModelRunTest(unittest.TestCase):
+    """Builds the model and runs it briefly from the typical parameters."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        cls.vvp = Path(cls.folder.name) / "loop_tb.vvp"
+        subprocess.run(["iverilog", "-g2012", "-s", "loop_tb", "-o", str(cls.vvp)] + MODEL_SOURCES,
+                       cwd=ROOT, check=True, capture_output=True)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def run_model(self, params, shift_ps, cycles=6):
+        command = ["vvp", "-n", str(self.vvp), f"+params={params}", "+fine=2048", "+rings=6", "+stages=5",
+                   "+track_kp=1242", "+track_ki=958", f"+ref_shift_ps={shift_ps}", f"+cycles={cycles}"]
+        return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+    def test_late_start_is_corrected(self):
+        done = self.run_model(ROOT / "model/typ.params", 50.0)
+        self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
+        errors = run_loop.parse_run(done.stdout)
+        self.assertAlmostEqual(errors[0], 300.0, delta=1.0)
+        self.assertAlmostEqual(errors[1], errors[0], delta=1.0)
+        self.assertLess(errors[2], errors[1] - 15.0)
+        self.assertLess(errors[5], errors[2])
+
+    def test_early_start_is_corrected(self):
+        done = self.run_model(ROOT / "model/typ.params", 650.0)
+        self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
+        errors = run_loop.parse_run(done.stdout)
+        self.assertAlmostEqual(errors[0], -300.0, delta=1.0)
+        self.assertGreater(errors[2], errors[1] + 15.0)
+
+    def test_garbled_params_stop_the_model(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = write(folder, "bad.params", SHORT_PARAMS + "stray_ps 3\n")
+            done = self.run_model(path, 50.0)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("done", done.stdout)
+
+
+if __name__ == "__main__":
+    unittest.main()
