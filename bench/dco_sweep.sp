@@ -1,0 +1,102 @@
+* dco at one stage and ring count, fine codes applied in turn
+.include kit.spice
+.include params.spice
+.include ../spice/dco.sp
+
+.func fine_bit(code, weight) {floor(code / weight) - 2 * floor(code / (2 * weight))}
+.func fine_level(code, weight) {vdd * fine_bit(code, weight)}
+
+vsupply vdd 0 {vdd}
+vdco vdco 0 {supply_dco}
+
+* static codes through kit buffers, as the loop drives them
+vsel0 sel_in0 0 {vdd * (stages == 3)}
+vsel1 sel_in1 0 {vdd * (stages == 5)}
+vsel2 sel_in2 0 {vdd * (stages == 7)}
+vring0 ring_in0 0 {vdd * (rings >= 1)}
+vring1 ring_in1 0 {vdd * (rings >= 2)}
+vring2 ring_in2 0 {vdd * (rings >= 3)}
+vring3 ring_in3 0 {vdd * (rings >= 4)}
+vring4 ring_in4 0 {vdd * (rings >= 5)}
+vring5 ring_in5 0 {vdd * (rings >= 6)}
+xdrive_sel0 stage_sel0 sel_in0 vdd 0 sg13g2_buf_1
+xdrive_sel1 stage_sel1 sel_in1 vdd 0 sg13g2_buf_1
+xdrive_sel2 stage_sel2 sel_in2 vdd 0 sg13g2_buf_1
+xdrive_ring0 ring_en0 ring_in0 vdd 0 sg13g2_buf_1
+xdrive_ring1 ring_en1 ring_in1 vdd 0 sg13g2_buf_1
+xdrive_ring2 ring_en2 ring_in2 vdd 0 sg13g2_buf_1
+xdrive_ring3 ring_en3 ring_in3 vdd 0 sg13g2_buf_1
+xdrive_ring4 ring_en4 ring_in4 vdd 0 sg13g2_buf_1
+xdrive_ring5 ring_en5 ring_in5 vdd 0 sg13g2_buf_1
+
+* fine word, code1 from the start and code2 to code7 from start2 to start7
+.param edge=50p
+vfine0 fine_in0 0 pwl(0 {fine_level(code1, 1)} {start2} {fine_level(code1, 1)} {start2 + edge} {fine_level(code2, 1)}
++ {start3} {fine_level(code2, 1)} {start3 + edge} {fine_level(code3, 1)} {start4} {fine_level(code3, 1)} {start4 + edge} {fine_level(code4, 1)}
++ {start5} {fine_level(code4, 1)} {start5 + edge} {fine_level(code5, 1)} {start6} {fine_level(code5, 1)} {start6 + edge} {fine_level(code6, 1)}
++ {start7} {fine_level(code6, 1)} {start7 + edge} {fine_level(code7, 1)})
+vfine1 fine_in1 0 pwl(0 {fine_level(code1, 2)} {start2} {fine_level(code1, 2)} {start2 + edge} {fine_level(code2, 2)}
++ {start3} {fine_level(code2, 2)} {start3 + edge} {fine_level(code3, 2)} {start4} {fine_level(code3, 2)} {start4 + edge} {fine_level(code4, 2)}
++ {start5} {fine_level(code4, 2)} {start5 + edge} {fine_level(code5, 2)} {start6} {fine_level(code5, 2)} {start6 + edge} {fine_level(code6, 2)}
++ {start7} {fine_level(code6, 2)} {start7 + edge} {fine_level(code7, 2)})
+vfine2 fine_in2 0 pwl(0 {fine_level(code1, 4)} {start2} {fine_level(code1, 4)} {start2 + edge} {fine_level(code2, 4)}
++ {start3} {fine_level(code2, 4)} {start3 + edge} {fine_level(code3, 4)} {start4} {fine_level(code3, 4)} {start4 + edge} {fine_level(code4, 4)}
++ {start5} {fine_level(code4, 4)} {start5 + edge} {fine_level(code5, 4)} {start6} {fine_level(code5, 4)} {start6 + edge} {fine_level(code6, 4)}
++ {start7} {fine_level(code6, 4)} {start7 + edge} {fine_level(code7, 4)})
+vfine3 fine_in3 0 pwl(0 {fine_level(code1, 8)} {start2} {fine_level(code1, 8)} {start2 + edge} {fine_level(code2, 8)}
++ {start3} {fine_level(code2, 8)} {start3 + edge} {fine_level(code3, 8)} {start4} {fine_level(code3, 8)} {start4 + edge} {fine_level(code4, 8)}
++ {start5} {fine_level(code4, 8)} {start5 + edge} {fine_level(code5, 8)} {start6} {fine_level(code5, 8)} {start6 + edge} {fine_level(code6, 8)}
++ {start7} {fine_level(code6, 8)} {start7 + edge} {fine_level(code7, 8)})
+vfine4 fine_in4 0 pwl(0 {fine_level(code1, 16)} {start2} {fine_level(code1, 16)} {start2 + edge} {fine_level(code2, 16)}
++ {start3} {fine_level(code2, 16)} {start3 + edge} {fine_level(code3, 16)} {start4} {fine_level(code3, 16)} {start4 + edge} {fine_level(code4, 16)}
++ {start5} {fine_level(code4, 16)} {start5 + edge} {fine_level(code5, 16)} {start6} {fine_level(code5, 16)} {start6 + edge} {fine_level(code6, 16)}
++ {start7} {fine_level(code6, 16)} {start7 + edge} {fine_level(code7, 16)})
+vfine5 fine_in5 0 pwl(0 {fine_level(code1, 32)} {start2} {fine_level(code1, 32)} {start2 + edge} {fine_level(code2, 32)}
++ {start3} {fine_level(code2, 32)} {start3 + edge} {fine_level(code3, 32)} {start4} {fine_level(code3, 32)} {start4 + edge} {fine_level(code4, 32)}
++ {start5} {fine_level(code4, 32)} {start5 + edge} {fine_level(code5, 32)} {start6} {fine_level(code5, 32)} {start6 + edge} {fine_level(code6, 32)}
++ {start7} {fine_level(code6, 32)} {start7 + edge} {fine_level(code7, 32)})
+vfine6 fine_in6 0 pwl(0 {fine_level(code1, 64)} {start2} {fine_level(code1, 64)} {start2 + edge} {fine_level(code2, 64)}
++ {start3} {fine_level(code2, 64)} {start3 + edge} {fine_level(code3, 64)} {start4} {fine_level(code3, 64)} {start4 + edge} {fine_level(code4, 64)}
++ {start5} {fine_level(code4, 64)} {start5 + edge} {fine_level(code5, 64)} {start6} {fine_level(code5, 64)} {start6 + edge} {fine_level(code6, 64)}
++ {start7} {fine_level(code6, 64)} {start7 + edge} {fine_level(code7, 64)})
+vfine7 fine_in7 0 pwl(0 {fine_level(code1, 128)} {start2} {fine_level(code1, 128)} {start2 + edge} {fine_level(code2, 128)}
++ {start3} {fine_level(code2, 128)} {start3 + edge} {fine_level(code3, 128)} {start4} {fine_level(code3, 128)} {start4 + edge} {fine_level(code4, 128)}
++ {start5} {fine_level(code4, 128)} {start5 + edge} {fine_level(code5, 128)} {start6} {fine_level(code5, 128)} {start6 + edge} {fine_level(code6, 128)}
++ {start7} {fine_level(code6, 128)} {start7 + edge} {fine_level(code7, 128)})
+xdrive_fine0 fine0 fine_in0 vdd 0 sg13g2_buf_1
+xdrive_fine1 fine1 fine_in1 vdd 0 sg13g2_buf_1
+xdrive_fine2 fine2 fine_in2 vdd 0 sg13g2_buf_1
+xdrive_fine3 fine3 fine_in3 vdd 0 sg13g2_buf_1
+xdrive_fine4 fine4 fine_in4 vdd 0 sg13g2_buf_1
+xdrive_fine5 fine5 fine_in5 vdd 0 sg13g2_buf_1
+xdrive_fine6 fine6 fine_in6 vdd 0 sg13g2_buf_1
+xdrive_fine7 fine7 fine_in7 vdd 0 sg13g2_buf_1
+
+* hold falls, the next rising reference edge starts the ring, and hold rises again to stop it
+vhold hold_in 0 pwl(0 {vdd} {hold_fall} {vdd} {hold_fall + edge} 0 {hold_rise} 0 {hold_rise + edge} {vdd})
+vref ref_in 0 pulse(0 {vdd} {ref_first - edge / 2} {edge} {edge} {ref_period / 2 - edge} {ref_period})
+xdrive_hold hold hold_in vdd 0 sg13g2_buf_1
+xdrive_ref ref ref_in vdd 0 sg13g2_buf_2
+
+xdco stage_sel0 stage_sel1 stage_sel2 ring_en0 ring_en1 ring_en2 ring_en3 ring_en4 ring_en5
++ fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 ref hold dco_clk vdco 0 dco
+
+* 25 fF stands in for the divider, retime flop, tdc counter and output buffer inputs with wire
+cload dco_clk 0 25f
+
+* The operating point fails to converge from a cold guess on this ring, so the stage
+* nodes start from the held state (n0 high and the chain alternating below it).
+.ic v(xdco.n0)={supply_dco} v(xdco.n1)=0 v(xdco.n2)={supply_dco} v(xdco.n3)=0
++ v(xdco.n4)={supply_dco} v(xdco.n5)=0 v(xdco.n6)={supply_dco} v(xdco.n7)=0
+
+.option method=trap
+.save v(dco_clk) v(ref) v(hold) i(vdco)
+.tran {tmax} {tstop} 0 {tmax}
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+wrdata dco_sweep.txt v(dco_clk) v(ref) v(hold) i(vdco)
+.endc
+.end
