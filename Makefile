@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all cells symbols test clean
 
-all: cells
+all: cells logic build/model/loop_tb.vvp
 
 cells: $(NETLISTS)
 
@@ -21,7 +21,7 @@ symbols:
 	@mkdir -p $(HOME)/.xschem
 	for cell in $(CELLS); do (cd cells && $(XSCHEM) --command 'xschem make_symbol; exit' $$cell.sch) || exit 1; done
 
-test:
+test: tb lint
 	python3 -m unittest discover -s tests -t .
 
 clean:

@@ -15,8 +15,18 @@ ROOT = Path(__file__).resolve().parent.parent
 
 SCALARS = ("ref_mhz", "ratio", "target_mhz", "operating_stages", "operating_rings", "step_ps",
            "div_delay_ps", "start_delay_ps", "retime_delay_ps", "tdc_settle_ps", "update_delay_ps")
+SOURCES = ("model/model_params.sv", "model/dco_model.sv", "model/divider_model.sv", "model/retime_model.sv",
+           "model/pfd_tdc_model.sv", "model/loop_tb.sv", "bench/loop_logic.sv", "rtl/tdc_decode.sv",
+           "rtl/loop_filter.sv", "rtl/fine_dither.sv", "rtl/loop_core.sv")
 CYCLE = re.compile(r"^cycle (\d+) error_ps (\S+) word (\d+) fine (\d+)$")
 DONE = re.compile(r"^done (\d+)$")
+
+# tracking and acquisition targets of the gain design
+BANDWIDTH_HZ = 2.0e6
+PEAKING_DB = 0.4
+ACQUISITION_MAX_GAIN = 2.4
+ACQUISITION_KPG = 0.45
+ACQUISITION_MIN_GAIN = 0.3
 
 
 class ModelError(RuntimeError):
@@ -57,6 +67,50 @@ def read_params(path):
     return params
 
 
+def write_params(path, params):
+    """Writes a parameter file that read_params reads back to the same values."""
+    missing = [name for name in SCALARS if name not in params]
+    if missing or not params.get("dco"):
+        raise ModelError(f"cannot write parameters: missing {' '.join(missing) or 'dco lines'}")
+    lines = []
+    for name in SCALARS:
+        value = float(params[name])
+        if not math.isfinite(value):
+            raise ModelError(f"cannot write parameters: {name} is {value}")
+        lines.append(f"{name} {value:.9g}")
+    for (stages, rings), (f0, kd) in sorted(params["dco"].items()):
+        lines.append(f"dco {stages} {rings} {f0:.9g} {kd:.9g}")
+    path = Path(path)
+    path.write_text("\n".join(lines) + "\n")
+    return read_params(path)
+
+
+def operating_line(params):
+    setting = (int(params["operating_stages"]), int(params["operating_rings"]))
+    return params["dco"][setting]
+
+
+def design(params):
+    """Plant gain, update fraction and gain words for the parameters, as the logic is preset with them."""
+    f0, kd = operating_line(params)
+    fref = params["ref_mhz"] * 1e6
+    fout = params["target_mhz"] * 1e6
+    if abs(fout - params["ratio"] * fref) > 1.0:
+        raise ModelError(f"target {params['target_mhz']} MHz is not ratio times the reference")
+    step = params["step_ps"] * 1e-12
+
+    gain = loop_design.plant_gain(kd * 1e6, step, fout, fref)
+    # clk_dig follows the DCO edge after the one that launched the divided edge
+    update_s = (params["retime_delay_ps"] - params["div_delay_ps"] + params["update_delay_ps"]) * 1e-12
+    alpha = loop_design.update_fraction(fout, fref, 1.0, update_s)
+    kpg, kig, _, _ = loop_design.tracking(BANDWIDTH_HZ, PEAKING_DB, alpha, fref)
+    track = loop_design.gain_words(kpg / gain, kig / gain)
+    kp_acq, ki_acq = loop_design.acquisition(ACQUISITION_MAX_GAIN, ACQUISITION_KPG, ACQUISITION_MIN_GAIN,
+                                             alpha, fref)
+    acq = loop_design.gain_words(kp_acq, ki_acq, 1 / (step * fout))
+    return {"gain": gain, "alpha": alpha, "track": track, "acq": acq}
+
+
 def preset_word(f0_mhz, kd_mhz, target_mhz):
     """8.4 fine word that puts the fitted line on the target frequency."""
     code = (target_mhz - f0_mhz) / kd_mhz
@@ -68,8 +122,7 @@ def preset_word(f0_mhz, kd_mhz, target_mhz):
 
 def reference_shift(params, word, error_ps):
     """Shift of the reference after its release edge that makes the first divided edge late by error_ps."""
-    stages, rings = int(params["operating_stages"]), int(params["operating_rings"])
-    f0, kd = params["dco"][(stages, rings)]
+    f0, kd = operating_line(params)
     frequency = f0 + kd * (word >> 4)
     first_edge = params["start_delay_ps"] + params["ratio"] * 1e6 / frequency + params["div_delay_ps"]
     shift = first_edge - 1e6 / params["ref_mhz"] - error_ps
@@ -78,30 +131,46 @@ def reference_shift(params, word, error_ps):
     return shift
 
 
-def parse_run(text):
-    """Phase errors in ps, cycle 1 first; the run must have ended on its own count."""
-    errors = []
+def logic_plusargs(params, gains, word, hold_edges, acquire=False):
+    """Plusargs of bench/loop_logic.sv that preset the codes and the gains."""
+    return {
+        "fine": word, "rings": int(params["operating_rings"]), "stages": int(params["operating_stages"]),
+        "track_kp": gains["track"]["kp"], "track_ki": gains["track"]["ki"],
+        "acq_kp": gains["acq"]["kp"], "acq_ki": gains["acq"]["ki"],
+        "acq_kp_coarse": gains["acq"]["kp_coarse"], "acq_ki_coarse": gains["acq"]["ki_coarse"],
+        "hold_edges": hold_edges, "acquire": int(acquire),
+    }
+
+
+def parse_cycles(text):
+    """(error in ps, fine word, fine code) of every cycle, cycle 1 first; the run must have ended on its own count."""
+    cycles = []
     done = None
     for line in text.splitlines():
         line = line.strip()
         match = CYCLE.match(line)
         if match:
             cycle = int(match.group(1))
-            if cycle != len(errors) + 1:
-                raise ModelError(f"cycle {cycle} out of order after {len(errors)}")
+            if cycle != len(cycles) + 1:
+                raise ModelError(f"cycle {cycle} out of order after {len(cycles)}")
             value = float(match.group(2))
             if not math.isfinite(value):
                 raise ModelError(f"cycle {cycle}: error {match.group(2)}")
-            errors.append(value)
+            cycles.append((value, int(match.group(3)), int(match.group(4))))
             continue
         match = DONE.match(line)
         if match:
             done = int(match.group(1))
-    if not errors:
+    if not cycles:
         raise ModelError("no phase errors in the run")
-    if done != len(errors):
-        raise ModelError(f"run ended after {len(errors)} cycles without its end line")
-    return errors
+    if done != len(cycles):
+        raise ModelError(f"run ended after {len(cycles)} cycles without its end line")
+    return cycles
+
+
+def parse_run(text):
+    """Phase errors in ps, cycle 1 first; the run must have ended on its own count."""
+    return [error for error, _, _ in parse_cycles(text)]
 
 
 def settling_cycle(errors, threshold_ps):
@@ -125,6 +194,30 @@ def lock_error(errors, window, settled):
     return max(abs(value) for value in errors[-window:])
 
 
+def build(vvp):
+    """Compiles the model bench into vvp."""
+    vvp = Path(vvp)
+    command = ["iverilog", "-g2012", "-s", "loop_tb", "-o", str(vvp)] + list(SOURCES)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise ModelError(f"iverilog exited with {done.returncode}: {(done.stdout + done.stderr)[-2000:]}")
+    return vvp
+
+
+def simulate(vvp, params_path, plusargs, shift_ps, cycles):
+    """Runs the model bench and returns its cycles as parse_cycles gives them."""
+    vvp = Path(vvp)
+    if not vvp.is_file():
+        raise ModelError(f"{vvp}: not built (make model)")
+    arguments = {"params": str(params_path), **plusargs, "ref_shift_ps": f"{shift_ps:.3f}", "cycles": cycles}
+    command = ["vvp", "-n", str(vvp)] + [f"+{key}={value}" for key, value in arguments.items()]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
+    if done.returncode != 0:
+        sys.stderr.write(done.stdout[-2000:] + done.stderr[-2000:])
+        raise ModelError(f"vvp exited with {done.returncode}")
+    return parse_cycles(done.stdout)
+
+
 def arguments(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", default="model/typ.params")
@@ -140,53 +233,24 @@ def arguments(argv):
 
 def main(argv=None):
     args = arguments(argv)
-    params = read_params(ROOT / args.params)
-    stages, rings = int(params["operating_stages"]), int(params["operating_rings"])
-    f0, kd = params["dco"][(stages, rings)]
-    fref = params["ref_mhz"] * 1e6
-    fout = params["target_mhz"] * 1e6
-    if abs(fout - params["ratio"] * fref) > 1.0:
-        raise ModelError(f"target {params['target_mhz']} MHz is not ratio times the reference")
-
-    # gains from the fitted DCO gain and the TDC step
-    gain = loop_design.plant_gain(kd * 1e6, params["step_ps"] * 1e-12, fout, fref)
-    # clk_dig follows the DCO edge after the one that launched the divided edge
-    update_s = (params["retime_delay_ps"] - params["div_delay_ps"] + params["update_delay_ps"]) * 1e-12
-    alpha = loop_design.update_fraction(fout, fref, 1.0, update_s)
-    kpg, kig, _, _ = loop_design.tracking(2.0e6, 0.4, alpha, fref)
-    track = loop_design.gain_words(kpg / gain, kig / gain)
-    kp_acq, ki_acq = loop_design.acquisition(2.4, 0.45, 0.3, alpha, fref)
-    acq = loop_design.gain_words(kp_acq, ki_acq, 1 / (params["step_ps"] * 1e-12 * fout))
-
+    params_path = ROOT / args.params
+    params = read_params(params_path)
+    f0, kd = operating_line(params)
+    gains = design(params)
     word = preset_word(f0, kd, params["target_mhz"])
     shift = reference_shift(params, word, args.error_ps)
-    plusargs = {
-        "params": str(ROOT / args.params), "fine": word, "rings": rings, "stages": stages,
-        "track_kp": track["kp"], "track_ki": track["ki"],
-        "acq_kp": acq["kp"], "acq_ki": acq["ki"],
-        "acq_kp_coarse": acq["kp_coarse"], "acq_ki_coarse": acq["ki_coarse"],
-        "hold_edges": args.hold_edges, "ref_shift_ps": f"{shift:.3f}", "cycles": args.cycles,
-        "acquire": int(args.acquire),
-    }
-    vvp = ROOT / args.vvp
-    if not vvp.is_file():
-        raise ModelError(f"{vvp}: not built (make model)")
-    command = ["vvp", "-n", str(vvp)] + [f"+{key}={value}" for key, value in plusargs.items()]
-    done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
-    if done.returncode != 0:
-        sys.stderr.write(done.stdout[-2000:] + done.stderr[-2000:])
-        raise ModelError(f"vvp exited with {done.returncode}")
-    errors = parse_run(done.stdout)
+    plusargs = logic_plusargs(params, gains, word, args.hold_edges, args.acquire)
+    errors = [error for error, _, _ in simulate(ROOT / args.vvp, params_path, plusargs, shift, args.cycles)]
 
     for cycle, value in enumerate(errors, 1):
         print(f"cycle {cycle:3d} {value:9.2f} ps")
     settled = settling_cycle(errors, args.threshold_ps)
-    print(f"plant_gain = {gain:.4f}")
-    print(f"update_fraction = {alpha:.4f}")
+    print(f"plant_gain = {gains['gain']:.4f}")
+    print(f"update_fraction = {gains['alpha']:.4f}")
     print(f"preset_word = {word}")
-    for name, value in track.items():
+    for name, value in gains["track"].items():
         print(f"track_{name} = {value}")
-    for name, value in acq.items():
+    for name, value in gains["acq"].items():
         print(f"acq_{name} = {value}")
     print(f"first_error_ps = {errors[0]:.2f}")
     print(f"settle_cycle = {settled}")

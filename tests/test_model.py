@@ -13,9 +13,7 @@ import run_loop  # noqa: E402
 
 FREF = 50e6
 
-MODEL_SOURCES = ["model/model_params.sv", "model/dco_model.sv", "model/divider_model.sv", "model/retime_model.sv",
-                 "model/pfd_tdc_model.sv", "model/loop_tb.sv", "bench/loop_logic.sv", "rtl/tdc_decode.sv",
-                 "rtl/loop_filter.sv", "rtl/fine_dither.sv", "rtl/loop_core.sv"]
+MODEL_SOURCES = list(run_loop.SOURCES)
 
 SHORT_PARAMS = """\
 ref_mhz 50
@@ -154,6 +152,55 @@ class ParamsTest(unittest.TestCase):
         self.assertAlmostEqual(run_loop.reference_shift(params, 2048, -300.0), 650.0, places=6)
 
 
+class FunctionsTest(unittest.TestCase):
+
+    def test_write_params_round_trip(self):
+        with tempfile.TemporaryDirectory() as folder:
+            params = run_loop.read_params(write(folder, "short.params", SHORT_PARAMS))
+            params["step_ps"] = 27.123456
+            again = run_loop.write_params(Path(folder) / "again.params", params)
+        self.assertEqual(again, params)
+
+    def test_write_params_refuses_gaps(self):
+        with tempfile.TemporaryDirectory() as folder:
+            params = run_loop.read_params(write(folder, "short.params", SHORT_PARAMS))
+            for name, change in (("missing", {"step_ps": None}), ("not finite", {"step_ps": math.nan}),
+                                 ("no line", {"dco": {}})):
+                broken = dict(params, **change)
+                if change.get("step_ps", 0) is None:
+                    del broken["step_ps"]
+                with self.subTest(name), self.assertRaises(run_loop.ModelError):
+                    run_loop.write_params(Path(folder) / "broken.params", broken)
+
+    def test_design_at_typical_guesses(self):
+        gains = run_loop.design(run_loop.read_params(ROOT / "model/typ.params"))
+        self.assertAlmostEqual(gains["gain"], 2 / 3, places=9)
+        self.assertAlmostEqual(gains["alpha"], (1 / 600e6 + 60e-12 - 150e-12 + 2e-9) * FREF, places=9)
+        self.assertEqual(gains["track"], {"kp": 1242, "ki": 958})
+        self.assertEqual(gains["acq"], {"kp": 768, "ki": 715, "kp_coarse": 2667, "ki_coarse": 2483})
+
+    def test_design_scales_with_gain(self):
+        # half the DCO gain doubles the tracking words
+        with tempfile.TemporaryDirectory() as folder:
+            params = run_loop.read_params(write(folder, "half.params", SHORT_PARAMS.replace("523.2 0.6", "523.2 0.3")))
+        words = run_loop.design(params)["track"]
+        self.assertAlmostEqual(words["kp"] / 1242, 2, delta=0.002)
+        self.assertAlmostEqual(words["ki"] / 958, 2, delta=0.002)
+
+    def test_design_refuses_wrong_ratio(self):
+        with tempfile.TemporaryDirectory() as folder:
+            params = run_loop.read_params(write(folder, "bad.params", SHORT_PARAMS.replace("ratio 12", "ratio 11")))
+        with self.assertRaises(run_loop.ModelError):
+            run_loop.design(params)
+
+    def test_logic_plusargs(self):
+        params = run_loop.read_params(ROOT / "model/typ.params")
+        arguments = run_loop.logic_plusargs(params, run_loop.design(params), 2048, 2)
+        self.assertEqual(arguments, {"fine": 2048, "rings": 6, "stages": 5, "track_kp": 1242, "track_ki": 958,
+                                     "acq_kp": 768, "acq_ki": 715, "acq_kp_coarse": 2667, "acq_ki_coarse": 2483,
+                                     "hold_edges": 2, "acquire": 0})
+
+
 class MeasureTest(unittest.TestCase):
 
     def run_text(self, values, done=True):
@@ -164,6 +211,10 @@ class MeasureTest(unittest.TestCase):
 
     def test_parse(self):
         self.assertEqual(run_loop.parse_run(self.run_text([300.0, -20.5, 1.0])), [300.0, -20.5, 1.0])
+
+    def test_parse_cycles(self):
+        text = self.run_text([300.0, -20.5]).replace("word 2048 fine 128\ncycle 2", "word 2050 fine 129\ncycle 2")
+        self.assertEqual(run_loop.parse_cycles(text), [(300.0, 2050, 129), (-20.5, 2048, 128)])
 
     def test_parse_failures(self):
         good = self.run_text([300.0, 200.0, 100.0])

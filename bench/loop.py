@@ -1,0 +1,302 @@
+"""Whole transistor loop at N = 12 against the real-number model from the same start."""
+
+import csv
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "model"))
+
+from bench import pairing, setting, waves  # noqa: E402
+from bench.ngspice import Corner, SimulationError, read_table, run  # noqa: E402
+import loop_design  # noqa: E402
+import run_loop  # noqa: E402
+
+NS = setting.NS
+PS = setting.PS
+PERIOD = setting.REFERENCE_PERIOD
+RATIO = setting.RATIO
+
+FIRST_ERROR = 300 * PS
+SETTLE_CYCLES = 8
+HOLD_CYCLES = 32
+COMPARE_CYCLES = 40
+LOCK_THRESHOLD = 150 * PS
+
+# logic timing in the deck, and the code path that the model's update delay stands for
+# The kit driver's delay is an estimate. The run measures the whole code path from the
+# bridge to the DCO pin and prints it beside the value used.
+ADC_DELAY = 10 * PS
+COSIM_DELAY = 200 * PS
+DAC_EDGE = 50 * PS
+DRIVER_DELAY = 50 * PS
+UPDATE_DELAY = ADC_DELAY + COSIM_DELAY + DAC_EDGE / 2 + DRIVER_DELAY
+TDC_SETTLE = 1 * NS
+
+LOGIC_SOURCES = ("bench/loop_logic.sv", "rtl/tdc_decode.sv", "rtl/loop_filter.sv", "rtl/fine_dither.sv",
+                 "rtl/loop_core.sv")
+COLUMNS = ["ref", "div", "hold", "clk_out", "vpkg", "isupply", "code", "code_dco"]
+TRACE = re.compile(r"loop_logic (\d+) preset=([01]) therm=\S+ tlead=\S+ coarse=\S+ word=(\d+) fine=(\d+)")
+
+
+def model_params(point, step, timing, ratio=RATIO, period=PERIOD):
+    """Model parameters from the fits: the operating line, the TDC step and the measured restart delays."""
+    return {
+        "ref_mhz": 1e-6 / period, "ratio": ratio, "target_mhz": ratio * 1e-6 / period,
+        "operating_stages": point["stages"], "operating_rings": point["rings"],
+        "step_ps": step / PS, "div_delay_ps": timing["div_delay"] / PS, "start_delay_ps": timing["first_dco"] / PS,
+        "retime_delay_ps": timing["retime_delay"] / PS, "tdc_settle_ps": TDC_SETTLE / PS,
+        "update_delay_ps": UPDATE_DELAY / PS,
+        "dco": {(point["stages"], point["rings"]): (point["f0"] / 1e6, point["kd"] / 1e6)},
+    }
+
+
+def model_latency(params, word):
+    """Releasing reference edge to the model's first divided edge, in seconds."""
+    f0, kd = run_loop.operating_line(params)
+    frequency = (f0 + kd * (word >> 4)) * 1e6
+    return (params["start_delay_ps"] + params["div_delay_ps"]) * PS + params["ratio"] / frequency
+
+
+def logic_model(plusargs, delay=COSIM_DELAY):
+    """The d_cosim model line that loads the logic with its preset codes and gains."""
+    arguments = " ".join(f'"+{key}={value}"' for key, value in plusargs.items())
+    return (f'.model logic d_cosim simulation="ivlng" delay={delay * 1e12:.0f}p\n'
+            f'+ sim_args=["loop_logic.vvp" {arguments} "+trace=1"]\n')
+
+
+def parse_trace(text):
+    """(time in s, preset, word) of every clk_dig edge that the logic traced, in order."""
+    lines = [line for line in text.splitlines() if "loop_logic " in line and "preset=" in line]
+    entries = []
+    for line in lines:
+        match = TRACE.search(line)
+        if match is None:
+            raise SimulationError(f"logic trace line not understood: {line.strip()}")
+        entries.append((int(match.group(1)) * PS, int(match.group(2)), int(match.group(3))))
+    if not entries:
+        raise SimulationError("the logic traced no clk_dig edge")
+    times = [time for time, _, _ in entries]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise SimulationError("logic trace times are not increasing")
+    return entries
+
+
+def words_at(times, trace, preset):
+    """The fine word in force at each time: the last traced word before it, or the preset before any."""
+    times = waves._edges("times", times)
+    if not trace:
+        raise ValueError("trace: empty")
+    traced = np.array([time for time, _, _ in trace])
+    words = np.array([word for _, _, word in trace])
+    index = np.searchsorted(traced, times, side="left")
+    return [int(preset) if position == 0 else int(words[position - 1]) for position in index]
+
+
+def hold_window(ref_after, settle, length):
+    """Start and end of the hold window: the length reference cycles after the first settle.
+
+    ref_after holds the reference edges after the releasing edge, so pairing k is at
+    ref_after[k - 1]. The window runs from the edge of pairing settle + 1 to the edge that
+    follows pairing settle + length, and holds exactly those pairings.
+    """
+    ref_after = waves._edges("ref_after", ref_after)
+    for name, value in (("settle", settle), ("length", length)):
+        if isinstance(value, bool) or int(value) != value or value < (0 if name == "settle" else 1):
+            raise ValueError(f"{name}: {value} is not a valid cycle count")
+    if ref_after.size < settle + length + 1:
+        raise ValueError(f"{ref_after.size} reference edges after release, {settle + length + 1} needed")
+    return float(ref_after[settle]), float(ref_after[settle + length])
+
+
+def align(transistors, model, count):
+    """The first count phase errors of both runs, pairing 1 being the first after release in each."""
+    transistors = waves._series("transistors", transistors)
+    model = waves._series("model", model)
+    if isinstance(count, bool) or int(count) != count or count < 1:
+        raise ValueError(f"count: {count} is not a positive integer")
+    for name, values in (("transistors", transistors), ("model", model)):
+        if values.size < count:
+            raise ValueError(f"{name}: {values.size} cycles, {count} needed")
+    return transistors[:count], model[:count]
+
+
+def settled_from(errors, threshold):
+    """First cycle from which every |error| stays within threshold, or None if the last one is outside."""
+    errors = waves._series("errors", errors)
+    outside = np.flatnonzero(np.abs(errors) > threshold)
+    if outside.size == 0:
+        return 1
+    if outside[-1] == errors.size - 1:
+        return None
+    return int(outside[-1]) + 2
+
+
+def follow_delays(causes, effects, limit):
+    """Delay from each cause to the first effect after it, which must come within limit."""
+    causes = waves._edges("causes", causes)
+    effects = np.asarray(effects, dtype=float)
+    if effects.ndim != 1 or not np.all(np.isfinite(effects)):
+        raise ValueError("effects: expected a 1-D series of finite times")
+    index = np.searchsorted(effects, causes, side="right")
+    if np.any(index >= effects.size):
+        raise ValueError(f"edge at {causes[index >= effects.size][0] * 1e9:.3f} ns has no edge after it")
+    delays = effects[index] - causes
+    if np.any(delays > limit):
+        late = np.flatnonzero(delays > limit)[0]
+        raise ValueError(f"edge at {causes[late] * 1e9:.3f} ns is followed only after {delays[late] * 1e12:.0f} ps")
+    return delays
+
+
+def build_logic(folder):
+    vvp = Path(folder) / "loop_logic.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-s", "loop_logic", "-o", str(vvp)] + list(LOGIC_SOURCES),
+                          cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SimulationError(f"iverilog exited with {done.returncode}: {(done.stdout + done.stderr)[-2000:]}")
+    return vvp
+
+
+def show(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise SimulationError(f"{name} is {value}")
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def write_cycles(path, errors, words, model=None):
+    """Per-cycle phase errors in ps and fine words of both runs; the model's columns stay empty without it."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "transistor_ps", "model_ps", "transistor_word", "model_word"])
+        for index in range(len(errors)):
+            modelled = ["", ""] if model is None else [f"{model[index][0]:.3f}", model[index][1]]
+            writer.writerow([index + 1, f"{errors[index] / PS:.3f}", modelled[0], words[index], modelled[1]])
+
+
+def main():
+    corner = Corner()
+    corner.kit()
+    folder = corner.folder
+    vdd = corner.vdd
+
+    # fits at this corner
+    point = setting.fit_operating_point(corner)
+    step = setting.tdc_step(corner)
+    point, timing = setting.restart(corner, point, settle=True)
+    params = run_loop.write_params(folder / "loop.params", model_params(point, step, timing))
+    gains = run_loop.design(params)
+    word = point["word"]
+
+    # each run gets the shift that its own restart latency needs for the same first error
+    shift = setting.reference_shift(timing["latency"], FIRST_ERROR)
+    model_shift = run_loop.reference_shift(params, word, FIRST_ERROR / PS) * PS
+    show({
+        "stages": point["stages"], "rings": point["rings"],
+        "f0_mhz": point["f0"] / 1e6, "kd_mhz": point["kd"] / 1e6, "line_residual_mhz": point["residual"] / 1e6,
+        "early_f0_mhz": point["early_f0"] / 1e6, "settled_mhz": point["settled"] / 1e6,
+        "tdc_step_ps": step / PS, "restart_latency_ns": timing["latency"] / NS,
+        "model_restart_latency_ns": model_latency(params, word) / NS, "start_delay_ps": timing["first_dco"] / PS,
+        "div_delay_ps": timing["div_delay"] / PS, "retime_delay_ps": timing["retime_delay"] / PS,
+        "plant_gain": gains["gain"], "update_fraction": gains["alpha"], "preset_word": word,
+        **{f"track_{name}": value for name, value in gains["track"].items()},
+        **{f"acq_{name}": value for name, value in gains["acq"].items()},
+        "reference_shift_ps": shift / PS, "settle_cycles": SETTLE_CYCLES,
+    })
+
+    # whole loop
+    plusargs = run_loop.logic_plusargs(params, gains, word, setting.HOLD_EDGES)
+    build_logic(folder)
+    (folder / "logic.spice").write_text(logic_model(plusargs))
+    release = setting.FIRST_EDGE + setting.HOLD_EDGES * PERIOD
+    stop = release + (SETTLE_CYCLES + HOLD_CYCLES + 1) * PERIOD + shift + 1 * NS
+    rising = setting.reference_edges(setting.FIRST_EDGE, PERIOD, setting.HOLD_EDGES, shift, stop)
+    (folder / "reference.spice").write_text(
+        setting.pwl_source("vref", "refsrc", setting.reference_pwl(rising, PERIOD, vdd)))
+    table = folder / "loop.txt"
+    table.unlink(missing_ok=True)
+    run("bench/loop.sp", folder, {"tmax": f"{setting.TMAX:.6e}", "tstop": f"{stop:.6e}"}, log="loop.log")
+    data = read_table(table, COLUMNS)
+    trace = parse_trace((folder / "loop.log").read_text())
+
+    # phase errors at the PFD inputs
+    time = data["time"]
+    level = vdd / 2
+    ref = waves.edges(time, data["ref"], level)
+    falls = waves.edges(time, data["hold"], level, rising=False)
+    if falls.size != 1:
+        raise SimulationError(f"hold fell {falls.size} times in the loop run")
+    released = pairing.release_edge(ref, falls[0])
+    ref_after = ref[ref > released]
+
+    # the logic's outputs sit at zero until d_cosim first drives them, so judge from the rise of hold
+    rises = waves.edges(time, data["hold"], level)
+    held = rises[rises < falls[0]]
+    div = waves.edges(time, data["div"], level)
+    if held.size:
+        div = div[div > held[-1]]
+    count = max(COMPARE_CYCLES, SETTLE_CYCLES + HOLD_CYCLES)
+    pairs = np.array(pairing.pairings(ref, div, falls[0], count, PERIOD))
+    errors = pairs[:, 1] - pairs[:, 0]
+    words = words_at(pairs.max(axis=1), trace, word)
+    write_cycles(folder / "loop_cycles.csv", errors, words)
+
+    # hold window
+    start, end = hold_window(ref_after, SETTLE_CYCLES, HOLD_CYCLES)
+    clock = waves.window(waves.edges(time, data["clk_out"], level), start, end)
+    output_period = PERIOD / RATIO
+    tie = waves.tie(clock, output_period)
+    figures = {
+        "first_error_ps": errors[0] / PS,
+        "lock_error_ps": waves.lock_error(errors[SETTLE_CYCLES:SETTLE_CYCLES + HOLD_CYCLES]) / PS,
+        "tie_pp_ps": waves.tie_pp(tie) / PS,
+        "spur_dbc": waves.spur_dbc(clock, tie, PERIOD, output_period),
+        "power_mw": waves.mean_power(time, data["vpkg"], data["isupply"], start, end) * 1e3,
+    }
+    settled = settled_from(errors, LOCK_THRESHOLD)
+    if settled is None:
+        print(f"loop: the transistors are not within {LOCK_THRESHOLD / PS:.0f} ps by cycle {errors.size}",
+              file=sys.stderr)
+    else:
+        figures["settle_cycle"] = settled
+
+    # fine LSB from the bridge output to the DCO pin, both edges, after the release
+    delays = []
+    for rising in (True, False):
+        causes = waves.edges(time, data["code"], level, rising=rising)
+        effects = waves.edges(time, data["code_dco"], level, rising=rising)
+        causes = causes[(causes > released) & (causes < time[-1] - 1 * NS)]
+        if causes.size:
+            delays.append(follow_delays(causes, effects, 1 * NS))
+    if not delays:
+        raise SimulationError("the fine LSB never changed after the release")
+    figures["code_path_ps"] = float(np.mean(np.concatenate(delays))) / PS
+    figures["code_path_used_ps"] = (DAC_EDGE / 2 + DRIVER_DELAY) / PS
+    show(figures)
+
+    # model from the same start
+    vvp = run_loop.build(folder / "loop_tb.vvp")
+    cycles = run_loop.simulate(vvp, folder / "loop.params", plusargs, model_shift / PS, COMPARE_CYCLES)
+    model_errors = np.array([error for error, _, _ in cycles]) * PS
+    compared, modelled = align(errors, model_errors, COMPARE_CYCLES)
+    write_cycles(folder / "loop_cycles.csv", errors[:COMPARE_CYCLES], words, cycles)
+    figures = {"model_first_error_ps": model_errors[0] / PS,
+               "model_error_pct": waves.model_error(compared, modelled) * 100}
+    settled = settled_from(model_errors, LOCK_THRESHOLD)
+    if settled is not None:
+        figures["model_settle_cycle"] = settled
+    show(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, ValueError, run_loop.ModelError, loop_design.DesignError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

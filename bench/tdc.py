@@ -1,0 +1,504 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bench.ngspice import Corner, SimulationError, read_table, run  # noqa: E402
+
+PS = 1e-12
+NS = 1e-9
+
+DECK = "bench/tdc_loop.sp"
+COLUMNS = (["refin", "ref", "div", "hold", "start", "stop", "lead", "dco_clk"]
+           + [f"therm{k}" for k in range(8)] + ["tlead"] + [f"coarse{k}" for k in range(5)]
+           + [f"tap{k}" for k in range(9)] + ["i_refbuf", "i_pfd", "i_tdc"])
+THERM = [f"therm{k}" for k in range(8)]
+COARSE = [f"coarse{k}" for k in range(5)]
+OUTPUTS = THERM + ["tlead"] + COARSE
+TAPS = [f"tap{k}" for k in range(9)]
+
+REFERENCE = 20 * NS
+REF_HIGH = 2 * NS
+DCO = 1 / 600e6
+EDGE = 100 * PS
+DIV_HIGH = 1.5 * NS
+READ_AFTER = 1 * NS
+GUARD = 100 * PS
+CALIBRATION_SPAN = 600 * PS
+CALIBRATION_PERIOD = 10 * NS
+FINE_POINTS = [0.5, -12.5, 2.5, -0.5, 4.5, -3.5, 6.5, -5.5, 8.5, -7.5, 12.5, -1.5]
+COUNT_EDGE_FROM = 10
+LONG_WINDOWS = [-10.5, 21.5]
+TMAX = 1 * NS
+
+
+# waveform measurement
+
+def crossings(time, wave, level, rising):
+    """Times at which wave crosses level in one direction, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or wave.shape != time.shape or time.size < 2:
+        raise SimulationError("crossings: time and wave must be equal 1-d arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise SimulationError("crossings: the waveform holds a value that is not finite")
+    if not np.all(np.diff(time) > 0):
+        raise SimulationError("crossings: time does not increase")
+    below = wave < level
+    if rising:
+        index = np.flatnonzero(below[:-1] & ~below[1:])
+    else:
+        index = np.flatnonzero(~below[:-1] & below[1:])
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def nearest(edges, at, within):
+    """The edge closest to at; raises when none lies within the given distance."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0:
+        raise SimulationError(f"no edge near {at / NS:.3f} ns")
+    edge = edges[np.argmin(np.abs(edges - at))]
+    if abs(edge - at) > within:
+        raise SimulationError(f"no edge within {within / PS:.0f} ps of {at / NS:.3f} ns")
+    return float(edge)
+
+
+def first_after(edges, at, within):
+    edges = np.asarray(edges, dtype=float)
+    later = edges[(edges > at) & (edges <= at + within)]
+    if later.size == 0:
+        raise SimulationError(f"no edge within {within / NS:.2f} ns after {at / NS:.3f} ns")
+    return float(later[0])
+
+
+def tap_times(time, taps, launch, vdd, within=2 * NS):
+    """Crossing time of each tap for the edge launched at each time in launch.
+
+    Every tap rises when start's edge passes it. Returns an array of shape (launches, taps).
+    """
+    if len(taps) < 2:
+        raise SimulationError("tap_times: two taps at least")
+    rows = []
+    for at in launch:
+        row = []
+        previous = at
+        for wave in taps:
+            edge = first_after(crossings(time, wave, vdd / 2, True), previous, within)
+            row.append(edge)
+            previous = edge
+        rows.append(row)
+    return np.array(rows)
+
+
+def step_spread(times):
+    """Mean tap delay and its spread (standard deviation over mean) from tap crossing times."""
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 2 or times.shape[1] < 3 or times.shape[0] < 1:
+        raise SimulationError("step_spread: need tap times of shape (launches, 3 taps or more)")
+    delays = np.diff(times, axis=1)
+    if not np.all(delays > 0):
+        raise SimulationError("step_spread: a tap switched before the one ahead of it")
+    per_tap = delays.mean(axis=0)
+    mean = float(per_tap.mean())
+    return mean, float(per_tap.std(ddof=1) / mean)
+
+
+def level(value, vdd):
+    """Logic level of a sampled output: 1, 0, or None between 20% and 80% of the supply."""
+    if not math.isfinite(value):
+        raise SimulationError("level: sample is not finite")
+    if value > 0.8 * vdd:
+        return 1
+    if value < 0.2 * vdd:
+        return 0
+    return None
+
+
+def read_bits(time, waves, at, vdd):
+    return [level(float(np.interp(at, time, wave)), vdd) for wave in waves]
+
+
+def expected_code(delta, step, taps=8):
+    """Ones in the thermometer code and the sign, for delta = div edge less ref edge."""
+    if not (step > 0 and math.isfinite(delta)):
+        raise SimulationError("expected_code: step must be positive and delta finite")
+    return min(int(abs(delta) // step), taps), int(delta > 0)
+
+
+def count_inside(edges, first, last, guard):
+    """DCO edges strictly between first and last; an edge within guard of either end raises."""
+    edges = np.asarray(edges, dtype=float)
+    near = edges[(np.abs(edges - first) < guard) | (np.abs(edges - last) < guard)]
+    if near.size:
+        raise SimulationError(f"a DCO edge lies {min(abs(near[0] - first), abs(near[0] - last)) / PS:.0f} ps "
+                              "from an end of the window, so its count is not defined")
+    return int(np.count_nonzero((edges > first) & (edges < last)))
+
+
+def code_wrong(therm, lead, coarse, delta, step, count):
+    """True when a read code differs from what delta, the step and the DCO count call for."""
+    ones, sign = expected_code(delta, step, len(therm))
+    want = [1] * ones + [0] * (len(therm) - ones)
+    coarse_want = [(count >> bit) & 1 for bit in range(len(coarse))]
+    if count >= 1 << len(coarse):
+        raise SimulationError(f"count {count} does not fit {len(coarse)} bits")
+    return list(therm) != want or lead != sign or list(coarse) != coarse_want
+
+
+def settle_time(time, wave, start, end, vdd, band=0.1):
+    """Time after start at which wave last enters the band around the rail it holds at end.
+
+    An output that is not at a logic level at end never settled, so the whole span is returned.
+    """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if not (time[0] <= start < end <= time[-1]):
+        raise SimulationError("settle_time: span lies outside the waveform")
+    final = level(float(np.interp(end, time, wave)), vdd)
+    if final is None:
+        return end - start
+    error = np.abs(wave - final * vdd) - band * vdd
+    inside = (time >= start) & (time <= end)
+    outside = np.flatnonzero(inside & (error > 0))
+    if outside.size == 0:
+        return 0.0
+    index = outside[-1]
+    if index + 1 >= time.size:
+        return end - start
+    fraction = error[index] / (error[index] - error[index + 1])
+    return float(time[index] + fraction * (time[index + 1] - time[index]) - start)
+
+
+def pulse_widths(time, wave, vdd, start=None):
+    """Widths of the high pulses that rise after start."""
+    rises = crossings(time, wave, vdd / 2, True)
+    falls = crossings(time, wave, vdd / 2, False)
+    if start is not None:
+        rises = rises[rises > start]
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    return np.array(widths)
+
+
+def mean_power(time, current, vdd, first, last):
+    """Mean power drawn from a supply over [first, last]; ngspice gives source current as negative."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if not (time[0] <= first < last <= time[-1]):
+        raise SimulationError("mean_power: span lies outside the waveform")
+    inside = (time > first) & (time < last)
+    grid = np.concatenate(([first], time[inside], [last]))
+    values = np.interp(grid, time, current)
+    return float(-vdd * np.trapezoid(values, grid) / (last - first))
+
+
+# stimulus
+
+def pulses(edges, vdd, edge=EDGE):
+    """PWL points for rising edges at the given (time, high time) pairs, crossing half swing at time."""
+    points = [(0.0, 0.0)]
+    for at, high in sorted(edges):
+        for point in ((at - edge / 2, 0.0), (at + edge / 2, vdd), (at + high - edge / 2, vdd),
+                      (at + high + edge / 2, 0.0)):
+            if point[0] <= points[-1][0]:
+                raise SimulationError(f"pulses: edges at {at / NS:.3f} ns overlap the one before")
+            points.append(point)
+    return points
+
+
+def marks(spans):
+    """Time-step marks: every spacing within each (first, last, spacing) span, merged."""
+    times = np.concatenate([np.arange(first, last, spacing) for first, last, spacing in spans]) if spans else []
+    times = np.sort(np.asarray(times))
+    kept = []
+    for at in times:
+        if at > 0 and (not kept or at - kept[-1] > 5 * PS):
+            kept.append(at)
+    return kept
+
+
+def pwl(name, node, points):
+    body = " ".join(f"{at:.6e} {value:.4g}" for at, value in points)
+    return f"{name} {node} 0 pwl({body})\n"
+
+
+class Plan:
+    """Source edges, DCO runs and window predictions of one simulation."""
+
+    def __init__(self, vdd, delays):
+        self.vdd = vdd
+        self.delays = delays
+        self.ref = []
+        self.div = []
+        self.dco = []
+        self.hold_fall = None
+        self.windows = []
+        self.spans = []
+        self.end = 0.0
+
+    def reference(self, at, high=REF_HIGH):
+        self.ref.append((at, high))
+        self.spans.append((at - 0.05 * NS, at + 0.35 * NS, 80 * PS))
+        self.end = max(self.end, at + high + 1 * NS)
+
+    def divided(self, at):
+        self.div.append((at, DIV_HIGH))
+        self.spans.append((at - 0.05 * NS, at + 0.2 * NS, 80 * PS))
+
+    def window(self, ref_at, delta, fine):
+        """A ref edge at ref_at and a div edge delta later at the PFD pins; returns the window.
+
+        Short steps cover each pin edge until the line and the sampling flops have settled,
+        coarser ones the reset and the load of the output latches.
+        """
+        d = self.delays
+        ref_pin = ref_at + d["ref"]
+        div_pin = ref_pin + delta
+        self.divided(div_pin - d["div"])
+        first, last = min(ref_pin, div_pin), max(ref_pin, div_pin)
+        start = first + d["start"]
+        stop = last + d["stop"]
+        if stop - start < 1 * NS:
+            self.spans.append((first - 0.05 * NS, stop + 0.25 * NS, fine))
+        else:
+            self.spans.append((first - 0.05 * NS, start + 0.45 * NS, fine))
+            self.spans.append((last - 0.05 * NS, stop + 0.25 * NS, fine))
+        self.spans.append((stop + 0.25 * NS, stop + 0.9 * NS, 160 * PS))
+        window = {"ref": ref_pin, "div": div_pin, "ref_source": ref_at, "div_source": div_pin - d["div"],
+                  "delta": delta, "start": start, "stop": stop}
+        self.windows.append(window)
+        self.end = max(self.end, stop + 3 * NS)
+        return window
+
+    def clock(self, first_edge, start, stop, before=1, after=1, marked=True):
+        """A DCO run with a rising edge at first_edge at the pin, covering the window with margin.
+
+        An earlier run that reaches into this one is cut short, so the source changes phase once.
+        """
+        first = first_edge - math.ceil((first_edge - start) / DCO + before) * DCO
+        edges = np.arange(first, stop + after * DCO, DCO) - self.delays["dco"]
+        self.dco = [at for at in self.dco if at < edges[0] - DCO / 2 - 2 * EDGE]
+        self.dco += list(edges)
+        self.end = max(self.end, edges[-1] + 2 * DCO)
+        if marked:
+            for at in edges + self.delays["dco"]:
+                if start - 0.2 * NS < at < stop + 0.2 * NS:
+                    self.spans.append((at - 0.05 * NS, at + 0.3 * NS, 80 * PS))
+
+    def write(self, folder):
+        hold = [(0.0, self.vdd)]
+        if self.hold_fall is not None:
+            hold += [(self.hold_fall - EDGE / 2, self.vdd), (self.hold_fall + EDGE / 2, 0.0)]
+        step_marks = marks(self.spans)
+        dco = pulses([(at, DCO / 2) for at in self.dco], self.vdd) if self.dco else [(0.0, 0.0)]
+        text = "* sources written by tdc.py\n"
+        text += pwl("vrefin", "refin_source", pulses(self.ref, self.vdd))
+        text += pwl("vdiv", "div_source", pulses(self.div, self.vdd))
+        text += pwl("vhold", "hold_source", hold)
+        text += pwl("vdco", "dco_source", dco)
+        text += "* The device models give ngspice no truncation error, so the corners of vmark force\n"
+        text += "* short steps around the edges. vmark drives nothing but its resistor.\n"
+        text += pwl("vmark", "mark", [(at, 1e-3 * (index % 2)) for index, at in enumerate(step_marks)])
+        text += "rmark mark 0 1meg\n"
+        (Path(folder) / "stimulus.spice").write_text(text)
+        return {"tstop": f"{self.end:.6e}", "tmax": f"{TMAX:.3e}"}
+
+
+def hold_and_release(plan, stale):
+    """Hold high over the first ref edges and released after the last of them.
+
+    With stale, hold covers two ref edges and a div edge between them. The ref edge after the
+    release restarts the DCO and the divider and must not reach the PFD, so the first pairing
+    is the ref edge after that one. Returns the time of the first pairing's ref edge.
+    """
+    first = 1 * NS
+    held = 2 if stale else 1
+    for index in range(held + 1):
+        plan.reference(first + index * CALIBRATION_PERIOD)
+    if stale:
+        plan.divided(first + 2 * NS)
+    plan.hold_fall = first + (held - 1) * CALIBRATION_PERIOD + 0.6 * NS
+    return first + (held + 1) * CALIBRATION_PERIOD
+
+
+def covers(data, tstop, log):
+    if data["time"][-1] < tstop * 0.999:
+        raise SimulationError(f"{log}: the waveforms end at {data['time'][-1] / NS:.2f} ns, "
+                              f"not at {tstop / NS:.2f} ns")
+
+
+def simulate(folder, plan, log):
+    params = plan.write(folder)
+    run(DECK, folder, params, log=log)
+    data = read_table(Path(folder) / "waves.txt", COLUMNS)
+    covers(data, float(params["tstop"]), log)
+    return data
+
+
+# runs
+
+NOMINAL_DELAYS = {"ref": 250 * PS, "div": 70 * PS, "start": 80 * PS, "stop": 80 * PS, "dco": 60 * PS}
+
+
+def calibrate(folder, vdd, short=False):
+    """Windows longer than the line: the step, its spread, the path delays and the reset pulse.
+
+    The mismatch runs take one window, the others one of each sign.
+    """
+    plan = Plan(vdd, NOMINAL_DELAYS)
+    at = hold_and_release(plan, stale=False)
+    spans = [CALIBRATION_SPAN] if short else [CALIBRATION_SPAN, -CALIBRATION_SPAN]
+    for delta in spans:
+        plan.reference(at)
+        plan.window(at, delta, 30 * PS)
+        at += CALIBRATION_PERIOD
+    plan.clock(at, at, at, before=0, after=0.5)
+    data = simulate(folder, plan, "tdc_calibrate.log")
+
+    time = data["time"]
+    edges = {name: crossings(time, data[name], vdd / 2, True) for name in ("ref", "div", "start", "stop", "dco_clk")}
+    delays = {"ref": [], "div": [], "start": [], "stop": []}
+    launches = []
+    for window in plan.windows:
+        ref_pin = nearest(edges["ref"], window["ref"], 0.4 * NS)
+        div_pin = nearest(edges["div"], window["div"], 0.4 * NS)
+        delays["ref"].append(ref_pin - window["ref_source"])
+        delays["div"].append(div_pin - window["div_source"])
+        start = first_after(edges["start"], min(ref_pin, div_pin), 0.6 * NS)
+        stop = first_after(edges["stop"], max(ref_pin, div_pin), 0.6 * NS)
+        delays["start"].append(start - min(ref_pin, div_pin))
+        delays["stop"].append(stop - max(ref_pin, div_pin))
+        launches.append(start)
+    dco_delay = [nearest(edges["dco_clk"], at, 0.3 * NS) - at for at in plan.dco]
+
+    times = tap_times(time, [data[name] for name in TAPS], launches, vdd)
+    step, spread = step_spread(times)
+    widths = pulse_widths(time, data["stop"], vdd)
+    if widths.size != len(plan.windows):
+        raise SimulationError(f"calibration: {widths.size} stop pulses for {len(plan.windows)} windows")
+    found = {name: float(np.mean(values)) for name, values in delays.items()}
+    found["dco"] = float(np.mean(dco_delay))
+    return {"step": step, "spread": spread, "delays": found, "widths": widths, "data": data, "plan": plan}
+
+
+def sweep_plan(vdd, step, delays):
+    """The hold test, transfer points at the centre of codes of both signs, and two windows of many DCO periods.
+
+    The windows of COUNT_EDGE_FROM steps or more hold one DCO edge in their middle; the first keeps
+    the DCO running for a whole reference period to read the power.
+    """
+    plan = Plan(vdd, delays)
+    at = hold_and_release(plan, stale=True)
+    first_pairing = at
+    power_span = None
+    for index, steps in enumerate(FINE_POINTS):
+        plan.reference(at)
+        window = plan.window(at, steps * step, 40 * PS)
+        middle = (window["start"] + window["stop"]) / 2
+        if index == 0:
+            plan.clock(middle + DCO / 2, window["start"], window["stop"], after=int(REFERENCE / DCO), marked=False)
+            power_span = (at - 1 * NS, at + REFERENCE - 1 * NS)
+        elif abs(steps) >= COUNT_EDGE_FROM:
+            plan.clock(middle, window["start"], window["stop"])
+        at += REFERENCE
+    for periods in LONG_WINDOWS:
+        plan.reference(at)
+        window = plan.window(at, periods * DCO, 40 * PS)
+        plan.clock(window["start"] + 0.75 * DCO, window["start"], window["stop"], marked=False)
+        at += REFERENCE * (1 + math.floor(max(periods, 0) * DCO / REFERENCE))
+    return plan, power_span, first_pairing
+
+
+def check_windows(data, plan, step, vdd):
+    """Reads every window of a run; returns the wrong points and the settle times."""
+    time = data["time"]
+    edges = {name: crossings(time, data[name], vdd / 2, True) for name in ("ref", "div", "start", "stop", "dco_clk")}
+    wrong = []
+    settles = []
+    results = []
+    starts = [window["start"] for window in plan.windows] + [time[-1]]
+    for window, next_start in zip(plan.windows, starts[1:]):
+        ref_pin = nearest(edges["ref"], window["ref"], 0.3 * NS)
+        div_pin = nearest(edges["div"], window["div"], 0.3 * NS)
+        start = nearest(edges["start"], window["start"], 0.3 * NS)
+        stop = nearest(edges["stop"], window["stop"], 0.3 * NS)
+        delta = div_pin - ref_pin
+        count = count_inside(edges["dco_clk"], start, stop, GUARD)
+        at = stop + READ_AFTER
+        therm = read_bits(time, [data[name] for name in THERM], at, vdd)
+        lead = level(float(np.interp(at, time, data["tlead"])), vdd)
+        coarse = read_bits(time, [data[name] for name in COARSE], at, vdd)
+        bad = code_wrong(therm, lead, coarse, delta, step, count)
+        results.append((delta, therm, lead, coarse, count, bad))
+        if bad:
+            wrong.append(window)
+        end = min(next_start, time[-1]) - 0.2 * NS
+        settles.append(max(settle_time(time, data[name], stop, end, vdd) for name in OUTPUTS))
+    return wrong, settles, results
+
+
+def hold_starts(data, first_pairing, vdd):
+    """Start pulses before the first pairing: edges during hold or at the releasing ref edge."""
+    starts = crossings(data["time"], data["start"], vdd / 2, True)
+    return int(np.count_nonzero(starts < first_pairing - 0.2 * NS))
+
+
+def step(corner):
+    """Mean tap delay in seconds at this corner, from the calibration run alone."""
+    folder = Path(corner.folder) / "tdc_step"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "kit.spice").write_text(f".include {corner.header}\n.include {corner.netlist}\n")
+    return calibrate(folder, corner.vdd, short=True)["step"]
+
+
+def main():
+    corner = Corner()
+    corner.kit()
+    folder = corner.folder
+    vdd = corner.vdd
+    short = bool(corner.seed)
+
+    calibration = calibrate(folder, vdd, short)
+    step_size = calibration["step"]
+    widths = list(calibration["widths"])
+    figures = {"step_ps": step_size / PS, "tap_sigma_pct": 100 * calibration["spread"]}
+    wrong, settles, _ = check_windows(calibration["data"], calibration["plan"], step_size, vdd)
+    errors = len(wrong)
+    if not short:
+        plan, power_span, first_pairing = sweep_plan(vdd, step_size, calibration["delays"])
+        data = simulate(folder, plan, "tdc_sweep.log")
+        figures["hold_errors"] = hold_starts(data, first_pairing, vdd)
+        wrong, sweep_settles, results = check_windows(data, plan, step_size, vdd)
+        errors += len(wrong)
+        settles += sweep_settles
+        widths += list(pulse_widths(data["time"], data["stop"], vdd))
+        figures["points"] = len(results)
+        for index, (delta, therm, lead, coarse, count, bad) in enumerate(results):
+            print(f"# point {index}: delta {delta / PS:8.1f} ps, therm {''.join(str(bit) for bit in therm)}, "
+                  f"tlead {lead}, coarse {''.join(str(bit) for bit in reversed(coarse))} "
+                  f"for {count} edges{', wrong' if bad else ''}")
+        for name, current in (("refbuf_uw", "i_refbuf"), ("pfd_uw", "i_pfd"), ("tdc_uw", "i_tdc")):
+            figures[name] = mean_power(data["time"], data[current], vdd, *power_span) / 1e-6
+
+    figures["code_errors"] = errors
+    figures["settle_ns"] = max(settles) / NS
+    figures["reset_ps"] = min(widths) / PS
+    figures["reset_max_ps"] = max(widths) / PS
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except SimulationError as error:
+        print(f"tdc bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,230 @@
+import csv
+import math
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from bench import holdrelease, loop
+from bench.ngspice import SimulationError
+
+NS = 1e-9
+PS = 1e-12
+
+POINT = {"stages": 5, "rings": 6, "f0": 523.2e6, "kd": 0.6e6, "word": 2048}
+TIMING = {"latency": 20.35 * NS, "first_dco": 200 * PS, "div_delay": 150 * PS, "retime_delay": 60 * PS}
+
+TRACE_TEXT = """\
+Initial Transient Solution
+ Reference value :  3.00126e-08loop_logic 53066 preset=1 therm=00001111 tlead=1 coarse=0 word=2048 fine=128
+loop_logic 73066 preset=0 therm=00001111 tlead=1 coarse=0 word=2069 fine=129
+loop_logic 93066 preset=0 therm=11111111 tlead=0 coarse=0 word=2007 fine=126
+No. of Data Rows : 15195
+"""
+
+
+class ModelParams(unittest.TestCase):
+    def test_fitted_values(self):
+        params = loop.model_params(POINT, 30 * PS, TIMING)
+        self.assertAlmostEqual(params["start_delay_ps"], 200.0, places=6)
+        self.assertAlmostEqual(params["div_delay_ps"], 150.0, places=6)
+        self.assertAlmostEqual(params["retime_delay_ps"], 60.0, places=6)
+        self.assertAlmostEqual(params["step_ps"], 30.0, places=9)
+        self.assertAlmostEqual(params["ref_mhz"], 50.0, places=9)
+        self.assertAlmostEqual(params["target_mhz"], 600.0, places=9)
+        self.assertEqual(params["dco"], {(5, 6): (523.2, 0.6)})
+
+    def test_model_latency(self):
+        # 12 periods at 523.2 + 0.6 * 128 = 600 MHz are 20 ns, plus the start and divider delays
+        params = loop.model_params(POINT, 30 * PS, TIMING)
+        self.assertAlmostEqual(loop.model_latency(params, 2048) / PS, 20350.0, places=3)
+        # the preset drives the integer code, so a fraction of an LSB does not move it
+        self.assertAlmostEqual(loop.model_latency(params, 2048 + 15) / PS, 20350.0, places=3)
+        self.assertLess(loop.model_latency(params, 2048 + 16), loop.model_latency(params, 2048))
+
+
+class LogicModel(unittest.TestCase):
+    def test_model_line(self):
+        text = loop.logic_model({"fine": 2048, "rings": 6}, delay=200 * PS)
+        self.assertTrue(text.startswith('.model logic d_cosim simulation="ivlng" delay=200p\n'))
+        self.assertIn('sim_args=["loop_logic.vvp" "+fine=2048" "+rings=6" "+trace=1"]', text)
+
+
+class Trace(unittest.TestCase):
+    def test_parse(self):
+        entries = loop.parse_trace(TRACE_TEXT)
+        self.assertEqual([word for _, _, word in entries], [2048, 2069, 2007])
+        self.assertEqual([preset for _, preset, _ in entries], [1, 0, 0])
+        self.assertAlmostEqual(entries[1][0] / NS, 73.066, places=9)
+
+    def test_garbled(self):
+        cases = {
+            "empty": "",
+            "unknown word": TRACE_TEXT.replace("word=2069", "word=x"),
+            "cut line": TRACE_TEXT.replace(" word=2007 fine=126", ""),
+            "out of order": TRACE_TEXT.replace("loop_logic 93066", "loop_logic 63066"),
+        }
+        for name, text in cases.items():
+            with self.subTest(name), self.assertRaises(SimulationError):
+                loop.parse_trace(text)
+
+    def test_words_at(self):
+        trace = loop.parse_trace(TRACE_TEXT)
+        times = np.array([33.0, 53.066, 60.0, 80.0, 100.0]) * NS
+        self.assertEqual(loop.words_at(times, trace, 2048), [2048, 2048, 2048, 2069, 2007])
+
+    def test_words_at_preset_is_used(self):
+        trace = [(70 * NS, 0, 2100)]
+        self.assertEqual(loop.words_at([50 * NS, 90 * NS], trace, 1999), [1999, 2100])
+
+    def test_words_at_bad_input(self):
+        trace = loop.parse_trace(TRACE_TEXT)
+        with self.assertRaises(ValueError):
+            loop.words_at([80 * NS, 60 * NS], trace, 2048)
+        with self.assertRaises(ValueError):
+            loop.words_at([80 * NS], [], 2048)
+
+
+class HoldWindow(unittest.TestCase):
+    REF = 65 * NS + 20 * NS * np.arange(41)
+
+    def test_window(self):
+        start, stop = loop.hold_window(self.REF, 8, 32)
+        self.assertAlmostEqual(start / NS, 65 + 160, places=9)
+        self.assertAlmostEqual(stop / NS, 65 + 800, places=9)
+        start, stop = loop.hold_window(self.REF, 0, 4)
+        self.assertAlmostEqual(start / NS, 65, places=9)
+        self.assertAlmostEqual(stop / NS, 145, places=9)
+
+    def test_short_or_bad(self):
+        with self.assertRaises(ValueError):
+            loop.hold_window(self.REF[:40], 8, 32)
+        for settle, length in ((-1, 32), (8, 0), (8.5, 32), (True, 32)):
+            with self.subTest(settle=settle, length=length), self.assertRaises(ValueError):
+                loop.hold_window(self.REF, settle, length)
+        with self.assertRaises(ValueError):
+            loop.hold_window(self.REF[::-1], 8, 32)
+
+
+class Align(unittest.TestCase):
+    def test_first_cycles(self):
+        transistors, model = loop.align(np.arange(41.0), np.arange(40.0) * 2, 40)
+        self.assertEqual(transistors.size, 40)
+        self.assertEqual(model[-1], 78.0)
+        self.assertEqual(transistors[0], 0.0)
+
+    def test_short_or_bad(self):
+        with self.assertRaises(ValueError):
+            loop.align(np.arange(41.0), np.arange(39.0), 40)
+        with self.assertRaises(ValueError):
+            loop.align(np.arange(39.0), np.arange(41.0), 40)
+        with self.assertRaises(ValueError):
+            loop.align([1.0, math.nan], [1.0, 2.0], 2)
+        with self.assertRaises(ValueError):
+            loop.align([1.0, 2.0], [1.0, 2.0], 0)
+
+
+class Settled(unittest.TestCase):
+    def test_known(self):
+        self.assertEqual(loop.settled_from(np.array([300, 200, 100, 160, 50, 20]) * PS, 150 * PS), 5)
+        self.assertEqual(loop.settled_from(np.array([300, -200, -100, -160, -50, 20]) * PS, 150 * PS), 5)
+        self.assertEqual(loop.settled_from(np.array([10, -20, 30]) * PS, 150 * PS), 1)
+        self.assertEqual(loop.settled_from(np.array([20, 160, 10]) * PS, 150 * PS), 3)
+
+    def test_not_settled(self):
+        self.assertIsNone(loop.settled_from(np.array([100, 50, 151]) * PS, 150 * PS))
+        self.assertIsNone(loop.settled_from(np.array([100, 50, -151]) * PS, 150 * PS))
+        with self.assertRaises(ValueError):
+            loop.settled_from([], 150 * PS)
+
+
+def pulses(time, spans, vdd=1.2):
+    """A waveform high over each (rise, fall) span, with 20 ps ramps."""
+    volts = np.zeros(time.size)
+    for rise, fall in spans:
+        volts = np.maximum(volts, np.clip(np.minimum(time - rise, fall - time) / (20 * PS) + 0.5, 0, 1))
+    return vdd * volts
+
+
+class HoldRelease(unittest.TestCase):
+    STEP = 30 * PS
+
+    def release(self, error, stray_start=None, sign_wrong=False):
+        """Hold high to 40 ns, release at 50 ns, then ten pairings with the divided edge late by error."""
+        time = np.arange(0, 265 * NS, 5 * PS)
+        ref = [(10 * NS + k * 20 * NS, 20 * NS + k * 20 * NS) for k in range(13)]
+        div = [(70 * NS + k * 20 * NS + error, 71.5 * NS + k * 20 * NS + error) for k in range(10)]
+        first = [min(r, d) for (r, _), (d, _) in zip(ref[3:], div)]
+        last = [max(r, d) for (r, _), (d, _) in zip(ref[3:], div)]
+        starts = [(t + 80 * PS, t + 300 * PS) for t in first]
+        if stray_start is not None:
+            starts.append((stray_start, stray_start + 200 * PS))
+        stops = [(t + 80 * PS, t + 250 * PS) for t in last]
+        count = min(8, int(abs(error) // self.STEP))
+        late = int(error > 0) ^ int(sign_wrong)
+        data = {"time": time, "ref": pulses(time, ref), "div": pulses(time, div),
+                "hold": pulses(time, [(-1 * NS, 40 * NS)]),
+                "start": pulses(time, sorted(starts)), "stop": pulses(time, stops),
+                "tlead": pulses(time, [(last[0] + 400 * PS, 300 * NS)] if late else [])}
+        for tap in range(8):
+            data[f"therm{tap}"] = pulses(time, [(last[0] + 400 * PS, 300 * NS)] if tap < count else [])
+        return data
+
+    def test_clean_release_both_signs(self):
+        for error in (130 * PS, -130 * PS):
+            with self.subTest(error=error):
+                failures, first = holdrelease.judge(self.release(error), 1.2, self.STEP)
+                self.assertEqual(failures, [])
+                self.assertAlmostEqual(first / PS, error / PS, delta=1.0)
+
+    def test_faults_are_counted(self):
+        failures, _ = holdrelease.judge(self.release(130 * PS, stray_start=30 * NS), 1.2, self.STEP)
+        self.assertEqual(len(failures), 1)
+        self.assertIn("while hold is high", failures[0])
+        failures, _ = holdrelease.judge(self.release(130 * PS, sign_wrong=True), 1.2, self.STEP)
+        self.assertEqual(len(failures), 10)
+
+    def test_hold_must_fall_once(self):
+        data = self.release(130 * PS)
+        data["hold"] = np.full(data["time"].size, 1.2)
+        with self.assertRaises(SimulationError):
+            holdrelease.judge(data, 1.2, self.STEP)
+
+
+class FollowDelays(unittest.TestCase):
+    def test_known(self):
+        causes = np.array([10, 30, 50]) * NS
+        effects = np.array([5, 10.1, 30.25, 50.05, 60]) * NS
+        np.testing.assert_allclose(loop.follow_delays(causes, effects, 1 * NS) / PS, [100, 250, 50], atol=1e-6)
+
+    def test_missing_or_late(self):
+        causes = np.array([10, 30]) * NS
+        with self.assertRaises(ValueError):
+            loop.follow_delays(causes, np.array([10.1]) * NS, 1 * NS)
+        with self.assertRaises(ValueError):
+            loop.follow_delays(causes, np.array([10.1, 32]) * NS, 1 * NS)
+        with self.assertRaises(ValueError):
+            loop.follow_delays(causes, np.array([10.1, math.nan]) * NS, 1 * NS)
+
+
+class Cycles(unittest.TestCase):
+    def read(self, model=None):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "cycles.csv"
+            loop.write_cycles(path, np.array([300.0, -20.5]) * PS, [2048, 2069], model)
+            with open(path, newline="") as handle:
+                return list(csv.reader(handle))
+
+    def test_both_runs(self):
+        rows = self.read([(299.99, 2048), (-15.0, 2070)])
+        self.assertEqual(rows[0], ["cycle", "transistor_ps", "model_ps", "transistor_word", "model_word"])
+        self.assertEqual(rows[1], ["1", "300.000", "299.990", "2048", "2048"])
+        self.assertEqual(rows[2], ["2", "-20.500", "-15.000", "2069", "2070"])
+
+    def test_transistors_alone(self):
+        self.assertEqual(self.read()[2], ["2", "-20.500", "", "2069", ""])
+
+
+if __name__ == "__main__":
+    unittest.main()

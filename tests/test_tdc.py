@@ -1,0 +1,293 @@
+import math
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from bench import tdc
+from bench.ngspice import SimulationError, read_table
+
+PS = 1e-12
+NS = 1e-9
+VDD = 1.2
+
+
+def ramp_wave(time, edges, rise=40 * PS, vdd=VDD, start_high=False):
+    """A logic wave that toggles at each edge with a linear ramp centred on it."""
+    level = vdd if start_high else 0.0
+    wave = np.full_like(time, level)
+    for at in edges:
+        target = 0.0 if level else vdd
+        fraction = np.clip((time - at) / rise + 0.5, 0.0, 1.0)
+        wave = np.where(time >= at - rise / 2, level + (target - level) * fraction, wave)
+        level = target
+    return wave
+
+
+def pulse_wave(time, pulses, rise=40 * PS, vdd=VDD):
+    edges = []
+    for first, width in pulses:
+        edges += [first, first + width]
+    return ramp_wave(time, edges, rise, vdd)
+
+
+class Crossings(unittest.TestCase):
+    def test_ramp_crossing_is_interpolated(self):
+        time = np.linspace(0, 1 * NS, 11)
+        wave = np.linspace(0, VDD, 11)
+        self.assertAlmostEqual(tdc.crossings(time, wave, VDD / 2, True)[0], 0.5 * NS, delta=1e-15)
+        self.assertEqual(tdc.crossings(time, wave, VDD / 2, False).size, 0)
+
+    def test_direction_is_kept(self):
+        time = np.linspace(0, 4 * NS, 4001)
+        wave = ramp_wave(time, [1 * NS, 3 * NS])
+        self.assertAlmostEqual(tdc.crossings(time, wave, VDD / 2, True)[0], 1 * NS, delta=0.5 * PS)
+        self.assertAlmostEqual(tdc.crossings(time, wave, VDD / 2, False)[0], 3 * NS, delta=0.5 * PS)
+
+    def test_garbled_wave_fails(self):
+        time = np.linspace(0, 1 * NS, 11)
+        wave = np.linspace(0, VDD, 11)
+        wave[4] = np.nan
+        with self.assertRaises(SimulationError):
+            tdc.crossings(time, wave, VDD / 2, True)
+        with self.assertRaises(SimulationError):
+            tdc.crossings(time[::-1], wave, VDD / 2, True)
+        with self.assertRaises(SimulationError):
+            tdc.crossings(time[:5], wave, VDD / 2, True)
+
+
+class Taps(unittest.TestCase):
+    def line(self, delays, launch=1 * NS):
+        time = np.arange(0, 3 * NS, 1 * PS)
+        taps, at = [], launch + 100 * PS
+        for delay in [0.0] + list(delays):
+            at += delay
+            taps.append(ramp_wave(time, [at, at + 1.5 * NS]))
+        return time, taps
+
+    def test_known_step(self):
+        time, taps = self.line([30 * PS] * 8)
+        times = tdc.tap_times(time, taps, [1 * NS], VDD)
+        step, spread = tdc.step_spread(times)
+        self.assertAlmostEqual(step, 30 * PS, delta=0.05 * PS)
+        self.assertLess(spread, 1e-3)
+
+    def test_twice_the_step_reads_twice(self):
+        time, taps = self.line([60 * PS] * 8)
+        step, _ = tdc.step_spread(tdc.tap_times(time, taps, [1 * NS], VDD))
+        self.assertAlmostEqual(step, 60 * PS, delta=0.05 * PS)
+
+    def test_spread_of_unequal_taps_in_both_orders(self):
+        delays = [26, 34, 30, 30, 30, 30, 30, 30]
+        want = np.std(delays, ddof=1) / np.mean(delays)
+        for order in (delays, delays[::-1]):
+            time, taps = self.line([d * PS for d in order])
+            _, spread = tdc.step_spread(tdc.tap_times(time, taps, [1 * NS], VDD))
+            self.assertAlmostEqual(spread, want, delta=0.002)
+
+    def test_tap_that_never_switches_fails(self):
+        time, taps = self.line([30 * PS] * 8)
+        taps[5] = np.zeros_like(time)
+        with self.assertRaises(SimulationError):
+            tdc.tap_times(time, taps, [1 * NS], VDD)
+
+    def test_taps_out_of_order_fail(self):
+        with self.assertRaises(SimulationError):
+            tdc.step_spread(np.array([[0, 30, 20, 60, 90]]) * PS)
+
+
+class Codes(unittest.TestCase):
+    def test_expected_code_both_signs(self):
+        self.assertEqual(tdc.expected_code(95 * PS, 30 * PS), (3, 1))
+        self.assertEqual(tdc.expected_code(-95 * PS, 30 * PS), (3, 0))
+        self.assertEqual(tdc.expected_code(15 * PS, 30 * PS), (0, 1))
+        self.assertEqual(tdc.expected_code(-15 * PS, 30 * PS), (0, 0))
+
+    def test_expected_code_catches_a_factor_of_two(self):
+        self.assertEqual(tdc.expected_code(135 * PS, 30 * PS)[0], 4)
+        self.assertEqual(tdc.expected_code(135 * PS, 60 * PS)[0], 2)
+
+    def test_expected_code_saturates(self):
+        self.assertEqual(tdc.expected_code(375 * PS, 30 * PS), (8, 1))
+        self.assertEqual(tdc.expected_code(-3 * NS, 30 * PS), (8, 0))
+
+    def test_code_check(self):
+        good = [1, 1, 1, 0, 0, 0, 0, 0]
+        self.assertFalse(tdc.code_wrong(good, 1, [1, 0, 1, 0, 0], 95 * PS, 30 * PS, 5))
+        self.assertTrue(tdc.code_wrong(good, 0, [1, 0, 1, 0, 0], 95 * PS, 30 * PS, 5))
+        self.assertTrue(tdc.code_wrong([1, 1, 0, 1, 0, 0, 0, 0], 1, [1, 0, 1, 0, 0], 95 * PS, 30 * PS, 5))
+        self.assertTrue(tdc.code_wrong(good, 1, [0, 1, 1, 0, 0], 95 * PS, 30 * PS, 5))
+        self.assertTrue(tdc.code_wrong(good, 1, [1, 0, 1, 0, 0], 95 * PS, 30 * PS, 6))
+        self.assertTrue(tdc.code_wrong([1, 1, None, 0, 0, 0, 0, 0], 1, [1, 0, 1, 0, 0], 95 * PS, 30 * PS, 5))
+        self.assertTrue(tdc.code_wrong(good, None, [1, 0, 1, 0, 0], 95 * PS, 30 * PS, 5))
+
+    def test_count_too_large_fails(self):
+        with self.assertRaises(SimulationError):
+            tdc.code_wrong([0] * 8, 1, [1] * 5, 15 * PS, 30 * PS, 32)
+
+    def test_levels(self):
+        self.assertEqual(tdc.level(1.1, VDD), 1)
+        self.assertEqual(tdc.level(0.1, VDD), 0)
+        self.assertIsNone(tdc.level(0.6, VDD))
+        with self.assertRaises(SimulationError):
+            tdc.level(float("nan"), VDD)
+
+
+class Count(unittest.TestCase):
+    def test_edges_inside(self):
+        edges = np.arange(10) * 1.6667 * NS
+        self.assertEqual(tdc.count_inside(edges, 0.5 * NS, 9.0 * NS, 100 * PS), 5)
+        self.assertEqual(tdc.count_inside(edges, 2.0 * NS, 2.5 * NS, 100 * PS), 0)
+
+    def test_edge_at_an_end_fails(self):
+        edges = np.arange(10) * 1.6667 * NS
+        with self.assertRaises(SimulationError):
+            tdc.count_inside(edges, 1.62 * NS, 4.0 * NS, 100 * PS)
+        with self.assertRaises(SimulationError):
+            tdc.count_inside(edges, 0.5 * NS, 3.38 * NS, 100 * PS)
+
+
+class Settle(unittest.TestCase):
+    def test_known_settle(self):
+        time = np.arange(0, 4 * NS, 1 * PS)
+        wave = ramp_wave(time, [1.3 * NS], rise=100 * PS)
+        # band edge at 10% of the supply: the ramp reaches 90% 40 ps after its centre
+        self.assertAlmostEqual(tdc.settle_time(time, wave, 1 * NS, 3 * NS, VDD), 340 * PS, delta=1 * PS)
+
+    def test_glitch_counts(self):
+        time = np.arange(0, 4 * NS, 1 * PS)
+        wave = ramp_wave(time, [1.2 * NS, 1.6 * NS], rise=40 * PS)
+        self.assertAlmostEqual(tdc.settle_time(time, wave, 1 * NS, 3 * NS, VDD), 616 * PS, delta=1 * PS)
+
+    def test_quiet_output(self):
+        time = np.arange(0, 4 * NS, 1 * PS)
+        self.assertEqual(tdc.settle_time(time, np.full_like(time, VDD), 1 * NS, 3 * NS, VDD), 0.0)
+
+    def test_output_left_between_rails(self):
+        time = np.arange(0, 4 * NS, 1 * PS)
+        wave = np.full_like(time, 0.5 * VDD)
+        self.assertAlmostEqual(tdc.settle_time(time, wave, 1 * NS, 3 * NS, VDD), 2 * NS)
+
+    def test_span_outside_the_wave_fails(self):
+        time = np.arange(0, 4 * NS, 1 * PS)
+        with self.assertRaises(SimulationError):
+            tdc.settle_time(time, np.zeros_like(time), 1 * NS, 5 * NS, VDD)
+
+
+class Pulses(unittest.TestCase):
+    def test_widths_in_both_orders(self):
+        time = np.arange(0, 10 * NS, 1 * PS)
+        for widths in ([150, 280], [280, 150]):
+            wave = pulse_wave(time, [(2 * NS, widths[0] * PS), (6 * NS, widths[1] * PS)])
+            found = tdc.pulse_widths(time, wave, VDD)
+            self.assertEqual(found.size, 2)
+            self.assertAlmostEqual(found.min(), 150 * PS, delta=0.5 * PS)
+            self.assertAlmostEqual(found.max(), 280 * PS, delta=0.5 * PS)
+
+    def test_power_of_a_known_current(self):
+        time = np.linspace(0, 10 * NS, 101)
+        current = np.full_like(time, -10e-6)
+        self.assertAlmostEqual(tdc.mean_power(time, current, VDD, 2 * NS, 8 * NS), 12e-6, delta=1e-12)
+        self.assertAlmostEqual(tdc.mean_power(time, -current, VDD, 2 * NS, 8 * NS), -12e-6, delta=1e-12)
+        with self.assertRaises(SimulationError):
+            tdc.mean_power(time, current, VDD, 2 * NS, 12 * NS)
+
+
+class Stimulus(unittest.TestCase):
+    def test_edges_cross_half_swing_at_their_times(self):
+        points = tdc.pulses([(2 * NS, 1 * NS), (5 * NS, 1 * NS)], VDD)
+        time = np.array([at for at, _ in points])
+        wave = np.array([value for _, value in points])
+        self.assertTrue(np.allclose(tdc.crossings(time, wave, VDD / 2, True), [2 * NS, 5 * NS], atol=1e-15))
+        self.assertTrue(np.allclose(tdc.crossings(time, wave, VDD / 2, False), [3 * NS, 6 * NS], atol=1e-15))
+
+    def test_overlapping_pulses_fail(self):
+        with self.assertRaises(SimulationError):
+            tdc.pulses([(2 * NS, 1 * NS), (2.5 * NS, 1 * NS)], VDD)
+
+    def test_marks_are_merged(self):
+        kept = tdc.marks([(0.0, 1 * NS, 100 * PS), (0.5 * NS, 0.7 * NS, 30 * PS)])
+        self.assertTrue(all(b - a > 5 * PS for a, b in zip(kept, kept[1:])))
+        self.assertAlmostEqual(kept[0], 100 * PS)
+        self.assertIn(0.53 * NS, [round(at, 15) for at in kept])
+
+
+class Windows(unittest.TestCase):
+    """A synthetic run with one window of known code read through check_windows."""
+
+    def run_window(self, delta, code, lead, coarse, dco_edges, late=0.0):
+        step = 30 * PS
+        plan = tdc.Plan(VDD, {"ref": 0.0, "div": 0.0, "start": 50 * PS, "stop": 50 * PS, "dco": 0.0})
+        window = plan.window(2 * NS, delta, 40 * PS)
+        time = np.arange(0, 16 * NS, 2 * PS)
+        data = {"time": time}
+        ref, div = window["ref"], window["div"]
+        data["ref"] = pulse_wave(time, [(ref, 3 * NS)])
+        data["div"] = pulse_wave(time, [(div, 1.5 * NS)])
+        data["start"] = pulse_wave(time, [(window["start"], window["stop"] - window["start"] + 200 * PS)])
+        data["stop"] = pulse_wave(time, [(window["stop"], 200 * PS)])
+        data["dco_clk"] = pulse_wave(time, [(at, 0.8 * NS) for at in dco_edges]) if dco_edges else np.zeros_like(time)
+        settle = window["stop"] + 500 * PS + late
+        bits = [1] * code + [0] * (8 - code)
+        for index, bit in enumerate(bits):
+            data[f"therm{index}"] = ramp_wave(time, [settle]) if bit else np.zeros_like(time)
+        data["tlead"] = ramp_wave(time, [settle]) if lead else np.zeros_like(time)
+        for index in range(5):
+            on = (coarse >> index) & 1
+            data[f"coarse{index}"] = ramp_wave(time, [settle]) if on else np.zeros_like(time)
+        return tdc.check_windows(data, plan, step, VDD)
+
+    def test_right_code_passes_for_both_signs(self):
+        for delta, lead in ((95 * PS, 1), (-95 * PS, 0)):
+            wrong, settles, _ = self.run_window(delta, 3, lead, 0, [])
+            self.assertEqual(wrong, [])
+            self.assertAlmostEqual(settles[0], 516 * PS, delta=2 * PS)
+
+    def test_wrong_sign_code_or_count_is_caught(self):
+        self.assertEqual(len(self.run_window(95 * PS, 3, 0, 0, [])[0]), 1)
+        self.assertEqual(len(self.run_window(95 * PS, 2, 1, 0, [])[0]), 1)
+        self.assertEqual(len(self.run_window(95 * PS, 3, 1, 1, [])[0]), 1)
+
+    def test_count_of_a_long_window(self):
+        delta = 5.5 / 600e6
+        first = 2 * NS + 50 * PS + 0.75 / 600e6
+        edges = [first + k / 600e6 for k in range(5)]
+        self.assertEqual(self.run_window(delta, 8, 1, 5, edges)[0], [])
+        self.assertEqual(len(self.run_window(delta, 8, 1, 4, edges)[0]), 1)
+
+    def test_late_output_is_read_wrong(self):
+        wrong, settles, _ = self.run_window(95 * PS, 3, 1, 0, [], late=600 * PS)
+        self.assertEqual(len(wrong), 1)
+        self.assertGreater(settles[0], 1 * NS)
+
+    def test_missing_window_fails(self):
+        step = 30 * PS
+        plan = tdc.Plan(VDD, {"ref": 0.0, "div": 0.0, "start": 50 * PS, "stop": 50 * PS, "dco": 0.0})
+        plan.window(2 * NS, 95 * PS, 40 * PS)
+        time = np.arange(0, 8 * NS, 2 * PS)
+        data = {name: np.zeros_like(time) for name in tdc.COLUMNS}
+        data["time"] = time
+        with self.assertRaises(SimulationError):
+            tdc.check_windows(data, plan, step, VDD)
+
+
+class Files(unittest.TestCase):
+    def test_missing_and_ragged_tables_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(SimulationError):
+                read_table(Path(folder) / "waves.txt", tdc.COLUMNS)
+            path = Path(folder) / "waves.txt"
+            path.write_text("0 1 2\n1e-9 1 2\n")
+            with self.assertRaises(SimulationError):
+                read_table(path, tdc.COLUMNS)
+
+    def test_short_run_fails(self):
+        data = {"time": np.linspace(0, 50 * NS, 11)}
+        with self.assertRaises(SimulationError):
+            tdc.covers(data, 80 * NS, "run")
+        tdc.covers(data, 50 * NS, "run")
+
+
+if __name__ == "__main__":
+    unittest.main()
