@@ -58,3 +58,14 @@ The plan expects the vdco decoupling to hold reference-rate ripple under
 corners) and passes vdd ripple with no loss, so the 20 pF on vdco filters
 only the DCO's own edge-rate current. The reference-rate spur budget is held
 on vdd instead.
+
+Model codes lost at time zero
+-----------------------------
+
+With the loop bench's fitted timing at the typical corner (5 stages, 5 rings,
+update delay 285 ps, start delay 705 ps) the model stopped at the DCO's start
+with unknown codes. The block that delays the codes to the DCO took its first
+copy at time zero before the preset had settled, and then waited for a change
+that never came. It now takes the copy again 1 ps after time zero. The typical
+guesses had hidden the race because their run changed a code later. The case
+is kept as a test with the fitted timing.

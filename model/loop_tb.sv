@@ -33,11 +33,16 @@ module loop_tb;
     );
 
     // codes reach the DCO through the logic's output delay and the code buffers
-    always begin
+    // The copy is taken again 1 ps after time zero, because the preset can settle at time
+    // zero before this block waits on it and would then never reach the DCO.
+    event codes_settled;
+
+    initial #1 -> codes_settled;
+
+    always @(fine or ring_en or stage_sel or codes_settled) begin
         fine_dco <= #(update_delay_ps) fine;
         ring_dco <= #(update_delay_ps) ring_en;
         stage_dco <= #(update_delay_ps) stage_sel;
-        @(fine or ring_en or stage_sel);
     end
 
     dco_model dco (

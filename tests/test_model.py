@@ -285,6 +285,16 @@ class ModelRunTest(unittest.TestCase):
         self.assertAlmostEqual(errors[0], -300.0, delta=1.0)
         self.assertGreater(errors[2], errors[1] + 15.0)
 
+    def test_short_code_path_reaches_the_dco_at_its_start(self):
+        # a code path shorter than the restart leaves the time-zero preset as the only code change
+        params = ROOT / "tests/cases/fitted_timing.params"
+        command = ["vvp", "-n", str(self.vvp), f"+params={params}", "+fine=2107", "+rings=5", "+stages=5",
+                   "+track_kp=1090", "+track_ki=858", "+ref_shift_ps=714.4", "+cycles=4"]
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
+        errors = run_loop.parse_run(done.stdout)
+        self.assertAlmostEqual(errors[0], 300.0, delta=2.0)
+
     def test_garbled_params_stop_the_model(self):
         with tempfile.TemporaryDirectory() as folder:
             path = write(folder, "bad.params", SHORT_PARAMS + "stray_ps 3\n")
