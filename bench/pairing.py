@@ -186,10 +186,12 @@ def _check_code(code, error, step):
 
     failures = check_thermometer(bits)
     count = thermometer_count(bits)
+    # the logic reads a count as (count + 0.5) steps, so that is what must lie within a step
     steps = abs(error) / step
-    if abs(count - min(TAPS, steps)) > 1:
+    if abs(count + 0.5 - min(TAPS + 0.5, steps)) > 1:
         saturated = f", {TAPS} at saturation" if steps > TAPS else ""
-        failures.append(f"count is {count} where |d - r| is {steps:.2f} steps{saturated}, off by more than one")
+        failures.append(f"count is {count} where |d - r| is {steps:.2f} steps{saturated}, "
+                        f"read as {count + 0.5:.1f}, off by more than one")
 
     # under half a step either sign is a correct reading
     late = error > 0

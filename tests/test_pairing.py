@@ -286,23 +286,39 @@ class CheckPairings(unittest.TestCase):
         failures = check(starts, stops, reader(codes))
         self.assertEqual(failing_pairings(failures), {1, 2, 3, 4, 5, 8, 9})
 
+    def test_count_within_a_step_of_the_decoded_error(self):
+        # |d - r| of 2.03 steps reads 1 (as 1.5) or 2 (as 2.5); 0 and 3 are a step out
+        error = 2.03 * STEP
+        for count, good in ((0, False), (1, True), (2, True), (3, False)):
+            bits = [1] * count + [0] * (pairing.TAPS - count)
+            with self.subTest(count=count):
+                failures = pairing._check_code((bits, 1), error, STEP)
+                self.assertEqual(failures == [], good, failures)
+        # 2.97 steps reads 2 or 3, never 1
+        for count, good in ((1, False), (2, True), (3, True), (4, False)):
+            bits = [1] * count + [0] * (pairing.TAPS - count)
+            with self.subTest(count=count):
+                failures = pairing._check_code((bits, 1), 2.97 * STEP, STEP)
+                self.assertEqual(failures == [], good, failures)
+
     def test_count_doubled_fails(self):
         starts, stops, codes = good_release(step=STEP / 2)
         failures = check(starts, stops, reader(codes))
-        self.assertEqual(failing_pairings(failures), {2, 3})
+        self.assertEqual(failing_pairings(failures), {1, 2, 3})
         self.assertTrue(all("count is" in line for line in failures))
 
     def test_count_halved_fails(self):
         starts, stops, codes = good_release(step=STEP * 2)
         failures = check(starts, stops, reader(codes))
-        self.assertEqual(failing_pairings(failures), {1, 2, 3, 4, 5})
-        self.assertIn("count is 4 where |d - r| is 8.33 steps, 8 at saturation", failures[3])
+        self.assertEqual(failing_pairings(failures), {2, 3, 4, 5})
+        self.assertIn("count is 4 where |d - r| is 8.33 steps, 8 at saturation", failures[2])
 
     def test_count_off_by_one_passes(self):
         starts, stops, codes = good_release()
-        codes[2][1] = [1] * 5 + [0] * 3
+        # 4.00 steps: 3 reads 3.5 and passes, 5 reads 5.5 and fails
+        codes[2][1] = [1] * 3 + [0] * 5
         self.assertEqual(check(starts, stops, reader(codes)), [])
-        codes[2][1] = [1] * 6 + [0] * 2
+        codes[2][1] = [1] * 5 + [0] * 3
         self.assertEqual(failing_pairings(check(starts, stops, reader(codes))), {3})
 
     def test_bubble_fails(self):
