@@ -29,6 +29,10 @@ HOLD_CYCLES = 32
 COMPARE_CYCLES = 40
 LOCK_THRESHOLD = 150 * PS
 
+# The other corners wait for the two-run form: a settling run with the fitted model and ten
+# reference cycles on transistors.
+SETTLING_CORNERS = ("typ",)
+
 # logic timing in the deck, and the code path that the model's update delay stands for
 # The kit driver's delay is an estimate. The run measures the whole code path from the
 # bridge to the DCO pin and prints it beside the value used.
@@ -182,6 +186,9 @@ def write_cycles(path, errors, words, model=None):
 
 def main():
     corner = Corner()
+    if corner.name not in SETTLING_CORNERS:
+        raise SimulationError(f"no settling run at the {corner.name or 'unnamed'} corner: the whole transistor loop "
+                              f"takes over an hour a corner and runs at {', '.join(SETTLING_CORNERS)} only")
     corner.kit()
     folder = corner.folder
     vdd = corner.vdd

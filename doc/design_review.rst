@@ -57,7 +57,8 @@ part. Every pending entry also stands in signoff/pending.
        edge that restarts the ring and the divider, and the logic drops the
        first TDC sample.
      - The holdrelease bench (row hold_release in signoff/pll.toml), on
-       transistors at every corner. Pending: relock row in the model.
+       transistors at the typical corner, both signs. Pending: the same bench
+       at slow and fast, and the relock row in the model.
    * - R5
      - A corner 3% slow at N = 12 leaves the fine word at 37 after the band
        search. Twenty degrees colder the relock overshoot reaches code 0, the
@@ -81,7 +82,8 @@ part. Every pending entry also stands in signoff/pending.
      - major
      - A static latch on every TDC output, sized for the route, and the tdc
        bench loads the outputs with the route and a logic input.
-     - tdc bench figure settle_ns at every corner, and the loop bench, whose
+     - tdc bench figure settle_ns (row tdc_settle, typical corner, pending
+       at 1.08 ns against 1 ns), and the loop bench, whose
        TDC outputs carry the same load.
    * - R8
      - About 950 PSP devices over 1.5 us at 200 steps a DCO period take 30
@@ -90,8 +92,9 @@ part. Every pending entry also stands in signoff/pending.
      - 100 steps a DCO period in the loop bench, with one recorded
        comparison at 200 steps. The loop bench fits only the operating
        setting.
-     - CI wall time in the closing record. Pending: the recorded comparison
-       at 200 steps.
+     - The loop bench's own cost, 71.6 ms a time point and 85 minutes for the
+       typical deck, printed in its log. Pending: the recorded comparison at
+       200 steps, and the two-run form for slow and fast.
    * - R9
      - One ring is about 170 LSB while the re-centring window 64 to 191 is
        128 codes wide. A typical part at 550 MHz needs code 211 on five rings,

@@ -81,3 +81,69 @@ reads a count c as (c + 0.5) steps, so the check now requires that value to
 lie within one step of |d - r|. The window is as wide as before and is
 centred on what the loop uses. The same run's data then shows no failure, and
 a count of 1 at 2.03 steps reads 1.5 steps, 17 ps from the true error.
+
+Closing the loop block by block
+-------------------------------
+
+The loop was closed first in the model with typical guesses for every block
+(model/typ.params), then with each block's fitted values in place of its
+guess, one block at a time, and last on transistors. Each model run starts
+from a 300 ps error and runs 41 reference cycles (`model/run_loop.py
+--cycles 41`). The fitted values are those of the loop bench's typical run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Plant gain
+     - Update fraction
+     - Settled at cycle
+     - Lock error, cycles 10 to 41
+   * - model, guesses for every block
+     - 0.667
+     - 0.179
+     - 6
+     - 44.2 ps
+   * - DCO fitted (5 stages, 5 rings, 504.55 MHz + 0.725 MHz an LSB)
+     - 0.805
+     - 0.179
+     - 6
+     - 44.9 ps
+   * - TDC step fitted (31.3 ps)
+     - 0.771
+     - 0.179
+     - 6
+     - 44.9 ps
+   * - restart and code-path delays fitted
+     - 0.771
+     - 0.105
+     - 6
+     - 41.6 ps
+   * - transistors (loop bench, schematic)
+     - 0.771
+     - 0.105
+     - 5
+     - 48.9 ps
+
+The guessed 600 MHz setting of 5 stages and 6 rings gave way to 5 rings on
+the DCO's bench, and its steeper LSB raised the plant gain by a fifth, which
+the gain design absorbs. The fitted code path (75 ps from the logic to the DCO
+pin against 2 ns guessed) and the measured retime delay moved the update
+earlier in the reference period. The transistors settle one cycle sooner than
+the model, because the DCO runs 1.8 MHz fast for the first cycles after
+release (early line 506.3 MHz against 504.6 MHz settled). The model has no
+such start-up drift. That is the likely cause of its 24.4% difference from
+the transistors, which is not yet confirmed by a model run with the drift.
+
+Transistor loop run time
+------------------------
+
+The loop bench's deck at the typical corner took 5,118 s for 71,514 time
+points, 14% of them rejected, or 71.6 ms a point against the 45 ms that the
+plan expected. With the fits ahead of it the bench took about 105 minutes.
+The same deck over its first 60 ns took 238 s with ngspice's default matrix
+solver and 160 s with KLU, with edge times equal to a femtosecond, so every
+transient deck of the loop and the DCO now uses KLU. That puts the bench near
+75 minutes, still far over 30 minutes a corner, so only the typical corner
+settles on transistors, and the slow and fast corners wait for the
+specification's two-run form.

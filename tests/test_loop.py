@@ -228,3 +228,25 @@ class Cycles(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Corners(unittest.TestCase):
+    def run_bench(self, corner):
+        import os
+        import subprocess
+        import sys
+        with tempfile.TemporaryDirectory() as folder:
+            environ = dict(os.environ, SIGNOFF_HEADER="/nokit/header.spice", SIGNOFF_NETLIST="/nokit/cells.spice",
+                           SIGNOFF_DIR=folder, SIGNOFF_CORNER=corner, SIGNOFF_VDD="1.14", SIGNOFF_TEMP="125")
+            done = subprocess.run([sys.executable, "bench/loop.py"], cwd=Path(__file__).resolve().parent.parent,
+                                  env=environ, capture_output=True, text=True, timeout=60)
+            return done, sorted(path.name for path in Path(folder).iterdir())
+
+    def test_corner_without_settling_run_fails(self):
+        for corner in ("slow", "fast", ""):
+            with self.subTest(corner=corner):
+                done, written = self.run_bench(corner)
+                self.assertEqual(done.returncode, 1)
+                self.assertIn("no settling run", done.stderr)
+                self.assertNotIn("lock_error_ps", done.stdout)
+                self.assertEqual(written, [])
