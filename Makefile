@@ -5,7 +5,7 @@ XSCHEM := PDK=ihp-sg13g2 xschem --rcfile $(XSCHEMRC) -q -x --tcl 'set top_is_sub
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells symbols test clean
+.PHONY: all setup cells symbols test clean
 
 all: cells logic build/model/loop_tb.vvp
 
@@ -20,6 +20,10 @@ build/cells/%.spice: cells/%.sch
 symbols:
 	@mkdir -p $(HOME)/.xschem
 	for cell in $(CELLS); do (cd cells && $(XSCHEM) --command 'xschem make_symbol; exit' $$cell.sch) || exit 1; done
+
+# python packages that the benches and tests import
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check numpy
 
 test: tb lint
 	python3 -m unittest discover -s tests -t .

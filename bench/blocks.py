@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bench import waves  # noqa: E402
-from bench.ngspice import Corner, SimulationError, read_table, run  # noqa: E402
+from bench.ngspice import Corner, SimulationError, read_table, run, show  # noqa: E402
 
 NS = 1e-9
 PS = 1e-12
@@ -439,8 +439,7 @@ def main():
     figures = {}
     for block in (outbuf, header, divider):
         figures.update(block(corner))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    show(figures)
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench.ngspice import Corner, SimulationError, read_table, run, write_params  # noqa: E402
+from bench.ngspice import Corner, SimulationError, crossings, read_table, run, show, write_params  # noqa: E402
 
 DECK = "bench/dco_sweep.sp"
 COLUMNS = ["dco_clk", "ref", "hold", "i_vdco"]
@@ -59,25 +59,6 @@ class ShortWindow(SimulationError):
 
 
 # waveform measurement
-
-def crossings(time, wave, level, rising=True):
-    """Times at which wave crosses level in the given direction, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.ndim != 1 or wave.shape != time.shape or time.size < 2:
-        raise SimulationError("crossings: time and wave must be equal 1-d arrays of two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
-        raise SimulationError("crossings: a sample is not finite")
-    if not np.all(np.diff(time) > 0):
-        raise SimulationError("crossings: time does not increase")
-    below = wave < level
-    if rising:
-        index = np.flatnonzero(below[:-1] & ~below[1:])
-    else:
-        index = np.flatnonzero(~below[:-1] & below[1:])
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
 
 def frequency(edges, start, stop, settle=0, periods=MEASURE_PERIODS, quiet=0.0):
     """Mean frequency over the rising edges from start + quiet to stop, less the first settle edges.
@@ -535,8 +516,7 @@ def main():
         "gate_start_delay_ps": gate_start * 1e12,
         "stop_delay_ps": gate_stop * 1e12,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    show(figures)
 
 
 if __name__ == "__main__":

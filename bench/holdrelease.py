@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
 
 from bench import pairing, setting, waves  # noqa: E402
-from bench.ngspice import Corner, SimulationError  # noqa: E402
+from bench.ngspice import Corner, SimulationError, show  # noqa: E402
 import run_loop  # noqa: E402
 
 PS = setting.PS
@@ -65,8 +65,7 @@ def main():
     for line in failures:
         print(f"holdrelease: {line}", file=sys.stderr)
     print(f"pairing_errors = {len(failures)}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    show(figures)
     print(f"tdc_step_ps = {step / PS:.6g}")
     print(f"restart_latency_ns = {timing['latency'] * 1e9:.6g}")
     print(f"stages = {point['stages']}")

@@ -1,7 +1,6 @@
 """Whole transistor loop at N = 12 against the real-number model from the same start."""
 
 import csv
-import math
 import re
 import subprocess
 import sys
@@ -14,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
 
 from bench import pairing, setting, waves  # noqa: E402
-from bench.ngspice import Corner, SimulationError, read_table, run  # noqa: E402
+from bench.ngspice import Corner, SimulationError, read_table, run, show  # noqa: E402
 import loop_design  # noqa: E402
 import run_loop  # noqa: E402
 
@@ -165,13 +164,6 @@ def build_logic(folder):
     if done.returncode != 0:
         raise SimulationError(f"iverilog exited with {done.returncode}: {(done.stdout + done.stderr)[-2000:]}")
     return vvp
-
-
-def show(figures):
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise SimulationError(f"{name} is {value}")
-        print(f"{name} = {value:.6g}", flush=True)
 
 
 def write_cycles(path, errors, words, model=None):

@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 
 ERROR = re.compile(
@@ -77,8 +79,6 @@ def check(text, returncode=0, where="ngspice"):
 
 def read_table(path, names):
     """Columns of a wrdata file written with wr_singlescale, by the names given in the deck's order."""
-    import numpy as np
-
     path = Path(path)
     if not path.exists() or path.stat().st_size == 0:
         raise SimulationError(f"{path}: no data")
@@ -89,3 +89,30 @@ def read_table(path, names):
     if data.shape[1] != len(names) + 1:
         raise SimulationError(f"{path}: {data.shape[1]} columns, expected {len(names) + 1}")
     return {"time": data[:, 0], **{name: data[:, index + 1] for index, name in enumerate(names)}}
+
+
+def show(figures):
+    """Prints each figure as name = value; a value that is not finite stops the bench."""
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise SimulationError(f"{name} is {value}")
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def crossings(time, wave, level, rising=True):
+    """Times at which wave crosses level in the given direction, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or wave.shape != time.shape or time.size < 2:
+        raise SimulationError("crossings: time and wave must be equal 1-d arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise SimulationError("crossings: a sample is not finite")
+    if not np.all(np.diff(time) > 0):
+        raise SimulationError("crossings: time does not increase")
+    below = wave < level
+    if rising:
+        index = np.flatnonzero(below[:-1] & ~below[1:])
+    else:
+        index = np.flatnonzero(~below[:-1] & below[1:])
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])

@@ -7,7 +7,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench.ngspice import Corner, SimulationError, read_table, run  # noqa: E402
+from bench.ngspice import Corner, SimulationError, crossings, read_table, run, show  # noqa: E402
 
 PS = 1e-12
 NS = 1e-9
@@ -37,25 +37,6 @@ TMAX = 1 * NS
 
 
 # waveform measurement
-
-def crossings(time, wave, level, rising):
-    """Times at which wave crosses level in one direction, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.ndim != 1 or wave.shape != time.shape or time.size < 2:
-        raise SimulationError("crossings: time and wave must be equal 1-d arrays of two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
-        raise SimulationError("crossings: the waveform holds a value that is not finite")
-    if not np.all(np.diff(time) > 0):
-        raise SimulationError("crossings: time does not increase")
-    below = wave < level
-    if rising:
-        index = np.flatnonzero(below[:-1] & ~below[1:])
-    else:
-        index = np.flatnonzero(~below[:-1] & below[1:])
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
 
 def nearest(edges, at, within):
     """The edge closest to at; raises when none lies within the given distance."""
@@ -492,8 +473,7 @@ def main():
     figures["settle_ns"] = max(settles) / NS
     figures["reset_ps"] = min(widths) / PS
     figures["reset_max_ps"] = max(widths) / PS
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    show(figures)
 
 
 if __name__ == "__main__":

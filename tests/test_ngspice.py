@@ -143,3 +143,18 @@ class CornerEnvironment(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Show(unittest.TestCase):
+    def test_prints_figures(self):
+        import contextlib
+        import io
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            ngspice.show({"step_ps": 31.327, "code_errors": 0})
+        self.assertEqual(printed.getvalue(), "step_ps = 31.327\ncode_errors = 0\n")
+
+    def test_not_finite_stops(self):
+        for value in (float("nan"), float("inf")):
+            with self.subTest(value=value), self.assertRaises(ngspice.SimulationError):
+                ngspice.show({"lock_error_ps": value})

@@ -67,6 +67,6 @@ OPEN means that everything that failed is on the pending list.
 
 | Command | Does |
 |---|---|
-| `make all && signoff sim signoff/pll.toml loop --corner typ` | builds the netlists and the logic, and runs the transistor loop at the typical corner (about 100 minutes) |
-| `make test` | tests of the measurement code and the logic |
+| `make setup all && signoff sim signoff/pll.toml loop --corner typ` | builds the netlists and the logic, and runs the transistor loop at the typical corner (over an hour) |
+| `make setup test` | tests of the measurement code, the logic and the model |
 | `.ci/run` | the whole CI job: build, tests, `signoff run` on every configuration, and the pending list |
