@@ -83,7 +83,7 @@ part. Every pending entry also stands in signoff/pending.
      - A static latch on every TDC output, sized for the route, and the tdc
        bench loads the outputs with the route and a logic input.
      - tdc bench figure settle_ns (row tdc_settle, typical corner, pending
-       at 1.08 ns against 1 ns), and the loop bench, whose
+       at 1.07 ns against 1 ns), and the loop bench, whose
        TDC outputs carry the same load.
    * - R8
      - About 950 PSP devices over 1.5 us at 200 steps a DCO period take 30
@@ -92,8 +92,8 @@ part. Every pending entry also stands in signoff/pending.
      - 100 steps a DCO period in the loop bench, with one recorded
        comparison at 200 steps. The loop bench fits only the operating
        setting.
-     - The loop bench's own cost, 71.6 ms a time point and 85 minutes for the
-       typical deck, printed in its log. Pending: the recorded comparison at
+     - The loop bench's own cost, printed in its log: 54 ms a time point and
+       65 minutes for the typical deck with KLU. Pending: the recorded comparison at
        200 steps, and the two-run form for slow and fast.
    * - R9
      - One ring is about 170 LSB while the re-centring window 64 to 191 is

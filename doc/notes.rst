@@ -132,7 +132,7 @@ pin against 2 ns guessed) and the measured retime delay moved the update
 earlier in the reference period. The transistors settle one cycle sooner than
 the model, because the DCO runs 1.8 MHz fast for the first cycles after
 release (early line 506.3 MHz against 504.6 MHz settled). The model has no
-such start-up drift. That is the likely cause of its 24.4% difference from
+such start-up drift. That is the likely cause of its 24.5% difference from
 the transistors, which is not yet confirmed by a model run with the drift.
 
 Transistor loop run time
@@ -143,7 +143,8 @@ points, 14% of them rejected, or 71.6 ms a point against the 45 ms that the
 plan expected. With the fits ahead of it the bench took about 105 minutes.
 The same deck over its first 60 ns took 238 s with ngspice's default matrix
 solver and 160 s with KLU, with edge times equal to a femtosecond, so every
-transient deck of the loop and the DCO now uses KLU. That puts the bench near
-75 minutes, still far over 30 minutes a corner, so only the typical corner
-settles on transistors, and the slow and fast corners wait for the
-specification's two-run form.
+transient deck of the loop and the DCO now uses KLU. In the CI run the whole
+deck then took 3,892 s for 71,484 time points (54 ms a point) and the bench
+about 80 minutes. That is still far over 30 minutes a corner, so only the
+typical corner settles on transistors, and the slow and fast corners wait
+for the specification's two-run form.

@@ -25,34 +25,36 @@ wake the ring, divider and PFD restart together on a reference edge.
 
 ## Results
 
-Nothing is signed off yet. The figures below come from `signoff sim` runs of
-the benches in signoff/pll.toml on the schematics (transistors, estimated
-wire loads, no layout). Every row that is not met stands in signoff/pending
-with its reason, and CI prints that list.
+Nothing is signed off yet. The figures below come from one CI run of
+`.ci/run` on a clean clone (signoff run of signoff/pll.toml, SIGNOFF OPEN),
+on the schematics: transistors with estimated wire loads and no layout. Every
+row that is not met stands in signoff/pending with its reason, and CI prints
+that list.
 
-| Figure | Limit | Value | Corner | Run | Source |
+| Figure | Limit | Value | Corner | Bench | Source |
 |---|---|---|---|---|---|
-| lock error over the hold window | 150 ps or less | 48.9 ps | typical | loop bench | schematic |
-| TIE peak to peak in lock | 200 ps or less | 54.1 ps | typical | loop bench | schematic, TDC not drawn |
-| reference spur | -32 dBc or lower | -57.4 dBc | typical | loop bench | schematic, TDC not drawn |
-| supply power at 600 MHz | 22 mW or less | 2.21 mW | typical | loop bench | schematic, logic not included |
-| model against transistors | 20% or less | 24.4% | typical | loop bench | model and schematic |
-| covered band | 400 to 600 MHz | 59.3 to 767, 85.0 to 1085, 115 to 1499 MHz | slow, typical, fast | dco bench | schematic |
-| overlap of adjacent ring counts | 10% or more | 81.2, 70.4, 76.6% | slow, typical, fast | dco bench | schematic |
-| fine span over the largest coarse step | 110% or more | 129.9, 142.9, 176.4% | slow, typical, fast | dco bench | schematic |
-| first pairing and sign after hold is released | no error | no error, both signs | typical | holdrelease bench | schematic |
-| TDC outputs settled after stop | 1 ns or less | 1.08 ns | typical | tdc bench | schematic |
-| TDC codes | no error | 3 wrong | typical | tdc bench | schematic |
+| lock error over the hold window | 150 ps or less | 49.0 ps | typical | loop | schematic |
+| TIE peak to peak in lock | 200 ps or less | 54.1 ps | typical | loop | schematic, TDC not drawn |
+| reference spur | -32 dBc or lower | -57.5 dBc | typical | loop | schematic, TDC not drawn |
+| supply power at 600 MHz | 22 mW or less | 2.21 mW | typical | loop | schematic, logic not included |
+| model against transistors | 20% or less | 24.5% | typical | loop | model and schematic |
+| covered band | 400 to 600 MHz | 59.3 to 767, 85.0 to 1085, 115 to 1499 MHz | slow, typical, fast | dco | schematic |
+| overlap of adjacent ring counts | 10% or more | 81.2, 70.4, 76.6% | slow, typical, fast | dco | schematic |
+| fine span over the largest coarse step | 110% or more | 129.9, 142.9, 176.4% | slow, typical, fast | dco | schematic |
+| first pairing and sign after hold is released | no error | no error, both signs | typical | holdrelease | schematic |
+| TDC outputs settled after stop | 1 ns or less | 1.07 ns | typical | tdc | schematic |
+| TDC codes | no error | 1 wrong | typical | tdc | schematic |
+| TDC tap spread under mismatch, 20 samples | reported | 2.3 to 13.2% | typical | tdc | schematic |
 | bandwidth, peaking, cold start, relock, jitter | | not built | | | |
 
-The loop bench at the typical corner settled from a 297 ps first error in 5
+The loop at the typical corner settled from a 297 ps first error in 5
 reference cycles with the 600 MHz setting at 5 stages and 5 rings (K_D of
-0.725 MHz an LSB, TDC step 31.3 ps, plant gain 0.77). Its whole deck took
-85 minutes on one thread with ngspice's default solver (71,514 time points
-at 71.6 ms each). KLU, which every loop and DCO deck now uses, takes a third
-less. The slow and fast corners wait for the specification's two-run form. The DCO bench
-measured 600 MHz at fine code 137 (typical), an LSB of 0.75 MHz and a drift
-at fixed codes of -0.12 %/C.
+0.725 MHz an LSB, TDC step 31.3 ps, plant gain 0.77). Its deck took 65
+minutes on one thread (71,484 time points), and the whole bench with its
+fits about 80 minutes, so the slow and fast corners wait for the
+specification's two-run form. The DCO bench measured 600 MHz at fine code 137
+(typical), an LSB of 0.75 MHz, 1.81 mW and a drift at fixed codes of
+-0.12 %/C. The whole CI job took 75 minutes on 8 cores.
 
 ![lock transient at typical](doc/plots/lock_typ.png)
 
