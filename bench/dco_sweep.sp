@@ -89,8 +89,8 @@ cload dco_clk 0 25f
 .ic v(xdco.n0)={supply_dco} v(xdco.n1)=0 v(xdco.n2)={supply_dco} v(xdco.n3)=0
 + v(xdco.n4)={supply_dco} v(xdco.n5)=0 v(xdco.n6)={supply_dco} v(xdco.n7)=0
 
-* KLU solves this circuit about 1.5 times faster than the default solver, with edge times
-* equal to a femtosecond (typical corner, 60 ns of the whole loop).
+* KLU, as in the loop deck, where it was 1.5 times faster than the default solver with
+* edge times equal to a femtosecond. It was not timed on this deck alone.
 .option method=trap klu
 .save v(dco_clk) v(ref) v(hold) i(vdco)
 .tran {tmax} {tstop} 0 {tmax}

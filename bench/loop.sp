@@ -92,8 +92,9 @@ rh h hold 1k
 * The fine slices' switched nodes float at the operating point. A 1e10 ohm shunt on every node
 * gives them a path and cuts the operating point from about 3,400 iterations to about 300,
 * while moving the frequency by under 1e-5.
-* KLU solves this circuit about 1.5 times faster than the default solver, with edge times
-* equal to a femtosecond (typical corner, 60 ns of the whole loop).
+
+* KLU solved the first 60 ns of this deck 1.5 times faster than the default solver
+* (typical corner), with edge times equal to a femtosecond.
 .option method=trap rshunt=1e10 klu
 .save v(xpll.ref) v(xpll.div) v(xpll.hold_d) v(clk_out) v(vpkg) i(vsupply) v(f0) v(xpll.fine_d0)
 .tran {tmax} {tstop} 0 {tmax}

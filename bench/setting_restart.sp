@@ -96,8 +96,9 @@ cspine clk_out 0 100f
 * The fine slices' switched nodes float at the operating point. A 1e10 ohm shunt on every node
 * gives them a path and cuts the operating point from about 3,400 iterations to about 300,
 * while moving the frequency by under 1e-5.
-* KLU solves this circuit about 1.5 times faster than the default solver, with edge times
-* equal to a femtosecond (typical corner, 60 ns of the whole loop).
+
+* KLU, as in the loop deck, where it was 1.5 times faster than the default solver with
+* edge times equal to a femtosecond. It was not timed on this deck alone.
 .option method=trap rshunt=1e10 klu
 .save v(xpll.ref) v(xpll.div) v(xpll.dco_clk) v(clk_dig) v(xpll.hold_d) v(xpll.start) v(xpll.stop)
 + v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(tlead)

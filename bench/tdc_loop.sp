@@ -76,8 +76,8 @@ xread11 read11 readb11 vss coarse2 vdd vdd vss sg13g2_dfrbp_1
 xread12 read12 readb12 vss coarse3 vdd vdd vss sg13g2_dfrbp_1
 xread13 read13 readb13 vss coarse4 vdd vdd vss sg13g2_dfrbp_1
 
-* KLU solves this circuit about 1.5 times faster than the default solver, with edge times
-* equal to a femtosecond (typical corner, 60 ns of the whole loop).
+* KLU, as in the loop deck, where it was 1.5 times faster than the default solver with
+* edge times equal to a femtosecond. It was not timed on this deck alone.
 .option method=trap klu
 .tran {tmax} {tstop} 0 {tmax}
 .save v(refin) v(ref) v(div) v(hold) v(start) v(stop) v(lead) v(dco_clk)

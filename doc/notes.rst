@@ -119,7 +119,7 @@ from a 300 ps error and runs 41 reference cycles (`model/run_loop.py
      - 0.105
      - 6
      - 41.6 ps
-   * - transistors (loop bench, schematic)
+   * - transistors (loop bench, schematic, signoff sim at typical)
      - 0.771
      - 0.105
      - 5
