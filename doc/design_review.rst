@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases through it and reported only faults that they could
 show with a failing case. A second reading of the plan and the specification
-added five cases on calibration and sequencing (R9 to R13). The table keeps
+added five cases on calibration and sequencing (R9 to R13). The sequencing
+was then revised, and a review of the revised sequencing against the first
+cut's measured DCO tables added R14 to R17. R14 replaced the first fix of R10,
+and R9 with R14 replaced the re-centring window of R5. The table keeps
 each case, its severity, the fix, and the test or run that covers it. Where
 the covering part is not built yet the entry says "pending" and names that
 part. Every pending entry also stands in signoff/pending.
@@ -64,10 +67,11 @@ part. Every pending entry also stands in signoff/pending.
        search. Twenty degrees colder the relock overshoot reaches code 0, the
        search reruns and relock takes about 6.5 us.
      - serious
-     - Fine span of 1.5 rings, 64-cycle count windows and re-centring after
-       the search.
-     - dco bench rows fine_span and overlap. Pending: re-centring and the
-       model relock with the fine word at 64 and 191.
+     - Fine span of 1.5 rings and 64-cycle count windows. The re-centring
+       window of the first fix was replaced by ring moves with hysteresis
+       (R9, R14).
+     - dco bench rows fine_span and overlap, the logic bench standby case
+       with the fine word near either threshold, and the relock row.
    * - R6
      - A ratio change from 12 to 8 at the fast corner moves G from 1.22 to
        1.83, and the stale trim takes the bandwidth to 5.8 MHz.
@@ -96,51 +100,90 @@ part. Every pending entry also stands in signoff/pending.
        65 minutes for the typical deck with KLU. Pending: the recorded comparison at
        200 steps, and the two-run form for slow and fast.
    * - R9
-     - One ring is about 170 LSB while the re-centring window 64 to 191 is
-       128 codes wide. A typical part at 550 MHz needs code 211 on five rings,
-       which re-centres to 41 on six, which re-centres back, for as long as
-       the loop is locked.
-     - major
-     - A ring is moved only when the fine word lies further from 128 than
-       half the LSBs per ring plus 10 codes of hysteresis.
-     - Pending: re-centring (rule in the calibration and sequencing notes),
-       logic bench case at 450 and 550 MHz.
-   * - R10
-     - In lock at 600 MHz, a ring change shifts the fine word by recorded LSBs
-       per ring that are only good to one count of the 64-cycle window, about
-       16 LSB. The DCO is then 1.6% off, the phase moves 310 ps in the first
-       cycle and lock stays asserted.
+     - One ring is about 130 to 170 LSB while a re-centring window of 64 to
+       191 is 128 codes wide. A typical part at 550 MHz needs code 211 on five
+       rings, which re-centres to 41 on six, which re-centres back, for as
+       long as the loop is locked.
      - serious
-     - Re-centre only before lock is declared. In lock leave the rings alone
-       until the fine word reaches an end, then drop lock, search and
-       reacquire.
-     - Pending: re-centring and lock detection, logic bench case with a ring
-       change forced by drift.
+     - A ring is moved only when the fine word lies further than
+       H = S/2 + 16 from 128, with S the learned ring step in LSB.
+     - Logic bench case at 550 MHz (ratio 11, typical parameters): at most
+       one ring move after lock and the code settled.
+   * - R10
+     - A ring step known only from 64-cycle counts is off by 16 LSB or more,
+       so a ring move in lock steps the frequency by 1.6% and the phase by
+       310 ps in the first cycle.
+     - serious
+     - The first fix (no ring moves in lock) was replaced by the learned ring
+       step of R14.
+     - Logic bench warming and cooling case: phase inside 150 ps through
+       every ring move.
    * - R11
      - The divider runs freely during the band search, so the loop closes at a
        random phase. At the fast corner a reference 18 ns ahead asks the
        proportional path for 250 LSB, the word clips and a correct ring count
        is abandoned.
      - serious
-     - After every band search the ring, divider and PFD restart together
-       through hold on a reference edge, as on wake.
-     - Pending: band search, cold-start row over several starting phases.
+     - Every band search ends with a restart through hold on a reference
+       edge, and the first TDC sample after the release is dropped.
+     - Logic bench cold starts at every plant gain from several starting
+       phases, and the cold_start row at every corner.
    * - R12
      - A slow part at -40 C keeps six rings at five stages for 600 MHz.
        Warming to 125 C lowers the frequency by about 99 MHz, the word
        reaches 255 near 87 C, and there is no seventh ring to move to.
      - serious
-     - A required ring count below one or above six reruns the full search,
+     - A ring count that would pass six or one reruns the whole search,
        stage count included, and then the trim.
-     - Pending: band search, logic bench drift case at the edge of the ring
-       range.
+     - Logic bench case with the rings running out at six.
    * - R13
      - A first trim pass sized for G = 2.4 crosses 3.25 steps at G = 0.65 and
        1.5 steps at G = 0.3. The quantised reading scales the second pass to
        9, 9.75 or 18 steps, outside the 10 to 14-step window, and a healthy
        part fails calibration.
+     - serious
+     - Up to four passes, each scaled from the last reading, and failure
+       only when the fourth is outside the window.
+     - Logic bench cold starts at G from 0.3 to 3 over several starting
+       phases, with the trim's G compared with the parameter set's.
+   * - R14
+     - With no ring moves in lock, a typical part at N = 10 on seven stages
+       and five rings sits near code 189. At 0.51 MHz an LSB its 66 codes of
+       room are gone after 67 C of heating, and the band search that follows
+       runs the clock up to 12.6% fast while the tiles are clocked.
+     - serious
+     - Rings move in lock by the learned step S, good to 0.25 LSB and refined
+       after each move. The fine range is at least 2.2 of each setting's own
+       ring steps, so that learning always reaches a neighbour.
+     - Logic bench warming and cooling case at -0.17 %/C, and the dco
+       bench's fine_ratio row at every corner.
+   * - R15
+     - At G = 2.4 with a 4-cycle ramp and 1.4 LSB of frozen-integrator
+       error, the up ramp clips at 15 steps and the down ramp reverses. The
+       average reads G 45% low and the gains come out 1.8 times high (5.6 to
+       6.1 MHz of bandwidth).
+     - serious
+     - A zero-step window's drift is subtracted from both ramps, a pass whose
+       ramp reached an end is repeated with a smaller step, and G times ramp
+       length times integrator error stays under one step.
+     - Logic bench cold start at G = 3, and the bandwidth row at every
+       corner.
+   * - R16
+     - After a wake 20 C colder the DCO is 2% fast, and from the second cycle
+       the divided clock leads by more than 0.67 ns, so clk_dig reads the
+       previous comparison. When the reference leads, the counter also counts
+       the DCO edge that made the divided edge, so 0.3 ns reads as 1.67 ns.
      - major
-     - The scaling is repeated for up to four passes, and failure is reported
-       only if the last pass is outside the window.
-     - Pending: gain trim, logic bench trim over G = 0.3 to 2.4 at several
-       starting phases.
+     - A capture register takes each finished result on a strobe from the end
+       of the comparison, read with a fixed latency, and the counter ignores
+       the edge that made the divided edge.
+     - Counter: tdc bench comparisons of both signs out to a reference
+       period. Pending: the capture register (tdc_capture).
+   * - R17
+     - At typical, N = 10, 64-cycle counts of 51.99, 68.31, 60.06 and 69.07
+       give a ring step of 113 to 159 LSB against a true 141. A move 20% off
+       injects 28 LSB (2.8%), more than the relock budget covers.
+     - major
+     - The counts only choose the setting, and the ring step comes from
+       learning (R14).
+     - As R14.
