@@ -47,9 +47,11 @@ rfine5 fine_src5 fine_d5 1k
 rfine6 fine_src6 fine_d6 1k
 rfine7 fine_src7 fine_d7 1k
 
-* released and running: hold low and ref high, with the start gate's latch set to run below
+* Released and running, with hold and ref low. With ref high the start gate's precharged node
+* floats and the operating point would find the gate stopped, so ref is held low and the
+* gate's latch is started in the run state below.
 vhold hold_d 0 0
-vref ref 0 {vdd}
+vref ref 0 0
 
 xdco sel_d0 sel_d1 sel_d2 ring_d0 ring_d1 ring_d2 ring_d3 ring_d4 ring_d5
 + fine_d0 fine_d1 fine_d2 fine_d3 fine_d4 fine_d5 fine_d6 fine_d7
@@ -59,7 +61,8 @@ cload dco_clk 0 25f
 * Every stage node is held at its voltage from the free transient, so each device sits at
 * the bias of that point of the cycle. The noise current of the devices on a node then
 * flows into its holding source, and a 1 V/A sense turns it into an output voltage.
-vstage0 xdco.n0 0 dc {stage0} ac 0
+* n0 is left free: the mux ties it to the selected feedback node, and holding both would
+* count the mux's own channel noise twice, once on each side.
 vstage1 xdco.n1 0 dc {stage1} ac 0
 vstage2 xdco.n2 0 dc {stage2} ac 0
 vstage3 xdco.n3 0 dc {stage3} ac 0
@@ -67,7 +70,6 @@ vstage4 xdco.n4 0 dc {stage4} ac 0
 vstage5 xdco.n5 0 dc {stage5} ac 0
 vstage6 xdco.n6 0 dc {stage6} ac 0
 vstage7 xdco.n7 0 dc {stage7} ac 0
-hsense0 sense0 0 vstage0 1
 hsense1 sense1 0 vstage1 1
 hsense2 sense2 0 vstage2 1
 hsense3 sense3 0 vstage3 1

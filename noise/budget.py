@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Jitter budget of the loop at 600 MHz with oscillator noise checked on the DCO's transistors."""
 
+import csv
+import functools
 import math
 import os
 import re
@@ -36,16 +38,19 @@ ETA = 0.75
 GAMMA = 2.0 / 3.0
 
 STAGE_NODES = 8
-LOOP_NODES = {3: (0, 1, 2, 3), 5: (0, 1, 2, 3, 4, 5), 7: (0, 1, 2, 3, 4, 5, 6, 7)}
+HELD_NODES = tuple(range(1, STAGE_NODES))
+LOOP_NODES = {3: (1, 2, 3), 5: (1, 2, 3, 4, 5), 7: (1, 2, 3, 4, 5, 6, 7)}
 KICK_NODE = 2
 
 # kicked transient
 STEPS = 200
 RELEASE = 1e-9
 HOLD_FALL = 0.5e-9
-LEAD_PERIODS = 6
-KICKS = 24
+LEAD_PERIODS = 4
+# kicks every other period, nine about each crossing of the kicked node and two in each gap
 KICK_SPACING = 2
+EDGE_PHASES = tuple(math.radians(value) for value in range(-40, 41, 10))
+GAP_PHASES = 2
 TAIL_PERIODS = 3
 KICK_CHARGE = 5e-15
 KICK_WIDTH = 20e-12
@@ -54,6 +59,7 @@ KICK_WIDTH = 20e-12
 BIAS_POINTS = 24
 NOISE_SWEEP = "dec 10 1k 1g"
 
+SPECTRA = "phase_noise.csv"
 ISF_COLUMNS = [f"n{index}" for index in range(STAGE_NODES)] + ["vdco", "i_vdco", "kick"]
 
 
@@ -63,6 +69,7 @@ class NoiseError(SimulationError):
 
 # loop transfer functions, in time error at the output
 
+@functools.lru_cache(maxsize=8)
 def loop_products(alpha, reference=REFERENCE, bandwidth=BANDWIDTH, peaking_db=PEAKING_DB):
     """Kp*G0 and KI*G0 of the tracking gear after the trim, as the gain design places them."""
     kpg, kig, _, _ = loop_design.tracking(bandwidth, peaking_db, alpha, reference)
@@ -181,18 +188,37 @@ def rising_edges(time, wave, level):
     return edges
 
 
-def kick_plan(edges, first_period, kicks=KICKS, spacing=KICK_SPACING):
-    """Kick times at phases 2 pi j / kicks, each in the period that starts at edge first + spacing * j."""
+def kick_phases(fall, near=EDGE_PHASES, between=GAP_PHASES):
+    """Kick phases after the kicked node's rising crossing: dense about both crossings, sparse between them.
+
+    fall is the phase of the falling crossing. The result rises from 0 to below 2 pi.
+    """
+    if not 0.3 * math.pi < fall < 1.7 * math.pi:
+        raise NoiseError(f"falling crossing at {math.degrees(fall):.0f} degrees, not inside the cycle")
+    phases = [edge + offset for edge in (0.0, fall) for offset in near]
+    ends = [(max(near), fall + min(near)), (fall + max(near), 2 * math.pi + min(near))]
+    for low, high in ends:
+        if high <= low:
+            raise NoiseError("the kicks about the two crossings overlap")
+        phases += [low + (high - low) * part / (between + 1) for part in range(1, between + 1)]
+    return np.sort(np.mod(phases, 2 * math.pi))
+
+
+def kick_plan(edges, first_period, phases, spacing=KICK_SPACING):
+    """Kick j at phases[j] of the period that starts at edge first_period + spacing * j."""
     edges = np.asarray(edges, dtype=float)
-    last = first_period + spacing * (kicks - 1) + 1
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size < 1 or np.any(np.diff(phases) <= 0) or phases[0] < 0 or phases[-1] >= 2 * math.pi:
+        raise NoiseError("kick phases must rise from 0 to below 2 pi")
+    last = first_period + spacing * (phases.size - 1) + spacing + 1
     if last >= edges.size:
         raise NoiseError(f"the free run has {edges.size} edges, {last + 1} needed for the kicks")
     plan = []
-    for index in range(kicks):
+    for index, phase in enumerate(phases):
         period = first_period + spacing * index
-        phase = 2 * math.pi * index / kicks
         start, stop = edges[period], edges[period + 1]
-        plan.append({"period": period, "phase": phase, "time": start + phase / (2 * math.pi) * (stop - start)})
+        plan.append({"period": period, "phase": float(phase),
+                     "time": start + phase / (2 * math.pi) * (stop - start)})
     return plan
 
 
@@ -221,36 +247,41 @@ def kick_charges(time, kick, plan, gain, width=KICK_WIDTH):
     return np.array(charges)
 
 
-def phase_shifts(free_edges, kicked_edges, plan, spacing=KICK_SPACING):
+def phase_shifts(free_edges, kicked_edges, plan, width=KICK_WIDTH):
     """Phase step of the ring (radians, positive when the edges come earlier) caused by each kick.
 
-    The time offset of the kicked run is read at the edge that opens each kick's period and at
-    the edge spacing periods later, which opens the next kick's period.
+    The kicked run's time offset is read at the last edge before the first kick and then at the
+    first edge a whole period after each kick, which must come before the next kick starts.
     """
     free_edges = np.asarray(free_edges, dtype=float)
     kicked_edges = np.asarray(kicked_edges, dtype=float)
-    needed = plan[-1]["period"] + spacing + 1
-    if free_edges.size < needed or kicked_edges.size < needed:
-        raise NoiseError(f"{min(free_edges.size, kicked_edges.size)} edges in the runs, {needed} needed")
-    shifts = []
-    for item in plan:
-        before = item["period"]
-        after = before + spacing
-        if not free_edges[after] - item["time"] > (free_edges[after] - free_edges[after - 1]):
-            raise NoiseError("phase_shifts: the offset is read less than a period after a kick")
-        delay = (kicked_edges[after] - free_edges[after]) - (kicked_edges[before] - free_edges[before])
-        period = (free_edges[after] - free_edges[before]) / spacing
-        shifts.append(-2 * math.pi * delay / period)
-    return np.array(shifts)
+    count = min(free_edges.size, kicked_edges.size)
+    if count < 3:
+        raise NoiseError(f"{count} edges in the runs")
+    free_edges, kicked_edges = free_edges[:count], kicked_edges[:count]
+    period = float(np.median(np.diff(free_edges)))
+    before = np.flatnonzero(free_edges < plan[0]["time"] - width)
+    if before.size == 0:
+        raise NoiseError("no edge before the first kick")
+    readings = [before[-1]]
+    for index, item in enumerate(plan):
+        after = np.flatnonzero(free_edges >= item["time"] + period)
+        if after.size == 0:
+            raise NoiseError(f"no edge a period after the kick at {item['time'] * 1e9:.3f} ns")
+        if index + 1 < len(plan) and free_edges[after[0]] > plan[index + 1]["time"] - width:
+            raise NoiseError("a kick comes before the ring has settled from the one before")
+        readings.append(after[0])
+    offsets = kicked_edges[readings] - free_edges[readings]
+    return -2 * math.pi * np.diff(offsets) / period
 
 
 def supply_charge(time, current, start, stop):
-    """Charge per unit time delivered through the supply sense between two edges (the source sees it negative)."""
+    """Charge drawn through the supply sense between start and stop."""
     time = np.asarray(time, dtype=float)
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 10:
         raise NoiseError("supply_charge: too few points in the window")
-    charge = -integrate.trapezoid(np.asarray(current, dtype=float)[inside], time[inside])
+    charge = integrate.trapezoid(np.asarray(current, dtype=float)[inside], time[inside])
     if not charge > 0:
         raise NoiseError(f"supply_charge: the DCO draws no charge ({charge:.3g} C)")
     return charge
@@ -268,14 +299,14 @@ def bias_points(time, waves, start, stop, count=BIAS_POINTS):
 
 # .noise at the bias points
 
-def noise_script(volts, vth_point, sweep=NOISE_SWEEP, nodes=range(STAGE_NODES)):
+def noise_script(volts, vth_point, sweep=NOISE_SWEEP, nodes=HELD_NODES):
     """Control block that holds the stage nodes at each bias point and runs .noise on each node."""
     lines = [".control", "set num_threads=1", "set wr_singlescale"]
     for point, row in enumerate(volts):
-        lines += [f"alter vstage{node} dc = {value:.6f}" for node, value in enumerate(row)]
+        lines += [f"alter vstage{node} dc = {row[node]:.6f}" for node in HELD_NODES]
         if point == vth_point:
             lines += ["op",
-                      "print @n.xdco.xring0.xminput_n1.nsg13_lv_nmos[vth] @n.xdco.xring0.xminput_p1.nsg13_lv_pmos[vth]",
+                      "print @n.xdco.xring0.xminput_n2.nsg13_lv_nmos[vth] @n.xdco.xring0.xminput_p2.nsg13_lv_pmos[vth]",
                       "print v(xdco.xgate.run)"]
         for node in nodes:
             lines += [f"noise v(sense{node}) vstage{node} {sweep}",
@@ -365,8 +396,9 @@ class Setup:
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "kit.spice").write_text(f".include {self.header}\n.include {self.netlist}\n")
+        # outside signoff the kit's start-up file goes beside the deck, or the PSP models do not load
         spiceinit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-        if spiceinit.is_file() and not (folder / ".spiceinit").exists():
+        if "SPICE_USERINIT_DIR" not in os.environ and spiceinit.is_file() and not (folder / ".spiceinit").exists():
             (folder / ".spiceinit").write_text(spiceinit.read_text())
         return folder
 
@@ -382,7 +414,8 @@ def run_isf(setup, point, plan=None, gain=0.0, name="ring_free"):
     folder = setup.kit(setup.folder / name)
     code = point["word"] >> FRACTION_BITS
     period = 1 / (point["f0"] + point["kd"] * code)
-    stop = RELEASE + (LEAD_PERIODS + KICK_SPACING * KICKS + TAIL_PERIODS + 2) * period
+    kicks = 2 * (len(EDGE_PHASES) + GAP_PHASES)
+    stop = RELEASE + (LEAD_PERIODS + KICK_SPACING * kicks + TAIL_PERIODS + 2) * period
     points = kick_pwl(plan) if plan else [(0.0, 0.0), (stop, 0.0)]
     (folder / "kicks.spice").write_text("vkick kick 0 pwl(" + " ".join(f"{t:.9e} {v:.6g}" for t, v in points) + ")\n")
     params = {**setting.code_params(point["stages"], point["rings"], code), "hold_fall": HOLD_FALL,
@@ -391,7 +424,19 @@ def run_isf(setup, point, plan=None, gain=0.0, name="ring_free"):
     table = folder / "ring_isf.txt"
     table.unlink(missing_ok=True)
     run("bench/ring_isf.sp", folder, params, log="ngspice.log")
-    return read_table(table, ISF_COLUMNS)
+    return increasing(read_table(table, ISF_COLUMNS))
+
+
+def increasing(table):
+    """The table without points whose time repeats the one before.
+
+    wrdata prints the last steps before tstop with equal times, so those repeats are dropped.
+    """
+    time = table["time"]
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    if np.any(np.diff(time[keep]) <= 0) or np.count_nonzero(~keep) > 10:
+        raise NoiseError("the transient's time column goes back")
+    return {name: values[keep] for name, values in table.items()}
 
 
 def run_noise(setup, point, volts, vth_point, nodes):
@@ -400,12 +445,12 @@ def run_noise(setup, point, volts, vth_point, nodes):
         old.unlink()
     code = point["word"] >> FRACTION_BITS
     params = {**setting.code_params(point["stages"], point["rings"], code),
-              **{f"stage{node}": f"{value:.6f}" for node, value in enumerate(volts[0])}}
+              **{f"stage{node}": f"{volts[0][node]:.6f}" for node in HELD_NODES}}
     (folder / "points.spice").write_text(noise_script(volts, vth_point, nodes=nodes))
     run("bench/ring_noise.sp", folder, params, log="ngspice.log")
     log = (folder / "ngspice.log").read_text()
-    vth_n = printed_value(log, "@n.xdco.xring0.xminput_n1.nsg13_lv_nmos[vth]")
-    vth_p = printed_value(log, "@n.xdco.xring0.xminput_p1.nsg13_lv_pmos[vth]")
+    vth_n = printed_value(log, "@n.xdco.xring0.xminput_n2.nsg13_lv_nmos[vth]")
+    vth_p = printed_value(log, "@n.xdco.xring0.xminput_p2.nsg13_lv_pmos[vth]")
     if printed_value(log, "v(xdco.xgate.run)") < setup.vdd / 2:
         raise NoiseError("the start gate's latch settled stopped in the .noise deck")
     spectra = {}
@@ -413,6 +458,26 @@ def run_noise(setup, point, volts, vth_point, nodes):
         for node in nodes:
             spectra[(index, node)] = read_spectrum(folder / f"noise_{index}_{node}.txt")
     return spectra, (abs(vth_n) + abs(vth_p)) / 2
+
+
+def time_to_phase(psd, fout):
+    """One-sided time-error PSD to single-sideband phase noise L in dBc/Hz."""
+    return 10 * np.log10(np.maximum(np.asarray(psd) * (2 * np.pi * fout) ** 2 / 2, 1e-300))
+
+
+def write_spectra(path, freq, inputs, estimate):
+    """Output phase noise of each contributor and the free ring's two estimates, for the plot."""
+    parts = contributors(freq, inputs)
+    columns = {name: time_to_phase(psd, inputs["fout"]) for name, psd in parts.items()}
+    columns["total"] = time_to_phase(sum(parts.values()), inputs["fout"])
+    columns["ring_free"] = 10 * np.log10(ring_equation(freq, inputs["f0"], inputs["stages"], inputs["vdd"],
+                                                       inputs["current"], inputs["vth"], inputs["temperature"]))
+    columns["isf_free"] = 10 * np.log10(estimate)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["offset_hz", *columns])
+        for index, offset in enumerate(freq):
+            writer.writerow([f"{offset:.6g}", *(f"{values[index]:.3f}" for values in columns.values())])
 
 
 class Folder:
@@ -459,10 +524,14 @@ def oscillator_check(setup, point, offsets):
     level = vdco / 2
     edges = rising_edges(time, free[f"n{KICK_NODE}"], level)
     edges = edges[edges > RELEASE]
-    plan = kick_plan(edges, LEAD_PERIODS)
+    falls = crossings(time, free[f"n{KICK_NODE}"], level, False)
+    start, stop = edges[LEAD_PERIODS - 1], edges[LEAD_PERIODS]
+    fall = falls[(falls > start) & (falls < stop)]
+    if fall.size != 1:
+        raise NoiseError(f"the kicked node falls {fall.size} times in one cycle")
+    plan = kick_plan(edges, LEAD_PERIODS, kick_phases(2 * math.pi * (fall[0] - start) / (stop - start)))
 
     # period, charge and bias points over the cycle before the first kick
-    start, stop = edges[LEAD_PERIODS - 1], edges[LEAD_PERIODS]
     period = stop - start
     f0 = 1 / period
     charge = supply_charge(time, free["i_vdco"], start, stop)
@@ -487,8 +556,8 @@ def oscillator_check(setup, point, offsets):
     kick_phase = np.array([item["phase"] for item in plan])
     isf = shifts / charges
 
-    # .noise at the bias points; the point nearest mid-swing of n0 gives the threshold
-    vth_point = int(np.argmin(np.abs(volts[:, 0] - level)))
+    # .noise at the bias points; the point nearest mid-swing of n1 gives the threshold
+    vth_point = int(np.argmin(np.abs(volts[:, 1] - level)))
     spectra, vth = run_noise(setup, point, volts, vth_point, nodes)
     bias_phase = 2 * math.pi * (times - start) / period
     white = np.zeros((len(times), len(nodes)))
@@ -532,6 +601,7 @@ def noise_figures(header, netlist, workdir, corner, step=None, alpha=None):
     isf_jitter = integrated_rms(freq, np.abs(dco_transfer(freq, kpg, kig, alpha)) ** 2
                                 * phase_to_time(check["estimate"][:-1], TARGET))
     isf = check["isf"] * check["vdco"] * check["capacitance"]
+    write_spectra(setup.folder / SPECTRA, freq, inputs, check["estimate"][:-1])
     return {
         "jitter_ps": parts["total"] * 1e12,
         "osc_noise_delta_db": delta,

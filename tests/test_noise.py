@@ -149,31 +149,51 @@ class KickedRun(unittest.TestCase):
     def edges(self, count=60):
         return 1 * NS + self.period * np.arange(count)
 
+    def test_phases_crowd_both_crossings(self):
+        phases = budget.kick_phases(math.pi)
+        self.assertEqual(phases.size, 22)
+        self.assertTrue(np.all(np.diff(phases) > 0))
+        self.assertAlmostEqual(phases[0], 0.0)
+        np.testing.assert_allclose(np.degrees(phases[5:8]), [220 / 3, 320 / 3, 140], atol=1e-9)
+        for bad in (0.1, 6.0):
+            with self.assertRaises(budget.NoiseError):
+                budget.kick_phases(bad)
+
     def test_plan_places_kicks_at_their_phases(self):
-        plan = budget.kick_plan(self.edges(), 6, kicks=4)
-        self.assertEqual([item["period"] for item in plan], [6, 8, 10, 12])
+        plan = budget.kick_plan(self.edges(), 6, [0.0, math.pi / 2, math.pi])
+        self.assertEqual([item["period"] for item in plan], [6, 8, 10])
         self.assertAlmostEqual(plan[1]["time"], 1 * NS + 8.25 * self.period, delta=1e-18)
         with self.assertRaises(budget.NoiseError):
-            budget.kick_plan(self.edges(20), 6, kicks=24)
+            budget.kick_plan(self.edges(20), 6, budget.kick_phases(math.pi))
+        with self.assertRaises(budget.NoiseError):
+            budget.kick_plan(self.edges(), 6, [math.pi, 0.5])
 
     def test_earlier_edges_are_a_positive_phase_step(self):
         free = self.edges()
-        plan = budget.kick_plan(free, 6, kicks=3)
+        plan = budget.kick_plan(free, 6, [0.0, 1.0, 6.0])
         kicked = free.copy()
-        kicked[plan[0]["period"] + 1:] -= 1 * PS
-        kicked[plan[1]["period"] + 1:] += 3 * PS
+        kicked[7:] -= 1 * PS
+        kicked[9:] += 3 * PS
         shifts = budget.phase_shifts(free, kicked, plan)
         unit = 2 * math.pi * PS / self.period
         np.testing.assert_allclose(shifts / unit, [1.0, -3.0, 0.0], atol=1e-6)
 
+    def test_kick_at_an_edge_is_read_from_the_edge_before(self):
+        free = self.edges()
+        plan = budget.kick_plan(free, 6, [0.0])
+        kicked = free.copy()
+        kicked[6:] -= 2 * PS
+        shift = budget.phase_shifts(free, kicked, plan)[0]
+        self.assertAlmostEqual(shift / (2 * math.pi * PS / self.period), 2.0, places=6)
+
     def test_short_run_fails(self):
         free = self.edges()
-        plan = budget.kick_plan(free, 6, kicks=3)
+        plan = budget.kick_plan(free, 6, [0.0, 1.0, 2.0])
         with self.assertRaises(budget.NoiseError):
             budget.phase_shifts(free, free[:10], plan)
 
     def test_pwl_carries_the_charge(self):
-        plan = budget.kick_plan(self.edges(), 6, kicks=2)
+        plan = budget.kick_plan(self.edges(), 6, [0.5, 3.0])
         points = np.array(budget.kick_pwl(plan, charge=5e-15))
         time = np.linspace(0, 30 * NS, 3_000_001)
         wave = np.interp(time, points[:, 0], points[:, 1])
@@ -182,9 +202,9 @@ class KickedRun(unittest.TestCase):
 
     def test_supply_charge_sign(self):
         time = np.linspace(0, 1 * NS, 101)
-        self.assertAlmostEqual(budget.supply_charge(time, np.full_like(time, -1e-3), 0, 1 * NS), 1e-12, places=20)
+        self.assertAlmostEqual(budget.supply_charge(time, np.full_like(time, 1e-3), 0, 1 * NS), 1e-12, places=20)
         with self.assertRaises(budget.NoiseError):
-            budget.supply_charge(time, np.full_like(time, 1e-3), 0, 1 * NS)
+            budget.supply_charge(time, np.full_like(time, -1e-3), 0, 1 * NS)
 
 
 class Estimate(unittest.TestCase):
@@ -253,9 +273,10 @@ class SimulatorOutput(unittest.TestCase):
 
     def test_noise_script_runs_every_node_at_every_point(self):
         volts = np.full((3, 8), 0.6)
-        script = budget.noise_script(volts, 1, nodes=(0, 1, 2))
+        script = budget.noise_script(volts, 1, nodes=(1, 2, 3))
         self.assertEqual(script.count("\nnoise v(sense"), 9)
-        self.assertEqual(script.count("alter vstage"), 24)
+        self.assertEqual(script.count("alter vstage"), 21)
+        self.assertNotIn("vstage0", script)
         self.assertEqual(script.count("\nop\n"), 1)
 
     def test_missing_or_bare_header_fails(self):
