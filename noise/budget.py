@@ -46,18 +46,18 @@ KICK_NODE = 2
 STEPS = 200
 RELEASE = 1e-9
 HOLD_FALL = 0.5e-9
-LEAD_PERIODS = 4
-# kicks every other period, nine about each crossing of the kicked node and two in each gap
+LEAD_PERIODS = 3
+# kicks every other period, nine about each crossing of the kicked node and one in each gap
 KICK_SPACING = 2
 EDGE_PHASES = tuple(math.radians(value) for value in range(-40, 41, 10))
-GAP_PHASES = 2
-TAIL_PERIODS = 3
+GAP_PHASES = 1
+TAIL_PERIODS = 2.5
 KICK_CHARGE = 5e-15
 KICK_WIDTH = 20e-12
 
 # bias points along one cycle of the free run
 BIAS_POINTS = 24
-NOISE_SWEEP = "dec 10 1k 1g"
+NOISE_SWEEP = "dec 5 1k 1g"
 
 SPECTRA = "phase_noise.csv"
 ISF_COLUMNS = [f"n{index}" for index in range(STAGE_NODES)] + ["vdco", "i_vdco", "kick"]
@@ -415,7 +415,7 @@ def run_isf(setup, point, plan=None, gain=0.0, name="ring_free"):
     code = point["word"] >> FRACTION_BITS
     period = 1 / (point["f0"] + point["kd"] * code)
     kicks = 2 * (len(EDGE_PHASES) + GAP_PHASES)
-    stop = RELEASE + (LEAD_PERIODS + KICK_SPACING * kicks + TAIL_PERIODS + 2) * period
+    stop = RELEASE + (LEAD_PERIODS + KICK_SPACING * kicks + TAIL_PERIODS) * period
     points = kick_pwl(plan) if plan else [(0.0, 0.0), (stop, 0.0)]
     (folder / "kicks.spice").write_text("vkick kick 0 pwl(" + " ".join(f"{t:.9e} {v:.6g}" for t, v in points) + ")\n")
     params = {**setting.code_params(point["stages"], point["rings"], code), "hold_fall": HOLD_FALL,
@@ -470,6 +470,8 @@ def write_spectra(path, freq, inputs, estimate):
     parts = contributors(freq, inputs)
     columns = {name: time_to_phase(psd, inputs["fout"]) for name, psd in parts.items()}
     columns["total"] = time_to_phase(sum(parts.values()), inputs["fout"])
+    high = np.abs(dco_transfer(freq, inputs["kpg"], inputs["kig"], inputs["alpha"])) ** 2
+    columns["oscillator_isf"] = time_to_phase(high * phase_to_time(estimate, inputs["fout"]), inputs["fout"])
     columns["ring_free"] = 10 * np.log10(ring_equation(freq, inputs["f0"], inputs["stages"], inputs["vdd"],
                                                        inputs["current"], inputs["vth"], inputs["temperature"]))
     columns["isf_free"] = 10 * np.log10(estimate)
@@ -574,10 +576,18 @@ def oscillator_check(setup, point, offsets):
             "node_delays": delays, "white_sum": white_sum, "offsets": offsets}
 
 
-def noise_figures(header, netlist, workdir, corner, step=None, alpha=None):
-    """Jitter budget at the corner, with its own DCO and TDC runs; step and alpha may come from the caller."""
+def noise_figures(header, netlist, workdir, corner, step=None, alpha=None, point=None):
+    """Jitter budget at the corner, with its own DCO and TDC runs.
+
+    step (TDC step in seconds), alpha (update fraction) and point (bench/setting.py's operating
+    point at 600 MHz) may come from the caller, which saves their runs.
+    """
     setup = Setup(header, netlist, workdir, corner)
-    point = operating_point(setup)
+    if point is None:
+        point = operating_point(setup)
+    missing = {"stages", "rings", "word", "f0", "kd"} - set(point)
+    if missing:
+        raise NoiseError(f"the operating point lacks {', '.join(sorted(missing))}")
     if step is None:
         step = setting.tdc_step(Folder(setup, "tdc"))
     if not 5e-12 < step < 200e-12:
@@ -600,7 +610,10 @@ def noise_figures(header, netlist, workdir, corner, step=None, alpha=None):
     parts = budget(inputs, freq)
     isf_jitter = integrated_rms(freq, np.abs(dco_transfer(freq, kpg, kig, alpha)) ** 2
                                 * phase_to_time(check["estimate"][:-1], TARGET))
-    isf = check["isf"] * check["vdco"] * check["capacitance"]
+    uniform = 2 * np.pi * np.arange(360) / 360
+    isf = periodic_interp(uniform, check["kick_phase"], check["isf"]) * check["vdco"] * check["capacitance"]
+    white_only = check["white_sum"] / (2 * np.pi * OFFSET_CHECK) ** 2 / 2
+    parts_isf = math.sqrt(parts["total"] ** 2 - parts["oscillator"] ** 2 + isf_jitter ** 2)
     write_spectra(setup.folder / SPECTRA, freq, inputs, check["estimate"][:-1])
     return {
         "jitter_ps": parts["total"] * 1e12,
@@ -612,6 +625,8 @@ def noise_figures(header, netlist, workdir, corner, step=None, alpha=None):
         "oscillator_isf_ps": isf_jitter * 1e12,
         "ring_l1m_dbc": 10 * math.log10(ring),
         "isf_l1m_dbc": 10 * math.log10(check["estimate"][-1]),
+        "isf_white_l1m_dbc": 10 * math.log10(white_only),
+        "jitter_isf_ps": parts_isf * 1e12,
         "f0_mhz": check["f0"] / 1e6,
         "stage_delay_ps": check["delay"] * 1e12,
         "node_c_ff": check["capacitance"] * 1e15,

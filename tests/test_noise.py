@@ -151,10 +151,10 @@ class KickedRun(unittest.TestCase):
 
     def test_phases_crowd_both_crossings(self):
         phases = budget.kick_phases(math.pi)
-        self.assertEqual(phases.size, 22)
+        self.assertEqual(phases.size, 20)
         self.assertTrue(np.all(np.diff(phases) > 0))
         self.assertAlmostEqual(phases[0], 0.0)
-        np.testing.assert_allclose(np.degrees(phases[5:8]), [220 / 3, 320 / 3, 140], atol=1e-9)
+        np.testing.assert_allclose(np.degrees(phases[4:7]), [40, 90, 140], atol=1e-9)
         for bad in (0.1, 6.0):
             with self.assertRaises(budget.NoiseError):
                 budget.kick_phases(bad)

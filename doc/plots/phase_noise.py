@@ -12,12 +12,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-COLUMNS = ("offset_hz", "dither", "dco_quantization", "tdc", "oscillator", "total", "ring_free", "isf_free")
+COLUMNS = ("offset_hz", "dither", "dco_quantization", "tdc", "oscillator", "total", "oscillator_isf",
+           "ring_free", "isf_free")
 LABELS = {
     "dither": "dither",
     "dco_quantization": "DCO quantization",
     "tdc": "TDC quantization",
     "oscillator": "oscillator (ring equation)",
+    "oscillator_isf": "oscillator (.noise and ISF)",
     "total": "total",
 }
 
@@ -44,15 +46,16 @@ def plot(spectra, output, label):
     # output, closed loop
     for name, text in LABELS.items():
         width = 2.0 if name == "total" else 1.2
-        axis.semilogx(offset, spectra[name], lw=width, label=text)
+        style = ":" if name == "oscillator_isf" else "-"
+        axis.semilogx(offset, spectra[name], lw=width, ls=style, label=text)
 
     axis.set_xlim(offset[0], offset[-1])
-    axis.set_ylim(-170, -60)
+    axis.set_ylim(-170, -40)
     axis.set_xlabel("offset from 600 MHz (Hz)")
     axis.set_ylabel("L (dBc/Hz)")
     axis.set_title(f"Output phase noise by source, {label}", fontsize=10)
     axis.grid(True, which="both", color="0.9", lw=0.6)
-    axis.legend(loc="lower left", fontsize=7)
+    axis.legend(loc="upper right", fontsize=7)
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)
