@@ -60,6 +60,7 @@ BIAS_POINTS = 24
 NOISE_SWEEP = "dec 5 1k 1g"
 
 SPECTRA = "phase_noise.csv"
+ISF_TABLE = "isf.csv"
 ISF_COLUMNS = [f"n{index}" for index in range(STAGE_NODES)] + ["vdco", "i_vdco", "kick"]
 
 
@@ -482,6 +483,17 @@ def write_spectra(path, freq, inputs, estimate):
             writer.writerow([f"{offset:.6g}", *(f"{values[index]:.3f}" for values in columns.values())])
 
 
+def write_isf(path, check):
+    """Each kick's phase, charge and ISF, the last normalized to C * VDD."""
+    scale = check["vdco"] * check["capacitance"]
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["phase_deg", "charge_fc", "isf_rad_per_pc", "isf_normalized"])
+        for phase, charge, value in zip(check["kick_phase"], check["charges"], check["isf"]):
+            writer.writerow([f"{math.degrees(phase):.1f}", f"{charge * 1e15:.4f}", f"{value * 1e-12:.5g}",
+                             f"{value * scale:.4f}"])
+
+
 class Folder:
     """The attributes of a corner that the fits of bench/setting.py read."""
 
@@ -615,6 +627,7 @@ def noise_figures(header, netlist, workdir, corner, step=None, alpha=None, point
     white_only = check["white_sum"] / (2 * np.pi * OFFSET_CHECK) ** 2 / 2
     parts_isf = math.sqrt(parts["total"] ** 2 - parts["oscillator"] ** 2 + isf_jitter ** 2)
     write_spectra(setup.folder / SPECTRA, freq, inputs, check["estimate"][:-1])
+    write_isf(setup.folder / ISF_TABLE, check)
     return {
         "jitter_ps": parts["total"] * 1e12,
         "osc_noise_delta_db": delta,
