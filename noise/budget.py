@@ -434,9 +434,10 @@ def increasing(table):
     wrdata prints the last steps before tstop with equal times, so those repeats are dropped.
     """
     time = table["time"]
-    keep = np.concatenate(([True], np.diff(time) > 0))
-    if np.any(np.diff(time[keep]) <= 0) or np.count_nonzero(~keep) > 10:
-        raise NoiseError("the transient's time column goes back")
+    step = np.diff(time)
+    if np.any(step < 0) or np.count_nonzero(step == 0) > 10:
+        raise NoiseError("the transient's time column goes back or stalls")
+    keep = np.concatenate(([True], step > 0))
     return {name: values[keep] for name, values in table.items()}
 
 

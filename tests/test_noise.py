@@ -254,6 +254,13 @@ class SimulatorOutput(unittest.TestCase):
             with self.assertRaises(budget.NoiseError, msg=name):
                 budget.read_spectrum(CASES / name)
 
+    def test_repeated_end_times_are_dropped_and_a_step_back_fails(self):
+        table = {"time": np.array([0.0, 1.0, 2.0, 2.0, 2.0]), "n2": np.arange(5.0)}
+        kept = budget.increasing(table)
+        np.testing.assert_array_equal(kept["n2"], [0.0, 1.0, 2.0])
+        with self.assertRaises(budget.NoiseError):
+            budget.increasing({"time": np.array([0.0, 2.0, 1.0, 3.0]), "n2": np.zeros(4)})
+
     def test_white_and_flicker_split(self):
         freq = np.geomspace(1e3, 1e9, 61)
         psd = 1e-24 + 1e-18 / freq
