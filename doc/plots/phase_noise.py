@@ -20,7 +20,7 @@ LABELS = {
     "tdc": "TDC quantization",
     "oscillator": "oscillator (ring equation)",
     "oscillator_isf": "oscillator (.noise and ISF)",
-    "total": "total",
+    "total": "total, ring equation as oscillator",
 }
 
 
