@@ -31,7 +31,6 @@ GRID_POINTS = 4001
 BANDWIDTH = 2.0e6
 PEAKING_DB = 0.4
 FRACTION_BITS = 4
-FINE_LEVELS = 1 << FRACTION_BITS
 
 # ring equation of Hajimiri, Limotyrakis and Lee (IEEE JSSC 1999, section IV)
 ETA = 0.75

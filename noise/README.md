@@ -55,6 +55,31 @@ The white level of a node is its noise current density at f0, and its flicker pa
 
 The spectra of every contributor and of the free ring go to phase_noise.csv in the run folder, and `python3 doc/plots/phase_noise.py FOLDER/phase_noise.csv` draws doc/plots/phase_noise.png from them.
 
+## Results
+
+The figures below come from one run of a temporary noise bench (`signoff sim signoff/pll.toml noise --corner typ`) on the schematics at the typical corner. The setting was 5 stages and 5 rings at fine code 129, with K_D = 0.725 MHz an LSB and a TDC step of 31.3 ps. They are estimates from device noise and quantization, not measurements of a noisy run.
+
+| Figure | Value |
+|---|---|
+| jitter, ring equation as oscillator | 6.59 ps |
+| dither | 5.77 ps |
+| TDC quantization | 3.07 ps |
+| DCO quantization | 0.72 ps |
+| oscillator, ring equation | 0.48 ps |
+| oscillator, .noise and ISF | 3.23 ps |
+| jitter, .noise and ISF as oscillator | 7.33 ps |
+| L at 1 MHz, ring equation | -118.2 dBc/Hz |
+| L at 1 MHz, .noise and ISF | -102.1 dBc/Hz (-110.3 dBc/Hz white alone) |
+| osc_noise_delta_db | -16.1 dB |
+| ISF, rms, mean and peak | 0.342, 0.024, 0.849 |
+| f0, tP, C, I, VT | 600.26 MHz, 166.6 ps, 265 fF, 1.90 mA, 0.352 V |
+
+The ring equation is 16 dB below the estimate from the ring's own device noise at 1 MHz. Flicker noise accounts for 8 dB of it, because the flicker corner of a node's noise current lies between about 6 and 25 MHz while the node switches. The rest comes from the hand constants and from C, which includes the crowbar charge. Both totals meet the specification's 15 ps and its 12 ps stretch.
+
+![phase noise by source](../doc/plots/phase_noise.png)
+
+The whole bench took about 12 minutes on one core with the machine loaded to about 11: 3.6 minutes for the operating-point fit, 1 for the TDC step, 3.5 and 2.6 for the free and kicked transients, and 2 for the .noise runs. A caller that passes its own operating point and step saves the first two.
+
 ## Use
 
 `noise_figures(header, netlist, workdir, corner)` returns the figures as a dict. It reads the supply and temperature from the header unless the corner carries them (vdd, temp), and it accepts the TDC step in seconds and the update fraction as `step` and `alpha` when the caller has measured them. Without them the step is measured by the TDC bench's calibration run and the update fraction is the gain design's default. `python3 noise/budget.py` runs the same from the environment of a signoff command bench and prints the figures. Any failed run, missing file or unreadable output stops it with a non-zero exit.
