@@ -1,4 +1,7 @@
 import math
+import os
+import subprocess
+import sys
 import tempfile
 import unittest
 from pathlib import Path
@@ -285,6 +288,14 @@ class SimulatorOutput(unittest.TestCase):
         self.assertEqual(script.count("alter vstage"), 21)
         self.assertNotIn("vstage0", script)
         self.assertEqual(script.count("\nop\n"), 1)
+
+    def test_script_outside_signoff_fails(self):
+        environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+        script = Path(budget.__file__)
+        done = subprocess.run([sys.executable, str(script)], env=environment, capture_output=True, text=True,
+                              timeout=60)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertNotIn("jitter_ps", done.stdout)
 
     def test_missing_or_bare_header_fails(self):
         with tempfile.TemporaryDirectory() as folder:
