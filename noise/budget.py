@@ -272,6 +272,8 @@ def phase_shifts(free_edges, kicked_edges, plan, width=KICK_WIDTH):
             raise NoiseError("a kick comes before the ring has settled from the one before")
         readings.append(after[0])
     offsets = kicked_edges[readings] - free_edges[readings]
+    if abs(offsets[0]) > 1e-15:
+        raise NoiseError(f"the two runs differ by {offsets[0] * 1e12:.4f} ps before the first kick")
     return -2 * math.pi * np.diff(offsets) / period
 
 

@@ -189,6 +189,12 @@ class KickedRun(unittest.TestCase):
         shift = budget.phase_shifts(free, kicked, plan)[0]
         self.assertAlmostEqual(shift / (2 * math.pi * PS / self.period), 2.0, places=6)
 
+    def test_runs_that_differ_before_the_kicks_fail(self):
+        free = self.edges()
+        plan = budget.kick_plan(free, 6, [0.0, 1.0])
+        with self.assertRaises(budget.NoiseError):
+            budget.phase_shifts(free, free + 1 * PS, plan)
+
     def test_short_run_fails(self):
         free = self.edges()
         plan = budget.kick_plan(free, 6, [0.0, 1.0, 2.0])
