@@ -4,6 +4,7 @@ import csv
 import re
 import subprocess
 import sys
+import time as time_module
 from pathlib import Path
 
 import numpy as np
@@ -28,9 +29,10 @@ HOLD_CYCLES = 32
 COMPARE_CYCLES = 40
 LOCK_THRESHOLD = 150 * PS
 
-# The other corners wait for the two-run form: a settling run with the fitted model and ten
-# reference cycles on transistors.
+# The whole loop takes over an hour a corner on one thread, so slow and fast use the two-run
+# form: a settling run with the fitted DCO and divider, and ten reference cycles on transistors.
 SETTLING_CORNERS = ("typ",)
+TWO_RUN_CORNERS = ("slow", "fast")
 
 # logic timing in the deck, and the code path that the model's update delay stands for
 # The kit driver's delay is an estimate. The run measures the whole code path from the
@@ -41,6 +43,23 @@ DAC_EDGE = 50 * PS
 DRIVER_DELAY = 50 * PS
 UPDATE_DELAY = ADC_DELAY + COSIM_DELAY + DAC_EDGE / 2 + DRIVER_DELAY
 TDC_SETTLE = 1 * NS
+
+# settling run: bridges between icarus and the transistor pfd, tdc and retime
+# The model's start and update delays are shortened by the bridges, so that the DCO edges
+# reach the transistor blocks when the fitted model puts them there.
+SETTLE_ADC_DELAY = 10 * PS
+SETTLE_COSIM_DELAY = 1 * PS
+SETTLE_DAC_EDGE = 50 * PS
+SETTLE_OUTPUT_DELAY = SETTLE_COSIM_DELAY + SETTLE_DAC_EDGE / 2
+
+# ten cycles on transistors, started inside the lock window with the divided clock early,
+# so that the start-up drift of the ring cannot bring the judged error under one TDC step
+LOCKED_ERROR = -120 * PS
+LOCKED_CYCLES = 10
+LOCKED_SKIP = 2
+LOCKED_COLUMNS = ["ref", "div", "hold", "clk_out", "vpkg", "isupply", "dco_clk"]
+SETTLE_COLUMNS = ["ref", "div", "hold", "dco_clk", "clk_dig"]
+READ = re.compile(r"loop_logic (\d+) preset=([01]) therm=([01]{8}) tlead=([01]) coarse=\d+ word=(\d+) fine=\d+")
 
 LOGIC_SOURCES = ("bench/loop_logic.sv", "rtl/tdc_decode.sv", "rtl/loop_filter.sv", "rtl/fine_dither.sv",
                  "rtl/loop_core.sv")
@@ -166,6 +185,119 @@ def build_logic(folder):
     return vvp
 
 
+def build_settle(folder):
+    vvp = Path(folder) / "loop_settle.vvp"
+    sources = ["model/model_params.sv", "model/dco_model.sv", "model/divider_model.sv", "bench/loop_settle.sv",
+               *LOGIC_SOURCES]
+    done = subprocess.run(["iverilog", "-g2012", "-s", "loop_settle", "-o", str(vvp)] + sources,
+                          cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise SimulationError(f"iverilog exited with {done.returncode}: {(done.stdout + done.stderr)[-2000:]}")
+    return vvp
+
+
+def settle_params(params, adc=SETTLE_ADC_DELAY, output=SETTLE_OUTPUT_DELAY):
+    """Model parameters for the settling run, with the bridge delays taken out of the start and update delays."""
+    moved = dict(params)
+    moved["start_delay_ps"] = params["start_delay_ps"] - (adc + output) / PS
+    moved["update_delay_ps"] = params["update_delay_ps"] - adc / PS
+    for name in ("start_delay_ps", "update_delay_ps"):
+        if not moved[name] >= 0:
+            raise SimulationError(f"{name} of {params[name]:.1f} ps is shorter than the bridges")
+    return moved
+
+
+def settle_model(plusargs, delay=SETTLE_COSIM_DELAY):
+    """The d_cosim model line of the settling run: logic, DCO and divider in one Icarus run."""
+    arguments = " ".join(f'"+{key}={value}"' for key, value in plusargs.items())
+    return (f'.model settle d_cosim simulation="ivlng" delay={delay * 1e12:.0f}p\n'
+            f'+ sim_args=["loop_settle.vvp" {arguments} "+trace=1"]\n')
+
+
+def parse_reads(text):
+    """(time in s, preset, ones in therm, tlead, word) of every clk_dig edge that the logic traced."""
+    entries = []
+    for time, preset, word in parse_trace(text):
+        match = [READ.search(line) for line in text.splitlines()
+                 if f"loop_logic {round(time / PS)} " in line]
+        if len(match) != 1 or match[0] is None:
+            raise SimulationError(f"logic trace at {time / NS:.3f} ns not understood")
+        therm = match[0].group(3)
+        if "01" in therm:
+            raise SimulationError(f"logic trace at {time / NS:.3f} ns: therm={therm} is not a thermometer code")
+        entries.append((time, preset, therm.count("1"), int(match[0].group(4)), word))
+    return entries
+
+
+def reads_after(pairs, reads):
+    """The first traced read after the later edge of each pairing; a pairing with none raises."""
+    if not reads:
+        raise ValueError("reads: empty")
+    traced = np.array([entry[0] for entry in reads])
+    later = waves._edges("pairings", [max(pair) for pair in pairs])
+    index = np.searchsorted(traced, later, side="right")
+    if np.any(index >= traced.size):
+        raise ValueError(f"pairing at {later[index >= traced.size][0] / NS:.3f} ns has no read after it")
+    if np.any(np.diff(index) != 1):
+        raise ValueError("pairings and reads do not alternate")
+    return [reads[position] for position in index]
+
+
+def edge_counts(dco, div):
+    """DCO rising edges after each divided edge up to and including the next one."""
+    dco = waves._edges("dco", dco)
+    div = waves._edges("div", div)
+    if div.size < 2:
+        raise ValueError("div: fewer than two divided edges")
+    if dco[0] > div[0] or dco[-1] < div[-1]:
+        raise ValueError("dco: the edges do not cover the divided edges")
+    positions = np.searchsorted(dco, div, side="right")
+    return np.diff(positions).astype(int)
+
+
+def ten_cycle_check(errors, reads, counts, preset, step, ratio=RATIO):
+    """Misses of the ten-cycle run on transistors, with the figures that show them.
+
+    A miss is a divided period whose DCO count is not ratio, a kept read whose sign
+    disagrees with the measured error where |e| is at least one TDC step, or a first
+    correction whose sign is not that of the error it answers. The first pairing's read is
+    dropped by the logic, so the second is the first that the logic acts on. Its |e| must be
+    at least one step, or the correction is undecided and counts as a miss.
+    """
+    errors = waves._series("errors", errors)
+    counts = np.asarray(counts)
+    step = waves._positive("step", step)
+    if errors.size < 2 or len(reads) != errors.size:
+        raise ValueError(f"{errors.size} errors and {len(reads)} reads, two or more of each needed")
+    if counts.ndim != 1 or counts.size == 0 or not np.issubdtype(counts.dtype, np.integer):
+        raise ValueError("counts: expected a non-empty series of integers")
+    if reads[0][1] != 1 or any(read[1] != 0 for read in reads[1:]):
+        raise ValueError("reads: the first read must load the preset and no other")
+
+    count_misses = int(np.sum(counts != ratio))
+    decided = np.abs(errors) >= step
+    signs = np.array([read[3] for read in reads]) == 1
+    sign_misses = int(np.sum(decided[1:] & (signs[1:] != (errors[1:] > 0))))
+    correction = reads[1][4] - preset
+    if decided[1] and correction != 0 and (correction > 0) == (errors[1] > 0):
+        correction_misses = 0
+    else:
+        correction_misses = 1
+    return {"ten_cycle_errors": count_misses + sign_misses + correction_misses,
+            "ten_cycle_count_misses": count_misses, "ten_cycle_sign_misses": sign_misses,
+            "ten_cycle_correction_misses": correction_misses,
+            "ten_cycle_count_min": int(counts.min()), "ten_cycle_count_max": int(counts.max()),
+            "ten_cycle_judged_error_ps": errors[1] / PS, "ten_cycle_correction_lsb": correction / 16}
+
+
+def show_run(figures, run):
+    """Prints each figure as name = value with the run that made it after the value."""
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise SimulationError(f"{name} is {value}")
+        print(f"{name} = {value:.6g}  ({run})", flush=True)
+
+
 def write_cycles(path, errors, words, model=None):
     """Per-cycle phase errors in ps and fine words of both runs; the model's columns stay empty without it."""
     with open(path, "w", newline="") as handle:
@@ -176,8 +308,170 @@ def write_cycles(path, errors, words, model=None):
             writer.writerow([index + 1, f"{errors[index] / PS:.3f}", modelled[0], words[index], modelled[1]])
 
 
+def fits(corner):
+    """Operating point, TDC step, restart timing and model parameters at this corner."""
+    point = setting.fit_operating_point(corner)
+    step = setting.tdc_step(corner)
+    point, timing = setting.restart(corner, point, settle=True)
+    params = run_loop.write_params(corner.folder / "loop.params", model_params(point, step, timing))
+    return point, step, timing, params
+
+
+def hold_fall_and_divided(time, data, level):
+    """The fall of hold and the divided edges from the last rise of hold on."""
+    falls = waves.edges(time, data["hold"], level, rising=False)
+    if falls.size != 1:
+        raise SimulationError(f"hold fell {falls.size} times in the run")
+    rises = waves.edges(time, data["hold"], level)
+    held = rises[rises < falls[0]]
+    div = waves.edges(time, data["div"], level)
+    if held.size:
+        div = div[div > held[-1]]
+    return falls[0], div
+
+
+def settling_run(corner, point, step, params, gains, started):
+    """Model DCO and divider around the transistor refbuf, PFD, TDC and retime, against the model alone."""
+    folder = corner.folder
+    word = point["word"]
+    run_name = "settling run: model DCO and divider, transistor refbuf, PFD, TDC and retime"
+    run_loop.write_params(folder / "settle.params", settle_params(params))
+    shift = run_loop.reference_shift(params, word, FIRST_ERROR / PS) * PS
+    plusargs = run_loop.logic_plusargs(params, gains, word, setting.HOLD_EDGES)
+    build_settle(folder)
+    (folder / "settle.spice").write_text(settle_model(plusargs))
+    release = setting.FIRST_EDGE + setting.HOLD_EDGES * PERIOD
+    stop = release + (max(COMPARE_CYCLES, SETTLE_CYCLES + HOLD_CYCLES) + 1) * PERIOD + shift + 1 * NS
+    rising = setting.reference_edges(setting.FIRST_EDGE, PERIOD, setting.HOLD_EDGES, shift, stop)
+    (folder / "reference_settle.spice").write_text(
+        setting.pwl_source("vref", "refsrc", setting.reference_pwl(rising, PERIOD, corner.vdd)))
+    table = folder / "loop_settle.txt"
+    table.unlink(missing_ok=True)
+    began = time_module.monotonic()
+    run("bench/loop_settle.sp", folder,
+        {"tmax": f"{setting.TMAX:.6e}", "tstop": f"{stop:.6e}", "adc_delay": f"{SETTLE_ADC_DELAY:.6e}",
+         "dac_edge": f"{SETTLE_DAC_EDGE:.6e}"}, log="loop_settle.log")
+    minutes = (time_module.monotonic() - began) / 60
+    data = read_table(table, SETTLE_COLUMNS)
+    trace = parse_trace((folder / "loop_settle.log").read_text())
+
+    time = data["time"]
+    level = corner.vdd / 2
+    ref = waves.edges(time, data["ref"], level)
+    fall, div = hold_fall_and_divided(time, data, level)
+    ref_after = ref[ref > pairing.release_edge(ref, fall)]
+    count = max(COMPARE_CYCLES, SETTLE_CYCLES + HOLD_CYCLES)
+    pairs = np.array(pairing.pairings(ref, div, fall, count, PERIOD))
+    errors = pairs[:, 1] - pairs[:, 0]
+    words = words_at(pairs.max(axis=1), trace, word)
+    hold_window(ref_after, SETTLE_CYCLES, HOLD_CYCLES)
+    figures = {
+        "first_error_ps": errors[0] / PS,
+        "lock_error_ps": waves.lock_error(errors[SETTLE_CYCLES:SETTLE_CYCLES + HOLD_CYCLES]) / PS,
+    }
+    settled = settled_from(errors, LOCK_THRESHOLD)
+    if settled is None:
+        print(f"loop: the settling run is not within {LOCK_THRESHOLD / PS:.0f} ps by cycle {errors.size}",
+              file=sys.stderr)
+    else:
+        figures["settle_cycle"] = settled
+
+    # model alone from the same start
+    vvp = run_loop.build(folder / "loop_tb.vvp")
+    cycles = run_loop.simulate(vvp, folder / "loop.params", plusargs, shift / PS, COMPARE_CYCLES)
+    model_errors = np.array([error for error, _, _ in cycles]) * PS
+    compared, modelled = align(errors, model_errors, COMPARE_CYCLES)
+    write_cycles(folder / "loop_settle_cycles.csv", errors[:COMPARE_CYCLES], words, cycles)
+    figures["model_first_error_ps"] = model_errors[0] / PS
+    figures["model_error_pct"] = waves.model_error(compared, modelled) * 100
+    settled = settled_from(model_errors, LOCK_THRESHOLD)
+    if settled is not None:
+        figures["model_settle_cycle"] = settled
+    figures["settle_run_minutes"] = minutes
+    figures["settle_run_total_minutes"] = (time_module.monotonic() - started) / 60
+    show_run(figures, run_name)
+
+
+def locked_run(corner, point, step, timing, params, gains, started):
+    """Ten reference cycles of the whole transistor loop from the fitted preset, just inside the lock window."""
+    folder = corner.folder
+    word = point["word"]
+    run_name = "ten-cycle run: whole loop on transistors, started in lock"
+    shift = setting.reference_shift(timing["latency"], LOCKED_ERROR)
+    plusargs = run_loop.logic_plusargs(params, gains, word, setting.HOLD_EDGES)
+    build_logic(folder)
+    (folder / "logic.spice").write_text(logic_model(plusargs))
+    release = setting.FIRST_EDGE + setting.HOLD_EDGES * PERIOD
+    stop = release + (LOCKED_CYCLES + 1) * PERIOD + shift + 1 * NS
+    rising = setting.reference_edges(setting.FIRST_EDGE, PERIOD, setting.HOLD_EDGES, shift, stop)
+    (folder / "reference.spice").write_text(
+        setting.pwl_source("vref", "refsrc", setting.reference_pwl(rising, PERIOD, corner.vdd)))
+    table = folder / "loop_locked.txt"
+    table.unlink(missing_ok=True)
+    began = time_module.monotonic()
+    run("bench/loop_locked.sp", folder, {"tmax": f"{setting.TMAX:.6e}", "tstop": f"{stop:.6e}"},
+        log="loop_locked.log")
+    minutes = (time_module.monotonic() - began) / 60
+    data = read_table(table, LOCKED_COLUMNS)
+    reads = parse_reads((folder / "loop_locked.log").read_text())
+
+    time = data["time"]
+    level = corner.vdd / 2
+    ref = waves.edges(time, data["ref"], level)
+    fall, div = hold_fall_and_divided(time, data, level)
+    ref_after = ref[ref > pairing.release_edge(ref, fall)]
+    pairs = pairing.pairings(ref, div, fall, LOCKED_CYCLES, PERIOD)
+    errors = np.array([d - r for r, d in pairs])
+    kept = reads_after(pairs, reads)
+    counts = edge_counts(waves.edges(time, data["dco_clk"], level), div[:LOCKED_CYCLES + 1])
+    figures = ten_cycle_check(errors, kept, counts, word, step)
+    figures["ten_cycle_first_error_ps"] = errors[0] / PS
+
+    # tie, spur and power over the pairings after the first correction
+    start, end = hold_window(ref_after, LOCKED_SKIP, LOCKED_CYCLES - LOCKED_SKIP)
+    clock = waves.window(waves.edges(time, data["clk_out"], level), start, end)
+    output_period = PERIOD / RATIO
+    tie = waves.tie(clock, output_period)
+    figures["tie_pp_ps"] = waves.tie_pp(tie) / PS
+    figures["spur_dbc"] = waves.spur_dbc(clock, tie, PERIOD, output_period)
+    figures["power_mw"] = waves.mean_power(time, data["vpkg"], data["isupply"], start, end) * 1e3
+    figures["ten_cycle_run_minutes"] = minutes
+    figures["corner_minutes"] = (time_module.monotonic() - started) / 60
+    show_run(figures, run_name)
+    with open(folder / "loop_locked_cycles.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "error_ps", "ones", "tlead", "word", "dco_edges"])
+        for index, (error, read) in enumerate(zip(errors, kept)):
+            edges = counts[index] if index < counts.size else ""
+            writer.writerow([index + 1, f"{error / PS:.3f}", read[2], read[3], read[4], edges])
+
+
+def two_runs(corner):
+    started = time_module.monotonic()
+    corner.kit()
+    point, step, timing, params = fits(corner)
+    gains = run_loop.design(params)
+    show_run({
+        "stages": point["stages"], "rings": point["rings"],
+        "f0_mhz": point["f0"] / 1e6, "kd_mhz": point["kd"] / 1e6, "line_residual_mhz": point["residual"] / 1e6,
+        "early_f0_mhz": point["early_f0"] / 1e6, "settled_mhz": point["settled"] / 1e6,
+        "tdc_step_ps": step / PS, "restart_latency_ns": timing["latency"] / NS,
+        "model_restart_latency_ns": model_latency(params, point["word"]) / NS,
+        "start_delay_ps": timing["first_dco"] / PS, "div_delay_ps": timing["div_delay"] / PS,
+        "retime_delay_ps": timing["retime_delay"] / PS, "plant_gain": gains["gain"],
+        "update_fraction": gains["alpha"], "preset_word": point["word"],
+        **{f"track_{name}": value for name, value in gains["track"].items()},
+        **{f"acq_{name}": value for name, value in gains["acq"].items()},
+        "fit_minutes": (time_module.monotonic() - started) / 60,
+    }, "fits: DCO, TDC and restart benches on transistors")
+    settling_run(corner, point, step, params, gains, started)
+    locked_run(corner, point, step, timing, params, gains, started)
+
+
 def main():
     corner = Corner()
+    if corner.name in TWO_RUN_CORNERS:
+        return two_runs(corner)
     if corner.name not in SETTLING_CORNERS:
         raise SimulationError(f"no settling run at the {corner.name or 'unnamed'} corner: the whole transistor loop "
                               f"takes over an hour a corner and runs at {', '.join(SETTLING_CORNERS)} only")

@@ -242,11 +242,18 @@ class Corners(unittest.TestCase):
                                   env=environ, capture_output=True, text=True, timeout=60)
             return done, sorted(path.name for path in Path(folder).iterdir())
 
-    def test_corner_without_settling_run_fails(self):
-        for corner in ("slow", "fast", ""):
+    def test_unnamed_corner_fails(self):
+        done, written = self.run_bench("")
+        self.assertEqual(done.returncode, 1)
+        self.assertIn("no settling run", done.stderr)
+        self.assertNotIn("lock_error_ps", done.stdout)
+        self.assertEqual(written, [])
+
+    def test_two_run_corners_fail_without_the_kit(self):
+        for corner in ("slow", "fast"):
             with self.subTest(corner=corner):
-                done, written = self.run_bench(corner)
+                done, _ = self.run_bench(corner)
                 self.assertEqual(done.returncode, 1)
-                self.assertIn("no settling run", done.stderr)
+                self.assertIn("ngspice exited", done.stderr)
                 self.assertNotIn("lock_error_ps", done.stdout)
-                self.assertEqual(written, [])
+                self.assertNotIn("ten_cycle_errors", done.stdout)

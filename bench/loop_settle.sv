@@ -1,0 +1,72 @@
+`timescale 1ps/1fs
+
+// d_cosim maps its node lists onto these vectors MSB first:
+//   in  = {ref, clk_ref, clk_dig, therm[7:0], tlead, coarse[4:0]}
+//   out = {dco_clk, div, hold, fine[7:0], fine_word[11:0]}
+module loop_settle
+    import model_params::*;
+(
+    input  logic [16:0] in,
+    output logic [22:0] out
+);
+
+    logic        ref_clk;
+    logic        clk_ref;
+    logic        clk_dig;
+    logic  [7:0] therm;
+    logic        tlead;
+    logic  [4:0] coarse;
+    logic  [7:0] fine;
+    logic [11:0] fine_word;
+    logic  [5:0] ring_en;
+    logic  [2:0] stage_sel;
+    logic        hold;
+    logic  [7:0] fine_dco;
+    logic  [5:0] ring_dco;
+    logic  [2:0] stage_dco;
+    logic        dco_clk;
+    logic        div;
+
+    // ngspice reads a plusarg with a file name as a parameter, so the file name is fixed
+    string params = "settle.params";
+
+    assign {ref_clk, clk_ref, clk_dig, therm, tlead, coarse} = in;
+    assign out = {dco_clk, div, hold, fine, fine_word};
+
+    initial begin
+        read_params(params);
+    end
+
+    loop_logic logic_wrapper (
+        .in  ({clk_ref, clk_dig, therm, tlead, coarse}),
+        .out ({fine, ring_en, stage_sel, hold, fine_word})
+    );
+
+    // code path to the DCO, as in the model bench
+    event codes_settled;
+
+    initial #1 -> codes_settled;
+
+    always @(fine or ring_en or stage_sel or codes_settled) begin
+        fine_dco <= #(update_delay_ps) fine;
+        ring_dco <= #(update_delay_ps) ring_en;
+        stage_dco <= #(update_delay_ps) stage_sel;
+    end
+
+    dco_model dco (
+        .stage_sel (stage_dco),
+        .ring_en   (ring_dco),
+        .fine      (fine_dco),
+        .ref_clk   (ref_clk),
+        .hold      (hold),
+        .dco_clk   (dco_clk)
+    );
+
+    divider_model divider (
+        .dco_clk (dco_clk),
+        .ref_clk (ref_clk),
+        .hold    (hold),
+        .div     (div)
+    );
+
+endmodule
