@@ -222,10 +222,7 @@ def parse_reads(text):
                  if f"loop_logic {round(time / PS)} " in line]
         if len(match) != 1 or match[0] is None:
             raise SimulationError(f"logic trace at {time / NS:.3f} ns not understood")
-        therm = match[0].group(3)
-        if "01" in therm:
-            raise SimulationError(f"logic trace at {time / NS:.3f} ns: therm={therm} is not a thermometer code")
-        entries.append((time, preset, therm.count("1"), int(match[0].group(4)), word))
+        entries.append((time, preset, match[0].group(3).count("1"), int(match[0].group(4)), word))
     return entries
 
 

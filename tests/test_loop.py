@@ -257,3 +257,177 @@ class Corners(unittest.TestCase):
                 self.assertIn("ngspice exited", done.stderr)
                 self.assertNotIn("lock_error_ps", done.stdout)
                 self.assertNotIn("ten_cycle_errors", done.stdout)
+
+
+READ_TEXT = """\
+loop_logic 53066 preset=1 therm=00000111 tlead=0 coarse=0 word=1529 fine=95
+loop_logic 73066 preset=0 therm=00000111 tlead=0 coarse=0 word=1517 fine=94
+loop_logic 93066 preset=0 therm=00000011 tlead=0 coarse=0 word=1520 fine=95
+loop_logic 113066 preset=0 therm=00000001 tlead=1 coarse=0 word=1524 fine=95
+"""
+
+
+def reads(signs, words, preset=1529):
+    return [(70 * NS + 20 * NS * index, int(index == 0), 3, sign, word)
+            for index, (sign, word) in enumerate(zip(signs, [preset] + list(words)))]
+
+
+class Reads(unittest.TestCase):
+    def test_parse(self):
+        entries = loop.parse_reads(READ_TEXT)
+        self.assertEqual([entry[2] for entry in entries], [3, 3, 2, 1])
+        self.assertEqual([entry[3] for entry in entries], [0, 0, 0, 1])
+        self.assertEqual([entry[4] for entry in entries], [1529, 1517, 1520, 1524])
+        self.assertAlmostEqual(entries[3][0] / NS, 113.066, places=9)
+
+    def test_garbled(self):
+        cases = {
+            "empty": "",
+            "unknown therm bit": READ_TEXT.replace("therm=00000011", "therm=0000x011"),
+            "short therm": READ_TEXT.replace("therm=00000011", "therm=0011"),
+            "unknown sign": READ_TEXT.replace("tlead=1", "tlead=x"),
+        }
+        for name, text in cases.items():
+            with self.subTest(name), self.assertRaises(SimulationError):
+                loop.parse_reads(text)
+
+    def test_reads_after(self):
+        entries = loop.parse_reads(READ_TEXT)
+        pairs = [(50 * NS, 50.1 * NS), (70.2 * NS, 70 * NS), (90 * NS, 90.05 * NS)]
+        self.assertEqual([entry[4] for entry in loop.reads_after(pairs, entries)], [1529, 1517, 1520])
+
+    def test_reads_after_missing_or_skipped(self):
+        entries = loop.parse_reads(READ_TEXT)
+        with self.assertRaises(ValueError):
+            loop.reads_after([(120 * NS, 120.1 * NS)], entries)
+        with self.assertRaises(ValueError):
+            loop.reads_after([(50 * NS, 50.1 * NS), (90 * NS, 90.1 * NS)], entries)
+        with self.assertRaises(ValueError):
+            loop.reads_after([(50 * NS, 50.1 * NS)], [])
+
+
+class EdgeCounts(unittest.TestCase):
+    PERIOD = 20 * NS / 12
+
+    def dco(self, count):
+        return 49 * NS + self.PERIOD * np.arange(count)
+
+    def test_known(self):
+        dco = self.dco(12 * 4 + 3)
+        div = dco[1::12][:4] + 150 * PS
+        self.assertEqual(list(loop.edge_counts(dco, div)), [12, 12, 12])
+
+    def test_a_lost_and_a_doubled_period(self):
+        dco = self.dco(12 * 4 + 3)
+        div = dco[1::12][:4] + 150 * PS
+        self.assertEqual(list(loop.edge_counts(np.delete(dco, 20), div)), [12, 11, 12])
+        self.assertEqual(list(loop.edge_counts(dco, div[::2])), [24])
+
+    def test_bad_input(self):
+        dco = self.dco(30)
+        with self.assertRaises(ValueError):
+            loop.edge_counts(dco, [dco[3]])
+        with self.assertRaises(ValueError):
+            loop.edge_counts(dco[::-1], [dco[3], dco[15]])
+        with self.assertRaises(ValueError):
+            loop.edge_counts(dco[5:], [dco[3], dco[15]])
+        with self.assertRaises(ValueError):
+            loop.edge_counts([math.nan, 1.0], [0.5, 0.7])
+
+
+class TenCycles(unittest.TestCase):
+    STEP = 40 * PS
+    ERRORS = np.array([-120, -150, -110, -70, -40, -20, -5, 5, 3, 1]) * PS
+    SIGNS = [0, 0, 0, 0, 0, 0, 0, 1, 1, 1]
+    WORDS = [1515, 1512, 1510, 1509, 1509, 1510, 1511, 1512, 1512]
+    COUNTS = [12] * 10
+
+    def check(self, errors=None, signs=None, words=None, counts=None, preset=1529):
+        return loop.ten_cycle_check(self.ERRORS if errors is None else errors,
+                                    reads(self.SIGNS if signs is None else signs,
+                                          self.WORDS if words is None else words, preset),
+                                    self.COUNTS if counts is None else counts, preset, self.STEP)
+
+    def test_clean(self):
+        figures = self.check()
+        self.assertEqual(figures["ten_cycle_errors"], 0)
+        self.assertEqual(figures["ten_cycle_count_min"], 12)
+        self.assertEqual(figures["ten_cycle_count_max"], 12)
+        self.assertAlmostEqual(figures["ten_cycle_judged_error_ps"], -150.0, places=6)
+        self.assertAlmostEqual(figures["ten_cycle_correction_lsb"], -14 / 16, places=9)
+
+    def test_late_edge_raises_the_word(self):
+        figures = self.check(errors=-self.ERRORS, signs=[1 - sign for sign in self.SIGNS],
+                             words=[2 * 1529 - word for word in self.WORDS])
+        self.assertEqual(figures["ten_cycle_errors"], 0)
+        self.assertAlmostEqual(figures["ten_cycle_correction_lsb"], 14 / 16, places=9)
+
+    def test_swapped_correction(self):
+        figures = self.check(words=[2 * 1529 - word for word in self.WORDS])
+        self.assertEqual(figures["ten_cycle_correction_misses"], 1)
+        self.assertEqual(figures["ten_cycle_errors"], 1)
+
+    def test_swapped_read_sign(self):
+        figures = self.check(signs=[1 - sign for sign in self.SIGNS])
+        # four reads are at least one step out after the dropped one, and the correction stays right
+        self.assertEqual(figures["ten_cycle_sign_misses"], 4)
+        self.assertEqual(figures["ten_cycle_errors"], 4)
+
+    def test_counts_worst_both_orders(self):
+        for counts in ([11] + [12] * 8 + [24], [24] + [12] * 8 + [11]):
+            with self.subTest(counts=counts):
+                figures = self.check(counts=counts)
+                self.assertEqual(figures["ten_cycle_count_misses"], 2)
+                self.assertEqual(figures["ten_cycle_count_min"], 11)
+                self.assertEqual(figures["ten_cycle_count_max"], 24)
+        self.assertEqual(self.check(counts=[6] * 10)["ten_cycle_count_misses"], 10)
+
+    def test_undecided_correction_is_a_miss(self):
+        errors = self.ERRORS.copy()
+        errors[1] = -30 * PS
+        self.assertEqual(self.check(errors=errors)["ten_cycle_correction_misses"], 1)
+        self.assertEqual(self.check(words=[1529] + self.WORDS[1:])["ten_cycle_correction_misses"], 1)
+
+    def test_bad_input(self):
+        with self.assertRaises(ValueError):
+            self.check(errors=self.ERRORS[:9])
+        with self.assertRaises(ValueError):
+            self.check(counts=[])
+        with self.assertRaises(ValueError):
+            self.check(counts=[12.0] * 10)
+        with self.assertRaises(ValueError):
+            self.check(errors=np.append(self.ERRORS[:9], math.nan))
+        with self.assertRaises(ValueError):
+            loop.ten_cycle_check(self.ERRORS, [(0.0, 0, 3, 0, 1529)] * 10, self.COUNTS, 1529, self.STEP)
+
+
+class SettleParams(unittest.TestCase):
+    PARAMS = {"start_delay_ps": 700.0, "update_delay_ps": 285.0, "step_ps": 31.3}
+
+    def test_bridges_taken_out(self):
+        moved = loop.settle_params(self.PARAMS, adc=10 * PS, output=26 * PS)
+        self.assertAlmostEqual(moved["start_delay_ps"], 664.0, places=9)
+        self.assertAlmostEqual(moved["update_delay_ps"], 275.0, places=9)
+        self.assertEqual(moved["step_ps"], 31.3)
+        self.assertEqual(self.PARAMS["start_delay_ps"], 700.0)
+
+    def test_too_short(self):
+        with self.assertRaises(SimulationError):
+            loop.settle_params(dict(self.PARAMS, start_delay_ps=20.0), adc=10 * PS, output=26 * PS)
+
+    def test_model_line(self):
+        text = loop.settle_model({"fine": 1529}, delay=1 * PS)
+        self.assertTrue(text.startswith('.model settle d_cosim simulation="ivlng" delay=1p\n'))
+        self.assertIn('sim_args=["loop_settle.vvp" "+fine=1529" "+trace=1"]', text)
+
+
+class ShowRun(unittest.TestCase):
+    def test_names_the_run(self):
+        import contextlib
+        import io
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out):
+            loop.show_run({"lock_error_ps": 41.25}, "settling run")
+        self.assertEqual(out.getvalue(), "lock_error_ps = 41.25  (settling run)\n")
+        with self.assertRaises(SimulationError):
+            loop.show_run({"lock_error_ps": math.nan}, "settling run")
