@@ -52,6 +52,10 @@ SETTLE_COSIM_DELAY = 1 * PS
 SETTLE_DAC_EDGE = 50 * PS
 SETTLE_OUTPUT_DELAY = SETTLE_COSIM_DELAY + SETTLE_DAC_EDGE / 2
 
+# The settling run has no transistor ring, so its largest step is three times the ring's.
+# At 50 ps it cost 1.0 s a nanosecond of loop against 1.36 s at 16.7 ps (slow corner).
+SETTLE_TMAX = 3 * setting.TMAX
+
 # ten cycles on transistors, started inside the lock window with the divided clock early,
 # so that the start-up drift of the ring cannot bring the judged error under one TDC step
 LOCKED_ERROR = -120 * PS
@@ -346,7 +350,7 @@ def settling_run(corner, point, step, params, gains, started):
     table.unlink(missing_ok=True)
     began = time_module.monotonic()
     run("bench/loop_settle.sp", folder,
-        {"tmax": f"{setting.TMAX:.6e}", "tstop": f"{stop:.6e}", "adc_delay": f"{SETTLE_ADC_DELAY:.6e}",
+        {"tmax": f"{SETTLE_TMAX:.6e}", "tstop": f"{stop:.6e}", "adc_delay": f"{SETTLE_ADC_DELAY:.6e}",
          "dac_edge": f"{SETTLE_DAC_EDGE:.6e}"}, log="loop_settle.log")
     minutes = (time_module.monotonic() - began) / 60
     data = read_table(table, SETTLE_COLUMNS)

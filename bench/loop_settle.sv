@@ -33,7 +33,9 @@ module loop_settle
     assign {ref_clk, clk_ref, clk_dig, therm, tlead, coarse} = in;
     assign out = {dco_clk, div, hold, fine, fine_word};
 
+    // The model's 1 fs precision would make %t print femtoseconds, and the trace is read in ps.
     initial begin
+        $timeformat(-12, 0, "", 0);
         read_params(params);
     end
 
