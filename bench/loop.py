@@ -250,8 +250,8 @@ def edge_counts(dco, div):
     div = waves._edges("div", div)
     if div.size < 2:
         raise ValueError("div: fewer than two divided edges")
-    if dco[0] > div[0] or dco[-1] < div[-1]:
-        raise ValueError("dco: the edges do not cover the divided edges")
+    if dco[0] > div[0]:
+        raise ValueError("dco: the first divided edge comes before the first DCO edge")
     positions = np.searchsorted(dco, div, side="right")
     return np.diff(positions).astype(int)
 
