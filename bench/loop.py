@@ -1,4 +1,4 @@
-"""Whole transistor loop at N = 12 against the real-number model from the same start."""
+"""Loop at N = 12 against the real-number model: whole transistor loop at typical, two-run form at slow and fast."""
 
 import csv
 import re
