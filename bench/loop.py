@@ -4,6 +4,7 @@ import csv
 import re
 import subprocess
 import sys
+import resource
 import time as time_module
 from pathlib import Path
 
@@ -291,6 +292,13 @@ def ten_cycle_check(errors, reads, counts, preset, step, ratio=RATIO):
             "ten_cycle_judged_error_ps": errors[1] / PS, "ten_cycle_correction_lsb": correction / 16}
 
 
+def cpu_seconds():
+    """Processor time of this bench and of every simulation it has waited for, in seconds."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def show_run(figures, run):
     """Prints each figure as name = value with the run that made it after the value."""
     for name, value in figures.items():
@@ -349,10 +357,12 @@ def settling_run(corner, point, step, params, gains, started):
     table = folder / "loop_settle.txt"
     table.unlink(missing_ok=True)
     began = time_module.monotonic()
+    began_cpu = cpu_seconds()
     run("bench/loop_settle.sp", folder,
         {"tmax": f"{SETTLE_TMAX:.6e}", "tstop": f"{stop:.6e}", "adc_delay": f"{SETTLE_ADC_DELAY:.6e}",
          "dac_edge": f"{SETTLE_DAC_EDGE:.6e}"}, log="loop_settle.log")
     minutes = (time_module.monotonic() - began) / 60
+    cpu_minutes = (cpu_seconds() - began_cpu) / 60
     data = read_table(table, SETTLE_COLUMNS)
     trace = parse_trace((folder / "loop_settle.log").read_text())
 
@@ -389,7 +399,7 @@ def settling_run(corner, point, step, params, gains, started):
     if settled is not None:
         figures["model_settle_cycle"] = settled
     figures["settle_run_minutes"] = minutes
-    figures["settle_run_total_minutes"] = (time_module.monotonic() - started) / 60
+    figures["settle_run_cpu_minutes"] = cpu_minutes
     show_run(figures, run_name)
 
 
@@ -410,9 +420,11 @@ def locked_run(corner, point, step, timing, params, gains, started):
     table = folder / "loop_locked.txt"
     table.unlink(missing_ok=True)
     began = time_module.monotonic()
+    began_cpu = cpu_seconds()
     run("bench/loop_locked.sp", folder, {"tmax": f"{setting.TMAX:.6e}", "tstop": f"{stop:.6e}"},
         log="loop_locked.log")
     minutes = (time_module.monotonic() - began) / 60
+    cpu_minutes = (cpu_seconds() - began_cpu) / 60
     data = read_table(table, LOCKED_COLUMNS)
     reads = parse_reads((folder / "loop_locked.log").read_text())
 
@@ -437,7 +449,9 @@ def locked_run(corner, point, step, timing, params, gains, started):
     figures["spur_dbc"] = waves.spur_dbc(clock, tie, PERIOD, output_period)
     figures["power_mw"] = waves.mean_power(time, data["vpkg"], data["isupply"], start, end) * 1e3
     figures["ten_cycle_run_minutes"] = minutes
+    figures["ten_cycle_run_cpu_minutes"] = cpu_minutes
     figures["corner_minutes"] = (time_module.monotonic() - started) / 60
+    figures["corner_cpu_minutes"] = cpu_seconds() / 60
     show_run(figures, run_name)
     with open(folder / "loop_locked_cycles.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -463,7 +477,7 @@ def two_runs(corner):
         "update_fraction": gains["alpha"], "preset_word": point["word"],
         **{f"track_{name}": value for name, value in gains["track"].items()},
         **{f"acq_{name}": value for name, value in gains["acq"].items()},
-        "fit_minutes": (time_module.monotonic() - started) / 60,
+        "fit_minutes": (time_module.monotonic() - started) / 60, "fit_cpu_minutes": cpu_seconds() / 60,
     }, "fits: DCO, TDC and restart benches on transistors")
     settling_run(corner, point, step, params, gains, started)
     locked_run(corner, point, step, timing, params, gains, started)
