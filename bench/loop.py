@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
 
 from bench import pairing, setting, waves  # noqa: E402
-from bench.ngspice import Corner, SimulationError, read_table, run, show  # noqa: E402
+from bench.ngspice import Corner, SimulationError, check, read_table, run, show, write_params  # noqa: E402
 import loop_design  # noqa: E402
 import run_loop  # noqa: E402
 
@@ -64,6 +64,9 @@ LOCKED_CYCLES = 10
 LOCKED_SKIP = 2
 LOCKED_COLUMNS = ["ref", "div", "hold", "clk_out", "vpkg", "isupply", "dco_clk"]
 SETTLE_COLUMNS = ["ref", "div", "hold", "dco_clk", "clk_dig"]
+REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!")
+TEN_CYCLE_RUN = "ten-cycle run: whole loop on transistors, started in lock"
+SETTLE_RUN = "settling run: model DCO and divider, transistor refbuf, PFD, TDC and retime"
 READ = re.compile(r"loop_logic (\d+) preset=([01]) therm=([01]{8}) tlead=([01]) coarse=\d+ word=(\d+) fine=\d+")
 
 LOGIC_SOURCES = ("bench/loop_logic.sv", "rtl/tdc_decode.sv", "rtl/loop_filter.sv", "rtl/fine_dither.sv",
@@ -339,11 +342,46 @@ def hold_fall_and_divided(time, data, level):
     return falls[0], div
 
 
+def shim_reversals(text, limit):
+    """Steps back in time of the Icarus shim in s, and the log without their lines; a step over limit raises.
+
+    The shim reports a step back as an error whenever ngspice rejects a time step that
+    Icarus has already passed. Icarus then sees the next input change late by that step.
+    """
+    steps = []
+    kept = []
+    for line in text.splitlines():
+        match = REVERSAL.search(line)
+        if match is None:
+            if "time reversal" in line:
+                raise SimulationError(f"shim message not understood: {line.strip()}")
+            kept.append(line)
+            continue
+        step = float(match.group(1)) - float(match.group(2))
+        if not 0 <= step <= limit:
+            raise SimulationError(f"the Icarus shim stepped back by {step / PS:.1f} ps, over {limit / PS:.1f} ps")
+        steps.append(step)
+        if match.start() > 0:
+            kept.append(line[:match.start()])
+    return steps, "\n".join(kept) + "\n"
+
+
+def run_cosim(deck, folder, params, log, limit):
+    """One deck with Icarus in the loop; the shim's steps back within limit are returned, not raised."""
+    folder = Path(folder)
+    write_params(folder, params)
+    done = subprocess.run(["ngspice", "-b", str(ROOT / deck)], cwd=folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (folder / log).write_text(text)
+    steps, kept = shim_reversals(text, limit)
+    check(kept, done.returncode, folder / log)
+    return steps
+
+
 def settling_run(corner, point, step, params, gains, started):
     """Model DCO and divider around the transistor refbuf, PFD, TDC and retime, against the model alone."""
     folder = corner.folder
     word = point["word"]
-    run_name = "settling run: model DCO and divider, transistor refbuf, PFD, TDC and retime"
     run_loop.write_params(folder / "settle.params", settle_params(params))
     shift = run_loop.reference_shift(params, word, FIRST_ERROR / PS) * PS
     plusargs = run_loop.logic_plusargs(params, gains, word, setting.HOLD_EDGES)
@@ -354,20 +392,25 @@ def settling_run(corner, point, step, params, gains, started):
     rising = setting.reference_edges(setting.FIRST_EDGE, PERIOD, setting.HOLD_EDGES, shift, stop)
     (folder / "reference_settle.spice").write_text(
         setting.pwl_source("vref", "refsrc", setting.reference_pwl(rising, PERIOD, corner.vdd)))
-    table = folder / "loop_settle.txt"
-    table.unlink(missing_ok=True)
+    (folder / "loop_settle.txt").unlink(missing_ok=True)
     began = time_module.monotonic()
     began_cpu = cpu_seconds()
-    run("bench/loop_settle.sp", folder,
-        {"tmax": f"{SETTLE_TMAX:.6e}", "tstop": f"{stop:.6e}", "adc_delay": f"{SETTLE_ADC_DELAY:.6e}",
-         "dac_edge": f"{SETTLE_DAC_EDGE:.6e}"}, log="loop_settle.log")
-    minutes = (time_module.monotonic() - began) / 60
-    cpu_minutes = (cpu_seconds() - began_cpu) / 60
-    data = read_table(table, SETTLE_COLUMNS)
+    steps = run_cosim("bench/loop_settle.sp", folder,
+                      {"tmax": f"{SETTLE_TMAX:.6e}", "tstop": f"{stop:.6e}", "adc_delay": f"{SETTLE_ADC_DELAY:.6e}",
+                       "dac_edge": f"{SETTLE_DAC_EDGE:.6e}"}, "loop_settle.log", SETTLE_TMAX)
+    figures = {"settle_run_minutes": (time_module.monotonic() - began) / 60,
+               "settle_run_cpu_minutes": (cpu_seconds() - began_cpu) / 60}
+    show_run({**settling_figures(folder, corner.vdd, word, plusargs, shift, steps), **figures}, SETTLE_RUN)
+
+
+def settling_figures(folder, vdd, word, plusargs, shift, steps):
+    """Figures of a finished settling run in folder, with the model alone from the same start."""
+    folder = Path(folder)
+    data = read_table(folder / "loop_settle.txt", SETTLE_COLUMNS)
     trace = parse_trace((folder / "loop_settle.log").read_text())
 
     time = data["time"]
-    level = corner.vdd / 2
+    level = vdd / 2
     ref = waves.edges(time, data["ref"], level)
     fall, div = hold_fall_and_divided(time, data, level)
     ref_after = ref[ref > pairing.release_edge(ref, fall)]
@@ -379,6 +422,8 @@ def settling_run(corner, point, step, params, gains, started):
     figures = {
         "first_error_ps": errors[0] / PS,
         "lock_error_ps": waves.lock_error(errors[SETTLE_CYCLES:SETTLE_CYCLES + HOLD_CYCLES]) / PS,
+        "settle_shim_steps": len(steps),
+        "settle_shim_step_max_ps": max(steps, default=0.0) / PS,
     }
     settled = settled_from(errors, LOCK_THRESHOLD)
     if settled is None:
@@ -398,16 +443,13 @@ def settling_run(corner, point, step, params, gains, started):
     settled = settled_from(model_errors, LOCK_THRESHOLD)
     if settled is not None:
         figures["model_settle_cycle"] = settled
-    figures["settle_run_minutes"] = minutes
-    figures["settle_run_cpu_minutes"] = cpu_minutes
-    show_run(figures, run_name)
+    return figures
 
 
 def locked_run(corner, point, step, timing, params, gains, started):
     """Ten reference cycles of the whole transistor loop from the fitted preset, just inside the lock window."""
     folder = corner.folder
     word = point["word"]
-    run_name = "ten-cycle run: whole loop on transistors, started in lock"
     shift = setting.reference_shift(timing["latency"], LOCKED_ERROR)
     plusargs = run_loop.logic_plusargs(params, gains, word, setting.HOLD_EDGES)
     build_logic(folder)
@@ -452,7 +494,7 @@ def locked_run(corner, point, step, timing, params, gains, started):
     figures["ten_cycle_run_cpu_minutes"] = cpu_minutes
     figures["corner_minutes"] = (time_module.monotonic() - started) / 60
     figures["corner_cpu_minutes"] = cpu_seconds() / 60
-    show_run(figures, run_name)
+    show_run(figures, TEN_CYCLE_RUN)
     with open(folder / "loop_locked_cycles.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cycle", "error_ps", "ones", "tlead", "word", "dco_edges"])

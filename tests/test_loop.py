@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from bench import holdrelease, loop
-from bench.ngspice import SimulationError
+from bench.ngspice import SimulationError, check
 
 NS = 1e-9
 PS = 1e-12
@@ -431,3 +431,38 @@ class ShowRun(unittest.TestCase):
         self.assertEqual(out.getvalue(), "lock_error_ps = 41.25  (settling run)\n")
         with self.assertRaises(SimulationError):
             loop.show_run({"lock_error_ps": math.nan}, "settling run")
+
+
+SHIM_TEXT = """\
+Note: Dynamic gmin stepping completed
+Error: time reversal (4.0339403e-08->4.033016683e-08) in Icarus Shim VPI!
+ Reference value :  5.01083e-08Error: time reversal (5.5475966e-08->5.543497213e-08) in Icarus Shim VPI!
+No. of Data Rows : 15195
+"""
+
+
+class ShimReversals(unittest.TestCase):
+    def test_known(self):
+        steps, kept = loop.shim_reversals(SHIM_TEXT, 50 * PS)
+        self.assertEqual(len(steps), 2)
+        self.assertAlmostEqual(steps[0] / PS, 9.23617, places=4)
+        self.assertAlmostEqual(steps[1] / PS, 40.99387, places=4)
+        self.assertNotIn("reversal", kept)
+        self.assertIn(" Reference value :  5.01083e-08\n", kept)
+        self.assertIn("No. of Data Rows : 15195", kept)
+
+    def test_over_limit_or_forward(self):
+        with self.assertRaises(SimulationError):
+            loop.shim_reversals(SHIM_TEXT, 20 * PS)
+        forward = "Error: time reversal (4.0e-08->4.001e-08) in Icarus Shim VPI!\n"
+        with self.assertRaises(SimulationError):
+            loop.shim_reversals(forward, 50 * PS)
+
+    def test_garbled(self):
+        with self.assertRaises(SimulationError):
+            loop.shim_reversals("Error: time reversal (4.0e-08->) in Icarus Shim VPI!\n", 50 * PS)
+
+    def test_other_errors_stay_in(self):
+        _, kept = loop.shim_reversals(SHIM_TEXT + "Error: no such vector v(x)\n", 50 * PS)
+        with self.assertRaises(SimulationError):
+            check(kept)
