@@ -99,6 +99,7 @@ module loop_logic (
         .coarse               (coarse),
         .acquire              (acquire != 0),
         .preset               (preset),
+        .keep                 (1'b0),
         .preset_fine          (12'(preset_fine)),
         .preset_ring          (ring_code),
         .preset_stage         (stage_code),
@@ -108,10 +109,20 @@ module loop_logic (
         .preset_acq_ki        (16'(acq_ki)),
         .preset_acq_kp_coarse (16'(acq_kp_coarse)),
         .preset_acq_ki_coarse (16'(acq_ki_coarse)),
+        .load_gains           (1'b0),
+        .open_loop            (1'b0),
+        .open_word            (12'd0),
+        .ring_up              (1'b0),
+        .ring_down            (1'b0),
+        .shift                (16'sd0),
         .fine                 (fine),
         .fine_word            (fine_word),
         .ring_en              (ring_en),
-        .stage_sel            (stage_sel)
+        .stage_sel            (stage_sel),
+        .error                (),
+        .error_saturated      (),
+        .coarse_active        (),
+        .integral_word        ()
     );
 
 endmodule

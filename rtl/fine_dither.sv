@@ -4,6 +4,7 @@ module fine_dither (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        preset,
+    input  logic        freeze,
     input  logic [11:0] word_next,
     output logic  [7:0] fine
 );
@@ -21,7 +22,7 @@ module fine_dither (
         end else if (preset) begin
             residue <= 4'd0;
             fine <= word_next[11:4];
-        end else begin
+        end else if (!freeze) begin
             residue <= sum[3:0];
             fine <= (sum[4] && word_next[11:4] != 8'hff) ? word_next[11:4] + 8'd1 : word_next[11:4];
         end

@@ -15,6 +15,7 @@ module loop_core #(
     input  logic  [4:0] coarse,
     input  logic        acquire,
     input  logic        preset,
+    input  logic        keep,
     input  logic [11:0] preset_fine,
     input  logic  [5:0] preset_ring,
     input  logic  [2:0] preset_stage,
@@ -24,10 +25,20 @@ module loop_core #(
     input  logic [15:0] preset_acq_ki,
     input  logic [15:0] preset_acq_kp_coarse,
     input  logic [15:0] preset_acq_ki_coarse,
+    input  logic        load_gains,
+    input  logic        open_loop,
+    input  logic [11:0] open_word,
+    input  logic        ring_up,
+    input  logic        ring_down,
+    input  logic signed [15:0] shift,
     output logic  [7:0] fine,
     output logic [11:0] fine_word,
     output logic  [5:0] ring_en,
-    output logic  [2:0] stage_sel
+    output logic  [2:0] stage_sel,
+    output logic signed [5:0] error,
+    output logic        error_saturated,
+    output logic        coarse_active,
+    output logic [11:0] integral_word
 );
 
     logic signed [5:0] error_half;
@@ -44,6 +55,12 @@ module loop_core #(
     logic       [15:0] acq_ki;
     logic       [15:0] acq_kp_coarse;
     logic       [15:0] acq_ki_coarse;
+    logic              load;
+    logic              freeze;
+
+    // a preset with keep set holds every state instead of loading, so a wake resumes where standby left off
+    assign load = preset && !keep;
+    assign freeze = preset && keep;
 
     // codes and gains
     always_ff @(posedge clk_dig or negedge rst_n) begin
@@ -56,7 +73,7 @@ module loop_core #(
             acq_ki <= ACQ_KI;
             acq_kp_coarse <= ACQ_KP_COARSE;
             acq_ki_coarse <= ACQ_KI_COARSE;
-        end else if (preset) begin
+        end else if (load) begin
             ring <= preset_ring;
             stage <= preset_stage;
             track_kp <= preset_track_kp;
@@ -65,6 +82,17 @@ module loop_core #(
             acq_ki <= preset_acq_ki;
             acq_kp_coarse <= preset_acq_kp_coarse;
             acq_ki_coarse <= preset_acq_ki_coarse;
+        end else if (!freeze) begin
+            if (ring_up) ring <= {ring[4:0], 1'b1};
+            else if (ring_down) ring <= {1'b0, ring[5:1]};
+            if (load_gains) begin
+                track_kp <= preset_track_kp;
+                track_ki <= preset_track_ki;
+                acq_kp <= preset_acq_kp;
+                acq_ki <= preset_acq_ki;
+                acq_kp_coarse <= preset_acq_kp_coarse;
+                acq_ki_coarse <= preset_acq_ki_coarse;
+            end
         end
     end
 
@@ -80,8 +108,12 @@ module loop_core #(
     loop_filter filter (
         .clk           (clk_dig),
         .rst_n         (rst_n),
-        .preset        (preset),
+        .preset        (load),
         .preset_word   (preset_fine),
+        .freeze        (freeze),
+        .open_loop     (open_loop && !preset),
+        .open_word     (open_word),
+        .shift         (preset ? 16'sd0 : shift),
         .acquire       (acquire),
         .error_half    (error_half),
         .error_coarse  (error_coarse),
@@ -93,21 +125,26 @@ module loop_core #(
         .acq_kp_coarse (acq_kp_coarse),
         .acq_ki_coarse (acq_ki_coarse),
         .word_next     (word_next),
-        .word          (word)
+        .word          (word),
+        .integral_word (integral_word)
     );
 
     fine_dither dither (
         .clk       (clk_dig),
         .rst_n     (rst_n),
-        .preset    (preset),
+        .preset    (load),
+        .freeze    (freeze),
         .word_next (word_next),
         .fine      (fine_dithered)
     );
 
     // there is no clk_dig while the DCO is held, so the preset reaches the outputs directly
-    assign fine = preset ? preset_fine[11:4] : fine_dithered;
-    assign fine_word = preset ? preset_fine : word;
-    assign ring_en = preset ? preset_ring : ring;
-    assign stage_sel = preset ? preset_stage : stage;
+    assign fine = load ? preset_fine[11:4] : fine_dithered;
+    assign fine_word = load ? preset_fine : word;
+    assign ring_en = load ? preset_ring : ring;
+    assign stage_sel = load ? preset_stage : stage;
+    assign error = error_half;
+    assign error_saturated = (error_half > 6'sd15) || (error_half < -6'sd15);
+    assign coarse_active = coarse_valid;
 
 endmodule

@@ -7,6 +7,10 @@ module loop_filter #(
     input  logic               rst_n,
     input  logic               preset,
     input  logic        [11:0] preset_word,
+    input  logic               freeze,
+    input  logic               open_loop,
+    input  logic        [11:0] open_word,
+    input  logic signed [15:0] shift,
     input  logic               acquire,
     input  logic signed  [5:0] error_half,
     input  logic signed  [5:0] error_coarse,
@@ -18,7 +22,8 @@ module loop_filter #(
     input  logic        [15:0] acq_kp_coarse,
     input  logic        [15:0] acq_ki_coarse,
     output logic        [11:0] word_next,
-    output logic        [11:0] word
+    output logic        [11:0] word,
+    output logic        [11:0] integral_word
 );
 
     localparam int STATE = 8 + FRACTION;
@@ -35,6 +40,7 @@ module loop_filter #(
     logic signed  [WIDE-1:0] increment_extended;
     logic signed  [WIDE-1:0] proportional_wide;
     logic signed  [WIDE-1:0] increment_wide;
+    logic signed  [WIDE-1:0] shift_wide;
     logic signed  [WIDE-1:0] integral_sum;
     logic signed  [WIDE-1:0] output_sum;
     logic        [STATE-1:0] integral;
@@ -58,12 +64,16 @@ module loop_filter #(
     assign increment_wide = use_coarse ? increment_extended <<< (FRACTION - 14)
                                        : increment_extended <<< (FRACTION - 19);
 
+    // a ring move shifts the integrator by the ring step in the same cycle
+    assign shift_wide = {{(WIDE - 16){shift[15]}}, shift} <<< (FRACTION - 4);
+
     // integrator and output, both held inside 0 .. 256 LSB
-    assign integral_sum = $signed({7'd0, integral}) + increment_wide;
+    assign integral_sum = $signed({7'd0, integral}) + shift_wide + increment_wide;
     assign integral_next = integral_sum < 0 ? '0 : (integral_sum > TOP ? '1 : integral_sum[STATE-1:0]);
     assign output_sum = $signed({7'd0, integral_next}) + proportional_wide;
     assign word_clamped = output_sum < 0 ? '0 : (output_sum > TOP ? '1 : output_sum[STATE-1 -: 12]);
-    assign word_next = preset ? preset_word : word_clamped;
+    assign word_next = preset ? preset_word : (open_loop ? open_word : word_clamped);
+    assign integral_word = integral[STATE-1 -: 12];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -72,7 +82,9 @@ module loop_filter #(
         end else if (preset) begin
             integral <= STATE'(preset_word) << (FRACTION - 4);
             word <= preset_word;
-        end else begin
+        end else if (open_loop) begin
+            word <= word_next;
+        end else if (!freeze) begin
             integral <= integral_next;
             word <= word_next;
         end

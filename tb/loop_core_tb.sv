@@ -41,6 +41,7 @@ module loop_core_tb;
         .coarse               (coarse),
         .acquire              (acquire),
         .preset               (preset),
+        .keep                 (1'b0),
         .preset_fine          (preset_fine),
         .preset_ring          (preset_ring),
         .preset_stage         (preset_stage),
@@ -50,10 +51,20 @@ module loop_core_tb;
         .preset_acq_ki        (acq_ki),
         .preset_acq_kp_coarse (acq_kp_coarse),
         .preset_acq_ki_coarse (acq_ki_coarse),
+        .load_gains           (1'b0),
+        .open_loop            (1'b0),
+        .open_word            (12'd0),
+        .ring_up              (1'b0),
+        .ring_down            (1'b0),
+        .shift                (16'sd0),
         .fine                 (fine),
         .fine_word            (fine_word),
         .ring_en              (ring_en),
-        .stage_sel            (stage_sel)
+        .stage_sel            (stage_sel),
+        .error                (),
+        .error_saturated      (),
+        .coarse_active        (),
+        .integral_word        ()
     );
 
     tdc_decode decode (
