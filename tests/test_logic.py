@@ -1,0 +1,477 @@
+import math
+import subprocess
+import tempfile
+import unittest
+from pathlib import Path
+
+from bench import logic
+from bench.logic import BenchError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
+UNIT = CASES / "logic_unit.params"
+PERIOD_NS = 20.0
+
+# plant gain of logic_unit.params with 5 stages and any ring count at ratio 12
+G_UNIT = 0.6e6 / (30e-12 * 600e6 * 50e6)
+
+
+def cycle_line(index, time_ns, error_ps, word=128.0, rings=6, stages=5, lock=0, state=3, temp_c=0.0):
+    return (f"cycle {index} t_ns {time_ns:.3f} e_ps {error_ps:.3f} word {word:.4f} fine {int(word)} "
+            f"rings {rings} stages {stages} lock {lock} state {state} temp_c {temp_c:.3f}")
+
+
+def trace_text(cycles, events, gain=G_UNIT, status=1, end_ns=None):
+    """A harness trace: cycles as dicts of cycle_line's arguments, events as (name, t_ns)."""
+    lines = []
+    merged = [(spec["time_ns"], cycle_line(index, **spec)) for index, spec in enumerate(cycles)]
+    merged += [(time, f"event {name} t_ns {time:.3f}") for name, time in events]
+    lines = [line for _, line in sorted(merged, key=lambda entry: entry[0])]
+    end = end_ns if end_ns is not None else (cycles[-1]["time_ns"] + 10 if cycles else 0)
+    lines.append(f"event end t_ns {end:.3f}")
+    lines.append(f"regs status {status} codes 0 ring_step 2667 track_kp 1230 track_ki 936 "
+                 f"gain {round(gain * 4096)}")
+    lines.append("model/pll_tb.sv:200: $finish called at 40000000000 (1fs)")
+    return "\n".join(lines) + "\n"
+
+
+def cycles_from(start_ns, stop_ns, **fields):
+    """Cycles every reference period; a field may be a function of time in ns."""
+    made = []
+    time = start_ns
+    while time <= stop_ns:
+        made.append({name: value(time) if callable(value) else value for name, value in fields.items()}
+                    | {"time_ns": time})
+        time += PERIOD_NS
+    return made
+
+
+def cold_cycles(settle_ns, stop_ns, lock_ns=None, **fields):
+    lock_ns = settle_ns + 640 if lock_ns is None else lock_ns
+    fields.setdefault("error_ps", lambda t: 2000.0 if t < settle_ns else 30.0)
+    fields.setdefault("lock", lambda t: int(t >= lock_ns))
+    return cycles_from(1100, stop_ns, **fields)
+
+
+def judge(rule, text, ratio=12, **extra):
+    return rule(logic.parse_trace(text), logic.Params(UNIT), ratio, **extra)
+
+
+class Parser(unittest.TestCase):
+    def test_known_trace(self):
+        text = trace_text(cold_cycles(5000, 8000), [("enable", 1000), ("lock", 5640)])
+        trace = logic.parse_trace(text)
+        self.assertEqual(len(trace.cycles), 346)
+        self.assertEqual(trace.cycles[0].index, 0)
+        self.assertEqual(trace.cycles[0].time_ns, 1100.0)
+        self.assertEqual(trace.cycles[0].error_ps, 2000.0)
+        self.assertEqual(trace.cycles[-1].error_ps, 30.0)
+        self.assertEqual((trace.cycles[0].rings, trace.cycles[0].stages), (6, 5))
+        self.assertEqual(trace.first("lock"), 5640.0)
+        self.assertEqual(trace.end_ns(), 8010.0)
+        self.assertEqual(trace.registers["gain"], 2731)
+        self.assertEqual(trace.registers["status"], 1)
+
+    def test_signs_and_fractions(self):
+        text = trace_text([{"time_ns": 10.0, "error_ps": -45.5, "word": 200.0625}], [])
+        cycle = logic.parse_trace(text).cycles[0]
+        self.assertEqual(cycle.error_ps, -45.5)
+        self.assertEqual(cycle.word, 200.0625)
+
+    def test_garbled_lines(self):
+        good = cycle_line(1, 20.0, 10.0)
+        garbled = [
+            good.replace(" lock 0", ""),
+            good.replace("e_ps 10.000", "e_ps ten"),
+            good.replace("e_ps 10.000", "e_ps nan"),
+            good.replace("fine 128", "fine 300"),
+            good.replace("stages 5", "stages 4"),
+            good.replace("cycle 1 t_ns", "cycle 1 time"),
+            good + " extra 1",
+            "event lock",
+            "event locked t_ns 10.0",
+            "regs status 1 codes 0",
+            "cycle",
+            "assertion_failures 0",
+        ]
+        for line in garbled:
+            with self.subTest(line=line), self.assertRaises(BenchError):
+                logic.parse_trace(f"{line}\nevent end t_ns 30.0\nregs status 0 codes 0 ring_step 0 "
+                                  "track_kp 0 track_ki 0 gain 0\n")
+
+    def test_missing_end_or_registers(self):
+        text = trace_text(cold_cycles(5000, 8000), [("enable", 1000)])
+        with self.assertRaises(BenchError):
+            logic.parse_trace(text.replace("event end", "event enable"))
+        with self.assertRaises(BenchError):
+            logic.parse_trace("\n".join(line for line in text.splitlines() if not line.startswith("regs")))
+        with self.assertRaises(BenchError):
+            logic.parse_trace("")
+
+    def test_time_running_back(self):
+        lines = [cycle_line(0, 40.0, 1.0), cycle_line(1, 20.0, 1.0)]
+        with self.assertRaises(BenchError):
+            logic.parse_trace("\n".join(lines) + "\nevent end t_ns 50\nregs status 0 codes 0 ring_step 0 "
+                              "track_kp 0 track_ki 0 gain 0\n")
+
+
+class Figures(unittest.TestCase):
+    def test_settle_known_answer(self):
+        cycles = logic.parse_trace(trace_text(cold_cycles(5000, 9000), [])).cycles
+        self.assertEqual(logic.settle_ns(cycles, 1000), 5000.0)
+        # a single spike restarts the 2 us window
+        spiked = cold_cycles(5000, 9000, error_ps=lambda t: 2000.0 if t < 5000 or t == 6000 else 30.0)
+        self.assertEqual(logic.settle_ns(logic.parse_trace(trace_text(spiked, [])).cycles, 1000), 6020.0)
+
+    def test_settle_edge_of_limit(self):
+        cycles = logic.parse_trace(trace_text(cold_cycles(5000, 9000, error_ps=-150.0), [])).cycles
+        self.assertEqual(logic.settle_ns(cycles, 1000), 1100.0)
+        cycles = logic.parse_trace(trace_text(cold_cycles(5000, 9000, error_ps=150.5), [])).cycles
+        self.assertIsNone(logic.settle_ns(cycles, 1000))
+
+    def test_settle_needs_the_whole_window(self):
+        cycles = logic.parse_trace(trace_text(cold_cycles(5000, 6980), [])).cycles
+        self.assertIsNone(logic.settle_ns(cycles, 1000))
+
+    def test_gap_breaks_the_window(self):
+        cycles = [c for c in cold_cycles(5000, 9000) if not 5500 <= c["time_ns"] <= 5600]
+        self.assertEqual(logic.settle_ns(logic.parse_trace(trace_text(cycles, [])).cycles, 1000), 5620.0)
+
+    def test_plant_gain(self):
+        params = logic.Params(UNIT)
+        self.assertAlmostEqual(params.plant_gain(5, 6, 12), 0.6667, places=4)
+        self.assertAlmostEqual(params.plant_gain(5, 6, 8), 1.0, places=6)
+        self.assertAlmostEqual(params.plant_gain(3, 4, 8), 1.0 / 0.6, places=6)
+        # 20 C warmer is 2.4% slower at fixed codes, so the LSB shrinks with it
+        self.assertAlmostEqual(params.plant_gain(5, 6, 8, 20.0), 0.976, places=6)
+        with self.assertRaises(BenchError):
+            params.plant_gain(7, 6, 12)
+
+    def test_params_missing_or_garbled(self):
+        with self.assertRaises(BenchError):
+            logic.Params(CASES / "nokit.params")
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "bad.params"
+            path.write_text("step_ps 30\ndco 5 6 523.2\n")
+            with self.assertRaises(BenchError):
+                logic.Params(path)
+            path.write_text("ref_mhz 50\ndco 5 6 523.2 0.6\n")
+            with self.assertRaises(BenchError):
+                logic.Params(path)
+
+    def test_ring_moves(self):
+        cycles = logic.parse_trace(trace_text(cycles_from(0, 1000, error_ps=0.0, rings=lambda t: 5 if t < 500 else 6,
+                                                          stages=lambda t: 5 if t < 800 else 3), [])).cycles
+        self.assertEqual(logic.ring_moves(cycles), 2)
+
+
+class ColdStart(unittest.TestCase):
+    EVENTS = [("enable", 1000), ("lock", 15640)]
+
+    def test_pass(self):
+        verdict = judge(logic.cold_start, trace_text(cold_cycles(15000, 30000), self.EVENTS))
+        self.assertTrue(verdict.passed, verdict.text)
+        self.assertIn("settled at 14.00 us", verdict.text)
+
+    def test_late(self):
+        verdict = judge(logic.cold_start, trace_text(cold_cycles(26500, 30000), [("enable", 1000),
+                                                                               ("lock", 20000)]))
+        self.assertFalse(verdict.passed)
+        self.assertIn("cold start", verdict.text)
+
+    def test_no_lock(self):
+        verdict = judge(logic.cold_start, trace_text(cold_cycles(15000, 30000, lock=0), [("enable", 1000)]))
+        self.assertFalse(verdict.passed)
+        self.assertIn("lock not declared", verdict.text)
+
+    def test_lock_after_limit(self):
+        verdict = judge(logic.cold_start, trace_text(cold_cycles(15000, 30000), [("enable", 1000),
+                                                                               ("lock", 26100)]))
+        self.assertFalse(verdict.passed)
+
+    def test_cal_fail(self):
+        events = self.EVENTS + [("cal_fail", 12000)]
+        self.assertFalse(judge(logic.cold_start, trace_text(cold_cycles(15000, 30000), events)).passed)
+        self.assertFalse(judge(logic.cold_start, trace_text(cold_cycles(15000, 30000), self.EVENTS,
+                                                            status=3)).passed)
+
+    def test_gain_both_sides(self):
+        for factor, passed in ((1.14, True), (0.86, True), (1.16, False), (0.84, False), (2.0, False), (0.5, False)):
+            with self.subTest(factor=factor):
+                text = trace_text(cold_cycles(15000, 30000), self.EVENTS, gain=G_UNIT * factor)
+                self.assertEqual(judge(logic.cold_start, text).passed, passed)
+
+    def test_gain_follows_the_setting(self):
+        # 3 stages and 4 rings have 1.0 MHz an LSB, so the trim must read 5/3 of the 5-stage gain
+        cycles = cold_cycles(15000, 30000, rings=4, stages=3)
+        self.assertTrue(judge(logic.cold_start, trace_text(cycles, self.EVENTS, gain=G_UNIT / 0.6)).passed)
+        self.assertFalse(judge(logic.cold_start, trace_text(cycles, self.EVENTS, gain=G_UNIT)).passed)
+
+    def test_undecided(self):
+        with self.assertRaises(BenchError):
+            judge(logic.cold_start, trace_text(cold_cycles(30000, 20000), self.EVENTS))
+        with self.assertRaises(BenchError):
+            judge(logic.cold_start, trace_text(cold_cycles(15000, 30000), [("lock", 15640)]))
+
+
+class BetweenSettings(unittest.TestCase):
+    def run_case(self, rings, word):
+        cycles = cold_cycles(15000, 60000, rings=rings, word=word)
+        return judge(logic.between_settings, trace_text(cycles, [("enable", 1000), ("lock", 15640)]), 11)
+
+    def test_one_move(self):
+        verdict = self.run_case(lambda t: 5 if t < 20000 else 6, 211.0)
+        self.assertTrue(verdict.passed, verdict.text)
+
+    def test_moving_back_and_forth(self):
+        verdict = self.run_case(lambda t: 5 if t < 20000 or t > 40000 else 6, 211.0)
+        self.assertFalse(verdict.passed)
+        self.assertIn("2 ring moves", verdict.text)
+
+    def test_word_not_settled(self):
+        self.assertFalse(self.run_case(6, lambda t: 100.0 + 20.0 * math.sin(t / 300.0)).passed)
+        self.assertTrue(self.run_case(6, lambda t: 100.0 + 7.0 * math.sin(t / 300.0)).passed)
+
+
+class RatioChange(unittest.TestCase):
+    def trace(self, relock_ns, lose_ns=None, gain=G_UNIT * 1.5):
+        def error(t):
+            return 30.0 if 15000 <= t < 35000 or t >= relock_ns else 2000.0
+
+        def locked(t):
+            return int(15640 <= t < 35000 or (t >= relock_ns + 640 and (lose_ns is None or t < lose_ns)))
+
+        events = [("enable", 1000), ("lock", 15640), ("ratio", 35000), ("unlock", 35100),
+                  ("lock", relock_ns + 640)]
+        if lose_ns:
+            events.append(("unlock", lose_ns))
+        return trace_text(cold_cycles(0, 70000, error_ps=error, lock=locked), events, gain=gain)
+
+    def test_pass(self):
+        verdict = judge(logic.ratio_change, self.trace(52000), 12, new_ratio=8)
+        self.assertTrue(verdict.passed, verdict.text)
+
+    def test_slow_relock(self):
+        self.assertFalse(judge(logic.ratio_change, self.trace(61000), 12, new_ratio=8).passed)
+
+    def test_lock_lost_after(self):
+        self.assertFalse(judge(logic.ratio_change, self.trace(52000, lose_ns=65000), 12, new_ratio=8).passed)
+
+    def test_stale_trim(self):
+        verdict = judge(logic.ratio_change, self.trace(52000, gain=G_UNIT), 12, new_ratio=8)
+        self.assertFalse(verdict.passed)
+        self.assertIn("G 0.667 against 1.000", verdict.text)
+
+
+class Standby(unittest.TestCase):
+    def trace(self, relock_ns, first_lock=15640):
+        def error(t):
+            return 30.0 if 15000 <= t < 32000 or t >= relock_ns else 900.0
+
+        cycles = [c for c in cold_cycles(0, 40000, error_ps=error,
+                                         lock=lambda t: int(first_lock <= t < 30000 or t >= relock_ns + 640))
+                  if not 30000 < c["time_ns"] < 32100]
+        events = [("enable", 1000), ("lock", first_lock), ("standby", 30000), ("wake", 32000),
+                  ("lock", relock_ns + 640)]
+        return trace_text(cycles, events)
+
+    def test_pass(self):
+        verdict = judge(logic.standby_relock, self.trace(34000), 11)
+        self.assertTrue(verdict.passed, verdict.text)
+        self.assertIn("relocked at 2.00 us", verdict.text)
+
+    def test_slow(self):
+        self.assertFalse(judge(logic.standby_relock, self.trace(37200), 11).passed)
+
+    def test_no_lock_before(self):
+        self.assertFalse(judge(logic.standby_relock, self.trace(34000, first_lock=31000), 11).passed)
+
+
+class LockHeld(unittest.TestCase):
+    EXTRA = {"start_ns": 30000, "low_c": -65, "high_c": 100}
+
+    def trace(self, spikes=(), unlock=None, moves=True, top=100.0):
+        def error(t):
+            return spikes[t] if t in spikes else (2000.0 if t < 15000 else 40.0)
+
+        def temperature(t):
+            return -65.0 if t < 30000 else min(-65.0 + (t - 30000) * 0.2 / 1000, top)
+
+        cycles = cold_cycles(15000, 860000, error_ps=error, temp_c=temperature,
+                             rings=(lambda t: 5 if t < 400000 else 6) if moves else 5)
+        events = [("enable", 1000), ("lock", 15640)] + ([("unlock", unlock)] if unlock else [])
+        return trace_text(cycles, events)
+
+    def test_pass(self):
+        verdict = judge(logic.lock_held, self.trace(), 10, **self.EXTRA)
+        self.assertTrue(verdict.passed, verdict.text)
+        self.assertIn("worst |e| 40.0 ps", verdict.text)
+
+    def test_worst_in_both_orders(self):
+        for spikes in ({400000: 160.0, 600000: 90.0}, {400000: 90.0, 600000: -160.0}):
+            with self.subTest(spikes=spikes):
+                verdict = judge(logic.lock_held, self.trace(spikes), 10, **self.EXTRA)
+                self.assertFalse(verdict.passed)
+                self.assertIn("worst |e| 160.0 ps", verdict.text)
+        for spikes in ({400000: 120.0, 600000: 90.0}, {400000: 90.0, 600000: -120.0}):
+            with self.subTest(spikes=spikes):
+                verdict = judge(logic.lock_held, self.trace(spikes), 10, **self.EXTRA)
+                self.assertTrue(verdict.passed)
+                self.assertIn("worst |e| 120.0 ps", verdict.text)
+
+    def test_unlock(self):
+        self.assertFalse(judge(logic.lock_held, self.trace(unlock=500000), 10, **self.EXTRA).passed)
+
+    def test_no_move(self):
+        self.assertFalse(judge(logic.lock_held, self.trace(moves=False), 10, **self.EXTRA).passed)
+
+    def test_range_not_covered(self):
+        with self.assertRaises(BenchError):
+            judge(logic.lock_held, self.trace(top=60.0), 10, **self.EXTRA)
+
+
+class RingsOut(unittest.TestCase):
+    def trace(self, relock_ns, lose_ns=None, stages_after=3):
+        def locked(t):
+            return int(15640 <= t < 100000 or (t >= relock_ns and (lose_ns is None or t < lose_ns)))
+
+        cycles = cold_cycles(15000, 200000, lock=locked, stages=lambda t: 5 if t < 101000 else stages_after)
+        events = [("enable", 1000), ("lock", 15640), ("unlock", 100000), ("lock", relock_ns)]
+        if lose_ns:
+            events.append(("unlock", lose_ns))
+        return trace_text(cycles, events)
+
+    def test_pass(self):
+        verdict = judge(logic.rings_out, self.trace(118000))
+        self.assertTrue(verdict.passed, verdict.text)
+        self.assertIn("relocked at 18.00 us", verdict.text)
+
+    def test_late(self):
+        self.assertFalse(judge(logic.rings_out, self.trace(126000)).passed)
+
+    def test_lost_after(self):
+        self.assertFalse(judge(logic.rings_out, self.trace(118000, lose_ns=150000)).passed)
+
+    def test_no_whole_search(self):
+        verdict = judge(logic.rings_out, self.trace(118000, stages_after=5))
+        self.assertFalse(verdict.passed)
+        self.assertIn("no whole search", verdict.text)
+
+
+class CalibrationFails(unittest.TestCase):
+    def test_pass(self):
+        text = trace_text(cold_cycles(60000, 60000, lock=0), [("enable", 1000), ("cal_fail", 20000)], status=2)
+        self.assertTrue(judge(logic.calibration_fails, text).passed)
+
+    def test_no_cal_fail(self):
+        text = trace_text(cold_cycles(60000, 60000, lock=0), [("enable", 1000)], status=0)
+        self.assertFalse(judge(logic.calibration_fails, text).passed)
+        text = trace_text(cold_cycles(60000, 60000, lock=0), [("enable", 1000), ("cal_fail", 20000)], status=0)
+        self.assertFalse(judge(logic.calibration_fails, text).passed)
+
+    def test_lock_raised(self):
+        text = trace_text(cold_cycles(15000, 60000), [("enable", 1000), ("cal_fail", 20000), ("lock", 15640)],
+                          status=2)
+        self.assertFalse(judge(logic.calibration_fails, text).passed)
+        text = trace_text(cold_cycles(15000, 60000, lock=lambda t: int(t > 50000)),
+                          [("enable", 1000), ("cal_fail", 20000)], status=2)
+        self.assertFalse(judge(logic.calibration_fails, text).passed)
+
+
+class ResetRestart(unittest.TestCase):
+    def test_pass(self):
+        cycles = cold_cycles(27000, 47000, error_ps=lambda t: 2000.0 if t < 27000 else 30.0)
+        events = [("enable", 1000), ("reset", 12000), ("enable", 13000), ("lock", 27640)]
+        verdict = judge(logic.reset_restart, trace_text(cycles, events))
+        self.assertTrue(verdict.passed, verdict.text)
+        self.assertIn("settled at 14.00 us", verdict.text)
+        self.assertIn("state 3 at reset", verdict.text)
+
+    def test_lock_only_before_reset(self):
+        cycles = cold_cycles(8000, 47000, error_ps=lambda t: 30.0 if 8000 <= t < 12000 else 2000.0)
+        events = [("enable", 1000), ("lock", 8640), ("reset", 12000), ("enable", 13000)]
+        self.assertFalse(judge(logic.reset_restart, trace_text(cycles, events)).passed)
+
+    def test_no_enable_after_reset(self):
+        cycles = cold_cycles(8000, 47000)
+        with self.assertRaises(BenchError):
+            judge(logic.reset_restart, trace_text(cycles, [("enable", 1000), ("reset", 12000)]))
+
+
+class Simulation(unittest.TestCase):
+    def build(self, folder, body):
+        source = Path(folder) / "top.sv"
+        source.write_text(f"module top; initial begin {body} end endmodule\n")
+        program = Path(folder) / "top.vvp"
+        subprocess.run(["iverilog", "-g2012", "-o", str(program), str(source)], check=True)
+        return program
+
+    def test_missing_harness(self):
+        with self.assertRaises(BenchError):
+            logic.simulate([], harness=CASES / "nokit.vvp")
+
+    def test_exit_and_error_lines(self):
+        with tempfile.TemporaryDirectory() as folder:
+            good = self.build(folder, '$display("event end t_ns 1.0"); $finish;')
+            self.assertIn("event end", logic.simulate([], harness=good))
+            for body in ('$fatal(1, "stop");', '$error("bad phase"); $finish;'):
+                with self.subTest(body=body), self.assertRaises(BenchError):
+                    logic.simulate([], harness=self.build(folder, body))
+
+
+class ResetTest(unittest.TestCase):
+    def test_clean_and_broken(self):
+        with tempfile.TemporaryDirectory() as folder:
+            clean, _ = logic.reset_unknowns([CASES / "logic_reset_good.sv"], Path(folder) / "good")
+            broken, lines = logic.reset_unknowns([CASES / "logic_reset_broken.sv"], Path(folder) / "broken")
+        self.assertEqual(clean, 0)
+        # cal_fail and the status register, in reset, at release and after the first edges
+        self.assertEqual(broken, 6)
+        self.assertIn("unknown cold_edges cal_fail 000000000000000x", lines)
+
+    def test_no_design(self):
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(BenchError):
+            logic.reset_unknowns([], folder)
+
+    def test_broken_copy_says_so(self):
+        first = (CASES / "logic_reset_broken.sv").read_text().splitlines()[0]
+        self.assertTrue(first.startswith("// deliberate test bug"))
+
+
+class Cases(unittest.TestCase):
+    PLUSARGS = {"params", "ratio", "run_us", "ref_phase_ps", "temp_c", "temp_rate", "ramp_us", "ramp_stop_c",
+                "standby_us", "wake_us", "temp_step_c", "new_ratio", "ratio_us", "reset_us"}
+
+    def test_cases(self):
+        cases = logic.cases()
+        names = [case.name for case in cases]
+        self.assertEqual(len(names), len(set(names)))
+        for case in cases:
+            with self.subTest(case=case.name):
+                self.assertTrue(case.params.exists())
+                logic.Params(case.params)
+                keys = {argument[1:].split("=")[0] for argument in case.arguments()}
+                self.assertLessEqual(keys, self.PLUSARGS)
+        gains = {case.params.name for case in cases if case.rule is logic.cold_start}
+        self.assertLessEqual({"logic_g0.30.params", "logic_g0.65.params", "logic_g1.5.params",
+                              "logic_g3.0.params"}, gains)
+
+    def test_generated_files_are_current(self):
+        import importlib.util
+        spec = importlib.util.spec_from_file_location("logic_params", CASES / "logic_params.py")
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        for path, content in module.files().items():
+            with self.subTest(path=path.name):
+                self.assertEqual(path.read_text(), content)
+
+    def test_generated_gains(self):
+        for name, gain in (("g0.30", 0.30), ("g0.65", 0.65), ("g1.5", 1.5), ("g3.0", 3.0)):
+            with self.subTest(name=name):
+                params = logic.Params(CASES / f"logic_{name}.params")
+                self.assertAlmostEqual(params.plant_gain(5, 6, 12), gain, places=3)
+                self.assertGreaterEqual(params.values["step_ps"], 15.0)
+
+
+if __name__ == "__main__":
+    unittest.main()
