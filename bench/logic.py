@@ -22,6 +22,7 @@ GAIN_TOLERANCE = 0.15
 SETTLED_NS = 5000.0
 SETTLED_LSB = 16.0
 MAX_GAP_NS = 60.0
+PERIOD_NS = 20.0
 
 # A safety net only: every run ends at its own +run_us, and a run cut off here is a failure.
 SIMULATION_SECONDS = 300
@@ -373,6 +374,43 @@ def reset_restart(trace, params, ratio):
     return Verdict(verdict.passed, f"{where}, {verdict.text}")
 
 
+# sequencer states of the status register
+SEARCH_STATE = 2
+CALIBRATE_STATE = 4
+PARKED_CYCLES = 16
+
+
+def sequence_times(trace):
+    """Times in ns inside the band search, the ring-step learning and the gain trim of a cold start."""
+    calibrating = [cycle for cycle in trace.cycles if cycle.state == CALIBRATE_STATE]
+    if not calibrating:
+        raise BenchError("the reference run never calibrated")
+    searching = [cycle for cycle in trace.cycles
+                 if cycle.state == SEARCH_STATE and cycle.time_ns < calibrating[0].time_ns]
+    if not searching:
+        raise BenchError("the reference run shows no band search")
+    first = calibrating[0]
+    moved = [cycle for cycle in calibrating if (cycle.rings, cycle.stages) != (first.rings, first.stages)]
+    if not moved:
+        raise BenchError("the reference run shows no ring move while learning")
+
+    # the trim holds the word open-loop while it parks the phase, and a closed loop never does
+    parked = None
+    run = []
+    for cycle in calibrating:
+        if cycle.time_ns <= moved[0].time_ns:
+            continue
+        run = run + [cycle] if run and cycle.word == run[-1].word else [cycle]
+        if len(run) == PARKED_CYCLES:
+            parked = run[PARKED_CYCLES // 2]
+            break
+    if parked is None:
+        raise BenchError("the reference run shows no trim")
+    return {"band_search": (searching[0].time_ns + searching[-1].time_ns) / 2,
+            "learning": moved[0].time_ns + 10 * PERIOD_NS,
+            "trim": parked.time_ns}
+
+
 # cases
 
 @dataclass
@@ -384,6 +422,14 @@ class Case:
     run_us: float = 35.0
     plusargs: dict = field(default_factory=dict)
     extra: dict = field(default_factory=dict)
+    reference: str = None
+    sequence: str = None
+
+    def place(self, trace):
+        """Reset time from the reference run's own sequence."""
+        at_us = round(sequence_times(trace)[self.sequence] / 1000, 3)
+        self.plusargs["reset_us"] = at_us
+        self.run_us = at_us + 35
 
     def arguments(self):
         values = {"params": self.params, "ratio": self.ratio, "run_us": self.run_us, **self.plusargs}
@@ -438,11 +484,11 @@ def cases():
     found.append(Case("cal_gain_low", calibration_fails, case_file("g0.05"), run_us=60))
     found.append(Case("cal_gain_high", calibration_fails, case_file("g10"), run_us=60))
 
-    for sequence, at_us in (("band_search", 4), ("learning", 12), ("trim", 16), ("standby", 31)):
-        plusargs = {"reset_us": at_us}
-        if sequence == "standby":
-            plusargs.update(standby_us=30, wake_us=45)
-        found.append(Case(f"reset_{sequence}", reset_restart, run_us=at_us + 35, plusargs=plusargs))
+    found.append(Case("cold_typ_0ps", cold_start))
+    for sequence in ("band_search", "learning", "trim"):
+        found.append(Case(f"reset_{sequence}", reset_restart, reference="cold_typ_0ps", sequence=sequence))
+    found.append(Case("reset_standby", reset_restart, run_us=66,
+                      plusargs={"standby_us": 30, "wake_us": 45, "reset_us": 31}))
     return found
 
 
@@ -504,13 +550,21 @@ def main(selected=()):
     folder = signoff_files()
     failures = 0
     broken = False
-    for case in cases():
-        if selected and case.name not in selected:
-            continue
+    traces = {}
+    chosen = cases()
+    if selected:
+        names = set(selected) | {case.reference for case in chosen if case.name in selected}
+        chosen = [case for case in chosen if case.name in names]
+    for case in chosen:
         try:
+            if case.reference:
+                if case.reference not in traces:
+                    raise BenchError(f"no trace of {case.reference}")
+                case.place(traces[case.reference])
             text = simulate(case.arguments())
             (folder / f"{case.name}.log").write_text(text)
-            verdict = case.judge(parse_trace(text))
+            traces[case.name] = parse_trace(text)
+            verdict = case.judge(traces[case.name])
         except BenchError as error:
             verdict = Verdict(False, f"undecided: {error}")
             broken = True

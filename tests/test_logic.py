@@ -398,6 +398,36 @@ class ResetRestart(unittest.TestCase):
             judge(logic.reset_restart, trace_text(cycles, [("enable", 1000), ("reset", 12000)]))
 
 
+class SequenceTimes(unittest.TestCase):
+    def trace(self, park=True):
+        def state(t):
+            return 2 if t < 8000 else (3 if t < 8200 else 4)
+
+        def word(t):
+            if park and 12000 <= t < 12640:
+                return 150.0
+            return 128.0 + (t % 100) / 16.0
+
+        cycles = cycles_from(1000, 20000, error_ps=0.0, state=state, word=word,
+                             rings=lambda t: 6 if t < 10000 else 5)
+        return logic.parse_trace(trace_text(cycles, [("enable", 900)]))
+
+    def test_known_times(self):
+        times = logic.sequence_times(self.trace())
+        self.assertAlmostEqual(times["band_search"], (1000 + 7980) / 2)
+        self.assertAlmostEqual(times["learning"], 10200)
+        self.assertAlmostEqual(times["trim"], 12160)
+
+    def test_no_trim(self):
+        with self.assertRaises(BenchError):
+            logic.sequence_times(self.trace(park=False))
+
+    def test_placed_case(self):
+        case = [case for case in logic.cases() if case.name == "reset_trim"][0]
+        case.place(self.trace())
+        self.assertIn("+reset_us=12.16", case.arguments())
+
+
 class Simulation(unittest.TestCase):
     def build(self, folder, body):
         source = Path(folder) / "top.sv"
