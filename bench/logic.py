@@ -3,7 +3,6 @@ import os
 import re
 import subprocess
 import sys
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -432,7 +431,8 @@ class Case:
         self.run_us = at_us + 35
 
     def arguments(self):
-        values = {"params": self.params, "ratio": self.ratio, "run_us": self.run_us, **self.plusargs}
+        params = self.params.relative_to(ROOT) if self.params.is_relative_to(ROOT) else self.params
+        values = {"params": params, "ratio": self.ratio, "run_us": self.run_us, **self.plusargs}
         return [f"+{key}={value}" for key, value in values.items()]
 
     def judge(self, trace):
@@ -537,7 +537,9 @@ def reset_unknowns(sources, folder, top="reset_test"):
 def signoff_files():
     """signoff hands every command bench its header and netlist; both must be readable."""
     if not os.environ.get("SIGNOFF_DIR"):
-        return Path(tempfile.mkdtemp(prefix="logic_"))
+        folder = ROOT / "build/logic_bench"
+        folder.mkdir(parents=True, exist_ok=True)
+        return folder
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         path = os.environ.get(name)
         if not path:
