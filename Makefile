@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all setup cells symbols test clean
 
-all: cells logic build/model/loop_tb.vvp
+all: cells logic build/model/loop_tb.vvp build/model/pll_tb.vvp
 
 cells: $(NETLISTS)
 
@@ -33,11 +33,14 @@ clean:
 
 # loop logic, its unit bench, the d_cosim wrapper and the real-number model
 RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/fine_dither.sv rtl/loop_core.sv
-MODEL := model/model_params.sv model/dco_model.sv model/divider_model.sv model/retime_model.sv \
-	model/pfd_tdc_model.sv model/loop_tb.sv
+PLL_RTL := $(RTL) rtl/sync_bit.sv rtl/serial_divide.sv rtl/pll_calibration.sv rtl/pll_sequencer.sv \
+	rtl/pll_registers.sv rtl/pll_logic.sv
+BLOCKS := model/model_params.sv model/dco_model.sv model/divider_model.sv model/retime_model.sv \
+	model/pfd_tdc_model.sv
+MODEL := $(BLOCKS) model/loop_tb.sv
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: logic lint tb logic-check model loop-design
+.PHONY: logic lint tb logic-check model loop-design synth
 
 logic: build/logic/loop_logic.vvp
 
@@ -53,9 +56,16 @@ build/model/loop_tb.vvp: $(MODEL) bench/loop_logic.sv $(RTL)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -s loop_tb -o $@ $^
 
+build/model/pll_tb.vvp: $(BLOCKS) model/pll_tb.sv $(PLL_RTL)
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -s pll_tb -o $@ $^
+
 lint:
-	verilator --lint-only -Wall --top-module loop_core $(RTL)
-	yosys -q -p 'read_slang $(RTL) --top loop_core; hierarchy -check -top loop_core'
+	verilator --lint-only -Wall --top-module pll_logic $(PLL_RTL)
+	yosys -q -p 'read_slang $(PLL_RTL) --top pll_logic; hierarchy -check -top pll_logic'
+
+synth:
+	yosys -q -p 'read_slang $(PLL_RTL) --top pll_logic; synth -top pll_logic; tee -o build/pll_logic_stat.txt stat'
 
 tb: build/logic/loop_core_tb.vvp
 	vvp -n $<

@@ -8,6 +8,7 @@ module dco_model
     input  logic [7:0] fine,
     input  logic       ref_clk,
     input  logic       hold,
+    input  logic       sleep,
     output logic       dco_clk
 );
 
@@ -17,6 +18,9 @@ module dco_model
     real  target;
     logic running = 1'b0;
     logic armed = 1'b0;
+    real  awake_since = 0.0;
+    real  applied_offset = 0.0;
+    int   early_starts = 0;
     event retune;
 
     initial dco_clk = 1'b0;
@@ -37,10 +41,21 @@ module dco_model
 
     always @(negedge hold) armed = 1'b1;
 
+    // header: no supply while sleep is high, and vdco needs 0.5 us to settle after it falls
+    always @(posedge sleep) begin
+        running = 1'b0;
+        dco_clk = 1'b0;
+        -> retune;
+    end
+
+    always @(negedge sleep) awake_since = $realtime;
+
     always @(posedge ref_clk) begin
-        if (armed && !hold) begin
+        if (armed && !hold && sleep !== 1'b1) begin
             armed = 1'b0;
+            if ($realtime - awake_since < 500000.0) early_starts++;
             #(start_delay_ps);
+            applied_offset = temp_offset_c;
             rate = dco_mhz(stage_sel, ring_en, fine) * 1e-6;
             phase = 0.0;
             updated = $realtime;
@@ -54,6 +69,18 @@ module dco_model
     always @(fine or ring_en or stage_sel) begin
         if (running) begin
             advance();
+            applied_offset = temp_offset_c;
+            rate = dco_mhz(stage_sel, ring_en, fine) * 1e-6;
+            -> retune;
+        end
+    end
+
+    // temperature drift at fixed codes, polled only where the parameters give one
+    always begin
+        #(1000.0);
+        if (drift_pct_per_c != 0.0 && running && temp_offset_c != applied_offset) begin
+            advance();
+            applied_offset = temp_offset_c;
             rate = dco_mhz(stage_sel, ring_en, fine) * 1e-6;
             -> retune;
         end

@@ -3,13 +3,15 @@
 module divider_model
     import model_params::*;
 (
-    input  logic dco_clk,
-    input  logic ref_clk,
-    input  logic hold,
-    output logic div
+    input  logic       dco_clk,
+    input  logic       ref_clk,
+    input  logic       hold,
+    input  logic [3:0] ratio_in,
+    output logic       div
 );
 
     int   count = 0;
+    int   modulus;
     logic armed = 1'b0;
     logic running = 1'b0;
     logic started = 1'b0;
@@ -32,18 +34,20 @@ module divider_model
         end
     end
 
+    // the ratio port serves where it is driven, the parameter file elsewhere
     // the first DCO edge after release is edge 0, the divided edge follows every ratio edges
     always @(posedge dco_clk) begin
+        modulus = $isunknown(ratio_in) ? ratio : int'(ratio_in);
         if (running) begin
             if (!started) begin
                 started = 1'b1;
                 count = 0;
             end else begin
                 count = count + 1;
-                if (count == ratio) begin
+                if (count == modulus) begin
                     count = 0;
                     div <= #(div_delay_ps) 1'b1;
-                end else if (count == ratio / 2) begin
+                end else if (count == modulus / 2) begin
                     div <= #(div_delay_ps) 1'b0;
                 end
             end

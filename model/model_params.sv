@@ -10,6 +10,8 @@ package model_params;
     real retime_delay_ps = 60.0;
     real tdc_settle_ps = 1000.0;
     real update_delay_ps = 2000.0;
+    real drift_pct_per_c = 0.0;
+    real temp_offset_c = 0.0;
     real dco_f0_mhz[3][6];
     real dco_kd_mhz[3][6];
     bit  dco_known[3][6];
@@ -56,6 +58,7 @@ package model_params;
             else if (key == "retime_delay_ps") retime_delay_ps = value;
             else if (key == "tdc_settle_ps") tdc_settle_ps = value;
             else if (key == "update_delay_ps") update_delay_ps = value;
+            else if (key == "drift_pct_per_c") drift_pct_per_c = value;
             else if (key != "operating_stages" && key != "operating_rings" && key != "target_mhz")
                 $fatal(1, "model_params: unknown key %s in %s", key, path);
         end
@@ -82,7 +85,8 @@ package model_params;
             $fatal(1, "dco_mhz: ring_en %b is not a thermometer code", ring_en);
         if (!dco_known[stage_index(stages)][rings - 1])
             $fatal(1, "dco_mhz: no fitted line for %0d stages and %0d rings", stages, rings);
-        return dco_f0_mhz[stage_index(stages)][rings - 1] + dco_kd_mhz[stage_index(stages)][rings - 1] * real'(fine);
+        return (dco_f0_mhz[stage_index(stages)][rings - 1] + dco_kd_mhz[stage_index(stages)][rings - 1] * real'(fine))
+               * (1.0 + drift_pct_per_c / 100.0 * temp_offset_c);
     endfunction
 
 endpackage

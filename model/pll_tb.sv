@@ -1,0 +1,292 @@
+`timescale 1ps/1fs
+
+module pll_tb;
+
+    import model_params::*;
+
+    logic        ref_clk = 1'b0;
+    logic        rst_n = 1'b1;
+    logic        clk_dig;
+    logic        dco_clk;
+    logic        div;
+    logic  [7:0] therm;
+    logic        tlead;
+    logic  [4:0] coarse;
+    logic        reg_write = 1'b0;
+    logic  [3:0] reg_addr = 4'd0;
+    logic [15:0] reg_wdata = 16'd0;
+    logic [15:0] reg_rdata;
+    logic  [7:0] fine;
+    logic  [5:0] ring_en;
+    logic  [2:0] stage_sel;
+    logic  [3:0] ratio;
+    logic        hold;
+    logic        sleep;
+    logic        lock;
+    logic        cal_fail;
+    logic  [7:0] fine_dco;
+    logic  [5:0] ring_dco;
+    logic  [2:0] stage_dco;
+    logic [30:0] outputs;
+
+    string params = "model/typ.params";
+    int    start_ratio = 12;
+    int    new_ratio = -1;
+    real   run_us = 40.0;
+    real   ref_phase_ps = 0.0;
+    real   temp_start_c = 0.0;
+    real   temp_rate = 0.0;
+    real   ramp_us = 0.0;
+    real   ramp_stop_c = 0.0;
+    int    ramp_reverse = 0;
+    real   standby_us = -1.0;
+    real   wake_us = -1.0;
+    real   temp_step_c = 0.0;
+    real   ratio_us = -1.0;
+    real   reset_us = -1.0;
+    logic  ramp_stops = 1'b0;
+    int    failures = 0;
+    real   period;
+
+    pll_logic dut (
+        .clk_ref   (ref_clk),
+        .clk_dig   (clk_dig),
+        .rst_n     (rst_n),
+        .therm     (therm),
+        .tlead     (tlead),
+        .coarse    (coarse),
+        .reg_write (reg_write),
+        .reg_addr  (reg_addr),
+        .reg_wdata (reg_wdata),
+        .reg_rdata (reg_rdata),
+        .fine      (fine),
+        .ring_en   (ring_en),
+        .stage_sel (stage_sel),
+        .ratio     (ratio),
+        .hold      (hold),
+        .sleep     (sleep),
+        .lock      (lock),
+        .cal_fail  (cal_fail)
+    );
+
+    // codes reach the DCO through the logic's output delay and the code buffers
+    event codes_settled;
+
+    initial #1 -> codes_settled;
+
+    always @(fine or ring_en or stage_sel or codes_settled) begin
+        fine_dco <= #(update_delay_ps) fine;
+        ring_dco <= #(update_delay_ps) ring_en;
+        stage_dco <= #(update_delay_ps) stage_sel;
+    end
+
+    dco_model dco (
+        .stage_sel (stage_dco),
+        .ring_en   (ring_dco),
+        .fine      (fine_dco),
+        .ref_clk   (ref_clk),
+        .hold      (hold),
+        .sleep     (sleep),
+        .dco_clk   (dco_clk)
+    );
+
+    divider_model divider (
+        .dco_clk  (dco_clk),
+        .ref_clk  (ref_clk),
+        .hold     (hold),
+        .ratio_in (ratio),
+        .div      (div)
+    );
+
+    retime_model retime (
+        .dco_clk (dco_clk),
+        .div     (div),
+        .clk_dig (clk_dig)
+    );
+
+    pfd_tdc_model pfd (
+        .ref_clk (ref_clk),
+        .div     (div),
+        .dco_clk (dco_clk),
+        .hold    (hold),
+        .therm   (therm),
+        .tlead   (tlead),
+        .coarse  (coarse)
+    );
+
+    function automatic int stage_count(input logic [2:0] code);
+        return code == 3'b001 ? 3 : (code == 3'b010 ? 5 : (code == 3'b100 ? 7 : 0));
+    endfunction
+
+    task automatic fail(input string message);
+        failures++;
+        $display("assertion %s at t_ns %.3f", message, $realtime / 1000.0);
+    endtask
+
+    // register writes on the falling reference edge, taken on the next rising edge
+    task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+        @(negedge ref_clk);
+        reg_addr = address;
+        reg_wdata = data;
+        reg_write = 1'b1;
+        @(negedge ref_clk);
+        reg_write = 1'b0;
+    endtask
+
+    task automatic start();
+        write_register(4'd1, 16'(start_ratio));
+        write_register(4'd0, 16'd1);
+        $display("event enable t_ns %.3f", $realtime / 1000.0);
+    endtask
+
+    // plusargs
+    initial begin
+        void'($value$plusargs("params=%s", params));
+        void'($value$plusargs("ratio=%d", start_ratio));
+        void'($value$plusargs("run_us=%f", run_us));
+        void'($value$plusargs("ref_phase_ps=%f", ref_phase_ps));
+        void'($value$plusargs("temp_c=%f", temp_start_c));
+        void'($value$plusargs("temp_rate=%f", temp_rate));
+        void'($value$plusargs("ramp_us=%f", ramp_us));
+        if ($value$plusargs("ramp_stop_c=%f", ramp_stop_c)) ramp_stops = 1'b1;
+        void'($value$plusargs("ramp_reverse=%d", ramp_reverse));
+        void'($value$plusargs("standby_us=%f", standby_us));
+        void'($value$plusargs("wake_us=%f", wake_us));
+        void'($value$plusargs("temp_step_c=%f", temp_step_c));
+        void'($value$plusargs("new_ratio=%d", new_ratio));
+        void'($value$plusargs("ratio_us=%f", ratio_us));
+        void'($value$plusargs("reset_us=%f", reset_us));
+        read_params(params);
+        temp_offset_c = temp_start_c;
+        period = 1e6 / ref_mhz;
+        if (run_us <= 0.0 || run_us > 1000.0) $fatal(1, "pll_tb: run_us=%f outside 0 to 1000", run_us);
+        if (ref_phase_ps < 0.0 || ref_phase_ps >= period) $fatal(1, "pll_tb: ref_phase_ps=%f outside one period", ref_phase_ps);
+        if ((standby_us >= 0.0) != (wake_us >= 0.0) || (standby_us >= 0.0 && wake_us <= standby_us))
+            $fatal(1, "pll_tb: standby_us and wake_us must come together, wake after standby");
+        if ((new_ratio >= 0) != (ratio_us >= 0.0)) $fatal(1, "pll_tb: new_ratio and ratio_us must come together");
+    end
+
+    // reference, first rising edge half a period plus the starting phase after the origin
+    initial begin
+        #(0.5 * 1e6 / ref_mhz + ref_phase_ps);
+        forever begin
+            ref_clk = 1'b1;
+            #(period / 2) ref_clk = 1'b0;
+            #(period / 2);
+        end
+    end
+
+    // reset from 1 ps, so that every asynchronous reset sees an edge, then the ratio and enable writes
+    initial begin
+        #1 rst_n = 1'b0;
+        #(5.0 * 1e6 / ref_mhz);
+        rst_n = 1'b1;
+        start();
+    end
+
+    initial begin
+        if (reset_us >= 0.0) begin
+            #(reset_us * 1e6);
+            $display("event reset t_ns %.3f", $realtime / 1000.0);
+            rst_n = 1'b0;
+            #(2.0 * period);
+            rst_n = 1'b1;
+            start();
+        end
+    end
+
+    // standby, with the temperature step while asleep
+    initial begin
+        if (standby_us >= 0.0) begin
+            #(standby_us * 1e6);
+            write_register(4'd0, 16'd3);
+            $display("event standby t_ns %.3f", $realtime / 1000.0);
+            temp_offset_c = temp_offset_c + temp_step_c;
+            #(wake_us * 1e6 - $realtime);
+            write_register(4'd0, 16'd1);
+            $display("event wake t_ns %.3f", $realtime / 1000.0);
+        end
+    end
+
+    initial begin
+        if (ratio_us >= 0.0) begin
+            #(ratio_us * 1e6);
+            write_register(4'd1, 16'(new_ratio));
+            $display("event ratio t_ns %.3f", $realtime / 1000.0);
+        end
+    end
+
+    // temperature ramp in 10 ns steps, stopping or turning back at ramp_stop_c
+    initial begin
+        real direction;
+
+        direction = temp_rate >= 0.0 ? 1.0 : -1.0;
+        #(ramp_us * 1e6);
+        while (temp_rate != 0.0) begin
+            #(10000.0);
+            temp_offset_c = temp_offset_c + temp_rate * 0.01;
+            if (ramp_stops && (temp_offset_c - ramp_stop_c) * direction >= 0.0) begin
+                temp_offset_c = ramp_stop_c;
+                if (ramp_reverse != 0) begin
+                    temp_rate = -temp_rate;
+                    direction = -direction;
+                    ramp_stop_c = temp_start_c;
+                    ramp_reverse = 0;
+                end else begin
+                    temp_rate = 0.0;
+                end
+            end
+        end
+    end
+
+    // one line a paired comparison
+    always @(pfd.paired) begin
+        if (!hold && !dut.search && $abs(pfd.error_ps) >= period) fail($sformatf("phase error %.1f ps over a reference period", pfd.error_ps));
+        $display("cycle %0d t_ns %.3f e_ps %.3f word %.4f fine %0d rings %0d stages %0d lock %0d state %0d temp_c %.3f",
+                 pfd.pairs, $realtime / 1000.0, pfd.error_ps, real'(dut.fine_word) / 16.0, fine, $countones(ring_en),
+                 stage_count(stage_sel), lock, dut.state, temp_offset_c);
+    end
+
+    always @(posedge lock) if (rst_n) $display("event lock t_ns %.3f", $realtime / 1000.0);
+    always @(negedge lock) if (rst_n) $display("event unlock t_ns %.3f", $realtime / 1000.0);
+    always @(posedge cal_fail) $display("event cal_fail t_ns %.3f", $realtime / 1000.0);
+
+    // outputs known, codes legal, ratio moved only under hold
+    assign outputs = {reg_rdata[0], fine, ring_en, stage_sel, ratio, hold, sleep, lock, cal_fail};
+
+    always @(posedge ref_clk) begin
+        if (rst_n && $isunknown(outputs)) fail($sformatf("unknown output %b", outputs));
+        if (!hold && (ring_en != 6'((7'd1 << $countones(ring_en)) - 7'd1) || $countones(ring_en) == 0))
+            fail($sformatf("ring_en %b is not a thermometer code", ring_en));
+        if (!hold && stage_count(stage_sel) == 0) fail($sformatf("stage_sel %b is not one-hot", stage_sel));
+    end
+
+    always @(ratio) begin
+        if (rst_n && !hold) fail($sformatf("ratio changed to %0d while hold was low", ratio));
+        if (!$isunknown(ratio) && (ratio < 4'd8 || ratio > 4'd12)) fail($sformatf("ratio %0d outside 8 to 12", ratio));
+    end
+
+    always @(posedge clk_dig) begin
+        if (!hold && !dut.preset && !(fine == dut.fine_word[11:4] || fine == dut.fine_word[11:4] + 8'd1))
+            fail($sformatf("fine code %0d does not follow the word %0d", fine, dut.fine_word));
+    end
+
+    // end of the run: registers, then the verdict
+    initial begin
+        int values[6];
+
+        #(run_us * 1e6);
+        if (dco.early_starts != 0) fail($sformatf("DCO started %0d times before vdco settled", dco.early_starts));
+        foreach (values[index]) begin
+            reg_addr = 4'(index + 2);
+            #1;
+            values[index] = int'(reg_rdata);
+        end
+        $display("event end t_ns %.3f", $realtime / 1000.0);
+        $display("regs status %0d codes %0d ring_step %0d track_kp %0d track_ki %0d gain %0d",
+                 values[0], values[1], values[2], values[3], values[4], values[5]);
+        if (failures != 0) $fatal(1, "pll_tb: %0d assertions failed", failures);
+        $finish;
+    end
+
+endmodule

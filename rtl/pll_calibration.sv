@@ -1,0 +1,531 @@
+`timescale 1ps/1ps
+
+module pll_calibration #(
+    parameter logic [15:0] TRACK_KP = 16'd1230,
+    parameter logic [15:0] TRACK_KI = 16'd936,
+    parameter logic [15:0] ACQ_KP = 16'd419,
+    parameter logic [15:0] ACQ_KI = 16'd210,
+    parameter logic [15:0] ACQ_KP_COARSE = 16'd1455,
+    parameter logic [15:0] ACQ_KI_COARSE = 16'd728,
+    parameter logic [19:0] TRIM_TRACK_KP = 20'd3281,
+    parameter logic [19:0] TRIM_TRACK_KI = 20'd2496,
+    parameter logic [19:0] TRIM_ACQ_KP = 20'd4915,
+    parameter logic [19:0] TRIM_ACQ_KI = 20'd29581,
+    parameter logic [19:0] TRIM_ACQ_KP_COARSE = 20'd17067,
+    parameter logic [19:0] TRIM_ACQ_KI_COARSE = 20'd102710,
+    parameter logic  [7:0] FIRST_STEP = 8'd3,
+    parameter logic [15:0] RING_STEP_GUESS = 16'd2240
+) (
+    input  logic               clk_dig,
+    input  logic               rst_n,
+    input  logic               run_n,
+    input  logic               preset,
+    input  logic               calibrate,
+    input  logic signed  [5:0] error,
+    input  logic               saturated,
+    input  logic               coarse_active,
+    input  logic         [7:0] fine_integer,
+    input  logic        [11:0] integral_word,
+    input  logic               six_rings,
+    input  logic               one_ring,
+    output logic               acquire,
+    output logic               open_loop,
+    output logic        [11:0] open_word,
+    output logic               ring_up,
+    output logic               ring_down,
+    output logic signed [15:0] shift,
+    output logic               load_gains,
+    output logic        [15:0] gain_track_kp,
+    output logic        [15:0] gain_track_ki,
+    output logic        [15:0] gain_acq_kp,
+    output logic        [15:0] gain_acq_ki,
+    output logic        [15:0] gain_acq_kp_coarse,
+    output logic        [15:0] gain_acq_ki_coarse,
+    output logic        [15:0] trimmed_kp,
+    output logic        [15:0] trimmed_ki,
+    output logic        [15:0] ring_step,
+    output logic        [15:0] plant_gain,
+    output logic         [2:0] trim_passes,
+    output logic               lock,
+    output logic               done,
+    output logic               end_high,
+    output logic               end_low,
+    output logic               trim_fail
+);
+
+    localparam logic [3:0] WAIT = 4'd0;
+    localparam logic [3:0] SETTLE = 4'd1;
+    localparam logic [3:0] DRIFT = 4'd2;
+    localparam logic [3:0] PARK_UP = 4'd3;
+    localparam logic [3:0] RAMP_UP = 4'd4;
+    localparam logic [3:0] PARK_DOWN = 4'd5;
+    localparam logic [3:0] RAMP_DOWN = 4'd6;
+    localparam logic [3:0] EVALUATE = 4'd7;
+    localparam logic [3:0] CLOSE = 4'd9;
+    localparam logic [3:0] ACQUIRE = 4'd10;
+    localparam logic [3:0] TRACK = 4'd11;
+    localparam logic [3:0] FAILED = 4'd12;
+
+    localparam int RAMP_CYCLES = 16;
+    localparam int PARK_CYCLES = 32;
+    localparam int SETTLE_CYCLES = 16;
+    localparam int LOCK_CYCLES = 32;
+    localparam int LOSS_CYCLES = 4;
+    localparam int SETTLE_LIMIT = 1023;
+    localparam logic [11:0] CENTRE = 12'd2048;
+    localparam logic [11:0] EDGE_MARGIN = 12'd256;
+
+    logic  [3:0] state;
+    logic  [1:0] learn_step;
+    logic        moved_up;
+    logic        refining;
+    logic [11:0] integral_before;
+    logic  [9:0] timer;
+    logic  [5:0] settled_count;
+    logic  [5:0] lock_count;
+    logic  [2:0] coarse_count;
+    logic  [2:0] end_count;
+    logic        settled;
+    logic        settled_now;
+    logic        restart_gains;
+    logic [15:0] track_kp;
+    logic [15:0] track_ki;
+    logic [15:0] acq_kp;
+    logic [15:0] acq_ki;
+    logic [15:0] acq_kp_coarse;
+    logic [15:0] acq_ki_coarse;
+    logic        in_window;
+    logic        at_end;
+    logic        at_top;
+
+    logic  [7:0] step;
+    logic  [1:0] repeats;
+    logic [11:0] frozen;
+    logic signed [7:0] drift;
+    logic signed [7:0] ramp_start;
+    logic signed [7:0] ramp_up;
+    logic signed [7:0] ramp_down;
+    logic signed [7:0] corrected_up;
+    logic signed [7:0] corrected_down;
+    logic signed [8:0] ramp_sum;
+    logic        reached_end;
+    logic        rescaling;
+    logic  [2:0] operation;
+    logic        divide_start;
+    logic [19:0] divide_constant;
+    logic  [7:0] divide_factor;
+    logic  [7:0] divide_divisor;
+    logic [15:0] quotient;
+    logic        divide_busy;
+    logic        divide_pending;
+    logic  [7:0] sum_clipped;
+
+    logic signed [12:0] distance;
+    logic        [12:0] distance_magnitude;
+    logic signed [12:0] distance_before;
+    logic        [12:0] before_magnitude;
+    logic               counted_pass;
+    logic        [15:0] hysteresis;
+    logic signed [13:0] measured_step;
+
+    // phase in_window 3 steps, error in half steps
+    assign in_window = (error <= 6'sd7) && (error >= -6'sd7);
+    assign settled = settled_count >= 6'(SETTLE_CYCLES);
+    assign settled_now = settled && !ring_up && !ring_down;
+
+    // a calibrating restart loads the untrimmed words, which the loop core takes on the same edge
+    assign restart_gains = preset && calibrate;
+    assign gain_track_kp = restart_gains ? TRACK_KP : track_kp;
+    assign gain_track_ki = restart_gains ? TRACK_KI : track_ki;
+    assign gain_acq_kp = restart_gains ? ACQ_KP : acq_kp;
+    assign gain_acq_ki = restart_gains ? ACQ_KI : acq_ki;
+    assign gain_acq_kp_coarse = restart_gains ? ACQ_KP_COARSE : acq_kp_coarse;
+    assign gain_acq_ki_coarse = restart_gains ? ACQ_KI_COARSE : acq_ki_coarse;
+    assign trimmed_kp = track_kp;
+    assign trimmed_ki = track_ki;
+    assign at_top = fine_integer == 8'hff;
+    assign at_end = at_top || (fine_integer == 8'h00);
+
+    // ring moves in lock
+    assign distance = $signed({1'b0, integral_word}) - $signed({1'b0, CENTRE});
+    assign distance_magnitude = distance < 0 ? 13'(-distance) : 13'(distance);
+    assign distance_before = $signed({1'b0, integral_before}) - $signed({1'b0, CENTRE});
+    assign before_magnitude = distance_before < 0 ? 13'(-distance_before) : 13'(distance_before);
+    assign hysteresis = {1'b0, ring_step[15:1]} + 16'd256;
+    assign measured_step = moved_up ? $signed({2'b0, integral_before}) - $signed({2'b0, integral_word})
+                                    : $signed({2'b0, integral_word}) - $signed({2'b0, integral_before});
+
+    // trim readings
+    assign corrected_up = ramp_up + drift;
+    assign corrected_down = ramp_down - drift;
+    assign ramp_sum = 9'(corrected_up) + 9'(corrected_down);
+    assign sum_clipped = ramp_sum <= 0 ? 8'd0 : (ramp_sum > 9'sd255 ? 8'd255 : ramp_sum[7:0]);
+    assign counted_pass = !(reached_end && repeats != 2'd3);
+
+    // gear and open-loop word
+    always_comb begin
+        acquire = !(state == TRACK);
+        open_loop = 1'b0;
+        open_word = frozen;
+        case (state)
+            DRIFT: open_loop = 1'b1;
+            PARK_UP: begin
+                open_loop = 1'b1;
+                open_word = frozen - {4'd0, step};
+            end
+            RAMP_UP: begin
+                open_loop = 1'b1;
+                open_word = frozen + {4'd0, step};
+            end
+            PARK_DOWN: begin
+                open_loop = 1'b1;
+                open_word = frozen + {4'd0, step};
+            end
+            RAMP_DOWN: begin
+                open_loop = 1'b1;
+                open_word = frozen - {4'd0, step};
+            end
+            EVALUATE: open_loop = 1'b1;
+            default: ;
+        endcase
+    end
+
+    serial_divide divide (
+        .clk      (clk_dig),
+        .rst_n    (rst_n),
+        .start    (divide_start),
+        .constant (divide_constant),
+        .factor   (divide_factor),
+        .divisor  (divide_divisor),
+        .quotient (quotient),
+        .busy     (divide_busy)
+    );
+
+    // operands of each division: rescaled step, gain, then the six trimmed words
+    always_comb begin
+        divide_constant = 20'd48;
+        divide_factor = step;
+        divide_divisor = sum_clipped;
+        case (operation)
+            3'd1: begin
+                divide_constant = 20'd1024;
+                divide_factor = sum_clipped;
+                divide_divisor = step;
+            end
+            3'd2: divide_constant = TRIM_TRACK_KP;
+            3'd3: divide_constant = TRIM_TRACK_KI;
+            3'd4: divide_constant = TRIM_ACQ_KP;
+            3'd5: divide_constant = TRIM_ACQ_KI;
+            3'd6: divide_constant = TRIM_ACQ_KP_COARSE;
+            3'd7: divide_constant = TRIM_ACQ_KI_COARSE;
+            default: ;
+        endcase
+    end
+
+    // results, kept through hold
+    always_ff @(posedge clk_dig or negedge rst_n) begin
+        if (!rst_n) begin
+            track_kp <= TRACK_KP;
+            track_ki <= TRACK_KI;
+            acq_kp <= ACQ_KP;
+            acq_ki <= ACQ_KI;
+            acq_kp_coarse <= ACQ_KP_COARSE;
+            acq_ki_coarse <= ACQ_KI_COARSE;
+            ring_step <= RING_STEP_GUESS;
+            plant_gain <= '0;
+            trim_passes <= '0;
+        end else if (restart_gains) begin
+            track_kp <= TRACK_KP;
+            track_ki <= TRACK_KI;
+            acq_kp <= ACQ_KP;
+            acq_ki <= ACQ_KI;
+            acq_kp_coarse <= ACQ_KP_COARSE;
+            acq_ki_coarse <= ACQ_KI_COARSE;
+            plant_gain <= '0;
+            trim_passes <= '0;
+        end else begin
+            if (state == SETTLE && settled_now && learn_step == 2'd1
+                && measured_step >= 14'sd512 && measured_step <= 14'sd4095) begin
+                ring_step <= 16'(measured_step);
+            end
+            if (state == TRACK && refining && settled_now
+                && measured_step >= 14'sd512 && measured_step <= 14'sd4095) begin
+                ring_step <= 16'(({2'b0, ring_step} + 18'(measured_step)) >> 1);
+            end
+            if (state == EVALUATE && counted_pass) trim_passes <= trim_passes + 3'd1;
+            if (divide_pending && !divide_busy && !divide_start) begin
+                case (operation)
+                    3'd1: plant_gain <= quotient;
+                    3'd2: track_kp <= quotient;
+                    3'd3: track_ki <= quotient;
+                    3'd4: acq_kp <= quotient;
+                    3'd5: acq_ki <= quotient;
+                    3'd6: acq_kp_coarse <= quotient;
+                    3'd7: acq_ki_coarse <= quotient;
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    // lock and loss-of-lock counters
+    always_ff @(posedge clk_dig or negedge run_n) begin
+        if (!run_n) begin
+            settled_count <= '0;
+            lock_count <= '0;
+            coarse_count <= '0;
+            end_count <= '0;
+            lock <= 1'b0;
+            end_high <= 1'b0;
+            end_low <= 1'b0;
+        end else if (preset || open_loop) begin
+            settled_count <= '0;
+            lock_count <= '0;
+            coarse_count <= '0;
+            end_count <= '0;
+        end else begin
+            settled_count <= (!in_window || ring_up || ring_down) ? 6'd0 : (settled ? settled_count : settled_count + 6'd1);
+            lock_count <= !in_window ? 6'd0 : (lock_count == 6'(LOCK_CYCLES) ? lock_count : lock_count + 6'd1);
+            coarse_count <= !coarse_active ? 3'd0 : (coarse_count == 3'(LOSS_CYCLES) ? coarse_count : coarse_count + 3'd1);
+            end_count <= !at_end ? 3'd0 : (end_count == 3'(LOSS_CYCLES) ? end_count : end_count + 3'd1);
+            if (coarse_count == 3'(LOSS_CYCLES) || end_count == 3'(LOSS_CYCLES)) lock <= 1'b0;
+            else if (lock_count == 6'(LOCK_CYCLES) && (state == CLOSE || state == ACQUIRE || state == TRACK || state == FAILED))
+                lock <= 1'b1;
+            if (end_count == 3'(LOSS_CYCLES) && state != FAILED) begin
+                end_high <= at_top;
+                end_low <= !at_top;
+            end
+        end
+    end
+
+    // sequence
+    always_ff @(posedge clk_dig or negedge run_n) begin
+        if (!run_n) begin
+            state <= WAIT;
+            learn_step <= '0;
+            moved_up <= 1'b0;
+            refining <= 1'b0;
+            integral_before <= '0;
+            timer <= '0;
+            ring_up <= 1'b0;
+            ring_down <= 1'b0;
+            shift <= '0;
+            load_gains <= 1'b0;
+            step <= FIRST_STEP;
+            repeats <= '0;
+            frozen <= '0;
+            drift <= '0;
+            ramp_start <= '0;
+            ramp_up <= '0;
+            ramp_down <= '0;
+            reached_end <= 1'b0;
+            rescaling <= 1'b0;
+            operation <= '0;
+            divide_start <= 1'b0;
+            divide_pending <= 1'b0;
+            done <= 1'b0;
+            trim_fail <= 1'b0;
+        end else begin
+            ring_up <= 1'b0;
+            ring_down <= 1'b0;
+            shift <= '0;
+            load_gains <= 1'b0;
+            divide_start <= 1'b0;
+            timer <= timer + 10'd1;
+
+            case (state)
+                WAIT: begin
+                    timer <= '0;
+                    if (!preset) state <= calibrate ? SETTLE : ACQUIRE;
+                end
+
+                // settle, learn the ring step, keep the ring count nearer the centre
+                SETTLE: begin
+                    if (timer == 10'(SETTLE_LIMIT)) begin
+                        trim_fail <= 1'b1;
+                        state <= FAILED;
+                    end else if (settled_now) begin
+                        timer <= '0;
+                        case (learn_step)
+                            2'd0: begin
+                                integral_before <= integral_word;
+                                learn_step <= 2'd1;
+                                if (!six_rings && integral_word >= CENTRE
+                                    && {4'd0, integral_word} >= ring_step + {4'd0, EDGE_MARGIN}) begin
+                                    moved_up <= 1'b1;
+                                    ring_up <= 1'b1;
+                                    shift <= -$signed(ring_step);
+                                end else if (!one_ring && {4'd0, integral_word} + ring_step <= {4'd0, 12'd4095 - EDGE_MARGIN}) begin
+                                    moved_up <= 1'b0;
+                                    ring_down <= 1'b1;
+                                    shift <= $signed(ring_step);
+                                end else if (!six_rings && {4'd0, integral_word} >= ring_step + {4'd0, EDGE_MARGIN}) begin
+                                    moved_up <= 1'b1;
+                                    ring_up <= 1'b1;
+                                    shift <= -$signed(ring_step);
+                                end else begin
+                                    learn_step <= 2'd2;
+                                    state <= DRIFT;
+                                    frozen <= integral_word;
+                                end
+                            end
+                            2'd1: begin
+                                learn_step <= 2'd2;
+                                if (distance_magnitude > before_magnitude) begin
+                                    if (moved_up) begin
+                                        ring_down <= 1'b1;
+                                        shift <= $signed(ring_step);
+                                    end else begin
+                                        ring_up <= 1'b1;
+                                        shift <= -$signed(ring_step);
+                                    end
+                                end else begin
+                                    state <= DRIFT;
+                                    frozen <= integral_word;
+                                end
+                            end
+                            default: begin
+                                state <= DRIFT;
+                                frozen <= integral_word;
+                            end
+                        endcase
+                    end
+                end
+
+                // gain trim: drift, park high, ramp down the code, park low, ramp up the code
+                // readings start on the first edge that carries the new word, the rescaled step may arrive late
+                DRIFT: begin
+                    if (timer == 10'd0) begin
+                        ramp_start <= 8'(error);
+                        reached_end <= 1'b0;
+                    end
+                    if (timer == 10'(RAMP_CYCLES)) drift <= 8'(error) - ramp_start;
+                    if (rescaling && !divide_busy && !divide_start) begin
+                        step <= quotient == 16'd0 ? 8'd1 : (quotient > 16'd255 ? 8'd255 : quotient[7:0]);
+                        rescaling <= 1'b0;
+                    end
+                    if (timer >= 10'(RAMP_CYCLES)) begin
+                        timer <= timer;
+                        if (!rescaling) begin
+                            timer <= '0;
+                            state <= PARK_UP;
+                        end
+                    end
+                end
+
+                PARK_UP: begin
+                    if ((error >= 6'sd11 && !saturated) || timer == 10'(PARK_CYCLES)) begin
+                        timer <= '0;
+                        state <= RAMP_UP;
+                    end
+                end
+
+                RAMP_UP: begin
+                    if (saturated) reached_end <= 1'b1;
+                    if (timer == 10'd0) ramp_start <= 8'(error);
+                    if (timer == 10'(RAMP_CYCLES)) begin
+                        ramp_up <= ramp_start - 8'(error);
+                        timer <= '0;
+                        state <= PARK_DOWN;
+                    end
+                end
+
+                PARK_DOWN: begin
+                    if ((error <= -6'sd11 && !saturated) || timer == 10'(PARK_CYCLES)) begin
+                        timer <= '0;
+                        state <= RAMP_DOWN;
+                    end
+                end
+
+                RAMP_DOWN: begin
+                    if (saturated) reached_end <= 1'b1;
+                    if (timer == 10'd0) ramp_start <= 8'(error);
+                    if (timer == 10'(RAMP_CYCLES)) begin
+                        ramp_down <= 8'(error) - ramp_start;
+                        state <= EVALUATE;
+                    end
+                end
+
+                // a ramp of 10 to 14 steps is 40 to 56 in the sum of two ramps in half steps
+                EVALUATE: begin
+                    timer <= '0;
+                    if (reached_end && repeats != 2'd3) begin
+                        repeats <= repeats + 2'd1;
+                        step <= step > 8'd1 ? step - {2'd0, step[7:2]} : 8'd1;
+                        state <= DRIFT;
+                    end else if (!reached_end && ramp_sum >= 9'sd40 && ramp_sum <= 9'sd56
+                                 && corrected_up >= 8'sd16 && corrected_down >= 8'sd16) begin
+                        operation <= 3'd1;
+                        divide_start <= 1'b1;
+                        divide_pending <= 1'b1;
+                        state <= CLOSE;
+                    end else if (trim_passes == 3'd3) begin
+                        trim_fail <= 1'b1;
+                        state <= FAILED;
+                    end else if (ramp_sum <= 9'sd4) begin
+                        step <= (12'({4'd0, step} * 12'd12) > 12'd255) ? 8'd255 : 8'({4'd0, step} * 12'd12);
+                        state <= DRIFT;
+                    end else begin
+                        operation <= 3'd0;
+                        divide_start <= 1'b1;
+                        rescaling <= 1'b1;
+                        state <= DRIFT;
+                    end
+                end
+
+                // loop closed in the untrimmed acquisition gear while the trimmed words are worked out
+                CLOSE: begin
+                    if (divide_pending && !divide_busy && !divide_start) begin
+                        if (operation == 3'd7) begin
+                            divide_pending <= 1'b0;
+                            load_gains <= 1'b1;
+                        end else begin
+                            operation <= operation + 3'd1;
+                            divide_start <= 1'b1;
+                        end
+                    end
+                    if (!divide_pending && !load_gains && lock) begin
+                        done <= 1'b1;
+                        state <= TRACK;
+                    end
+                end
+
+                ACQUIRE: begin
+                    if (lock) begin
+                        done <= 1'b1;
+                        state <= TRACK;
+                    end
+                end
+
+                // tracking gear, ring moves towards the centre and refinement of the ring step
+                TRACK: begin
+                    if (!lock) begin
+                        state <= ACQUIRE;
+                    end else if (refining) begin
+                        if (settled_now || timer == 10'd255) refining <= 1'b0;
+                    end else if ({3'd0, distance_magnitude} > hysteresis) begin
+                        integral_before <= integral_word;
+                        refining <= 1'b1;
+                        timer <= '0;
+                        if (distance > 0 && !six_rings) begin
+                            moved_up <= 1'b1;
+                            ring_up <= 1'b1;
+                            shift <= -$signed(ring_step);
+                        end else if (distance < 0 && !one_ring) begin
+                            moved_up <= 1'b0;
+                            ring_down <= 1'b1;
+                            shift <= $signed(ring_step);
+                        end else begin
+                            refining <= 1'b0;
+                        end
+                    end
+                end
+
+                FAILED: ;
+
+                default: state <= WAIT;
+            endcase
+        end
+    end
+
+endmodule
