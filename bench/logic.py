@@ -504,7 +504,8 @@ def simulate(arguments, harness=HARNESS, timeout=SIMULATION_SECONDS):
     text = done.stdout + done.stderr
     errors = [line for line in text.splitlines() if SIMULATOR_ERROR.search(line)]
     if done.returncode != 0 or errors:
-        raise BenchError(f"simulation failed (exit {done.returncode}): {(errors or text.splitlines() or [''])[-1]}")
+        first = (errors or text.splitlines() or ["no output"])[0]
+        raise BenchError(f"simulation failed (exit {done.returncode}, {len(errors)} error lines): {first}")
     return done.stdout
 
 
