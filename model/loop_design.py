@@ -14,7 +14,17 @@ COARSE_KI_FRACTION = 14
 WORD_BITS = 16
 
 TRIM_ERROR = 0.25
-SWEEP_GAINS = (0.3, 0.45, 0.65, 1.0, 1.5, 2.0, 2.4)
+SWEEP_GAINS = (0.3, 0.45, 0.65, 1.0, 1.5, 2.0, 2.4, 3.0, 4.4)
+
+# largest plant gain over corners, ratios and settings with 25% margin, for the fast corner at N = 8
+# with the fine bank 40% wider than on the first cut
+G_MAX = 4.4
+
+# the trim measures G over 16 cycles and scales words as constant * step / sum, where the sum of the
+# two ramps in half steps is 4 G step
+TRIM_CYCLES = 16
+TRIM_SUM_PER_G = 4
+TRIMMED_ACQUISITION_KPG = 0.3
 
 
 class DesignError(ValueError):
@@ -193,8 +203,10 @@ def arguments(argv):
     parser.add_argument("--update-ns", type=float, default=2.0, help="clk_dig to the new code at the DCO")
     parser.add_argument("--bandwidth-mhz", type=float, default=2.0)
     parser.add_argument("--peaking-db", type=float, default=0.4)
-    parser.add_argument("--acquisition-max-gain", type=float, default=2.4)
+    parser.add_argument("--acquisition-max-gain", type=float, default=G_MAX)
     parser.add_argument("--acquisition-min-gain", type=float, default=0.3)
+    parser.add_argument("--acquisition-damped-gain", type=float, default=1.0,
+                        help="plant gain at which the untrimmed acquisition gear has a damping of 1")
     parser.add_argument("--acquisition-kpg", type=float, default=0.45)
     return parser.parse_args(argv)
 
@@ -230,18 +242,41 @@ def main(argv=None):
     print(f"track_kp = {track['kp']}")
     print(f"track_ki = {track['ki']}")
 
-    # acquisition gear
+    # untrimmed acquisition gear
     kp_acq, ki_acq = acquisition(args.acquisition_max_gain, args.acquisition_kpg,
-                                 args.acquisition_min_gain, alpha, fref)
+                                 args.acquisition_damped_gain, alpha, fref)
     acq = gain_words(kp_acq, ki_acq, steps_per_period)
     for name, value in acq.items():
         print(f"acq_{name} = {value}")
     kp, ki = word_gains(acq)
-    for label, plant in (("min", args.acquisition_min_gain), ("max", args.acquisition_max_gain)):
+    for label, plant in (("min", args.acquisition_min_gain), ("damped", args.acquisition_damped_gain),
+                         ("max", args.acquisition_max_gain)):
         bandwidth, peak = bandwidth_peaking(kp * plant, ki * plant, alpha, fref)
         print(f"acq_{label}_gain_bw_mhz = {bandwidth / 1e6:.3f}")
         print(f"acq_{label}_gain_peaking_db = {peak:.3f}")
         print(f"acq_{label}_gain_damping = {damping(kp * plant, ki * plant, alpha, fref):.3f}")
+
+    # trimmed acquisition products, damping 1 at the measured gain
+    kpg_trim, kig_trim = acquisition(1.0, TRIMMED_ACQUISITION_KPG, 1.0, alpha, fref)
+    print(f"trimmed_acq_kpg = {kpg_trim:.4f}")
+    print(f"trimmed_acq_kig = {kig_trim:.5f}")
+
+    # constants of the trim: word = constant * step / sum
+    scale = TRIM_SUM_PER_G
+    constants = {
+        "track_kp": kpg * (1 << KP_FRACTION) * scale,
+        "track_ki": kig * (1 << KI_FRACTION) * scale,
+        "acq_kp": kpg_trim * (1 << KP_FRACTION) * scale,
+        "acq_ki": kig_trim * (1 << KI_FRACTION) * scale,
+        "acq_kp_coarse": kpg_trim * steps_per_period * (1 << COARSE_KP_FRACTION) * scale,
+        "acq_ki_coarse": kig_trim * steps_per_period * (1 << COARSE_KI_FRACTION) * scale,
+    }
+    for name, value in constants.items():
+        code = round(value)
+        if not 0 < code < (1 << 20):
+            raise DesignError(f"trim constant {name} = {value:.1f} does not fit 20 bits")
+        print(f"trim_{name} = {code}")
+    print(f"trim_first_step = {max(1, round(12 * TRIM_CYCLES / 16 / args.acquisition_max_gain))}")
 
     # trimmed tracking gains over the plant's range
     print()

@@ -4,9 +4,9 @@ module pll_calibration #(
     parameter logic [15:0] TRACK_KP = 16'd1230,
     parameter logic [15:0] TRACK_KI = 16'd936,
     parameter logic [15:0] ACQ_KP = 16'd419,
-    parameter logic [15:0] ACQ_KI = 16'd210,
+    parameter logic [15:0] ACQ_KI = 16'd733,
     parameter logic [15:0] ACQ_KP_COARSE = 16'd1455,
-    parameter logic [15:0] ACQ_KI_COARSE = 16'd728,
+    parameter logic [15:0] ACQ_KI_COARSE = 16'd2544,
     parameter logic [19:0] TRIM_TRACK_KP = 20'd3281,
     parameter logic [19:0] TRIM_TRACK_KI = 20'd2496,
     parameter logic [19:0] TRIM_ACQ_KP = 20'd4915,
@@ -24,7 +24,7 @@ module pll_calibration #(
     input  logic signed  [5:0] error,
     input  logic               saturated,
     input  logic               coarse_active,
-    input  logic         [7:0] fine_integer,
+    input  logic        [11:0] word,
     input  logic        [11:0] integral_word,
     input  logic               six_rings,
     input  logic               one_ring,
@@ -65,10 +65,11 @@ module pll_calibration #(
     localparam logic [3:0] ACQUIRE = 4'd10;
     localparam logic [3:0] TRACK = 4'd11;
     localparam logic [3:0] FAILED = 4'd12;
+    localparam logic [3:0] FINISH = 4'd13;
 
     localparam int RAMP_CYCLES = 16;
     localparam int PARK_CYCLES = 32;
-    localparam int SETTLE_CYCLES = 16;
+    localparam int SETTLE_CYCLES = 32;
     localparam int LOCK_CYCLES = 32;
     localparam int LOSS_CYCLES = 4;
     localparam int SETTLE_LIMIT = 1023;
@@ -110,6 +111,12 @@ module pll_calibration #(
     logic signed [8:0] ramp_sum;
     logic        reached_end;
     logic        rescaling;
+    logic [16:0] word_sum;
+    logic  [7:0] park_step;
+    logic        drift_large;
+    logic        trimmed;
+    logic        acquisition_loaded;
+    logic  [2:0] next_operation;
     logic  [2:0] operation;
     logic        divide_start;
     logic [19:0] divide_constant;
@@ -143,8 +150,8 @@ module pll_calibration #(
     assign gain_acq_ki_coarse = restart_gains ? ACQ_KI_COARSE : acq_ki_coarse;
     assign trimmed_kp = track_kp;
     assign trimmed_ki = track_ki;
-    assign at_top = fine_integer == 8'hff;
-    assign at_end = at_top || (fine_integer == 8'h00);
+    assign at_top = word[11:4] == 8'hff;
+    assign at_end = at_top || (word[11:4] == 8'h00);
 
     // ring moves in lock
     assign distance = $signed({1'b0, integral_word}) - $signed({1'b0, CENTRE});
@@ -162,6 +169,10 @@ module pll_calibration #(
     assign sum_clipped = ramp_sum <= 0 ? 8'd0 : (ramp_sum > 9'sd255 ? 8'd255 : ramp_sum[7:0]);
     assign counted_pass = !(reached_end && repeats != 2'd3);
 
+    // parking outruns a frozen-integrator drift of about a third of an LSB at the first step
+    assign park_step = step < 8'd3 ? 8'd6 : {step[6:0], 1'b0};
+    assign drift_large = drift > 8'sd6 || drift < -8'sd6;
+
     // gear and open-loop word
     always_comb begin
         acquire = !(state == TRACK);
@@ -171,7 +182,7 @@ module pll_calibration #(
             DRIFT: open_loop = 1'b1;
             PARK_UP: begin
                 open_loop = 1'b1;
-                open_word = frozen - {4'd0, step};
+                open_word = frozen - {4'd0, park_step};
             end
             RAMP_UP: begin
                 open_loop = 1'b1;
@@ -179,7 +190,7 @@ module pll_calibration #(
             end
             PARK_DOWN: begin
                 open_loop = 1'b1;
-                open_word = frozen + {4'd0, step};
+                open_word = frozen + {4'd0, park_step};
             end
             RAMP_DOWN: begin
                 open_loop = 1'b1;
@@ -202,6 +213,14 @@ module pll_calibration #(
     );
 
     // operands of each division: rescaled step, gain, then the six trimmed words
+    always_comb begin
+        case (operation)
+            3'd1: next_operation = 3'd4;
+            3'd7: next_operation = 3'd2;
+            default: next_operation = operation + 3'd1;
+        endcase
+    end
+
     always_comb begin
         divide_constant = 20'd48;
         divide_factor = step;
@@ -272,6 +291,7 @@ module pll_calibration #(
     always_ff @(posedge clk_dig or negedge run_n) begin
         if (!run_n) begin
             settled_count <= '0;
+            word_sum <= '0;
             lock_count <= '0;
             coarse_count <= '0;
             end_count <= '0;
@@ -280,16 +300,19 @@ module pll_calibration #(
             end_low <= 1'b0;
         end else if (preset || open_loop) begin
             settled_count <= '0;
+            word_sum <= '0;
             lock_count <= '0;
             coarse_count <= '0;
             end_count <= '0;
         end else begin
             settled_count <= (!in_window || ring_up || ring_down) ? 6'd0 : (settled ? settled_count : settled_count + 6'd1);
+            if (!in_window || ring_up || ring_down) word_sum <= '0;
+            else if (!settled) word_sum <= word_sum + {5'd0, word};
             lock_count <= !in_window ? 6'd0 : (lock_count == 6'(LOCK_CYCLES) ? lock_count : lock_count + 6'd1);
             coarse_count <= !coarse_active ? 3'd0 : (coarse_count == 3'(LOSS_CYCLES) ? coarse_count : coarse_count + 3'd1);
             end_count <= !at_end ? 3'd0 : (end_count == 3'(LOSS_CYCLES) ? end_count : end_count + 3'd1);
             if (coarse_count == 3'(LOSS_CYCLES) || end_count == 3'(LOSS_CYCLES)) lock <= 1'b0;
-            else if (lock_count == 6'(LOCK_CYCLES) && (state == CLOSE || state == ACQUIRE || state == TRACK || state == FAILED))
+            else if (lock_count == 6'(LOCK_CYCLES) && (state == FINISH || state == ACQUIRE || state == TRACK || state == FAILED))
                 lock <= 1'b1;
             if (end_count == 3'(LOSS_CYCLES) && state != FAILED) begin
                 end_high <= at_top;
@@ -320,6 +343,8 @@ module pll_calibration #(
             ramp_down <= '0;
             reached_end <= 1'b0;
             rescaling <= 1'b0;
+            trimmed <= 1'b0;
+            acquisition_loaded <= 1'b0;
             operation <= '0;
             divide_start <= 1'b0;
             divide_pending <= 1'b0;
@@ -333,6 +358,18 @@ module pll_calibration #(
             divide_start <= 1'b0;
             timer <= timer + 10'd1;
 
+            // trimmed words in the background, acquisition words first so that learning can use them
+            if (divide_pending && !divide_busy && !divide_start && operation != 3'd0) begin
+                if (operation == 3'd7) acquisition_loaded <= 1'b1;
+                if (operation == 3'd7 || operation == 3'd3) load_gains <= 1'b1;
+                if (operation == 3'd3) begin
+                    divide_pending <= 1'b0;
+                end else begin
+                    operation <= next_operation;
+                    divide_start <= 1'b1;
+                end
+            end
+
             case (state)
                 WAIT: begin
                     timer <= '0;
@@ -344,6 +381,10 @@ module pll_calibration #(
                     if (timer == 10'(SETTLE_LIMIT)) begin
                         trim_fail <= 1'b1;
                         state <= FAILED;
+                    end else if (settled_now && !trimmed) begin
+                        timer <= '0;
+                        frozen <= word_sum[16:5];
+                        state <= DRIFT;
                     end else if (settled_now) begin
                         timer <= '0;
                         case (learn_step)
@@ -365,8 +406,7 @@ module pll_calibration #(
                                     shift <= -$signed(ring_step);
                                 end else begin
                                     learn_step <= 2'd2;
-                                    state <= DRIFT;
-                                    frozen <= integral_word;
+                                    state <= FINISH;
                                 end
                             end
                             2'd1: begin
@@ -380,14 +420,10 @@ module pll_calibration #(
                                         shift <= -$signed(ring_step);
                                     end
                                 end else begin
-                                    state <= DRIFT;
-                                    frozen <= integral_word;
+                                    state <= FINISH;
                                 end
                             end
-                            default: begin
-                                state <= DRIFT;
-                                frozen <= integral_word;
-                            end
+                            default: state <= FINISH;
                         endcase
                     end
                 end
@@ -404,9 +440,13 @@ module pll_calibration #(
                         step <= quotient == 16'd0 ? 8'd1 : (quotient > 16'd255 ? 8'd255 : quotient[7:0]);
                         rescaling <= 1'b0;
                     end
-                    if (timer >= 10'(RAMP_CYCLES)) begin
+                    if (timer >= 10'(RAMP_CYCLES) + 10'd1) begin
                         timer <= timer;
-                        if (!rescaling) begin
+                        if (drift_large && repeats != 2'd3) begin
+                            repeats <= repeats + 2'd1;
+                            timer <= '0;
+                            state <= SETTLE;
+                        end else if (!rescaling) begin
                             timer <= '0;
                             state <= PARK_UP;
                         end
@@ -452,38 +492,35 @@ module pll_calibration #(
                     if (reached_end && repeats != 2'd3) begin
                         repeats <= repeats + 2'd1;
                         step <= step > 8'd1 ? step - {2'd0, step[7:2]} : 8'd1;
-                        state <= DRIFT;
+                        state <= SETTLE;
                     end else if (!reached_end && ramp_sum >= 9'sd40 && ramp_sum <= 9'sd56
                                  && corrected_up >= 8'sd16 && corrected_down >= 8'sd16) begin
                         operation <= 3'd1;
                         divide_start <= 1'b1;
                         divide_pending <= 1'b1;
+                        trimmed <= 1'b1;
                         state <= CLOSE;
                     end else if (trim_passes == 3'd3) begin
                         trim_fail <= 1'b1;
                         state <= FAILED;
                     end else if (ramp_sum <= 9'sd4) begin
                         step <= (12'({4'd0, step} * 12'd12) > 12'd255) ? 8'd255 : 8'({4'd0, step} * 12'd12);
-                        state <= DRIFT;
+                        state <= SETTLE;
                     end else begin
                         operation <= 3'd0;
                         divide_start <= 1'b1;
                         rescaling <= 1'b1;
-                        state <= DRIFT;
+                        state <= SETTLE;
                     end
                 end
 
-                // loop closed in the untrimmed acquisition gear while the trimmed words are worked out
+                // loop closed in the untrimmed gear until the trimmed acquisition words are in
                 CLOSE: begin
-                    if (divide_pending && !divide_busy && !divide_start) begin
-                        if (operation == 3'd7) begin
-                            divide_pending <= 1'b0;
-                            load_gains <= 1'b1;
-                        end else begin
-                            operation <= operation + 3'd1;
-                            divide_start <= 1'b1;
-                        end
-                    end
+                    timer <= '0;
+                    if (acquisition_loaded && !load_gains) state <= SETTLE;
+                end
+
+                FINISH: begin
                     if (!divide_pending && !load_gains && lock) begin
                         done <= 1'b1;
                         state <= TRACK;

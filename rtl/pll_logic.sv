@@ -4,9 +4,9 @@ module pll_logic #(
     parameter logic [15:0] TRACK_KP = 16'd1230,
     parameter logic [15:0] TRACK_KI = 16'd936,
     parameter logic [15:0] ACQ_KP = 16'd419,
-    parameter logic [15:0] ACQ_KI = 16'd210,
+    parameter logic [15:0] ACQ_KI = 16'd733,
     parameter logic [15:0] ACQ_KP_COARSE = 16'd1455,
-    parameter logic [15:0] ACQ_KI_COARSE = 16'd728,
+    parameter logic [15:0] ACQ_KI_COARSE = 16'd2544,
     parameter logic [19:0] TRIM_TRACK_KP = 20'd3281,
     parameter logic [19:0] TRIM_TRACK_KI = 20'd2496,
     parameter logic [19:0] TRIM_ACQ_KP = 20'd4915,
@@ -50,13 +50,12 @@ module pll_logic #(
     logic        calibrate;
     logic  [2:0] code_rings;
     logic  [2:0] code_stage;
+    logic [11:0] code_fine;
     logic        busy;
     logic  [3:0] state;
     logic  [2:0] present_rings;
 
-    /* verilator lint_off UNUSEDSIGNAL */
     logic [11:0] fine_word;
-    /* verilator lint_on UNUSEDSIGNAL */
     logic signed [5:0] error;
     logic        saturated;
     logic        coarse_active;
@@ -167,6 +166,7 @@ module pll_logic #(
         .calibrate     (calibrate),
         .code_rings    (code_rings),
         .code_stage    (code_stage),
+        .code_fine     (code_fine),
         .cal_fail      (cal_fail),
         .busy          (busy),
         .state         (state)
@@ -265,7 +265,7 @@ module pll_logic #(
         .acquire              (acquire),
         .preset               (preset),
         .keep                 (keep && !search),
-        .preset_fine          (12'd2048),
+        .preset_fine          (code_fine),
         .preset_ring          (6'((7'd1 << code_rings) - 7'd1)),
         .preset_stage         (code_stage),
         .preset_track_kp      (gain_track_kp),
@@ -314,7 +314,7 @@ module pll_logic #(
         .error              (error),
         .saturated          (saturated),
         .coarse_active      (coarse_active),
-        .fine_integer       (fine_word[11:4]),
+        .word               (fine_word),
         .integral_word      (integral_word),
         .six_rings          (ring_en[5]),
         .one_ring           (!ring_en[1]),

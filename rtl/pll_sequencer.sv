@@ -5,7 +5,8 @@ module pll_sequencer #(
     parameter int WINDOW_CYCLES = 64,
     parameter int WINDOW_SETTLE = 4,
     parameter int HOLD_CYCLES = 3,
-    parameter int RERUN_LIMIT = 8
+    parameter int RERUN_LIMIT = 8,
+    parameter logic [7:0] RING_STEP_GUESS = 8'd140
 ) (
     input  logic       clk_ref,
     input  logic       rst_n,
@@ -28,6 +29,7 @@ module pll_sequencer #(
     output logic       calibrate,
     output logic [2:0] code_rings,
     output logic [2:0] code_stage,
+    output logic [11:0] code_fine,
     output logic       cal_fail,
     output logic       busy,
     output logic [3:0] state
@@ -46,6 +48,7 @@ module pll_sequencer #(
     localparam logic [3:0] RESUME = 4'd10;
     localparam logic [3:0] RATIO = 4'd11;
     localparam logic [3:0] FAIL = 4'd12;
+    localparam logic [3:0] INTERPOLATE = 4'd13;
 
     localparam logic [9:0] TARGET = 10'(WINDOW_CYCLES);
     localparam logic [6:0] WINDOW_END = 7'(WINDOW_SETTLE + WINDOW_CYCLES);
@@ -63,11 +66,31 @@ module pll_sequencer #(
     logic [3:0] reruns;
     logic       ratio_change;
     logic       request_end;
+    logic       divide_start;
+    logic [7:0] divide_factor;
+    logic [7:0] divide_divisor;
+    logic [15:0] quotient;
+    logic       divide_busy;
+    logic       fine_down;
+    logic [11:0] offset;
 
     assign count = edge_count - window_start;
     assign ratio_change = ratio_value != ratio;
     assign request_end = dig_end_high || dig_end_low;
     assign busy = !(state == OFF || state == LOCKED || state == SLEEP || state == FAIL);
+    assign offset = quotient > 16'd95 ? 12'd1520 : {quotient[7:0], 4'd0};
+
+    // fine word between the two ring counts around the target, from their counts and a guessed ring step
+    serial_divide #(.CONSTANT_BITS(8)) interpolation (
+        .clk      (clk_ref),
+        .rst_n    (rst_n),
+        .start    (divide_start),
+        .constant (RING_STEP_GUESS),
+        .factor   (divide_factor),
+        .divisor  (divide_divisor),
+        .quotient (quotient),
+        .busy     (divide_busy)
+    );
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -81,6 +104,11 @@ module pll_sequencer #(
             code_rings <= 3'd1;
             code_stage <= 3'b100;
             cal_fail <= 1'b0;
+            code_fine <= 12'd2048;
+            divide_start <= 1'b0;
+            divide_factor <= '0;
+            divide_divisor <= '0;
+            fine_down <= 1'b0;
             timer <= '0;
             window_start <= '0;
             stage_search <= 1'b1;
@@ -100,6 +128,7 @@ module pll_sequencer #(
             calibrate <= 1'b1;
         end else begin
             timer <= timer + 7'd1;
+            divide_start <= 1'b0;
 
             case (state)
                 // header on, slowest codes, wait for vdco
@@ -141,6 +170,7 @@ module pll_sequencer #(
                                 code_stage <= {1'b0, code_stage[2:1]};
                             end else begin
                                 cal_fail <= 1'b1;
+                                code_fine <= 12'd2048;
                                 after_restart <= FAIL;
                                 state <= RESTART;
                             end
@@ -157,14 +187,31 @@ module pll_sequencer #(
                                                               : 3'(({1'b0, code_rings} + {1'b0, high}) >> 1);
                             end else begin
                                 if (count >= TARGET) begin
+                                    fine_down <= low == 3'd0 || count - TARGET <= TARGET - count_low;
                                     code_rings <= (low == 3'd0 || count - TARGET <= TARGET - count_low) ? code_rings : low;
+                                    divide_factor <= low == 3'd0 ? 8'd0
+                                                     : (count - TARGET <= TARGET - count_low ? 8'(count - TARGET) : 8'(TARGET - count_low));
+                                    divide_divisor <= low == 3'd0 ? 8'd1 : 8'(count - count_low);
                                 end else begin
+                                    fine_down <= count_high - TARGET <= TARGET - count;
                                     code_rings <= (count_high - TARGET <= TARGET - count) ? high : code_rings;
+                                    divide_factor <= (count_high - TARGET <= TARGET - count)
+                                                     ? 8'(count_high - TARGET) : 8'(TARGET - count);
+                                    divide_divisor <= 8'(count_high - count);
                                 end
+                                divide_start <= 1'b1;
                                 after_restart <= CALIBRATE;
-                                state <= RESTART;
+                                state <= INTERPOLATE;
                             end
                         end
+                    end
+                end
+
+                INTERPOLATE: begin
+                    timer <= '0;
+                    if (!divide_busy && !divide_start) begin
+                        code_fine <= fine_down ? 12'd2048 - offset : 12'd2048 + offset;
+                        state <= RESTART;
                     end
                 end
 
@@ -242,6 +289,7 @@ module pll_sequencer #(
                             state <= SEARCH;
                         end else begin
                             search <= 1'b1;
+                            code_fine <= 12'd2048;
                             code_rings <= rerun_up ? present_rings + 3'd1 : present_rings - 3'd1;
                             after_restart <= calibrate ? CALIBRATE : RESUME;
                             state <= RESTART;
