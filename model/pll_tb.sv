@@ -133,7 +133,9 @@ module pll_tb;
         reg_write = 1'b0;
     endtask
 
+    // the register block leaves reset two reference edges after rst_n
     task automatic start();
+        repeat (3) @(posedge ref_clk);
         write_register(4'd1, 16'(start_ratio));
         write_register(4'd0, 16'd1);
         $display("event enable t_ns %.3f", $realtime / 1000.0);

@@ -216,13 +216,14 @@ module pll_calibration #(
     always_comb begin
         case (operation)
             3'd1: next_operation = 3'd4;
+            3'd5: next_operation = 3'd6;
             3'd7: next_operation = 3'd2;
             default: next_operation = operation + 3'd1;
         endcase
     end
 
     always_comb begin
-        divide_constant = 20'd48;
+        divide_constant = 20'd88;
         divide_factor = step;
         divide_divisor = sum_clipped;
         case (operation)
@@ -360,8 +361,8 @@ module pll_calibration #(
 
             // trimmed words in the background, acquisition words first so that learning can use them
             if (divide_pending && !divide_busy && !divide_start && operation != 3'd0) begin
-                if (operation == 3'd7) acquisition_loaded <= 1'b1;
-                if (operation == 3'd7 || operation == 3'd3) load_gains <= 1'b1;
+                if (operation == 3'd5) acquisition_loaded <= 1'b1;
+                if (operation == 3'd5 || operation == 3'd3) load_gains <= 1'b1;
                 if (operation == 3'd3) begin
                     divide_pending <= 1'b0;
                 end else begin
@@ -437,7 +438,7 @@ module pll_calibration #(
                     end
                     if (timer == 10'(RAMP_CYCLES)) drift <= 8'(error) - ramp_start;
                     if (rescaling && !divide_busy && !divide_start) begin
-                        step <= quotient == 16'd0 ? 8'd1 : (quotient > 16'd255 ? 8'd255 : quotient[7:0]);
+                        step <= quotient < 16'd2 ? 8'd1 : (quotient > 16'd510 ? 8'd255 : 8'((quotient + 16'd1) >> 1));
                         rescaling <= 1'b0;
                     end
                     if (timer >= 10'(RAMP_CYCLES) + 10'd1) begin
@@ -486,7 +487,8 @@ module pll_calibration #(
                     end
                 end
 
-                // a ramp of 10 to 14 steps is 40 to 56 in the sum of two ramps in half steps
+                // a ramp of 10 to 14 steps is 40 to 56 in the sum of two ramps in half steps, and a rescaled
+                // pass aims at 11 steps to leave room for drift inside the 15 steps of the fine line
                 EVALUATE: begin
                     timer <= '0;
                     if (reached_end && repeats != 2'd3) begin

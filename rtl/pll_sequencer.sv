@@ -3,7 +3,7 @@
 module pll_sequencer #(
     parameter int VDCO_CYCLES = 25,
     parameter int WINDOW_CYCLES = 64,
-    parameter int WINDOW_SETTLE = 4,
+    parameter int WINDOW_SETTLE = 3,
     parameter int HOLD_CYCLES = 3,
     parameter int RERUN_LIMIT = 8,
     parameter logic [7:0] RING_STEP_GUESS = 8'd140
@@ -148,6 +148,7 @@ module pll_sequencer #(
                         state <= SEARCH;
                         code_rings <= 3'd6;
                         stage_search <= 1'b1;
+                        code_fine <= 12'd2048;
                         calibrate <= 1'b1;
                         timer <= '0;
                     end
@@ -284,6 +285,8 @@ module pll_sequencer #(
                             search <= 1'b1;
                             calibrate <= 1'b1;
                             stage_search <= 1'b1;
+                            code_fine <= 12'd2048;
+                        code_fine <= 12'd2048;
                             code_rings <= 3'd6;
                             code_stage <= 3'b100;
                             state <= SEARCH;
@@ -327,6 +330,7 @@ module pll_sequencer #(
                         search <= 1'b1;
                         calibrate <= 1'b1;
                         stage_search <= 1'b1;
+                        code_fine <= 12'd2048;
                         code_rings <= 3'd6;
                         code_stage <= 3'b100;
                         reruns <= '0;
