@@ -20,6 +20,8 @@ RELOCK_US = 5.0
 GAIN_TOLERANCE = 0.15
 SETTLED_NS = 5000.0
 SETTLED_LSB = 16.0
+FREQUENCY_TOLERANCE = 0.005
+AVERAGED_CYCLES = 50
 MAX_GAP_NS = 60.0
 PERIOD_NS = 20.0
 
@@ -158,11 +160,21 @@ class Params:
         if self.values["step_ps"] is None or not self.lines:
             raise BenchError(f"{self.path.name}: no step_ps or no dco lines")
 
-    def plant_gain(self, stages, rings, ratio, temp_c=0.0):
-        """TDC steps per fine LSB per reference cycle at one setting and temperature offset."""
+    def line(self, stages, rings, temp_c):
+        """Offset and slope in MHz at a temperature offset, drift included."""
         if (stages, rings) not in self.lines:
             raise BenchError(f"{self.path.name}: no line for {stages} stages and {rings} rings")
-        kd_hz = self.lines[(stages, rings)][1] * 1e6 * (1 + self.values["drift_pct_per_c"] * temp_c / 100)
+        scale = 1 + self.values["drift_pct_per_c"] * temp_c / 100
+        f0, kd = self.lines[(stages, rings)]
+        return f0 * scale, kd * scale
+
+    def frequency(self, stages, rings, word, temp_c=0.0):
+        f0, kd = self.line(stages, rings, temp_c)
+        return f0 + kd * word
+
+    def plant_gain(self, stages, rings, ratio, temp_c=0.0):
+        """TDC steps per fine LSB per reference cycle at one setting and temperature offset."""
+        kd_hz = self.line(stages, rings, temp_c)[1] * 1e6
         ref_hz = self.values["ref_mhz"] * 1e6
         return kd_hz / (self.values["step_ps"] * 1e-12 * ratio * ref_hz * ref_hz)
 
@@ -205,6 +217,19 @@ def measured_gain(trace):
     return trace.registers["gain"] / 4096.0
 
 
+def frequency_check(trace, params, ratio):
+    """A failed verdict if the codes at the end do not give ratio times the reference."""
+    cycle = trace.cycles[-1]
+    tail = [other for other in trace.cycles[-AVERAGED_CYCLES:]
+            if (other.stages, other.rings) == (cycle.stages, cycle.rings)]
+    word = sum(other.word for other in tail) / len(tail)
+    measured = params.frequency(cycle.stages, cycle.rings, word, cycle.temp_c)
+    target = ratio * params.values["ref_mhz"]
+    if abs(measured / target - 1) > FREQUENCY_TOLERANCE:
+        return Verdict(False, f"codes give {measured:.1f} MHz at the end, not {target:g} MHz")
+    return None
+
+
 def require_end(trace, stop_ns, what):
     if trace.end_ns() < stop_ns:
         raise BenchError(f"run ends at {trace.end_ns() / 1000:.1f} us, before {what} can be decided")
@@ -244,6 +269,9 @@ def cold_start(trace, params, ratio, after_ns=-math.inf):
     good, text = gain_check(trace, params, ratio, lock)
     if not good:
         return Verdict(False, text)
+    wrong = frequency_check(trace, params, ratio)
+    if wrong:
+        return wrong
     return Verdict(True, f"settled at {settled:.2f} us (limit {COLD_START_US:g}), {text}")
 
 
@@ -261,6 +289,9 @@ def between_settings(trace, params, ratio):
         return Verdict(False, text + " (limit 1 move)")
     if span > SETTLED_LSB or not trace.cycles[-1].lock:
         return Verdict(False, text + f" (limit {SETTLED_LSB:g} LSB, locked at the end)")
+    wrong = frequency_check(trace, params, ratio)
+    if wrong:
+        return wrong
     return Verdict(True, text)
 
 
@@ -293,6 +324,9 @@ def ratio_change(trace, params, ratio, new_ratio):
     good, text = gain_check(trace, params, new_ratio, lock)
     if not good:
         return Verdict(False, text)
+    wrong = frequency_check(trace, params, new_ratio)
+    if wrong:
+        return wrong
     return Verdict(True, f"relocked at {(lock - change) / 1000:.2f} us, settled at {settled:.2f} us, {text}")
 
 
@@ -311,6 +345,9 @@ def standby_relock(trace, params, ratio):
         return Verdict(False, "cal_fail raised after wake")
     if not trace.cycles[-1].lock:
         return Verdict(False, f"settled at {settled:.2f} us but lock low at the end")
+    wrong = frequency_check(trace, params, ratio)
+    if wrong:
+        return wrong
     return Verdict(True, f"relocked at {settled:.2f} us (limit {RELOCK_US:g}), word {before.word:.1f} "
                          f"with {before.rings} rings before standby")
 
@@ -327,6 +364,9 @@ def lock_held(trace, params, ratio, start_ns, low_c, high_c):
     lost = held_after(trace, start_ns)
     if lost:
         return Verdict(False, f"{lost}, {text}")
+    wrong = frequency_check(trace, params, ratio)
+    if wrong:
+        return wrong
     if worst >= LOCK_PS or moves == 0:
         return Verdict(False, text)
     return Verdict(True, text)
@@ -349,6 +389,9 @@ def rings_out(trace, params, ratio):
     lost = held_after(trace, relock)
     if lost:
         return Verdict(False, lost)
+    wrong = frequency_check(trace, params, ratio)
+    if wrong:
+        return wrong
     return Verdict(True, f"{stages} to {changed[0].stages} stages, relocked at "
                          f"{(relock - start) / 1000:.2f} us (limit {COLD_START_US:g}), held to the end")
 
@@ -484,16 +527,19 @@ def cases():
     found.append(Case("cal_gain_low", calibration_fails, case_file("g0.05"), run_us=60))
     found.append(Case("cal_gain_high", calibration_fails, case_file("g10"), run_us=60))
 
+    # At 550 MHz the learning has a neighbour inside the fine range at typical, and at 600 MHz it has none.
     found.append(Case("cold_typ_0ps", cold_start))
     for sequence in ("band_search", "learning", "trim"):
-        found.append(Case(f"reset_{sequence}", reset_restart, reference="cold_typ_0ps", sequence=sequence))
-    found.append(Case("reset_standby", reset_restart, run_us=66,
+        found.append(Case(f"reset_{sequence}", reset_restart, ratio=11, reference="between_550mhz",
+                          sequence=sequence))
+    found.append(Case("reset_standby", reset_restart, ratio=11, run_us=66,
                       plusargs={"standby_us": 30, "wake_us": 45, "reset_us": 31}))
     return found
 
 
-def simulate(arguments, harness=HARNESS, timeout=SIMULATION_SECONDS):
+def simulate(arguments, harness=None, timeout=SIMULATION_SECONDS):
     """Output of one harness run; a missing harness, a time-out, an error line or a non-zero exit raises."""
+    harness = harness or HARNESS
     if not Path(harness).exists():
         raise BenchError(f"{harness} is not built (make all)")
     try:

@@ -203,9 +203,18 @@ class ColdStart(unittest.TestCase):
 
     def test_gain_follows_the_setting(self):
         # 3 stages and 4 rings have 1.0 MHz an LSB, so the trim must read 5/3 of the 5-stage gain
-        cycles = cold_cycles(15000, 30000, rings=4, stages=3)
+        cycles = cold_cycles(15000, 30000, rings=4, stages=3, word=61.33)
         self.assertTrue(judge(logic.cold_start, trace_text(cycles, self.EVENTS, gain=G_UNIT / 0.6)).passed)
         self.assertFalse(judge(logic.cold_start, trace_text(cycles, self.EVENTS, gain=G_UNIT)).passed)
+
+    def test_frequency_both_sides(self):
+        # 0.6 MHz an LSB: 2 LSB off 600 MHz is 0.2%, 12 LSB is 1.2%
+        for word, passed in ((130.0, True), (126.0, True), (140.0, False), (116.0, False)):
+            with self.subTest(word=word):
+                verdict = judge(logic.cold_start, trace_text(cold_cycles(15000, 30000, word=word), self.EVENTS))
+                self.assertEqual(verdict.passed, passed, verdict.text)
+        verdict = judge(logic.cold_start, trace_text(cold_cycles(15000, 30000), self.EVENTS), 11)
+        self.assertIn("600.0 MHz at the end, not 550 MHz", verdict.text)
 
     def test_undecided(self):
         with self.assertRaises(BenchError):
@@ -215,22 +224,24 @@ class ColdStart(unittest.TestCase):
 
 
 class BetweenSettings(unittest.TestCase):
-    def run_case(self, rings, word):
+    # 550 MHz is word 211.33 with 5 rings and 44.67 with 6
+    def run_case(self, rings, word=None):
+        word = word or (lambda t: 211.33 if rings(t) == 5 else 44.67)
         cycles = cold_cycles(15000, 60000, rings=rings, word=word)
         return judge(logic.between_settings, trace_text(cycles, [("enable", 1000), ("lock", 15640)]), 11)
 
     def test_one_move(self):
-        verdict = self.run_case(lambda t: 5 if t < 20000 else 6, 211.0)
+        verdict = self.run_case(lambda t: 5 if t < 20000 else 6)
         self.assertTrue(verdict.passed, verdict.text)
 
     def test_moving_back_and_forth(self):
-        verdict = self.run_case(lambda t: 5 if t < 20000 or t > 40000 else 6, 211.0)
+        verdict = self.run_case(lambda t: 5 if t < 20000 or t > 40000 else 6)
         self.assertFalse(verdict.passed)
         self.assertIn("2 ring moves", verdict.text)
 
     def test_word_not_settled(self):
-        self.assertFalse(self.run_case(6, lambda t: 100.0 + 20.0 * math.sin(t / 300.0)).passed)
-        self.assertTrue(self.run_case(6, lambda t: 100.0 + 7.0 * math.sin(t / 300.0)).passed)
+        self.assertFalse(self.run_case(lambda t: 5, lambda t: 211.33 + 20.0 * math.sin(t / 30.0)).passed)
+        self.assertTrue(self.run_case(lambda t: 5, lambda t: 211.33 + 7.0 * math.sin(t / 30.0)).passed)
 
 
 class RatioChange(unittest.TestCase):
@@ -245,7 +256,9 @@ class RatioChange(unittest.TestCase):
                   ("lock", relock_ns + 640)]
         if lose_ns:
             events.append(("unlock", lose_ns))
-        return trace_text(cold_cycles(0, 70000, error_ps=error, lock=locked), events, gain=gain)
+        # 400 MHz after the change is 4 rings at word 128
+        cycles = cold_cycles(0, 70000, error_ps=error, lock=locked, rings=lambda t: 6 if t < 35000 else 4)
+        return trace_text(cycles, events, gain=gain)
 
     def test_pass(self):
         verdict = judge(logic.ratio_change, self.trace(52000), 12, new_ratio=8)
@@ -268,7 +281,7 @@ class Standby(unittest.TestCase):
         def error(t):
             return 30.0 if 15000 <= t < 32000 or t >= relock_ns else 900.0
 
-        cycles = [c for c in cold_cycles(0, 40000, error_ps=error,
+        cycles = [c for c in cold_cycles(0, 40000, error_ps=error, rings=5, word=211.33,
                                          lock=lambda t: int(first_lock <= t < 30000 or t >= relock_ns + 640))
                   if not 30000 < c["time_ns"] < 32100]
         events = [("enable", 1000), ("lock", first_lock), ("standby", 30000), ("wake", 32000),
@@ -297,8 +310,14 @@ class LockHeld(unittest.TestCase):
         def temperature(t):
             return -65.0 if t < 30000 else min(-65.0 + (t - 30000) * 0.2 / 1000, top)
 
-        cycles = cold_cycles(15000, 860000, error_ps=error, temp_c=temperature,
-                             rings=(lambda t: 5 if t < 400000 else 6) if moves else 5)
+        def rings(t):
+            return 5 if t < 600000 or not moves else 6
+
+        # 500 MHz at every temperature, the word following the drift
+        def word(t):
+            return (500.0 / (1 - 0.0012 * temperature(t)) - (323.2 + 100.0 * (rings(t) - 4))) / 0.6
+
+        cycles = cold_cycles(15000, 860000, error_ps=error, temp_c=temperature, rings=rings, word=word)
         events = [("enable", 1000), ("lock", 15640)] + ([("unlock", unlock)] if unlock else [])
         return trace_text(cycles, events)
 
@@ -335,7 +354,12 @@ class RingsOut(unittest.TestCase):
         def locked(t):
             return int(15640 <= t < 100000 or (t >= relock_ns and (lose_ns is None or t < lose_ns)))
 
-        cycles = cold_cycles(15000, 200000, lock=locked, stages=lambda t: 5 if t < 101000 else stages_after)
+        # 600 MHz is 6 rings at word 128 with 5 stages, 4 rings at word 61.33 with 3
+        def rings(t):
+            return 6 if t < 101000 or stages_after == 5 else 4
+
+        cycles = cold_cycles(15000, 200000, lock=locked, stages=lambda t: 5 if t < 101000 else stages_after,
+                             rings=rings, word=lambda t: 128.0 if rings(t) == 6 else 61.33)
         events = [("enable", 1000), ("lock", 15640), ("unlock", 100000), ("lock", relock_ns)]
         if lose_ns:
             events.append(("unlock", lose_ns))
