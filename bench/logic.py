@@ -424,33 +424,30 @@ PARKED_CYCLES = 16
 
 def sequence_times(trace):
     """Times in ns inside the band search, the ring-step learning and the gain trim of a cold start."""
+    times = dict.fromkeys(("band_search", "learning", "trim"))
     calibrating = [cycle for cycle in trace.cycles if cycle.state == CALIBRATE_STATE]
+    searching = [cycle for cycle in trace.cycles if cycle.state == SEARCH_STATE
+                 and (not calibrating or cycle.time_ns < calibrating[0].time_ns)]
+    if searching:
+        times["band_search"] = (searching[0].time_ns + searching[-1].time_ns) / 2
     if not calibrating:
-        raise BenchError("the reference run never calibrated")
-    searching = [cycle for cycle in trace.cycles
-                 if cycle.state == SEARCH_STATE and cycle.time_ns < calibrating[0].time_ns]
-    if not searching:
-        raise BenchError("the reference run shows no band search")
+        return times
     first = calibrating[0]
     moved = [cycle for cycle in calibrating if (cycle.rings, cycle.stages) != (first.rings, first.stages)]
     if not moved:
-        raise BenchError("the reference run shows no ring move while learning")
+        return times
+    times["learning"] = moved[0].time_ns + 10 * PERIOD_NS
 
     # the trim holds the word open-loop while it parks the phase, and a closed loop never does
-    parked = None
     run = []
     for cycle in calibrating:
         if cycle.time_ns <= moved[0].time_ns:
             continue
         run = run + [cycle] if run and cycle.word == run[-1].word else [cycle]
         if len(run) == PARKED_CYCLES:
-            parked = run[PARKED_CYCLES // 2]
+            times["trim"] = run[PARKED_CYCLES // 2].time_ns
             break
-    if parked is None:
-        raise BenchError("the reference run shows no trim")
-    return {"band_search": (searching[0].time_ns + searching[-1].time_ns) / 2,
-            "learning": moved[0].time_ns + 10 * PERIOD_NS,
-            "trim": parked.time_ns}
+    return times
 
 
 # cases
@@ -469,7 +466,10 @@ class Case:
 
     def place(self, trace):
         """Reset time from the reference run's own sequence."""
-        at_us = round(sequence_times(trace)[self.sequence] / 1000, 3)
+        at_ns = sequence_times(trace)[self.sequence]
+        if at_ns is None:
+            raise BenchError(f"no {self.sequence.replace('_', ' ')} found in {self.reference}")
+        at_us = round(at_ns / 1000, 3)
         self.plusargs["reset_us"] = at_us
         self.run_us = at_us + 35
 

@@ -443,8 +443,12 @@ class SequenceTimes(unittest.TestCase):
         self.assertAlmostEqual(times["trim"], 12160)
 
     def test_no_trim(self):
+        times = logic.sequence_times(self.trace(park=False))
+        self.assertIsNone(times["trim"])
+        self.assertAlmostEqual(times["learning"], 10200)
+        case = [case for case in logic.cases() if case.name == "reset_trim"][0]
         with self.assertRaises(BenchError):
-            logic.sequence_times(self.trace(park=False))
+            case.place(self.trace(park=False))
 
     def test_placed_case(self):
         case = [case for case in logic.cases() if case.name == "reset_trim"][0]
