@@ -434,15 +434,12 @@ def sequence_times(trace):
         return times
     first = calibrating[0]
     moved = [cycle for cycle in calibrating if (cycle.rings, cycle.stages) != (first.rings, first.stages)]
-    if not moved:
-        return times
-    times["learning"] = moved[0].time_ns + 10 * PERIOD_NS
+    if moved:
+        times["learning"] = moved[0].time_ns + 10 * PERIOD_NS
 
     # the trim holds the word open-loop while it parks the phase, and a closed loop never does
     run = []
     for cycle in calibrating:
-        if cycle.time_ns <= moved[0].time_ns:
-            continue
         run = run + [cycle] if run and cycle.word == run[-1].word else [cycle]
         if len(run) == PARKED_CYCLES:
             times["trim"] = run[PARKED_CYCLES // 2].time_ns
