@@ -410,9 +410,14 @@ def reset_restart(trace, params, ratio):
     reset = trace.first("reset")
     if reset is None:
         raise BenchError("no reset event")
-    state = setting_at(trace, reset).state if trace.between(-math.inf, reset) else None
+    before = trace.between(-math.inf, reset)
     verdict = cold_start(trace, params, ratio, reset)
-    where = "no cycle before reset" if state is None else f"state {state} at reset"
+    if not before:
+        where = "no cycle before reset"
+    elif reset - before[-1].time_ns > 2 * PERIOD_NS:
+        where = f"held for {(reset - before[-1].time_ns) / 1000:.2f} us at reset, state {before[-1].state} before"
+    else:
+        where = f"state {before[-1].state} at reset"
     return Verdict(verdict.passed, f"{where}, {verdict.text}")
 
 

@@ -411,6 +411,12 @@ class ResetRestart(unittest.TestCase):
         self.assertIn("settled at 14.00 us", verdict.text)
         self.assertIn("state 3 at reset", verdict.text)
 
+    def test_reset_under_hold(self):
+        cycles = [c for c in cold_cycles(27000, 47000) if not 10000 < c["time_ns"] < 13100]
+        events = [("enable", 1000), ("reset", 12000), ("enable", 13000), ("lock", 27640)]
+        verdict = judge(logic.reset_restart, trace_text(cycles, events))
+        self.assertIn("held for 2.00 us at reset", verdict.text)
+
     def test_lock_only_before_reset(self):
         cycles = cold_cycles(8000, 47000, error_ps=lambda t: 30.0 if 8000 <= t < 12000 else 2000.0)
         events = [("enable", 1000), ("lock", 8640), ("reset", 12000), ("enable", 13000)]
@@ -441,6 +447,16 @@ class SequenceTimes(unittest.TestCase):
         self.assertAlmostEqual(times["band_search"], (1000 + 7980) / 2)
         self.assertAlmostEqual(times["learning"], 10200)
         self.assertAlmostEqual(times["trim"], 12160)
+
+    def test_trim_before_learning(self):
+        def word(t):
+            return 150.0 if 9000 <= t < 9640 else 128.0 + (t % 100) / 16.0
+
+        cycles = cycles_from(1000, 20000, error_ps=0.0, state=lambda t: 2 if t < 8000 else 4, word=word,
+                             rings=lambda t: 6 if t < 10000 else 5)
+        times = logic.sequence_times(logic.parse_trace(trace_text(cycles, [])))
+        self.assertAlmostEqual(times["trim"], 9160)
+        self.assertAlmostEqual(times["learning"], 10200)
 
     def test_no_trim(self):
         times = logic.sequence_times(self.trace(park=False))
