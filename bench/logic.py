@@ -386,6 +386,8 @@ def rings_out(trace, params, ratio):
     relock = trace.first("lock", start)
     if relock is None or relock - start > COLD_START_US * 1000:
         return Verdict(False, f"no lock within {COLD_START_US:g} us of the whole search")
+    if trace.first("cal_fail", start) is not None:
+        return Verdict(False, f"cal_fail raised at {trace.first('cal_fail', start) / 1000:.2f} us")
     lost = held_after(trace, relock)
     if lost:
         return Verdict(False, lost)

@@ -350,7 +350,7 @@ class LockHeld(unittest.TestCase):
 
 
 class RingsOut(unittest.TestCase):
-    def trace(self, relock_ns, lose_ns=None, stages_after=3):
+    def trace(self, relock_ns, lose_ns=None, stages_after=3, failed_ns=None):
         def locked(t):
             return int(15640 <= t < 100000 or (t >= relock_ns and (lose_ns is None or t < lose_ns)))
 
@@ -363,7 +363,14 @@ class RingsOut(unittest.TestCase):
         events = [("enable", 1000), ("lock", 15640), ("unlock", 100000), ("lock", relock_ns)]
         if lose_ns:
             events.append(("unlock", lose_ns))
+        if failed_ns:
+            events.append(("cal_fail", failed_ns))
         return trace_text(cycles, events)
+
+    def test_cal_fail_in_the_search(self):
+        verdict = judge(logic.rings_out, self.trace(118000, failed_ns=115000))
+        self.assertFalse(verdict.passed)
+        self.assertIn("cal_fail raised at 115.00 us", verdict.text)
 
     def test_pass(self):
         verdict = judge(logic.rings_out, self.trace(118000))
