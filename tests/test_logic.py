@@ -514,6 +514,16 @@ class ResetTest(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder, self.assertRaises(BenchError):
             logic.reset_unknowns([], folder)
 
+    def test_no_count(self):
+        # a design that ends the run before the test can print its count
+        good = (CASES / "logic_reset_good.sv").read_text()
+        with tempfile.TemporaryDirectory() as folder:
+            stopped = Path(folder) / "stopped.sv"
+            stopped.write_text(good.replace("    logic [1:0] control;",
+                                            "    initial #100000 $finish;\n    logic [1:0] control;"))
+            with self.assertRaises(BenchError):
+                logic.reset_unknowns([stopped], Path(folder) / "run")
+
     def test_broken_copy_says_so(self):
         first = (CASES / "logic_reset_broken.sv").read_text().splitlines()[0]
         self.assertTrue(first.startswith("// deliberate test bug"))
