@@ -524,6 +524,9 @@ def cases():
     found.append(Case("cooling", lock_held, case_file("drift_fast"), 10, 30 + span / 0.2 + 5,
                       {"temp_c": 100, "temp_rate": -0.2, "ramp_us": 30, "ramp_stop_c": -65},
                       {"start_ns": 30000, "low_c": -65, "high_c": 100}))
+    found.append(Case("warming_and_cooling", lock_held, case_file("drift_fast"), 10, 30 + 2 * span / 0.2 + 5,
+                      {"temp_c": -65, "temp_rate": 0.2, "ramp_us": 30, "ramp_stop_c": 100, "ramp_reverse": 1},
+                      {"start_ns": 30000, "low_c": -65, "high_c": 100}))
     found.append(Case("rings_out", rings_out, case_file("slow6"), 12, 30 + 130 / 0.5 + 40,
                       {"temp_c": -65, "temp_rate": 0.5, "ramp_us": 30, "ramp_stop_c": 65}))
 
