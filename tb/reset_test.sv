@@ -26,6 +26,7 @@ module reset_test;
     logic        cal_fail;
 
     int   unknowns = 0;
+    bit   dig_running = 1'b1;
     bit   toggling = 1'b0;
     bit   writing = 1'b0;
     int   seed = 7;
@@ -53,7 +54,7 @@ module reset_test;
 
     // clk_dig runs off the reference on purpose, so edges of the two domains drift past each other
     always #(REF_HALF_PS) clk_ref = ~clk_ref;
-    always #(DIG_HALF_PS) clk_dig = ~clk_dig;
+    always #(DIG_HALF_PS) clk_dig = dig_running ? ~clk_dig : 1'b0;
 
     // detector inputs change away from the clk_dig edges
     always @(negedge clk_dig) begin
@@ -140,7 +141,7 @@ module reset_test;
         #1 check({name, "_released"});
 
         repeat (4) @(posedge clk_ref);
-        repeat (4) @(posedge clk_dig);
+        if (dig_running) repeat (4) @(posedge clk_dig);
         #1 check({name, "_edges"});
     endtask
 
@@ -155,6 +156,12 @@ module reset_test;
         repeat (200) @(posedge clk_ref);
         #1 check("running");
         #(4410) reset_and_release("again", 12830);
+
+        // clk_dig stops while hold is high, so its domain must leave reset with no edge of its own
+        repeat (20) @(posedge clk_ref);
+        dig_running = 1'b0;
+        reset_and_release("stopped", 5550);
+        dig_running = 1'b1;
 
         $display("reset_unknowns %0d", unknowns);
         $finish;
