@@ -161,7 +161,7 @@ module pll_tb;
         read_params(params);
         temp_offset_c = temp_start_c;
         period = 1e6 / ref_mhz;
-        if (run_us <= 0.0 || run_us > 1000.0) $fatal(1, "pll_tb: run_us=%f outside 0 to 1000", run_us);
+        if (run_us <= 0.0 || run_us > 5000.0) $fatal(1, "pll_tb: run_us=%f outside 0 to 5000", run_us);
         if (ref_phase_ps < 0.0 || ref_phase_ps >= period) $fatal(1, "pll_tb: ref_phase_ps=%f outside one period", ref_phase_ps);
         if ((standby_us >= 0.0) != (wake_us >= 0.0) || (standby_us >= 0.0 && wake_us <= standby_us))
             $fatal(1, "pll_tb: standby_us and wake_us must come together, wake after standby");

@@ -14,7 +14,7 @@ module pll_calibration #(
     parameter logic [19:0] TRIM_ACQ_KP_COARSE = 20'd17067,
     parameter logic [19:0] TRIM_ACQ_KI_COARSE = 20'd102710,
     parameter logic  [7:0] FIRST_STEP = 8'd3,
-    parameter logic [15:0] RING_STEP_GUESS = 16'd2240
+    parameter logic [15:0] RING_STEP_GUESS = 16'd1856
 ) (
     input  logic               clk_dig,
     input  logic               rst_n,
@@ -74,7 +74,8 @@ module pll_calibration #(
     localparam int LOSS_CYCLES = 4;
     localparam int SETTLE_LIMIT = 1023;
     localparam logic [11:0] CENTRE = 12'd2048;
-    localparam logic [11:0] EDGE_MARGIN = 12'd256;
+    localparam logic [11:0] EDGE_MARGIN = 12'd128;
+    localparam int LEARN_LIMIT = 255;
 
     logic  [3:0] state;
     logic  [1:0] learn_step;
@@ -167,10 +168,10 @@ module pll_calibration #(
     assign corrected_down = ramp_down - drift;
     assign ramp_sum = 9'(corrected_up) + 9'(corrected_down);
     assign sum_clipped = ramp_sum <= 0 ? 8'd0 : (ramp_sum > 9'sd255 ? 8'd255 : ramp_sum[7:0]);
-    assign counted_pass = !(reached_end && repeats != 2'd3);
+    assign counted_pass = !(reached_end && ramp_sum >= 9'sd24 && repeats != 2'd3);
 
     // parking outruns a frozen-integrator drift of about a third of an LSB at the first step
-    assign park_step = step < 8'd3 ? 8'd6 : {step[6:0], 1'b0};
+    assign park_step = step < 8'd6 ? 8'd6 : step;
     assign drift_large = drift > 8'sd6 || drift < -8'sd6;
 
     // gear and open-loop word
@@ -182,7 +183,7 @@ module pll_calibration #(
             DRIFT: open_loop = 1'b1;
             PARK_UP: begin
                 open_loop = 1'b1;
-                open_word = frozen - {4'd0, park_step};
+                open_word = error > 6'sd13 ? frozen + {4'd0, park_step} : frozen - {4'd0, park_step};
             end
             RAMP_UP: begin
                 open_loop = 1'b1;
@@ -190,7 +191,7 @@ module pll_calibration #(
             end
             PARK_DOWN: begin
                 open_loop = 1'b1;
-                open_word = frozen + {4'd0, park_step};
+                open_word = error < -6'sd13 ? frozen - {4'd0, park_step} : frozen + {4'd0, park_step};
             end
             RAMP_DOWN: begin
                 open_loop = 1'b1;
@@ -315,7 +316,7 @@ module pll_calibration #(
             if (coarse_count == 3'(LOSS_CYCLES) || end_count == 3'(LOSS_CYCLES)) lock <= 1'b0;
             else if (lock_count == 6'(LOCK_CYCLES) && (state == FINISH || state == ACQUIRE || state == TRACK || state == FAILED))
                 lock <= 1'b1;
-            if (end_count == 3'(LOSS_CYCLES) && state != FAILED) begin
+            if (end_count == 3'(LOSS_CYCLES) && state != FAILED && !(state == SETTLE && trimmed)) begin
                 end_high <= at_top;
                 end_low <= !at_top;
             end
@@ -382,6 +383,18 @@ module pll_calibration #(
                     if (timer == 10'(SETTLE_LIMIT)) begin
                         trim_fail <= 1'b1;
                         state <= FAILED;
+                    end else if (trimmed && learn_step == 2'd1 && !ring_up && !ring_down
+                                 && (timer == 10'(LEARN_LIMIT) || end_count == 3'(LOSS_CYCLES))) begin
+                        // the neighbour cannot reach the target, so go back and keep the guessed step
+                        timer <= '0;
+                        learn_step <= 2'd2;
+                        if (moved_up) begin
+                            ring_down <= 1'b1;
+                            shift <= $signed(ring_step);
+                        end else begin
+                            ring_up <= 1'b1;
+                            shift <= -$signed(ring_step);
+                        end
                     end else if (settled_now && !trimmed) begin
                         timer <= '0;
                         frozen <= word_sum[16:5];
@@ -429,7 +442,8 @@ module pll_calibration #(
                     end
                 end
 
-                // gain trim: drift, park high, ramp down the code, park low, ramp up the code
+                // gain trim: drift, park high, ramp down the code, park low, ramp up the code, where
+                // each park holds the phase between 4.5 and 6.5 steps from either side
                 // readings start on the first edge that carries the new word, the rescaled step may arrive late
                 DRIFT: begin
                     if (timer == 10'd0) begin
@@ -455,7 +469,7 @@ module pll_calibration #(
                 end
 
                 PARK_UP: begin
-                    if ((error >= 6'sd11 && !saturated) || timer == 10'(PARK_CYCLES)) begin
+                    if ((error >= 6'sd9 && error <= 6'sd13) || timer == 10'(PARK_CYCLES)) begin
                         timer <= '0;
                         state <= RAMP_UP;
                     end
@@ -472,7 +486,7 @@ module pll_calibration #(
                 end
 
                 PARK_DOWN: begin
-                    if ((error <= -6'sd11 && !saturated) || timer == 10'(PARK_CYCLES)) begin
+                    if ((error <= -6'sd9 && error >= -6'sd13) || timer == 10'(PARK_CYCLES)) begin
                         timer <= '0;
                         state <= RAMP_DOWN;
                     end
@@ -491,7 +505,8 @@ module pll_calibration #(
                 // pass aims at 11 steps to leave room for drift inside the 15 steps of the fine line
                 EVALUATE: begin
                     timer <= '0;
-                    if (reached_end && repeats != 2'd3) begin
+                    // a short ramp that met an end was carried there by drift, so it is rescaled as usual
+                    if (reached_end && ramp_sum >= 9'sd24 && repeats != 2'd3) begin
                         repeats <= repeats + 2'd1;
                         step <= step > 8'd1 ? step - {2'd0, step[7:2]} : 8'd1;
                         state <= SETTLE;

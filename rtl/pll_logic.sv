@@ -14,7 +14,7 @@ module pll_logic #(
     parameter logic [19:0] TRIM_ACQ_KP_COARSE = 20'd17067,
     parameter logic [19:0] TRIM_ACQ_KI_COARSE = 20'd102710,
     parameter logic  [7:0] FIRST_STEP = 8'd3,
-    parameter logic [15:0] RING_STEP_GUESS = 16'd2240
+    parameter logic [15:0] RING_STEP_GUESS = 16'd1856
 ) (
     input  logic        clk_ref,
     input  logic        clk_dig,
@@ -144,7 +144,9 @@ module pll_logic #(
         .reg_rdata     (reg_rdata)
     );
 
-    pll_sequencer sequencer (
+    pll_sequencer #(
+        .RING_STEP_GUESS (RING_STEP_GUESS[11:4])
+    ) sequencer (
         .clk_ref       (clk_ref),
         .rst_n         (rst_ref_n),
         .enable        (enable),

@@ -6,7 +6,7 @@ module pll_sequencer #(
     parameter int WINDOW_SETTLE = 3,
     parameter int HOLD_CYCLES = 3,
     parameter int RERUN_LIMIT = 8,
-    parameter logic [7:0] RING_STEP_GUESS = 8'd140
+    parameter logic [7:0] RING_STEP_GUESS = 8'd116
 ) (
     input  logic       clk_ref,
     input  logic       rst_n,
