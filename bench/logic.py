@@ -414,12 +414,13 @@ def reset_restart(trace, params, ratio):
         raise BenchError("no reset event")
     before = trace.between(-math.inf, reset)
     verdict = cold_start(trace, params, ratio, reset)
+    where = f"reset at {reset / 1000:.2f} us"
     if not before:
-        where = "no cycle before reset"
+        where += " before any cycle"
     elif reset - before[-1].time_ns > 2 * PERIOD_NS:
-        where = f"held for {(reset - before[-1].time_ns) / 1000:.2f} us at reset, state {before[-1].state} before"
+        where += f" after {(reset - before[-1].time_ns) / 1000:.2f} us of hold, state {before[-1].state} before"
     else:
-        where = f"state {before[-1].state} at reset"
+        where += f" in state {before[-1].state}"
     return Verdict(verdict.passed, f"{where}, {verdict.text}")
 
 

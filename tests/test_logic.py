@@ -416,13 +416,13 @@ class ResetRestart(unittest.TestCase):
         verdict = judge(logic.reset_restart, trace_text(cycles, events))
         self.assertTrue(verdict.passed, verdict.text)
         self.assertIn("settled at 14.00 us", verdict.text)
-        self.assertIn("state 3 at reset", verdict.text)
+        self.assertIn("reset at 12.00 us in state 3", verdict.text)
 
     def test_reset_under_hold(self):
         cycles = [c for c in cold_cycles(27000, 47000) if not 10000 < c["time_ns"] < 13100]
         events = [("enable", 1000), ("reset", 12000), ("enable", 13000), ("lock", 27640)]
         verdict = judge(logic.reset_restart, trace_text(cycles, events))
-        self.assertIn("held for 2.00 us at reset", verdict.text)
+        self.assertIn("after 2.00 us of hold", verdict.text)
 
     def test_lock_only_before_reset(self):
         cycles = cold_cycles(8000, 47000, error_ps=lambda t: 30.0 if 8000 <= t < 12000 else 2000.0)
