@@ -383,7 +383,7 @@ def rings_out(trace, params, ratio):
     search = changed[0].time_ns
     unlock = trace.times("unlock", lock)
     start = unlock[0] if unlock and unlock[0] <= search else search
-    relock = trace.first("lock", start)
+    relock = trace.first("lock", search)
     if relock is None or relock - start > COLD_START_US * 1000:
         return Verdict(False, f"no lock within {COLD_START_US:g} us of the whole search")
     if trace.first("cal_fail", start) is not None:
@@ -394,7 +394,7 @@ def rings_out(trace, params, ratio):
     wrong = frequency_check(trace, params, ratio)
     if wrong:
         return wrong
-    return Verdict(True, f"{stages} to {changed[0].stages} stages, relocked at "
+    return Verdict(True, f"{stages} to {setting_at(trace, relock).stages} stages, relocked at "
                          f"{(relock - start) / 1000:.2f} us (limit {COLD_START_US:g}), held to the end")
 
 

@@ -367,6 +367,14 @@ class RingsOut(unittest.TestCase):
             events.append(("cal_fail", failed_ns))
         return trace_text(cycles, events)
 
+    def test_lock_pulse_before_the_search(self):
+        text = self.trace(118000).replace("event lock t_ns 118000.000",
+                                          "event lock t_ns 100040.000\nevent unlock t_ns 100060.000\n"
+                                          "event lock t_ns 118000.000")
+        verdict = judge(logic.rings_out, text)
+        self.assertTrue(verdict.passed, verdict.text)
+        self.assertIn("relocked at 18.00 us", verdict.text)
+
     def test_cal_fail_in_the_search(self):
         verdict = judge(logic.rings_out, self.trace(118000, failed_ns=115000))
         self.assertFalse(verdict.passed)
