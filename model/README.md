@@ -4,11 +4,12 @@ The model places real-number SystemVerilog blocks around the synthesisable loop 
 
 | Block | File | Behaviour |
 |---|---|---|
-| DCO | dco_model.sv | f = f0 + kd · fine from a fitted line per stage count and ring count, stopped while hold is high and started start_delay_ps after the first reference edge once hold has fallen |
-| Divider | divider_model.sv | counts DCO rising edges from the start edge, divided edge div_delay_ps after every ratio-th edge |
+| DCO | dco_model.sv | f = (f0 + kd · fine)(1 + drift_pct_per_c / 100 · ΔT) from a fitted line per stage count and ring count, where ΔT is the temperature offset that the bench sets. Stopped while hold or sleep is high and started start_delay_ps after the first reference edge once hold has fallen. A start less than 0.5 us after sleep has fallen is counted as a start on an unsettled vdco. |
+| Divider | divider_model.sv | counts DCO rising edges from the start edge, divided edge div_delay_ps after every ratio-th edge, with the ratio from its port where that is driven and from the parameter file otherwise |
 | Retime | retime_model.sv | clk_dig is div sampled by the next DCO edge, retime_delay_ps later |
 | PFD and TDC | pfd_tdc_model.sv | held in reset with hold and released by the start edge, which it does not keep. therm has floor(\|e\| / step_ps) ones up to 8, tlead is high when the reference leads, and coarse counts DCO edges between the two edges up to 31. The outputs change tdc_settle_ps after the second edge. |
-| Bench | loop_tb.sv | reference at ref_mhz, shifted after its release edge to set the first phase error, with assertions on the codes and the phase error |
+| Bench | loop_tb.sv | the loop core alone from preset codes, reference at ref_mhz shifted after its release edge to set the first phase error, with assertions on the codes and the phase error |
+| Harness | pll_tb.sv | the whole product logic (pll_logic) with its register writes, cold start, standby, ratio change, reset and temperature |
 
 ## Parameters
 
@@ -25,13 +26,16 @@ The model reads one parameter file (`+params=FILE`). model/typ.params holds typi
 | retime_delay_ps | 60 | DCO edge to clk_dig |
 | tdc_settle_ps | 1000 | second PFD edge to settled TDC outputs |
 | update_delay_ps | 2000 | clk_dig to the new code at the DCO |
+| drift_pct_per_c | 0 | frequency change at fixed codes in % per C, optional |
 | dco S R F0 KD | 5 6 523.2 0.6 | line for S stages and R rings, F0 in MHz and KD in MHz per LSB |
 
 An unknown key, a short line or a missing line for the codes in use stops the run.
 
 ## Loop gains
 
-The plant gain is G = K_D / (t_T · f_out · f_R) TDC steps per fine LSB per reference cycle. model/loop_design.py places the two slow closed-loop poles directly in z, with the DCO's integration and the code update at the fraction α of a reference period after the divided edge. The tracking gains are solved for 2.0 MHz bandwidth and 0.4 dB peaking at the design gain. The acquisition gains hold Kp · G to 0.45 at G = 2.4 and give a damping of 1 at G = 0.3. The coarse words are the acquisition words times the DCO period in TDC steps.
+The plant gain is G = K_D / (t_T · f_out · f_R) TDC steps per fine LSB per reference cycle. model/loop_design.py places the two slow closed-loop poles directly in z, with the DCO's integration and the code update at the fraction α of a reference period after the divided edge. The tracking gains are solved for 2.0 MHz bandwidth and 0.4 dB peaking at the design gain. The coarse words are the acquisition words times the DCO period in TDC steps.
+
+The product logic starts with untrimmed acquisition words sized for the largest plant gain G_MAX = 4.4 (the fast corner at N = 8 with the fine bank 40% wider, and 25% margin), so Kp · G stays at 0.45. Their integral word gives a damping of 1 at G = 1.0. A damping of 1 at G = 0.3 would put the integral zero so low that a band search's frequency error of 1.6% takes about 10 us to settle at the typical gain, which the cold start cannot afford. The damping at G = 0.3 is 0.53. After the trim, every word is C · step / sum, where the sum of the two ramps in half steps is 4 · G · step. The tracking products are those above, and the trimmed acquisition products are Kp · G = 0.3 and KI · G = 0.0282 (damping 1 at the measured gain). The loop bench and run_loop.py keep their own preset words for G = 2.4.
 
 | Word | Format | Unit |
 |---|---|---|
@@ -49,10 +53,20 @@ The results below come from `python3 model/loop_design.py` with its defaults (K_
 | Tracking, trimmed, -25% | 0.150 | 0.00179 | 1.46 MHz | 0.51 dB | 1.89 |
 | Tracking, trimmed | 0.200 | 0.00238 | 2.00 MHz | 0.40 dB | 2.23 |
 | Tracking, trimmed, +25% | 0.250 | 0.00298 | 2.60 MHz | 0.33 dB | 2.57 |
-| Acquisition at G = 0.3 | 0.056 | 0.00082 | 0.59 MHz | 1.31 dB | 1.00 |
-| Acquisition at G = 2.4 | 0.45 | 0.0066 | 5.75 MHz | 0.25 dB | 3.92 |
+| Untrimmed acquisition at G = 0.3 | 0.031 | 0.00084 | 0.44 MHz | 3.15 dB | 0.53 |
+| Untrimmed acquisition at G = 1.0 | 0.102 | 0.00280 | 1.11 MHz | 1.37 dB | 1.00 |
+| Untrimmed acquisition at G = 4.4 | 0.45 | 0.0123 | 5.92 MHz | 0.44 dB | 2.82 |
+| Trimmed acquisition | 0.300 | 0.0282 | 4.10 MHz | 1.72 dB | 1.00 |
 
-The plan's products reach 2.0 MHz only with a whole reference cycle of latency, and then give 1.37 MHz at a -25% trim error. With the code update at α = 0.225 they give 1.63 MHz, so the tracking products were raised to 0.200 and 0.00238. The words for trimmed gains over G = 0.3 to 2.4 keep these figures to within 0.01 MHz and 0.01 dB, and the script prints them for each G.
+| Word or constant | Value |
+|---|---|
+| track_kp, track_ki at G = 0.667 (reset values) | 1230, 936 |
+| acq_kp, acq_ki, acq_kp_coarse, acq_ki_coarse, untrimmed | 419, 733, 1455, 2544 |
+| trim constants of track_kp, track_ki | 3281, 2496 |
+| trim constants of acq_kp, acq_ki, acq_kp_coarse, acq_ki_coarse | 4915, 29581, 17067, 102710 |
+| first trim step | 3 sixteenths of an LSB |
+
+The plan's products reach 2.0 MHz only with a whole reference cycle of latency, and then give 1.37 MHz at a -25% trim error. With the code update at α = 0.225 they give 1.63 MHz, so the tracking products were raised to 0.200 and 0.00238. The words for trimmed gains over G = 0.3 to 4.4 keep these figures to within 0.01 MHz and 0.01 dB, and the script prints them for each G. A trimmed acquisition word that would pass 16 bits (acq_ki below G = 0.11, acq_ki_coarse below G = 0.39) is held at 65535.
 
 ## Running
 
@@ -71,6 +85,36 @@ The runner designs the gains from the parameter file's K_D and t_T, presets the 
 | lock error over cycles 69 to 100 | 19.35 ps |
 | gains used (α = 0.179) | track_kp 1242, track_ki 958 |
 
+## Harness of the product logic
+
+model/pll_tb.sv closes every loop of pll_logic around the blocks above and drives it only through its pins. `make all` builds it into build/model/pll_tb.vvp. The bench holds rst_n low from 1 ps, releases it after five reference periods, writes the ratio register and then sets enable. Register writes are made on a falling reference edge and taken on the next rising edge. Every run ends at run_us, so its length is fixed by the arguments alone.
+
+| Plusarg | Default | Meaning |
+|---|---|---|
+| +params=FILE | model/typ.params | parameter file |
+| +ratio=N | 12 | ratio register written before enable |
+| +run_us=T | 40 | end of the run, at most 5000 |
+| +ref_phase_ps=P | 0 | shift of every reference edge against the time origin, 0 to one period |
+| +temp_c=T0 | 0 | starting temperature offset from the corner's |
+| +temp_rate=R | 0 | temperature ramp in C per us from ramp_us on, in steps of 10 ns |
+| +ramp_us=A | 0 | start of the ramp |
+| +ramp_stop_c=B | none | offset at which the ramp stops |
+| +ramp_reverse=1 | 0 | at ramp_stop_c the ramp turns back and stops at temp_c instead |
+| +standby_us=A, +wake_us=B | none | control write of standby at A and of wake at B |
+| +temp_step_c=D | 0 | offset added at the standby write |
+| +new_ratio=M, +ratio_us=C | none | ratio write at C |
+| +reset_us=R | none | rst_n low for two reference periods at R, then the ratio and enable writes again |
+
+The bench prints one line for every paired PFD comparison, one line for every event, and the registers at the end. e_ps is positive when the divided clock is late, and word is the fine word in LSB with its four fractional bits.
+
+```
+cycle K t_ns T e_ps E word W fine F rings R stages S lock L state Q temp_c C
+event NAME t_ns T
+regs status X codes X ring_step X track_kp X track_ki X gain X
+```
+
+Event names are enable, standby, wake, ratio, reset, lock, unlock, cal_fail and end. The bench exits non-zero after the end line when any assertion failed, and prints each failure as an `assertion` line. It asserts that every output is known from the reset release on, that ring_en is a thermometer code and stage_sel one-hot while hold is low, that ratio moves only while hold is high and stays inside 8 to 12, that the fine code follows the fine word, that no DCO start comes before vdco has settled, and that a comparison of the closed loop stays inside one reference period.
+
 ## Limits
 
-The acquisition gear is sized for G = 2.4, so it is slow at the typical G. From a first error of 2 ns it settles at cycle 52, and from 9 ns it is not settled after 150 cycles. When the divided edge leads by more than about 0.6 ns, clk_dig samples the TDC before its outputs have settled and the logic acts on the previous cycle's code.
+The preset acquisition words of run_loop.py are sized for G = 2.4, so they are slow at the typical G. From a first error of 2 ns it settles at cycle 52, and from 9 ns it is not settled after 150 cycles. When the divided edge leads by more than about 0.6 ns, clk_dig samples the TDC before its outputs have settled and the logic acts on the previous cycle's code.
