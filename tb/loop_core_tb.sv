@@ -11,6 +11,14 @@ module loop_core_tb;
     logic  [4:0] coarse = 5'd0;
     logic        acquire = 1'b0;
     logic        preset = 1'b0;
+    logic        keep = 1'b0;
+    logic        load_gains = 1'b0;
+    logic        open_loop = 1'b0;
+    logic [11:0] open_word = 12'd0;
+    logic        ring_up = 1'b0;
+    logic        ring_down = 1'b0;
+    logic signed [15:0] shift = 16'sd0;
+    logic [11:0] integral_word;
     logic [11:0] preset_fine = 12'd0;
     logic  [5:0] preset_ring = 6'd0;
     logic  [2:0] preset_stage = 3'd0;
@@ -41,7 +49,7 @@ module loop_core_tb;
         .coarse               (coarse),
         .acquire              (acquire),
         .preset               (preset),
-        .keep                 (1'b0),
+        .keep                 (keep),
         .preset_fine          (preset_fine),
         .preset_ring          (preset_ring),
         .preset_stage         (preset_stage),
@@ -51,12 +59,12 @@ module loop_core_tb;
         .preset_acq_ki        (acq_ki),
         .preset_acq_kp_coarse (acq_kp_coarse),
         .preset_acq_ki_coarse (acq_ki_coarse),
-        .load_gains           (1'b0),
-        .open_loop            (1'b0),
-        .open_word            (12'd0),
-        .ring_up              (1'b0),
-        .ring_down            (1'b0),
-        .shift                (16'sd0),
+        .load_gains           (load_gains),
+        .open_loop            (open_loop),
+        .open_word            (open_word),
+        .ring_up              (ring_up),
+        .ring_down            (ring_down),
+        .shift                (shift),
         .fine                 (fine),
         .fine_word            (fine_word),
         .ring_en              (ring_en),
@@ -64,7 +72,7 @@ module loop_core_tb;
         .error                (),
         .error_saturated      (),
         .coarse_active        (),
-        .integral_word        ()
+        .integral_word        (integral_word)
     );
 
     tdc_decode decode (
@@ -287,6 +295,59 @@ module loop_core_tb;
         load(4095, 0, 0);
         tick(16);
         check("dither saturates", fine, 255);
+
+        // open loop: the word follows open_word and the integrator stays frozen
+        load(1600, 4096, 16384);
+        tdc(8, 1'b1);
+        open_word = 12'd2000;
+        open_loop = 1'b1;
+        tick(3);
+        check("open word", fine_word, 2000);
+        check("frozen integrator", integral_word, 1600);
+        open_loop = 1'b0;
+
+        // ring move with the integrator shifted in the same cycle, both ways
+        preset_ring = 6'b000111;
+        load(3000, 0, 0);
+        ring_up = 1'b1;
+        shift = -16'sd1904;
+        tick();
+        ring_up = 1'b0;
+        shift = 16'sd0;
+        check("ring up", ring_en, 6'b001111);
+        check("shifted word", fine_word, 3000 - 1904);
+        ring_down = 1'b1;
+        shift = 16'sd1904;
+        tick();
+        ring_down = 1'b0;
+        shift = 16'sd0;
+        check("ring down", ring_en, 6'b000111);
+        check("shifted back", fine_word, 3000);
+
+        // a preset with keep holds every state and drops the sample
+        tdc(0, 1'b1);
+        load(1000, 0, 16384);
+        tick(4);
+        keep = 1'b1;
+        preset = 1'b1;
+        preset_fine = 12'd100;
+        preset_ring = 6'b111111;
+        tdc(8, 1'b1);
+        tick(2);
+        check("kept word", fine_word, 1000 + 2);
+        check("kept rings", ring_en, 6'b000111);
+        preset = 1'b0;
+        keep = 1'b0;
+
+        // gains loaded while running
+        load(2048, 0, 0);
+        track_kp = 16'd4096;
+        load_gains = 1'b1;
+        tick();
+        load_gains = 1'b0;
+        tdc(0, 1'b1);
+        tick();
+        check("loaded kp", fine_word, 2048 + 8);
 
         // asynchronous reset
         #(PERIOD / 4) rst_n = 1'b0;
