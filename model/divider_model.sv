@@ -34,8 +34,8 @@ module divider_model
         end
     end
 
-    // the ratio port serves where it is driven, the parameter file elsewhere
-    // the first DCO edge after release is edge 0, the divided edge follows every ratio edges
+    // the first DCO edge after release is edge 0, the divided edge follows every ratio edges, with the
+    // ratio from the port where it is driven and from the parameter file elsewhere
     always @(posedge dco_clk) begin
         modulus = $isunknown(ratio_in) ? ratio : int'(ratio_in);
         if (running) begin

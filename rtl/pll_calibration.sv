@@ -136,7 +136,7 @@ module pll_calibration #(
     logic        [15:0] hysteresis;
     logic signed [13:0] measured_step;
 
-    // phase in_window 3 steps, error in half steps
+    // phase within 3 steps, error in half steps
     assign in_window = (error <= 6'sd7) && (error >= -6'sd7);
     assign settled = settled_count >= 6'(SETTLE_CYCLES);
     assign settled_now = settled && !ring_up && !ring_down;
@@ -442,9 +442,9 @@ module pll_calibration #(
                     end
                 end
 
-                // gain trim: drift, park high, ramp down the code, park low, ramp up the code, where
-                // each park holds the phase between 4.5 and 6.5 steps from either side
-                // readings start on the first edge that carries the new word, the rescaled step may arrive late
+                // gain trim: drift, park high, ramp the code down, park low, ramp it up
+                // Readings start on the first edge that carries the new word. A rescaled step can arrive
+                // during the drift window, which then waits for it.
                 DRIFT: begin
                     if (timer == 10'd0) begin
                         ramp_start <= 8'(error);
@@ -468,6 +468,7 @@ module pll_calibration #(
                     end
                 end
 
+                // each park holds the phase between 4.5 and 6.5 steps, from either side
                 PARK_UP: begin
                     if ((error >= 6'sd9 && error <= 6'sd13) || timer == 10'(PARK_CYCLES)) begin
                         timer <= '0;
