@@ -51,14 +51,16 @@ module loop_tb;
         .fine      (fine_dco),
         .ref_clk   (ref_clk),
         .hold      (hold),
+        .sleep     (1'b0),
         .dco_clk   (dco_clk)
     );
 
     divider_model divider (
-        .dco_clk (dco_clk),
-        .ref_clk (ref_clk),
-        .hold    (hold),
-        .div     (div)
+        .dco_clk  (dco_clk),
+        .ref_clk  (ref_clk),
+        .hold     (hold),
+        .ratio_in (4'bx),
+        .div      (div)
     );
 
     retime_model retime (
