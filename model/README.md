@@ -115,6 +115,34 @@ regs status X codes X ring_step X track_kp X track_ki X gain X
 
 Event names are enable, standby, wake, ratio, reset, lock, unlock, cal_fail and end. The bench exits non-zero after the end line when any assertion failed, and prints each failure as an `assertion` line. It asserts that every output is known from the reset release on, that ring_en is a thermometer code and stage_sel one-hot while hold is low, that ratio moves only while hold is high and stays inside 8 to 12, that the fine code follows the fine word, that no DCO start comes before vdco has settled, and that a comparison of the closed loop stays inside one reference period.
 
+### Runs of the harness
+
+Every figure below comes from the model: build/model/pll_tb.vvp run with the listed arguments, with the parameter files in tests/cases (typical guesses whose kd column and TDC step are scaled to set G, and pll_drift.params with the fast corner's drift). The cold start is timed from the enable write to the first reference cycle after which |e| stays within 150 ps to the end of the run, and the relock from the wake write. Runs with a starting phase (+ref_phase_ps) of 5, 10 and 15 ns gave the same figures as phase 0 at every G listed, because every search ends with a restart on a reference edge.
+
+| Case | Arguments | Result |
+|---|---|---|
+| cold start, typical guesses, G = 0.67 | none | 21.5 us, G read 0.656, three passes and two repeats, learning fell back to the guessed step |
+| cold start, G = 0.30 | +params=tests/cases/pll_gain_0p3.params | 17.1 us, G read 0.278, two passes |
+| cold start, G = 0.93 | +params=tests/cases/pll_wide.params | 21.6 us, G read 0.917, two passes and one repeat, S read 119.0 LSB (119.05 in the file) |
+| cold start, G = 3.0 | +params=tests/cases/pll_gain_3.params | 18.1 us, G read 2.875, two passes |
+| cold start at N = 8, 9, 10, G = 0.93 | pll_wide.params +ratio=8, 9, 10 | 17.1, 14.6 and 18.6 us |
+| 550 MHz, typical guesses | +ratio=11 | 21.3 us, S read 166.8 LSB, no ring move in lock |
+| standby with 20 C of heating | pll_drift.params +standby_us=26 +wake_us=29 +temp_step_c=20 | relock 1.13 us after the wake write |
+| standby with 20 C of cooling | the same with +temp_step_c=-20 | relock 1.43 us |
+| ratio 12 to 8 in lock | pll_wide.params +new_ratio=8 +ratio_us=26 +run_us=60 | settled 11.8 us after the write, search and trim rerun |
+| warming and cooling through 165 C at 0.25 C/us | pll_drift.params +temp_c=-67 +temp_rate=0.25 +ramp_us=22 +ramp_stop_c=98 +ramp_reverse=1 +run_us=1350 | lock held to the end, \|e\| at most 131 ps, ring moves at 268.7 us and 1211.3 us |
+| rings running out at six | pll_drift.params +temp_rate=0.2 +ramp_us=22 +ramp_stop_c=130 +run_us=700 | \|e\| at most 104 ps until the word reached 255 at six rings (569.8 us, 109.6 C), whole search to 3 stages, settled 25.5 us later |
+| calibration that cannot succeed, G = 0.02 | +params=tests/cases/pll_gain_0p02.params | cal_fail at 22.3 us after the fourth pass read 4.5 steps with the largest step |
+| reset during the trim | pll_wide.params +reset_us=12 +run_us=45 | cold start again, 21.6 us from the second enable |
+
+No run printed an assertion.
+
 ## Limits
 
 The preset acquisition words of run_loop.py are sized for G = 2.4, so they are slow at the typical G. From a first error of 2 ns it settles at cycle 52, and from 9 ns it is not settled after 150 cycles. When the divided edge leads by more than about 0.6 ns, clk_dig samples the TDC before its outputs have settled and the logic acts on the previous cycle's code.
+
+The ring-step learning needs a fine range of at least 2.2 ring steps. The typical guesses give 1.53, so the move to a neighbour runs the word to an end, and the logic returns to its ring count and keeps the guessed step of 116 LSB. The first ring move in lock then throws the phase by the error of that guess.
+
+A ring move tracks temperature only while the tracking loop can follow the drift. At the fast corner's drift a ramp of 0.25 C/us keeps the phase within 131 ps, while at 2 C/us the linear tracking error is about 19 TDC steps.
+
+The gain trim reads G 2 to 8% low in these runs, mostly from the part of a reference period in which the previous word still acts after each change of word.
