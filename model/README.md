@@ -129,6 +129,8 @@ Every figure below comes from the model: build/model/pll_tb.vvp run with the lis
 | 550 MHz, typical guesses | +ratio=11 | 21.3 us, S read 166.8 LSB, no ring move in lock |
 | standby with 20 C of heating | pll_drift.params +standby_us=26 +wake_us=29 +temp_step_c=20 | relock 1.13 us after the wake write |
 | standby with 20 C of cooling | the same with +temp_step_c=-20 | relock 1.43 us |
+| wake 60 C colder | the same with +temp_step_c=-60 +run_us=45 | relock 1.45 us, then one ring move in lock (word 21 to 144) |
+| wake 100 C colder, word at 0 | the same with +temp_step_c=-100 | search rerun one ring lower, relock 1.55 us after the wake write |
 | ratio 12 to 8 in lock | pll_wide.params +new_ratio=8 +ratio_us=26 +run_us=60 | settled 11.8 us after the write, search and trim rerun |
 | warming and cooling through 165 C at 0.25 C/us | pll_drift.params +temp_c=-67 +temp_rate=0.25 +ramp_us=22 +ramp_stop_c=98 +ramp_reverse=1 +run_us=1350 | lock held to the end, \|e\| at most 131 ps, ring moves at 268.7 us and 1211.3 us |
 | rings running out at six | pll_drift.params +temp_rate=0.2 +ramp_us=22 +ramp_stop_c=130 +run_us=700 | \|e\| at most 104 ps until the word reached 255 at six rings (569.8 us, 109.6 C), whole search to 3 stages, settled 25.5 us later |
