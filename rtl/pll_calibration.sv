@@ -70,6 +70,7 @@ module pll_calibration #(
     localparam int RAMP_CYCLES = 16;
     localparam int PARK_CYCLES = 32;
     localparam int SETTLE_CYCLES = 32;
+    localparam int FREEZE_CYCLES = 64;
     localparam int LOCK_CYCLES = 32;
     localparam int LOSS_CYCLES = 4;
     localparam int SETTLE_LIMIT = 1023;
@@ -83,12 +84,13 @@ module pll_calibration #(
     logic        refining;
     logic [11:0] integral_before;
     logic  [9:0] timer;
-    logic  [5:0] settled_count;
+    logic  [6:0] settled_count;
     logic  [5:0] lock_count;
     logic  [2:0] coarse_count;
     logic  [2:0] end_count;
     logic        settled;
     logic        settled_now;
+    logic        frozen_ready;
     logic        restart_gains;
     logic [15:0] track_kp;
     logic [15:0] track_ki;
@@ -112,7 +114,7 @@ module pll_calibration #(
     logic signed [8:0] ramp_sum;
     logic        reached_end;
     logic        rescaling;
-    logic [16:0] word_sum;
+    logic [17:0] word_sum;
     logic  [7:0] park_step;
     logic        drift_large;
     logic        trimmed;
@@ -138,8 +140,9 @@ module pll_calibration #(
 
     // phase within 3 steps, error in half steps
     assign in_window = (error <= 6'sd7) && (error >= -6'sd7);
-    assign settled = settled_count >= 6'(SETTLE_CYCLES);
+    assign settled = settled_count >= 7'(SETTLE_CYCLES);
     assign settled_now = settled && !ring_up && !ring_down;
+    assign frozen_ready = settled_count == 7'(FREEZE_CYCLES);
 
     // a calibrating restart loads the untrimmed words, which the loop core takes on the same edge
     assign restart_gains = preset && calibrate;
@@ -307,9 +310,11 @@ module pll_calibration #(
             coarse_count <= '0;
             end_count <= '0;
         end else begin
-            settled_count <= (!in_window || ring_up || ring_down) ? 6'd0 : (settled ? settled_count : settled_count + 6'd1);
+            // the word is averaged over the longer window because the trim freezes it
+            settled_count <= (!in_window || ring_up || ring_down) ? 7'd0
+                             : (frozen_ready ? settled_count : settled_count + 7'd1);
             if (!in_window || ring_up || ring_down) word_sum <= '0;
-            else if (!settled) word_sum <= word_sum + {5'd0, word};
+            else if (!frozen_ready) word_sum <= word_sum + {6'd0, word};
             lock_count <= !in_window ? 6'd0 : (lock_count == 6'(LOCK_CYCLES) ? lock_count : lock_count + 6'd1);
             coarse_count <= !coarse_active ? 3'd0 : (coarse_count == 3'(LOSS_CYCLES) ? coarse_count : coarse_count + 3'd1);
             end_count <= !at_end ? 3'd0 : (end_count == 3'(LOSS_CYCLES) ? end_count : end_count + 3'd1);
@@ -395,11 +400,11 @@ module pll_calibration #(
                             ring_up <= 1'b1;
                             shift <= -$signed(ring_step);
                         end
-                    end else if (settled_now && !trimmed) begin
+                    end else if (frozen_ready && !trimmed) begin
                         timer <= '0;
-                        frozen <= word_sum[16:5];
+                        frozen <= word_sum[17:6];
                         state <= DRIFT;
-                    end else if (settled_now) begin
+                    end else if (settled_now && trimmed) begin
                         timer <= '0;
                         case (learn_step)
                             2'd0: begin
