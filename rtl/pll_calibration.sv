@@ -319,7 +319,7 @@ module pll_calibration #(
             coarse_count <= !coarse_active ? 3'd0 : (coarse_count == 3'(LOSS_CYCLES) ? coarse_count : coarse_count + 3'd1);
             end_count <= !at_end ? 3'd0 : (end_count == 3'(LOSS_CYCLES) ? end_count : end_count + 3'd1);
             if (coarse_count == 3'(LOSS_CYCLES) || end_count == 3'(LOSS_CYCLES)) lock <= 1'b0;
-            else if (lock_count == 6'(LOCK_CYCLES) && (state == FINISH || state == ACQUIRE || state == TRACK || state == FAILED))
+            else if (lock_count == 6'(LOCK_CYCLES) && (state == FINISH || state == ACQUIRE || state == TRACK))
                 lock <= 1'b1;
             if (end_count == 3'(LOSS_CYCLES) && state != FAILED && !(state == SETTLE && trimmed)) begin
                 end_high <= at_top;

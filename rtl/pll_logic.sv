@@ -79,6 +79,7 @@ module pll_logic #(
     logic [15:0] plant_gain;
     logic  [2:0] trim_passes;
     logic        done;
+    logic        dig_lock;
     logic        end_high;
     logic        end_low;
     logic        trim_fail;
@@ -173,6 +174,9 @@ module pll_logic #(
         .busy          (busy),
         .state         (state)
     );
+
+    // no lock is reported once calibration has failed
+    assign lock = dig_lock && !cal_fail;
 
     // clk_dig events into the clk_ref domain
     sync_bit lock_sync (.clk(clk_ref), .rst_n(rst_ref_n), .in(lock), .out(ref_lock));
@@ -338,7 +342,7 @@ module pll_logic #(
         .ring_step          (ring_step),
         .plant_gain         (plant_gain),
         .trim_passes        (trim_passes),
-        .lock               (lock),
+        .lock               (dig_lock),
         .done               (done),
         .end_high           (end_high),
         .end_low            (end_low),

@@ -170,10 +170,10 @@ module pll_sequencer #(
                             end else if (code_stage != 3'b001) begin
                                 code_stage <= {1'b0, code_stage[2:1]};
                             end else begin
+                                // no setting reaches the target, so the DCO stays held rather than slip cycles
                                 cal_fail <= 1'b1;
-                                code_fine <= 12'd2048;
-                                after_restart <= FAIL;
-                                state <= RESTART;
+                                hold <= 1'b1;
+                                state <= FAIL;
                             end
                         end else begin
                             if (count >= TARGET) begin
