@@ -78,6 +78,9 @@ module pll_calibration #(
     localparam logic [11:0] EDGE_MARGIN = 12'd128;
     localparam int LEARN_LIMIT = 255;
 
+    // the largest step reads a 10-step ramp down to G = 0.125, so a plant far below every corner fails
+    localparam logic [7:0] STEP_LIMIT = 8'd80;
+
     logic  [3:0] state;
     logic  [1:0] learn_step;
     logic        moved_up;
@@ -457,7 +460,8 @@ module pll_calibration #(
                     end
                     if (timer == 10'(RAMP_CYCLES)) drift <= 8'(error) - ramp_start;
                     if (rescaling && !divide_busy && !divide_start) begin
-                        step <= quotient < 16'd2 ? 8'd1 : (quotient > 16'd510 ? 8'd255 : 8'((quotient + 16'd1) >> 1));
+                        step <= quotient < 16'd2 ? 8'd1
+                                : (quotient >= {7'd0, STEP_LIMIT, 1'b0} ? STEP_LIMIT : 8'((quotient + 16'd1) >> 1));
                         rescaling <= 1'b0;
                     end
                     if (timer >= 10'(RAMP_CYCLES) + 10'd1) begin
@@ -527,7 +531,7 @@ module pll_calibration #(
                         trim_fail <= 1'b1;
                         state <= FAILED;
                     end else if (ramp_sum <= 9'sd4) begin
-                        step <= (12'({4'd0, step} * 12'd12) > 12'd255) ? 8'd255 : 8'({4'd0, step} * 12'd12);
+                        step <= (12'({4'd0, step} * 12'd12) > {4'd0, STEP_LIMIT}) ? STEP_LIMIT : 8'({4'd0, step} * 12'd12);
                         state <= SETTLE;
                     end else begin
                         operation <= 3'd0;
