@@ -117,27 +117,27 @@ Event names are enable, standby, wake, ratio, reset, lock, unlock, cal_fail and 
 
 ### Runs of the harness
 
-Every figure below comes from the model: build/model/pll_tb.vvp run with the listed arguments, with the parameter files in tests/cases (typical guesses whose kd column and TDC step are scaled to set G, and pll_drift.params with the fast corner's drift). The cold start is timed from the enable write to the first reference cycle after which |e| stays within 150 ps to the end of the run, and the relock from the wake write. Runs with a starting phase (+ref_phase_ps) of 5, 10 and 15 ns gave the same figures as phase 0 at every G listed, because every search ends with a restart on a reference edge.
+Every figure below comes from the model: build/model/pll_tb.vvp run with the listed arguments, with the parameter files in tests/cases (typical guesses whose kd column and TDC step are scaled to set G, and pll_drift.params with the fast corner's drift). The cold start is timed from the enable write to the first reference cycle after which |e| stays within 150 ps to the end of the run, and the relock from the wake write. Every search ends with a restart on a reference edge, so the starting phase (+ref_phase_ps) moves no figure.
 
 | Case | Arguments | Result |
 |---|---|---|
-| cold start, typical guesses, G = 0.67 | none | 21.5 us, G read 0.656, three passes and two repeats, learning fell back to the guessed step |
-| cold start, G = 0.30 | +params=tests/cases/pll_gain_0p3.params | 17.1 us, G read 0.278, two passes |
-| cold start, G = 0.93 | +params=tests/cases/pll_wide.params | 21.6 us, G read 0.917, two passes and one repeat, S read 119.0 LSB (119.05 in the file) |
-| cold start, G = 3.0 | +params=tests/cases/pll_gain_3.params | 18.1 us, G read 2.875, two passes |
-| cold start at N = 8, 9, 10, G = 0.93 | pll_wide.params +ratio=8, 9, 10 | 17.1, 14.6 and 18.6 us |
-| 550 MHz, typical guesses | +ratio=11 | 21.3 us, S read 166.8 LSB, no ring move in lock |
-| standby with 20 C of heating | pll_drift.params +standby_us=26 +wake_us=29 +temp_step_c=20 | relock 1.13 us after the wake write |
-| standby with 20 C of cooling | the same with +temp_step_c=-20 | relock 1.43 us |
-| wake 60 C colder | the same with +temp_step_c=-60 +run_us=45 | relock 1.45 us, then one ring move in lock (word 21 to 144) |
-| wake 100 C colder, word at 0 | the same with +temp_step_c=-100 | search rerun one ring lower, relock 1.55 us after the wake write |
-| ratio 12 to 8 in lock | pll_wide.params +new_ratio=8 +ratio_us=26 +run_us=60 | settled 11.8 us after the write, search and trim rerun |
-| warming and cooling through 165 C at 0.25 C/us | pll_drift.params +temp_c=-67 +temp_rate=0.25 +ramp_us=22 +ramp_stop_c=98 +ramp_reverse=1 +run_us=1350 | lock held to the end, \|e\| at most 131 ps, ring moves at 268.7 us and 1211.3 us |
-| rings running out at six | pll_drift.params +temp_rate=0.2 +ramp_us=22 +ramp_stop_c=130 +run_us=700 | \|e\| at most 104 ps until the word reached 255 at six rings (569.8 us, 109.6 C), whole search to 3 stages, settled 25.5 us later |
-| calibration that cannot succeed, G = 0.02 | +params=tests/cases/pll_gain_0p02.params | cal_fail at 22.3 us after the fourth pass read 4.5 steps with the largest step |
-| reset during the trim | pll_wide.params +reset_us=12 +run_us=45 | cold start again, 21.6 us from the second enable |
+| cold start, typical guesses, G = 0.67 | none | 16.2 us, G read 0.647, two passes, learning fell back to the guessed step |
+| cold start, G = 0.30 | +params=tests/cases/pll_gain_0p3.params | 18.3 us, G read 0.278, two passes |
+| cold start, G = 0.93 | +params=tests/cases/pll_wide.params | 19.0 us, G read 0.954, two passes, S read 119.06 LSB (119.05 in the file) |
+| cold start, G = 3.0 | +params=tests/cases/pll_gain_3.params | 19.4 us, G read 3.00, two passes |
+| cold start at N = 8, 9, 10, G = 0.93 | pll_wide.params +ratio=8, 9, 10 | 18.4, 15.7 and 17.5 us |
+| 550 MHz, typical guesses | +ratio=11 | 18.6 us, S read 166.75 LSB, no ring move in lock |
+| standby with 20 C of heating | pll_drift.params +standby_us=26 +wake_us=29 +temp_step_c=20 +run_us=34 | relock 0.93 us after the wake write |
+| standby with 20 C of cooling | the same with +temp_step_c=-20 | relock 1.35 us |
+| wake 60 C colder | the same with +temp_step_c=-60 +run_us=45 | relock 1.33 us, then one ring move in lock |
+| wake 100 C colder, word at 0 | the same with +temp_step_c=-100 | search rerun one ring lower, relock 1.99 us after the wake write |
+| ratio 12 to 8 in lock | pll_wide.params +new_ratio=8 +ratio_us=26 +run_us=60 | settled 13.2 us after the write, search and trim rerun |
+| warming and cooling through 165 C at 0.25 C/us | pll_drift.params +temp_c=-67 +temp_rate=0.25 +ramp_us=22 +ramp_stop_c=98 +ramp_reverse=1 +run_us=1350 | lock held from 16.6 us to the end, \|e\| at most 126 ps after 25 us, ring moves at 268.6 us and 1211.3 us |
+| rings running out at six | pll_drift.params +temp_rate=0.2 +ramp_us=22 +ramp_stop_c=130 +run_us=700 | \|e\| at most 107 ps until the word reached 255 at six rings (569.8 us, 109.6 C), then a whole search to 3 stages, whose trim failed under the running ramp (cal_fail at 596.2 us) |
+| calibration that cannot succeed, G = 0.02 | +params=tests/cases/pll_gain_0p02.params | cal_fail at 35.2 us after the fourth pass read 1.5 steps with the largest step |
+| reset during the trim | pll_wide.params +reset_us=12 +run_us=45 | cold start again, 19.0 us from the second enable |
 
-No run printed an assertion.
+Runs from a starting phase of 7 ns (typical guesses, G = 3) and 14 ns (G = 0.30) gave the same times and readings as phase 0. No run printed an assertion.
 
 ## Limits
 
@@ -147,4 +147,4 @@ The ring-step learning needs a fine range of at least 2.2 ring steps. The typica
 
 A ring move tracks temperature only while the tracking loop can follow the drift. At the fast corner's drift a ramp of 0.25 C/us keeps the phase within 131 ps, while at 2 C/us the linear tracking error is about 19 TDC steps.
 
-The gain trim reads G 2 to 8% low in these runs, mostly from the part of a reference period in which the previous word still acts after each change of word.
+The gain trim read G from 7.5% low to 3% high in these runs. A trim that runs while the temperature still ramps (as after the rings run out) can fail, because the drift of each pass then changes during the pass.
