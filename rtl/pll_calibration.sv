@@ -117,6 +117,7 @@ module pll_calibration #(
     logic signed [8:0] ramp_sum;
     logic        reached_end;
     logic        rescaling;
+    logic        step_learned;
     logic [17:0] word_sum;
     logic  [7:0] park_step;
     logic        drift_large;
@@ -259,9 +260,11 @@ module pll_calibration #(
             acq_kp_coarse <= ACQ_KP_COARSE;
             acq_ki_coarse <= ACQ_KI_COARSE;
             ring_step <= RING_STEP_GUESS;
+            step_learned <= 1'b0;
             plant_gain <= '0;
             trim_passes <= '0;
         end else if (restart_gains) begin
+            step_learned <= 1'b0;
             track_kp <= TRACK_KP;
             track_ki <= TRACK_KI;
             acq_kp <= ACQ_KP;
@@ -274,10 +277,14 @@ module pll_calibration #(
             if (state == SETTLE && settled_now && learn_step == 2'd1
                 && measured_step >= 14'sd512 && measured_step <= 14'sd4095) begin
                 ring_step <= 16'(measured_step);
+                step_learned <= 1'b1;
             end
+
+            // a guessed step is replaced by the first measurement, a learned one is averaged with it
             if (state == TRACK && refining && settled_now
                 && measured_step >= 14'sd512 && measured_step <= 14'sd4095) begin
-                ring_step <= 16'(({2'b0, ring_step} + 18'(measured_step)) >> 1);
+                ring_step <= step_learned ? 16'(({2'b0, ring_step} + 18'(measured_step)) >> 1) : 16'(measured_step);
+                step_learned <= 1'b1;
             end
             if (state == EVALUATE && counted_pass) trim_passes <= trim_passes + 3'd1;
             if (divide_pending && !divide_busy && !divide_start) begin
