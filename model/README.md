@@ -143,7 +143,7 @@ Runs from a starting phase of 7 ns (typical guesses, G = 3) and 14 ns (G = 0.30)
 
 The preset acquisition words of run_loop.py are sized for G = 2.4, so they are slow at the typical G. From a first error of 2 ns it settles at cycle 52, and from 9 ns it is not settled after 150 cycles. When the divided edge leads by more than about 0.6 ns, clk_dig samples the TDC before its outputs have settled and the logic acts on the previous cycle's code.
 
-The ring-step learning needs a fine range of at least 2.2 ring steps. The typical guesses give 1.53, so the move to a neighbour runs the word to an end, and the logic returns to its ring count and keeps the guessed step of 116 LSB. The first ring move in lock then throws the phase by the error of that guess.
+The ring-step learning needs a fine range of at least 2.2 ring steps. The typical guesses give 1.53, so the move to a neighbour runs the word to an end, and the logic returns to its ring count and keeps the guessed step of 116 LSB. The first ring move in lock then throws the phase by the error of that guess (51 LSB with the typical guesses, which loses lock), and its measurement replaces the guess.
 
 A ring move tracks temperature only while the tracking loop can follow the drift. At the fast corner's drift a ramp of 0.25 C/us keeps the phase within 131 ps, while at 2 C/us the linear tracking error is about 19 TDC steps.
 
