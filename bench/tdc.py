@@ -13,7 +13,7 @@ PS = 1e-12
 NS = 1e-9
 
 DECK = "bench/tdc_loop.sp"
-COLUMNS = (["refin", "ref", "div", "hold", "start", "stop", "lead", "dco_clk"]
+COLUMNS = (["refin", "ref", "div", "hold", "start", "stop", "lead", "dco_clk", "divided"]
            + [f"therm{k}" for k in range(8)] + ["tlead"] + [f"coarse{k}" for k in range(5)]
            + [f"tap{k}" for k in range(9)] + ["i_refbuf", "i_pfd", "i_tdc"])
 THERM = [f"therm{k}" for k in range(8)]
@@ -27,12 +27,14 @@ DCO = 1 / 600e6
 EDGE = 100 * PS
 DIV_HIGH = 1.5 * NS
 READ_AFTER = 1 * NS
-GUARD = 100 * PS
+GUARD = 400 * PS
 CALIBRATION_SPAN = 600 * PS
 CALIBRATION_PERIOD = 10 * NS
 FINE_POINTS = [0.5, -12.5, 2.5, -0.5, 4.5, -3.5, 6.5, -5.5, 8.5, -7.5, 12.5, -1.5]
 COUNT_EDGE_FROM = 10
+COARSE_POINTS = [0.18, -0.18, 0.6, -0.6, 1.5, -1.5]
 LONG_WINDOWS = [-10.5, 21.5]
+BURST = 14
 TMAX = 1 * NS
 
 
@@ -111,14 +113,24 @@ def expected_code(delta, step, taps=8):
     return min(int(abs(delta) // step), taps), int(delta > 0)
 
 
-def count_inside(edges, first, last, guard):
-    """DCO edges strictly between first and last; an edge within guard of either end raises."""
-    edges = np.asarray(edges, dtype=float)
-    near = edges[(np.abs(edges - first) < guard) | (np.abs(edges - last) < guard)]
-    if near.size:
-        raise SimulationError(f"a DCO edge lies {min(abs(near[0] - first), abs(near[0] - last)) / PS:.0f} ps "
+def count_divided(edges, divider_delay, ref_pin, div_pin, guard):
+    """DCO periods between the PFD edges, from dco_clk edges moved by the divider's delay.
+
+    A moved edge that lands on div_pin is the edge that made the divided edge and is never
+    counted. Any other moved edge within guard of an end leaves the count undefined and raises.
+    """
+    if not (math.isfinite(divider_delay) and divider_delay >= 0):
+        raise SimulationError("count_divided: the divider delay must be finite and not negative")
+    moved = np.asarray(edges, dtype=float) + divider_delay
+    first, last = min(ref_pin, div_pin), max(ref_pin, div_pin)
+    inside = (moved > first + guard) & (moved < last - guard)
+    cause = np.abs(moved - div_pin) < 5 * PS
+    near = ~inside & ~cause & (moved > first - guard) & (moved < last + guard)
+    if np.any(near):
+        edge = moved[near][0]
+        raise SimulationError(f"a DCO edge lands {min(abs(edge - first), abs(edge - last)) / PS:.0f} ps "
                               "from an end of the window, so its count is not defined")
-    return int(np.count_nonzero((edges > first) & (edges < last)))
+    return int(np.count_nonzero(inside & ~cause))
 
 
 def code_wrong(therm, lead, coarse, delta, step, count):
@@ -271,8 +283,8 @@ class Plan:
         self.end = max(self.end, edges[-1] + 2 * DCO)
         if marked:
             for at in edges + self.delays["dco"]:
-                if start - 0.2 * NS < at < stop + 0.2 * NS:
-                    self.spans.append((at - 0.05 * NS, at + 0.3 * NS, 80 * PS))
+                if start - 1 * NS < at < stop + 0.2 * NS:
+                    self.spans.append((at - 0.05 * NS, at + 1 * NS, 80 * PS))
 
     def write(self, folder):
         hold = [(0.0, self.vdd)]
@@ -341,7 +353,9 @@ def calibrate(folder, vdd, short=False):
         plan.reference(at)
         plan.window(at, delta, 30 * PS)
         at += CALIBRATION_PERIOD
-    plan.clock(at, at, at, before=0, after=0.5)
+    burst = 0 if short else BURST
+    plan.clock(at, at, at, before=0, after=burst + 0.5, marked=False)
+    plan.spans.append((at - 0.05 * NS, at + (burst + 1) * DCO, 40 * PS))
     data = simulate(folder, plan, "tdc_calibrate.log")
 
     time = data["time"]
@@ -359,6 +373,9 @@ def calibrate(folder, vdd, short=False):
         delays["stop"].append(stop - max(ref_pin, div_pin))
         launches.append(start)
     dco_delay = [nearest(edges["dco_clk"], at, 0.3 * NS) - at for at in plan.dco]
+    divider_delay = 0.0
+    if not short:
+        divider_delay = divider_lag(edges["dco_clk"], crossings(time, data["divided"], vdd / 2, True), at)
 
     times = tap_times(time, [data[name] for name in TAPS], launches, vdd)
     step, spread = step_spread(times)
@@ -367,14 +384,29 @@ def calibrate(folder, vdd, short=False):
         raise SimulationError(f"calibration: {widths.size} stop pulses for {len(plan.windows)} windows")
     found = {name: float(np.mean(values)) for name, values in delays.items()}
     found["dco"] = float(np.mean(dco_delay))
-    return {"step": step, "spread": spread, "delays": found, "widths": widths, "data": data, "plan": plan}
+    return {"step": step, "spread": spread, "delays": found, "divider_delay": divider_delay, "widths": widths,
+            "data": data, "plan": plan}
 
 
-def sweep_plan(vdd, step, delays):
-    """The hold test, transfer points at the centre of codes of both signs, and two windows of many DCO periods.
+def divider_lag(clock, divided, after):
+    """Delay from the dco_clk edge that made it to the first divided edge after the given time."""
+    divided = np.asarray(divided, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    later = divided[divided > after]
+    if later.size == 0:
+        raise SimulationError("the divider made no edge in the burst")
+    before = clock[clock < later[0]]
+    if before.size == 0 or later[0] - before[-1] > DCO:
+        raise SimulationError("no dco_clk edge within a period ahead of the divided edge")
+    return float(later[0] - before[-1])
 
-    The windows of COUNT_EDGE_FROM steps or more hold one DCO edge in their middle; the first keeps
-    the DCO running for a whole reference period to read the power.
+
+def sweep_plan(vdd, step, delays, divider_delay):
+    """The hold test, transfer points at the centre of codes of both signs, coarse points of both signs,
+    and two windows of many DCO periods.
+
+    Wherever the DCO runs, one of its edges lies the divider's delay ahead of the divided edge, as in
+    the loop. The first window keeps the DCO running for a whole reference period to read the power.
     """
     plan = Plan(vdd, delays)
     at = hold_and_release(plan, stale=True)
@@ -383,22 +415,22 @@ def sweep_plan(vdd, step, delays):
     for index, steps in enumerate(FINE_POINTS):
         plan.reference(at)
         window = plan.window(at, steps * step, 40 * PS)
-        middle = (window["start"] + window["stop"]) / 2
+        cause = window["div"] - divider_delay
         if index == 0:
-            plan.clock(middle + DCO / 2, window["start"], window["stop"], after=int(REFERENCE / DCO), marked=False)
+            plan.clock(cause, window["start"], window["stop"], after=int(REFERENCE / DCO), marked=False)
             power_span = (at - 1 * NS, at + REFERENCE - 1 * NS)
         elif abs(steps) >= COUNT_EDGE_FROM:
-            plan.clock(middle, window["start"], window["stop"])
+            plan.clock(cause, window["start"], window["stop"])
         at += REFERENCE
-    for periods in LONG_WINDOWS:
+    for periods in COARSE_POINTS + LONG_WINDOWS:
         plan.reference(at)
         window = plan.window(at, periods * DCO, 40 * PS)
-        plan.clock(window["start"] + 0.75 * DCO, window["start"], window["stop"], marked=False)
+        plan.clock(window["div"] - divider_delay, window["start"], window["stop"])
         at += REFERENCE * (1 + math.floor(max(periods, 0) * DCO / REFERENCE))
     return plan, power_span, first_pairing
 
 
-def check_windows(data, plan, step, vdd):
+def check_windows(data, plan, step, vdd, divider_delay):
     """Reads every window of a run; returns the wrong points and the settle times."""
     time = data["time"]
     edges = {name: crossings(time, data[name], vdd / 2, True) for name in ("ref", "div", "start", "stop", "dco_clk")}
@@ -409,10 +441,10 @@ def check_windows(data, plan, step, vdd):
     for window, next_start in zip(plan.windows, starts[1:]):
         ref_pin = nearest(edges["ref"], window["ref"], 0.3 * NS)
         div_pin = nearest(edges["div"], window["div"], 0.3 * NS)
-        start = nearest(edges["start"], window["start"], 0.3 * NS)
-        stop = nearest(edges["stop"], window["stop"], 0.3 * NS)
+        start = first_after(edges["start"], min(ref_pin, div_pin), 0.8 * NS)
+        stop = first_after(edges["stop"], max(ref_pin, div_pin), 0.8 * NS)
         delta = div_pin - ref_pin
-        count = count_inside(edges["dco_clk"], start, stop, GUARD)
+        count = count_divided(edges["dco_clk"], divider_delay, ref_pin, div_pin, GUARD)
         at = stop + READ_AFTER
         therm = read_bits(time, [data[name] for name in THERM], at, vdd)
         lead = level(float(np.interp(at, time, data["tlead"])), vdd)
@@ -450,14 +482,16 @@ def main():
     calibration = calibrate(folder, vdd, short)
     step_size = calibration["step"]
     widths = list(calibration["widths"])
+    divider_delay = calibration["divider_delay"]
     figures = {"step_ps": step_size / PS, "tap_sigma_pct": 100 * calibration["spread"]}
-    wrong, settles, _ = check_windows(calibration["data"], calibration["plan"], step_size, vdd)
+    wrong, settles, _ = check_windows(calibration["data"], calibration["plan"], step_size, vdd, divider_delay)
     errors = len(wrong)
     if not short:
-        plan, power_span, first_pairing = sweep_plan(vdd, step_size, calibration["delays"])
+        figures["divider_delay_ps"] = divider_delay / PS
+        plan, power_span, first_pairing = sweep_plan(vdd, step_size, calibration["delays"], divider_delay)
         data = simulate(folder, plan, "tdc_sweep.log")
         figures["hold_errors"] = hold_starts(data, first_pairing, vdd)
-        wrong, sweep_settles, results = check_windows(data, plan, step_size, vdd)
+        wrong, sweep_settles, results = check_windows(data, plan, step_size, vdd, divider_delay)
         errors += len(wrong)
         settles += sweep_settles
         widths += list(pulse_widths(data["time"], data["stop"], vdd))

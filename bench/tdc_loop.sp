@@ -3,6 +3,7 @@
 .include kit.spice
 .include params.spice
 .include ../spice/tdc.sp
+.include ../spice/div.sp
 .include stimulus.spice
 
 * supplies, one a block for power
@@ -35,6 +36,11 @@ rhold hold_source hold_in 50
 xholdout hold hold_in vdd vss sg13g2_buf_1
 rdco dco_source dco_in 50
 xdcoout dco_clk dco_in vdd vss sg13g2_buf_2
+
+* the divider at N = 12 on the same dco_clk, for its delay
+xdivider dco_clk ref hold vss vss vdd vdd divided vdd vss div
+* pfd input and estimated wire
+cdivided divided vss 15f
 
 * detector
 xpfd ref div hold start stop lead vdd_pfd vss pfd
@@ -80,7 +86,7 @@ xread13 read13 readb13 vss coarse4 vdd vdd vss sg13g2_dfrbp_1
 * edge times equal to a femtosecond. It was not timed on this deck alone.
 .option method=trap klu
 .tran {tmax} {tstop} 0 {tmax}
-.save v(refin) v(ref) v(div) v(hold) v(start) v(stop) v(lead) v(dco_clk)
+.save v(refin) v(ref) v(div) v(hold) v(start) v(stop) v(lead) v(dco_clk) v(divided)
 + v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(tlead)
 + v(coarse0) v(coarse1) v(coarse2) v(coarse3) v(coarse4)
 + v(xtdc.tap0) v(xtdc.tap1) v(xtdc.tap2) v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap5) v(xtdc.tap6) v(xtdc.tap7) v(xtdc.tap8)
@@ -90,7 +96,7 @@ xread13 read13 readb13 vss coarse4 vdd vdd vss sg13g2_dfrbp_1
 set num_threads=1
 run
 set wr_singlescale
-wrdata waves.txt v(refin) v(ref) v(div) v(hold) v(start) v(stop) v(lead) v(dco_clk)
+wrdata waves.txt v(refin) v(ref) v(div) v(hold) v(start) v(stop) v(lead) v(dco_clk) v(divided)
 + v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(tlead)
 + v(coarse0) v(coarse1) v(coarse2) v(coarse3) v(coarse4)
 + v(xtdc.tap0) v(xtdc.tap1) v(xtdc.tap2) v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap5) v(xtdc.tap6) v(xtdc.tap7) v(xtdc.tap8)

@@ -135,17 +135,57 @@ class Codes(unittest.TestCase):
 
 
 class Count(unittest.TestCase):
-    def test_edges_inside(self):
-        edges = np.arange(10) * 1.6667 * NS
-        self.assertEqual(tdc.count_inside(edges, 0.5 * NS, 9.0 * NS, 100 * PS), 5)
-        self.assertEqual(tdc.count_inside(edges, 2.0 * NS, 2.5 * NS, 100 * PS), 0)
+    period = 1 / 600e6
+    delay = 300 * PS
 
-    def test_edge_at_an_end_fails(self):
-        edges = np.arange(10) * 1.6667 * NS
+    def grid(self, div_pin):
+        """dco_clk edges with one exactly the divider's delay ahead of div_pin."""
+        return div_pin - self.delay + np.arange(-30, 30) * self.period
+
+    def count(self, error, delay=None):
+        div_pin = 40 * NS
+        edges = self.grid(div_pin)
+        return tdc.count_divided(edges, self.delay if delay is None else delay, div_pin - error, div_pin,
+                                 250 * PS)
+
+    def test_edge_that_made_the_divided_edge_is_not_counted(self):
+        # 0.3 ns with the reference first counts nothing, not the one period it would read with that edge
+        self.assertEqual(self.count(0.3 * NS), 0)
+        self.assertEqual(self.count(-0.3 * NS), 0)
+
+    def test_whole_periods_for_both_signs(self):
+        for periods, want in ((1.5, 1), (2.5, 2), (10.5, 10), (21.5, 21)):
+            self.assertEqual(self.count(periods * self.period), want)
+            self.assertEqual(self.count(-periods * self.period), want)
+
+    def test_delay_is_not_dropped(self):
+        # read without the divider delay, the causing edge falls inside a window of 0.6 periods
+        self.assertEqual(self.count(0.6 * self.period), 0)
+        self.assertEqual(self.count(0.6 * self.period, delay=0.0), 1)
+
+    def test_edge_near_the_reference_end_fails(self):
         with self.assertRaises(SimulationError):
-            tdc.count_inside(edges, 1.62 * NS, 4.0 * NS, 100 * PS)
+            self.count(1.05 * self.period)
         with self.assertRaises(SimulationError):
-            tdc.count_inside(edges, 0.5 * NS, 3.38 * NS, 100 * PS)
+            self.count(-0.95 * self.period)
+
+    def test_negative_delay_fails(self):
+        with self.assertRaises(SimulationError):
+            self.count(0.3 * NS, delay=-1 * PS)
+
+
+class DividerLag(unittest.TestCase):
+    def test_known_lag(self):
+        clock = 10 * NS + np.arange(15) / 600e6
+        divided = np.array([clock[11] + 293 * PS])
+        self.assertAlmostEqual(tdc.divider_lag(clock, divided, 10 * NS), 293 * PS, delta=1e-15)
+
+    def test_no_divided_edge_fails(self):
+        clock = 10 * NS + np.arange(15) / 600e6
+        with self.assertRaises(SimulationError):
+            tdc.divider_lag(clock, np.array([5 * NS]), 10 * NS)
+        with self.assertRaises(SimulationError):
+            tdc.divider_lag(np.array([]), np.array([12 * NS]), 10 * NS)
 
 
 class Settle(unittest.TestCase):
@@ -236,7 +276,9 @@ class Windows(unittest.TestCase):
         for index in range(5):
             on = (coarse >> index) & 1
             data[f"coarse{index}"] = ramp_wave(time, [settle]) if on else np.zeros_like(time)
-        return tdc.check_windows(data, plan, step, VDD)
+        return tdc.check_windows(data, plan, step, VDD, self.divider_delay)
+
+    divider_delay = 300 * PS
 
     def test_right_code_passes_for_both_signs(self):
         for delta, lead in ((95 * PS, 1), (-95 * PS, 0)):
@@ -250,11 +292,21 @@ class Windows(unittest.TestCase):
         self.assertEqual(len(self.run_window(95 * PS, 3, 1, 1, [])[0]), 1)
 
     def test_count_of_a_long_window(self):
-        delta = 5.5 / 600e6
-        first = 2 * NS + 50 * PS + 0.75 / 600e6
-        edges = [first + k / 600e6 for k in range(5)]
+        period = 1 / 600e6
+        delta = 5.5 * period
+        cause = 2 * NS + delta - self.divider_delay
+        edges = [cause - k * period for k in range(6, -1, -1)]
         self.assertEqual(self.run_window(delta, 8, 1, 5, edges)[0], [])
+        self.assertEqual(len(self.run_window(delta, 8, 1, 6, edges)[0]), 1)
         self.assertEqual(len(self.run_window(delta, 8, 1, 4, edges)[0]), 1)
+
+    def test_reference_first_by_less_than_a_period_reads_no_period(self):
+        period = 1 / 600e6
+        delta = 0.3 * NS
+        cause = 2 * NS + delta - self.divider_delay
+        edges = [cause - k * period for k in range(2, -1, -1)]
+        self.assertEqual(self.run_window(delta, 8, 1, 0, edges)[0], [])
+        self.assertEqual(len(self.run_window(delta, 8, 1, 1, edges)[0]), 1)
 
     def test_late_output_is_read_wrong(self):
         wrong, settles, _ = self.run_window(95 * PS, 3, 1, 0, [], late=600 * PS)
@@ -269,7 +321,7 @@ class Windows(unittest.TestCase):
         data = {name: np.zeros_like(time) for name in tdc.COLUMNS}
         data["time"] = time
         with self.assertRaises(SimulationError):
-            tdc.check_windows(data, plan, step, VDD)
+            tdc.check_windows(data, plan, step, VDD, 300 * PS)
 
 
 class Files(unittest.TestCase):
