@@ -18,6 +18,7 @@ module pfd_tdc_model
     real  ref_time;
     real  div_time;
     real  error_ps = 0.0;
+    real  counted_time = 0.0;
     logic ref_seen = 1'b0;
     logic div_seen = 1'b0;
     logic enabled = 1'b0;
@@ -36,6 +37,9 @@ module pfd_tdc_model
         int steps;
 
         error_ps = div_time - ref_time;
+
+        // the counter's clock is delayed past the divider, so the edge that made the divided edge is not counted
+        if (error_ps > 0.0 && periods > 0 && counted_time > div_time - div_delay_ps - 1.0) periods = periods - 1;
         steps = int'($floor($abs(error_ps) / step_ps));
         if (steps > TAPS) steps = TAPS;
         therm <= #(tdc_settle_ps) 8'((16'd1 << steps) - 16'd1);
@@ -78,7 +82,10 @@ module pfd_tdc_model
 
     // coarse count of DCO periods while only the first edge has arrived
     always @(posedge dco_clk) begin
-        if (enabled && (ref_seen != div_seen)) periods = periods + 1;
+        if (enabled && (ref_seen != div_seen)) begin
+            periods = periods + 1;
+            counted_time = $realtime;
+        end
     end
 
 endmodule
