@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from bench.ngspice import Corner, SimulationError, crossings, read_table, run, show, write_params  # noqa: E402
 
 DECK = "bench/dco_sweep.sp"
-COLUMNS = ["dco_clk", "ref", "hold", "i_vdco"]
+COLUMNS = ["dco_clk", "ref", "hold", "i_header"]
 WAVES = "dco_sweep.txt"
 TABLE = "dco_tuning.csv"
 
@@ -34,8 +34,8 @@ MARGIN = 1.06
 GUESS_MARGIN = 1.4
 RELEASE = 0.6e-9
 REFERENCE = 20e-9
-# vdco sits this far below vdd, the header's drop
-HEADER_DROP = 0.01
+# the reference buffer sits between the pad and the start gate, so the ring starts this late at most
+BUFFER_DELAY = 1e-9
 TRIES = 3
 # codes whose expected frequencies differ more than this go to separate runs, since the time step
 # of a run follows its fastest code
@@ -262,6 +262,23 @@ def fine_span_pct(table, used):
     return 100 * min(spans) / largest
 
 
+def own_step(table, stages, rings):
+    """Mid-code step from a setting to one more ring, or from one ring fewer where it has six."""
+    upper = rings + 1 if rings + 1 in RINGS else rings
+    step = np.subtract(*curve(table, stages, upper, (128,)) + curve(table, stages, upper - 1, (128,)))
+    if not step > 0:
+        raise SimulationError(f"{stages} stages: {upper} rings are not faster than {upper - 1} at code 128")
+    return float(step)
+
+
+def fine_ratio(table, used):
+    """Least fine range of a used setting over its own ring step."""
+    if not used:
+        raise SimulationError("no setting is used, so the fine ratio is not defined")
+    return min(np.subtract(*curve(table, stages, rings, (255, 0))) / own_step(table, stages, rings)
+               for stages, rings in used)
+
+
 def lsb_mhz(table, used):
     """Largest mean fine step (range over 255 codes) among the used settings."""
     return max(np.subtract(*curve(table, stages, rings, (255, 0))) / 255 for stages, rings in used)
@@ -368,7 +385,7 @@ def measure(folder, codes, bounds, vdd):
     time = waves["time"]
     edges = crossings(time, waves["dco_clk"], vdd / 2, True)
     launch, delay = start_delay(time, waves["ref"], waves["hold"], waves["dco_clk"], vdd)
-    if abs(launch - bounds[0]) > 0.2e-9:
+    if not 0 <= launch - bounds[0] < BUFFER_DELAY:
         raise SimulationError(f"the ring started at {launch * 1e9:.3f} ns, not at the release")
     results = []
     for index, code in enumerate(codes):
@@ -378,7 +395,8 @@ def measure(folder, codes, bounds, vdd):
         steps = steps_per_period(time, first, last, periods)
         if steps < MIN_STEPS:
             raise ShortWindow(f"code {code}: {steps:.0f} time steps a period, {MIN_STEPS} needed")
-        power = mean_power(time, waves["i_vdco"], vdd - HEADER_DROP, first, last)
+        # the probe's current runs into the header, so it is negated for a supply's sign
+        power = mean_power(time, -waves["i_header"], vdd, first, last)
         results.append({"code": code, "mhz": hertz / 1e6, "mw": power * 1e3, "delay_ps": delay * 1e12})
     return results
 
@@ -410,7 +428,7 @@ def simulate(corner, kit, table, stages, rings, codes, name, temp=None):
         folder = prepare(corner, kit, name if part == 0 else f"{name}_{part}")
         for attempt in range(TRIES):
             params, bounds = schedule(group, guess, 1.5 ** attempt, MARGIN if measured else GUESS_MARGIN)
-            params.update({"stages": stages, "rings": rings, "supply_dco": corner.vdd - HEADER_DROP})
+            params.update({"stages": stages, "rings": rings})
             path = write_params(folder, params)
             if temp is not None:
                 with path.open("a") as handle:
@@ -435,7 +453,7 @@ def gate(corner, kit, stages, rings, code, mhz):
     release = GATE_REF_FIRST + GATE_REF_PERIOD
     stop = release + GATE_RUN
     end = stop + (STOP_PERIODS + 1.5) / (mhz * 1e6)
-    params = {"stages": stages, "rings": rings, "supply_dco": vdd - HEADER_DROP, "release": release, "tstop": end,
+    params = {"stages": stages, "rings": rings, "release": release, "tstop": end,
               "tmax": 1 / (mhz * 1e6 * STEPS), "ref_first": GATE_REF_FIRST, "ref_period": GATE_REF_PERIOD,
               "hold_fall": GATE_HOLD_FALL, "hold_rise": stop}
     params.update({f"code{index}": code for index in range(1, WINDOWS + 1)})
@@ -448,7 +466,7 @@ def gate(corner, kit, stages, rings, code, mhz):
     if hold.size == 0 or ref.size == 0 or not ref[0] < hold[0] < ref[0] + GATE_REF_PERIOD / 2:
         raise SimulationError("gate run: hold did not fall while ref was high")
     launch, delay = start_delay(time, waves["ref"], waves["hold"], waves["dco_clk"], vdd)
-    if abs(launch - release) > 0.2e-9:
+    if not 0 <= launch - release < BUFFER_DELAY:
         raise SimulationError(f"gate run: the ring started at {launch * 1e9:.3f} ns, not at {release * 1e9:.3f} ns")
     return delay, stop_delay(time, waves["hold"], waves["dco_clk"], vdd, 1 / (mhz * 1e6))
 
@@ -495,12 +513,16 @@ def main():
         writer.writerows(rows)
 
     print("# used between 400 and 600 MHz: " + ", ".join(f"{s} stages {r} rings" for s, r in used))
+    for setting in used:
+        print(f"# {setting[0]} stages, {setting[1]} rings: fine range over own ring step "
+              f"{fine_ratio(table, [setting]):.3f}")
     print(f"# drift run at {corner.temp + delta:g} C (separate run with .temp)")
     figures = {
         "cover_low_mhz": low,
         "cover_high_mhz": high,
         "overlap_pct": overlap_pct(table, used),
         "fine_span_pct": fine_span_pct(table, used),
+        "fine_ratio": fine_ratio(table, used),
         "lsb_mhz": lsb_mhz(table, used),
         "lsb_steepest_mhz": steepest_lsb(points),
         "fine_inl_pct": inl_pct(points),

@@ -2,12 +2,21 @@
 .include kit.spice
 .include params.spice
 .include ../spice/dco.sp
+.include ../spice/div.sp
 
 .func fine_bit(code, weight) {floor(code / weight) - 2 * floor(code / (2 * weight))}
 .func fine_level(code, weight) {vdd * fine_bit(code, weight)}
 
-vsupply vdd 0 {vdd}
-vdco vdco 0 {supply_dco}
+* package: bond wire and resistance ahead of the on-chip vdd, as in the loop deck
+vsupply vpkg 0 {vdd}
+lpkg vpkg vbond 1n
+rpkg vbond vdd 0.5
+xdecap vdd 0 sg13g2_decap_8 m=3000
+
+* header awake, with a zero-volt probe for the dco's own current
+xtie_sleep sleep vdd 0 sg13g2_tielo
+vheader vdd vdd_header 0
+xheader sleep vdd_header vdco 0 header
 
 * static codes through kit buffers, as the loop drives them
 vsel0 sel_in0 0 {vdd * (stages == 3)}
@@ -74,31 +83,50 @@ xdrive_fine7 fine7 fine_in7 vdd 0 sg13g2_buf_1
 
 * hold falls, the next rising reference edge starts the ring, and hold rises again to stop it
 vhold hold_in 0 pwl(0 {vdd} {hold_fall} {vdd} {hold_fall + edge} 0 {hold_rise} 0 {hold_rise + edge} {vdd})
-vref ref_in 0 pulse(0 {vdd} {ref_first - edge / 2} {edge} {edge} {ref_period / 2 - edge} {ref_period})
-xdrive_hold hold hold_in vdd 0 sg13g2_buf_1
-xdrive_ref ref ref_in vdd 0 sg13g2_buf_2
+xdrive_hold hold hold_in vdd 0 sg13g2_buf_2
+cw_hold hold 0 30f
+
+* reference pad through 50 ohms and the reference buffer
+.param ref_edge=100p
+vref refsrc 0 pulse(0 {vdd} {ref_first - ref_edge / 2} {ref_edge} {ref_edge} {ref_period / 2 - ref_edge} {ref_period})
+rref refsrc refin 50
+xrefbuf refin ref clk_ref vdd 0 refbuf
+cw_ref ref 0 15f
+cl_clk_ref clk_ref 0 20f
 
 xdco stage_sel0 stage_sel1 stage_sel2 ring_en0 ring_en1 ring_en2 ring_en3 ring_en4 ring_en5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 ref hold dco_clk vdco 0 dco
 
-* 25 fF stands in for the divider, retime flop, tdc counter and output buffer inputs with wire
-cload dco_clk 0 25f
+* next stages on dco_clk: divider at N = 12, retime flop, tdc count gate and output buffer
+xtie_hi ratio_hi vdd 0 sg13g2_tiehi
+xtie_lo ratio_lo vdd 0 sg13g2_tielo
+xdiv dco_clk ref hold ratio_lo ratio_lo ratio_hi ratio_hi div vdd 0 div
+xretime dco_clk div clk_dig vdd 0 retime
+xtdc_ctrl ratio_lo ratio_lo dco_clk sclk gclk clr load loadb vdd 0 tdc_ctrl
+xoutbuf dco_clk clk_out vdd 0 outbuf
+cw_dco_clk dco_clk 0 20f
+
+* their own loads: pfd input and route, logic clock root, spine
+cw_div div 0 10f
+cpfd div 0 5f
+cl_clk_dig clk_dig 0 50f
+cspine clk_out 0 100f
 
 * The operating point fails to converge from a cold guess on this ring, so the stage
 * nodes start from the held state (n0 high and the chain alternating below it).
-.ic v(xdco.n0)={supply_dco} v(xdco.n1)=0 v(xdco.n2)={supply_dco} v(xdco.n3)=0
-+ v(xdco.n4)={supply_dco} v(xdco.n5)=0 v(xdco.n6)={supply_dco} v(xdco.n7)=0
+.ic v(xdco.n0)={vdd - 0.01} v(xdco.n1)=0 v(xdco.n2)={vdd - 0.01} v(xdco.n3)=0
++ v(xdco.n4)={vdd - 0.01} v(xdco.n5)=0 v(xdco.n6)={vdd - 0.01} v(xdco.n7)=0
 
 * KLU, as in the loop deck, where it was 1.5 times faster than the default solver with
 * edge times equal to a femtosecond. It was not timed on this deck alone.
 .option method=trap klu
-.save v(dco_clk) v(ref) v(hold) i(vdco)
+.save v(dco_clk) v(ref) v(hold) i(vheader)
 .tran {tmax} {tstop} 0 {tmax}
 
 .control
 set num_threads=1
 run
 set wr_singlescale
-wrdata dco_sweep.txt v(dco_clk) v(ref) v(hold) i(vdco)
+wrdata dco_sweep.txt v(dco_clk) v(ref) v(hold) i(vheader)
 .endc
 .end

@@ -58,48 +58,48 @@ C {devices/lab_pin.sym} 1480 370 0 0 {name=l30 sig_type=std_logic lab=bias_p}
 C {devices/lab_pin.sym} 1440 340 2 0 {name=l31 sig_type=std_logic lab=bias_p}
 C {devices/lab_pin.sym} 1480 340 0 0 {name=l32 sig_type=std_logic lab=vdco}
 T {nine leg units, the five-stage fine range} 1560 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 560 0 0 {name=Mextra_n7 l=0.5u w=0.15u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 560 0 0 {name=Mextra_n7 l=0.5u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 530 0 0 {name=l33 sig_type=std_logic lab=sink7}
 C {devices/lab_pin.sym} 220 590 0 0 {name=l34 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 560 2 0 {name=l35 sig_type=std_logic lab=bias_n}
 C {devices/lab_pin.sym} 220 560 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {nineteen units in all at seven stages} 300 600 0 0 0.2 0.2 {}
+T {eleven units in all at seven stages} 300 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 560 0 0 {name=Mselect_n7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 640 530 0 0 {name=l37 sig_type=std_logic lab=bias_n}
 C {devices/lab_pin.sym} 640 590 0 0 {name=l38 sig_type=std_logic lab=sink7}
 C {devices/lab_pin.sym} 600 560 2 0 {name=l39 sig_type=std_logic lab=stage_sel2}
 C {devices/lab_pin.sym} 640 560 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {switch, wide so its drop stays a few millivolts} 720 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 560 0 0 {name=Mextra_p7 l=0.5u w=0.15u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 560 0 0 {name=Mextra_p7 l=0.5u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 530 0 0 {name=l41 sig_type=std_logic lab=vdco}
 C {devices/lab_pin.sym} 1060 590 0 0 {name=l42 sig_type=std_logic lab=source7}
 C {devices/lab_pin.sym} 1020 560 2 0 {name=l43 sig_type=std_logic lab=bias_p}
 C {devices/lab_pin.sym} 1060 560 0 0 {name=l44 sig_type=std_logic lab=vdco}
-T {nineteen units in all at seven stages} 1140 600 0 0 0.2 0.2 {}
+T {eleven units in all at seven stages} 1140 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 560 0 0 {name=Mselect_p7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 530 0 0 {name=l45 sig_type=std_logic lab=source7}
 C {devices/lab_pin.sym} 1480 590 0 0 {name=l46 sig_type=std_logic lab=bias_p}
 C {devices/lab_pin.sym} 1440 560 2 0 {name=l47 sig_type=std_logic lab=stage_sel2}
 C {devices/lab_pin.sym} 1480 560 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {nmos switch, passes the mid-rail bias with the code's full gate drive} 1560 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 780 0 0 {name=Mextra_n3 l=0.5u w=0.15u ng=1 m=11 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 780 0 0 {name=Mextra_n3 l=0.5u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 750 0 0 {name=l49 sig_type=std_logic lab=sink3}
 C {devices/lab_pin.sym} 220 810 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 780 2 0 {name=l51 sig_type=std_logic lab=bias_n}
 C {devices/lab_pin.sym} 220 780 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {twenty units in all at three stages} 300 820 0 0 0.2 0.2 {}
+T {eleven units in all at three stages} 300 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 780 0 0 {name=Mselect_n3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 640 750 0 0 {name=l53 sig_type=std_logic lab=bias_n}
 C {devices/lab_pin.sym} 640 810 0 0 {name=l54 sig_type=std_logic lab=sink3}
 C {devices/lab_pin.sym} 600 780 2 0 {name=l55 sig_type=std_logic lab=stage_sel0}
 C {devices/lab_pin.sym} 640 780 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {switch, wide so its drop stays a few millivolts} 720 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 780 0 0 {name=Mextra_p3 l=0.5u w=0.15u ng=1 m=11 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 780 0 0 {name=Mextra_p3 l=0.5u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 750 0 0 {name=l57 sig_type=std_logic lab=vdco}
 C {devices/lab_pin.sym} 1060 810 0 0 {name=l58 sig_type=std_logic lab=source3}
 C {devices/lab_pin.sym} 1020 780 2 0 {name=l59 sig_type=std_logic lab=bias_p}
 C {devices/lab_pin.sym} 1060 780 0 0 {name=l60 sig_type=std_logic lab=vdco}
-T {twenty units in all at three stages} 1140 820 0 0 0.2 0.2 {}
+T {eleven units in all at three stages} 1140 820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 780 0 0 {name=Mselect_p3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 750 0 0 {name=l61 sig_type=std_logic lab=source3}
 C {devices/lab_pin.sym} 1480 810 0 0 {name=l62 sig_type=std_logic lab=bias_p}

@@ -287,6 +287,42 @@ class Band(unittest.TestCase):
         with self.assertRaises(SimulationError):
             dco.overlap_pct(linear_table(), [])
 
+    def test_own_step_and_fine_ratio_of_linear_table(self):
+        table = linear_table()
+        self.assertAlmostEqual(dco.own_step(table, 5, 4), 100.0, places=9)
+        self.assertAlmostEqual(dco.own_step(table, 7, 2), 70.0, places=9)
+        # six rings have no ring above, so their step is the one from five
+        self.assertAlmostEqual(dco.own_step(table, 3, 6), 160.0, places=9)
+        used = dco.used_settings(table)
+        self.assertAlmostEqual(dco.fine_ratio(table, used), 1.5, places=9)
+
+    def test_own_step_is_taken_at_mid_code_upwards(self):
+        table = linear_table(per_ring={7: 100.0, 5: 100.0, 3: 100.0})
+        table[(5, 5)][128] += 30.0
+        self.assertAlmostEqual(dco.own_step(table, 5, 4), 130.0, places=9)
+        self.assertAlmostEqual(dco.own_step(table, 5, 5), 70.0, places=9)
+        self.assertAlmostEqual(dco.own_step(table, 5, 6), 70.0, places=9)
+
+    def test_fine_ratio_takes_the_least_in_either_order(self):
+        for narrow_first in (True, False):
+            table = linear_table(per_ring={7: 100.0, 5: 100.0, 3: 100.0}, span=2.5)
+            narrow = (5, 4) if narrow_first else (5, 5)
+            table[narrow][255] = table[narrow][0] + 180.0
+            self.assertAlmostEqual(dco.fine_ratio(table, [(5, 4), (5, 5)]), 1.8, places=9)
+            self.assertAlmostEqual(dco.fine_ratio(table, [(5, 5), (5, 4)]), 1.8, places=9)
+
+    def test_fine_ratio_of_missing_or_falling_settings_fails(self):
+        table = linear_table()
+        del table[(5, 5)][128]
+        with self.assertRaises(SimulationError):
+            dco.fine_ratio(table, [(5, 4)])
+        table = linear_table()
+        table[(5, 5)][128] = table[(5, 4)][128]
+        with self.assertRaises(SimulationError):
+            dco.fine_ratio(table, [(5, 4)])
+        with self.assertRaises(SimulationError):
+            dco.fine_ratio(linear_table(), [])
+
     def test_recentring_neighbours_are_used(self):
         table = linear_table()
         # 526 MHz sits at code 44 of five stages and five rings, so re-centring reaches four rings
@@ -378,7 +414,7 @@ class Runs(unittest.TestCase):
         clk = square(time, 500e6, delay=dco.RELEASE + 0.6 * NS)
         ref = square(time, 50e6, delay=dco.RELEASE, edge=50 * PS)
         hold = step(time, dco.RELEASE - 0.5 * NS, False)
-        current = np.full_like(time, -1.5e-3)
+        current = np.full_like(time, 1.5e-3)
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder)
             np.savetxt(path / dco.WAVES, np.column_stack([time, clk, ref, hold, current]))
@@ -387,8 +423,25 @@ class Runs(unittest.TestCase):
             self.assertEqual([item["code"] for item in results], [0, 255])
             for item in results:
                 self.assertAlmostEqual(item["mhz"], 500.0, delta=0.01)
-                self.assertAlmostEqual(item["mw"], 1.5 * (VDD - 0.01), delta=1e-6)
+                self.assertAlmostEqual(item["mw"], 1.5 * VDD, delta=1e-6)
                 self.assertAlmostEqual(item["delay_ps"], 590.0, delta=1.0)
+
+    def test_supply_current_sign_or_early_start_fails(self):
+        time = np.linspace(0, 40 * NS, 80001)
+        ref = square(time, 50e6, delay=dco.RELEASE, edge=50 * PS)
+        hold = step(time, dco.RELEASE - 0.5 * NS, False)
+        params, bounds = dco.schedule([0], [500.0])
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder)
+            clk = square(time, 500e6, delay=dco.RELEASE + 0.6 * NS)
+            np.savetxt(path / dco.WAVES, np.column_stack([time, clk, ref, hold, np.full_like(time, -1.5e-3)]))
+            with self.assertRaises(SimulationError):
+                dco.measure(path, [0], bounds, VDD)
+            late_ref = square(time, 50e6, delay=dco.RELEASE + dco.BUFFER_DELAY + 0.2 * NS, edge=50 * PS)
+            late = square(time, 500e6, delay=dco.RELEASE + dco.BUFFER_DELAY + 0.8 * NS)
+            np.savetxt(path / dco.WAVES, np.column_stack([time, late, late_ref, hold, np.full_like(time, 1.5e-3)]))
+            with self.assertRaises(SimulationError):
+                dco.measure(path, [0], bounds, VDD)
 
     def test_missing_or_garbled_run_fails(self):
         with tempfile.TemporaryDirectory() as folder:
