@@ -28,7 +28,8 @@ RECENTRE = (64, 191)
 
 STEPS = 53
 MIN_STEPS = 50
-MEASURE_PERIODS = 2
+# the run is noiseless, so one whole period after the quiet time gives the frequency
+MEASURE_PERIODS = 1
 QUIET = 1.2e-9
 MARGIN = 1.06
 GUESS_MARGIN = 1.4

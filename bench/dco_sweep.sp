@@ -98,11 +98,11 @@ xdco stage_sel0 stage_sel1 stage_sel2 ring_en0 ring_en1 ring_en2 ring_en3 ring_e
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 ref hold dco_clk vdco 0 dco
 
 * next stages on dco_clk: divider at N = 12, retime flop, tdc count gate and output buffer
-xtie_hi ratio_hi vdd 0 sg13g2_tiehi
-xtie_lo ratio_lo vdd 0 sg13g2_tielo
-xdiv dco_clk ref hold ratio_lo ratio_lo ratio_hi ratio_hi div vdd 0 div
+xtie_high high vdd 0 sg13g2_tiehi
+xtie_low low vdd 0 sg13g2_tielo
+xdiv dco_clk ref hold low low high high div vdd 0 div
 xretime dco_clk div clk_dig vdd 0 retime
-xtdc_ctrl ratio_lo ratio_lo dco_clk sclk gclk clr load loadb vdd 0 tdc_ctrl
+xtdc_ctrl low low dco_clk sclk gclk clr load loadb vdd 0 tdc_ctrl
 xoutbuf dco_clk clk_out vdd 0 outbuf
 cw_dco_clk dco_clk 0 20f
 
@@ -119,7 +119,9 @@ cspine clk_out 0 100f
 
 * KLU, as in the loop deck, where it was 1.5 times faster than the default solver with
 * edge times equal to a femtosecond. It was not timed on this deck alone.
-.option method=trap klu
+* The fine slices' switched nodes float at the operating point, so every node gets a 1e10 ohm
+* shunt, as in the loop deck, to shorten the operating point.
+.option method=trap rshunt=1e10 klu
 .save v(dco_clk) v(ref) v(hold) i(vheader)
 .tran {tmax} {tstop} 0 {tmax}
 
