@@ -28,8 +28,9 @@ RECENTRE = (64, 191)
 
 STEPS = 53
 MIN_STEPS = 50
-# the run is noiseless, so one whole period after the quiet time gives the frequency
-MEASURE_PERIODS = 1
+# The packaged supply rings after each code change and carries the divider's current, so a
+# single period reads up to 3% off. Two periods agree with their neighbours' codes.
+MEASURE_PERIODS = 2
 QUIET = 1.2e-9
 MARGIN = 1.06
 GUESS_MARGIN = 1.4
