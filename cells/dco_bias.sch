@@ -51,37 +51,13 @@ C {devices/lab_pin.sym} 1060 310 0 0 {name=l25 sig_type=std_logic lab=bias_n}
 C {devices/lab_pin.sym} 1060 370 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 340 2 0 {name=l27 sig_type=std_logic lab=bias_n}
 C {devices/lab_pin.sym} 1060 340 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {nine leg units, the five-stage fine range} 1140 380 0 0 0.2 0.2 {}
+T {nine leg units, the five- and seven-stage fine range} 1140 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 340 0 0 {name=Mdiode_p l=0.5u w=0.15u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1480 310 0 0 {name=l29 sig_type=std_logic lab=vdco}
 C {devices/lab_pin.sym} 1480 370 0 0 {name=l30 sig_type=std_logic lab=bias_p}
 C {devices/lab_pin.sym} 1440 340 2 0 {name=l31 sig_type=std_logic lab=bias_p}
 C {devices/lab_pin.sym} 1480 340 0 0 {name=l32 sig_type=std_logic lab=vdco}
-T {nine leg units, the five-stage fine range} 1560 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 560 0 0 {name=Mextra_n7 l=0.5u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 220 530 0 0 {name=l33 sig_type=std_logic lab=sink7}
-C {devices/lab_pin.sym} 220 590 0 0 {name=l34 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 180 560 2 0 {name=l35 sig_type=std_logic lab=bias_n}
-C {devices/lab_pin.sym} 220 560 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {eleven units in all at seven stages} 300 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 560 0 0 {name=Mselect_n7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 640 530 0 0 {name=l37 sig_type=std_logic lab=bias_n}
-C {devices/lab_pin.sym} 640 590 0 0 {name=l38 sig_type=std_logic lab=sink7}
-C {devices/lab_pin.sym} 600 560 2 0 {name=l39 sig_type=std_logic lab=stage_sel2}
-C {devices/lab_pin.sym} 640 560 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {switch, wide so its drop stays a few millivolts} 720 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 560 0 0 {name=Mextra_p7 l=0.5u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1060 530 0 0 {name=l41 sig_type=std_logic lab=vdco}
-C {devices/lab_pin.sym} 1060 590 0 0 {name=l42 sig_type=std_logic lab=source7}
-C {devices/lab_pin.sym} 1020 560 2 0 {name=l43 sig_type=std_logic lab=bias_p}
-C {devices/lab_pin.sym} 1060 560 0 0 {name=l44 sig_type=std_logic lab=vdco}
-T {eleven units in all at seven stages} 1140 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1460 560 0 0 {name=Mselect_p7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1480 530 0 0 {name=l45 sig_type=std_logic lab=source7}
-C {devices/lab_pin.sym} 1480 590 0 0 {name=l46 sig_type=std_logic lab=bias_p}
-C {devices/lab_pin.sym} 1440 560 2 0 {name=l47 sig_type=std_logic lab=stage_sel2}
-C {devices/lab_pin.sym} 1480 560 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {nmos switch, passes the mid-rail bias with the code's full gate drive} 1560 600 0 0 0.2 0.2 {}
+T {nine leg units, the five- and seven-stage fine range} 1560 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 780 0 0 {name=Mextra_n3 l=0.5u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 750 0 0 {name=l49 sig_type=std_logic lab=sink3}
 C {devices/lab_pin.sym} 220 810 0 0 {name=l50 sig_type=std_logic lab=vss}

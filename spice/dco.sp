@@ -20,9 +20,9 @@ xgate ref hold stage_sel0 stage_sel1 stage_sel2 sel3 sel5 sel7 sel3_b sel5_b sel
 * fine banks, one on each stage node
 xcode fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine_true0 fine_true1 fine_true2 fine_true3 fine_true4 fine_true5 fine_true6 fine_true7
 + fine_bar0 fine_bar1 fine_bar2 fine_bar3 fine_bar4 fine_bar5 fine_bar6 fine_bar7 vdco vss dco_code
-* The leg current is 1.22 times higher at five stages than at seven or three. Every setting's
-* fine range must span 2.2 of its own ring steps, and at seven and three stages that takes
-* 1.7 to 1.8 times the leg current of the first cut as well as the wider slice switches.
+* The leg current is 1.22 times higher at five and seven stages than at three. Every
+* setting's fine range must span 2.2 of its own ring steps, and at seven and three stages that
+* takes 2.1 and 1.8 times the leg current of the first cut as well as the wider slice switches.
 xbias bias_n bias_p stage_sel0 stage_sel2 vdco vss dco_bias
 xfine1 n0 n1 fine_true0 fine_true1 fine_true2 fine_true3 fine_true4 fine_true5 fine_true6 fine_true7
 + fine_bar0 fine_bar1 fine_bar2 fine_bar3 fine_bar4 fine_bar5 fine_bar6 fine_bar7 bias_n bias_p vdco vss dco_fine
