@@ -148,3 +148,147 @@ deck then took 3,892 s for 71,484 time points (54 ms a point) and the bench
 about 80 minutes. That is still far over 30 minutes a corner, so only the
 typical corner settles on transistors, and the slow and fast corners wait
 for the specification's two-run form.
+
+TDC outputs late after stop
+---------------------------
+
+The tdc bench at the typical corner settled 1.07 ns after stop against 1 ns.
+The output latches opened only after start had fallen, at the end of the PFD
+reset about 400 ps after stop, and then only after one to eight more chain
+stages. The load window now opens as stop rises and closes two chain stages
+after start falls, so the latches follow the sampling flops and the counter
+as they settle. The tdc bench (signoff sim, schematic) now gives 0.640,
+0.887 and 0.412 ns at typical, slow and fast.
+
+Stale coarse count and undecided sign
+-------------------------------------
+
+The counter was cleared only after each comparison had been loaded, so the
+first comparison after power-up read the counter's power-up state (4 and 20
+in hand runs), and the done latch sat at 0.62 V in the operating point. The
+counter is now cleared by a pulse as start rises, the done latch is held
+reset while start is low, and the count enable opens after the clear. The
+tlead latch had been open only between chain stages 1 and 8 and could close
+on the late output of the sign flop. With the window running from stop until
+start falls it is open for about 600 ps at typical. The last cause is read
+from the circuit and was not rerun with the default solver.
+
+Coarse count of the edge that made the divided edge
+---------------------------------------------------
+
+When the reference led by more than the path from a DCO edge through the
+divider and the PFD (579 ps at typical, 817 ps at slow), the counter counted
+that edge, so 1.0 ns read as one period and 2.5 ns as two. The first tdc
+bench hid this because it placed DCO edges without regard to the divided
+edge. The bench now has the real divider on its dco_clk and checks 0.3, 1.0
+and 2.5 ns of both signs. The count clock runs through 14 inverters and
+reaches the counter about 900 ps after the DCO edge, and a first cut of 12
+stages still counted the edge because the clock-gate latch was written only
+46 ps before the delayed clock closed it. Its input inverter was enlarged.
+The real-number TDC model was changed to match. With the matched model the
+logic bench's cold start at G = 1.5 ends in a calibration failure in the gain
+trim (27.5 us), which the earlier model hid. This is open.
+
+Fine range against the own ring step
+------------------------------------
+
+Ring-step learning needs the fine range of every setting used between 400
+and 600 MHz to span 2.2 of its own ring steps. The first cut spanned 1.57 to
+2.25, lowest at seven and three stages. Fewer bias units alone (13 instead of
+19 at seven stages) widened seven stages and four rings at typical by only
+11%, to a ratio of 1.91, because the minimum-width slice switches limited
+the current. Slice switches of 0.3 um, 9 bias units at seven stages and 11 at
+three give a least ratio of 2.42, 2.41 and 2.37 at typical, slow and fast
+(dco bench, schematic). K_D at the 600 MHz setting rose to 0.89 MHz an LSB at
+typical and 1.12 MHz at fast.
+
+DCO bench with real loads
+-------------------------
+
+With dco_clk loaded by the divider, retime flop, TDC control and output
+buffer, and vdco fed through the header from a packaged supply, a code window
+of one DCO period read up to 3% off after a code change (slow, 3 stages and
+4 rings), because the supply rings and carries the divider's current. The
+bench keeps two periods a window. The real loads add about 40% more devices,
+and the bench takes 15 to 18 minutes a corner on one thread against the 12
+that the plan allowed.
+
+Gain trim and acquisition in the model
+--------------------------------------
+
+The first acquisition after the band search took 7 to 12 us because of the
+slow integral zero of acquisition gains sized for the largest plant gain.
+The fine word after the search is now interpolated from the two ring counts'
+edge counts, and the untrimmed integral gives a damping of 1 at G = 1.0
+instead of 0.3. The trim first ran the phase into saturation, because the
+frozen integrator was up to 0.3 LSB off. Each pass now starts from a settled
+loop, freezes the word averaged over 64 cycles and parks the phase in a band
+of 4.5 to 6.5 steps. The typical cold start then needs two passes. Ring-step
+learning with untrimmed gains pulled a 20 LSB error in over more than 5 us,
+so the trim now runs before learning. A ring move with the guessed step gave
+a 3.9 ns transient, and the first measured move now replaces the guess.
+
+Register write lost after reset
+-------------------------------
+
+The model harness wrote the ratio within two reference cycles of reset
+release, while the register block was still in its synchronised reset, so
+every case ran at N = 12 and the 550 MHz case passed at 600 MHz. The harness
+now writes after the register block leaves reset, and the logic bench checks
+the frequency that the codes give at the end of every locking case.
+
+Icarus steps back in the settling run
+-------------------------------------
+
+The settling run of the two-run form stopped after its deck had finished,
+because ngspice rejects time steps that Icarus has already passed and the
+d_cosim shim prints a time-reversal error each time (1,186 times at slow and
+969 at fast, by up to 42.4 ps). Icarus then sees the next input change late
+by that amount. The bench accepts steps back of up to one largest time step
+(50 ps), prints their count and the largest, and fails on a larger one or
+any other error.
+
+Ten-cycle start at the slow corner
+----------------------------------
+
+The ten-cycle run on transistors at slow started at -257 ps instead of the
+aimed -120 ps (-155 ps at fast). Over its first periods the ring ran at 1,651
+to 1,655 ps a period against 1,669 ps in the restart fit at almost the same
+code. The window then holds the pull-in, and its TIE of 323 ps misses the
+limit. This cause is likely but not confirmed.
+
+Oscillator noise from the ring equation
+---------------------------------------
+
+The ring equation gives -118.2 dBc/Hz at 1 MHz at the 600 MHz setting, while
+the estimate from .noise at 24 bias points and an impulse sensitivity
+function from 20 charge kicks gives -102.1 dBc/Hz (-110.3 dBc/Hz from white
+noise alone), typical corner, schematic. Flicker noise gives 8 dB of the gap,
+and the hand constants and a capacitance taken from the charge per cycle,
+crowbar current included, give the rest. The budget therefore uses the
+larger estimate for the oscillator. On the way, the first .noise run found
+the start gate stopped in its operating point (ref is now held low and the
+latch starts in its run state), holding both the mux input and the feedback
+node counted the mux's noise twice (the mux input is now free), and a kick at
+a crossing was read against its own edge (offsets are now read a whole
+period after each kick).
+
+Crossings
+---------
+
+Each block's shortest bench ran once outside CI at ss, 1.14 V, -40 C; at ff,
+1.14 V, 125 C; and with ss devices against bcs passives and ff devices
+against wcs passives. The header, divider, output buffer, reference buffer,
+retime flop and DCO start worked at every crossing: header drop 4.6 to
+8.9 mV, no divider or retime error, output edges 40 to 81 ps with 49.8 to
+50.0% duty, and a 600 MHz setting found at each. These runs used the DCO
+as it was before the last change of its seven-stage bias, which only widens
+the seven-stage fine range. These blocks contain no kit
+resistor or capacitor, so the passive crossings matched the process corners.
+The TDC held every code at both passive crossings but missed at the other
+two. At ss, 1.14 V, -40 C the fine code reads a step high below 3.5 steps and
+one sampling flop resolves late (7 wrong codes, 1.05 ns to settle). At ff,
+1.14 V, 125 C a comparison of 8.5 steps reads 7. The sampling instant after
+stop that gives every code read moves with the length of the comparison, and
+its window shrinks to 0.4 ps at the hot crossing. The cause is not found, and
+both cases are listed as pending.
