@@ -1,0 +1,264 @@
+import math
+import tempfile
+import unittest
+from pathlib import Path
+
+from bench import model
+from model import fit
+
+loop_design = fit.loop_design
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def trace(errors, first_ns=120.0, period_ns=20.0):
+    return [{"t_ns": first_ns + period_ns * index, "e_ps": error} for index, error in enumerate(errors)]
+
+
+def table_of(lines):
+    return {key: {code: f0 + kd * code for code in (0, 128, 255)} for key, (f0, kd) in lines.items()}
+
+
+def known_lines():
+    return {(stages, rings): (100.0 * rings / stages * 5 + 3, 0.1 * rings + 0.05 * stages)
+            for stages in fit.STAGES for rings in fit.RINGS}
+
+
+def params_of(lines):
+    return {"ref_mhz": 50.0, "ratio": 12, "target_mhz": 600.0, "operating_stages": 5, "operating_rings": 5,
+            "step_ps": 31.3, "div_delay_ps": 293.0, "start_delay_ps": 705.0, "retime_delay_ps": 433.0,
+            "tdc_settle_ps": 1070.0, "update_delay_ps": 285.0, "drift_pct_per_c": -0.12,
+            "dco": {key: value[:2] for key, value in lines.items()}}
+
+
+class SettleTime(unittest.TestCase):
+    def test_known_trace(self):
+        # 19 cycles out, then in for 100 cycles; the 20th cycle is at 500 ns
+        errors = [900.0 * (-1) ** k for k in range(19)] + [40.0] * 120
+        self.assertAlmostEqual(fit.settle_time(trace(errors), 100.0, 3000.0), 0.4)
+
+    def test_excursion_of_either_sign_restarts_the_hold(self):
+        for sign in (1, -1):
+            errors = [900.0] * 19 + [40.0] * 50 + [sign * 151.0] + [-40.0] * 120
+            # the cycle after the excursion is number 71, at 120 + 70 * 20 ns
+            self.assertAlmostEqual(fit.settle_time(trace(errors), 100.0, 4000.0), 1.42)
+
+    def test_earlier_and_later_excursions_in_both_orders(self):
+        first = [900.0] * 10 + [0.0] * 10 + [-300.0] + [0.0] * 150
+        second = [-300.0] * 10 + [0.0] * 10 + [900.0] + [0.0] * 150
+        for errors in (first, second):
+            self.assertAlmostEqual(fit.settle_time(trace(errors), 100.0, 4000.0), 0.44)
+
+    def test_threshold_is_inclusive(self):
+        errors = [150.0] * 120
+        self.assertAlmostEqual(fit.settle_time(trace(errors), 100.0, 3000.0), 0.02)
+
+    def test_never_settling(self):
+        errors = [200.0 * (-1) ** k for k in range(300)]
+        self.assertIsNone(fit.settle_time(trace(errors), 100.0, 7000.0))
+
+    def test_hold_cut_short_by_the_end_of_the_run(self):
+        errors = [900.0] * 19 + [40.0] * 60
+        self.assertIsNone(fit.settle_time(trace(errors), 100.0, 2000.0))
+
+    def test_counts_from_the_start_time(self):
+        errors = [40.0] * 200
+        self.assertAlmostEqual(fit.settle_time(trace(errors), 1000.0, 5000.0), 0.02)
+
+
+class Harness(unittest.TestCase):
+    def test_parses_the_cold_start_case(self):
+        cycles, events, regs = fit.parse_harness((CASES / "harness_cold.txt").read_text())
+        self.assertEqual(len(cycles), 149)
+        self.assertEqual(cycles[0]["e_ps"], -900.0)
+        self.assertEqual(cycles[-1]["lock"], 1)
+        self.assertEqual(fit.event_time(events, "enable"), 100.0)
+        self.assertEqual(regs["track_kp"], 1242)
+        self.assertEqual(regs["track_ki"], 958)
+        self.assertAlmostEqual(model.locked_run(cycles, events, regs, 100.0, 3100.0), 0.4)
+
+    def test_unlocked_status_gives_no_figure(self):
+        cycles, events, regs = fit.parse_harness((CASES / "harness_cold.txt").read_text())
+        self.assertIsNone(model.locked_run(cycles, events, dict(regs, status=0), 100.0, 3100.0))
+        self.assertIsNone(model.locked_run(cycles, events, dict(regs, status=3), 100.0, 3100.0))
+        self.assertIsNone(model.locked_run(cycles, events + [("unlock", 2000.0)], regs, 100.0, 3100.0))
+
+    def test_garbled_and_missing_lines_fail(self):
+        text = (CASES / "harness_cold.txt").read_text()
+        broken = {
+            "garbled cycle": text.replace("cycle 30 t_ns 700.000 e_ps", "cycle 30 t_ns 700.000 e_ps x"),
+            "unknown line": text + "something else\n",
+            "unknown event": text.replace("event lock", "event locked"),
+            "no regs": "\n".join(line for line in text.splitlines() if not line.startswith("regs")),
+            "no end": text.replace("event end", "event lock"),
+            "no cycles": "event enable t_ns 1\nevent end t_ns 2\nregs status 1 codes 1 ring_step 1 track_kp 1 "
+                         "track_ki 1 gain 1\n",
+            "times out of order": text.replace("t_ns 700.000", "t_ns 600.000"),
+            "empty": "",
+        }
+        for name, case in broken.items():
+            with self.subTest(name), self.assertRaises(fit.HarnessError):
+                fit.parse_harness(case)
+
+    def test_missing_harness_fails(self):
+        saved = model.HARNESS
+        model.HARNESS = CASES / "absent.vvp"
+        try:
+            with self.assertRaises(model.BenchError):
+                model.run_harness(CASES / "absent.params", 12, 1.0)
+        finally:
+            model.HARNESS = saved
+
+
+class Worst(unittest.TestCase):
+    def test_picks_the_largest_in_both_orders(self):
+        self.assertEqual(fit.worst({8: 12.5, 12: 19.0}), (12, 19.0))
+        self.assertEqual(fit.worst({8: 19.0, 12: 12.5}), (8, 19.0))
+        self.assertEqual(fit.worst({(9, 20.0): 1.1, (9, -20.0): 3.2}), ((9, -20.0), 3.2))
+        self.assertEqual(fit.worst({(9, 20.0): 3.2, (9, -20.0): 1.1}), ((9, 20.0), 3.2))
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.worst({8: 3.0, 9: None})
+        with self.assertRaises(fit.FitError):
+            fit.worst({})
+
+
+class Lines(unittest.TestCase):
+    def test_known_lines(self):
+        lines = known_lines()
+        fitted = fit.fit_lines(table_of(lines))
+        for key, (f0, kd) in lines.items():
+            self.assertAlmostEqual(fitted[key][0], f0, places=6)
+            self.assertAlmostEqual(fitted[key][1], kd, places=9)
+            self.assertLess(fitted[key][2], 1e-6)
+
+    def test_residual_of_a_bent_line(self):
+        table = table_of(known_lines())
+        table[(5, 5)][128] += 3.0
+        fitted = fit.fit_lines(table)
+        # least squares over 0, 128 and 255 puts two thirds of a middle bump on the middle point
+        self.assertAlmostEqual(fitted[(5, 5)][2], 2.0, delta=0.01)
+
+    def test_falling_and_missing_points_fail(self):
+        table = table_of(known_lines())
+        table[(3, 2)] = {0: 300.0, 128: 250.0, 255: 200.0}
+        with self.assertRaises(fit.FitError):
+            fit.fit_lines(table)
+        table = table_of(known_lines())
+        del table[(7, 6)][255]
+        with self.assertRaises(fit.FitError):
+            fit.fit_lines(table)
+        table = table_of(known_lines())
+        table[(7, 6)][128] = math.nan
+        with self.assertRaises(fit.FitError):
+            fit.fit_lines(table)
+
+
+class Params(unittest.TestCase):
+    def test_round_trip(self):
+        params = params_of(fit.fit_lines(table_of(known_lines())))
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "case.params"
+            path.write_text(fit.format_params(params, "fitted by bench/model.py at the typ corner"))
+            self.assertTrue(path.read_text().startswith("# fitted by bench/model.py"))
+            again = fit.read_params(path)
+        self.assertEqual(again["step_ps"], 31.3)
+        self.assertEqual(again["drift_pct_per_c"], -0.12)
+        self.assertEqual(len(again["dco"]), 18)
+        for key, value in params["dco"].items():
+            self.assertAlmostEqual(again["dco"][key][0], value[0], places=6)
+
+    def test_garbled_values_fail(self):
+        good = params_of(fit.fit_lines(table_of(known_lines())))
+        changes = [{"step_ps": math.nan}, {"step_ps": 300.0}, {"drift_pct_per_c": 2.0}, {"ratio": 11},
+                   {"operating_rings": 7}]
+        for change in changes:
+            with self.subTest(change), self.assertRaises(fit.FitError):
+                fit.check_params(dict(good, **change))
+        missing = dict(good)
+        del missing["tdc_settle_ps"]
+        with self.assertRaises(fit.FitError):
+            fit.check_params(missing)
+        lines = dict(good["dco"])
+        del lines[(3, 1)]
+        with self.assertRaises(fit.FitError):
+            fit.check_params(dict(good, dco=lines))
+        lines = {**good["dco"], (5, 4): (900.0, 0.5)}
+        with self.assertRaises(fit.FitError):
+            fit.check_params(dict(good, dco=lines))
+
+    def test_garbled_file_fails(self):
+        params = params_of(fit.fit_lines(table_of(known_lines())))
+        text = fit.format_params(params, "case")
+        with tempfile.TemporaryDirectory() as folder:
+            for name, broken in (("short", text.replace("dco 5 5 ", "dco 5 ")),
+                                 ("word", text.replace("step_ps 31.3", "step_ps fast")),
+                                 ("unknown", text + "gain_ps 3\n")):
+                path = Path(folder) / f"{name}.params"
+                path.write_text(broken)
+                with self.subTest(name), self.assertRaises(fit.FitError):
+                    fit.read_params(path)
+            with self.assertRaises(fit.FitError):
+                fit.read_params(Path(folder) / "absent.params")
+
+    def test_committed_corner_files(self):
+        for corner in ("typ", "slow", "fast"):
+            path = Path(__file__).resolve().parent.parent / "model" / f"{corner}.params"
+            if corner != "typ" and not path.exists():
+                continue
+            with self.subTest(corner):
+                text = path.read_text()
+                if text.startswith("# fitted by bench/model.py"):
+                    self.assertIn(f"at the {corner} corner", text.splitlines()[0])
+                    fit.read_params(path)
+
+
+class ClosedLoop(unittest.TestCase):
+    def test_design_gain_gives_the_design_figures(self):
+        alpha = 0.105
+        kpg, kig, _, _ = loop_design.tracking(2.0e6, 0.4, alpha, 50e6)
+        gain = 0.771
+        words = loop_design.gain_words(kpg / gain, kig / gain)
+        bandwidth, peaking = fit.closed_loop(words["kp"], words["ki"], gain, alpha, 50e6)
+        self.assertAlmostEqual(bandwidth, 2.0, delta=0.02)
+        self.assertAlmostEqual(peaking, 0.4, delta=0.02)
+        # twice the plant gain must show
+        double, _ = fit.closed_loop(words["kp"], words["ki"], 2 * gain, alpha, 50e6)
+        self.assertGreater(double, 3.0)
+
+    def test_bad_words_fail(self):
+        for kp, ki in ((0, 958), (1242, 0), (70000, 958), (1242.5, 958)):
+            with self.subTest((kp, ki)), self.assertRaises(fit.FitError):
+                fit.closed_loop(kp, ki, 0.77, 0.1, 50e6)
+        with self.assertRaises(fit.FitError):
+            fit.closed_loop(60000, 958, 3.0, 0.1, 50e6)
+
+    def test_plant_gain_and_update_fraction(self):
+        params = params_of(fit.fit_lines(table_of(known_lines())))
+        kd = params["dco"][(5, 5)][1]
+        self.assertAlmostEqual(fit.plant_gain(params, 5, 5, 12), kd * 1e6 / (31.3e-12 * 600e6 * 50e6))
+        self.assertAlmostEqual(fit.plant_gain(params, 5, 5, 8) / fit.plant_gain(params, 5, 5, 12), 1.5)
+        # one DCO period plus retime less divider delay plus the update path, over 20 ns
+        expected = (1 / 600e6 + (433.0 - 293.0 + 285.0) * 1e-12) * 50e6
+        self.assertAlmostEqual(fit.update_fraction(params, 12), expected)
+
+    def test_codes_register_chooses_the_line(self):
+        params = params_of(fit.fit_lines(table_of(known_lines())))
+        words = loop_design.gain_words(0.2 / 0.8, 0.00238 / 0.8)
+        regs = {"codes": (2 << 12) | (5 << 8) | 131, "track_kp": words["kp"], "track_ki": words["ki"],
+                "gain": 3277}
+        five = model.loop_figures(params, regs, 12)
+        regs["codes"] = (3 << 12) | (5 << 8) | 131
+        seven = model.loop_figures(params, regs, 12)
+        self.assertNotAlmostEqual(five[0], seven[0], places=2)
+        regs["codes"] = (0 << 12) | (5 << 8)
+        with self.assertRaises(model.BenchError):
+            model.loop_figures(params, regs, 12)
+        regs["codes"] = (2 << 12) | (7 << 8)
+        with self.assertRaises(model.BenchError):
+            model.loop_figures(params, regs, 12)
+
+
+if __name__ == "__main__":
+    unittest.main()
