@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "model"))
 
-from bench import dco, loop, setting, tdc  # noqa: E402
+from bench import dco, loop, setting  # noqa: E402
 from bench.ngspice import Corner, SimulationError, show  # noqa: E402
 import fit  # noqa: E402
 import loop_design  # noqa: E402
@@ -61,18 +61,6 @@ def drift(corner, kit, table, stages, rings, code):
     return dco.drift_pct_per_c(nominal["mhz"], shifted["mhz"], delta)
 
 
-def tdc_timing(corner):
-    """TDC step and the settling of its outputs, from the TDC bench's calibration run."""
-    folder = Path(corner.folder) / "tdc_step"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "kit.spice").write_text(f".include {corner.header}\n.include {corner.netlist}\n")
-    calibration = tdc.calibrate(folder, corner.vdd, short=True)
-    _, settles, _ = tdc.check_windows(calibration["data"], calibration["plan"], calibration["step"], corner.vdd)
-    if not settles:
-        raise SimulationError("TDC calibration: no window to read the settling from")
-    return calibration["step"], max(settles)
-
-
 def fit_corner(corner):
     kit = corner.kit()
     table = sweep_dco(corner, kit)
@@ -82,7 +70,7 @@ def fit_corner(corner):
     code = dco.code_for(table[(stages, rings)], TARGET_MHZ)
     drift_pct = drift(corner, kit, table, stages, rings, code)
 
-    step, settle = tdc_timing(corner)
+    step = setting.tdc_step(corner)
 
     f0, kd, _ = lines[(stages, rings)]
     try:
@@ -97,7 +85,7 @@ def fit_corner(corner):
         "ref_mhz": REF_MHZ, "ratio": FIT_RATIO, "target_mhz": TARGET_MHZ,
         "operating_stages": stages, "operating_rings": rings,
         "step_ps": step / PS, "div_delay_ps": timing["div_delay"] / PS, "start_delay_ps": timing["first_dco"] / PS,
-        "retime_delay_ps": timing["retime_delay"] / PS, "tdc_settle_ps": settle / PS,
+        "retime_delay_ps": timing["retime_delay"] / PS, "tdc_settle_ps": loop.TDC_SETTLE / PS,
         "update_delay_ps": loop.UPDATE_DELAY / PS, "drift_pct_per_c": drift_pct,
         "dco": {key: (value[0], value[1]) for key, value in lines.items()},
     }
