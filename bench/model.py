@@ -217,8 +217,12 @@ def noise_figures(corner):
         raise BenchError(f"no noise budget to run ({error})") from None
     workdir = Path(corner.folder) / "noise"
     workdir.mkdir(exist_ok=True)
-    figures = budget(corner.header, corner.netlist, workdir, corner)
-    show({name: figures[name] for name in ("jitter_ps", "osc_noise_delta_db")})
+    figures = budget(corner.header, corner.netlist, workdir, corner.name)
+    try:
+        wanted = {name: float(figures[name]) for name in ("jitter_ps", "osc_noise_delta_db")}
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"the noise budget returned no usable {error}") from None
+    show(wanted)
 
 
 def main():

@@ -1,5 +1,9 @@
+import contextlib
+import io
 import math
+import sys
 import tempfile
+import types
 import unittest
 from pathlib import Path
 
@@ -258,6 +262,39 @@ class ClosedLoop(unittest.TestCase):
         regs["codes"] = (2 << 12) | (7 << 8)
         with self.assertRaises(model.BenchError):
             model.loop_figures(params, regs, 12)
+
+
+class Noise(unittest.TestCase):
+    def run_budget(self, module):
+        saved = sys.modules.get("noise.budget")
+        sys.modules["noise.budget"] = module
+        printed = io.StringIO()
+        try:
+            with tempfile.TemporaryDirectory() as folder, contextlib.redirect_stdout(printed):
+                corner = types.SimpleNamespace(folder=folder, header="h.spice", netlist="n.spice", name="typ")
+                model.noise_figures(corner)
+        finally:
+            if saved is None:
+                del sys.modules["noise.budget"]
+            else:
+                sys.modules["noise.budget"] = saved
+        return printed.getvalue()
+
+    def test_figures_are_printed(self):
+        def budget(header, netlist, workdir, corner):
+            self.assertEqual(corner, "typ")
+            return {"jitter_ps": 7.25, "osc_noise_delta_db": -1.5, "dither_ps": 6.1}
+        text = self.run_budget(types.SimpleNamespace(noise_figures=budget))
+        self.assertIn("jitter_ps = 7.25", text)
+        self.assertIn("osc_noise_delta_db = -1.5", text)
+
+    def test_missing_budget_or_figure_fails(self):
+        with self.assertRaises(model.BenchError):
+            self.run_budget(None)
+        for figures in ({"jitter_ps": 7.25}, {"jitter_ps": "x", "osc_noise_delta_db": 0.0}, None):
+            module = types.SimpleNamespace(noise_figures=lambda *args, answer=figures: answer)
+            with self.subTest(figures), self.assertRaises(model.BenchError):
+                self.run_budget(module)
 
 
 if __name__ == "__main__":
