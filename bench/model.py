@@ -28,7 +28,7 @@ WAKE_US = 31.0
 RELOCK_RUN_US = 40.0
 DRIFT_STEP_C = (20.0, -20.0)
 # icarus runs are bounded by the harness's own +run_us; this only catches a hung simulator
-HARNESS_TIMEOUT_S = 900
+HARNESS_TIMEOUT_S = 300
 
 NOISE_CORNERS = ("typ",)
 
@@ -115,7 +115,8 @@ def run_harness(params_path, ratio, run_us, extra=None):
     except subprocess.TimeoutExpired:
         raise BenchError(f"harness at ratio {ratio} timed out") from None
     if done.returncode != 0:
-        raise BenchError(f"harness at ratio {ratio} exited with {done.returncode}: {done.stderr.strip()[-500:]}")
+        output = (done.stdout + done.stderr).strip()
+        raise BenchError(f"harness at ratio {ratio} exited with {done.returncode}: {output[-500:]}")
     try:
         return fit.parse_harness(done.stdout)
     except fit.HarnessError as error:

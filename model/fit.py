@@ -177,7 +177,8 @@ def parse_harness(text):
     """
     cycles, events, regs = [], [], None
     for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
+        # %d without a width pads with spaces in Icarus
+        line = " ".join(line.split())
         if not line or SIMULATOR.match(line):
             continue
         match = CYCLE.match(line)

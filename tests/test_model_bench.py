@@ -81,6 +81,12 @@ class Harness(unittest.TestCase):
         self.assertEqual(regs["track_ki"], 958)
         self.assertAlmostEqual(model.locked_run(cycles, events, regs, 100.0, 3100.0), 0.4)
 
+    def test_padded_numbers(self):
+        text = (CASES / "harness_cold.txt").read_text().replace("cycle 1 t_ns", "cycle          1 t_ns   ")
+        cycles, _, _ = fit.parse_harness(text)
+        self.assertEqual(cycles[0]["k"], 1)
+        self.assertEqual(cycles[0]["t_ns"], 120.0)
+
     def test_unlocked_status_gives_no_figure(self):
         cycles, events, regs = fit.parse_harness((CASES / "harness_cold.txt").read_text())
         self.assertIsNone(model.locked_run(cycles, events, dict(regs, status=0), 100.0, 3100.0))
