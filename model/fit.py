@@ -220,25 +220,25 @@ def event_time(events, name, after=-math.inf):
 
 
 def settle_time(cycles, start_ns, end_ns, threshold_ps=LOCK_PS, hold_us=HOLD_US):
-    """Time in us from start_ns to the first cycle after which |e| stays within the threshold for hold_us.
+    """Time in us from start_ns to the first cycle after which |e| stays within the threshold up to end_ns.
 
-    Only cycles after start_ns count. The hold must end by end_ns with cycles all the way, or the
-    run is undecided and the result is None.
+    Only cycles after start_ns and up to end_ns count, and at least hold_us of them must follow
+    the settling cycle, or the run is undecided and the result is None. The hold runs to end_ns
+    rather than for hold_us alone, because the loop can sit inside the threshold for longer than
+    that in the middle of its calibration and leave it again.
     """
     hold_ns = hold_us * 1e3
     times = np.array([cycle["t_ns"] for cycle in cycles], dtype=float)
     errors = np.array([cycle["e_ps"] for cycle in cycles], dtype=float)
-    inside = times > start_ns
+    inside = (times > start_ns) & (times <= end_ns)
     times, errors = times[inside], errors[inside]
-    good = np.abs(errors) <= threshold_ps
-    for index in np.flatnonzero(good):
-        first = times[index]
-        if first + hold_ns > end_ns or times[-1] < first + hold_ns:
-            return None
-        span = (times >= first) & (times <= first + hold_ns)
-        if np.all(good[span]):
-            return (first - start_ns) / 1e3
-    return None
+    outside = np.flatnonzero(np.abs(errors) > threshold_ps)
+    if times.size == 0 or (outside.size and outside[-1] == times.size - 1):
+        return None
+    first = times[outside[-1] + 1] if outside.size else times[0]
+    if times[-1] < first + hold_ns:
+        return None
+    return (first - start_ns) / 1e3
 
 
 def worst(results):

@@ -53,6 +53,15 @@ class SettleTime(unittest.TestCase):
         for errors in (first, second):
             self.assertAlmostEqual(fit.settle_time(trace(errors), 100.0, 4000.0), 0.44)
 
+    def test_quiet_spell_inside_calibration_is_not_lock(self):
+        errors = [900.0] * 10 + [40.0] * 120 + [-180.0] + [40.0] * 120
+        # the cycle after the excursion is number 132
+        self.assertAlmostEqual(fit.settle_time(trace(errors), 100.0, 6000.0), 2.64)
+
+    def test_end_time_cuts_the_trace(self):
+        errors = [900.0] * 10 + [40.0] * 120 + [-180.0] + [40.0] * 120
+        self.assertAlmostEqual(fit.settle_time(trace(errors), 100.0, 2600.0), 0.22)
+
     def test_threshold_is_inclusive(self):
         errors = [150.0] * 120
         self.assertAlmostEqual(fit.settle_time(trace(errors), 100.0, 3000.0), 0.02)
