@@ -1,5 +1,6 @@
 """Block fits at one corner, the model's parameter file, and the model harness's cold start, relock and loop figures."""
 
+import math
 import subprocess
 import sys
 import time
@@ -22,10 +23,13 @@ FIT_RATIO = 12
 RATIOS = (8, 9, 10, 11, 12)
 
 HARNESS = ROOT / "build/model/pll_tb.vvp"
-COLD_RUN_US = 40.0
+COLD_RUN_US = 50.0
+# standby comes at the latest of STANDBY_US and the cold start's own lock plus STANDBY_AFTER_US, so that
+# a slow cold start still gets its relock measured
 STANDBY_US = 30.0
-WAKE_US = 31.0
-RELOCK_RUN_US = 40.0
+STANDBY_AFTER_US = 3.0
+SLEEP_US = 1.0
+RELOCK_US = 9.0
 DRIFT_STEP_C = (20.0, -20.0)
 # icarus runs are bounded by the harness's own +run_us; this only catches a hung simulator
 HARNESS_TIMEOUT_S = 300
@@ -137,16 +141,23 @@ def locked_run(cycles, events, regs, start_ns, end_ns):
 
 
 def cold_start(params_path, ratio):
+    """Settling time in us or None, the final registers and the enable time in ns."""
     cycles, events, regs = run_harness(params_path, ratio, COLD_RUN_US)
     enable = fit.event_time(events, "enable")
     if enable is None:
         raise BenchError(f"ratio {ratio}: no enable event")
-    return locked_run(cycles, events, regs, enable, COLD_RUN_US * 1e3), regs
+    return locked_run(cycles, events, regs, enable, COLD_RUN_US * 1e3), regs, enable
 
 
-def relock(params_path, ratio, step_c):
-    extra = {"standby_us": STANDBY_US, "wake_us": WAKE_US, "temp_step_c": step_c}
-    cycles, events, regs = run_harness(params_path, ratio, RELOCK_RUN_US, extra)
+def standby_time(enable_ns, cold_us):
+    return max(STANDBY_US, math.ceil(enable_ns / 1e3 + cold_us + STANDBY_AFTER_US))
+
+
+def relock(params_path, ratio, step_c, standby_us):
+    wake_us = standby_us + SLEEP_US
+    run_us = wake_us + RELOCK_US
+    extra = {"standby_us": standby_us, "wake_us": wake_us, "temp_step_c": step_c}
+    cycles, events, regs = run_harness(params_path, ratio, run_us, extra)
     enable = fit.event_time(events, "enable")
     wake = fit.event_time(events, "wake")
     standby = fit.event_time(events, "standby")
@@ -155,7 +166,7 @@ def relock(params_path, ratio, step_c):
     if fit.settle_time(cycles, enable, standby) is None:
         print(f"# ratio {ratio}, {step_c:+g} C: not locked before standby", file=sys.stderr)
         return None
-    return locked_run(cycles, events, regs, wake, RELOCK_RUN_US * 1e3)
+    return locked_run(cycles, events, regs, wake, run_us * 1e3)
 
 
 def loop_figures(params, regs, ratio):
@@ -178,7 +189,7 @@ def model_figures(params, params_path):
     cold, relocks = {}, {}
     for ratio in RATIOS:
         try:
-            cold[ratio], regs = cold_start(params_path, ratio)
+            cold[ratio], regs, enable = cold_start(params_path, ratio)
         except BenchError as error:
             failures.append(str(error))
             continue
@@ -193,7 +204,7 @@ def model_figures(params, params_path):
             failures.append(f"ratio {ratio}: {error}")
         for step_c in DRIFT_STEP_C:
             try:
-                relocks[(ratio, step_c)] = relock(params_path, ratio, step_c)
+                relocks[(ratio, step_c)] = relock(params_path, ratio, step_c, standby_time(enable, cold[ratio]))
             except BenchError as error:
                 failures.append(str(error))
                 continue
