@@ -82,7 +82,6 @@ def fit_corner(corner):
     except run_loop.ModelError as error:
         raise SimulationError(f"{stages} stages, {rings} rings: {error}") from None
     point = {"stages": stages, "rings": rings, "f0": f0 * 1e6, "kd": kd * 1e6, "word": word}
-    corner.kit()
     timing = setting.restart(corner, point)
 
     params = {
