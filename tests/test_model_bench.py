@@ -107,6 +107,7 @@ class Harness(unittest.TestCase):
         broken = {
             "garbled cycle": text.replace("cycle 30 t_ns 700.000 e_ps", "cycle 30 t_ns 700.000 e_ps x"),
             "unknown line": text + "something else\n",
+            "assertion": text + "assertion phase error unknown at t_ns 812.000\n",
             "unknown event": text.replace("event lock", "event locked"),
             "no regs": "\n".join(line for line in text.splitlines() if not line.startswith("regs")),
             "no end": text.replace("event end", "event lock"),
