@@ -240,7 +240,7 @@ def main():
     begin = time.monotonic()
     corner = Corner()
     params, lines = fit_corner(corner)
-    params_path = Path(corner.folder) / f"{corner.name or 'corner'}.params"
+    params_path = (Path(corner.folder) / f"{corner.name or 'corner'}.params").resolve()
     params_path.write_text(fit.format_params(
         params, f"fitted by bench/model.py at the {corner.name} corner ({corner.vdd:g} V, {corner.temp:g} C)"))
     fit.read_params(params_path)
