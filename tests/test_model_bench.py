@@ -268,9 +268,11 @@ class ClosedLoop(unittest.TestCase):
         words = loop_design.gain_words(0.2 / 0.8, 0.00238 / 0.8)
         regs = {"codes": (2 << 12) | (5 << 8) | 131, "track_kp": words["kp"], "track_ki": words["ki"],
                 "gain": 3277}
-        five = model.loop_figures(params, regs, 12)
+        with contextlib.redirect_stdout(io.StringIO()):
+            five = model.loop_figures(params, regs, 12)
         regs["codes"] = (3 << 12) | (5 << 8) | 131
-        seven = model.loop_figures(params, regs, 12)
+        with contextlib.redirect_stdout(io.StringIO()):
+            seven = model.loop_figures(params, regs, 12)
         self.assertNotAlmostEqual(five[0], seven[0], places=2)
         regs["codes"] = (0 << 12) | (5 << 8)
         with self.assertRaises(model.BenchError):
@@ -311,6 +313,39 @@ class Noise(unittest.TestCase):
             module = types.SimpleNamespace(noise_figures=lambda *args, answer=figures: answer)
             with self.subTest(figures), self.assertRaises(model.BenchError):
                 self.run_budget(module)
+
+
+class FitCorner(unittest.TestCase):
+    def test_blocks_reach_the_parameter_file_in_their_units(self):
+        lines = known_lines()
+        temps = []
+
+        def simulate(corner, kit, table, stages, rings, codes, name, temp=None):
+            temps.append(temp)
+            f0, kd = lines[(stages, rings)]
+            scale = 1 - 0.0012 * 20 if temp is not None else 1.0
+            return [{"code": code, "mhz": (f0 + kd * code) * scale} for code in codes]
+
+        timing = {"div_delay": 293e-12, "first_dco": 705e-12, "retime_delay": 433e-12, "latency": 1e-9}
+        saved = (model.dco.simulate, model.setting.tdc_step, model.setting.restart)
+        model.dco.simulate = simulate
+        model.setting.tdc_step = lambda corner: 31.3e-12
+        model.setting.restart = lambda corner, point: dict(timing, point=point)
+        try:
+            with tempfile.TemporaryDirectory() as folder, contextlib.redirect_stdout(io.StringIO()):
+                corner = types.SimpleNamespace(folder=Path(folder), name="typ", temp=25.0, vdd=1.2,
+                                               kit=lambda: Path(folder) / "kit.spice")
+                params, fitted = model.fit_corner(corner)
+        finally:
+            model.dco.simulate, model.setting.tdc_step, model.setting.restart = saved
+        self.assertEqual(temps[-1], 45.0)
+        self.assertAlmostEqual(params["drift_pct_per_c"], -0.12, places=9)
+        self.assertAlmostEqual(params["step_ps"], 31.3)
+        self.assertAlmostEqual(params["div_delay_ps"], 293.0)
+        self.assertAlmostEqual(params["start_delay_ps"], 705.0)
+        self.assertAlmostEqual(params["retime_delay_ps"], 433.0)
+        self.assertAlmostEqual(params["dco"][(5, 5)][1], lines[(5, 5)][1])
+        self.assertEqual(len(params["dco"]), 18)
 
 
 if __name__ == "__main__":
