@@ -93,7 +93,7 @@ def fit_corner(corner):
         "dco": {key: (value[0], value[1]) for key, value in lines.items()},
     }
     fit.check_params(params)
-    return params, lines
+    return params, lines, point
 
 
 def show_fit(params, lines):
@@ -221,25 +221,30 @@ def model_figures(params, params_path):
     return failures
 
 
-def noise_figures(corner):
+def noise_figures(corner, params, point):
+    """Jitter and the oscillator-noise check, with this bench's TDC step, update fraction and 600 MHz setting."""
     try:
         from noise.budget import noise_figures as budget
     except ImportError as error:
         raise BenchError(f"no noise budget to run ({error})") from None
     workdir = Path(corner.folder) / "noise"
     workdir.mkdir(exist_ok=True)
-    figures = budget(corner.header, corner.netlist, workdir, corner.name)
+    figures = budget(corner.header, corner.netlist, workdir, corner, step=params["step_ps"] * PS,
+                     alpha=fit.update_fraction(params, FIT_RATIO), point=point)
     try:
         wanted = {name: float(figures[name]) for name in ("jitter_ps", "osc_noise_delta_db")}
     except (KeyError, TypeError, ValueError) as error:
         raise BenchError(f"the noise budget returned no usable {error}") from None
+    for name in sorted(set(figures) - set(wanted)):
+        if isinstance(figures[name], (int, float)):
+            print(f"# noise {name} {figures[name]:.6g}")
     show(wanted)
 
 
 def main():
     begin = time.monotonic()
     corner = Corner()
-    params, lines = fit_corner(corner)
+    params, lines, point = fit_corner(corner)
     params_path = (Path(corner.folder) / f"{corner.name or 'corner'}.params").resolve()
     params_path.write_text(fit.format_params(
         params, f"fitted by bench/model.py at the {corner.name} corner ({corner.vdd:g} V, {corner.temp:g} C)"))
@@ -250,8 +255,8 @@ def main():
     failures = model_figures(params, params_path)
     if corner.name in NOISE_CORNERS:
         try:
-            noise_figures(corner)
-        except (BenchError, SimulationError) as error:
+            noise_figures(corner, params, point)
+        except (BenchError, SimulationError, ValueError) as error:
             failures.append(str(error))
     print(f"# bench took {time.monotonic() - begin:.0f} s")
     for failure in failures:

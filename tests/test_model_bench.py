@@ -290,7 +290,9 @@ class Noise(unittest.TestCase):
         try:
             with tempfile.TemporaryDirectory() as folder, contextlib.redirect_stdout(printed):
                 corner = types.SimpleNamespace(folder=folder, header="h.spice", netlist="n.spice", name="typ")
-                model.noise_figures(corner)
+                params = params_of(fit.fit_lines(table_of(known_lines())))
+                point = {"stages": 5, "rings": 5, "word": 2192, "f0": 497e6, "kd": 0.726e6}
+                model.noise_figures(corner, params, point)
         finally:
             if saved is None:
                 del sys.modules["noise.budget"]
@@ -299,18 +301,22 @@ class Noise(unittest.TestCase):
         return printed.getvalue()
 
     def test_figures_are_printed(self):
-        def budget(header, netlist, workdir, corner):
-            self.assertEqual(corner, "typ")
+        def budget(header, netlist, workdir, corner, step, alpha, point):
+            self.assertEqual(corner.name, "typ")
+            self.assertAlmostEqual(step, 31.3e-12)
+            self.assertAlmostEqual(alpha, (1 / 600e6 + 425e-12) * 50e6)
+            self.assertEqual(point["word"], 2192)
             return {"jitter_ps": 7.25, "osc_noise_delta_db": -1.5, "dither_ps": 6.1}
         text = self.run_budget(types.SimpleNamespace(noise_figures=budget))
         self.assertIn("jitter_ps = 7.25", text)
+        self.assertIn("# noise dither_ps 6.1", text)
         self.assertIn("osc_noise_delta_db = -1.5", text)
 
     def test_missing_budget_or_figure_fails(self):
         with self.assertRaises(model.BenchError):
             self.run_budget(None)
         for figures in ({"jitter_ps": 7.25}, {"jitter_ps": "x", "osc_noise_delta_db": 0.0}, None):
-            module = types.SimpleNamespace(noise_figures=lambda *args, answer=figures: answer)
+            module = types.SimpleNamespace(noise_figures=lambda *args, answer=figures, **keywords: answer)
             with self.subTest(figures), self.assertRaises(model.BenchError):
                 self.run_budget(module)
 
@@ -335,7 +341,7 @@ class FitCorner(unittest.TestCase):
             with tempfile.TemporaryDirectory() as folder, contextlib.redirect_stdout(io.StringIO()):
                 corner = types.SimpleNamespace(folder=Path(folder), name="typ", temp=25.0, vdd=1.2,
                                                kit=lambda: Path(folder) / "kit.spice")
-                params, fitted = model.fit_corner(corner)
+                params, fitted, point = model.fit_corner(corner)
         finally:
             model.dco.simulate, model.setting.tdc_step, model.setting.restart = saved
         self.assertEqual(temps[-1], 45.0)
@@ -346,6 +352,9 @@ class FitCorner(unittest.TestCase):
         self.assertAlmostEqual(params["retime_delay_ps"], 433.0)
         self.assertAlmostEqual(params["dco"][(5, 5)][1], lines[(5, 5)][1])
         self.assertEqual(len(params["dco"]), 18)
+        f0, kd = lines[(point["stages"], point["rings"])]
+        self.assertEqual(point["word"], round((600 - f0) / kd * 16))
+        self.assertAlmostEqual(point["f0"], f0 * 1e6, delta=1.0)
 
 
 if __name__ == "__main__":
