@@ -631,7 +631,9 @@ def noise_figures(header, netlist, workdir, corner, step=None, alpha=None, point
     write_spectra(setup.folder / SPECTRA, freq, inputs, check["estimate"][:-1])
     write_isf(setup.folder / ISF_TABLE, check)
     return {
-        "jitter_ps": parts["total"] * 1e12,
+        # the ring equation reads 16 dB under .noise and the ISF, so the larger oscillator estimate sets the figure
+        "jitter_ps": max(parts["total"], parts_isf) * 1e12,
+        "jitter_ring_ps": parts["total"] * 1e12,
         "osc_noise_delta_db": delta,
         "dither_ps": parts["dither"] * 1e12,
         "dco_quantization_ps": parts["dco_quantization"] * 1e12,

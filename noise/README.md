@@ -43,7 +43,8 @@ The white level of a node is its noise current density at f0, and its flicker pa
 
 | Figure | Meaning |
 |---|---|
-| jitter_ps | total, 10 kHz to 25 MHz, with the ring equation as oscillator |
+| jitter_ps | total, 10 kHz to 25 MHz, with the larger of the two oscillator estimates |
+| jitter_ring_ps | total with the ring equation as oscillator |
 | osc_noise_delta_db | ring equation less the .noise and ISF estimate, L at 1 MHz |
 | dither_ps, dco_quantization_ps, tdc_ps, oscillator_ps | each contributor at the output |
 | oscillator_isf_ps, jitter_isf_ps | oscillator and total with the .noise and ISF estimate in place of the ring equation |
