@@ -1,59 +1,125 @@
 Calibration and sequencing
 ==========================
 
-The band search, the gain trim, lock detection, re-centring and the standby
-sequencer are not built yet. This page holds the rules that they must follow
-when they are. Each rule answers a failing case of the design review (cases
-R9 to R13 of its table), and each case stays on the pending list until a model
-or logic bench run covers it.
+The logic (rtl/pll_logic.sv) has two clock domains. The clk_ref domain
+(rtl/pll_sequencer.sv, rtl/pll_registers.sv) runs from the reference and never
+stops. It holds the register block and the sequencer, which drives sleep,
+hold and the divider ratio. The clk_dig domain (rtl/pll_calibration.sv around
+rtl/loop_core.sv) runs the loop, the band-search edge counter, the gain trim,
+ring-step learning, ring moves and lock detection. clk_dig stops while hold is
+high, so the sequencer never waits for a clk_dig edge then. Control crosses
+through two-flop synchronisers, and the read-only registers are copies taken
+from clk_dig every 16 of its cycles.
 
-Band search
------------
+Cold start
+----------
 
-The search counts clk_dig edges over 64 reference cycles. It tries seven,
-then five, then three stages at six rings, keeps the first stage count that
-reaches the target, and binary-searches the ring count for the setting whose
-mid-code frequency lies nearest the target. It records the fine LSBs per ring
-from its counts.
+Enable releases the header and waits 0.5 us for vdco. The band search starts
+from seven stages and counts clk_dig edges over 64 reference cycles against a
+target of 64 (ratio times 64 DCO edges). It tries seven, then five, then three
+stages at six rings, keeps the first stage count that reaches the target, and
+then binary-searches the ring count for the setting whose mid-code count lies
+nearest the target. The fine word is then preset by interpolation between the
+two ring counts' counts, with a guessed ring step of 116 LSB.
 
-Every band search ends with a restart through hold: the ring, the divider and
-the PFD are held and released together on a reference edge, as on wake, before
-the loop is closed. Without it the divider runs freely during the search and
-the loop closes with up to a reference period of phase error. At the fast
-corner that error asks the proportional path for more than the whole fine
-range, the word clips at 255 and a correct ring count is abandoned (R11).
-
-When a required ring count would fall below one or rise above six, the full
-search is run again, including the stage count, and is followed by the gain
-trim (R12). A ring count outside the six rings is never clamped.
-
-Re-centring
------------
-
-Re-centring acts only before lock is declared. A ring is moved only when the
-fine word lies further from 128 than half the recorded LSBs per ring plus 10
-codes of hysteresis. With about 170 LSBs per ring the word then stays between
-33 and 223, and a moved ring lands it near the centre instead of on the far
-side of a narrower window (R9).
-
-Once lock is declared the ring count is left alone until the fine word reaches
-0 or 255. Lock is then deasserted, the band search runs from the present codes
-one ring towards that end, and lock is asserted again only after reacquisition.
-A ring change in lock is not allowed because the recorded LSBs per ring are
-only as good as the 64-cycle count, which resolves 1.6% of the frequency, about
-16 LSB at 600 MHz. One count of error moves the phase about 310 ps in the first
-reference cycle, twice the lock limit (R10).
+Every search ends with a restart. Hold rises, and the next reference edge
+releases the ring, the divider and the PFD together, so the loop closes from
+a known phase. The first TDC sample after every release is dropped. The loop
+settles in the acquisition gear, whose gains are sized for a plant gain of
+4.4 (Kp·G = 0.45 there), with an integral damped at G = 1.
 
 Gain trim
 ---------
 
-The trim parks the phase at the end of the fine range that the step moves
-away from, steps the fine word, reads the TDC code over a fixed count of
-reference cycles, repeats downwards from the other end, and averages the two
-ramps. The step of each pass is scaled from the last reading so that a ramp
-crosses 10 to 14 steps. The scaling is repeated for up to four passes, and
-calibration fails only if the ramp of the fourth pass is outside the window.
-Two passes are not enough, because a first pass sized for G = 2.4 crosses only
-1.5 steps at G = 0.3, and the quantised reading then scales the second pass
-to 9 or 18 steps (R13). The logic bench must try G from 0.3 to 2.4, each at
-several starting phases.
+Each pass starts from a settled loop, opens it, freezes the word averaged
+over 64 cycles, and parks the phase between 4.5 and 6.5 steps on the side
+that the step moves away from. It reads the drift over 16 reference cycles
+with no step, ramps the word up and reads the fall of the TDC code, then does
+the same downwards from the other side, and averages the two ramps less the
+drift. The first step is 3/16 LSB. A pass in which a ramp reached an end is
+repeated with three quarters of its step (three repeats at most, which do
+not count as passes). Each later pass scales the step so that a ramp crosses
+about 11 steps, and the trim stops at the first pass whose ramps cross 10 to
+14 steps. A fourth pass outside that window, or a step beyond 5 LSB, is a
+calibration failure, which raises cal_fail and keeps lock low. Both gain sets
+are then scaled from the measured G, the tracking set to Kp·G = 0.200 and
+KI·G = 0.00238, the acquisition set to Kp·G = 0.3 and KI·G = 0.0282.
+
+Ring-step learning and ring moves
+---------------------------------
+
+After the trim the logic moves to the neighbouring ring count on the side
+where the code stays inside 0 to 255, lets the acquisition gear settle, and
+takes the ring step S as the difference of the two settled integrators. It
+keeps the ring count whose word lies nearer 128. Where the neighbour cannot
+reach the target the guessed step is kept and the first ring move in lock
+measures it.
+
+In lock, a word further than H = S/2 + 16 LSB from 128 moves one ring
+towards the centre and shifts the integrator by S in the same cycle. S is
+refined from the settled integrator after each move, and lock stays
+declared. The 16 LSB of hysteresis keep a word between two ring counts from
+moving back and forth.
+
+Lock, loss of lock and reruns
+-----------------------------
+
+Lock is declared when |e| is at most 3 steps for 32 consecutive cycles. It is
+lost when the coarse count is non-zero for 4 consecutive cycles or the word
+sits at 0 or 255 for 4 cycles. A word at either end reruns the band search
+from the present codes one ring towards that end, keeping the trim. Where
+that ring count would pass six or one, the whole search reruns with the
+stage count, followed by the trim. A ratio write in lock holds the divider,
+loads the ratio on a reference edge and reruns the whole search and the
+trim.
+
+Standby and wake
+----------------
+
+Standby is taken once the loop is locked (or calibration has ended). It
+freezes the PI state and the codes, raises hold and then sleep. Hold stops
+the ring, holds the divider and keeps the PFD in reset. Wake lowers sleep,
+waits 0.5 us for vdco, restores the codes and lowers hold. The next reference
+edge releases everything, the first sample is dropped, and the loop resumes
+in the acquisition gear until lock, then in the tracking gear.
+
+Sequencer states
+----------------
+
+The state is readable in status bits 7 to 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - State
+     - Code
+     - State
+   * - 0
+     - off
+     - 7
+     - standby
+   * - 1
+     - power (vdco wait)
+     - 8
+     - sleep
+   * - 2
+     - search
+     - 9
+     - wake
+   * - 3
+     - restart
+     - 10
+     - resume
+   * - 4
+     - calibrate
+     - 11
+     - ratio change
+   * - 5
+     - locked
+     - 12
+     - fail
+   * - 6
+     - rerun
+     - 13
+     - interpolate

@@ -137,7 +137,7 @@ Every figure below comes from the model: build/model/pll_tb.vvp run with the lis
 | calibration that cannot succeed, G = 0.02 | +params=tests/cases/pll_gain_0p02.params | cal_fail at 35.2 us after the fourth pass read 1.5 steps with the largest step |
 | reset during the trim | pll_wide.params +reset_us=12 +run_us=45 | cold start again, 19.0 us from the second enable |
 
-Runs from a starting phase of 7 ns (typical guesses, G = 3) and 14 ns (G = 0.30) gave the same times and readings as phase 0. No run printed an assertion.
+Runs from a starting phase of 7 ns (typical guesses, G = 3) and 14 ns (G = 0.30) gave the same times and readings as phase 0. No run printed an assertion. These runs were made before the TDC model stopped counting the DCO edge that made the divided edge, as the repaired TDC counter does. With that change the logic bench's cold start at G = 1.5 ends in a calibration failure in the trim.
 
 ## Limits
 
