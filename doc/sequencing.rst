@@ -76,7 +76,8 @@ trim.
 Standby and wake
 ----------------
 
-Standby is taken once the loop is locked (or calibration has ended). It
+A standby request is taken in the locked and resume states and waits in any
+other. It
 freezes the PI state and the codes, raises hold and then sleep. Hold stops
 the ring, holds the divider and keeps the PFD in reset. Wake lowers sleep,
 waits 0.5 us for vdco, restores the codes and lowers hold. The next reference
