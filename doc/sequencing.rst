@@ -77,12 +77,11 @@ Standby and wake
 ----------------
 
 A standby request is taken in the locked and resume states and waits in any
-other. It
-freezes the PI state and the codes, raises hold and then sleep. Hold stops
-the ring, holds the divider and keeps the PFD in reset. Wake lowers sleep,
-waits 0.5 us for vdco, restores the codes and lowers hold. The next reference
-edge releases everything, the first sample is dropped, and the loop resumes
-in the acquisition gear until lock, then in the tracking gear.
+other. It freezes the PI state and the codes, raises hold and then sleep. Hold
+stops the ring, holds the divider and keeps the PFD in reset. Wake lowers
+sleep, waits 0.5 us for vdco, restores the codes and lowers hold. The next
+reference edge releases everything, the first sample is dropped, and the loop
+resumes in the acquisition gear until lock, then in the tracking gear.
 
 Sequencer states
 ----------------
