@@ -25,45 +25,80 @@ wake the ring, divider and PFD restart together on a reference edge.
 
 ## Results
 
-Nothing is signed off yet. The figures below come from one CI run of
-`.ci/run` on a clean clone (signoff run of signoff/pll.toml, SIGNOFF OPEN),
-on the schematics: transistors with estimated wire loads and no layout. Every
-row that is not met stands in signoff/pending with its reason, and CI prints
-that list.
+Nothing is signed off yet. Every row that is not met stands in
+signoff/pending with its reason, and CI prints that list. The figures below
+name the run that made them. Schematic means transistors with estimated wire
+loads and no layout, and model means the real-number SystemVerilog model
+fitted to schematic block benches.
 
-| Figure | Limit | Value | Corner | Bench | Source |
+| Figure | Limit | Value | Corner | Run | Source |
 |---|---|---|---|---|---|
-| lock error over the hold window | 150 ps or less | 49.0 ps | typical | loop | schematic |
-| TIE peak to peak in lock | 200 ps or less | 54.1 ps | typical | loop | schematic, TDC not drawn |
-| reference spur | -32 dBc or lower | -57.5 dBc | typical | loop | schematic, TDC not drawn |
-| supply power at 600 MHz | 22 mW or less | 2.21 mW | typical | loop | schematic, logic not included |
-| model against transistors | 20% or less | 24.5% | typical | loop | model and schematic |
-| covered band | 400 to 600 MHz | 59.3 to 767, 85.0 to 1085, 115 to 1499 MHz | slow, typical, fast | dco | schematic |
-| overlap of adjacent ring counts | 10% or more | 81.2, 70.4, 76.6% | slow, typical, fast | dco | schematic |
-| fine span over the largest coarse step | 110% or more | 129.9, 142.9, 176.4% | slow, typical, fast | dco | schematic |
-| first pairing and sign after hold is released | no error | no error, both signs | typical | holdrelease | schematic |
-| TDC outputs settled after stop | 1 ns or less | 1.07 ns | typical | tdc | schematic |
-| TDC codes | no error | 1 wrong | typical | tdc | schematic |
-| TDC tap spread under mismatch, 20 samples | reported | 2.3 to 13.2% | typical | tdc | schematic |
-| bandwidth, peaking, cold start, relock, jitter | | not built | | | |
+| covered band | 400 to 600 MHz | 88.1 to 1179, 61.6 to 838.8, 118.6 to 1618 MHz | typical, slow, fast | dco bench, signoff sim | schematic |
+| overlap of adjacent ring counts | 10% or more | 136.3, 137.8, 139.3% | typical, slow, fast | dco bench, signoff sim | schematic |
+| fine span over the largest coarse step | 110% or more | 213.7, 128.0, 231.5% | typical, slow, fast | dco bench, signoff sim | schematic |
+| fine range over own ring step | 2.2 or more | 2.42, 2.41, 2.37 | typical, slow, fast | dco bench, signoff sim | schematic |
+| TDC outputs settled after stop | 1 ns or less | 0.640, 0.887, 0.412 ns | typical, slow, fast | tdc bench, signoff sim | schematic |
+| TDC codes, both signs to a reference period | no error | none wrong of 20 | typical, slow, fast | tdc bench, signoff sim | schematic |
+| TDC step | reported | 31.4, 45.0, 23.0 ps | typical, slow, fast | tdc bench, signoff sim | schematic |
+| lock error over the hold window | 150 ps or less | 49.0 ps | typical | loop bench, CI run of the first cut | schematic |
+| lock error, settling run of the two-run form | 150 ps or less | 46.1, 56.7 ps | slow, fast | loop bench, re-read by hand | model DCO and divider, schematic refbuf, PFD, TDC, retime |
+| ten cycles started in lock | no miss | none | slow, fast | loop bench parts, driven by hand | schematic |
+| TIE peak to peak in lock | 200 ps or less | 54.1, 323, 120 ps | typical, slow, fast | CI run of the first cut; ten-cycle runs | schematic, TDC not drawn |
+| reference spur | -32 dBc or lower | -57.5, -32.5, -40.9 dBc | typical, slow, fast | CI run of the first cut; ten-cycle runs | schematic, TDC not drawn |
+| supply power at 600 MHz | 22 mW or less | 2.21 mW (fast 2.66 mW, reported) | typical | CI run of the first cut; ten-cycle run | schematic, logic not included |
+| model against transistors | 20% or less | 24.5, 16.0, 7.4% | typical, slow, fast | CI run of the first cut; settling runs | model and schematic |
+| bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.92 to 2.01, 1.88 to 2.10, 1.91 to 2.12 MHz | typical, slow, fast | model bench, signoff sim | model |
+| peaking after trim | 1.5 dB or less | 0.40, 0.41, 0.40 dB | typical, slow, fast | model bench, signoff sim | model |
+| cold start to 150 ps | 25 us or less | 20.4, 24.2, 22.7 us | typical, slow, fast | model bench, signoff sim | model |
+| relock after 20 C both ways | 5 us or less | 1.71, 1.37, 1.59 us | typical, slow, fast | model bench, signoff sim | model |
+| integrated jitter, 10 kHz to 25 MHz | 15 ps or less | 7.33 ps (6.59 ps with the ring equation) | typical | noise budget, signoff sim | model, an estimate from device noise |
+| ring equation less .noise and ISF at 1 MHz | reported | -16.1 dB | typical | noise budget, signoff sim | schematic |
+| logic bench failures | none | 6 of 36 cases (listed) | none | logic bench by hand | model |
+| unknown outputs after reset | none | none | none | logic bench, Icarus | logic |
+| first pairing and sign after hold is released | no error | no error, both signs | typical | CI run of the first cut | schematic |
+| TDC tap spread under mismatch, 20 samples | reported | 2.3 to 13.2% | typical | CI run of the first cut | schematic |
 
-The loop at the typical corner settled from a 297 ps first error in 5
-reference cycles with the 600 MHz setting at 5 stages and 5 rings (K_D of
-0.725 MHz an LSB, TDC step 31.3 ps, plant gain 0.77). Its deck took 65
-minutes on one thread (71,484 time points), and the whole bench with its
-fits about 80 minutes, so the slow and fast corners wait for the
-specification's two-run form. The DCO bench measured 600 MHz at fine code 137
-(typical), an LSB of 0.75 MHz, 1.81 mW and a drift at fixed codes of
--0.12 %/C. The whole CI job took 75 minutes on 8 cores.
+The loop figures at typical come from the CI run of the first cut, before
+the fine bank was widened and the TDC counter repaired. The model figures
+come from runs made before the widened fine bank and the repaired TDC
+counter reached the model, and the noise figures from a run of the budget on
+its own. The DCO now puts 600 MHz at 5 stages, 5 rings and code 97 at
+typical (3 stages, 4 rings at slow, 7 stages, 4 rings at fast) with an LSB of
+0.89 MHz (1.12 MHz at fast), 1.82 mW and a drift at fixed codes of
+-0.120 %/C. The slow and fast loop figures come from the two-run form: a
+settling run with the fitted real-number DCO and divider around the
+transistor refbuf, PFD, TDC and retime, and ten reference cycles of the
+whole transistor loop started in lock. Their bench stopped on the
+co-simulation's time-reversal messages after its decks had finished, and the
+figures were re-read from its files; the repaired bench has not run whole.
 
 ![lock transient at typical](doc/plots/lock_typ.png)
 
 ![DCO tuning curves](doc/plots/dco_tuning.png)
 
+![phase noise by source at typical](doc/plots/phase_noise.png)
+
+## Registers
+
+The register block runs on clk_ref. A write is taken on a rising reference
+edge. Registers 3 to 7 are copies taken from the clk_dig domain every 16 of
+its cycles. doc/sequencing.rst describes the sequences that they start.
+
+| Address | Name | Access | Bits |
+|---|---|---|---|
+| 0 | control | rw | [0] enable: a rising edge starts a cold start, 0 powers down with sleep and hold high. [1] standby: 1 enters standby, 0 wakes. Reset 0 |
+| 1 | ratio | rw | [3:0] N from 8 to 12, reset 12. Other values are refused and set status bit 3 until the next valid write. A change while enabled reruns the whole search and the trim |
+| 2 | status | ro | [0] lock, [1] cal_fail, [2] busy, [3] ratio refused, [7:4] sequencer state, [10:8] counted trim passes of the last trim |
+| 3 | codes | ro | [7:0] integer part of the fine word, [10:8] ring count, [13:12] stages (1 three, 2 five, 3 seven) |
+| 4 | ring_step | ro | ring step S in LSB, 12 integer and 4 fractional bits, 116 LSB until learned |
+| 5 | track_kp | ro | trimmed tracking kp word, 12 fractional bits, LSB per TDC step |
+| 6 | track_ki | ro | trimmed tracking ki word, 18 fractional bits |
+| 7 | gain | ro | plant gain G from the trim, 4 integer and 12 fractional bits |
+
 ## Running
 
 The project needs ngspice, xschem, Icarus Verilog, Verilator, Yosys, Python 3
-with numpy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off
+with numpy and scipy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off
 command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list.
 
