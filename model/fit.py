@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from bench import setting  # noqa: E402
 import loop_design  # noqa: E402
+import run_loop  # noqa: E402
 
 STAGES = (3, 5, 7)
 RINGS = (1, 2, 3, 4, 5, 6)
@@ -117,23 +118,10 @@ def format_params(params, first_line):
 
 def read_params(path):
     """A parameter file as format_params writes it; anything else raises FitError."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path}: no parameter file")
-    params = {"dco": {}}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
-            continue
-        try:
-            if fields[0] == "dco" and len(fields) == 5:
-                params["dco"][(int(fields[1]), int(fields[2]))] = (float(fields[3]), float(fields[4]))
-            elif fields[0] in SCALARS and len(fields) == 2:
-                params[fields[0]] = float(fields[1])
-            else:
-                raise ValueError
-        except ValueError:
-            raise FitError(f"{path}:{number}: cannot read '{line.strip()}'") from None
+    try:
+        params = run_loop.read_params(path)
+    except run_loop.ModelError as error:
+        raise FitError(str(error)) from None
     check_params(params)
     return params
 

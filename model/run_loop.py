@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 SCALARS = ("ref_mhz", "ratio", "target_mhz", "operating_stages", "operating_rings", "step_ps",
            "div_delay_ps", "start_delay_ps", "retime_delay_ps", "tdc_settle_ps", "update_delay_ps")
+OPTIONAL = ("drift_pct_per_c",)
 SOURCES = ("model/model_params.sv", "model/dco_model.sv", "model/divider_model.sv", "model/retime_model.sv",
            "model/pfd_tdc_model.sv", "model/loop_tb.sv", "bench/loop_logic.sv", "rtl/tdc_decode.sv",
            "rtl/loop_filter.sv", "rtl/fine_dither.sv", "rtl/loop_core.sv")
@@ -52,7 +53,7 @@ def read_params(path):
                 if stages not in (3, 5, 7) or not 1 <= rings <= 6 or f0 <= 0 or kd <= 0:
                     raise ValueError
                 params["dco"][(stages, rings)] = (f0, kd)
-            elif fields[0] in SCALARS and len(fields) == 2:
+            elif fields[0] in SCALARS + OPTIONAL and len(fields) == 2:
                 params[fields[0]] = float(fields[1])
             else:
                 raise ValueError
