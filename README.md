@@ -47,22 +47,24 @@ fitted to schematic block benches.
 | reference spur | -32 dBc or lower | -57.5, -32.5, -40.9 dBc | typical, slow, fast | CI run of the first cut; ten-cycle runs | schematic, TDC not drawn |
 | supply power at 600 MHz | 22 mW or less | 2.21 mW (fast 2.66 mW, reported) | typical | CI run of the first cut; ten-cycle run | schematic, logic not included |
 | model against transistors | 20% or less | 24.5, 16.0, 7.4% | typical, slow, fast | CI run of the first cut; settling runs | model and schematic |
-| bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.92 to 2.01, 1.88 to 2.10, 1.91 to 2.12 MHz | typical, slow, fast | model bench, signoff sim | model |
-| peaking after trim | 1.5 dB or less | 0.40, 0.41, 0.40 dB | typical, slow, fast | model bench, signoff sim | model |
-| cold start to 150 ps | 25 us or less | 20.4, 24.2, 22.7 us | typical, slow, fast | model bench, signoff sim | model |
-| relock after 20 C both ways | 5 us or less | 1.71, 1.37, 1.59 us | typical, slow, fast | model bench, signoff sim | model |
-| integrated jitter, 10 kHz to 25 MHz | 15 ps or less | 7.33 ps (6.59 ps with the ring equation) | typical | noise budget, signoff sim | model, an estimate from device noise |
-| ring equation less .noise and ISF at 1 MHz | reported | -16.1 dB | typical | noise budget, signoff sim | schematic |
-| logic bench failures | none | 6 of 36 cases (listed) | none | logic bench by hand | model |
+| bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.92 to 2.15, 1.86 to 2.05, 1.99 to 2.12 MHz | typical, slow, fast | model bench, signoff sim | model |
+| peaking after trim | 1.5 dB or less | 0.40, 0.41, 0.39 dB | typical, slow, fast | model bench, signoff sim | model |
+| cold start to 150 ps, worst ratio | 25 us or less | 22.5, 29.3, 25.03 us | typical, slow, fast | model bench, signoff sim | model |
+| relock after 20 C both ways | 5 us or less | 1.85, 1.15, 1.99 us | typical, slow, fast | model bench, signoff sim | model |
+| integrated jitter, 10 kHz to 25 MHz | 15 ps or less | 7.21 ps with the ring equation as oscillator | typical | model bench, signoff sim | model, an estimate from device noise |
+| ring equation less .noise and ISF at 1 MHz | reported | -15.2 dB | typical | model bench, signoff sim | schematic |
+| logic bench failures | none | 6 of 48 cases (listed) | none | logic bench by hand | model |
 | unknown outputs after reset | none | none | none | logic bench, Icarus | logic |
-| first pairing and sign after hold is released | no error | no error, both signs | typical | CI run of the first cut | schematic |
+| first pairing and sign after hold is released | no error | no error, both signs | typical | holdrelease bench, signoff sim | schematic |
 | TDC tap spread under mismatch, 20 samples | reported | 2.3 to 13.2% | typical | CI run of the first cut | schematic |
 
 The loop figures at typical come from the CI run of the first cut, before
 the fine bank was widened and the TDC counter repaired. The model figures
-come from runs made before the widened fine bank and the repaired TDC
-counter reached the model, and the noise figures from a run of the budget on
-its own. The DCO now puts 600 MHz at 5 stages, 5 rings and code 97 at
+come from runs of the model bench on the present circuits, with the TDC
+model that leaves out the DCO edge which made the divided edge. Its jitter
+figure used the ring equation for the oscillator, which reads 16 dB under
+.noise and the impulse sensitivity function, and the bench now prints the
+total with the larger estimate. The DCO now puts 600 MHz at 5 stages, 5 rings and code 97 at
 typical (3 stages, 4 rings at slow, 7 stages, 4 rings at fast) with an LSB of
 0.89 MHz (1.12 MHz at fast), 1.82 mW and a drift at fixed codes of
 -0.120 %/C. The slow and fast loop figures come from the two-run form: a
