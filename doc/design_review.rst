@@ -29,9 +29,10 @@ part. Every pending entry also stands in signoff/pending.
      - serious
      - Acquisition gains are sized for G = 2.4 (Kp·G = 0.45) until the trim,
        and both gear sets are scaled by the trim.
-     - Acquisition words in rtl/loop_core.sv and the gain design in
-       model/loop_design.py. Pending: logic bench cold start at G = 0.3 and
-       2.4, and the cold_start row at every corner.
+     - Acquisition words sized for G = 4.4 in model/loop_design.py. Logic
+       bench cold starts at G = 0.3, 0.65, 2.4 and 3 pass (G = 1.5 fails in
+       the trim and is listed). The cold_start row is pending at slow and
+       fast.
    * - R2
      - Parked at e = -7.5 and stepping the fine word up, the ramp reads zero.
        A fixed step fits only a 1.9:1 spread of G against 0.3 to 2.4, and a
@@ -39,8 +40,9 @@ part. Every pending entry also stands in signoff/pending.
      - serious
      - Park at the end that the step moves away from, ramp both ways and
        average, and size later passes for a ramp of 10 to 14 steps.
-     - Pending: gain trim, logic bench trim at G = 0.3, 0.65 and 2.4, and the
-       bandwidth and peaking rows.
+     - Logic bench cold starts compare the trim's G with the parameter set's
+       (within 15%), and the bandwidth and peaking rows of the model bench
+       at every corner.
    * - R3
      - With a 15 ps step the linear range is 120 ps while 2% of drift moves
        the phase 400 ps a cycle, so saturated stepping takes 4 to 11 us to
@@ -49,8 +51,8 @@ part. Every pending entry also stands in signoff/pending.
      - A 5-bit coarse count of DCO periods in the TDC, and a restart of ring,
        divider and PFD together on a reference edge.
      - Coarse counter in spice/tdc.sp and its decode in rtl/tdc_decode.sv,
-       exercised by the tdc bench. Pending: relock row and logic bench relock
-       case.
+       exercised by the tdc bench, the relock row of the model bench at every
+       corner and the logic bench's standby cases.
    * - R4
      - With the divider held, a reference edge sets the PFD's reference flop
        during standby. On wake the first divided edge pairs with that stale
@@ -60,8 +62,8 @@ part. Every pending entry also stands in signoff/pending.
        edge that restarts the ring and the divider, and the logic drops the
        first TDC sample.
      - The holdrelease bench (row hold_release in signoff/pll.toml), on
-       transistors at the typical corner, both signs. Pending: the same bench
-       at slow and fast, and the relock row in the model.
+       transistors at the typical corner, both signs, and the relock row of
+       the model bench at every corner.
    * - R5
      - A corner 3% slow at N = 12 leaves the fine word at 37 after the band
        search. Twenty degrees colder the relock overshoot reaches code 0, the
@@ -78,7 +80,8 @@ part. Every pending entry also stands in signoff/pending.
      - major
      - Ratio writes go through the sequencer, and a ratio or stage-count
        change reruns the band search and the trim.
-     - Pending: sequencer and register block, logic bench ratio-change case.
+     - Logic bench cases changing the ratio from 12 to 8 and from 8 to 12 in
+       lock.
    * - R7
      - A TSPC flop drives its output only while stop is high. At the slow
        corner a weak pull-up needs about 230 ps to reach half swing on a
@@ -86,8 +89,8 @@ part. Every pending entry also stands in signoff/pending.
      - major
      - A static latch on every TDC output, sized for the route, and the tdc
        bench loads the outputs with the route and a logic input.
-     - tdc bench figure settle_ns (row tdc_settle, typical corner, pending
-       at 1.07 ns against 1 ns), and the loop bench, whose
+     - tdc bench figure settle_ns (row tdc_settle at every corner, 0.640,
+       0.887 and 0.412 ns at typical, slow and fast), and the loop bench, whose
        TDC outputs carry the same load.
    * - R8
      - About 950 PSP devices over 1.5 us at 200 steps a DCO period take 30
@@ -97,8 +100,9 @@ part. Every pending entry also stands in signoff/pending.
        comparison at 200 steps. The loop bench fits only the operating
        setting.
      - The loop bench's own cost, printed in its log: 54 ms a time point and
-       65 minutes for the typical deck with KLU. Pending: the recorded comparison at
-       200 steps, and the two-run form for slow and fast.
+       65 minutes for the typical deck with KLU, and the two-run form at slow
+       and fast (about an hour a corner). Pending: the recorded comparison at
+       200 steps.
    * - R9
      - One ring is about 130 to 170 LSB while a re-centring window of 64 to
        191 is 128 codes wide. A typical part at 550 MHz needs code 211 on five
@@ -135,7 +139,8 @@ part. Every pending entry also stands in signoff/pending.
      - serious
      - A ring count that would pass six or one reruns the whole search,
        stage count included, and then the trim.
-     - Logic bench case with the rings running out at six.
+     - Logic bench case with the rings running out at six. Still open: the
+       trim after the whole search fails while the die warms (listed).
    * - R13
      - A first trim pass sized for G = 2.4 crosses 3.25 steps at G = 0.65 and
        1.5 steps at G = 0.3. The quantised reading scales the second pass to
@@ -145,7 +150,8 @@ part. Every pending entry also stands in signoff/pending.
      - Up to four passes, each scaled from the last reading, and failure
        only when the fourth is outside the window.
      - Logic bench cold starts at G from 0.3 to 3 over several starting
-       phases, with the trim's G compared with the parameter set's.
+       phases, with the trim's G compared with the parameter set's. Still
+       open at G = 1.5 (listed).
    * - R14
      - With no ring moves in lock, a typical part at N = 10 on seven stages
        and five rings sits near code 189. At 0.51 MHz an LSB its 66 codes of
@@ -177,8 +183,9 @@ part. Every pending entry also stands in signoff/pending.
      - A capture register takes each finished result on a strobe from the end
        of the comparison, read with a fixed latency, and the counter ignores
        the edge that made the divided edge.
-     - Counter: tdc bench comparisons of both signs out to a reference
-       period. Pending: the capture register (tdc_capture).
+     - Counter: the count clock is delayed past the divider and PFD path, and
+       the tdc bench checks 0.3, 1.0 and 2.5 ns of both signs with the real
+       divider at every corner. Pending: the capture register (tdc_capture).
    * - R17
      - At typical, N = 10, 64-cycle counts of 51.99, 68.31, 60.06 and 69.07
        give a ring step of 113 to 159 LSB against a true 141. A move 20% off
