@@ -187,7 +187,14 @@ stages still counted the edge because the clock-gate latch was written only
 46 ps before the delayed clock closed it. Its input inverter was enlarged.
 The real-number TDC model was changed to match. With the matched model the
 logic bench's cold start at G = 1.5 ends in a calibration failure in the gain
-trim (27.5 us), which the earlier model hid. This is open.
+trim (27.5 us), which the earlier model hid. The first acquisition after the
+restart spends about 2.5 us with the fine line saturated, and the trim's
+passes then alternate between a step of 8/16 LSB, whose ramp of 12 steps
+touches the end of the fine line and is repeated with a smaller step, and
+6/16 LSB, whose two ramps cross only 34 half steps against the 40 of the
+window, until the fourth pass fails (harness run with the calibration state
+traced). A step finer than 1/16 LSB or a ramp length chosen with the step
+would leave a pass inside the window. This is open.
 
 Fine range against the own ring step
 ------------------------------------
