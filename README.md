@@ -51,20 +51,20 @@ fitted to schematic block benches.
 | peaking after trim | 1.5 dB or less | 0.40, 0.41, 0.39 dB | typical, slow, fast | model bench, signoff sim | model |
 | cold start to 150 ps, worst ratio | 25 us or less | 22.5, 29.3, 25.03 us | typical, slow, fast | model bench, signoff sim | model |
 | relock after 20 C both ways | 5 us or less | 1.85, 1.15, 1.99 us | typical, slow, fast | model bench, signoff sim | model |
-| integrated jitter, 10 kHz to 25 MHz | 15 ps or less | 7.21 ps with the ring equation as oscillator | typical | model bench, signoff sim | model, an estimate from device noise |
+| integrated jitter, 10 kHz to 25 MHz | 15 ps or less | 7.73 ps (7.21 ps with the ring equation as oscillator) | typical | model bench, CI run | model, an estimate from device noise |
 | ring equation less .noise and ISF at 1 MHz | reported | -15.2 dB | typical | model bench, signoff sim | schematic |
-| logic bench failures | none | 6 of 48 cases (listed) | none | logic bench by hand | model |
-| unknown outputs after reset | none | none | none | logic bench, Icarus | logic |
+| logic bench failures | none | 6 of 48 cases (listed) | none | logic bench, CI run | model |
+| unknown outputs after reset | none | none | none | logic bench, CI run, Icarus | logic |
 | first pairing and sign after hold is released | no error | no error, both signs | typical | holdrelease bench, signoff sim | schematic |
-| TDC tap spread under mismatch, 20 samples | reported | 2.3 to 13.2% | typical | CI run of the first cut | schematic |
+| TDC tap spread under mismatch, 20 samples | reported | 2.7 to 8.9% | typical | tdc bench, CI run | schematic |
 
 The loop figures at typical come from the CI run of the first cut, before
 the fine bank was widened and the TDC counter repaired. The model figures
 come from runs of the model bench on the present circuits, with the TDC
-model that leaves out the DCO edge which made the divided edge. Its jitter
-figure used the ring equation for the oscillator, which reads 16 dB under
-.noise and the impulse sensitivity function, and the bench now prints the
-total with the larger estimate. The DCO now puts 600 MHz at 5 stages, 5 rings and code 97 at
+model that leaves out the DCO edge which made the divided edge, and they
+were repeated in the CI run. The jitter takes the larger of the two
+oscillator estimates, because the ring equation reads 15 to 16 dB under
+.noise and the impulse sensitivity function. The DCO now puts 600 MHz at 5 stages, 5 rings and code 97 at
 typical (3 stages, 4 rings at slow, 7 stages, 4 rings at fast) with an LSB of
 0.89 MHz (1.12 MHz at fast), 1.82 mW and a drift at fixed codes of
 -0.120 %/C. The slow and fast loop figures come from the two-run form: a
