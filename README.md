@@ -40,13 +40,13 @@ fitted to schematic block benches.
 | TDC outputs settled after stop | 1 ns or less | 0.640, 0.887, 0.412 ns | typical, slow, fast | tdc bench, signoff sim | schematic |
 | TDC codes, both signs to a reference period | no error | none wrong of 20 | typical, slow, fast | tdc bench, signoff sim | schematic |
 | TDC step | reported | 31.4, 45.0, 23.0 ps | typical, slow, fast | tdc bench, signoff sim | schematic |
-| lock error over the hold window | 150 ps or less | 49.0 ps | typical | loop bench, CI run of the first cut | schematic |
-| lock error, settling run of the two-run form | 150 ps or less | 46.1, 56.7 ps | slow, fast | loop bench, re-read by hand | model DCO and divider, schematic refbuf, PFD, TDC, retime |
-| ten cycles started in lock | no miss | none | slow, fast | loop bench parts, driven by hand | schematic |
-| TIE peak to peak in lock | 200 ps or less | 54.1, 323, 120 ps | typical, slow, fast | CI run of the first cut; ten-cycle runs | schematic, TDC not drawn |
-| reference spur | -32 dBc or lower | -57.5, -32.5, -40.9 dBc | typical, slow, fast | CI run of the first cut; ten-cycle runs | schematic, TDC not drawn |
-| supply power at 600 MHz | 22 mW or less | 2.21 mW (fast 2.66 mW, reported) | typical | CI run of the first cut; ten-cycle run | schematic, logic not included |
-| model against transistors | 20% or less | 24.5, 16.0, 7.4% | typical, slow, fast | CI run of the first cut; settling runs | model and schematic |
+| lock error over the hold window | 150 ps or less | 64.7 ps | typical | loop bench, CI run, whole transistor loop | schematic |
+| lock error, settling run of the two-run form | 150 ps or less | 59.7, 77.7 ps | slow, fast | loop bench, CI run, settling run | model DCO and divider, schematic refbuf, PFD, TDC, retime |
+| ten cycles started in lock | no miss | none (12 DCO edges a divided period, right sign) | slow, fast | loop bench, CI run, ten-cycle run | schematic |
+| TIE peak to peak in lock | 200 ps or less | 68.4, 246, 122 ps | typical, slow, fast | loop bench, CI run (slow and fast from the ten-cycle runs) | schematic, TDC not drawn |
+| reference spur | -32 dBc or lower | -54.5, -35.2, -40.9 dBc | typical, slow, fast | loop bench, CI run (slow and fast from the ten-cycle runs) | schematic, TDC not drawn |
+| supply power at 600 MHz | 22 mW or less | 2.26 mW (fast 2.75 mW, reported) | typical | loop bench, CI run | schematic, logic not included |
+| model against transistors | 20% or less | 18.4, 16.3, 13.7% | typical, slow, fast | loop bench, CI run (slow and fast from the settling runs) | model and schematic |
 | bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.92 to 2.15, 1.86 to 2.05, 1.99 to 2.12 MHz | typical, slow, fast | model bench, signoff sim | model |
 | peaking after trim | 1.5 dB or less | 0.40, 0.41, 0.39 dB | typical, slow, fast | model bench, signoff sim | model |
 | cold start to 150 ps, worst ratio | 25 us or less | 22.5, 29.3, 25.03 us | typical, slow, fast | model bench, signoff sim | model |
@@ -58,27 +58,26 @@ fitted to schematic block benches.
 | first pairing and sign after hold is released | no error | no error, both signs | typical | holdrelease bench, signoff sim | schematic |
 | TDC tap spread under mismatch, 20 samples | reported | 2.7 to 8.9% | typical | tdc bench, CI run | schematic |
 
-The loop figures at typical come from the CI run of the first cut, before
-the fine bank was widened and the TDC counter repaired. The model figures
-come from runs of the model bench on the present circuits, with the TDC
-model that leaves out the DCO edge which made the divided edge, and they
-were repeated in the CI run. The jitter takes the larger of the two
-oscillator estimates, because the ring equation reads 15 to 16 dB under
-.noise and the impulse sensitivity function. The DCO now puts 600 MHz at 5 stages, 5 rings and code 97 at
-typical (3 stages, 4 rings at slow, 7 stages, 4 rings at fast) with an LSB of
-0.89 MHz (1.12 MHz at fast), 1.82 mW and a drift at fixed codes of
--0.120 %/C. The slow and fast loop figures come from the two-run form: a
-settling run with the fitted real-number DCO and divider around the
-transistor refbuf, PFD, TDC and retime, and ten reference cycles of the
-whole transistor loop started in lock. Their bench stopped on the
-co-simulation's time-reversal messages after its decks had finished, and the
-figures were re-read from its files; the repaired bench has not run whole.
+The loop at typical is the whole transistor loop. It settled from a 298 ps
+first error at cycle 6 on 5 stages and 5 rings (K_D 0.90 MHz an LSB, plant
+gain 0.96). The model figures come from runs of the model bench on the
+present circuits, with the TDC model that leaves out the DCO edge which made
+the divided edge, and they were repeated in the CI run. The jitter takes the
+larger of the two oscillator estimates, because the ring equation reads 15
+to 16 dB under .noise and the impulse sensitivity function. The DCO now puts
+600 MHz at 5 stages, 5 rings and code 97 at typical (3 stages, 4 rings at
+slow, 7 stages, 4 rings at fast) with an LSB of 0.89 MHz (1.12 MHz at fast),
+1.82 mW and a drift at fixed codes of -0.120 %/C. The slow and fast loop
+figures come from the two-run form: a settling run with the fitted real-
+number DCO and divider around the transistor refbuf, PFD, TDC and retime
+(about 24 and 35 minutes), and ten reference cycles of the whole transistor
+loop started in lock (about 17 and 25 minutes).
 
-![lock transient at typical](doc/plots/lock_typ.png)
+![lock transient at typical, first cut](doc/plots/lock_typ.png)
 
 ![DCO tuning curves](doc/plots/dco_tuning.png)
 
-![phase noise by source at typical](doc/plots/phase_noise.png)
+![phase noise by source at typical, before the fine bank was widened](doc/plots/phase_noise.png)
 
 ## Registers
 
