@@ -68,10 +68,10 @@ to 16 dB under .noise and the impulse sensitivity function. The DCO now puts
 600 MHz at 5 stages, 5 rings and code 97 at typical (3 stages, 4 rings at
 slow, 7 stages, 4 rings at fast) with an LSB of 0.89 MHz (1.12 MHz at fast),
 1.82 mW and a drift at fixed codes of -0.120 %/C. The slow and fast loop
-figures come from the two-run form: a settling run with the fitted real-
-number DCO and divider around the transistor refbuf, PFD, TDC and retime
-(about 24 and 35 minutes), and ten reference cycles of the whole transistor
-loop started in lock (about 17 and 25 minutes).
+figures come from the two-run form: a settling run with the fitted
+real-number DCO and divider around the transistor refbuf, PFD, TDC and
+retime (about 24 and 35 minutes), and ten reference cycles of the whole
+transistor loop started in lock (about 17 and 25 minutes).
 
 ![lock transient at typical, first cut](doc/plots/lock_typ.png)
 
