@@ -71,7 +71,8 @@ slow, 7 stages, 4 rings at fast) with an LSB of 0.89 MHz (1.12 MHz at fast),
 figures come from the two-run form: a settling run with the fitted
 real-number DCO and divider around the transistor refbuf, PFD, TDC and
 retime (about 24 and 35 minutes), and ten reference cycles of the whole
-transistor loop started in lock (about 17 and 25 minutes).
+transistor loop started in lock (about 17 and 25 minutes). The whole CI job took 98
+minutes on 8 cores.
 
 ![lock transient at typical, first cut](doc/plots/lock_typ.png)
 
