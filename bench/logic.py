@@ -528,16 +528,8 @@ def cases():
     found.append(Case("warming_and_cooling", lock_held, case_file("drift_fast"), 10, 30 + 2 * span / 0.2 + 5,
                       {"temp_c": -65, "temp_rate": 0.2, "ramp_us": 30, "ramp_stop_c": 100, "ramp_reverse": 1},
                       {"start_ns": 30000, "low_c": -65, "high_c": 100}))
-    found.append(Case("rings_out", rings_out, case_file("slow6"), 12, 30 + 130 / 0.2 + 40,
-                      {"temp_c": -65, "temp_rate": 0.2, "ramp_us": 30, "ramp_stop_c": 65}))
-
-    # The same with a fine range that lets the ring step be learned at every setting. A part 6% slow
-    # then keeps six rings up to 127 C above the corner, so this one is 12% slow.
-    found.append(Case("cooling_wide", lock_held, case_file("drift_fast_wide"), 10, 30 + span / 0.2 + 5,
-                      {"temp_c": 100, "temp_rate": -0.2, "ramp_us": 30, "ramp_stop_c": -65},
-                      {"start_ns": 30000, "low_c": -65, "high_c": 100}))
-    found.append(Case("rings_out_wide", rings_out, case_file("slow12_wide"), 12, 30 + span / 0.2 + 40,
-                      {"temp_c": -65, "temp_rate": 0.2, "ramp_us": 30, "ramp_stop_c": 100}))
+    found.append(Case("rings_out", rings_out, case_file("slow20"), 12, 30 + 130 / 0.2 + 40,
+                      {"temp_c": -65, "temp_rate": 0.2, "ramp_us": 30, "ramp_stop_c": 65, "hold_at_unlock": 1}))
 
     found.append(Case("cal_out_of_reach", calibration_fails, case_file("reach"), run_us=60))
     found.append(Case("cal_gain_low", calibration_fails, case_file("g0.05"), run_us=60))

@@ -39,6 +39,7 @@ module pll_tb;
     real   ramp_us = 0.0;
     real   ramp_stop_c = 0.0;
     int    ramp_reverse = 0;
+    int    hold_at_unlock = 0;
     real   standby_us = -1.0;
     real   wake_us = -1.0;
     real   temp_step_c = 0.0;
@@ -152,6 +153,7 @@ module pll_tb;
         void'($value$plusargs("ramp_us=%f", ramp_us));
         if ($value$plusargs("ramp_stop_c=%f", ramp_stop_c)) ramp_stops = 1'b1;
         void'($value$plusargs("ramp_reverse=%d", ramp_reverse));
+        void'($value$plusargs("hold_at_unlock=%d", hold_at_unlock));
         void'($value$plusargs("standby_us=%f", standby_us));
         void'($value$plusargs("wake_us=%f", wake_us));
         void'($value$plusargs("temp_step_c=%f", temp_step_c));
@@ -218,7 +220,8 @@ module pll_tb;
         end
     end
 
-    // temperature ramp in 10 ns steps, stopping or turning back at ramp_stop_c
+    // temperature ramp in 10 ns steps, stopping or turning back at ramp_stop_c, or held from the
+    // first loss of lock in the ramp with +hold_at_unlock
     initial begin
         real direction;
 
@@ -227,6 +230,8 @@ module pll_tb;
         while (temp_rate != 0.0) begin
             #(10000.0);
             temp_offset_c = temp_offset_c + temp_rate * 0.01;
+            // a real die warms at about 1 C/ms, so it holds its temperature through a recalibration
+            if (hold_at_unlock != 0 && !lock) temp_rate = 0.0;
             if (ramp_stops && (temp_offset_c - ramp_stop_c) * direction >= 0.0) begin
                 temp_offset_c = ramp_stop_c;
                 if (ramp_reverse != 0) begin

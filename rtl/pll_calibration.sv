@@ -28,6 +28,8 @@ module pll_calibration #(
     input  logic        [11:0] integral_word,
     input  logic               six_rings,
     input  logic               one_ring,
+    input  logic         [2:0] rings,
+    input  logic               three_stages,
     output logic               acquire,
     output logic               open_loop,
     output logic        [11:0] open_word,
@@ -117,7 +119,6 @@ module pll_calibration #(
     logic signed [8:0] ramp_sum;
     logic        reached_end;
     logic        rescaling;
-    logic        step_learned;
     logic [17:0] word_sum;
     logic  [7:0] park_step;
     logic        drift_large;
@@ -141,6 +142,30 @@ module pll_calibration #(
     logic               counted_pass;
     logic        [15:0] hysteresis;
     logic signed [13:0] measured_step;
+    logic               step_in_range;
+
+    // Ring step of each pair of ring counts, indexed by the lower count, with the lower ring's word
+    // where it was measured. The step falls by about 1/32 from each pair to the next and by 1/32 of
+    // the word's rise at five and seven stages, 3/32 at three (the DCO's fitted lines at every
+    // corner), and a move in lock absorbs an error of only about 2 LSB.
+    logic        [15:0] pair_step [1:5];
+    logic        [11:0] pair_word [1:5];
+    logic         [5:1] pair_known;
+    logic         [2:0] measured_pair;
+    logic        [11:0] measured_word;
+    logic         [2:0] move_pair;
+    logic         [2:0] near_pair;
+    logic               near_ok;
+    logic        [15:0] base_step;
+    logic        [11:0] base_word;
+    logic signed [13:0] lower_word;
+    logic signed [13:0] word_rise;
+    logic signed [13:0] slope_term;
+    logic signed [17:0] corrected_step;
+    logic        [15:0] predicted_step;
+    logic               boosting;
+    logic        [17:0] boosted_kp;
+    logic        [19:0] boosted_ki;
 
     // phase within 3 steps, error in half steps
     assign in_window = (error <= 6'sd7) && (error >= -6'sd7);
@@ -150,8 +175,14 @@ module pll_calibration #(
 
     // a calibrating restart loads the untrimmed words, which the loop core takes on the same edge
     assign restart_gains = preset && calibrate;
-    assign gain_track_kp = restart_gains ? TRACK_KP : track_kp;
-    assign gain_track_ki = restart_gains ? TRACK_KI : track_ki;
+    // after a ring move the tracking gains run three times faster (Kp x3, KI x9, same damping) until
+    // the loop settles, which cuts the phase excursion of a step error by half
+    assign boosted_kp = {2'b0, track_kp} + {1'b0, track_kp, 1'b0};
+    assign boosted_ki = {4'b0, track_ki} + {1'b0, track_ki, 3'b0};
+    assign gain_track_kp = restart_gains ? TRACK_KP
+                           : (boosting ? (boosted_kp[17:16] != 2'b0 ? 16'hffff : boosted_kp[15:0]) : track_kp);
+    assign gain_track_ki = restart_gains ? TRACK_KI
+                           : (boosting ? (boosted_ki[19:16] != 4'b0 ? 16'hffff : boosted_ki[15:0]) : track_ki);
     assign gain_acq_kp = restart_gains ? ACQ_KP : acq_kp;
     assign gain_acq_ki = restart_gains ? ACQ_KI : acq_ki;
     assign gain_acq_kp_coarse = restart_gains ? ACQ_KP_COARSE : acq_kp_coarse;
@@ -169,6 +200,36 @@ module pll_calibration #(
     assign hysteresis = {1'b0, ring_step[15:1]} + 16'd256;
     assign measured_step = moved_up ? $signed({2'b0, integral_before}) - $signed({2'b0, integral_word})
                                     : $signed({2'b0, integral_word}) - $signed({2'b0, integral_before});
+    assign step_in_range = measured_step >= 14'sd512 && measured_step <= 14'sd4095;
+
+    // the pair just crossed and its lower ring's word, and the pair a move from here would cross
+    assign measured_pair = moved_up ? rings - 3'd1 : rings;
+    assign measured_word = moved_up ? integral_before : integral_word;
+    assign move_pair = distance > 0 ? rings : rings - 3'd1;
+    assign near_pair = distance > 0 ? move_pair - 3'd1 : move_pair + 3'd1;
+    assign near_ok = near_pair >= 3'd1 && near_pair <= 3'd5 && pair_known[near_pair];
+    assign lower_word = distance > 0 ? $signed({2'b0, integral_word})
+                                     : $signed({2'b0, integral_word}) + $signed({1'b0, ring_step[12:0]});
+
+    // a known pair gives its own step, an unknown one its neighbour's less or plus 1/32
+    always_comb begin
+        if (move_pair >= 3'd1 && move_pair <= 3'd5 && pair_known[move_pair]) begin
+            base_step = pair_step[move_pair];
+            base_word = pair_word[move_pair];
+        end else if (near_ok) begin
+            base_step = distance > 0 ? pair_step[near_pair] - (pair_step[near_pair] >> 5)
+                                     : pair_step[near_pair] + (pair_step[near_pair] >> 5);
+            base_word = pair_word[near_pair];
+        end else begin
+            base_step = ring_step;
+            base_word = 12'(lower_word);
+        end
+    end
+    assign word_rise = lower_word - $signed({2'b0, base_word});
+    assign slope_term = three_stages ? (word_rise + (word_rise <<< 1)) >>> 5 : word_rise >>> 5;
+    assign corrected_step = $signed({2'b0, base_step}) - 18'(slope_term);
+    assign predicted_step = corrected_step < 18'sd512 ? 16'd512
+                            : (corrected_step > 18'sd4095 ? 16'd4095 : 16'(corrected_step));
 
     // trim readings
     assign corrected_up = ramp_up + drift;
@@ -190,7 +251,8 @@ module pll_calibration #(
             DRIFT: open_loop = 1'b1;
             PARK_UP: begin
                 open_loop = 1'b1;
-                open_word = error > 6'sd13 ? frozen + {4'd0, park_step} : frozen - {4'd0, park_step};
+                open_word = error > 6'sd13 ? frozen + {4'd0, park_step}
+                            : (error < 6'sd11 ? frozen - {4'd0, park_step} : frozen);
             end
             RAMP_UP: begin
                 open_loop = 1'b1;
@@ -198,7 +260,8 @@ module pll_calibration #(
             end
             PARK_DOWN: begin
                 open_loop = 1'b1;
-                open_word = error < -6'sd13 ? frozen - {4'd0, park_step} : frozen + {4'd0, park_step};
+                open_word = error < -6'sd13 ? frozen - {4'd0, park_step}
+                            : (error > -6'sd11 ? frozen + {4'd0, park_step} : frozen);
             end
             RAMP_DOWN: begin
                 open_loop = 1'b1;
@@ -231,7 +294,7 @@ module pll_calibration #(
     end
 
     always_comb begin
-        divide_constant = 20'd88;
+        divide_constant = 20'd80;
         divide_factor = step;
         divide_divisor = sum_clipped;
         case (operation)
@@ -260,11 +323,15 @@ module pll_calibration #(
             acq_kp_coarse <= ACQ_KP_COARSE;
             acq_ki_coarse <= ACQ_KI_COARSE;
             ring_step <= RING_STEP_GUESS;
-            step_learned <= 1'b0;
+            pair_known <= '0;
+            for (int pair = 1; pair <= 5; pair++) begin
+                pair_step[pair] <= '0;
+                pair_word[pair] <= '0;
+            end
             plant_gain <= '0;
             trim_passes <= '0;
         end else if (restart_gains) begin
-            step_learned <= 1'b0;
+            pair_known <= '0;
             track_kp <= TRACK_KP;
             track_ki <= TRACK_KI;
             acq_kp <= ACQ_KP;
@@ -274,17 +341,15 @@ module pll_calibration #(
             plant_gain <= '0;
             trim_passes <= '0;
         end else begin
-            if (state == SETTLE && settled_now && learn_step == 2'd1
-                && measured_step >= 14'sd512 && measured_step <= 14'sd4095) begin
+            // every settled move measures the step of the pair it crossed
+            if (((state == SETTLE && learn_step == 2'd1) || (state == TRACK && refining)) && settled_now
+                && step_in_range) begin
                 ring_step <= 16'(measured_step);
-                step_learned <= 1'b1;
-            end
-
-            // a guessed step is replaced by the first measurement, a learned one is averaged with it
-            if (state == TRACK && refining && settled_now
-                && measured_step >= 14'sd512 && measured_step <= 14'sd4095) begin
-                ring_step <= step_learned ? 16'(({2'b0, ring_step} + 18'(measured_step)) >> 1) : 16'(measured_step);
-                step_learned <= 1'b1;
+                if (measured_pair >= 3'd1 && measured_pair <= 3'd5) begin
+                    pair_step[measured_pair] <= 16'(measured_step);
+                    pair_word[measured_pair] <= measured_word;
+                    pair_known[measured_pair] <= 1'b1;
+                end
             end
             if (state == EVALUATE && counted_pass) trim_passes <= trim_passes + 3'd1;
             if (divide_pending && !divide_busy && !divide_start) begin
@@ -345,6 +410,7 @@ module pll_calibration #(
             learn_step <= '0;
             moved_up <= 1'b0;
             refining <= 1'b0;
+            boosting <= 1'b0;
             integral_before <= '0;
             timer <= '0;
             ring_up <= 1'b0;
@@ -440,13 +506,14 @@ module pll_calibration #(
                             end
                             2'd1: begin
                                 learn_step <= 2'd2;
+                                // the way back uses the step just measured, which ring_step takes on this edge
                                 if (distance_magnitude > before_magnitude) begin
                                     if (moved_up) begin
                                         ring_down <= 1'b1;
-                                        shift <= $signed(ring_step);
+                                        shift <= step_in_range ? 16'(measured_step) : $signed(ring_step);
                                     end else begin
                                         ring_up <= 1'b1;
-                                        shift <= -$signed(ring_step);
+                                        shift <= step_in_range ? -16'(measured_step) : -$signed(ring_step);
                                     end
                                 end else begin
                                     state <= FINISH;
@@ -486,7 +553,7 @@ module pll_calibration #(
 
                 // each park holds the phase between 4.5 and 6.5 steps, from either side
                 PARK_UP: begin
-                    if ((error >= 6'sd9 && error <= 6'sd13) || timer == 10'(PARK_CYCLES)) begin
+                    if ((error >= 6'sd11 && error <= 6'sd13) || timer == 10'(PARK_CYCLES)) begin
                         timer <= '0;
                         state <= RAMP_UP;
                     end
@@ -503,7 +570,7 @@ module pll_calibration #(
                 end
 
                 PARK_DOWN: begin
-                    if ((error <= -6'sd9 && error >= -6'sd13) || timer == 10'(PARK_CYCLES)) begin
+                    if ((error <= -6'sd11 && error >= -6'sd13) || timer == 10'(PARK_CYCLES)) begin
                         timer <= '0;
                         state <= RAMP_DOWN;
                     end
@@ -527,7 +594,7 @@ module pll_calibration #(
                         repeats <= repeats + 2'd1;
                         step <= step > 8'd1 ? step - {2'd0, step[7:2]} : 8'd1;
                         state <= SETTLE;
-                    end else if (!reached_end && ramp_sum >= 9'sd40 && ramp_sum <= 9'sd56
+                    end else if (!reached_end && ramp_sum >= 9'sd32 && ramp_sum <= 9'sd56
                                  && corrected_up >= 8'sd16 && corrected_down >= 8'sd16) begin
                         operation <= 3'd1;
                         divide_start <= 1'b1;
@@ -571,23 +638,34 @@ module pll_calibration #(
                 // tracking gear, ring moves towards the centre and refinement of the ring step
                 TRACK: begin
                     if (!lock) begin
+                        if (boosting) load_gains <= 1'b1;
+                        boosting <= 1'b0;
+                        refining <= 1'b0;
                         state <= ACQUIRE;
                     end else if (refining) begin
-                        if (settled_now || timer == 10'd255) refining <= 1'b0;
+                        if (settled_now || timer == 10'd255) begin
+                            refining <= 1'b0;
+                            boosting <= 1'b0;
+                            load_gains <= 1'b1;
+                        end
                     end else if ({3'd0, distance_magnitude} > hysteresis) begin
                         integral_before <= integral_word;
                         refining <= 1'b1;
+                        boosting <= 1'b1;
+                        load_gains <= 1'b1;
                         timer <= '0;
                         if (distance > 0 && !six_rings) begin
                             moved_up <= 1'b1;
                             ring_up <= 1'b1;
-                            shift <= -$signed(ring_step);
+                            shift <= -$signed(predicted_step);
                         end else if (distance < 0 && !one_ring) begin
                             moved_up <= 1'b0;
                             ring_down <= 1'b1;
-                            shift <= $signed(ring_step);
+                            shift <= $signed(predicted_step);
                         end else begin
                             refining <= 1'b0;
+                            boosting <= 1'b0;
+                            load_gains <= 1'b0;
                         end
                     end
                 end

@@ -324,6 +324,8 @@ module pll_logic #(
         .integral_word      (integral_word),
         .six_rings          (ring_en[5]),
         .one_ring           (!ring_en[1]),
+        .rings              (present_rings),
+        .three_stages       (!stage_sel[1] && !stage_sel[2]),
         .acquire            (acquire),
         .open_loop          (open_loop),
         .open_word          (open_word),

@@ -568,7 +568,10 @@ class Cases(unittest.TestCase):
         for name, gain in (("g0.30", 0.30), ("g0.65", 0.65), ("g1.5", 1.5), ("g3.0", 3.0)):
             with self.subTest(name=name):
                 params = logic.Params(CASES / f"logic_{name}.params")
-                self.assertAlmostEqual(params.plant_gain(5, 6, 12), gain, places=3)
+                keys = dict(line.split()[:2] for line in (CASES / f"logic_{name}.params").read_text().splitlines()
+                            if line.startswith("operating_"))
+                setting = (int(keys["operating_stages"]), int(keys["operating_rings"]))
+                self.assertAlmostEqual(params.plant_gain(*setting, 12), gain, places=3)
                 self.assertGreaterEqual(params.values["step_ps"], 15.0)
 
 

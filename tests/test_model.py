@@ -6,6 +6,7 @@ import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
 sys.path.insert(0, str(ROOT / "model"))
 
 import loop_design  # noqa: E402
@@ -116,8 +117,8 @@ class DesignTest(unittest.TestCase):
 
 class ParamsTest(unittest.TestCase):
 
-    def test_typical_file(self):
-        params = run_loop.read_params(ROOT / "model/typ.params")
+    def test_guesses_file(self):
+        params = run_loop.read_params(CASES / "model_guesses.params")
         self.assertEqual(len(params["dco"]), 18)
         self.assertEqual(params["dco"][(5, 6)], (523.2, 0.6))
 
@@ -173,7 +174,7 @@ class FunctionsTest(unittest.TestCase):
                     run_loop.write_params(Path(folder) / "broken.params", broken)
 
     def test_design_at_typical_guesses(self):
-        gains = run_loop.design(run_loop.read_params(ROOT / "model/typ.params"))
+        gains = run_loop.design(run_loop.read_params(CASES / "model_guesses.params"))
         self.assertAlmostEqual(gains["gain"], 2 / 3, places=9)
         self.assertAlmostEqual(gains["alpha"], (1 / 600e6 + 60e-12 - 150e-12 + 2e-9) * FREF, places=9)
         self.assertEqual(gains["track"], {"kp": 1242, "ki": 958})
@@ -194,7 +195,7 @@ class FunctionsTest(unittest.TestCase):
             run_loop.design(params)
 
     def test_logic_plusargs(self):
-        params = run_loop.read_params(ROOT / "model/typ.params")
+        params = run_loop.read_params(CASES / "model_guesses.params")
         arguments = run_loop.logic_plusargs(params, run_loop.design(params), 2048, 2)
         self.assertEqual(arguments, {"fine": 2048, "rings": 6, "stages": 5, "track_kp": 1242, "track_ki": 958,
                                      "acq_kp": 768, "acq_ki": 715, "acq_kp_coarse": 2667, "acq_ki_coarse": 2483,
@@ -270,7 +271,7 @@ class ModelRunTest(unittest.TestCase):
         return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
     def test_late_start_is_corrected(self):
-        done = self.run_model(ROOT / "model/typ.params", 50.0)
+        done = self.run_model(CASES / "model_guesses.params", 50.0)
         self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
         errors = run_loop.parse_run(done.stdout)
         self.assertAlmostEqual(errors[0], 300.0, delta=1.0)
@@ -279,7 +280,7 @@ class ModelRunTest(unittest.TestCase):
         self.assertLess(errors[5], errors[2])
 
     def test_early_start_is_corrected(self):
-        done = self.run_model(ROOT / "model/typ.params", 650.0)
+        done = self.run_model(CASES / "model_guesses.params", 650.0)
         self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
         errors = run_loop.parse_run(done.stdout)
         self.assertAlmostEqual(errors[0], -300.0, delta=1.0)

@@ -11,15 +11,12 @@ LEAST_STEP_PS = 15.0
 
 GAINS = {"g0.05": 0.05, "g0.30": 0.30, "g0.65": 0.65, "g1.5": 1.5, "g2.4": 2.4, "g3.0": 3.0, "g10": 10.0}
 
-# The typical guesses give a fine range of 1.53 ring steps, below the 2.2 that ring-step learning
-# needs, so the wide files raise every KD by half to 2.3 ring steps.
 # name: (frequency scale, extra KD scale, drift in % per C, what the file is for)
+# A part 20% slow locks on six rings of five stages at -65 C and runs out of rings by +65 C.
 VARIANTS = {
     "drift_typ": (1.0, 1.0, -0.12, "typical drift at fixed codes"),
     "drift_fast": (1.0, 1.0, -0.17, "the fast corner's drift at fixed codes"),
-    "drift_fast_wide": (1.0, 1.5, -0.17, "the fast corner's drift, fine range widened to 2.3 ring steps"),
-    "slow6": (0.94, 1.0, -0.12, "every line 6% slow, typical drift"),
-    "slow12_wide": (0.88, 1.5, -0.12, "every line 12% slow, typical drift, fine range widened to 2.3 ring steps"),
+    "slow20": (0.80, 1.0, -0.12, "every line 20% slow, typical drift"),
     "reach": (0.5, 1.0, 0.0, "every line at half frequency, so that 600 MHz is out of reach"),
 }
 
