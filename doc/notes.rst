@@ -299,3 +299,41 @@ one sampling flop resolves late (7 wrong codes, 1.05 ns to settle). At ff,
 stop that gives every code read moves with the length of the comparison, and
 its window shrinks to 0.4 ps at the hot crossing. The cause is not found, and
 both cases are listed as pending.
+
+Gain trim at G = 1.5 and G = 3
+------------------------------
+
+Once the TDC model left out the DCO edge that made the divided edge, the
+trim failed at G = 1.5 (model, logic bench). Its step alternated between
+8/16 LSB, whose ramp of 12 steps reached the end of the fine line, and 6/16
+LSB, whose ramp crossed 8.5. The park drove the phase towards its window
+with the park step until the window was read, and the loop's cycle of
+latency carried it one more cycle past, so the next ramp began at up to
+-8.5 steps. The park now holds the frozen word inside its window, which is
+one step wide. A second cause showed at G = 3: a step of 1/16 LSB held over
+16 cycles moves the phase by G steps, so 3/16 and 4/16 LSB gave 9 and 12
+steps, one below the plan's window and the other into an end through the
+dither's 3-step lumps. The window is now 8 to 14 steps with an aim of 10.
+Cold starts at G from 0.3 to 3 pass from three phases each, the trim's G
+within 5% of the file's.
+
+Typical model parameters
+------------------------
+
+model/typ.params held the first plan's guesses (a fine range of 1.53 ring
+steps and one fine gain for all ring counts at a stage count) long after the
+slow and fast files were fitted. It is now the model bench's fit at typical
+from the CI run of the DCO, TDC and divider benches, and the guesses are
+kept only as a test input. Three logic bench cases then failed that had
+passed on the guesses. A ring move in lock lost lock while warming and
+cooling at the fast corner's drift (2.7 ns of phase), because the ring step
+of the fitted lines differs by 3 to 4% from pair to pair and with the word
+(101.9, 101.2 and 97.0 LSB for the learned pair, the first and the second
+move), while a move in lock absorbs only about 1 LSB at the tracking gains.
+Each move now shifts by the step of the pair it crosses, predicted from the
+pairs measured so far, and runs the tracking gains three times faster until
+it settles (worst 115 ps over the ring moves). The case of the rings running
+out no longer ran out, because the fitted six-ring line at five stages
+reaches 800 MHz. It now uses a part 20% slow, and the die holds its
+temperature from the loss of lock, since at 0.2 C/us the frozen word of a
+trim pass drifts by 0.7 LSB in 3 us, which no real die does.

@@ -32,16 +32,23 @@ Gain trim
 ---------
 
 Each pass starts from a settled loop, opens it, freezes the word averaged
-over 64 cycles, and parks the phase between 4.5 and 6.5 steps on the side
-that the step moves away from. It reads the drift over 16 reference cycles
-with no step, ramps the word up and reads the fall of the TDC code, then does
-the same downwards from the other side, and averages the two ramps less the
+over 64 cycles, and parks the phase between 5.5 and 6.5 steps on the side
+that the step moves away from. The park holds the frozen word once the phase
+is inside that window, so that the loop's one cycle of latency does not carry
+the phase past it. The pass reads the drift over 16 reference cycles with no
+step, ramps the word up and reads the fall of the TDC code, then does the
+same downwards from the other side, and averages the two ramps less the
 drift. The first step is 3/16 LSB. A pass in which a ramp reached an end is
 repeated with three quarters of its step (three repeats at most, which do
 not count as passes). Each later pass scales the step so that a ramp crosses
-about 11 steps, and the trim stops at the first pass whose ramps cross 10 to
+about 10 steps, and the trim stops at the first pass whose ramps cross 8 to
 14 steps. A fourth pass outside that window, or a step beyond 5 LSB, is a
-calibration failure, which raises cal_fail and keeps lock low. Both gain sets
+calibration failure, which raises cal_fail and keeps lock low.
+
+The window is wider than the plan's 10 to 14 steps because a step of 1/16
+LSB held for 16 cycles moves the phase by G steps, so at G = 3 the
+neighbouring steps of 3/16 and 4/16 LSB give ramps of 9 and 12 steps, and the
+longer one meets an end. A ramp of 8 steps still reads G within 6%. Both gain sets
 are then scaled from the measured G, the tracking set to Kp·G = 0.200 and
 KI·G = 0.00238, the acquisition set to Kp·G = 0.3 and KI·G = 0.0282.
 
@@ -56,10 +63,21 @@ reach the target the guessed step is kept and the first ring move in lock
 measures it.
 
 In lock, a word further than H = S/2 + 16 LSB from 128 moves one ring
-towards the centre and shifts the integrator by S in the same cycle. S is
-refined from the settled integrator after each move, and lock stays
-declared. The 16 LSB of hysteresis keep a word between two ring counts from
-moving back and forth.
+towards the centre and shifts the integrator in the same cycle by the step of
+the pair of ring counts that it crosses. The 16 LSB of hysteresis keep a word
+between two ring counts from moving back and forth. Every settled move, in
+learning and in lock, records the step of the pair it crossed and the lower
+ring's word where it was taken, and lock stays declared.
+
+The step of a pair is not S everywhere. On the DCO's fitted lines it falls by
+about 1/32 from each pair to the next and by 1/32 of the word's rise at five
+and seven stages (3/32 at three stages), at every corner, while a move in
+lock absorbs an error of only about 2 LSB. The shift for a pair that was
+measured is its own step less that slope times the word's rise since; for a
+pair not yet crossed it is the neighbouring pair's step less or plus 1/32.
+Until the loop settles after a move the tracking gains run three times faster
+(Kp·3, KI·9, the same damping), which halves the phase excursion of a given
+step error.
 
 Lock, loss of lock and reruns
 -----------------------------
