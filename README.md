@@ -47,13 +47,13 @@ fitted to schematic block benches.
 | reference spur | -32 dBc or lower | -54.5, -35.2, -40.9 dBc | typical, slow, fast | loop bench, CI run (slow and fast from the ten-cycle runs) | schematic, TDC not drawn |
 | supply power at 600 MHz | 22 mW or less | 2.26 mW (fast 2.75 mW, reported) | typical | loop bench, CI run | schematic, logic not included |
 | model against transistors | 20% or less | 18.4, 16.3, 13.7% | typical, slow, fast | loop bench, CI run (slow and fast from the settling runs) | model and schematic |
-| bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.92 to 2.15, 1.86 to 2.05, 1.99 to 2.12 MHz | typical, slow, fast | model bench, signoff sim | model |
-| peaking after trim | 1.5 dB or less | 0.40, 0.41, 0.39 dB | typical, slow, fast | model bench, signoff sim | model |
-| cold start to 150 ps, worst ratio | 25 us or less | 22.5, 29.3, 25.03 us | typical, slow, fast | model bench, signoff sim | model |
-| relock after 20 C both ways | 5 us or less | 1.85, 1.15, 1.99 us | typical, slow, fast | model bench, signoff sim | model |
-| integrated jitter, 10 kHz to 25 MHz | 15 ps or less | 7.73 ps (7.21 ps with the ring equation as oscillator) | typical | model bench, CI run | model, an estimate from device noise |
+| bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.88 to 2.08, 1.86 to 2.00, 1.91 to 1.99 MHz | typical, slow, fast | model bench, signoff sim of fc6bec6 | model |
+| peaking after trim | 1.5 dB or less | 0.41, 0.41, 0.40 dB | typical, slow, fast | model bench, signoff sim of fc6bec6 | model |
+| cold start to 150 ps, worst ratio | 25 us or less | 19.47, 21.73, 18.25 us | typical, slow, fast | model bench, signoff sim of fc6bec6 | model |
+| relock after 20 C both ways | 5 us or less | 1.85, 1.21, 2.13 us | typical, slow, fast | model bench, signoff sim of fc6bec6 | model |
+| integrated jitter, 10 kHz to 25 MHz | 15 ps or less | 7.73 ps (7.21 ps with the ring equation as oscillator) | typical | model bench, CI run and signoff sim of fc6bec6 | model, an estimate from device noise |
 | ring equation less .noise and ISF at 1 MHz | reported | -15.2 dB | typical | model bench, signoff sim | schematic |
-| logic bench failures | none | 6 of 48 cases (listed) | none | logic bench, CI run | model |
+| logic bench failures | none | none of 46 cases | none | logic bench, run of fc6bec6 by hand | model |
 | unknown outputs after reset | none | none | none | logic bench, CI run, Icarus | logic |
 | first pairing and sign after hold is released | no error | no error, both signs | typical | holdrelease bench, signoff sim | schematic |
 | TDC tap spread under mismatch, 20 samples | reported | 2.7 to 8.9% | typical | tdc bench, CI run | schematic |
@@ -92,7 +92,7 @@ its cycles. doc/sequencing.rst describes the sequences that they start.
 | 1 | ratio | rw | [3:0] N from 8 to 12, reset 12. Other values are refused and set status bit 3 until the next valid write. A change while enabled reruns the whole search and the trim |
 | 2 | status | ro | [0] lock, [1] cal_fail, [2] busy, [3] ratio refused, [7:4] sequencer state, [10:8] counted trim passes of the last trim |
 | 3 | codes | ro | [7:0] integer part of the fine word, [10:8] ring count, [13:12] stages (1 three, 2 five, 3 seven) |
-| 4 | ring_step | ro | ring step S in LSB, 12 integer and 4 fractional bits, 116 LSB until learned |
+| 4 | ring_step | ro | ring step S in LSB of the pair of ring counts crossed last, 12 integer and 4 fractional bits, 116 LSB until learned |
 | 5 | track_kp | ro | trimmed tracking kp word, 12 fractional bits, LSB per TDC step |
 | 6 | track_ki | ro | trimmed tracking ki word, 18 fractional bits |
 | 7 | gain | ro | plant gain G from the trim, 4 integer and 12 fractional bits |
