@@ -121,10 +121,10 @@ cspine clk_out 0 100f
 * edge times equal to a femtosecond. It was not timed on this deck alone.
 * The fine slices' switched nodes float at the operating point, so every node gets a 1e10 ohm
 * shunt, as in the loop deck, to shorten the operating point.
-* The operating point goes straight to source stepping. A direct attempt and then gmin stepping
-* took about 430 iterations, or 3 s a run, where source stepping takes about 160 and reaches the
-* same state.
-.option method=trap rshunt=1e10 klu noopiter gminsteps=0
+* The direct attempt at the operating point fails at every setting and costs about 100
+* iterations before gmin stepping finds the state, so it is left out (noopiter). Source stepping
+* is faster but failed at three stages and five rings.
+.option method=trap rshunt=1e10 klu noopiter
 .save v(dco_clk) v(ref) v(hold) i(vheader)
 .tran {tmax} {tstop} 0 {tmax}
 
