@@ -118,7 +118,8 @@ cspine clk_out 0 100f
 + v(xdco.n4)={vdd - 0.01} v(xdco.n5)=0 v(xdco.n6)={vdd - 0.01} v(xdco.n7)=0
 
 * KLU, as in the loop deck, where it was 1.5 times faster than the default solver with
-* edge times equal to a femtosecond. It was not timed on this deck alone.
+* edge times equal to a femtosecond. On this deck one run of seven stages and three rings
+* took 36 s with KLU and 42 s without, with the same time points.
 * The fine slices' switched nodes float at the operating point, so every node gets a 1e10 ohm
 * shunt, as in the loop deck, to shorten the operating point.
 * The direct attempt at the operating point fails at every setting and costs about 100
