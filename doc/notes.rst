@@ -337,3 +337,19 @@ out no longer ran out, because the fitted six-ring line at five stages
 reaches 800 MHz. It now uses a part 20% slow, and the die holds its
 temperature from the loss of lock, since at 0.2 C/us the frozen word of a
 trim pass drifts by 0.7 LSB in 3 us, which no real die does.
+
+DCO bench run time
+------------------
+
+The DCO bench took 15.9 minutes at typical on one thread (signoff sim,
+schematic) against the 12 that the plan allowed. Each of its 27 ngspice runs
+spent about 7 s before the transient, 2.9 s reading the netlist and about 4 s
+on the operating point. The transients took about 37 ms a time point, 92% of
+it in device evaluation. The direct attempt at the operating point failed at
+every setting, so the deck now goes straight to gmin stepping, which leaves
+every figure unchanged and saves about 20 s a corner. Shorter windows and a
+time step for each code moved the frequencies by up to 0.5%, more than the
+figures' resolution, because a ring's frequency depends on its time points a
+period (7 stages, 1 ring, code 0 read 87.75, 88.16 and 88.29 MHz at 83, 129
+and 231 points), and the first period after a code change is up to 0.9%
+long. The bench still takes 16 to 19 minutes a corner.
