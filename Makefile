@@ -35,8 +35,8 @@ clean:
 RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/fine_dither.sv rtl/loop_core.sv
 PLL_RTL := $(RTL) rtl/sync_bit.sv rtl/serial_divide.sv rtl/pll_calibration.sv rtl/pll_sequencer.sv \
 	rtl/pll_registers.sv rtl/pll_logic.sv
-BLOCKS := model/model_params.sv model/dco_model.sv model/divider_model.sv model/retime_model.sv \
-	model/pfd_tdc_model.sv
+BLOCKS := model/model_params.sv model/dco_model.sv model/divider_model.sv model/dco_path_model.sv \
+	model/retime_model.sv model/pfd_tdc_model.sv
 MODEL := $(BLOCKS) model/loop_tb.sv
 IVERILOG := iverilog -g2012 -Wall
 

@@ -21,9 +21,6 @@ module loop_settle
     logic  [5:0] ring_en;
     logic  [2:0] stage_sel;
     logic        hold;
-    logic  [7:0] fine_dco;
-    logic  [5:0] ring_dco;
-    logic  [2:0] stage_dco;
     logic        dco_clk;
     logic        div;
 
@@ -44,31 +41,16 @@ module loop_settle
         .out ({fine, ring_en, stage_sel, hold, fine_word})
     );
 
-    // code path to the DCO, as in the model bench
-    event codes_settled;
-
-    initial #1 -> codes_settled;
-
-    always @(fine or ring_en or stage_sel or codes_settled) begin
-        fine_dco <= #(update_delay_ps) fine;
-        ring_dco <= #(update_delay_ps) ring_en;
-        stage_dco <= #(update_delay_ps) stage_sel;
-    end
-
-    dco_model dco (
-        .stage_sel (stage_dco),
-        .ring_en   (ring_dco),
-        .fine      (fine_dco),
+    dco_path_model oscillator (
+        .stage_sel (stage_sel),
+        .ring_en   (ring_en),
+        .fine      (fine),
         .ref_clk   (ref_clk),
         .hold      (hold),
-        .dco_clk   (dco_clk)
-    );
-
-    divider_model divider (
-        .dco_clk (dco_clk),
-        .ref_clk (ref_clk),
-        .hold    (hold),
-        .div     (div)
+        .sleep     (1'b0),
+        .ratio_in  (4'bx),
+        .dco_clk   (dco_clk),
+        .div       (div)
     );
 
 endmodule

@@ -16,9 +16,6 @@ module loop_tb;
     logic  [2:0] stage_sel;
     logic        hold;
     logic [11:0] fine_word;
-    logic  [7:0] fine_dco;
-    logic  [5:0] ring_dco;
-    logic  [2:0] stage_dco;
     logic        released = 1'b0;
 
     string params = "model/typ.params";
@@ -32,35 +29,16 @@ module loop_tb;
         .out ({fine, ring_en, stage_sel, hold, fine_word})
     );
 
-    // codes reach the DCO through the logic's output delay and the code buffers
-    // The copy is taken again 1 ps after time zero, because the preset can settle at time
-    // zero before this block waits on it and would then never reach the DCO.
-    event codes_settled;
-
-    initial #1 -> codes_settled;
-
-    always @(fine or ring_en or stage_sel or codes_settled) begin
-        fine_dco <= #(update_delay_ps) fine;
-        ring_dco <= #(update_delay_ps) ring_en;
-        stage_dco <= #(update_delay_ps) stage_sel;
-    end
-
-    dco_model dco (
-        .stage_sel (stage_dco),
-        .ring_en   (ring_dco),
-        .fine      (fine_dco),
+    dco_path_model oscillator (
+        .stage_sel (stage_sel),
+        .ring_en   (ring_en),
+        .fine      (fine),
         .ref_clk   (ref_clk),
         .hold      (hold),
         .sleep     (1'b0),
-        .dco_clk   (dco_clk)
-    );
-
-    divider_model divider (
-        .dco_clk  (dco_clk),
-        .ref_clk  (ref_clk),
-        .hold     (hold),
-        .ratio_in (4'bx),
-        .div      (div)
+        .ratio_in  (4'bx),
+        .dco_clk   (dco_clk),
+        .div       (div)
     );
 
     retime_model retime (
@@ -115,7 +93,7 @@ module loop_tb;
                 assertion_failures++;
                 $error("fine code %0d does not follow the word %0d", fine, fine_word);
             end
-            assert (ring_en == ring_dco && stage_sel == stage_dco)
+            assert (ring_en == oscillator.ring_dco && stage_sel == oscillator.stage_dco)
             else begin
                 assertion_failures++;
                 $error("coarse codes moved in the run");

@@ -24,9 +24,6 @@ module pll_tb;
     logic        sleep;
     logic        lock;
     logic        cal_fail;
-    logic  [7:0] fine_dco;
-    logic  [5:0] ring_dco;
-    logic  [2:0] stage_dco;
     logic [30:0] outputs;
 
     string params = "model/typ.params";
@@ -70,33 +67,16 @@ module pll_tb;
         .cal_fail  (cal_fail)
     );
 
-    // codes reach the DCO through the logic's output delay and the code buffers
-    event codes_settled;
-
-    initial #1 -> codes_settled;
-
-    always @(fine or ring_en or stage_sel or codes_settled) begin
-        fine_dco <= #(update_delay_ps) fine;
-        ring_dco <= #(update_delay_ps) ring_en;
-        stage_dco <= #(update_delay_ps) stage_sel;
-    end
-
-    dco_model dco (
-        .stage_sel (stage_dco),
-        .ring_en   (ring_dco),
-        .fine      (fine_dco),
+    dco_path_model oscillator (
+        .stage_sel (stage_sel),
+        .ring_en   (ring_en),
+        .fine      (fine),
         .ref_clk   (ref_clk),
         .hold      (hold),
         .sleep     (sleep),
-        .dco_clk   (dco_clk)
-    );
-
-    divider_model divider (
-        .dco_clk  (dco_clk),
-        .ref_clk  (ref_clk),
-        .hold     (hold),
-        .ratio_in (ratio),
-        .div      (div)
+        .ratio_in  (ratio),
+        .dco_clk   (dco_clk),
+        .div       (div)
     );
 
     retime_model retime (
@@ -283,7 +263,7 @@ module pll_tb;
         int values[6];
 
         #(run_us * 1e6);
-        if (dco.early_starts != 0) fail($sformatf("DCO started %0d times before vdco settled", dco.early_starts));
+        if (oscillator.dco.early_starts != 0) fail($sformatf("DCO started %0d times before vdco settled", oscillator.dco.early_starts));
         foreach (values[index]) begin
             reg_addr = 4'(index + 2);
             #1;

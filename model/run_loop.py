@@ -16,9 +16,9 @@ ROOT = Path(__file__).resolve().parent.parent
 SCALARS = ("ref_mhz", "ratio", "target_mhz", "operating_stages", "operating_rings", "step_ps",
            "div_delay_ps", "start_delay_ps", "retime_delay_ps", "tdc_settle_ps", "update_delay_ps")
 OPTIONAL = ("drift_pct_per_c",)
-SOURCES = ("model/model_params.sv", "model/dco_model.sv", "model/divider_model.sv", "model/retime_model.sv",
-           "model/pfd_tdc_model.sv", "model/loop_tb.sv", "bench/loop_logic.sv", "rtl/tdc_decode.sv",
-           "rtl/loop_filter.sv", "rtl/fine_dither.sv", "rtl/loop_core.sv")
+SOURCES = ("model/model_params.sv", "model/dco_model.sv", "model/divider_model.sv", "model/dco_path_model.sv",
+           "model/retime_model.sv", "model/pfd_tdc_model.sv", "model/loop_tb.sv", "bench/loop_logic.sv",
+           "rtl/tdc_decode.sv", "rtl/loop_filter.sv", "rtl/fine_dither.sv", "rtl/loop_core.sv")
 CYCLE = re.compile(r"^cycle (\d+) error_ps (\S+) word (\d+) fine (\d+)$")
 DONE = re.compile(r"^done (\d+)$")
 
