@@ -61,6 +61,12 @@ SETTLE_TMAX = 3 * setting.TMAX
 # so that the start-up drift of the ring cannot bring the judged error under one TDC step
 LOCKED_ERROR = -120 * PS
 LOCKED_CYCLES = 10
+
+# The restart bench holds its codes on static sources, and at the slow corner the loop deck's
+# first divided period came out about 100 ps shorter than the restart latency gave. The shift
+# of the ten cycles therefore comes from a lead-in run of the loop deck itself, stopped this
+# long after the first divided edge that the restart latency predicts.
+LEAD_MARGIN = 5 * NS
 LOCKED_SKIP = 2
 LOCKED_COLUMNS = ["ref", "div", "hold", "clk_out", "vpkg", "isupply", "dco_clk"]
 SETTLE_COLUMNS = ["ref", "div", "hold", "dco_clk", "clk_dig"]
@@ -195,8 +201,8 @@ def build_logic(folder):
 
 def build_settle(folder):
     vvp = Path(folder) / "loop_settle.vvp"
-    sources = ["model/model_params.sv", "model/dco_model.sv", "model/divider_model.sv", "bench/loop_settle.sv",
-               *LOGIC_SOURCES]
+    sources = ["model/model_params.sv", "model/dco_model.sv", "model/divider_model.sv", "model/dco_path_model.sv",
+               "bench/loop_settle.sv", *LOGIC_SOURCES]
     done = subprocess.run(["iverilog", "-g2012", "-s", "loop_settle", "-o", str(vvp)] + sources,
                           cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
@@ -446,14 +452,49 @@ def settling_figures(folder, vdd, word, plusargs, shift, steps):
     return figures
 
 
+def lead_latency(time, data, level):
+    """Releasing reference edge to the first divided edge after it, in s."""
+    fall, div = hold_fall_and_divided(time, data, level)
+    release = pairing.release_edge(waves.edges(time, data["ref"], level), fall)
+    div = div[div > release]
+    if div.size == 0:
+        raise SimulationError(f"no divided edge after the releasing edge at {release / NS:.3f} ns")
+    return float(div[0] - release)
+
+
+def lead_in(corner, latency):
+    """Restart latency of the loop deck at its preset, from a run stopped after the first divided edge.
+
+    The reference is not shifted here. Nothing ahead of the first divided edge depends on the
+    shift, because the DCO and divider restart on the releasing edge and the logic holds its
+    preset until the first clk_dig edge.
+    """
+    folder = corner.folder
+    release = setting.FIRST_EDGE + setting.HOLD_EDGES * PERIOD
+    stop = release + max(latency, PERIOD) + LEAD_MARGIN
+    rising = setting.reference_edges(setting.FIRST_EDGE, PERIOD, setting.HOLD_EDGES, 0.0, stop)
+    (folder / "reference.spice").write_text(
+        setting.pwl_source("vref", "refsrc", setting.reference_pwl(rising, PERIOD, corner.vdd)))
+    table = folder / "loop_locked.txt"
+    table.unlink(missing_ok=True)
+    run("bench/loop_locked.sp", folder, {"tmax": f"{setting.TMAX:.6e}", "tstop": f"{stop:.6e}"},
+        log="loop_locked_lead.log")
+    data = read_table(table, LOCKED_COLUMNS)
+    table.unlink()
+    return lead_latency(data["time"], data, corner.vdd / 2)
+
+
 def locked_run(corner, point, step, timing, params, gains, started):
     """Ten reference cycles of the whole transistor loop from the fitted preset, just inside the lock window."""
     folder = corner.folder
     word = point["word"]
-    shift = setting.reference_shift(timing["latency"], LOCKED_ERROR)
     plusargs = run_loop.logic_plusargs(params, gains, word, setting.HOLD_EDGES)
     build_logic(folder)
     (folder / "logic.spice").write_text(logic_model(plusargs))
+    began = time_module.monotonic()
+    latency = lead_in(corner, timing["latency"])
+    lead_minutes = (time_module.monotonic() - began) / 60
+    shift = setting.reference_shift(latency, LOCKED_ERROR)
     release = setting.FIRST_EDGE + setting.HOLD_EDGES * PERIOD
     stop = release + (LOCKED_CYCLES + 1) * PERIOD + shift + 1 * NS
     rising = setting.reference_edges(setting.FIRST_EDGE, PERIOD, setting.HOLD_EDGES, shift, stop)
@@ -481,6 +522,9 @@ def locked_run(corner, point, step, timing, params, gains, started):
     counts = edge_counts(waves.edges(time, data["dco_clk"], level), div[:LOCKED_CYCLES + 1])
     figures = ten_cycle_check(errors, kept, counts, word, step)
     figures["ten_cycle_first_error_ps"] = errors[0] / PS
+    figures["ten_cycle_aimed_error_ps"] = LOCKED_ERROR / PS
+    figures["ten_cycle_latency_ns"] = latency / NS
+    figures["ten_cycle_reference_shift_ps"] = shift / PS
 
     # tie, spur and power over the pairings after the first correction
     start, end = hold_window(ref_after, LOCKED_SKIP, LOCKED_CYCLES - LOCKED_SKIP)
@@ -490,6 +534,7 @@ def locked_run(corner, point, step, timing, params, gains, started):
     figures["tie_pp_ps"] = waves.tie_pp(tie) / PS
     figures["spur_dbc"] = waves.spur_dbc(clock, tie, PERIOD, output_period)
     figures["power_mw"] = waves.mean_power(time, data["vpkg"], data["isupply"], start, end) * 1e3
+    figures["ten_cycle_lead_minutes"] = lead_minutes
     figures["ten_cycle_run_minutes"] = minutes
     figures["ten_cycle_run_cpu_minutes"] = cpu_minutes
     figures["corner_minutes"] = (time_module.monotonic() - started) / 60

@@ -335,6 +335,33 @@ class EdgeCounts(unittest.TestCase):
             loop.edge_counts([math.nan, 1.0], [0.5, 0.7])
 
 
+class LeadLatency(unittest.TestCase):
+    def table(self, divided, hold=((-1 * NS, 40 * NS),)):
+        """Reference edges every 20 ns from 10 ns, hold high to 40 ns, so the releasing edge is at 50 ns."""
+        time = np.arange(0, 80 * NS, 5 * PS)
+        ref = [(10 * NS + k * 20 * NS, 20 * NS + k * 20 * NS) for k in range(4)]
+        div = [(edge, edge + 1.5 * NS) for edge in divided]
+        return time, {"time": time, "ref": pulses(time, ref), "div": pulses(time, div), "hold": pulses(time, hold)}
+
+    def test_known(self):
+        for latency in (19.74 * NS, 20.3 * NS):
+            with self.subTest(latency=latency):
+                time, data = self.table([50 * NS + latency, 50 * NS + latency + 20 * NS])
+                self.assertAlmostEqual(loop.lead_latency(time, data, 0.6) / PS, latency / PS, delta=1.0)
+
+    def test_edge_before_the_release_is_not_counted(self):
+        time, data = self.table([45 * NS, 69.5 * NS])
+        self.assertAlmostEqual(loop.lead_latency(time, data, 0.6) / NS, 19.5, delta=0.001)
+
+    def test_missing_edges_fail(self):
+        time, data = self.table([45 * NS])
+        with self.assertRaises(SimulationError):
+            loop.lead_latency(time, data, 0.6)
+        time, data = self.table([69.5 * NS], hold=((-1 * NS, 90 * NS),))
+        with self.assertRaises(SimulationError):
+            loop.lead_latency(time, data, 0.6)
+
+
 class TenCycles(unittest.TestCase):
     STEP = 40 * PS
     ERRORS = np.array([-120, -150, -110, -70, -40, -20, -5, 5, 3, 1]) * PS
