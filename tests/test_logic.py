@@ -539,7 +539,8 @@ class ResetTest(unittest.TestCase):
 
 class Cases(unittest.TestCase):
     PLUSARGS = {"params", "ratio", "run_us", "ref_phase_ps", "temp_c", "temp_rate", "ramp_us", "ramp_stop_c",
-                "standby_us", "wake_us", "temp_step_c", "new_ratio", "ratio_us", "reset_us", "ramp_reverse"}
+                "standby_us", "wake_us", "temp_step_c", "new_ratio", "ratio_us", "reset_us", "ramp_reverse",
+                "hold_at_unlock"}
 
     def test_cases(self):
         cases = logic.cases()
