@@ -62,10 +62,9 @@ SETTLE_TMAX = 3 * setting.TMAX
 LOCKED_ERROR = -120 * PS
 LOCKED_CYCLES = 10
 
-# The restart bench holds its codes on static sources, and at the slow corner the loop deck's
-# first divided period came out about 100 ps shorter than the restart latency gave. The shift
-# of the ten cycles therefore comes from a lead-in run of the loop deck itself, stopped this
-# long after the first divided edge that the restart latency predicts.
+# The shift of the ten cycles comes from a lead-in run of the loop deck itself, stopped this long
+# after the first divided edge that the restart latency predicts. The restart bench runs another
+# deck at a code next to the preset, so its latency is only an estimate of this deck's.
 LEAD_MARGIN = 5 * NS
 LOCKED_SKIP = 2
 LOCKED_COLUMNS = ["ref", "div", "hold", "clk_out", "vpkg", "isupply", "dco_clk"]
@@ -462,7 +461,13 @@ def lead_latency(time, data, level):
     return float(div[0] - release)
 
 
-def lead_in(corner, latency):
+def locked_deck_params(point, stop):
+    """Parameters of loop_locked.sp: the preset codes that the pins start from, the step and the stop."""
+    return {**setting.code_params(point["stages"], point["rings"], point["word"] >> 4),
+            "tmax": f"{setting.TMAX:.6e}", "tstop": f"{stop:.6e}"}
+
+
+def lead_in(corner, point, latency):
     """Restart latency of the loop deck at its preset, from a run stopped after the first divided edge.
 
     The reference is not shifted here. Nothing ahead of the first divided edge depends on the
@@ -477,8 +482,7 @@ def lead_in(corner, latency):
         setting.pwl_source("vref", "refsrc", setting.reference_pwl(rising, PERIOD, corner.vdd)))
     table = folder / "loop_locked.txt"
     table.unlink(missing_ok=True)
-    run("bench/loop_locked.sp", folder, {"tmax": f"{setting.TMAX:.6e}", "tstop": f"{stop:.6e}"},
-        log="loop_locked_lead.log")
+    run("bench/loop_locked.sp", folder, locked_deck_params(point, stop), log="loop_locked_lead.log")
     data = read_table(table, LOCKED_COLUMNS)
     table.unlink()
     return lead_latency(data["time"], data, corner.vdd / 2)
@@ -492,7 +496,7 @@ def locked_run(corner, point, step, timing, params, gains, started):
     build_logic(folder)
     (folder / "logic.spice").write_text(logic_model(plusargs))
     began = time_module.monotonic()
-    latency = lead_in(corner, timing["latency"])
+    latency = lead_in(corner, point, timing["latency"])
     lead_minutes = (time_module.monotonic() - began) / 60
     shift = setting.reference_shift(latency, LOCKED_ERROR)
     release = setting.FIRST_EDGE + setting.HOLD_EDGES * PERIOD
@@ -504,8 +508,7 @@ def locked_run(corner, point, step, timing, params, gains, started):
     table.unlink(missing_ok=True)
     began = time_module.monotonic()
     began_cpu = cpu_seconds()
-    run("bench/loop_locked.sp", folder, {"tmax": f"{setting.TMAX:.6e}", "tstop": f"{stop:.6e}"},
-        log="loop_locked.log")
+    run("bench/loop_locked.sp", folder, locked_deck_params(point, stop), log="loop_locked.log")
     minutes = (time_module.monotonic() - began) / 60
     cpu_minutes = (cpu_seconds() - began_cpu) / 60
     data = read_table(table, LOCKED_COLUMNS)
