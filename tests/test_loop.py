@@ -362,6 +362,21 @@ class LeadLatency(unittest.TestCase):
             loop.lead_latency(time, data, 0.6)
 
 
+class LockedDeckParams(unittest.TestCase):
+    def test_pins_start_at_the_preset(self):
+        params = loop.locked_deck_params({"stages": 3, "rings": 4, "word": 1866}, 271 * NS)
+        self.assertEqual([params[f"sel{bit}"] for bit in range(3)], [1, 0, 0])
+        self.assertEqual([params[f"ring{bit}"] for bit in range(6)], [1, 1, 1, 1, 0, 0])
+        self.assertEqual(sum(params[f"fine{bit}"] << bit for bit in range(8)), 116)
+        self.assertAlmostEqual(float(params["tstop"]), 271 * NS, delta=1 * PS)
+
+    def test_bad_setting_fails(self):
+        with self.assertRaises(ValueError):
+            loop.locked_deck_params({"stages": 4, "rings": 4, "word": 1866}, 271 * NS)
+        with self.assertRaises(ValueError):
+            loop.locked_deck_params({"stages": 3, "rings": 4, "word": 4096}, 271 * NS)
+
+
 class TenCycles(unittest.TestCase):
     STEP = 40 * PS
     ERRORS = np.array([-120, -150, -110, -70, -40, -20, -5, 5, 3, 1]) * PS
