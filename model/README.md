@@ -6,6 +6,7 @@ The model places real-number SystemVerilog blocks around the synthesisable loop 
 |---|---|---|
 | DCO | dco_model.sv | f = (f0 + kd · fine)(1 + drift_pct_per_c / 100 · ΔT) from a fitted line per stage count and ring count, where ΔT is the temperature offset that the bench sets. Stopped while hold or sleep is high and started start_delay_ps after the first reference edge once hold has fallen. A start less than 0.5 us after sleep has fallen is counted as a start on an unsettled vdco. |
 | Divider | divider_model.sv | counts DCO rising edges from the start edge, divided edge div_delay_ps after every ratio-th edge, with the ratio from its port where that is driven and from the parameter file otherwise |
+| Code path | dco_path_model.sv | the DCO and the divider behind a copy of the codes that reaches the DCO update_delay_ps after each change. The model bench, the harness and the loop bench's settling run all use it. |
 | Retime | retime_model.sv | clk_dig is div sampled by the next DCO edge, retime_delay_ps later |
 | PFD and TDC | pfd_tdc_model.sv | held in reset with hold and released by the start edge, which it does not keep. therm has floor(\|e\| / step_ps) ones up to 8, tlead is high when the reference leads, and coarse counts DCO edges between the two edges up to 31, less the edge that made the divided edge. The outputs change tdc_settle_ps after the second edge. |
 | Bench | loop_tb.sv | the loop core alone from preset codes, reference at ref_mhz shifted after its release edge to set the first phase error, with assertions on the codes and the phase error |
