@@ -89,14 +89,15 @@ rh h hold 1k
 .ic v(xpll.xdco.n0)={vdd - 0.01} v(xpll.xdco.n1)=0 v(xpll.xdco.n2)={vdd - 0.01} v(xpll.xdco.n3)=0
 + v(xpll.xdco.n4)={vdd - 0.01} v(xpll.xdco.n5)=0 v(xpll.xdco.n6)={vdd - 0.01} v(xpll.xdco.n7)=0
 
-* The code pins and hold start at the preset, as the logic drives them from 0.4 ns on. From
-* the undriven pins, the DCO bias and its decoupling (tens of ns at the slow corner) would still
-* be settling at the release, and the ring would start fast.
+* The code pins start at the preset, which the logic drives from 0.4 ns on. From the undriven
+* pins, the DCO bias and its decoupling (tens of ns at the slow corner) would still be settling
+* at the release, and the ring would start fast. hold is left out, because a start high would
+* fall once more before the logic first drives it.
 .ic v(stage_sel0)={sel0 * vdd} v(stage_sel1)={sel1 * vdd} v(stage_sel2)={sel2 * vdd}
 + v(ring_en0)={ring0 * vdd} v(ring_en1)={ring1 * vdd} v(ring_en2)={ring2 * vdd}
 + v(ring_en3)={ring3 * vdd} v(ring_en4)={ring4 * vdd} v(ring_en5)={ring5 * vdd}
 + v(fine0)={fine0 * vdd} v(fine1)={fine1 * vdd} v(fine2)={fine2 * vdd} v(fine3)={fine3 * vdd}
-+ v(fine4)={fine4 * vdd} v(fine5)={fine5 * vdd} v(fine6)={fine6 * vdd} v(fine7)={fine7 * vdd} v(hold)={vdd}
++ v(fine4)={fine4 * vdd} v(fine5)={fine5 * vdd} v(fine6)={fine6 * vdd} v(fine7)={fine7 * vdd}
 
 * The fine slices' switched nodes float at the operating point. A 1e10 ohm shunt on every node
 * gives them a path and cuts the operating point from about 3,400 iterations to about 300,
