@@ -353,3 +353,21 @@ figures' resolution, because a ring's frequency depends on its time points a
 period (7 stages, 1 ring, code 0 read 87.75, 88.16 and 88.29 MHz at 83, 129
 and 231 points), and the first period after a code change is up to 0.9%
 long. The bench still takes 16 to 19 minutes a corner.
+
+Ten-cycle run started off its aim
+---------------------------------
+
+At the slow corner the ten-cycle run aimed at a first error of -120 ps and
+started at -217 ps, so its window held a pull-in and TIE read 246 ps (CI
+run, schematic). The start and divider delays agreed with the restart bench
+within 2 ps, but the ring ran about 9 ps a period fast over the first divided
+period. The loop deck's operating point is solved before the logic drives its
+pins, so stage_sel0 is low there and the three-stage branch of the DCO bias
+is off. bias_n and bias_p settle on their decoupling with a time constant of
+about 55 ns at this corner, and at the release bias_n was still 9 mV above
+its settled 0.416 V. The deck now starts the code pins at the preset with an
+initial condition, and the reference shift comes from a lead-in run of the
+same deck up to the first divided edge. The run then started at -121.0 ps and
+TIE read 106.9 ps (ten-cycle run by hand, schematic). Only three-stage
+settings are affected, because the bias sees no other stage select. The
+typical deck has the same undriven start but runs five stages.

@@ -42,9 +42,9 @@ fitted to schematic block benches.
 | TDC step | reported | 31.4, 45.0, 23.0 ps | typical, slow, fast | tdc bench, signoff sim | schematic |
 | lock error over the hold window | 150 ps or less | 64.7 ps | typical | loop bench, CI run, whole transistor loop | schematic |
 | lock error, settling run of the two-run form | 150 ps or less | 59.7, 77.7 ps | slow, fast | loop bench, CI run, settling run | model DCO and divider, schematic refbuf, PFD, TDC, retime |
-| ten cycles started in lock | no miss | none (12 DCO edges a divided period, right sign) | slow, fast | loop bench, CI run, ten-cycle run | schematic |
-| TIE peak to peak in lock | 200 ps or less | 68.4, 246, 122 ps | typical, slow, fast | loop bench, CI run (slow and fast from the ten-cycle runs) | schematic, TDC not drawn |
-| reference spur | -32 dBc or lower | -54.5, -35.2, -40.9 dBc | typical, slow, fast | loop bench, CI run (slow and fast from the ten-cycle runs) | schematic, TDC not drawn |
+| ten cycles started in lock | no miss | none (12 DCO edges a divided period, right sign), first errors -121.0 and -121.3 ps against an aim of -120 ps | slow, fast | loop bench, ten-cycle runs of 0cd9903 by hand | schematic |
+| TIE peak to peak in lock | 200 ps or less | 68.4, 106.9, 122.6 ps | typical, slow, fast | loop bench, CI run at typical, ten-cycle runs of 0cd9903 by hand | schematic, TDC not drawn |
+| reference spur | -32 dBc or lower | -54.5, -43.3, -40.9 dBc | typical, slow, fast | loop bench, CI run at typical, ten-cycle runs of 0cd9903 by hand | schematic, TDC not drawn |
 | supply power at 600 MHz | 22 mW or less | 2.26 mW (fast 2.75 mW, reported) | typical | loop bench, CI run | schematic, logic not included |
 | model against transistors | 20% or less | 18.4, 16.3, 13.7% | typical, slow, fast | loop bench, CI run (slow and fast from the settling runs) | model and schematic |
 | bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.88 to 2.08, 1.86 to 2.00, 1.91 to 1.99 MHz | typical, slow, fast | model bench, signoff sim of fc6bec6 | model |
@@ -71,7 +71,9 @@ slow, 7 stages, 4 rings at fast) with an LSB of 0.89 MHz (1.12 MHz at fast),
 figures come from the two-run form: a settling run with the fitted
 real-number DCO and divider around the transistor refbuf, PFD, TDC and
 retime (about 24 and 35 minutes), and ten reference cycles of the whole
-transistor loop started in lock (about 17 and 25 minutes). The whole CI job took 98
+transistor loop started in lock (about 17 and 25 minutes), after a lead-in run of
+the same deck up to the first divided edge that sets its reference shift
+(about 4 minutes). The whole CI job took 98
 minutes on 8 cores.
 
 ![lock transient at typical, first cut](doc/plots/lock_typ.png)
