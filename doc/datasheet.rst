@@ -98,15 +98,17 @@ Supply 1.2 V, reference 50 MHz. Corners are typical (tt, 1.2 V, 25 C), slow
    * - TIE peak to peak
      - 200 ps
      - 68.4 ps
-     - 246 ps
-     - 122 ps
-     - loop bench, CI run, schematic (slow and fast from the ten-cycle run)
+     - 106.9 ps
+     - 122.6 ps
+     - loop bench, schematic (typical from the CI run, slow and fast from
+       ten-cycle runs by hand)
    * - reference spur
      - -32 dBc
      - -54.5 dBc
-     - -35.2 dBc
+     - -43.3 dBc
      - -40.9 dBc
-     - loop bench, CI run, schematic
+     - loop bench, schematic (typical from the CI run, slow and fast from
+       ten-cycle runs by hand)
    * - integrated jitter, 10 kHz to 25 MHz
      - 15 ps
      - 7.73 ps
