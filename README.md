@@ -60,9 +60,10 @@ fitted to schematic block benches.
 
 The loop at typical is the whole transistor loop. It settled from a 298 ps
 first error at cycle 6 on 5 stages and 5 rings (K_D 0.90 MHz an LSB, plant
-gain 0.96). The model figures come from runs of the model bench on the
-present circuits, with the TDC model that leaves out the DCO edge which made
-the divided edge, and they were repeated in the CI run. The jitter takes the
+gain 0.96). The model figures come from signoff sim runs of the model bench
+on the present circuits and logic, fitted to the block benches at each
+corner, and the logic bench runs on the model with the typical fit of the
+same benches. The jitter takes the
 larger of the two oscillator estimates, because the ring equation reads 15
 to 16 dB under .noise and the impulse sensitivity function. The DCO now puts
 600 MHz at 5 stages, 5 rings and code 97 at typical (3 stages, 4 rings at
