@@ -551,7 +551,7 @@ module pll_calibration #(
                     end
                 end
 
-                // each park holds the phase between 4.5 and 6.5 steps, from either side
+                // each park holds the phase between 5.5 and 6.5 steps, from either side
                 PARK_UP: begin
                     if ((error >= 6'sd11 && error <= 6'sd13) || timer == 10'(PARK_CYCLES)) begin
                         timer <= '0;
@@ -585,8 +585,8 @@ module pll_calibration #(
                     end
                 end
 
-                // a ramp of 10 to 14 steps is 40 to 56 in the sum of two ramps in half steps, and a rescaled
-                // pass aims at 11 steps to leave room for drift inside the 15 steps of the fine line
+                // a ramp of 8 to 14 steps is 32 to 56 in the sum of two ramps in half steps, and a rescaled
+                // pass aims at 10 steps to leave room for drift inside the 15 steps of the fine line
                 EVALUATE: begin
                     timer <= '0;
                     // a short ramp that met an end was carried there by drift, so it is rescaled as usual
