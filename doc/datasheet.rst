@@ -86,7 +86,7 @@ Supply 1.2 V, reference 50 MHz. Corners are typical (tt, 1.2 V, 25 C), slow
      - 400 to 600 MHz
      - 88 to 1179 MHz
      - 62 to 839 MHz
-     - 119 to 1617 MHz
+     - 118.5 to 1617 MHz
      - dco bench, CI run, schematic
    * - lock error
      - 150 ps
@@ -100,15 +100,13 @@ Supply 1.2 V, reference 50 MHz. Corners are typical (tt, 1.2 V, 25 C), slow
      - 68.4 ps
      - 106.9 ps
      - 122.6 ps
-     - loop bench, schematic (typical from the CI run, slow and fast from
-       ten-cycle runs by hand)
+     - loop bench, CI run, schematic (slow and fast from the ten-cycle run)
    * - reference spur
      - -32 dBc
      - -54.5 dBc
      - -43.3 dBc
      - -40.9 dBc
-     - loop bench, schematic (typical from the CI run, slow and fast from
-       ten-cycle runs by hand)
+     - loop bench, CI run, schematic (slow and fast from the ten-cycle run)
    * - integrated jitter, 10 kHz to 25 MHz
      - 15 ps
      - 7.73 ps
@@ -120,25 +118,25 @@ Supply 1.2 V, reference 50 MHz. Corners are typical (tt, 1.2 V, 25 C), slow
      - 1.88 to 2.08 MHz
      - 1.86 to 2.00 MHz
      - 1.91 to 1.99 MHz
-     - model bench, signoff sim of fc6bec6, model
+     - model bench, CI run, model
    * - peaking after trim
      - 1.5 dB
      - 0.41 dB
      - 0.41 dB
      - 0.40 dB
-     - model bench, signoff sim of fc6bec6, model
+     - model bench, CI run, model
    * - cold start, worst ratio
      - 25 us
      - 19.5 us
      - 21.7 us
      - 18.3 us
-     - model bench, signoff sim of fc6bec6, model
+     - model bench, CI run, model
    * - relock after standby, 20 C either way
      - 5 us
      - 1.85 us
      - 1.21 us
      - 2.13 us
-     - model bench, signoff sim of fc6bec6, model
+     - model bench, CI run, model
    * - supply power at 600 MHz, logic excluded
      - 22 mW
      - 2.26 mW

@@ -27,43 +27,43 @@ wake the ring, divider and PFD restart together on a reference edge.
 
 Nothing is signed off yet. Every row that is not met stands in
 signoff/pending with its reason, and CI prints that list. The figures below
-name the run that made them. Schematic means transistors with estimated wire
+name the run that made them. The CI run is one run of .ci/run on a clean
+clone of 0b9d752 with an empty HOME. Schematic means transistors with estimated wire
 loads and no layout, and model means the real-number SystemVerilog model
 fitted to schematic block benches.
 
 | Figure | Limit | Value | Corner | Run | Source |
 |---|---|---|---|---|---|
-| covered band | 400 to 600 MHz | 88.1 to 1179, 61.6 to 838.8, 118.6 to 1618 MHz | typical, slow, fast | dco bench, signoff sim | schematic |
-| overlap of adjacent ring counts | 10% or more | 136.3, 137.8, 139.3% | typical, slow, fast | dco bench, signoff sim | schematic |
-| fine span over the largest coarse step | 110% or more | 213.7, 128.0, 231.5% | typical, slow, fast | dco bench, signoff sim | schematic |
-| fine range over own ring step | 2.2 or more | 2.42, 2.41, 2.37 | typical, slow, fast | dco bench, signoff sim | schematic |
-| TDC outputs settled after stop | 1 ns or less | 0.640, 0.887, 0.412 ns | typical, slow, fast | tdc bench, signoff sim | schematic |
-| TDC codes, both signs to a reference period | no error | none wrong of 20 | typical, slow, fast | tdc bench, signoff sim | schematic |
-| TDC step | reported | 31.4, 45.0, 23.0 ps | typical, slow, fast | tdc bench, signoff sim | schematic |
+| covered band | 400 to 600 MHz | 88.1 to 1179, 61.6 to 838.8, 118.5 to 1617 MHz | typical, slow, fast | dco bench, CI run | schematic |
+| overlap of adjacent ring counts | 10% or more | 136.4, 137.8, 139.3% | typical, slow, fast | dco bench, CI run | schematic |
+| fine span over the largest coarse step | 110% or more | 213.8, 128.0, 231.6% | typical, slow, fast | dco bench, CI run | schematic |
+| fine range over own ring step | 2.2 or more | 2.42, 2.41, 2.37 | typical, slow, fast | dco bench, CI run | schematic |
+| TDC outputs settled after stop | 1 ns or less | 0.640, 0.887, 0.412 ns | typical, slow, fast | tdc bench, CI run | schematic |
+| TDC codes, both signs to a reference period | no error | none wrong of 20 | typical, slow, fast | tdc bench, CI run | schematic |
+| TDC step | reported | 31.4, 45.0, 23.0 ps | typical, slow, fast | tdc bench, CI run | schematic |
 | lock error over the hold window | 150 ps or less | 64.7 ps | typical | loop bench, CI run, whole transistor loop | schematic |
 | lock error, settling run of the two-run form | 150 ps or less | 59.7, 77.7 ps | slow, fast | loop bench, CI run, settling run | model DCO and divider, schematic refbuf, PFD, TDC, retime |
-| ten cycles started in lock | no miss | none (12 DCO edges a divided period, right sign), first errors -121.0 and -121.3 ps against an aim of -120 ps | slow, fast | loop bench, ten-cycle runs of 0cd9903 by hand | schematic |
-| TIE peak to peak in lock | 200 ps or less | 68.4, 106.9, 122.6 ps | typical, slow, fast | loop bench, CI run at typical, ten-cycle runs of 0cd9903 by hand | schematic, TDC not drawn |
-| reference spur | -32 dBc or lower | -54.5, -43.3, -40.9 dBc | typical, slow, fast | loop bench, CI run at typical, ten-cycle runs of 0cd9903 by hand | schematic, TDC not drawn |
+| ten cycles started in lock | no miss | none (12 DCO edges a divided period, right sign), first errors -121.0 and -121.3 ps against an aim of -120 ps | slow, fast | loop bench, CI run | schematic |
+| TIE peak to peak in lock | 200 ps or less | 68.4, 106.9, 122.6 ps | typical, slow, fast | loop bench, CI run | schematic, TDC not drawn |
+| reference spur | -32 dBc or lower | -54.5, -43.3, -40.9 dBc | typical, slow, fast | loop bench, CI run | schematic, TDC not drawn |
 | supply power at 600 MHz | 22 mW or less | 2.26 mW (fast 2.75 mW, reported) | typical | loop bench, CI run | schematic, logic not included |
 | model against transistors | 20% or less | 18.4, 16.3, 13.7% | typical, slow, fast | loop bench, CI run (slow and fast from the settling runs) | model and schematic |
-| bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.88 to 2.08, 1.86 to 2.00, 1.91 to 1.99 MHz | typical, slow, fast | model bench, signoff sim of fc6bec6 | model |
-| peaking after trim | 1.5 dB or less | 0.41, 0.41, 0.40 dB | typical, slow, fast | model bench, signoff sim of fc6bec6 | model |
-| cold start to 150 ps, worst ratio | 25 us or less | 19.47, 21.73, 18.25 us | typical, slow, fast | model bench, signoff sim of fc6bec6 | model |
-| relock after 20 C both ways | 5 us or less | 1.85, 1.21, 2.13 us | typical, slow, fast | model bench, signoff sim of fc6bec6 | model |
-| integrated jitter, 10 kHz to 25 MHz | 15 ps or less | 7.73 ps (7.21 ps with the ring equation as oscillator) | typical | model bench, CI run and signoff sim of fc6bec6 | model, an estimate from device noise |
-| ring equation less .noise and ISF at 1 MHz | reported | -15.2 dB | typical | model bench, signoff sim | schematic |
-| logic bench failures | none | none of 46 cases | none | logic bench, run of fc6bec6 by hand | model |
+| bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.88 to 2.08, 1.86 to 2.00, 1.91 to 1.99 MHz | typical, slow, fast | model bench, CI run | model |
+| peaking after trim | 1.5 dB or less | 0.41, 0.41, 0.40 dB | typical, slow, fast | model bench, CI run | model |
+| cold start to 150 ps, worst ratio | 25 us or less | 19.47, 21.73, 18.25 us | typical, slow, fast | model bench, CI run | model |
+| relock after 20 C both ways | 5 us or less | 1.85, 1.21, 2.13 us | typical, slow, fast | model bench, CI run | model |
+| integrated jitter, 10 kHz to 25 MHz | 15 ps or less | 7.73 ps (7.21 ps with the ring equation as oscillator) | typical | model bench, CI run | model, an estimate from device noise |
+| ring equation less .noise and ISF at 1 MHz | reported | -15.2 dB | typical | model bench, CI run | schematic |
+| logic bench failures | none | none of 46 cases | none | logic bench, CI run | model |
 | unknown outputs after reset | none | none | none | logic bench, CI run, Icarus | logic |
-| first pairing and sign after hold is released | no error | no error, both signs | typical | holdrelease bench, signoff sim | schematic |
+| first pairing and sign after hold is released | no error | no error, both signs | typical | holdrelease bench, CI run | schematic |
 | TDC tap spread under mismatch, 20 samples | reported | 2.7 to 8.9% | typical | tdc bench, CI run | schematic |
 
 The loop at typical is the whole transistor loop. It settled from a 298 ps
 first error at cycle 6 on 5 stages and 5 rings (K_D 0.90 MHz an LSB, plant
-gain 0.96). The model figures come from signoff sim runs of the model bench
-on the present circuits and logic, fitted to the block benches at each
-corner, and the logic bench runs on the model with the typical fit of the
-same benches. The jitter takes the
+gain 0.96). The model bench fits the model to the block benches at each corner
+before it runs, and the logic bench runs on the model with the typical fit
+of the same benches. The jitter takes the
 larger of the two oscillator estimates, because the ring equation reads 15
 to 16 dB under .noise and the impulse sensitivity function. The DCO now puts
 600 MHz at 5 stages, 5 rings and code 97 at typical (3 stages, 4 rings at
@@ -74,8 +74,8 @@ real-number DCO and divider around the transistor refbuf, PFD, TDC and
 retime (about 24 and 35 minutes), and ten reference cycles of the whole
 transistor loop started in lock (about 17 and 25 minutes), after a lead-in run of
 the same deck up to the first divided edge that sets its reference shift
-(about 4 minutes). The whole CI job took 98
-minutes on 8 cores.
+(about 4 minutes). The whole CI job took 108
+minutes on 8 cores (sign-off 90 minutes, faults 17).
 
 ![lock transient at typical, first cut](doc/plots/lock_typ.png)
 
