@@ -200,8 +200,8 @@ module pll_tb;
         end
     end
 
-    // temperature ramp in 10 ns steps, stopping or turning back at ramp_stop_c, or held from the
-    // first loss of lock in the ramp with +hold_at_unlock
+    // temperature ramp in 10 ns steps, stopping or turning back at ramp_stop_c, or held for good
+    // once lock is low in the ramp with +hold_at_unlock
     initial begin
         real direction;
 
