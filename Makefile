@@ -23,7 +23,7 @@ symbols:
 
 # python packages that the benches and tests import
 setup:
-	python3 -m pip install --quiet --disable-pip-version-check numpy scipy
+	python3 -m pip install --quiet --disable-pip-version-check numpy scipy matplotlib
 
 test: tb lint
 	python3 -m unittest discover -s tests -t .
