@@ -78,3 +78,9 @@ model: build/model/loop_tb.vvp
 
 loop-design:
 	python3 model/loop_design.py
+
+# whole transistor loop from a 300 ps first error at one corner, outside CI (over an hour a corner)
+CORNER ?= typ
+.PHONY: loop-whole
+loop-whole: all
+	LOOP_WHOLE=1 signoff sim signoff/pll.toml loop --corner $(CORNER) --out build/loop_whole_$(CORNER)

@@ -1,11 +1,15 @@
-"""Loop at N = 12 against the real-number model: whole transistor loop at typical, two-run form at slow and fast."""
+"""Loop at N = 12 against the real-number model, in the two-run form at every corner."""
 
+import copy
 import csv
+import os
 import re
 import subprocess
 import sys
 import resource
+import threading
 import time as time_module
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,10 +34,9 @@ HOLD_CYCLES = 32
 COMPARE_CYCLES = 40
 LOCK_THRESHOLD = 150 * PS
 
-# The whole loop takes over an hour a corner on one thread, so slow and fast use the two-run
-# form: a settling run with the fitted DCO and divider, and ten reference cycles on transistors.
-SETTLING_CORNERS = ("typ",)
-TWO_RUN_CORNERS = ("slow", "fast")
+# The whole loop takes over an hour a corner on one thread, so every corner uses the two-run
+# form, its two runs side by side. LOOP_WHOLE=1 runs the whole loop instead (make loop-whole).
+WHOLE = "LOOP_WHOLE"
 
 # logic timing in the deck, and the code path that the model's update delay stands for
 # The kit driver's delay is an estimate. The run measures the whole code path from the
@@ -57,20 +60,23 @@ SETTLE_OUTPUT_DELAY = SETTLE_COSIM_DELAY + SETTLE_DAC_EDGE / 2
 # At 50 ps it cost 1.0 s a nanosecond of loop against 1.36 s at 16.7 ps (slow corner).
 SETTLE_TMAX = 3 * setting.TMAX
 
-# ten cycles on transistors, started inside the lock window with the divided clock early,
-# so that the start-up drift of the ring cannot bring the judged error under one TDC step
-LOCKED_ERROR = -120 * PS
-LOCKED_CYCLES = 10
+# steady lock on transistors, started from the settled state with the divided clock a step and
+# a half early, so that the first correction is decided; TIE, spur and power come after it
+LOCKED_STEPS = -1.5
+LOCKED_SKIP = 2
+STEADY_CYCLES = 16
+LOCKED_CYCLES = LOCKED_SKIP + STEADY_CYCLES
+PAIRING_LIMIT = 600 * PS
 
 # The shift of the ten cycles comes from a lead-in run of the loop deck itself, stopped this long
 # after the first divided edge that the restart latency predicts. The restart bench runs another
 # deck at a code next to the preset, so its latency is only an estimate of this deck's.
 LEAD_MARGIN = 5 * NS
-LOCKED_SKIP = 2
-LOCKED_COLUMNS = ["ref", "div", "hold", "clk_out", "vpkg", "isupply", "dco_clk"]
+LOCKED_COLUMNS = ["ref", "div", "hold", "clk_out", "vpkg", "isupply", "dco_clk", "start", "stop",
+                  *[f"therm{tap}" for tap in range(pairing.TAPS)], "tlead"]
 SETTLE_COLUMNS = ["ref", "div", "hold", "dco_clk", "clk_dig"]
 REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!")
-TEN_CYCLE_RUN = "ten-cycle run: whole loop on transistors, started in lock"
+LOCKED_RUN = "locked run: whole loop on transistors, started in lock"
 SETTLE_RUN = "settling run: model DCO and divider, transistor refbuf, PFD, TDC and retime"
 READ = re.compile(r"loop_logic (\d+) preset=([01]) therm=([01]{8}) tlead=([01]) coarse=\d+ word=(\d+) fine=\d+")
 
@@ -265,8 +271,8 @@ def edge_counts(dco, div):
     return np.diff(positions).astype(int)
 
 
-def ten_cycle_check(errors, reads, counts, preset, step, ratio=RATIO):
-    """Misses of the ten-cycle run on transistors, with the figures that show them.
+def locked_check(errors, reads, counts, preset, step, ratio=RATIO):
+    """Misses of the locked run on transistors, with the figures that show them.
 
     A miss is a divided period whose DCO count is not ratio, a kept read whose sign
     disagrees with the measured error where |e| is at least one TDC step, or a first
@@ -293,11 +299,11 @@ def ten_cycle_check(errors, reads, counts, preset, step, ratio=RATIO):
         correction_misses = 0
     else:
         correction_misses = 1
-    return {"ten_cycle_errors": count_misses + sign_misses + correction_misses,
-            "ten_cycle_count_misses": count_misses, "ten_cycle_sign_misses": sign_misses,
-            "ten_cycle_correction_misses": correction_misses,
-            "ten_cycle_count_min": int(counts.min()), "ten_cycle_count_max": int(counts.max()),
-            "ten_cycle_judged_error_ps": errors[1] / PS, "ten_cycle_correction_lsb": correction / 16}
+    return {"locked_errors": count_misses + sign_misses + correction_misses,
+            "locked_count_misses": count_misses, "locked_sign_misses": sign_misses,
+            "locked_correction_misses": correction_misses,
+            "locked_count_min": int(counts.min()), "locked_count_max": int(counts.max()),
+            "locked_judged_error_ps": errors[1] / PS, "locked_correction_lsb": correction / 16}
 
 
 def cpu_seconds():
@@ -307,12 +313,18 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+PRINTING = threading.Lock()
+
+
 def show_run(figures, run):
-    """Prints each figure as name = value with the run that made it after the value."""
+    """Prints each figure as name = value with the run that made it after the value, one write a line."""
     for name, value in figures.items():
         if not np.isfinite(value):
             raise SimulationError(f"{name} is {value}")
-        print(f"{name} = {value:.6g}  ({run})", flush=True)
+    with PRINTING:
+        for name, value in figures.items():
+            sys.stdout.write(f"{name} = {value:.6g}  ({run})\n")
+        sys.stdout.flush()
 
 
 def write_cycles(path, errors, words, model=None):
@@ -383,10 +395,11 @@ def run_cosim(deck, folder, params, log, limit):
     return steps
 
 
-def settling_run(corner, point, step, params, gains, started):
+def settling_run(corner, point, step, params, gains):
     """Model DCO and divider around the transistor refbuf, PFD, TDC and retime, against the model alone."""
     folder = corner.folder
     word = point["word"]
+    run_loop.write_params(folder / "loop.params", params)
     run_loop.write_params(folder / "settle.params", settle_params(params))
     shift = run_loop.reference_shift(params, word, FIRST_ERROR / PS) * PS
     plusargs = run_loop.logic_plusargs(params, gains, word, setting.HOLD_EDGES)
@@ -399,12 +412,10 @@ def settling_run(corner, point, step, params, gains, started):
         setting.pwl_source("vref", "refsrc", setting.reference_pwl(rising, PERIOD, corner.vdd)))
     (folder / "loop_settle.txt").unlink(missing_ok=True)
     began = time_module.monotonic()
-    began_cpu = cpu_seconds()
     steps = run_cosim("bench/loop_settle.sp", folder,
                       {"tmax": f"{SETTLE_TMAX:.6e}", "tstop": f"{stop:.6e}", "adc_delay": f"{SETTLE_ADC_DELAY:.6e}",
                        "dac_edge": f"{SETTLE_DAC_EDGE:.6e}"}, "loop_settle.log", SETTLE_TMAX)
-    figures = {"settle_run_minutes": (time_module.monotonic() - began) / 60,
-               "settle_run_cpu_minutes": (cpu_seconds() - began_cpu) / 60}
+    figures = {"settle_run_minutes": (time_module.monotonic() - began) / 60}
     show_run({**settling_figures(folder, corner.vdd, word, plusargs, shift, steps), **figures}, SETTLE_RUN)
 
 
@@ -488,8 +499,8 @@ def lead_in(corner, point, latency):
     return lead_latency(data["time"], data, corner.vdd / 2)
 
 
-def locked_run(corner, point, step, timing, params, gains, started):
-    """Ten reference cycles of the whole transistor loop from the fitted preset, just inside the lock window."""
+def locked_run(corner, point, step, timing, params, gains):
+    """The whole transistor loop from the fitted preset, a step and a half early, over its first pairings and steady lock."""
     folder = corner.folder
     word = point["word"]
     plusargs = run_loop.logic_plusargs(params, gains, word, setting.HOLD_EDGES)
@@ -498,7 +509,8 @@ def locked_run(corner, point, step, timing, params, gains, started):
     began = time_module.monotonic()
     latency = lead_in(corner, point, timing["latency"])
     lead_minutes = (time_module.monotonic() - began) / 60
-    shift = setting.reference_shift(latency, LOCKED_ERROR)
+    aim = LOCKED_STEPS * step
+    shift = setting.reference_shift(latency, aim)
     release = setting.FIRST_EDGE + setting.HOLD_EDGES * PERIOD
     stop = release + (LOCKED_CYCLES + 1) * PERIOD + shift + 1 * NS
     rising = setting.reference_edges(setting.FIRST_EDGE, PERIOD, setting.HOLD_EDGES, shift, stop)
@@ -507,10 +519,8 @@ def locked_run(corner, point, step, timing, params, gains, started):
     table = folder / "loop_locked.txt"
     table.unlink(missing_ok=True)
     began = time_module.monotonic()
-    began_cpu = cpu_seconds()
     run("bench/loop_locked.sp", folder, locked_deck_params(point, stop), log="loop_locked.log")
     minutes = (time_module.monotonic() - began) / 60
-    cpu_minutes = (cpu_seconds() - began_cpu) / 60
     data = read_table(table, LOCKED_COLUMNS)
     reads = parse_reads((folder / "loop_locked.log").read_text())
 
@@ -523,32 +533,57 @@ def locked_run(corner, point, step, timing, params, gains, started):
     errors = np.array([d - r for r, d in pairs])
     kept = reads_after(pairs, reads)
     counts = edge_counts(waves.edges(time, data["dco_clk"], level), div[:LOCKED_CYCLES + 1])
-    figures = ten_cycle_check(errors, kept, counts, word, step)
-    figures["ten_cycle_first_error_ps"] = errors[0] / PS
-    figures["ten_cycle_aimed_error_ps"] = LOCKED_ERROR / PS
-    figures["ten_cycle_latency_ns"] = latency / NS
-    figures["ten_cycle_reference_shift_ps"] = shift / PS
+    figures = locked_check(errors, kept, counts, word, step)
+    figures["locked_first_error_ps"] = errors[0] / PS
+    figures["locked_aimed_error_ps"] = aim / PS
+    figures["locked_latency_ns"] = latency / NS
+    figures["locked_reference_shift_ps"] = shift / PS
 
-    # tie, spur and power over the pairings after the first correction
-    start, end = hold_window(ref_after, LOCKED_SKIP, LOCKED_CYCLES - LOCKED_SKIP)
+    # pfd and tdc through the release, every pairing
+    failures, _ = pairing.judge_release(data, corner.vdd, step, LOCKED_CYCLES, PERIOD, PAIRING_LIMIT)
+    for line in failures:
+        print(f"loop: pairing: {line}", file=sys.stderr)
+    figures["pairing_errors"] = len(failures)
+
+    # tie, spur, power and phase over the steady pairings after the first correction
+    start, end = hold_window(ref_after, LOCKED_SKIP, STEADY_CYCLES)
     clock = waves.window(waves.edges(time, data["clk_out"], level), start, end)
     output_period = PERIOD / RATIO
     tie = waves.tie(clock, output_period)
     figures["tie_pp_ps"] = waves.tie_pp(tie) / PS
     figures["spur_dbc"] = waves.spur_dbc(clock, tie, PERIOD, output_period)
     figures["power_mw"] = waves.mean_power(time, data["vpkg"], data["isupply"], start, end) * 1e3
-    figures["ten_cycle_lead_minutes"] = lead_minutes
-    figures["ten_cycle_run_minutes"] = minutes
-    figures["ten_cycle_run_cpu_minutes"] = cpu_minutes
-    figures["corner_minutes"] = (time_module.monotonic() - started) / 60
-    figures["corner_cpu_minutes"] = cpu_seconds() / 60
-    show_run(figures, TEN_CYCLE_RUN)
+    figures["locked_lock_error_ps"] = waves.lock_error(errors[LOCKED_SKIP:]) / PS
+    figures["steady_cycles"] = STEADY_CYCLES
+
+    # model alone from the same first error, over this run's own pairings
+    params_path = folder / "loop.params"
+    run_loop.write_params(params_path, params)
+    vvp = run_loop.build(folder / "loop_tb.vvp")
+    model_shift = run_loop.reference_shift(params, word, errors[0] / PS)
+    cycles = run_loop.simulate(vvp, params_path, plusargs, model_shift, LOCKED_CYCLES)
+    model_errors = np.array([error for error, _, _ in cycles]) * PS
+    compared, modelled = align(errors, model_errors, LOCKED_CYCLES)
+    figures["locked_model_error_pct"] = waves.model_error(compared, modelled) * 100
+    figures["locked_lead_minutes"] = lead_minutes
+    figures["locked_run_minutes"] = minutes
+    show_run(figures, LOCKED_RUN)
     with open(folder / "loop_locked_cycles.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["cycle", "error_ps", "ones", "tlead", "word", "dco_edges"])
+        writer.writerow(["cycle", "error_ps", "model_ps", "ones", "tlead", "word", "dco_edges"])
         for index, (error, read) in enumerate(zip(errors, kept)):
             edges = counts[index] if index < counts.size else ""
-            writer.writerow([index + 1, f"{error / PS:.3f}", read[2], read[3], read[4], edges])
+            writer.writerow([index + 1, f"{error / PS:.3f}", f"{model_errors[index] / PS:.3f}", read[2], read[3],
+                             read[4], edges])
+
+
+def run_folder(corner, name):
+    """A copy of the corner that works in a folder of its own, with its own kit include."""
+    moved = copy.copy(corner)
+    moved.folder = Path(corner.folder) / name
+    moved.folder.mkdir(parents=True, exist_ok=True)
+    moved.kit()
+    return moved
 
 
 def two_runs(corner):
@@ -567,19 +602,32 @@ def two_runs(corner):
         "update_fraction": gains["alpha"], "preset_word": point["word"],
         **{f"track_{name}": value for name, value in gains["track"].items()},
         **{f"acq_{name}": value for name, value in gains["acq"].items()},
-        "fit_minutes": (time_module.monotonic() - started) / 60, "fit_cpu_minutes": cpu_seconds() / 60,
+        "fit_minutes": (time_module.monotonic() - started) / 60,
     }, "fits: DCO, TDC and restart benches on transistors")
-    settling_run(corner, point, step, params, gains, started)
-    locked_run(corner, point, step, timing, params, gains, started)
+
+    # the settling run and the locked run share only the fits, so they run side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(settling_run, run_folder(corner, "settle"), point, step, params, gains),
+                pool.submit(locked_run, run_folder(corner, "locked"), point, step, timing, params, gains)]
+    failed = [job.exception() for job in jobs if job.exception() is not None]
+    if failed:
+        for error in failed[1:]:
+            print(f"loop: {error}", file=sys.stderr)
+        raise failed[0]
+    show_run({"corner_minutes": (time_module.monotonic() - started) / 60,
+              "corner_cpu_minutes": cpu_seconds() / 60}, "whole bench")
 
 
 def main():
     corner = Corner()
-    if corner.name in TWO_RUN_CORNERS:
-        return two_runs(corner)
-    if corner.name not in SETTLING_CORNERS:
-        raise SimulationError(f"no settling run at the {corner.name or 'unnamed'} corner: the whole transistor loop "
-                              f"takes over an hour a corner and runs at {', '.join(SETTLING_CORNERS)} only")
+    if os.environ.get(WHOLE) == "1":
+        return whole_loop(corner)
+    return two_runs(corner)
+
+
+def whole_loop(corner):
+    """The whole transistor loop from preset codes and a 300 ps first error, against the model from the same start."""
+    started = time_module.monotonic()
     corner.kit()
     folder = corner.folder
     vdd = corner.vdd
@@ -690,6 +738,8 @@ def main():
     if settled is not None:
         figures["model_settle_cycle"] = settled
     show(figures)
+    show({"whole_loop_minutes": (time_module.monotonic() - started) / 60})
+
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-* whole transistor loop at the operating setting, started in lock for ten reference cycles
+* whole transistor loop at the operating setting, started in lock
 .include kit.spice
 .include params.spice
 .include reference.spice
@@ -107,13 +107,15 @@ rh h hold 1k
 * (typical corner), with edge times equal to a femtosecond.
 .option method=trap rshunt=1e10 klu
 .save v(xpll.ref) v(xpll.div) v(xpll.hold_d) v(clk_out) v(vpkg) i(vsupply) v(xpll.dco_clk)
++ v(xpll.start) v(xpll.stop) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7)
++ v(tlead)
 .tran {tmax} {tstop} 0 {tmax}
 
 .control
 set num_threads=1
 run
 set wr_singlescale
-wrdata loop_locked.txt v(xpll.ref) v(xpll.div) v(xpll.hold_d) v(clk_out) v(vpkg) i(vsupply) v(xpll.dco_clk)
+wrdata loop_locked.txt v(xpll.ref) v(xpll.div) v(xpll.hold_d) v(clk_out) v(vpkg) i(vsupply) v(xpll.dco_clk) v(xpll.start) v(xpll.stop) v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(tlead)
 rusage all
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Edge pairing and PFD and TDC checks for the hold-and-release bench.
+"""Edge pairing and PFD and TDC checks through a hold and its release.
 
 Times are in seconds. Inputs that cannot be judged raise ValueError, and a circuit that
 misbehaves gives failure lines instead.
@@ -286,3 +286,29 @@ def check_pairings(pairs, release, start_edges, stop_edges, hold_rise, hold_fall
             failures.append(f"{name} edge at {_nanoseconds(time)} belongs to no pairing")
 
     return failures
+
+
+def judge_release(data, vdd, step, cycles, period, limit):
+    """Failure lines of one release over cycles pairings, and its first phase error (divided edge minus reference).
+
+    data holds sampled columns time, ref, div, hold, start, stop, therm0 to therm7 and tlead.
+    Hold may rise more than once before the release (a driver that starts low), and edges are
+    looked at from its last rise before the fall.
+    """
+    time = data["time"]
+    level = vdd / 2
+    falls = waves.edges(time, data["hold"], level, rising=False)
+    if falls.size != 1:
+        raise ValueError(f"hold fell {falls.size} times")
+    rises = waves.edges(time, data["hold"], level)
+    rises = rises[rises < falls[0]]
+    hold_rise = float(rises[-1]) if rises.size else float(time[0])
+    ref = waves.edges(time, data["ref"], level)
+    div = waves.edges(time, data["div"], level)
+    div = div[div > hold_rise]
+    pairs = pairings(ref, div, falls[0], cycles, period)
+    release = release_edge(ref, falls[0])
+    read_tdc = tdc_reader(time, [data[f"therm{tap}"] for tap in range(TAPS)], data["tlead"], vdd)
+    failures = check_pairings(pairs, release, waves.edges(time, data["start"], level),
+                              waves.edges(time, data["stop"], level), hold_rise, falls[0], read_tdc, step, limit)
+    return failures, pairs[0][1] - pairs[0][0]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bench import holdrelease, loop
+from bench import loop, pairing
 from bench.ngspice import SimulationError, check
 
 NS = 1e-9
@@ -150,6 +150,16 @@ def pulses(time, spans, vdd=1.2):
 class HoldRelease(unittest.TestCase):
     STEP = 30 * PS
 
+    def judge(self, data):
+        return pairing.judge_release(data, 1.2, self.STEP, 10, 20 * NS, 600 * PS)
+
+    def test_hold_driven_late(self):
+        data = self.release(-130 * PS)
+        data["hold"] = np.where(data["time"] < 0.4 * NS, 0.0, data["hold"])
+        failures, first = self.judge(data)
+        self.assertEqual(failures, [])
+        self.assertAlmostEqual(first / PS, -130, delta=1.0)
+
     def release(self, error, stray_start=None, sign_wrong=False):
         """Hold high to 40 ns, release at 50 ns, then ten pairings with the divided edge late by error."""
         time = np.arange(0, 265 * NS, 5 * PS)
@@ -174,22 +184,22 @@ class HoldRelease(unittest.TestCase):
     def test_clean_release_both_signs(self):
         for error in (130 * PS, -130 * PS):
             with self.subTest(error=error):
-                failures, first = holdrelease.judge(self.release(error), 1.2, self.STEP)
+                failures, first = self.judge(self.release(error))
                 self.assertEqual(failures, [])
                 self.assertAlmostEqual(first / PS, error / PS, delta=1.0)
 
     def test_faults_are_counted(self):
-        failures, _ = holdrelease.judge(self.release(130 * PS, stray_start=30 * NS), 1.2, self.STEP)
+        failures, _ = self.judge(self.release(130 * PS, stray_start=30 * NS))
         self.assertEqual(len(failures), 1)
         self.assertIn("while hold is high", failures[0])
-        failures, _ = holdrelease.judge(self.release(130 * PS, sign_wrong=True), 1.2, self.STEP)
+        failures, _ = self.judge(self.release(130 * PS, sign_wrong=True))
         self.assertEqual(len(failures), 10)
 
     def test_hold_must_fall_once(self):
         data = self.release(130 * PS)
         data["hold"] = np.full(data["time"].size, 1.2)
-        with self.assertRaises(SimulationError):
-            holdrelease.judge(data, 1.2, self.STEP)
+        with self.assertRaises(ValueError):
+            self.judge(data)
 
 
 class FollowDelays(unittest.TestCase):
@@ -242,21 +252,14 @@ class Corners(unittest.TestCase):
                                   env=environ, capture_output=True, text=True, timeout=60)
             return done, sorted(path.name for path in Path(folder).iterdir())
 
-    def test_unnamed_corner_fails(self):
-        done, written = self.run_bench("")
-        self.assertEqual(done.returncode, 1)
-        self.assertIn("no settling run", done.stderr)
-        self.assertNotIn("lock_error_ps", done.stdout)
-        self.assertEqual(written, [])
-
     def test_two_run_corners_fail_without_the_kit(self):
-        for corner in ("slow", "fast"):
+        for corner in ("typ", "slow", "fast", ""):
             with self.subTest(corner=corner):
                 done, _ = self.run_bench(corner)
                 self.assertEqual(done.returncode, 1)
                 self.assertIn("ngspice exited", done.stderr)
                 self.assertNotIn("lock_error_ps", done.stdout)
-                self.assertNotIn("ten_cycle_errors", done.stdout)
+                self.assertNotIn("locked_errors", done.stdout)
 
 
 READ_TEXT = """\
@@ -385,50 +388,50 @@ class TenCycles(unittest.TestCase):
     COUNTS = [12] * 10
 
     def check(self, errors=None, signs=None, words=None, counts=None, preset=1529):
-        return loop.ten_cycle_check(self.ERRORS if errors is None else errors,
+        return loop.locked_check(self.ERRORS if errors is None else errors,
                                     reads(self.SIGNS if signs is None else signs,
                                           self.WORDS if words is None else words, preset),
                                     self.COUNTS if counts is None else counts, preset, self.STEP)
 
     def test_clean(self):
         figures = self.check()
-        self.assertEqual(figures["ten_cycle_errors"], 0)
-        self.assertEqual(figures["ten_cycle_count_min"], 12)
-        self.assertEqual(figures["ten_cycle_count_max"], 12)
-        self.assertAlmostEqual(figures["ten_cycle_judged_error_ps"], -150.0, places=6)
-        self.assertAlmostEqual(figures["ten_cycle_correction_lsb"], -14 / 16, places=9)
+        self.assertEqual(figures["locked_errors"], 0)
+        self.assertEqual(figures["locked_count_min"], 12)
+        self.assertEqual(figures["locked_count_max"], 12)
+        self.assertAlmostEqual(figures["locked_judged_error_ps"], -150.0, places=6)
+        self.assertAlmostEqual(figures["locked_correction_lsb"], -14 / 16, places=9)
 
     def test_late_edge_raises_the_word(self):
         figures = self.check(errors=-self.ERRORS, signs=[1 - sign for sign in self.SIGNS],
                              words=[2 * 1529 - word for word in self.WORDS])
-        self.assertEqual(figures["ten_cycle_errors"], 0)
-        self.assertAlmostEqual(figures["ten_cycle_correction_lsb"], 14 / 16, places=9)
+        self.assertEqual(figures["locked_errors"], 0)
+        self.assertAlmostEqual(figures["locked_correction_lsb"], 14 / 16, places=9)
 
     def test_swapped_correction(self):
         figures = self.check(words=[2 * 1529 - word for word in self.WORDS])
-        self.assertEqual(figures["ten_cycle_correction_misses"], 1)
-        self.assertEqual(figures["ten_cycle_errors"], 1)
+        self.assertEqual(figures["locked_correction_misses"], 1)
+        self.assertEqual(figures["locked_errors"], 1)
 
     def test_swapped_read_sign(self):
         figures = self.check(signs=[1 - sign for sign in self.SIGNS])
         # four reads are at least one step out after the dropped one, and the correction stays right
-        self.assertEqual(figures["ten_cycle_sign_misses"], 4)
-        self.assertEqual(figures["ten_cycle_errors"], 4)
+        self.assertEqual(figures["locked_sign_misses"], 4)
+        self.assertEqual(figures["locked_errors"], 4)
 
     def test_counts_worst_both_orders(self):
         for counts in ([11] + [12] * 8 + [24], [24] + [12] * 8 + [11]):
             with self.subTest(counts=counts):
                 figures = self.check(counts=counts)
-                self.assertEqual(figures["ten_cycle_count_misses"], 2)
-                self.assertEqual(figures["ten_cycle_count_min"], 11)
-                self.assertEqual(figures["ten_cycle_count_max"], 24)
-        self.assertEqual(self.check(counts=[6] * 10)["ten_cycle_count_misses"], 10)
+                self.assertEqual(figures["locked_count_misses"], 2)
+                self.assertEqual(figures["locked_count_min"], 11)
+                self.assertEqual(figures["locked_count_max"], 24)
+        self.assertEqual(self.check(counts=[6] * 10)["locked_count_misses"], 10)
 
     def test_undecided_correction_is_a_miss(self):
         errors = self.ERRORS.copy()
         errors[1] = -30 * PS
-        self.assertEqual(self.check(errors=errors)["ten_cycle_correction_misses"], 1)
-        self.assertEqual(self.check(words=[1529] + self.WORDS[1:])["ten_cycle_correction_misses"], 1)
+        self.assertEqual(self.check(errors=errors)["locked_correction_misses"], 1)
+        self.assertEqual(self.check(words=[1529] + self.WORDS[1:])["locked_correction_misses"], 1)
 
     def test_bad_input(self):
         with self.assertRaises(ValueError):
@@ -440,7 +443,7 @@ class TenCycles(unittest.TestCase):
         with self.assertRaises(ValueError):
             self.check(errors=np.append(self.ERRORS[:9], math.nan))
         with self.assertRaises(ValueError):
-            loop.ten_cycle_check(self.ERRORS, [(0.0, 0, 3, 0, 1529)] * 10, self.COUNTS, 1529, self.STEP)
+            loop.locked_check(self.ERRORS, [(0.0, 0, 3, 0, 1529)] * 10, self.COUNTS, 1529, self.STEP)
 
 
 class SettleParams(unittest.TestCase):
