@@ -2,6 +2,7 @@ import csv
 import math
 import re
 import sys
+from time import monotonic
 from pathlib import Path
 
 import numpy as np
@@ -481,6 +482,7 @@ def check_temperature(log, temp):
 
 
 def main():
+    began = monotonic()
     corner = Corner()
     kit = corner.kit()
     table, rows = {}, []
@@ -540,6 +542,7 @@ def main():
         "gate_start_delay_ps": gate_start * 1e12,
         "stop_delay_ps": gate_stop * 1e12,
     }
+    figures["minutes"] = (monotonic() - began) / 60
     show(figures)
 
 

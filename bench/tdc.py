@@ -1,5 +1,6 @@
 import math
 import sys
+from time import monotonic
 from pathlib import Path
 
 import numpy as np
@@ -473,6 +474,7 @@ def step(corner):
 
 
 def main():
+    began = monotonic()
     corner = Corner()
     corner.kit()
     folder = corner.folder
@@ -507,6 +509,7 @@ def main():
     figures["settle_ns"] = max(settles) / NS
     figures["reset_ps"] = min(widths) / PS
     figures["reset_max_ps"] = max(widths) / PS
+    figures["minutes"] = (monotonic() - began) / 60
     show(figures)
 
 
