@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -35,6 +36,8 @@ EVENTS = {"enable", "standby", "wake", "ratio", "reset", "lock", "unlock", "cal_
 CYCLE_KEYS = ("cycle", "t_ns", "e_ps", "word", "fine", "rings", "stages", "lock", "state", "temp_c")
 CYCLE_TYPES = (int, float, float, float, int, int, int, int, int, float)
 REGISTER_KEYS = ("status", "codes", "ring_step", "track_kp", "track_ki", "gain")
+WINDOW_KEYS = ("steps", "period", "t_ns")
+LARGEST_WINDOW = 7
 STATUS_LOCK = 1 << 0
 STATUS_CAL_FAIL = 1 << 1
 
@@ -61,11 +64,19 @@ class Cycle:
     temp_c: float
 
 
+@dataclass(frozen=True)
+class Window:
+    time_ns: float
+    steps: int
+    period: float
+
+
 @dataclass
 class Trace:
     cycles: list = field(default_factory=list)
     events: list = field(default_factory=list)
     registers: dict = field(default_factory=dict)
+    windows: list = field(default_factory=list)
 
     def times(self, name, after=-math.inf):
         return [time for event, time in self.events if event == name and time > after]
@@ -79,6 +90,11 @@ class Trace:
 
     def end_ns(self):
         return self.first("end")
+
+    def window_at(self, time_ns):
+        """The lock window in force at a time, or None before the first window line."""
+        before = [window for window in self.windows if window.time_ns <= time_ns]
+        return before[-1] if before else None
 
 
 @dataclass(frozen=True)
@@ -117,6 +133,15 @@ def parse_trace(text):
                 if len(words) != 4 or words[1] not in EVENTS or words[2] != "t_ns":
                     raise ValueError("fields")
                 trace.events.append((words[1], number(words[3], float)))
+            elif words[0] == "window":
+                if len(words) != 1 + 2 * len(WINDOW_KEYS) or tuple(words[1::2]) != WINDOW_KEYS:
+                    raise ValueError("fields")
+                window = Window(number(words[6], float), number(words[2], int), number(words[4], float))
+                if not 0 <= window.steps <= LARGEST_WINDOW or window.period < 0:
+                    raise ValueError("range")
+                if trace.windows and window.time_ns < trace.windows[-1].time_ns:
+                    raise ValueError("time runs back")
+                trace.windows.append(window)
             elif words[0] == "regs":
                 if len(words) != 1 + 2 * len(REGISTER_KEYS) or tuple(words[1::2]) != REGISTER_KEYS:
                     raise ValueError("fields")
@@ -250,6 +275,33 @@ def gain_check(trace, params, ratio, lock_ns):
     error = measured / expected - 1
     text = f"G {measured:.3f} against {expected:.3f} ({100 * error:+.1f}%, limit {100 * GAIN_TOLERANCE:g}%)"
     return abs(error) <= GAIN_TOLERANCE, text
+
+
+def locked_phase(trace, params):
+    """Failure text or None, and a summary, over the cycles with lock high.
+
+    Lock means a phase within LOCK_PS whenever it is high: every such cycle has |e| within it, and the
+    lock window in force spans no more than LOCK_PS of the case's own TDC step.
+    """
+    locked = [cycle for cycle in trace.cycles if cycle.lock]
+    if not locked:
+        return None, "lock never high"
+    step_ps = params.values["step_ps"]
+    widest = 0
+    for cycle in locked:
+        window = trace.window_at(cycle.time_ns)
+        if window is None or window.steps == 0:
+            return f"lock high at {cycle.time_ns / 1000:.2f} us with no lock window", ""
+        widest = max(widest, window.steps)
+        if window.steps * step_ps > LOCK_PS:
+            return (f"lock window of {window.steps} steps is {window.steps * step_ps:.1f} ps at "
+                    f"{cycle.time_ns / 1000:.2f} us (limit {LOCK_PS:g})", "")
+    worst = max(locked, key=lambda cycle: abs(cycle.error_ps))
+    if abs(worst.error_ps) > LOCK_PS:
+        return (f"|e| {abs(worst.error_ps):.1f} ps with lock high at {worst.time_ns / 1000:.2f} us "
+                f"(limit {LOCK_PS:g})"), ""
+    return None, (f"locked |e| at most {abs(worst.error_ps):.1f} ps, window up to {widest} steps "
+                  f"({widest * step_ps:.1f} ps)")
 
 
 # rules, one a case kind
@@ -480,11 +532,17 @@ class Case:
 
     def arguments(self):
         params = self.params.relative_to(ROOT) if self.params.is_relative_to(ROOT) else self.params
-        values = {"params": params, "ratio": self.ratio, "run_us": self.run_us, **self.plusargs}
+        values = {"params": params, "ratio": self.ratio, "run_us": self.run_us, "windows": 1, **self.plusargs}
         return [f"+{key}={value}" for key, value in values.items()]
 
     def judge(self, trace):
-        return self.rule(trace, Params(self.params), self.ratio, **self.extra)
+        """The case's own rule, failed as well wherever lock broke its meaning."""
+        params = Params(self.params)
+        verdict = self.rule(trace, params, self.ratio, **self.extra)
+        broken, summary = locked_phase(trace, params)
+        if broken:
+            return Verdict(False, f"{broken}; {verdict.text}")
+        return Verdict(verdict.passed, f"{verdict.text}; {summary}")
 
 
 def case_file(name):
@@ -604,6 +662,7 @@ def signoff_files():
 
 
 def main(selected=()):
+    started = time.monotonic()
     folder = signoff_files()
     failures = 0
     broken = False
@@ -640,6 +699,7 @@ def main(selected=()):
     print(f"failures = {failures}")
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
+    print(f"minutes = {(time.monotonic() - started) / 60:.2f}")
     return 1 if broken else 0
 
 

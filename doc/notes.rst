@@ -371,3 +371,21 @@ same deck up to the first divided edge. The run then started at -121.0 ps and
 TIE read 106.9 ps (ten-cycle run by hand, schematic). Only three-stage
 settings are affected, because the bias sees no other stage select. The
 typical deck has the same undriven start but runs five stages.
+
+Lock window in TDC steps
+------------------------
+
+Lock was declared after 32 cycles with the count at 3 or less, which covers
+phases up to 4 steps, 180 ps at the slow corner's 45 ps step, while the fast
+corner's steady phase reaches count 3 of 23 ps steps (CI run, settling run).
+The plan's remedy, a trim ramp continued at the trim's slope to the first
+coarse count, reads the period only to about 10%, because each end of the
+trim's 16-cycle ramp of 8 to 14 steps is read to one step, and the dither
+swings the phase by up to G steps about the ramp. The logic now times a sweep
+of its own across the 16-step fine line and out to the first coarse count on
+the early side, and sets the window from a lower bound of the period
+(Calibration and sequencing, Lock window). The new check that lock means |e|
+within 150 ps then failed both standby cases with a 20 C fall, at 207.3 and
+211.4 ps with lock high (logic bench, model, before the sweep). The harness
+stepped the temperature at the standby write, while the loop still ran for the
+reference cycles before hold. The step now waits for sleep.

@@ -52,6 +52,41 @@ longer one meets an end. A ramp of 8 steps still reads G within 6%. Both gain se
 are then scaled from the measured G, the tracking set to Kp·G = 0.200 and
 KI·G = 0.00238, the acquisition set to Kp·G = 0.3 and KI·G = 0.0282.
 
+Lock window
+-----------
+
+Lock means a phase within 150 ps whenever it is high. A thermometer count c
+covers phases up to c + 1 steps, and the step changes about twofold over
+corners, so the window in steps is set from the TDC step measured against
+the DCO period T, which in lock is exactly 1/(N · 50 MHz).
+
+The loop stays open for one sweep after the trim's last pass. The ramp-down
+word carries the phase past the late end of the fine line, and the ramp-up
+word then carries it back across the 16 steps of the line and out on the
+early side until the coarse count turns non-zero. The cycles spent on the
+line give the sweep's slope, and the cycles beyond it the distance. On the
+early side the first coarse count comes at T less the divider's delay, so
+the distance is less than T. Every other term is bounded the same way. The
+line is timed from the last late to the first early saturated sample, two
+cycles are left out of the run because the count can be read a cycle late,
+and the dither's phase swing is taken as 1.25 times the trimmed G (g, in
+steps). With line and run the two cycle counts, the period is at least
+P = 8 − g + (16 − g)·run/line steps. Lock then counts codes below
+k = 3·N·P/400 steps, rounded down and at most 7. Because the step is at most
+T/P = 20 ns/(N·P), k steps span at most 150 ps.
+
+A window of zero is a calibration failure, and so is a sweep that finds no
+coarse count within 511 cycles. The window and P are kept through standby
+and through reruns that keep the trim, and every calibrating restart clears
+them. Register 8 holds both.
+
+On the model fitted at each corner (model harness, N = 8 to 12) the sweep
+takes 1.4 to 3.0 us at the slow corner, 1.8 to 2.9 us at typical and 2.2 to
+4.8 us at the fast corner, the longest at N = 8. It sets 2 steps (90 ps) at
+the slow corner, 3 steps (94 ps) at typical and 4 steps (92 ps) at the fast
+corner. The fast corner's steady phase in the loop bench's settling run,
+77.7 ps or count 3 (CI run, schematic TDC), lies inside its window.
+
 Ring-step learning and ring moves
 ---------------------------------
 
@@ -82,14 +117,17 @@ step error.
 Lock, loss of lock and reruns
 -----------------------------
 
-Lock is declared when |e| is at most 3 steps for 32 consecutive cycles. It is
-lost when the coarse count is non-zero for 4 consecutive cycles or the word
-sits at 0 or 255 for 4 cycles. A word at either end reruns the band search
-from the present codes one ring towards that end, keeping the trim. Where
-that ring count would pass six or one, the whole search reruns with the
-stage count, followed by the trim. A ratio write in lock holds the divider,
-loads the ratio on a reference edge and reruns the whole search and the
-trim.
+Lock is declared when the TDC count has stayed below the lock window for 32
+consecutive cycles, so that the phase has stayed within 150 ps, and never
+before the window is measured. Once declared, lock does not drop when the
+phase leaves the window, as it can in a ring move, and the logic bench checks
+that the phase stays within 150 ps whenever lock is high. Lock is lost when
+the coarse count is non-zero for 4 consecutive cycles or the word sits at 0 or
+255 for 4 cycles. A word at either end reruns the band search from the present
+codes one ring towards that end, keeping the trim. Where that ring count would
+pass six or one, the whole search reruns with the stage count, followed by the
+trim. A ratio write in lock holds the divider, loads the ratio on a reference
+edge and reruns the whole search and the trim.
 
 Standby and wake
 ----------------

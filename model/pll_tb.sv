@@ -37,6 +37,7 @@ module pll_tb;
     real   ramp_stop_c = 0.0;
     int    ramp_reverse = 0;
     int    hold_at_unlock = 0;
+    int    windows = 0;
     real   standby_us = -1.0;
     real   wake_us = -1.0;
     real   temp_step_c = 0.0;
@@ -134,6 +135,7 @@ module pll_tb;
         if ($value$plusargs("ramp_stop_c=%f", ramp_stop_c)) ramp_stops = 1'b1;
         void'($value$plusargs("ramp_reverse=%d", ramp_reverse));
         void'($value$plusargs("hold_at_unlock=%d", hold_at_unlock));
+        void'($value$plusargs("windows=%d", windows));
         void'($value$plusargs("standby_us=%f", standby_us));
         void'($value$plusargs("wake_us=%f", wake_us));
         void'($value$plusargs("temp_step_c=%f", temp_step_c));
@@ -179,13 +181,19 @@ module pll_tb;
         end
     end
 
-    // standby, with the temperature step while asleep
+    // standby, with the temperature step once sleep is high, because a die cannot move 20 C while the
+    // loop still runs in the few reference cycles before hold
     initial begin
         if (standby_us >= 0.0) begin
             #(standby_us * 1e6);
             write_register(4'd0, 16'd3);
             $display("event standby t_ns %.3f", $realtime / 1000.0);
-            temp_offset_c = temp_offset_c + temp_step_c;
+            fork
+                begin
+                    wait (sleep);
+                    temp_offset_c = temp_offset_c + temp_step_c;
+                end
+            join_none
             #(wake_us * 1e6 - $realtime);
             write_register(4'd0, 16'd1);
             $display("event wake t_ns %.3f", $realtime / 1000.0);
@@ -232,6 +240,13 @@ module pll_tb;
         $display("cycle %0d t_ns %.3f e_ps %.3f word %.4f fine %0d rings %0d stages %0d lock %0d state %0d temp_c %.3f",
                  pfd.pairs, $realtime / 1000.0, pfd.error_ps, real'(dut.fine_word) / 16.0, fine, $countones(ring_en),
                  stage_count(stage_sel), lock, dut.state, temp_offset_c);
+    end
+
+    // lock window and the period it came from, only with +windows=1, because the model bench refuses other lines
+    always @(dut.lock_window) begin
+        if (windows != 0 && !$isunknown(dut.lock_window))
+            $display("window steps %0d period %.4f t_ns %.3f", dut.lock_window, real'(dut.period) / 16.0,
+                     $realtime / 1000.0);
     end
 
     always @(posedge lock) if (rst_n) $display("event lock t_ns %.3f", $realtime / 1000.0);

@@ -30,6 +30,7 @@ module pll_calibration #(
     input  logic               one_ring,
     input  logic         [2:0] rings,
     input  logic               three_stages,
+    input  logic         [3:0] ratio,
     output logic               acquire,
     output logic               open_loop,
     output logic        [11:0] open_word,
@@ -48,6 +49,8 @@ module pll_calibration #(
     output logic        [15:0] ring_step,
     output logic        [15:0] plant_gain,
     output logic         [2:0] trim_passes,
+    output logic         [2:0] lock_window,
+    output logic        [15:0] period,
     output logic               lock,
     output logic               done,
     output logic               end_high,
@@ -63,11 +66,13 @@ module pll_calibration #(
     localparam logic [3:0] PARK_DOWN = 4'd5;
     localparam logic [3:0] RAMP_DOWN = 4'd6;
     localparam logic [3:0] EVALUATE = 4'd7;
+    localparam logic [3:0] RISE = 4'd8;
     localparam logic [3:0] CLOSE = 4'd9;
     localparam logic [3:0] ACQUIRE = 4'd10;
     localparam logic [3:0] TRACK = 4'd11;
     localparam logic [3:0] FAILED = 4'd12;
     localparam logic [3:0] FINISH = 4'd13;
+    localparam logic [3:0] SWEEP = 4'd14;
 
     localparam int RAMP_CYCLES = 16;
     localparam int PARK_CYCLES = 32;
@@ -79,6 +84,9 @@ module pll_calibration #(
     localparam logic [11:0] CENTRE = 12'd2048;
     localparam logic [11:0] EDGE_MARGIN = 12'd128;
     localparam int LEARN_LIMIT = 255;
+    localparam int RISE_LIMIT = 127;
+    localparam int LINE_LIMIT = 63;
+    localparam int RUN_LIMIT = 511;
 
     // the largest step reads a 10-step ramp down to G = 0.125, so a plant far below every corner fails
     localparam logic [7:0] STEP_LIMIT = 8'd80;
@@ -167,8 +175,29 @@ module pll_calibration #(
     logic        [17:0] boosted_kp;
     logic        [19:0] boosted_ki;
 
+    // DCO period against the TDC step, for the lock window
+    logic               in_lock_window;
+    logic         [1:0] rise_count;
+    logic         [2:0] sweep_phase;
+    logic         [5:0] line_cycles;
+    logic         [8:0] run_cycles;
+    logic               sweep_done;
+    logic         [5:0] line_length;
+    logic         [8:0] run_length;
+    logic         [2:0] window_phase;
+    logic               window_known;
+    logic         [8:0] swing;
+    logic         [7:0] swing_factor;
+    logic        [15:0] swing_total;
+    logic signed [19:0] period_sum;
+    logic               period_start;
+
     // phase within 3 steps, error in half steps
     assign in_window = (error <= 6'sd7) && (error >= -6'sd7);
+
+    // a count c covers phases up to c + 1 steps, so lock takes only counts below the measured window
+    assign in_lock_window = (error <= $signed({2'b0, lock_window, 1'b0}) - 6'sd1)
+                            && (error >= 6'sd1 - $signed({2'b0, lock_window, 1'b0}));
     assign settled = settled_count >= 7'(SETTLE_CYCLES);
     assign settled_now = settled && !ring_up && !ring_down;
     assign frozen_ready = settled_count == 7'(FREEZE_CYCLES);
@@ -268,6 +297,14 @@ module pll_calibration #(
                 open_word = frozen - {4'd0, step};
             end
             EVALUATE: open_loop = 1'b1;
+            RISE: begin
+                open_loop = 1'b1;
+                open_word = frozen - {4'd0, step};
+            end
+            SWEEP: begin
+                open_loop = 1'b1;
+                open_word = frozen + {4'd0, step};
+            end
             default: ;
         endcase
     end
@@ -275,7 +312,7 @@ module pll_calibration #(
     serial_divide divide (
         .clk      (clk_dig),
         .rst_n    (rst_n),
-        .start    (divide_start),
+        .start    (divide_start || period_start),
         .constant (divide_constant),
         .factor   (divide_factor),
         .divisor  (divide_divisor),
@@ -283,7 +320,7 @@ module pll_calibration #(
         .busy     (divide_busy)
     );
 
-    // operands of each division: rescaled step, gain, then the six trimmed words
+    // operands of each division: rescaled step, gain, then the six trimmed words, and the lock window's
     always_comb begin
         case (operation)
             3'd1: next_operation = 3'd4;
@@ -309,6 +346,26 @@ module pll_calibration #(
             3'd5: divide_constant = TRIM_ACQ_KI;
             3'd6: divide_constant = TRIM_ACQ_KP_COARSE;
             3'd7: divide_constant = TRIM_ACQ_KI_COARSE;
+            default: ;
+        endcase
+
+        // swing times the sweep's cycles, the period in 1/16 step, then 3 N period / 200
+        case (window_phase)
+            3'd2: begin
+                divide_constant = {10'd0, {4'd0, line_length} + {1'b0, run_length}};
+                divide_factor = swing_factor;
+                divide_divisor = 8'd1;
+            end
+            3'd4: begin
+                divide_constant = 20'(period_sum);
+                divide_factor = 8'd1;
+                divide_divisor = {2'd0, line_length};
+            end
+            3'd5: begin
+                divide_constant = {4'd0, period};
+                divide_factor = {2'd0, ratio, 1'b0} + {4'd0, ratio};
+                divide_divisor = 8'd200;
+            end
             default: ;
         endcase
     end
@@ -367,6 +424,84 @@ module pll_calibration #(
         end
     end
 
+    // Lock window from the sweep. The DCO period in steps is at least 8 - g + (16 - g) run / line, where
+    // g bounds the dither's phase swing by 1.25 times the trimmed G, all in 1/16 step. Lock may then count
+    // codes below 3 N period / 400 steps, which keeps them inside 150 ps of the 20 ns reference period.
+    // The three products and quotients share the trim's divider once its words are done.
+    assign swing = 9'((({3'd0, plant_gain} * 19'd5) + 19'd1023) >> 10);
+    assign swing_factor = swing[7:0];
+    assign period_sum = $signed({7'd0, line_length, 7'd0}) + $signed({3'd0, run_length, 8'd0})
+                        - $signed({4'd0, swing_total});
+
+    always_ff @(posedge clk_dig or negedge rst_n) begin
+        if (!rst_n) begin
+            window_phase <= '0;
+            window_known <= 1'b0;
+            lock_window <= '0;
+            period <= '0;
+            swing_total <= '0;
+            period_start <= 1'b0;
+        end else if (restart_gains) begin
+            window_phase <= '0;
+            window_known <= 1'b0;
+            lock_window <= '0;
+            period <= '0;
+            swing_total <= '0;
+            period_start <= 1'b0;
+        end else begin
+            period_start <= 1'b0;
+            case (window_phase)
+                3'd0: if (sweep_done) window_phase <= 3'd1;
+
+                // a swing above 114 could overflow its product and means a G far above every corner
+                3'd1: begin
+                    if (!divide_pending && !divide_busy && !divide_start) begin
+                        if (swing > 9'd114) begin
+                            window_known <= 1'b1;
+                            window_phase <= 3'd0;
+                        end else begin
+                            period_start <= 1'b1;
+                            window_phase <= 3'd2;
+                        end
+                    end
+                end
+
+                3'd2: begin
+                    if (!divide_busy && !period_start) begin
+                        swing_total <= quotient;
+                        window_phase <= 3'd3;
+                    end
+                end
+
+                3'd3: begin
+                    if (period_sum <= 0) begin
+                        window_known <= 1'b1;
+                        window_phase <= 3'd0;
+                    end else begin
+                        period_start <= 1'b1;
+                        window_phase <= 3'd4;
+                    end
+                end
+
+                3'd4: begin
+                    if (!divide_busy && !period_start) begin
+                        period <= quotient;
+                        period_start <= 1'b1;
+                        window_phase <= 3'd5;
+                    end
+                end
+
+                default: begin
+                    if (!divide_busy && !period_start) begin
+                        lock_window <= quotient[15:5] > 11'd7 ? 3'd7 : quotient[7:5];
+                        window_known <= 1'b1;
+                        window_phase <= 3'd0;
+                    end
+                end
+            endcase
+        end
+    end
+
     // lock and loss-of-lock counters
     always_ff @(posedge clk_dig or negedge run_n) begin
         if (!run_n) begin
@@ -390,7 +525,8 @@ module pll_calibration #(
                              : (frozen_ready ? settled_count : settled_count + 7'd1);
             if (!in_window || ring_up || ring_down) word_sum <= '0;
             else if (!frozen_ready) word_sum <= word_sum + {6'd0, word};
-            lock_count <= !in_window ? 6'd0 : (lock_count == 6'(LOCK_CYCLES) ? lock_count : lock_count + 6'd1);
+            lock_count <= !in_lock_window ? 6'd0
+                          : (lock_count == 6'(LOCK_CYCLES) ? lock_count : lock_count + 6'd1);
             coarse_count <= !coarse_active ? 3'd0 : (coarse_count == 3'(LOSS_CYCLES) ? coarse_count : coarse_count + 3'd1);
             end_count <= !at_end ? 3'd0 : (end_count == 3'(LOSS_CYCLES) ? end_count : end_count + 3'd1);
             if (coarse_count == 3'(LOSS_CYCLES) || end_count == 3'(LOSS_CYCLES)) lock <= 1'b0;
@@ -433,12 +569,20 @@ module pll_calibration #(
             divide_pending <= 1'b0;
             done <= 1'b0;
             trim_fail <= 1'b0;
+            rise_count <= '0;
+            sweep_phase <= '0;
+            line_cycles <= '0;
+            run_cycles <= '0;
+            line_length <= '0;
+            run_length <= '0;
+            sweep_done <= 1'b0;
         end else begin
             ring_up <= 1'b0;
             ring_down <= 1'b0;
             shift <= '0;
             load_gains <= 1'b0;
             divide_start <= 1'b0;
+            sweep_done <= 1'b0;
             timer <= timer + 10'd1;
 
             // trimmed words in the background, acquisition words first so that learning can use them
@@ -600,7 +744,8 @@ module pll_calibration #(
                         divide_start <= 1'b1;
                         divide_pending <= 1'b1;
                         trimmed <= 1'b1;
-                        state <= CLOSE;
+                        rise_count <= '0;
+                        state <= RISE;
                     end else if (trim_passes == 3'd3) begin
                         trim_fail <= 1'b1;
                         state <= FAILED;
@@ -615,6 +760,74 @@ module pll_calibration #(
                     end
                 end
 
+                // The sweep starts beyond the late end of the fine line, on the ramp-down word. Its timer runs
+                // on from the trim, so that a rise that keeps failing ends in a calibration failure.
+                RISE: begin
+                    rise_count <= (saturated && error > 6'sd0) ? rise_count + 2'd1 : 2'd0;
+                    if (saturated && error > 6'sd0 && rise_count == 2'd1) begin
+                        sweep_phase <= '0;
+                        state <= SWEEP;
+                    end else if (timer >= 10'(RISE_LIMIT)) begin
+                        trim_fail <= 1'b1;
+                        state <= FAILED;
+                    end
+                end
+
+                // The ramp-up word carries the phase across the 16 steps of the fine line and on to the
+                // first coarse count on the early side, which comes less than one DCO period out. The
+                // first two samples must still be late and saturated, so that the line is timed on the
+                // new word alone. The count may be read a cycle late, so the run leaves out two cycles.
+                SWEEP: begin
+                    case (sweep_phase)
+                        3'd0, 3'd1: begin
+                            if (!(saturated && error > 6'sd0)) begin
+                                rise_count <= '0;
+                                state <= RISE;
+                            end else begin
+                                sweep_phase <= sweep_phase + 3'd1;
+                            end
+                        end
+
+                        3'd2: begin
+                            if (!saturated) begin
+                                line_cycles <= 6'd1;
+                                sweep_phase <= 3'd3;
+                            end
+                        end
+
+                        3'd3: begin
+                            line_cycles <= line_cycles + 6'd1;
+                            if (saturated && error < 6'sd0) begin
+                                line_length <= line_cycles + 6'd1;
+                                run_cycles <= '0;
+                                sweep_phase <= 3'd4;
+                                if (coarse_active) begin
+                                    run_length <= '0;
+                                    sweep_done <= 1'b1;
+                                    timer <= '0;
+                                    state <= CLOSE;
+                                end
+                            end else if (line_cycles == 6'(LINE_LIMIT)) begin
+                                trim_fail <= 1'b1;
+                                state <= FAILED;
+                            end
+                        end
+
+                        default: begin
+                            run_cycles <= run_cycles + 9'd1;
+                            if (coarse_active && error < 6'sd0) begin
+                                run_length <= run_cycles == 9'd0 ? 9'd0 : run_cycles - 9'd1;
+                                sweep_done <= 1'b1;
+                                timer <= '0;
+                                state <= CLOSE;
+                            end else if (run_cycles == 9'(RUN_LIMIT)) begin
+                                trim_fail <= 1'b1;
+                                state <= FAILED;
+                            end
+                        end
+                    endcase
+                end
+
                 // loop closed in the untrimmed gear until the trimmed acquisition words are in
                 CLOSE: begin
                     timer <= '0;
@@ -622,7 +835,11 @@ module pll_calibration #(
                 end
 
                 FINISH: begin
-                    if (!divide_pending && !load_gains && lock) begin
+                    // a step so coarse that no code lies inside 150 ps fails the calibration
+                    if (window_known && lock_window == 3'd0) begin
+                        trim_fail <= 1'b1;
+                        state <= FAILED;
+                    end else if (!divide_pending && !load_gains && lock) begin
                         done <= 1'b1;
                         state <= TRACK;
                     end

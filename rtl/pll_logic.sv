@@ -78,6 +78,8 @@ module pll_logic #(
     logic [15:0] ring_step;
     logic [15:0] plant_gain;
     logic  [2:0] trim_passes;
+    logic  [2:0] lock_window;
+    logic [15:0] period;
     logic        done;
     logic        dig_lock;
     logic        end_high;
@@ -106,6 +108,7 @@ module pll_logic #(
     logic [15:0] snapshot_track_ki;
     logic [15:0] snapshot_gain;
     logic  [2:0] snapshot_passes;
+    logic [14:0] snapshot_window;
 
     // reset released synchronously in each domain
     sync_bit ref_reset (.clk(clk_ref), .rst_n(rst_n), .in(1'b1), .out(rst_ref_n));
@@ -139,6 +142,7 @@ module pll_logic #(
         .dig_track_ki  (snapshot_track_ki),
         .dig_gain      (snapshot_gain),
         .dig_passes    (snapshot_passes),
+        .dig_window    (snapshot_window),
         .enable        (enable),
         .standby       (standby),
         .ratio_value   (ratio_value),
@@ -240,6 +244,7 @@ module pll_logic #(
             snapshot_track_ki <= '0;
             snapshot_gain <= '0;
             snapshot_passes <= '0;
+            snapshot_window <= '0;
         end else begin
             snapshot_timer <= snapshot_timer + 4'd1;
             if (snapshot_timer == 4'd0) begin
@@ -251,6 +256,7 @@ module pll_logic #(
                 snapshot_track_ki <= trimmed_ki;
                 snapshot_gain <= plant_gain;
                 snapshot_passes <= trim_passes;
+                snapshot_window <= {lock_window, period[15:12] != 4'd0 ? 12'hfff : period[11:0]};
             end
         end
     end
@@ -326,6 +332,8 @@ module pll_logic #(
         .one_ring           (!ring_en[1]),
         .rings              (present_rings),
         .three_stages       (!stage_sel[1] && !stage_sel[2]),
+        // the ratio moves only under hold, while clk_dig is stopped
+        .ratio              (ratio),
         .acquire            (acquire),
         .open_loop          (open_loop),
         .open_word          (open_word),
@@ -344,6 +352,8 @@ module pll_logic #(
         .ring_step          (ring_step),
         .plant_gain         (plant_gain),
         .trim_passes        (trim_passes),
+        .lock_window        (lock_window),
+        .period             (period),
         .lock               (dig_lock),
         .done               (done),
         .end_high           (end_high),

@@ -17,6 +17,7 @@ module pll_registers (
     input  logic [15:0] dig_track_ki,
     input  logic [15:0] dig_gain,
     input  logic  [2:0] dig_passes,
+    input  logic [14:0] dig_window,
     output logic        enable,
     output logic        standby,
     output logic  [3:0] ratio_value,
@@ -30,6 +31,7 @@ module pll_registers (
     logic [15:0] track_ki;
     logic [15:0] gain;
     logic  [2:0] passes;
+    logic [14:0] window;
 
     // writes
     always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -63,6 +65,7 @@ module pll_registers (
             track_ki <= '0;
             gain <= '0;
             passes <= '0;
+            window <= '0;
         end else if (update) begin
             codes <= dig_codes;
             ring_step <= dig_ring_step;
@@ -70,6 +73,7 @@ module pll_registers (
             track_ki <= dig_track_ki;
             gain <= dig_gain;
             passes <= dig_passes;
+            window <= dig_window;
         end
     end
 
@@ -83,6 +87,7 @@ module pll_registers (
             4'd5: reg_rdata = track_kp;
             4'd6: reg_rdata = track_ki;
             4'd7: reg_rdata = gain;
+            4'd8: reg_rdata = {1'b0, window};
             default: reg_rdata = '0;
         endcase
     end

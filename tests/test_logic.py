@@ -21,11 +21,13 @@ def cycle_line(index, time_ns, error_ps, word=128.0, rings=6, stages=5, lock=0, 
             f"rings {rings} stages {stages} lock {lock} state {state} temp_c {temp_c:.3f}")
 
 
-def trace_text(cycles, events, gain=G_UNIT, status=1, end_ns=None):
-    """A harness trace: cycles as dicts of cycle_line's arguments, events as (name, t_ns)."""
+def trace_text(cycles, events, gain=G_UNIT, status=1, end_ns=None, windows=()):
+    """A harness trace: cycles as dicts of cycle_line's arguments, events as (name, t_ns), windows as
+    (t_ns, steps, period)."""
     lines = []
     merged = [(spec["time_ns"], cycle_line(index, **spec)) for index, spec in enumerate(cycles)]
     merged += [(time, f"event {name} t_ns {time:.3f}") for name, time in events]
+    merged += [(time, f"window steps {steps} period {period:.4f} t_ns {time:.3f}") for time, steps, period in windows]
     lines = [line for _, line in sorted(merged, key=lambda entry: entry[0])]
     end = end_ns if end_ns is not None else (cycles[-1]["time_ns"] + 10 if cycles else 0)
     lines.append(f"event end t_ns {end:.3f}")
@@ -114,6 +116,31 @@ class Parser(unittest.TestCase):
             logic.parse_trace("\n".join(lines) + "\nevent end t_ns 50\nregs status 0 codes 0 ring_step 0 "
                               "track_kp 0 track_ki 0 gain 0\n")
 
+    def test_window_lines(self):
+        trace = logic.parse_trace((CASES / "logic_lock_good.txt").read_text())
+        self.assertEqual(trace.windows, [logic.Window(0.001, 0, 0.0), logic.Window(1010.0, 3, 45.5)])
+        self.assertEqual(trace.window_at(1009.0).steps, 0)
+        self.assertEqual(trace.window_at(1010.0).steps, 3)
+        self.assertIsNone(trace.window_at(0.0))
+
+    def test_garbled_window_lines(self):
+        end = "event end t_ns 30.0\nregs status 0 codes 0 ring_step 0 track_kp 0 track_ki 0 gain 0\n"
+        garbled = [
+            "window steps 3 period 45.5",
+            "window steps 3 period 45.5 t_ns 10.0 extra 1",
+            "window step 3 period 45.5 t_ns 10.0",
+            "window steps three period 45.5 t_ns 10.0",
+            "window steps 3 period nan t_ns 10.0",
+            "window steps 8 period 45.5 t_ns 10.0",
+            "window steps 3 period -1.0 t_ns 10.0",
+            "window steps 3 period 45.5 t_ns 20.0\nwindow steps 2 period 45.5 t_ns 10.0",
+        ]
+        for line in garbled:
+            with self.subTest(line=line), self.assertRaises(BenchError):
+                logic.parse_trace(f"{line}\n{end}")
+        with self.assertRaises(BenchError):
+            logic.parse_trace((CASES / "logic_lock_garbled.txt").read_text())
+
 
 class Figures(unittest.TestCase):
     def test_settle_known_answer(self):
@@ -163,6 +190,86 @@ class Figures(unittest.TestCase):
         cycles = logic.parse_trace(trace_text(cycles_from(0, 1000, error_ps=0.0, rings=lambda t: 5 if t < 500 else 6,
                                                           stages=lambda t: 5 if t < 800 else 3), [])).cycles
         self.assertEqual(logic.ring_moves(cycles), 2)
+
+
+class LockMeaning(unittest.TestCase):
+    """Whenever lock is high, |e| within 150 ps and a window of at most 150 ps at the 30 ps step."""
+
+    def check(self, errors=None, windows=((500.0, 3, 45.5),), lock_from=1000.0):
+        errors = errors or {}
+        cycles = cycles_from(900, 1400, error_ps=lambda t: errors.get(t, 30.0), lock=lambda t: int(t >= lock_from))
+        trace = logic.parse_trace(trace_text(cycles, [], windows=windows))
+        return logic.locked_phase(trace, logic.Params(UNIT))
+
+    def test_known_answer(self):
+        trace = logic.parse_trace((CASES / "logic_lock_good.txt").read_text())
+        broken, summary = logic.locked_phase(trace, logic.Params(UNIT))
+        self.assertIsNone(broken)
+        self.assertEqual(summary, "locked |e| at most 61.2 ps, window up to 3 steps (90.0 ps)")
+
+    def test_wide_window_fails(self):
+        trace = logic.parse_trace((CASES / "logic_lock_wide.txt").read_text())
+        broken, _ = logic.locked_phase(trace, logic.Params(UNIT))
+        self.assertEqual(broken, "lock window of 6 steps is 180.0 ps at 1.04 us (limit 150)")
+
+    def test_edge_of_limit(self):
+        for error, passed in ((150.0, True), (-150.0, True), (150.5, False), (-150.5, False)):
+            with self.subTest(error=error):
+                broken, _ = self.check({1100: error})
+                self.assertEqual(broken is None, passed, broken)
+
+    def test_worst_in_both_orders(self):
+        for errors, when in (({1100: 160.0, 1200: -170.0}, "1.20"), ({1100: -170.0, 1200: 160.0}, "1.10")):
+            with self.subTest(errors=errors):
+                broken, _ = self.check(errors)
+                self.assertEqual(broken, f"|e| 170.0 ps with lock high at {when} us (limit 150)")
+        for errors in ({1100: 120.0, 1200: -90.0}, {1100: -90.0, 1200: 120.0}):
+            with self.subTest(errors=errors):
+                broken, summary = self.check(errors)
+                self.assertIsNone(broken)
+                self.assertIn("at most 120.0 ps", summary)
+
+    def test_lock_low_does_not_count(self):
+        broken, summary = self.check({920: 900.0, 980: -400.0})
+        self.assertIsNone(broken)
+        self.assertIn("at most 30.0 ps", summary)
+
+    def test_window_edge(self):
+        broken, summary = self.check(windows=((500.0, 5, 80.0),))
+        self.assertIsNone(broken)
+        self.assertIn("5 steps (150.0 ps)", summary)
+        broken, _ = self.check(windows=((500.0, 6, 80.0),))
+        self.assertIn("6 steps is 180.0 ps", broken)
+
+    def test_window_in_force(self):
+        broken, _ = self.check(windows=((500.0, 3, 45.5), (1200.0, 6, 91.0)))
+        self.assertEqual(broken, "lock window of 6 steps is 180.0 ps at 1.20 us (limit 150)")
+        broken, summary = self.check(windows=((500.0, 6, 91.0), (990.0, 3, 45.5)))
+        self.assertIsNone(broken)
+        self.assertIn("window up to 3 steps", summary)
+
+    def test_no_window(self):
+        broken, _ = self.check(windows=())
+        self.assertEqual(broken, "lock high at 1.00 us with no lock window")
+        broken, _ = self.check(windows=((500.0, 0, 0.0),))
+        self.assertEqual(broken, "lock high at 1.00 us with no lock window")
+
+    def test_never_locked(self):
+        self.assertEqual(self.check({1100: 900.0}, lock_from=2000.0), (None, "lock never high"))
+
+    def test_case_takes_both_verdicts(self):
+        good = logic.parse_trace((CASES / "logic_lock_good.txt").read_text())
+        wide = logic.parse_trace((CASES / "logic_lock_wide.txt").read_text())
+        passing = logic.Case("passing", lambda trace, params, ratio: logic.Verdict(True, "rule met"), UNIT)
+        failing = logic.Case("failing", lambda trace, params, ratio: logic.Verdict(False, "rule missed"), UNIT)
+        verdict = passing.judge(good)
+        self.assertTrue(verdict.passed, verdict.text)
+        self.assertEqual(verdict.text, "rule met; locked |e| at most 61.2 ps, window up to 3 steps (90.0 ps)")
+        verdict = passing.judge(wide)
+        self.assertFalse(verdict.passed)
+        self.assertTrue(verdict.text.startswith("lock window of 6 steps is 180.0 ps"), verdict.text)
+        self.assertFalse(failing.judge(good).passed)
+        self.assertIn("+windows=1", passing.arguments())
 
 
 class ColdStart(unittest.TestCase):
@@ -540,7 +647,7 @@ class ResetTest(unittest.TestCase):
 class Cases(unittest.TestCase):
     PLUSARGS = {"params", "ratio", "run_us", "ref_phase_ps", "temp_c", "temp_rate", "ramp_us", "ramp_stop_c",
                 "standby_us", "wake_us", "temp_step_c", "new_ratio", "ratio_us", "reset_us", "ramp_reverse",
-                "hold_at_unlock"}
+                "hold_at_unlock", "windows"}
 
     def test_cases(self):
         cases = logic.cases()
@@ -574,6 +681,43 @@ class Cases(unittest.TestCase):
                 setting = (int(keys["operating_stages"]), int(keys["operating_rings"]))
                 self.assertAlmostEqual(params.plant_gain(*setting, 12), gain, places=3)
                 self.assertGreaterEqual(params.values["step_ps"], 15.0)
+
+
+class HarnessWindow(unittest.TestCase):
+    """Builds the harness and reads the lock window that the logic sets at two TDC steps."""
+
+    SOURCES = ["model/model_params.sv", "model/dco_model.sv", "model/divider_model.sv", "model/dco_path_model.sv",
+               "model/retime_model.sv", "model/pfd_tdc_model.sv", "model/pll_tb.sv"]
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        cls.harness = Path(cls.folder.name) / "pll_tb.vvp"
+        sources = cls.SOURCES + sorted(str(path.relative_to(ROOT)) for path in (ROOT / "rtl").glob("*.sv"))
+        subprocess.run(["iverilog", "-g2012", "-s", "pll_tb", "-o", str(cls.harness), *sources],
+                       cwd=ROOT, check=True, capture_output=True)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def test_window_follows_the_step(self):
+        # the first coarse count on the early side comes at T - d, which the measured period may not pass
+        for name, steps in (("slow", 2), ("fast", 4), ("coarse", 1)):
+            with self.subTest(name=name):
+                path = CASES / f"logic_window_{name}.params"
+                keys = dict(line.split()[:2] for line in path.read_text().splitlines()
+                            if line.split() and line.split()[0] in ("step_ps", "div_delay_ps"))
+                step, delay = float(keys["step_ps"]), float(keys["div_delay_ps"])
+                early = (1e6 / (50 * 12) - delay) / step
+                text = logic.simulate([f"+params={path}", "+ratio=12", "+run_us=30", "+windows=1"],
+                                      harness=self.harness)
+                window = logic.parse_trace(text).windows[-1]
+                self.assertEqual(window.steps, steps)
+                self.assertLessEqual(window.steps * step, 150.0)
+                self.assertGreater(window.steps * step, 75.0)
+                self.assertLessEqual(window.period, early)
+                self.assertGreaterEqual(window.period, 0.75 * early)
 
 
 if __name__ == "__main__":
