@@ -86,7 +86,7 @@ minutes on 8 cores (sign-off 90 minutes, faults 17).
 ## Registers
 
 The register block runs on clk_ref. A write is taken on a rising reference
-edge. Registers 3 to 7 are copies taken from the clk_dig domain every 16 of
+edge. Registers 3 to 8 are copies taken from the clk_dig domain every 16 of
 its cycles. doc/sequencing.rst describes the sequences that they start.
 
 | Address | Name | Access | Bits |
@@ -99,6 +99,7 @@ its cycles. doc/sequencing.rst describes the sequences that they start.
 | 5 | track_kp | ro | trimmed tracking kp word, 12 fractional bits, LSB per TDC step |
 | 6 | track_ki | ro | trimmed tracking ki word, 18 fractional bits |
 | 7 | gain | ro | plant gain G from the trim, 4 integer and 12 fractional bits |
+| 8 | lock_window | ro | [11:0] lower bound of the DCO period in TDC steps from the sweep after the trim, 8 integer and 4 fractional bits (4095 above 255.9 steps), [14:12] lock window in TDC steps (lock counts codes below it). Both 0 until measured |
 
 ## Running
 
