@@ -60,6 +60,9 @@ SETTLE_OUTPUT_DELAY = SETTLE_COSIM_DELAY + SETTLE_DAC_EDGE / 2
 # At 50 ps it cost 1.0 s a nanosecond of loop against 1.36 s at 16.7 ps (slow corner).
 SETTLE_TMAX = 3 * setting.TMAX
 
+# a preset further than this from the restart's code, in fine codes, is measured again
+RESTART_LIMIT = 0.5
+
 # steady lock on transistors, started from the settled state with the divided clock a step and
 # a half early, so that the first correction is decided; TIE, spur and power come after it
 LOCKED_STEPS = -1.5
@@ -341,9 +344,27 @@ def fits(corner):
     """Operating point, TDC step, restart timing and model parameters at this corner."""
     point = setting.fit_operating_point(corner)
     step = setting.tdc_step(corner)
-    point, timing = setting.restart(corner, point, settle=True)
+    point, timing = remeasured_restart(corner, point)
     params = run_loop.write_params(corner.folder / "loop.params", model_params(point, step, timing))
     return point, step, timing, params
+
+
+def remeasured_restart(corner, point, limit=RESTART_LIMIT):
+    """Restart timing and the preset recentred on the whole top's settled frequency, measured near the preset's own code.
+
+    The DCO bench's line misses the local slope by up to a tenth, so a preset that the first
+    restart moves by more than limit codes is measured again at its new code.
+    """
+    early_f0 = point["f0"]
+    runs = 0
+    for _ in range(2):
+        code = point["word"] >> 4
+        point, timing = setting.restart(corner, point, settle=True)
+        runs += 1
+        moved = point["word"] / 16 - code
+        if abs(moved) <= limit:
+            break
+    return dict(point, early_f0=early_f0, restart_runs=runs, preset_moved_lsb=moved), timing
 
 
 def hold_fall_and_divided(time, data, level):
@@ -600,6 +621,7 @@ def two_runs(corner):
         "start_delay_ps": timing["first_dco"] / PS, "div_delay_ps": timing["div_delay"] / PS,
         "retime_delay_ps": timing["retime_delay"] / PS, "plant_gain": gains["gain"],
         "update_fraction": gains["alpha"], "preset_word": point["word"],
+        "restart_runs": point["restart_runs"], "preset_moved_lsb": point["preset_moved_lsb"],
         **{f"track_{name}": value for name, value in gains["track"].items()},
         **{f"acq_{name}": value for name, value in gains["acq"].items()},
         "fit_minutes": (time_module.monotonic() - started) / 60,

@@ -511,3 +511,36 @@ class ShimReversals(unittest.TestCase):
         _, kept = loop.shim_reversals(SHIM_TEXT + "Error: no such vector v(x)\n", 50 * PS)
         with self.assertRaises(SimulationError):
             check(kept)
+
+
+class RemeasuredRestart(unittest.TestCase):
+    def run_with(self, words):
+        calls = []
+
+        def restart(corner, point, settle=False):
+            calls.append(point["word"])
+            return dict(point, word=words[len(calls) - 1], f0=500e6 + len(calls)), {"latency": 19e-9}
+
+        original = loop.setting.restart
+        loop.setting.restart = restart
+        try:
+            point, timing = loop.remeasured_restart(None, {"word": 1824, "f0": 463e6})
+        finally:
+            loop.setting.restart = original
+        return point, calls
+
+    def test_preset_near_its_code_runs_once(self):
+        point, calls = self.run_with([1830, 9999])
+        self.assertEqual(calls, [1824])
+        self.assertEqual(point["restart_runs"], 1)
+        self.assertAlmostEqual(point["preset_moved_lsb"], 1830 / 16 - 114)
+        self.assertEqual(point["early_f0"], 463e6)
+
+    def test_moved_preset_is_measured_again(self):
+        for first in (1857, 1790):
+            with self.subTest(first=first):
+                point, calls = self.run_with([first, first + 1])
+                self.assertEqual(calls, [1824, first])
+                self.assertEqual(point["restart_runs"], 2)
+                self.assertEqual(point["word"], first + 1)
+                self.assertAlmostEqual(point["preset_moved_lsb"], (first + 1) / 16 - (first >> 4))
