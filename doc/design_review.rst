@@ -6,7 +6,8 @@ They worked concrete cases through it and reported only faults that they could
 show with a failing case. A second reading of the plan and the specification
 added five cases on calibration and sequencing (R9 to R13). The sequencing
 was then revised, and a review of the revised sequencing against the first
-cut's measured DCO tables added R14 to R17. R14 replaced the first fix of R10,
+cut's measured DCO tables added R14 to R17. A review of the closed loop on
+transistors at every corner added R18 to R22. R14 replaced the first fix of R10,
 and R9 with R14 replaced the re-centring window of R5. The table keeps
 each case, its severity, the fix, and the test or run that covers it. Where
 the covering part is not built yet the entry says "pending" and names that
@@ -203,3 +204,57 @@ part. Every pending entry also stands in signoff/pending.
      - The counts only choose the setting, and the ring step comes from
        learning (R14).
      - As R14.
+   * - R18
+     - No lock window counted in TDC steps serves every corner. A count c
+       covers phases up to c + 1 steps, so 3.5 steps declares lock at up to
+       180 ps at the slow corner's 45 ps step, while the fast corner's steady
+       state reaches count 3 of its 23 ps steps.
+     - serious
+     - After the trim a sweep carries the phase across the fine line to the
+       first coarse count, which bounds the DCO period in steps from below.
+       Lock counts codes below 3·N·P/400 steps, so a declared lock means a
+       phase within 150 ps.
+     - Logic bench: every case fails if |e| exceeds 150 ps with lock high or
+       the window in force spans more than 150 ps at the case's own step,
+       with the typical, slow and fast fits.
+   * - R19
+     - A model comparison over ten cycles is lenient, and a preset that lands
+       0.5 LSB off the transistors' frequency leaves a slowly decaying phase
+       error that rules the 40-cycle figure.
+     - serious
+     - model_match names its run (the settling run, whose DCO and divider are
+       the model's own), the comparison over the locked run's own pairings
+       is a figure of its own, and the whole loop over 40 cycles is a make
+       target. The model's DCO follows the measured fine-code curve and the
+       start-up drift.
+     - model_match at every corner from the settling run. The 40-cycle
+       whole loop at slow and fast (make loop-whole) and the fine-code curve
+       are listed in signoff/pending until recorded.
+   * - R20
+     - TIE and spur at slow and fast came from the pull-in of a ten-cycle run
+       started 120 ps off, not from lock.
+     - serious
+     - The locked run starts the whole transistor loop from the fitted
+       settled state, measured again at the preset's own code, 1.5 steps
+       early. Its first pairings are judged for count, sign and the first
+       correction, and TIE, spur and power come from the 16 pairings after
+       that.
+     - tie, spur and power rows at every corner from the locked run, with
+       the rows hold_release and locked_start on the same run.
+   * - R21
+     - With each corner's loop runs in series and the whole loop at typical,
+       CI needed about 109 minutes against 60.
+     - serious
+     - Every corner runs the two-run form with its settling run and locked
+       run side by side after shared fits. The whole loop is a make target
+       and the hold-and-release bench is folded into the locked run.
+     - CI's printed times (.ci/run prints each check's seconds and each
+       bench's minutes).
+   * - R22
+     - Once the TDC is drawn, the DCO bench, which loads dco_clk with
+       tdc_ctrl, stops because tdc_ctrl is no longer a listed cell.
+     - serious
+     - The extracted tdc carries its leaves, and a leaf that a bench
+       instantiates on its own stays listed.
+     - Pending: the TDC layout (tdc_layout).
+
