@@ -560,7 +560,9 @@ def locked_run(corner, point, step, timing, params, gains):
     figures["locked_latency_ns"] = latency / NS
     figures["locked_reference_shift_ps"] = shift / PS
 
-    # pfd and tdc through the release, every pairing
+    # pfd and tdc through the release and its first correction, then over every pairing
+    failures, _ = pairing.judge_release(data, corner.vdd, step, LOCKED_SKIP, PERIOD, PAIRING_LIMIT)
+    figures["release_pairing_errors"] = len(failures)
     failures, _ = pairing.judge_release(data, corner.vdd, step, LOCKED_CYCLES, PERIOD, PAIRING_LIMIT)
     for line in failures:
         print(f"loop: pairing: {line}", file=sys.stderr)
