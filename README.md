@@ -41,13 +41,16 @@ fitted to schematic block benches.
 | TDC outputs settled after stop | 1 ns or less | 0.640, 0.887, 0.412 ns | typical, slow, fast | tdc bench, CI run | schematic |
 | TDC codes, both signs to a reference period | no error | none wrong of 20 | typical, slow, fast | tdc bench, CI run | schematic |
 | TDC step | reported | 31.4, 45.0, 23.0 ps | typical, slow, fast | tdc bench, CI run | schematic |
-| lock error over the hold window | 150 ps or less | 64.7 ps | typical | loop bench, CI run, whole transistor loop | schematic |
-| lock error, settling run of the two-run form | 150 ps or less | 59.7, 77.7 ps | slow, fast | loop bench, CI run, settling run | model DCO and divider, schematic refbuf, PFD, TDC, retime |
-| ten cycles started in lock | no miss | none (12 DCO edges a divided period, right sign), first errors -121.0 and -121.3 ps against an aim of -120 ps | slow, fast | loop bench, CI run | schematic |
-| TIE peak to peak in lock | 200 ps or less | 68.4, 106.9, 122.6 ps | typical, slow, fast | loop bench, CI run | schematic, TDC not drawn |
-| reference spur | -32 dBc or lower | -54.5, -43.3, -40.9 dBc | typical, slow, fast | loop bench, CI run | schematic, TDC not drawn |
-| supply power at 600 MHz | 22 mW or less | 2.26 mW (fast 2.75 mW, reported) | typical | loop bench, CI run | schematic, logic not included |
-| model against transistors | 20% or less | 18.4, 16.3, 13.7% | typical, slow, fast | loop bench, CI run (slow and fast from the settling runs) | model and schematic |
+| lock error over the hold window, settling run | 150 ps or less | 72.2, 42.8, 77.7 ps | typical, slow, fast | loop bench, signoff sim, settling run | model DCO and divider, schematic refbuf, PFD, TDC, retime |
+| model against transistors, 40 cycles | 20% or less | 9.8, 17.4, 13.7% | typical, slow, fast | loop bench, signoff sim, against the settling run | model and schematic |
+| locked run: DCO count, read sign and first correction | no miss | none (12 DCO edges a divided period), first errors -48.5, -68.3, -36.1 ps against aims of -47.0, -67.5, -34.6 ps | typical, slow, fast | loop bench, signoff sim, locked run | schematic |
+| pairing and TDC read after hold is released | no error | none | typical, slow, fast | loop bench, signoff sim, locked run | schematic |
+| TDC read over every pairing in lock | no error | 4, 0, 1 wrong | typical, slow, fast | loop bench, signoff sim, locked run | schematic |
+| TIE peak to peak, 16 cycles of steady lock | 200 ps or less | 51.6, 126.7, 57.5 ps | typical, slow, fast | loop bench, signoff sim, locked run | schematic, TDC not drawn |
+| reference spur, 16 cycles of steady lock | -32 dBc or lower | -64.2, -50.0, -59.2 dBc | typical, slow, fast | loop bench, signoff sim, locked run | schematic, TDC not drawn |
+| supply power at 600 MHz | 22 mW or less | 2.26 mW (slow 1.79, fast 2.75 mW, reported) | typical | loop bench, signoff sim, locked run | schematic, logic not included |
+| model against the locked run's own 18 pairings | reported | 59.5, 90.4, 95.4% | typical, slow, fast | loop bench, signoff sim, locked run | model and schematic |
+| whole transistor loop from a 300 ps first error | 150 ps or less | 64.7 ps lock error, TIE 68.4 ps, spur -54.5 dBc, model error 18.4% | typical | make loop-whole, CI run of 0b9d752 | schematic |
 | bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.88 to 2.08, 1.86 to 2.00, 1.91 to 1.99 MHz | typical, slow, fast | model bench, CI run | model |
 | peaking after trim | 1.5 dB or less | 0.41, 0.41, 0.40 dB | typical, slow, fast | model bench, CI run | model |
 | cold start to 150 ps, worst ratio | 25 us or less | 19.47, 21.73, 18.25 us | typical, slow, fast | model bench, CI run | model |
@@ -56,26 +59,33 @@ fitted to schematic block benches.
 | ring equation less .noise and ISF at 1 MHz | reported | -15.2 dB | typical | model bench, CI run | schematic |
 | logic bench failures | none | none of 46 cases | none | logic bench, CI run | model |
 | unknown outputs after reset | none | none | none | logic bench, CI run, Icarus | logic |
-| first pairing and sign after hold is released | no error | no error, both signs | typical | holdrelease bench, CI run | schematic |
 | TDC tap spread under mismatch, 20 samples | reported | 2.7 to 8.9% | typical | tdc bench, CI run | schematic |
 
-The loop at typical is the whole transistor loop. It settled from a 298 ps
-first error at cycle 6 on 5 stages and 5 rings (K_D 0.90 MHz an LSB, plant
-gain 0.96). The model bench fits the model to the block benches at each corner
-before it runs, and the logic bench runs on the model with the typical fit
-of the same benches. The jitter takes the
-larger of the two oscillator estimates, because the ring equation reads 15
-to 16 dB under .noise and the impulse sensitivity function. The DCO now puts
-600 MHz at 5 stages, 5 rings and code 97 at typical (3 stages, 4 rings at
-slow, 7 stages, 4 rings at fast) with an LSB of 0.89 MHz (1.12 MHz at fast),
-1.82 mW and a drift at fixed codes of -0.120 %/C. The slow and fast loop
-figures come from the two-run form: a settling run with the fitted
-real-number DCO and divider around the transistor refbuf, PFD, TDC and
-retime (about 24 and 35 minutes), and ten reference cycles of the whole
-transistor loop started in lock (about 17 and 25 minutes), after a lead-in run of
-the same deck up to the first divided edge that sets its reference shift
-(about 4 minutes). The whole CI job took 108
-minutes on 8 cores (sign-off 90 minutes, faults 17).
+The loop figures come from the specification's two-run form at every
+corner, because the whole transistor loop takes over an hour a corner. After
+the fits (the DCO at its operating setting, the TDC step, and a restart of
+the whole analog top that is repeated at the preset's own code when the first
+one moves it by more than half a code), two runs go side by side. The
+settling run has the fitted real-number DCO and divider around the
+transistor refbuf, PFD, TDC and retime, starts 300 ps off and gives the lock
+error and the model comparison over 40 cycles. The locked run is the whole
+transistor loop started from the fitted preset 1.5 TDC steps early, after a
+lead-in run of the same deck that sets its reference shift. Its release and
+first correction are judged, and TIE, spur and power come from the 16
+pairings after them. The loop bench took 31.1, 27.9 and 27.5 minutes at
+typical, slow and fast (signoff sim, one corner at a time), against 80 to
+105 minutes before. The whole loop from a 300 ps first error is the make
+target loop-whole, whose last result is the CI run of 0b9d752 at typical.
+
+The model bench fits the model to the block benches at each corner before it
+runs, and the logic bench runs on the model with the typical fit of the same
+benches. The jitter takes the larger of the two oscillator estimates, because
+the ring equation reads 15 to 16 dB under .noise and the impulse sensitivity
+function. The DCO puts 600 MHz at 5 stages, 5 rings at typical (3 stages, 4
+rings at slow, 7 stages, 4 rings at fast) with an LSB of 0.90 MHz (1.17 MHz
+at fast), 1.82 mW and a drift at fixed codes of -0.120 %/C. The last CI job
+took 108 minutes on 8 cores (sign-off 90 minutes, faults 17), before the loop
+runs went side by side.
 
 ![lock transient at typical, first cut](doc/plots/lock_typ.png)
 
