@@ -666,7 +666,6 @@ def whole_loop(corner):
 
     # each run gets the shift that its own restart latency needs for the same first error
     shift = setting.reference_shift(timing["latency"], FIRST_ERROR)
-    model_shift = run_loop.reference_shift(params, word, FIRST_ERROR / PS) * PS
     show({
         "stages": point["stages"], "rings": point["rings"],
         "f0_mhz": point["f0"] / 1e6, "kd_mhz": point["kd"] / 1e6, "line_residual_mhz": point["residual"] / 1e6,
@@ -750,8 +749,9 @@ def whole_loop(corner):
     figures["code_path_used_ps"] = (DAC_EDGE / 2 + DRIVER_DELAY) / PS
     show(figures)
 
-    # model from the same start
+    # model from the transistors' own first error, which the other deck's latency sets only to tens of ps
     vvp = run_loop.build(folder / "loop_tb.vvp")
+    model_shift = run_loop.reference_shift(params, word, errors[0] / PS) * PS
     cycles = run_loop.simulate(vvp, folder / "loop.params", plusargs, model_shift / PS, COMPARE_CYCLES)
     model_errors = np.array([error for error, _, _ in cycles]) * PS
     compared, modelled = align(errors, model_errors, COMPARE_CYCLES)
