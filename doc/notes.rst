@@ -389,3 +389,56 @@ within 150 ps then failed both standby cases with a 20 C fall, at 207.3 and
 211.4 ps with lock high (logic bench, model, before the sweep). The harness
 stepped the temperature at the standby write, while the loop still ran for the
 reference cycles before hold. The step now waits for sleep.
+
+Steady lock on transistors
+--------------------------
+
+TIE and spur at the slow and fast corners came from pairings 3 to 10 of a
+run started 120 ps off, so they measured the pull-in (106.9 and 122.6 ps,
+CI run of 0b9d752). The locked run now starts the whole transistor loop 1.5
+TDC steps early from the fitted preset and judges TIE, spur and power over
+the 16 pairings after the first correction. The first locked run at the fast
+corner (signoff sim, schematic) drifted late by about 7 ps a cycle from cycle
+6 on, a DCO about 0.2 LSB slow. Its preset had been recentred on the whole
+top's settled frequency at code 114 and carried to code 116.06 along the DCO
+bench's line, whose local slope is off by about a tenth. The restart is now
+run again at the preset's own code when the first one moves it by more than
+half a code. After that the preset lies within 0.1 LSB of the frequency that
+the restart measures 60 to 85 ns after the release, but the DCO goes on
+slowing after that window (599.35 MHz at 70 ns against 600.1 MHz at 10 ns
+at the slow corner, static codes), and the locked run's word rose by about
+0.5 LSB over its 18 pairings at the slow corner to hold the phase (signoff
+sim, schematic). TIE read 51.6, 126.7 and 57.5 ps at typical, slow and fast,
+spur -64.2, -50.0 and -59.2 dBc. The slow corner's TIE is mostly this drift,
+tracked inside the 45 ps dead band of count zero. The cause of the drift in
+the DCO is open (locked_preset_drift in signoff/pending).
+
+Whole loop over 40 cycles at slow and fast
+------------------------------------------
+
+The whole transistor loop from a 300 ps first error (make loop-whole) ran
+once at each of the slow and fast corners on the tree of this entry's first
+locked runs. Slow: 37.9 minutes, first error 204.0 ps (the reference shift
+came from the restart deck's latency), lock error 75.1 ps, TIE 86.4 ps, spur
+-64.0 dBc, 1.79 mW, model error 146.1% over 40 cycles. Fast: 47.8 minutes,
+first error 301.8 ps, lock error 85.4 ps, TIE 98.0 ps, spur -54.2 dBc,
+2.75 mW, model error 20.6%. Both model figures miss the 20% that
+model_match asks of the settling run. At the slow corner the model started
+from 300 ps against the transistors' 204 ps, and the bench now starts the
+model from the transistors' own first error. The transistors also sat 50 to
+75 ps late over cycles 13 to 40 at a word 0.5 to 0.9 LSB above the preset,
+the DCO's slow drift after release, which the model does not carry yet.
+
+TDC reads in lock
+-----------------
+
+The hold-and-release bench judged pairings of about four steps, and never a
+short comparison right after a longer one. Over the locked run's pairings the
+TDC read count 1 for a divided edge 8 to 11 ps late (0.27 to 0.47 steps) at
+typical pairings 10, 14, 16 and 18 and fast pairing 18, each right after a
+comparison that read count 1 (signoff sim, schematic), while the same phase
+after a comparison of count 0 read 0. The reads are off by a step, which the
+loop tolerates (it only doubles the proportional kick of those cycles), but
+the TDC must not carry a count from one comparison into the next. The row
+tdc_in_lock judges every pairing of the locked run and is listed until the
+TDC is mended.
