@@ -251,6 +251,214 @@ class MeasureTest(unittest.TestCase):
             run_loop.lock_error([300.0, 200.0, 10.0, 5.0], 3, 3)
 
 
+# a line of 500 MHz + 1 MHz an LSB at five stages and five rings, and a curve that leaves it
+CURVE_PARAMS = SHORT_PARAMS.replace("operating_rings 6", "operating_rings 5") + """\
+dco 5 5 500 1
+curve 5 5 100 602
+curve 5 5 96 590
+"""
+STARTUP = "startup_pct 1\nstartup_ns 20\n"
+
+
+def curve_params():
+    with tempfile.TemporaryDirectory() as folder:
+        return run_loop.read_params(write(folder, "curve.params", CURVE_PARAMS))
+
+
+class CurveParamsTest(unittest.TestCase):
+
+    def test_old_file_has_no_curve(self):
+        params = run_loop.read_params(CASES / "model_guesses.params")
+        self.assertEqual(params["curve"], {})
+        self.assertNotIn("startup_pct", params)
+
+    def test_curve_is_read_in_code_order(self):
+        params = curve_params()
+        self.assertEqual(params["curve"], {(5, 5): [(96, 590.0), (100, 602.0)]})
+
+    def test_interpolation_between_points(self):
+        params = curve_params()
+        self.assertAlmostEqual(run_loop.fine_mhz(params, 5, 5, 98), 596.0, places=9)
+        self.assertAlmostEqual(run_loop.fine_mhz(params, 5, 5, 97), 593.0, places=9)
+        self.assertAlmostEqual(run_loop.fine_mhz(params, 5, 5, 96), 590.0, places=9)
+
+    def test_curve_ends_go_on_with_the_line_slope(self):
+        params = curve_params()
+        self.assertAlmostEqual(run_loop.fine_mhz(params, 5, 5, 90), 584.0, places=9)
+        self.assertAlmostEqual(run_loop.fine_mhz(params, 5, 5, 110), 612.0, places=9)
+        # the setting without a curve keeps its line
+        self.assertAlmostEqual(run_loop.fine_mhz(params, 5, 6, 100), 523.2 + 60.0, places=9)
+
+    def test_curve_code_inverts_both_ways(self):
+        points = [(96, 590.0), (100, 602.0)]
+        self.assertAlmostEqual(run_loop.curve_code(points, 1.0, 596.0), 98.0, places=9)
+        self.assertAlmostEqual(run_loop.curve_code(points, 1.0, 584.0), 90.0, places=9)
+        self.assertAlmostEqual(run_loop.curve_code(points, 1.0, 612.0), 110.0, places=9)
+        # a step back in the curve: the first code that reaches the frequency
+        points = [(96, 590.0), (97, 593.0), (98, 592.0), (100, 602.0)]
+        self.assertAlmostEqual(run_loop.curve_code(points, 1.0, 592.5), 96 + 2.5 / 3, places=9)
+
+    def test_operating_word_follows_the_curve(self):
+        params = curve_params()
+        params["target_mhz"] = 596.0 + 4.0
+        params["ratio"] = 12
+        # 600 MHz lies at code 99 on the curve and at code 100 on the line
+        self.assertEqual(run_loop.operating_word(params), 99 * 16 + 5)
+        del params["curve"][(5, 5)]
+        self.assertEqual(run_loop.operating_word(params), 100 * 16)
+
+    def test_first_cycles_with_start_up_drift(self):
+        params = curve_params()
+        settled = run_loop.first_cycles_ps(params, 5, 5, 100, 12)
+        self.assertAlmostEqual(settled, 12 / 602e-6, places=6)
+        params.update(startup_pct=1.0, startup_ns=20.0)
+        fast = run_loop.first_cycles_ps(params, 5, 5, 100, 12)
+        rate, boost, tau = 602e-6, 0.01, 20e3
+        self.assertAlmostEqual(rate * (fast + boost * tau * (1 - math.exp(-fast / tau))), 12.0, places=9)
+        # one percent decaying over 20 ns saves 0.63 percent of the first 20 ns
+        self.assertAlmostEqual(1 - fast / settled, 0.01 * (1 - math.exp(-1)), delta=0.0002)
+
+    def test_round_trip_with_curve_and_drift(self):
+        with tempfile.TemporaryDirectory() as folder:
+            params = run_loop.read_params(write(folder, "curve.params", CURVE_PARAMS + STARTUP))
+            again = run_loop.write_params(Path(folder) / "again.params", params)
+        self.assertEqual(again, params)
+        self.assertEqual((again["startup_pct"], again["startup_ns"]), (1.0, 20.0))
+
+    def test_garbled_curve_and_drift_fail(self):
+        cases = {
+            "one point": SHORT_PARAMS + "curve 5 6 100 600\n",
+            "no line": SHORT_PARAMS + "curve 5 5 100 600\ncurve 5 5 101 601\n",
+            "code twice": SHORT_PARAMS + "curve 5 6 100 600\ncurve 5 6 100 601\n",
+            "code over 255": SHORT_PARAMS + "curve 5 6 100 600\ncurve 5 6 256 700\n",
+            "code not whole": SHORT_PARAMS + "curve 5 6 100 600\ncurve 5 6 100.5 601\n",
+            "short line": SHORT_PARAMS + "curve 5 6 100 600\ncurve 5 6 101\n",
+            "long line": SHORT_PARAMS + "curve 5 6 100 600\ncurve 5 6 101 601 3\n",
+            "no frequency": SHORT_PARAMS + "curve 5 6 100 600\ncurve 5 6 101 -601\n",
+            "bad stage count": SHORT_PARAMS + "curve 4 6 100 600\ncurve 4 6 101 601\n",
+            "drift alone": SHORT_PARAMS + "startup_pct 1\n",
+            "time constant alone": SHORT_PARAMS + "startup_ns 20\n",
+            "no time constant": SHORT_PARAMS + "startup_pct 1\nstartup_ns 0\n",
+            "drift too large": SHORT_PARAMS + "startup_pct 60\nstartup_ns 20\n",
+            "drift not a number": SHORT_PARAMS + "startup_pct nan\nstartup_ns 20\n",
+        }
+        with tempfile.TemporaryDirectory() as folder:
+            for name, text in cases.items():
+                with self.subTest(name), self.assertRaises(run_loop.ModelError):
+                    run_loop.read_params(write(folder, "case.params", text))
+
+    def test_entries_from_measured_points(self):
+        entries = run_loop.dco_entries(5, 5, [(100, 602.0), (96, 590.0)], (0.36, 21.5, 600e6, 1e-4))
+        self.assertEqual(entries, {"curve": {(5, 5): [(96, 590.0), (100, 602.0)]},
+                                   "startup_pct": 0.36, "startup_ns": 21.5})
+        self.assertEqual(run_loop.dco_entries(7, 1, [(0, 90.0), (1, 91.0)]), {"curve": {(7, 1): [(0, 90.0), (1, 91.0)]}})
+
+    def test_entries_refuse_garbled_points(self):
+        cases = {
+            "one point": ([(100, 600.0)], None),
+            "code twice": ([(100, 600.0), (100, 601.0)], None),
+            "code not whole": ([(100, 600.0), (100.5, 601.0)], None),
+            "code over 255": ([(100, 600.0), (256, 601.0)], None),
+            "frequency not finite": ([(100, 600.0), (101, math.nan)], None),
+            "no frequency": ([(100, 600.0), (101, 0.0)], None),
+            "time constant not positive": ([(100, 600.0), (101, 601.0)], (0.3, 0.0)),
+            "drift not finite": ([(100, 600.0), (101, 601.0)], (math.inf, 20.0)),
+        }
+        for name, (points, drift) in cases.items():
+            with self.subTest(name), self.assertRaises(run_loop.ModelError):
+                run_loop.dco_entries(5, 5, points, drift)
+        with self.assertRaises(run_loop.ModelError):
+            run_loop.dco_entries(4, 5, [(100, 600.0), (101, 601.0)])
+
+
+class CurveModelTest(unittest.TestCase):
+    """The model's DCO on its own, from tests/cases/model_dco_probe.sv."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.TemporaryDirectory()
+        cls.vvp = Path(cls.folder.name) / "probe.vvp"
+        subprocess.run(["iverilog", "-g2012", "-s", "model_dco_probe", "-o", str(cls.vvp), "model/model_params.sv",
+                        "model/dco_model.sv", str(CASES / "model_dco_probe.sv")],
+                       cwd=ROOT, check=True, capture_output=True)
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.folder.cleanup()
+
+    def probe(self, text, **plusargs):
+        path = write(self.folder.name, "probe.params", text)
+        arguments = {"params": path, **plusargs}
+        done = subprocess.run(["vvp", "-n", str(self.vvp)] + [f"+{key}={value}" for key, value in arguments.items()],
+                              cwd=ROOT, capture_output=True, text=True)
+        mhz, edges = {}, []
+        for line in done.stdout.splitlines():
+            fields = line.split()
+            if fields[:1] == ["code"]:
+                mhz[int(fields[1])] = float(fields[3])
+            elif fields[:1] == ["edge"]:
+                edges.append(float(fields[3]))
+        return done, mhz, edges
+
+    def test_curve_is_used_in_place_of_the_line(self):
+        done, mhz, _ = self.probe(CURVE_PARAMS, count=2)
+        self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
+        self.assertAlmostEqual(mhz[98], 596.0, places=6)
+        self.assertAlmostEqual(mhz[97], 593.0, places=6)
+        self.assertAlmostEqual(mhz[90], 584.0, places=6)
+        self.assertAlmostEqual(mhz[110], 612.0, places=6)
+        params = curve_params()
+        for code in range(256):
+            self.assertAlmostEqual(mhz[code], run_loop.fine_mhz(params, 5, 5, code), places=6)
+
+    def test_line_without_a_curve(self):
+        done, mhz, _ = self.probe(CURVE_PARAMS, rings=6, count=2)
+        self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
+        self.assertAlmostEqual(mhz[98], 523.2 + 0.6 * 98, places=6)
+
+    def periods(self, text, count=400):
+        done, _, edges = self.probe(text, fine=98, count=count)
+        self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
+        self.assertEqual(len(edges), count)
+        return [edge - edges[0] for edge in edges]
+
+    def test_start_up_drift_decays_from_its_size(self):
+        plain = self.periods(CURVE_PARAMS)
+        self.assertAlmostEqual(plain[1], 1e6 / 596.0, places=3)
+        drifting = self.periods(CURVE_PARAMS + STARTUP)
+        # the first period runs one percent fast, and the drift is gone after 10 time constants
+        self.assertAlmostEqual(plain[1] / drifting[1], 1 + 0.01 * math.exp(-0.5 * drifting[1] / 20e3), places=5)
+        late = [index for index, time in enumerate(drifting) if time > 200e3][0]
+        self.assertAlmostEqual((plain[late + 1] - plain[late]) / (drifting[late + 1] - drifting[late]), 1.0, places=5)
+        # the phase gained is the drift's integral, one percent of 20 ns at the settled rate
+        gained = (plain[late] - drifting[late]) * 596e-6
+        self.assertAlmostEqual(gained, 0.01 * 20e3 * 596e-6, delta=0.002)
+
+    def test_negative_drift_starts_slow(self):
+        slow = self.periods(CURVE_PARAMS + "startup_pct -1\nstartup_ns 20\n", 4)
+        self.assertGreater(slow[1], 1e6 / 596.0 * 1.009)
+
+    def test_garbled_entries_stop_the_model(self):
+        cases = {
+            "one point": SHORT_PARAMS + "curve 5 6 100 600\n",
+            "no line": SHORT_PARAMS + "curve 5 5 100 600\ncurve 5 5 101 601\n",
+            "code twice": SHORT_PARAMS + "curve 5 6 100 600\ncurve 5 6 100 601\n",
+            "code over 255": SHORT_PARAMS + "curve 5 6 100 600\ncurve 5 6 256 700\n",
+            "code not whole": SHORT_PARAMS + "curve 5 6 100 600\ncurve 5 6 100.5 601\n",
+            "short line": SHORT_PARAMS + "curve 5 6 100 600\ncurve 5 6 101\n",
+            "long line": SHORT_PARAMS + "curve 5 6 100 600\ncurve 5 6 101 601 3\n",
+            "no frequency": SHORT_PARAMS + "curve 5 6 100 600\ncurve 5 6 101 -601\n",
+            "drift alone": SHORT_PARAMS + "startup_pct 1\n",
+            "no time constant": SHORT_PARAMS + "startup_pct 1\nstartup_ns 0\n",
+            "drift too large": SHORT_PARAMS + "startup_pct 60\nstartup_ns 20\n",
+        }
+        for name, text in cases.items():
+            with self.subTest(name):
+                done, mhz, edges = self.probe(text, rings=6, count=2)
+                self.assertNotEqual(done.returncode, 0)
+                self.assertEqual((mhz, edges), ({}, []))
+
+
 class ModelRunTest(unittest.TestCase):
     """Builds the model and runs it briefly from the typical parameters."""
 
@@ -285,6 +493,24 @@ class ModelRunTest(unittest.TestCase):
         errors = run_loop.parse_run(done.stdout)
         self.assertAlmostEqual(errors[0], -300.0, delta=1.0)
         self.assertGreater(errors[2], errors[1] + 15.0)
+
+    def test_fitted_curve_and_drift(self):
+        # the model bench's typical fit: 600 MHz lies between codes 97 and 98 of five stages and five rings
+        params = run_loop.read_params(CASES / "model_typ_fitted.params")
+        word = run_loop.operating_word(params)
+        self.assertEqual(word, 1565)
+        gains = run_loop.design(params)
+        shift = run_loop.reference_shift(params, word, 300.0)
+        plusargs = run_loop.logic_plusargs(params, gains, word, 2)
+        command = ["vvp", "-n", str(self.vvp), f"+params={CASES / 'model_typ_fitted.params'}",
+                   *[f"+{key}={value}" for key, value in plusargs.items()], f"+ref_shift_ps={shift}", "+cycles=40"]
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
+        cycles = run_loop.parse_cycles(done.stdout)
+        self.assertAlmostEqual(cycles[0][0], 300.0, delta=1.0)
+        self.assertLessEqual(run_loop.settling_cycle([error for error, _, _ in cycles], 150.0), 8)
+        words = [cycle_word / 16 for _, cycle_word, _ in cycles[20:]]
+        self.assertAlmostEqual(sum(words) / len(words), 97.8, delta=0.1)
 
     def test_short_code_path_reaches_the_dco_at_its_start(self):
         # a code path shorter than the restart leaves the time-zero preset as the only code change
