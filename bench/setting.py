@@ -48,8 +48,8 @@ HOLD_EDGES = 2
 RESTART_CYCLES = 1
 MARGIN = 3 * NS
 
-# The ring starts about 0.5% fast and settles within about 60 ns of its start, so the
-# settled frequency is counted from SETTLED_AFTER on, over SETTLED_CYCLES of the reference.
+# The ring's first period is long and its bias lines settle within about 6 ns of its start,
+# so the settled frequency is counted from SETTLED_AFTER on, over SETTLED_CYCLES of the reference.
 SETTLED_AFTER = 60 * NS
 SETTLED_CYCLES = 4
 TOP_COLUMNS = ["ref", "div", "dco_clk", "clk_dig", "hold", "start", "stop",

@@ -473,3 +473,23 @@ own points near the code (model/run_loop.py's bench, model). Both are of the
 size that the 20% limit judges, so the loop bench's model needs the curve and
 drift of its own fits. model_match is measured again once the loop bench fills
 them.
+
+DCO slowed for hundreds of nanoseconds after release
+----------------------------------------------------
+
+After each release the DCO ran fast and then slowed by about one fine LSB over
+300 ns at the slow corner, and by half an LSB at the fast corner (drift_dco.sp
+by hand, schematic, static codes). When the ring starts, the fine legs'
+drains begin to switch and kick bias_n up and bias_p down through the legs'
+gate capacitance. The decoupling capacitors of 4 pF and 2.6 pF were restored
+through diodes of 90 and 60 uS, time constants of 60 and 67 ns (drift_bias.sp,
+hold state, slow corner). Holding both lines at their settled values removed
+the drift. The mirror outputs, diodes, three-stage extras and their switches
+are now four times wider, so the bias voltages are unchanged within 0.1 mV,
+and the decoupling capacitors are gone, so the lines settle in 4 to 6 ns. The
+drift after the first 20 ns is now under 0.03 MHz at both corners, and the
+settled frequency moved by -0.03% (slow) and -0.02% (fast) for 50 to 120 uA
+more current. The DCO bench at the slow corner still meets every row (61.6 to
+837.8 MHz, overlap 136.9%, fine span 127.6%, fine_ratio 2.40, signoff sim).
+Without the capacitors the lines' kT/C noise rises from about 32 to 60 uV
+rms, while the fourfold gm lowers their noise density below about 30 MHz.
