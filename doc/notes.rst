@@ -440,8 +440,10 @@ comparison that read count 1 (signoff sim, schematic), while the same phase
 after a comparison of count 0 read 0. The reads are off by a step, which the
 loop tolerates (it only doubles the proportional kick of those cycles), but
 the TDC must not carry a count from one comparison into the next. The row
-tdc_in_lock judges every pairing of the locked run and is listed until the
-TDC is mended.
+tdc_in_lock judges every pairing of the locked run. After the DCO's bias fix
+the locked runs read no wrong count at any corner (signoff sim, schematic),
+but their phases no longer sat near +10 ps right after a count of 1, so the
+TDC's behaviour there is not shown to have changed.
 
 Model DCO curve and start-up drift
 ----------------------------------
