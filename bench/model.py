@@ -36,14 +36,11 @@ SETTING_ROUNDS = 6
 
 # start-up drift: one window of the DCO bench's deck from the release at the 600 MHz setting
 DRIFT_NS = 100.0
-DRIFT_LONGER = 3
 # curve: from the code under the operating code less one to two over it, CURVE_PERIODS each, until the
 # two codes that the dither alternates between are measured; the estimate is good to about a code
 CURVE_CODES = (0, -1, 1, 2)
 CURVE_PERIODS = 3
 CURVE_SPAN = 4
-# a sweep point this close to a point near an operating code gives way to it
-SWEEP_SPAN = 2
 PARAM = re.compile(r"^\.param\s+(\w+)=(\S+)\s*$")
 
 HARNESS = ROOT / "build/model/pll_tb.vvp"
@@ -226,23 +223,17 @@ def run_codes(corner, kit, stages, rings, codes, expected_mhz, name, periods, fi
 def startup_run(corner, kit, stages, rings, code, expected_mhz):
     """Start-up drift from one long window of code after the release, then codes beside it.
 
-    A drift that has not settled within DRIFT_NS is measured once more over DRIFT_LONGER times
-    that window, because seven-stage settings can drift for some hundreds of ns. Returns the
-    drift (percent, ns), the settled frequencies in MHz of the codes and the rms phase residual
-    of the drift's fit.
+    Returns the drift (percent, ns), the settled frequencies in MHz of the codes and the rms
+    phase residual of the drift's fit.
     """
     codes = [code] + [value for value in (code - 2, code - 1, code + 1) if 0 <= value <= 255]
-    for window in (DRIFT_NS, DRIFT_NS * DRIFT_LONGER):
-        folder, bounds = run_codes(corner, kit, stages, rings, codes, [expected_mhz] * len(codes), "startup",
-                                   CURVE_PERIODS, window)
-        _, edges, first_edge = ring_edges(folder, corner.vdd)
-        try:
-            pct, ns, hertz, residual = fit.startup_drift(edges[(edges >= first_edge) & (edges < bounds[1])])
-            break
-        except fit.FitError as error:
-            if window != DRIFT_NS:
-                raise SimulationError(f"start-up run: {error}") from None
-            print(f"# start-up run: {error}; repeating over {window * DRIFT_LONGER:g} ns", flush=True)
+    folder, bounds = run_codes(corner, kit, stages, rings, codes, [expected_mhz] * len(codes), "startup",
+                               CURVE_PERIODS, DRIFT_NS)
+    _, edges, first_edge = ring_edges(folder, corner.vdd)
+    try:
+        pct, ns, hertz, residual = fit.startup_drift(edges[(edges >= first_edge) & (edges < bounds[1])])
+    except fit.FitError as error:
+        raise SimulationError(f"start-up run: {error}") from None
     print(f"# start-up drift at {stages} stages, {rings} rings, code {code}: {pct:.4f} % decaying over {ns:.2f} ns, "
           f"settled {hertz / 1e6:.3f} MHz, rms phase residual {residual:.2e} cycles", flush=True)
     found = window_frequencies(folder, corner.vdd, codes, bounds, CURVE_PERIODS, (pct, ns))
@@ -261,12 +252,9 @@ class Fitted:
         self.startup = startup
         self.settled = {}
         self.local = {}
-        self.regions = {}
 
-    def add_local(self, stages, rings, points, ratio=None):
+    def add_local(self, stages, rings, points):
         self.local.setdefault((stages, rings), {}).update(points)
-        if ratio is not None:
-            self.regions[(stages, rings, ratio)] = set(points)
 
     def settled_points(self, stages, rings):
         if (stages, rings) not in self.settled:
@@ -278,11 +266,11 @@ class Fitted:
         """Settled points of a setting in code order: the sweep's away from the points near an operating code.
 
         A sweep point runs at another time step and time after the release than the points
-        near it, which would show as a false step of a few tenths of a MHz next to them.
+        near it, which would show as a step of a few tenths of a MHz between them.
         """
         local = self.local.get((stages, rings), {})
         far = {code: mhz for code, mhz in self.settled_points(stages, rings).items()
-               if all(abs(code - other) > SWEEP_SPAN for other in local)}
+               if all(abs(code - other) > 2 * CURVE_SPAN for other in local)}
         return sorted({**far, **local}.items())
 
     def entries(self):
@@ -327,26 +315,23 @@ class Fitted:
         above = [root for root in roots if root >= fit.MID_CODE]
         return min(above) if above else run_loop.curve_code(points, kd, mhz)
 
-    def curve_run(self, stages, rings, regions):
-        """Points around the base code of each (ratio, base), one run a base.
+    def curve_run(self, stages, rings, bases):
+        """Points around each base code, one run a base.
 
-        Runs differ in level by up to a few tenths of a MHz, so a run replaces the points of the
-        ratio's earlier runs and any within CURVE_SPAN codes of its base, and the dither's two
-        codes always share a run.
+        Runs differ in level by up to a few tenths of a MHz, so points of an earlier run within
+        CURVE_SPAN codes of the base are dropped, and the dither's two codes always share a run.
         """
-        local = self.local.setdefault((stages, rings), {})
-        for ratio, base in regions:
+        for base in bases:
             codes = [base + offset for offset in CURVE_CODES if 0 <= base + offset <= 255]
             codes.append(codes[0])
             expected = [self.mhz(stages, rings, code) for code in codes]
             name = f"curve_s{stages}_r{rings}_{codes[0]}"
             points, rate = measure_codes(self.corner, self.kit, stages, rings, codes, expected, name, self.startup)
-            stale = self.regions.get((stages, rings, ratio), set())
-            for code in [code for code in local if code in stale or abs(code - base) <= CURVE_SPAN]:
+            local = self.local.setdefault((stages, rings), {})
+            for code in [code for code in local if abs(code - base) <= CURVE_SPAN]:
                 del local[code]
             local.update(points)
-            self.regions[(stages, rings, ratio)] = set(points)
-            print(f"# curve at {stages} stages, {rings} rings for ratio {ratio}: "
+            print(f"# curve at {stages} stages, {rings} rings: "
                   + ", ".join(f"{code}: {mhz:.3f}" for code, mhz in sorted(points.items()))
                   + f" MHz settled, code {codes[0]} still moving {rate * 1e-7:+.4f} % in 100 ns", flush=True)
 
@@ -435,8 +420,8 @@ def fit_settings(model, drift_pct):
             used, kept = reached(model, ratio, drift_pct)
             wanted |= used
             base = curve_base(model, *kept, ratio * REF_MHZ)
-            if base is not None and base not in [value for _, value in curves.get(kept, [])]:
-                curves.setdefault(kept, []).append((ratio, base))
+            if base is not None and base not in curves.get(kept, []):
+                curves.setdefault(kept, []).append(base)
         new = sorted(wanted - set(model.sweep.table))
         for key in new:
             model.settled_points(*key)
@@ -444,8 +429,8 @@ def fit_settings(model, drift_pct):
             continue
         if not curves:
             return sorted(wanted)
-        for key, regions in sorted(curves.items()):
-            model.curve_run(*key, regions)
+        for key, bases in sorted(curves.items()):
+            model.curve_run(*key, bases)
     raise SimulationError(f"the settings to measure did not settle in {SETTING_ROUNDS} rounds")
 
 
@@ -471,7 +456,7 @@ def fit_corner(corner):
                                [sweep.points(stages, rings)[key] for key in sorted(sweep.points(stages, rings))]))
     startup, points, residual = startup_run(corner, kit, stages, rings, code, expected)
     model = Fitted(corner, kit, sweep, startup)
-    model.add_local(stages, rings, points, FIT_RATIO)
+    model.add_local(stages, rings, points)
     used = fit_settings(model, drift_pct)
 
     params = {

@@ -298,7 +298,7 @@ def startup_drift(edges, skip=2):
     time = edges[skip:] - edges[0]
     cycles = np.arange(skip, edges.size, dtype=float)
     period = time[-1] / cycles[-1]
-    shortest, longest = 2 * period, time[-1]
+    shortest, longest = 2 * period, time[-1] / 2
 
     def solve(tau):
         basis = np.column_stack((np.ones_like(time), time, tau * -np.expm1(-time / tau)))

@@ -19,7 +19,7 @@ package model_params;
     bit  dco_known[3][6];
 
     // measured fine-code curve of a setting, optional
-    localparam int CURVE_POINTS = 32;
+    localparam int CURVE_POINTS = 16;
     real curve_code[3][6][CURVE_POINTS];
     real curve_mhz[3][6][CURVE_POINTS];
     int  curve_count[3][6];

@@ -19,7 +19,7 @@ SCALARS = ("ref_mhz", "ratio", "target_mhz", "operating_stages", "operating_ring
            "div_delay_ps", "start_delay_ps", "retime_delay_ps", "tdc_settle_ps", "update_delay_ps")
 OPTIONAL = ("drift_pct_per_c", "startup_pct", "startup_ns")
 STAGES = (3, 5, 7)
-CURVE_POINTS = 32
+CURVE_POINTS = 16
 # start-up drift: at most this much of the frequency, in percent
 STARTUP_PCT = 50.0
 SOURCES = ("model/model_params.sv", "model/dco_model.sv", "model/divider_model.sv", "model/dco_path_model.sv",

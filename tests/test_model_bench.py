@@ -506,26 +506,6 @@ class KnownRun(unittest.TestCase):
         with self.assertRaises(model.SimulationError):
             model.measure_codes(types.SimpleNamespace(vdd=1.2), None, 7, 3, codes[:-1], hertz[:-1], "curve", (0.2, 40.0))
 
-    def test_start_up_run_measures_a_slow_drift_again_over_a_longer_window(self):
-        windows = []
-        saved = model.run_codes
-        with tempfile.TemporaryDirectory() as folder:
-            def run_codes(corner, kit, stages, rings, codes, expected, name, periods, first_ns):
-                windows.append(first_ns)
-                hertz = [600e6, 598.8e6, 599.4e6, 600.6e6]
-                return Path(folder), write_run(folder, codes, hertz, (0.3, 150e-9), first_window=first_ns * 1e-9)
-            model.run_codes = run_codes
-            try:
-                with contextlib.redirect_stdout(io.StringIO()):
-                    drift, points, _ = model.startup_run(types.SimpleNamespace(vdd=1.2), None, 7, 4, 99, 600.0)
-            finally:
-                model.run_codes = saved
-        self.assertEqual(windows, [model.DRIFT_NS, model.DRIFT_NS * model.DRIFT_LONGER])
-        self.assertAlmostEqual(drift[0], 0.3, delta=0.02)
-        self.assertAlmostEqual(drift[1], 150.0, delta=15.0)
-        self.assertEqual(sorted(points), [97, 98, 99, 100])
-        self.assertAlmostEqual(points[98], 599.4, delta=0.01)
-
     def test_start_up_drift_from_a_run(self):
         with tempfile.TemporaryDirectory() as folder:
             bounds = write_run(Path(folder), (97,), (600e6,), (0.17, 40e-9), first_window=100e-9)
@@ -548,19 +528,16 @@ class CurveRuns(unittest.TestCase):
         fitted = model.Fitted(None, None, types.SimpleNamespace(table={}), (0.2, 40.0))
         fitted.mhz = lambda stages, rings, code: 400.0 + code
         fitted.add_local(7, 5, {95: 1.0, 96: 2.0, 97: 3.0, 160: 4.0})
-        fitted.add_local(7, 5, {40: 5.0, 41: 6.0}, 8)
         saved = model.measure_codes
         model.measure_codes = measure
         try:
             with contextlib.redirect_stdout(io.StringIO()):
-                fitted.curve_run(7, 5, [(10, 98), (11, 164), (8, 30)])
+                fitted.curve_run(7, 5, [98, 164, 30])
         finally:
             model.measure_codes = saved
         self.assertEqual(runs, [[98, 97, 99, 100, 98], [164, 163, 165, 166, 164], [30, 29, 31, 32, 30]])
-        # ratio 8's earlier points at 40 and 41 give way to its new run, far as they are from it
         self.assertEqual(fitted.local[(7, 5)],
                          {code: 500.0 + code for code in (29, 30, 31, 32, 97, 98, 99, 100, 163, 164, 165, 166)})
-        self.assertEqual(fitted.regions[(7, 5, 8)], {29, 30, 31, 32})
 
 
     def test_sweep_points_near_the_curve_are_left_out(self):
@@ -568,8 +545,8 @@ class CurveRuns(unittest.TestCase):
         fitted.settled[(7, 4)] = {0: 346.0, 128: 449.05, 255: 537.0}
         fitted.add_local(7, 4, {129: 449.1, 130: 449.8, 131: 450.6})
         self.assertEqual(fitted.measured(7, 4), [(0, 346.0), (129, 449.1), (130, 449.8), (131, 450.6), (255, 537.0)])
-        fitted.local[(7, 4)] = {131: 450.6, 132: 451.4}
-        self.assertEqual([code for code, _ in fitted.measured(7, 4)], [0, 128, 131, 132, 255])
+        fitted.local[(7, 4)] = {140: 457.0, 141: 457.8}
+        self.assertEqual([code for code, _ in fitted.measured(7, 4)], [0, 128, 140, 141, 255])
 
 
 class FakeModel:

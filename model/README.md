@@ -32,7 +32,7 @@ The model reads one parameter file (`+params=FILE`). model/typ.params, slow.para
 | dco S R F0 KD | 5 6 523.2 0.6 | line for S stages and R rings, F0 in MHz and KD in MHz per LSB |
 | curve S R CODE MHZ | none | settled frequency in MHz measured at a fine code, one line a point, optional |
 
-A setting with curve points follows straight pieces between them, and beyond its first and last point it goes on with the slope KD of its line. The points need not rise with the code. A curve needs at least two points (32 at most) with different whole codes from 0 to 255 and a dco line for its setting. An unknown key, a short or long line, a missing line for the codes in use, or a curve or start-up drift that breaks these rules stops the run.
+A setting with curve points follows straight pieces between them, and beyond its first and last point it goes on with the slope KD of its line. The points need not rise with the code. A curve needs at least two points (16 at most) with different whole codes from 0 to 255 and a dco line for its setting. An unknown key, a short or long line, a missing line for the codes in use, or a curve or start-up drift that breaks these rules stops the run.
 
 ### Fitted files
 
@@ -40,7 +40,7 @@ The model bench measures only the settings that the model can reach at its corne
 
 The DCO bench measures each code within about 20 ns of the release, so its frequencies carry part of the start-up drift. The start-up drift is fitted to the edges of one 100 ns window at the 600 MHz setting and code, as f · (1 + b · exp(-t / τ)) over the phase of every edge, and every measured window is then corrected to its settled frequency with it. The dco line of a setting is the least-squares line through its settled codes 0, 128 and 255.
 
-Where the loop settles at each ratio, the bench measures four codes around the operating code (from one under the code below it to two over it) over three periods each in one run, and runs the first code again at the end. It measures again, in a new run that replaces the points near it, until the two codes that the dither alternates between are both measured. Seven-stage settings keep drifting for longer than the 600 MHz setting does, so the change between the two windows of that code is taken out of the run as a drift linear in time. The 600 MHz setting's points come from the start-up run, after its 100 ns window. A setting with such points gets a curve through them and through its settled codes 0, 128 and 255, less any of those within 2 codes of them, because a sweep point runs at another time step and time after the release and would show as a false step of a few tenths of a MHz next to them. Its dco line becomes the least-squares line through the points near its operating codes, because the gain design and the logic bench read the plant gain from that line. The bandwidth and peaking figures take the slope of the points within 2 codes of the fine code in use. Settings that the model does not reach have no line, and the model stops if it is ever asked for one.
+Where the loop settles at each ratio, the bench measures four codes around the operating code (from one under the code below it to two over it) over three periods each in one run, and runs the first code again at the end. It measures again, in a new run that replaces the points near it, until the two codes that the dither alternates between are both measured. Seven-stage settings keep drifting for longer than the 600 MHz setting does, so the change between the two windows of that code is taken out of the run as a drift linear in time. The 600 MHz setting's points come from the start-up run, after its 100 ns window. A setting with such points gets a curve through them and through its settled codes 0, 128 and 255, less any of those within 8 codes of them, because a sweep point runs at another time step and time after the release and would show as a step of a few tenths of a MHz. Its dco line becomes the least-squares line through the points near its operating codes, because the gain design and the logic bench read the plant gain from that line. The bandwidth and peaking figures take the slope of the points within 2 codes of the fine code in use. Settings that the model does not reach have no line, and the model stops if it is ever asked for one.
 
 A bench that fits the model to points of its own fills the same entries with `run_loop.dco_entries(stages, rings, points, drift)`, which takes the measured (code, MHz) points of settled frequency and the drift (percent, ns) from `fit.startup_drift(edges)`, and returns the curve and the two start-up keys for `run_loop.write_params`. `fit.settled_frequency` takes the drift out of a frequency measured over a window after a release.
 
