@@ -445,37 +445,6 @@ the locked runs read no wrong count at any corner (signoff sim, schematic),
 but their phases no longer sat near +10 ps right after a count of 1, so the
 TDC's behaviour there is not shown to have changed.
 
-Model DCO curve and start-up drift
-----------------------------------
-
-model_match at typical was 18.4% against 20% (loop bench, CI run of 0b9d752,
-model against the whole transistor loop, schematic), and the transistors
-settled at a word 0.25 LSB above the model's. The model's DCO was one straight
-line a setting. At the operating setting that line missed its own points by up
-to 0.52 MHz (0.58 LSB), so the preset ran at another frequency on the model than
-on the transistors and left a phase error that the integral path removed over
-tens of cycles. The model had no start-up drift either. In the DCO bench's deck
-at 5 stages, 5 rings and code 99 the ring runs 0.176% fast at its first edge,
-and the excess decays with a time constant of 42.8 ns (model bench at typical,
-signoff sim, schematic). Seven stages drift further and for longer. At 3 rings
-and code 170 the ring ran 0.47% fast and had not settled after 100 ns (the same
-deck run outside signoff, schematic).
-
-The model's DCO now follows measured points of a setting, interpolated between
-them, and runs faster by startup_pct · exp(-t / startup_ns) after every start.
-The model bench fits the drift at the 600 MHz setting and measures four codes
-around each ratio's operating code, with every window corrected for the drift.
-The fine bank bends, so the line through codes 0, 128 and 255 lies 3.7 MHz
-(4 LSB) under the settled frequency at code 98, and the curve puts 600 MHz at
-code 97.8 (model bench at typical, signoff sim). From the same preset, gains
-and reference shift, the model's first 40 cycles after a 300 ps start move by
-25% of their RMS when the drift is left out of that fit (first error 328 ps
-against 300 ps), and by 11% when the curve gives way to the line through its
-own points near the code (model/run_loop.py's bench, model). Both are of the
-size that the 20% limit judges, so the loop bench's model needs the curve and
-drift of its own fits. model_match is measured again once the loop bench fills
-them.
-
 DCO slowed for hundreds of nanoseconds after release
 ----------------------------------------------------
 
