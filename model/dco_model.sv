@@ -16,10 +16,6 @@ module dco_model
     real  phase = 0.0;
     real  updated = 0.0;
     real  target;
-    real  wait_ps;
-    real  started = 0.0;
-    real  startup = 0.0;
-    real  startup_ps = 1.0;
     logic running = 1'b0;
     logic armed = 1'b0;
     real  awake_since = 0.0;
@@ -29,21 +25,9 @@ module dco_model
 
     initial dco_clk = 1'b0;
 
-    // Rate is the settled rate in cycles per ps. After a start the ring runs faster by
-    // startup * exp(-(t - started) / startup_ps) of it, the start-up drift, whatever the codes do.
-    function automatic real rate_at(input real time_ps);
-        return rate * (1.0 + startup * $exp((started - time_ps) / startup_ps));
-    endfunction
-
-    function automatic real cycles(input real from_ps, input real to_ps);
-        if (startup == 0.0) return rate * (to_ps - from_ps);
-        return rate * (to_ps - from_ps + startup * startup_ps * ($exp((started - from_ps) / startup_ps)
-                                                                 - $exp((started - to_ps) / startup_ps)));
-    endfunction
-
-    // phase in cycles since the last rising edge
+    // phase in cycles since the last rising edge, rate in cycles per ps
     task automatic advance();
-        phase = phase + cycles(updated, $realtime);
+        phase = phase + ($realtime - updated) * rate;
         updated = $realtime;
     endtask
 
@@ -73,9 +57,6 @@ module dco_model
             #(start_delay_ps);
             applied_offset = temp_offset_c;
             rate = dco_mhz(stage_sel, ring_en, fine) * 1e-6;
-            startup = startup_pct / 100.0;
-            startup_ps = startup != 0.0 ? startup_ns * 1000.0 : 1.0;
-            started = $realtime;
             phase = 0.0;
             updated = $realtime;
             running = 1'b1;
@@ -108,13 +89,8 @@ module dco_model
     always begin
         wait (running);
         target = phase < 0.5 ? 0.5 : 1.0;
-        wait_ps = (target - phase) / rate;
-        // Newton steps on the cycles to the target, because the start-up drift changes the rate
-        if (startup != 0.0)
-            repeat (3)
-                wait_ps = wait_ps + (target - phase - cycles($realtime, $realtime + wait_ps)) / rate_at($realtime + wait_ps);
         fork
-            #(wait_ps);
+            #((target - phase) / rate);
             @(retune);
         join_any
         disable fork;

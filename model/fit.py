@@ -17,14 +17,9 @@ import run_loop  # noqa: E402
 
 STAGES = (3, 5, 7)
 RINGS = (1, 2, 3, 4, 5, 6)
-# the band search's order of stage counts and its counting window in reference cycles
-SEARCH_STAGES = (7, 5, 3)
-SEARCH_COUNT = 64
-MID_CODE = 128
 SCALARS = ("ref_mhz", "ratio", "target_mhz", "operating_stages", "operating_rings", "step_ps",
            "div_delay_ps", "start_delay_ps", "retime_delay_ps", "tdc_settle_ps", "update_delay_ps",
            "drift_pct_per_c")
-STARTUP = ("startup_pct", "startup_ns")
 
 # plausible ranges; a value outside one means a measurement went wrong
 RANGES = {
@@ -62,34 +57,28 @@ class HarnessError(ValueError):
 # dco lines
 
 def fit_lines(table, codes=(0, 128, 255)):
-    """f0 and kd in MHz of every setting in a table of {(stages, rings): {code: MHz}}.
+    """f0 and kd in MHz of every setting, from a table of {(stages, rings): {code: MHz}}.
 
     Returns {(stages, rings): (f0, kd, largest residual)}.
     """
-    if not table:
-        raise FitError("no setting to fit a line to")
     lines = {}
-    for (stages, rings), points in sorted(table.items()):
-        if stages not in STAGES or rings not in RINGS:
-            raise FitError(f"no setting of {stages} stages, {rings} rings")
-        if not points or any(code not in points for code in codes):
-            raise FitError(f"no frequency for {stages} stages, {rings} rings at codes {codes}")
-        values = [points[code] for code in codes]
-        try:
-            f0, kd = setting.fit_line(codes, values)
-        except ValueError as error:
-            raise FitError(f"{stages} stages, {rings} rings: {error}") from None
-        residual = max(abs(value - (f0 + kd * code)) for code, value in zip(codes, values))
-        lines[(stages, rings)] = (f0, kd, residual)
+    for stages in STAGES:
+        for rings in RINGS:
+            points = table.get((stages, rings))
+            if not points or any(code not in points for code in codes):
+                raise FitError(f"no frequency for {stages} stages, {rings} rings at codes {codes}")
+            values = [points[code] for code in codes]
+            try:
+                f0, kd = setting.fit_line(codes, values)
+            except ValueError as error:
+                raise FitError(f"{stages} stages, {rings} rings: {error}") from None
+            residual = max(abs(value - (f0 + kd * code)) for code, value in zip(codes, values))
+            lines[(stages, rings)] = (f0, kd, residual)
     return lines
 
 
 def check_params(params):
-    """Raises FitError for a missing, non-finite or implausible value of a parameter set.
-
-    A set holds the lines of the settings its bench measured, at least the operating one, and
-    optionally curves and start-up drifts of settings that have a line.
-    """
+    """Raises FitError for a missing, non-finite or implausible value of a parameter set."""
     missing = [name for name in SCALARS if name not in params]
     if missing:
         raise FitError(f"missing {' '.join(missing)}")
@@ -101,44 +90,29 @@ def check_params(params):
         if not low <= value <= high:
             raise FitError(f"{name} = {value:g} outside {low:g} to {high:g}")
     lines = params.get("dco") or {}
-    unknown = [key for key in lines if key[0] not in STAGES or key[1] not in RINGS]
-    if unknown:
-        raise FitError(f"no setting of {unknown[0][0]} stages, {unknown[0][1]} rings")
+    absent = [(s, r) for s in STAGES for r in RINGS if (s, r) not in lines]
+    if absent:
+        raise FitError(f"no dco line for {absent[0][0]} stages, {absent[0][1]} rings")
     for (stages, rings), (f0, kd) in lines.items():
         if not (math.isfinite(f0) and math.isfinite(kd) and f0 > 0 and kd > 0):
             raise FitError(f"dco line {stages} {rings}: f0 {f0} and kd {kd} must be positive")
     for stages in STAGES:
-        mids = [lines[(stages, rings)][0] + MID_CODE * lines[(stages, rings)][1]
-                for rings in RINGS if (stages, rings) in lines]
+        mids = [lines[(stages, rings)][0] + 128 * lines[(stages, rings)][1] for rings in RINGS]
         if any(b <= a for a, b in zip(mids, mids[1:])):
             raise FitError(f"{stages} stages: the mid-code frequency does not rise with the ring count")
     if (int(params["operating_stages"]), int(params["operating_rings"])) not in lines:
         raise FitError("no dco line for the operating setting")
     if abs(params["target_mhz"] - params["ratio"] * params["ref_mhz"]) > 1e-6:
         raise FitError("target is not the ratio times the reference")
-    try:
-        for key, points in (params.get("curve") or {}).items():
-            run_loop.check_curve(key, points, lines)
-            run_loop.dco_entries(*key, points)
-        if any(name in params for name in STARTUP):
-            run_loop.dco_entries(5, 1, [(0, 1.0), (1, 2.0)], [params.get(name, math.nan) for name in STARTUP])
-    except run_loop.ModelError as error:
-        raise FitError(str(error)) from None
 
 
 def format_params(params, first_line):
     check_params(params)
     lines = [f"# {first_line}"]
     lines += [f"{name} {float(params[name]):.9g}" for name in SCALARS]
-    if all(name in params for name in STARTUP):
-        lines.append("# start-up drift: f * (1 + startup_pct / 100 * exp(-t / startup_ns)), t from the first edge")
-        lines += [f"{name} {float(params[name]):.9g}" for name in STARTUP]
     lines.append("# dco STAGES RINGS F0_MHZ KD_MHZ, with f = f0 + kd * fine")
-    lines += run_loop.entry_lines({"dco": params["dco"]})
-    curve = run_loop.entry_lines({"dco": {}, "curve": params.get("curve") or {}})
-    if curve:
-        lines.append("# curve STAGES RINGS CODE MHZ, settled frequency at a fine code, interpolated between codes")
-        lines += curve
+    for (stages, rings), (f0, kd) in sorted(params["dco"].items()):
+        lines.append(f"dco {stages} {rings} {f0:.9g} {kd:.9g}")
     return "\n".join(lines) + "\n"
 
 
@@ -152,26 +126,12 @@ def read_params(path):
     return params
 
 
-def local_slope(params, stages, rings, code, reach=2):
-    """MHz per LSB at a fine code: the least-squares slope of the curve's points within reach codes of
-    it, or the slope of the line where fewer than two lie there."""
+def plant_gain(params, stages, rings, ratio):
+    """Steps of phase per fine LSB per reference cycle at a setting and ratio."""
     try:
         kd = params["dco"][(stages, rings)][1]
     except KeyError:
         raise FitError(f"no dco line for {stages} stages, {rings} rings") from None
-    near = [(point, mhz) for point, mhz in (params.get("curve") or {}).get((stages, rings), [])
-            if abs(point - code) <= reach]
-    return local_line(near)[1] if len(near) >= 2 else kd
-
-
-def plant_gain(params, stages, rings, ratio, code=None):
-    """Steps of phase per fine LSB per reference cycle at a setting and ratio, near a fine code where one is given."""
-    if code is not None:
-        kd = local_slope(params, stages, rings, code)
-    elif (stages, rings) in params["dco"]:
-        kd = params["dco"][(stages, rings)][1]
-    else:
-        raise FitError(f"no dco line for {stages} stages, {rings} rings")
     fref = params["ref_mhz"] * 1e6
     return loop_design.plant_gain(kd * 1e6, params["step_ps"] * 1e-12, ratio * fref, fref)
 
@@ -278,127 +238,3 @@ def worst(results):
         raise FitError(f"no figure for {', '.join(str(key) for key in missing)}")
     key = max(results, key=lambda name: results[name])
     return key, results[key]
-
-
-# start-up drift and the fine-code curve
-
-def startup_drift(edges, skip=2):
-    """Start-up drift of a ring released once, from its rising edges in s.
-
-    The ring is taken to run f * (1 + b * exp(-t / tau)) cycles a second, t from its first
-    edge. Edge k after the first lies at phase k, which is fitted by least squares with a
-    free offset over the edges after the first skip, so that the start itself does not count.
-    Returns (100 * b, tau in ns, f in Hz, rms phase residual in cycles).
-    """
-    edges = np.asarray(edges, dtype=float)
-    if edges.ndim != 1 or edges.size < skip + 20 or not np.all(np.isfinite(edges)):
-        raise FitError(f"start-up drift: {edges.size} edges, {skip + 20} needed")
-    if np.any(np.diff(edges) <= 0):
-        raise FitError("start-up drift: edge times do not increase")
-    time = edges[skip:] - edges[0]
-    cycles = np.arange(skip, edges.size, dtype=float)
-    period = time[-1] / cycles[-1]
-    shortest, longest = 2 * period, time[-1] / 2
-
-    def solve(tau):
-        basis = np.column_stack((np.ones_like(time), time, tau * -np.expm1(-time / tau)))
-        solution, _, _, _ = np.linalg.lstsq(basis, cycles, rcond=None)
-        return solution, float(np.sqrt(np.mean((basis @ solution - cycles) ** 2)))
-
-    # a grid in log tau, then golden sections around its best point
-    grid = np.geomspace(shortest, longest, 60)
-    errors = [solve(tau)[1] for tau in grid]
-    best = int(np.argmin(errors))
-    low, high = math.log(grid[max(best - 1, 0)]), math.log(grid[min(best + 1, grid.size - 1)])
-    ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(60):
-        left, right = high - ratio * (high - low), low + ratio * (high - low)
-        if solve(math.exp(left))[1] <= solve(math.exp(right))[1]:
-            high = right
-        else:
-            low = left
-    tau = math.exp((low + high) / 2)
-    (_, frequency, excess), residual = solve(tau)
-    if not frequency > 0:
-        raise FitError("start-up drift: the fitted frequency is not positive")
-    pct = 100 * excess / frequency
-    # a drift too small to show leaves tau undecided, and that is no failure
-    if tau > 0.95 * longest and abs(pct) > 0.01:
-        raise FitError(f"start-up drift of {pct:.3f} % has not settled within {time[-1] * 1e9:.1f} ns")
-    return pct, tau * 1e9, frequency, residual
-
-
-def settled_frequency(first, last, periods, drift):
-    """Settled frequency in Hz of whole periods between two edges, which lie first and last s after
-    the ring's first edge, with the start-up drift (percent, ns) taken out."""
-    pct, ns = drift
-    if not (last > first >= 0 and periods > 0 and ns > 0):
-        raise FitError(f"settled frequency: {periods} periods from {first} s to {last} s")
-    tau = ns * 1e-9
-    return periods / (last - first + pct / 100 * tau * (math.exp(-first / tau) - math.exp(-last / tau)))
-
-
-def local_line(points):
-    """f0 and kd in MHz of the least-squares line through a curve's (code, MHz) points."""
-    try:
-        f0, kd = setting.fit_line([code for code, _ in points], [mhz for _, mhz in points])
-    except ValueError as error:
-        raise FitError(f"curve: {error}") from None
-    return f0, kd
-
-
-def code_at(params, stages, rings, mhz):
-    """Fine code, not rounded, at which the model's settled frequency of a setting is mhz."""
-    f0, kd = params["dco"][(stages, rings)]
-    points = (params.get("curve") or {}).get((stages, rings))
-    if not points:
-        return (mhz - f0) / kd
-    return run_loop.curve_code(points, kd, mhz)
-
-
-# settings that the band search reaches
-
-def band_search(mid, target, margin):
-    """Settings that the logic's band search can try for a target, and those it can end on.
-
-    mid(stages, rings) gives the model's frequency at the mid code. The search counts reach the
-    target within a margin (a fraction of it), so a comparison that close is followed both ways.
-    Returns (tried, chosen), two sets of (stages, rings).
-    """
-    tried, chosen = set(), set()
-
-    def ways(value, against):
-        if abs(value - against) <= margin * target:
-            return (True, False)
-        return (value >= against,)
-
-    def rings_search(stages, low, high, rings, count_low, count_high):
-        value = mid(stages, rings)
-        tried.add((stages, rings))
-        for reached in ways(value, target):
-            if reached and rings - low > 1:
-                rings_search(stages, low, rings, (low + rings) // 2, count_low, value)
-            elif not reached and high - rings > 1:
-                rings_search(stages, rings, high, (rings + high) // 2, value, count_high)
-            elif reached:
-                if low == 0:
-                    chosen.add((stages, rings))
-                else:
-                    chosen.update((stages, rings) if nearer else (stages, low)
-                                  for nearer in ways(target - count_low, value - target))
-            else:
-                chosen.update((stages, high) if nearer else (stages, rings)
-                              for nearer in ways(target - value, count_high - target))
-
-    def stage_search(index):
-        stages = SEARCH_STAGES[index]
-        value = mid(stages, RINGS[-1])
-        tried.add((stages, RINGS[-1]))
-        for reached in ways(value, target):
-            if reached:
-                rings_search(stages, 0, RINGS[-1], 3, None, value)
-            elif index + 1 < len(SEARCH_STAGES):
-                stage_search(index + 1)
-
-    stage_search(0)
-    return tried, chosen

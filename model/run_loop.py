@@ -8,8 +8,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop_design  # noqa: E402
 
@@ -17,11 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 SCALARS = ("ref_mhz", "ratio", "target_mhz", "operating_stages", "operating_rings", "step_ps",
            "div_delay_ps", "start_delay_ps", "retime_delay_ps", "tdc_settle_ps", "update_delay_ps")
-OPTIONAL = ("drift_pct_per_c", "startup_pct", "startup_ns")
-STAGES = (3, 5, 7)
-CURVE_POINTS = 16
-# start-up drift: at most this much of the frequency, in percent
-STARTUP_PCT = 50.0
+OPTIONAL = ("drift_pct_per_c",)
 SOURCES = ("model/model_params.sv", "model/dco_model.sv", "model/divider_model.sv", "model/dco_path_model.sv",
            "model/retime_model.sv", "model/pfd_tdc_model.sv", "model/loop_tb.sv", "bench/loop_logic.sv",
            "rtl/tdc_decode.sv", "rtl/loop_filter.sv", "rtl/fine_dither.sv", "rtl/loop_core.sv")
@@ -41,43 +35,26 @@ class ModelError(RuntimeError):
 
 
 def read_params(path):
-    """Scalars by name, the DCO lines and curves by (stages, rings), as the model's package reads them.
-
-    params["curve"] maps a setting to its measured (code, MHz) points in code order, and is empty
-    for a file without curves.
-    """
+    """Scalars by name and the DCO lines by (stages, rings), as the model's package reads them."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path}: no parameter file")
-    params = {"dco": {}, "curve": {}}
+    params = {"dco": {}}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
         if not fields or fields[0].startswith("#"):
             continue
         try:
-            if fields[0] in ("dco", "curve"):
+            if fields[0] == "dco":
                 if len(fields) != 5:
                     raise ValueError
                 stages, rings = int(fields[1]), int(fields[2])
-                if stages not in STAGES or not 1 <= rings <= 6:
+                f0, kd = float(fields[3]), float(fields[4])
+                if stages not in (3, 5, 7) or not 1 <= rings <= 6 or f0 <= 0 or kd <= 0:
                     raise ValueError
-                values = (float(fields[3]), float(fields[4]))
-                if not all(math.isfinite(value) for value in values):
-                    raise ValueError
-            if fields[0] == "dco":
-                if values[0] <= 0 or values[1] <= 0:
-                    raise ValueError
-                params["dco"][(stages, rings)] = values
-            elif fields[0] == "curve":
-                code = int(fields[3])
-                points = params["curve"].setdefault((stages, rings), [])
-                if not 0 <= code <= 255 or values[1] <= 0 or code in [point[0] for point in points]:
-                    raise ValueError
-                points.append((code, values[1]))
+                params["dco"][(stages, rings)] = (f0, kd)
             elif fields[0] in SCALARS + OPTIONAL and len(fields) == 2:
                 params[fields[0]] = float(fields[1])
-                if not math.isfinite(params[fields[0]]):
-                    raise ValueError
             else:
                 raise ValueError
         except ValueError:
@@ -88,32 +65,7 @@ def read_params(path):
     setting = (int(params["operating_stages"]), int(params["operating_rings"]))
     if setting not in params["dco"]:
         raise ModelError(f"{path}: no dco line for the operating setting {setting}")
-    try:
-        params["curve"] = {key: check_curve(key, points, params["dco"]) for key, points in params["curve"].items()}
-        check_startup(params)
-    except ModelError as error:
-        raise ModelError(f"{path}: {error}") from None
     return params
-
-
-def check_startup(params):
-    """The start-up drift is given whole or not at all, under STARTUP_PCT and with a positive time constant."""
-    given = [name for name in ("startup_pct", "startup_ns") if name in params]
-    if len(given) == 1:
-        raise ModelError(f"{given[0]} without the other start-up key")
-    if given and not (-STARTUP_PCT < params["startup_pct"] < STARTUP_PCT and params["startup_ns"] > 0):
-        raise ModelError(f"start-up drift of {params['startup_pct']} % over {params['startup_ns']} ns")
-
-
-def check_curve(setting, points, lines):
-    """Points of one curve in code order; a curve needs two points and its setting's line."""
-    points = sorted(points)
-    if len(points) < 2 or len(points) > CURVE_POINTS:
-        raise ModelError(f"curve of {setting[0]} stages, {setting[1]} rings: {len(points)} points, "
-                         f"2 to {CURVE_POINTS} needed")
-    if setting not in lines:
-        raise ModelError(f"curve of {setting[0]} stages, {setting[1]} rings has no dco line")
-    return points
 
 
 def write_params(path, params):
@@ -122,109 +74,21 @@ def write_params(path, params):
     if missing or not params.get("dco"):
         raise ModelError(f"cannot write parameters: missing {' '.join(missing) or 'dco lines'}")
     lines = []
-    for name in SCALARS + OPTIONAL:
-        if name not in params:
-            continue
+    for name in SCALARS:
         value = float(params[name])
         if not math.isfinite(value):
             raise ModelError(f"cannot write parameters: {name} is {value}")
         lines.append(f"{name} {value:.9g}")
-    lines += entry_lines(params)
+    for (stages, rings), (f0, kd) in sorted(params["dco"].items()):
+        lines.append(f"dco {stages} {rings} {f0:.9g} {kd:.9g}")
     path = Path(path)
     path.write_text("\n".join(lines) + "\n")
     return read_params(path)
 
 
-def entry_lines(params):
-    """The dco and curve lines of a parameter set."""
-    lines = [f"dco {stages} {rings} {f0:.9g} {kd:.9g}" for (stages, rings), (f0, kd) in sorted(params["dco"].items())]
-    for (stages, rings), points in sorted((params.get("curve") or {}).items()):
-        lines += [f"curve {stages} {rings} {int(code)} {mhz:.9g}" for code, mhz in sorted(points)]
-    return lines
-
-
-def dco_entries(stages, rings, points, startup=None):
-    """Curve of one setting and the start-up drift, as entries of a parameter set.
-
-    points holds measured (code, MHz) pairs of settled frequency, and startup the drift
-    (percent at the first edge, time constant in ns), the first two values that
-    fit.startup_drift returns, or None. The result holds "curve" and, with a drift,
-    "startup_pct" and "startup_ns".
-    """
-    setting = (int(stages), int(rings))
-    if setting[0] not in STAGES or not 1 <= setting[1] <= 6:
-        raise ModelError(f"no setting of {stages} stages and {rings} rings")
-    checked = []
-    for code, mhz in points:
-        if isinstance(code, bool) or int(code) != code or not 0 <= code <= 255:
-            raise ModelError(f"curve point at code {code}: not a fine code")
-        if not (math.isfinite(mhz) and mhz > 0):
-            raise ModelError(f"curve point at code {code}: {mhz} MHz")
-        checked.append((int(code), float(mhz)))
-    if len({code for code, _ in checked}) != len(checked):
-        raise ModelError("curve: a code is measured twice")
-    entries = {"curve": {setting: check_curve(setting, checked, {setting: None})}}
-    if startup is not None:
-        pct, ns = (float(value) for value in startup[:2])
-        if not (math.isfinite(pct) and math.isfinite(ns)):
-            raise ModelError(f"start-up drift of {pct} % over {ns} ns")
-        entries.update(startup_pct=pct, startup_ns=ns)
-        check_startup(entries)
-    return entries
-
-
-def fine_mhz(params, stages, rings, code):
-    """Settled frequency in MHz at a fine code, as the model's package computes it."""
-    f0, kd = params["dco"][(stages, rings)]
-    points = (params.get("curve") or {}).get((stages, rings))
-    if not points:
-        return f0 + kd * code
-    codes = [point[0] for point in points]
-    values = [point[1] for point in points]
-    if code <= codes[0]:
-        return values[0] + kd * (code - codes[0])
-    if code >= codes[-1]:
-        return values[-1] + kd * (code - codes[-1])
-    return float(np.interp(code, codes, values))
-
-
-def curve_code(points, kd, mhz):
-    """Fine code, not rounded, at which a curve of (code, MHz) points first gives mhz.
-
-    Beyond its end points the curve goes on with the slope kd, as in the model.
-    """
-    codes = [point[0] for point in points]
-    values = [point[1] for point in points]
-    if mhz <= values[0]:
-        return codes[0] + (mhz - values[0]) / kd
-    for index in range(1, len(codes)):
-        low, high = sorted(values[index - 1:index + 1])
-        if low <= mhz <= high and high > low:
-            return codes[index - 1] + (codes[index] - codes[index - 1]) * (mhz - values[index - 1]) \
-                / (values[index] - values[index - 1])
-    return codes[-1] + (mhz - values[-1]) / kd
-
-
-def first_cycles_ps(params, stages, rings, code, count):
-    """Time in ps from the first DCO edge after a release to the edge count cycles later, start-up drift included."""
-    rate = fine_mhz(params, stages, rings, code) * 1e-6
-    boost, tau = params.get("startup_pct", 0.0) / 100, params.get("startup_ns", 1.0) * 1e3
-    time = count / rate
-    if boost == 0:
-        return time
-    # the cycles run grow with time, so Newton's method converges from the settled estimate
-    for _ in range(20):
-        cycles = rate * (time + boost * tau * (1 - math.exp(-time / tau)))
-        time -= (cycles - count) / (rate * (1 + boost * math.exp(-time / tau)))
-    return time
-
-
-def operating_setting(params):
-    return int(params["operating_stages"]), int(params["operating_rings"])
-
-
 def operating_line(params):
-    return params["dco"][operating_setting(params)]
+    setting = (int(params["operating_stages"]), int(params["operating_rings"]))
+    return params["dco"][setting]
 
 
 def design(params):
@@ -257,26 +121,11 @@ def preset_word(f0_mhz, kd_mhz, target_mhz):
     return word
 
 
-def operating_word(params):
-    """8.4 fine word at which the operating setting's curve, or its line, gives the target frequency."""
-    stages, rings = operating_setting(params)
-    points = (params.get("curve") or {}).get((stages, rings))
-    f0, kd = operating_line(params)
-    if not points:
-        return preset_word(f0, kd, params["target_mhz"])
-    target = params["target_mhz"]
-    code = curve_code(points, kd, target)
-    word = round(code * 16)
-    if not 0 <= word <= 4095:
-        raise ModelError(f"target {target} MHz needs fine code {code:.2f}, outside 0 to 255")
-    return word
-
-
 def reference_shift(params, word, error_ps):
     """Shift of the reference after its release edge that makes the first divided edge late by error_ps."""
-    stages, rings = operating_setting(params)
-    cycles_ps = first_cycles_ps(params, stages, rings, word >> 4, params["ratio"])
-    first_edge = params["start_delay_ps"] + cycles_ps + params["div_delay_ps"]
+    f0, kd = operating_line(params)
+    frequency = f0 + kd * (word >> 4)
+    first_edge = params["start_delay_ps"] + params["ratio"] * 1e6 / frequency + params["div_delay_ps"]
     shift = first_edge - 1e6 / params["ref_mhz"] - error_ps
     if abs(shift) > 0.5e6 / params["ref_mhz"]:
         raise ModelError(f"reference shift {shift:.1f} ps is over half a period")
@@ -387,8 +236,9 @@ def main(argv=None):
     args = arguments(argv)
     params_path = ROOT / args.params
     params = read_params(params_path)
+    f0, kd = operating_line(params)
     gains = design(params)
-    word = operating_word(params)
+    word = preset_word(f0, kd, params["target_mhz"])
     shift = reference_shift(params, word, args.error_ps)
     plusargs = logic_plusargs(params, gains, word, args.hold_edges, args.acquire)
     errors = [error for error, _, _ in simulate(ROOT / args.vvp, params_path, plusargs, shift, args.cycles)]

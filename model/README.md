@@ -4,7 +4,7 @@ The model places real-number SystemVerilog blocks around the synthesisable loop 
 
 | Block | File | Behaviour |
 |---|---|---|
-| DCO | dco_model.sv | f = F(fine) · (1 + drift_pct_per_c / 100 · ΔT) · (1 + startup_pct / 100 · exp(-t / startup_ns)), where F is the settled frequency of the stage count and ring count, ΔT the temperature offset that the bench sets and t the time since the first edge after the last start. F follows the setting's measured curve where it has one and its fitted line elsewhere. Stopped while hold or sleep is high and started start_delay_ps after the first reference edge once hold has fallen. A start less than 0.5 us after sleep has fallen is counted as a start on an unsettled vdco. |
+| DCO | dco_model.sv | f = (f0 + kd · fine)(1 + drift_pct_per_c / 100 · ΔT) from a fitted line per stage count and ring count, where ΔT is the temperature offset that the bench sets. Stopped while hold or sleep is high and started start_delay_ps after the first reference edge once hold has fallen. A start less than 0.5 us after sleep has fallen is counted as a start on an unsettled vdco. |
 | Divider | divider_model.sv | counts DCO rising edges from the start edge, divided edge div_delay_ps after every ratio-th edge, with the ratio from its port where that is driven and from the parameter file otherwise |
 | Code path | dco_path_model.sv | the DCO and the divider behind a copy of the codes that reaches the DCO update_delay_ps after each change. The model bench, the harness and the loop bench's settling run all use it. |
 | Retime | retime_model.sv | clk_dig is div sampled by the next DCO edge, retime_delay_ps later |
@@ -14,7 +14,7 @@ The model places real-number SystemVerilog blocks around the synthesisable loop 
 
 ## Parameters
 
-The model reads one parameter file (`+params=FILE`). model/typ.params, slow.params and fast.params are written by the model bench at their corner, and tests/cases/model_guesses.params keeps the first plan's typical guesses.
+The model reads one parameter file (`+params=FILE`). model/typ.params holds typical guesses until the DCO, TDC and divider benches write fitted values for each corner.
 
 | Key | Typical guess | Meaning |
 |---|---|---|
@@ -28,21 +28,9 @@ The model reads one parameter file (`+params=FILE`). model/typ.params, slow.para
 | tdc_settle_ps | 1000 | second PFD edge to settled TDC outputs |
 | update_delay_ps | 2000 | clk_dig to the new code at the DCO |
 | drift_pct_per_c | 0 | frequency change at fixed codes in % per C, optional |
-| startup_pct, startup_ns | none | start-up drift after every start, in % of the settled frequency at the first edge and its time constant, optional and given together |
 | dco S R F0 KD | 5 6 523.2 0.6 | line for S stages and R rings, F0 in MHz and KD in MHz per LSB |
-| curve S R CODE MHZ | none | settled frequency in MHz measured at a fine code, one line a point, optional |
 
-A setting with curve points follows straight pieces between them, and beyond its first and last point it goes on with the slope KD of its line. The points need not rise with the code. A curve needs at least two points (16 at most) with different whole codes from 0 to 255 and a dco line for its setting. An unknown key, a short or long line, a missing line for the codes in use, or a curve or start-up drift that breaks these rules stops the run.
-
-### Fitted files
-
-The model bench measures only the settings that the model can reach at its corner. For each ratio from 8 to 12 it follows the band search on the model's own mid-code frequencies: the stage counts tried at six rings and the ring counts tried within the stage count kept, with every comparison closer than two counts in 64 to the target followed both ways. It adds the ring-step learning's neighbour of each choice (both neighbours for a code within 8 of 128) and the neighbour that a ring move or a rerun would take after 20 C either way. Each setting is swept at codes 0, 128 and 255 as the DCO bench sweeps it.
-
-The DCO bench measures each code within about 20 ns of the release, so its frequencies carry part of the start-up drift. The start-up drift is fitted to the edges of one 100 ns window at the 600 MHz setting and code, as f · (1 + b · exp(-t / τ)) over the phase of every edge, and every measured window is then corrected to its settled frequency with it. The dco line of a setting is the least-squares line through its settled codes 0, 128 and 255.
-
-Where the loop settles at each ratio, the bench measures four codes around the operating code (from one under the code below it to two over it) over three periods each in one run, and runs the first code again at the end. It measures again, in a new run that replaces the points near it, until the two codes that the dither alternates between are both measured. Seven-stage settings keep drifting for longer than the 600 MHz setting does, so the change between the two windows of that code is taken out of the run as a drift linear in time. The 600 MHz setting's points come from the start-up run, after its 100 ns window. A setting with such points gets a curve through them and through its settled codes 0, 128 and 255, less any of those within 8 codes of them, because a sweep point runs at another time step and time after the release and would show as a step of a few tenths of a MHz. Its dco line becomes the least-squares line through the points near its operating codes, because the gain design and the logic bench read the plant gain from that line. The bandwidth and peaking figures take the slope of the points within 2 codes of the fine code in use. Settings that the model does not reach have no line, and the model stops if it is ever asked for one.
-
-A bench that fits the model to points of its own fills the same entries with `run_loop.dco_entries(stages, rings, points, drift)`, which takes the measured (code, MHz) points of settled frequency and the drift (percent, ns) from `fit.startup_drift(edges)`, and returns the curve and the two start-up keys for `run_loop.write_params`. `fit.settled_frequency` takes the drift out of a frequency measured over a window after a release.
+An unknown key, a short line or a missing line for the codes in use stops the run.
 
 ## Loop gains
 
@@ -89,7 +77,7 @@ The plan's products reach 2.0 MHz only with a whole reference cycle of latency, 
 | `make model` | builds build/model/loop_tb.vvp and runs model/run_loop.py |
 | `python3 model/run_loop.py --params FILE --error-ps E` | model run from another parameter file or first phase error |
 
-The runner designs the gains from the parameter file's K_D and t_T, presets the fine word that puts the operating setting's curve, or its line where it has none, on the target frequency, and shifts the reference so that the first phase error is E (300 ps by default, positive when the divided clock is late). The logic drops the first TDC sample. The runner prints the phase error of every reference cycle, the settling cycle (the first cycle after which |e| stays within 150 ps) and the lock error (the largest |e| over the last 32 cycles of the run).
+The runner designs the gains from the parameter file's K_D and t_T, presets the fine word that puts the operating line on the target frequency, and shifts the reference so that the first phase error is E (300 ps by default, positive when the divided clock is late). The logic drops the first TDC sample. The runner prints the phase error of every reference cycle, the settling cycle (the first cycle after which |e| stays within 150 ps) and the lock error (the largest |e| over the last 32 cycles of the run).
 
 | Figure (model, typical guesses, `make model`) | Value |
 |---|---|
