@@ -464,3 +464,26 @@ more current. The DCO bench at the slow corner still meets every row (61.6 to
 837.8 MHz, overlap 136.9%, fine span 127.6%, fine_ratio 2.40, signoff sim).
 Without the capacitors the lines' kT/C noise rises from about 32 to 60 uV
 rms, while the fourfold gm lowers their noise density below about 30 MHz.
+
+Model DCO curve, tried and taken back
+-------------------------------------
+
+A model DCO that followed measured fine-code points and a start-up drift
+after every release was built and taken back. The model bench measured four
+codes around each ratio's operating code over three periods each, corrected
+for a drift fitted at the 600 MHz setting. With the DCO's bias fix in place,
+the slow corner's cold start rose to 31.5 us at N = 8 and 25.2 us at N = 9
+(model bench, in a clean-clone run of .ci/run that was stopped after it),
+because the acquisition gear wandered for 19 us at 7 stages and 6 rings over
+local steps of 0.18 to 0.90 MHz. Those steps were false. The seven-stage
+settings were still settling in each curve run's first window, which the
+600 MHz setting's drift fit did not correct. After 40 ns of settling at 7
+stages, 3 rings and code 170 the same codes gave steps of 0.70, 0.80 and
+0.68 MHz against 1.19, 0.48 and 0.84 MHz without it (model bench's deck,
+schematic). A settling window of about 30 ns ahead of each curve run's
+measurements is the fix to try. At typical the curve put 600 MHz at code
+97.8, where the line through codes 0, 128 and 255 lay 3.7 MHz under the
+settled frequency, and from the same preset, gains and reference shift the
+model's first 40 cycles moved by 11% of their RMS when the curve gave way to
+its local line (model runs). The model keeps one line a setting until the
+curve runs settle.
