@@ -225,11 +225,12 @@ part. Every pending entry also stands in signoff/pending.
      - model_match names its run (the settling run, whose DCO and divider are
        the model's own), the comparison over the locked run's own pairings
        is a figure of its own, and the whole loop over 40 cycles is a make
-       target. The model's DCO follows the measured fine-code curve and the
-       start-up drift.
+       target. The DCO's slow drift after release, which the model did not
+       carry, was a bias time constant of about 60 ns and is removed in the
+       circuit. The model's fine-code curve is still to come.
      - model_match at every corner from the settling run. The 40-cycle
-       whole loop at slow and fast (make loop-whole) and the fine-code curve
-       are listed in signoff/pending until recorded.
+       whole loop at slow and fast (make loop-whole) ran once before the bias
+       fix, and it and the fine-code curve are listed in signoff/pending.
    * - R20
      - TIE and spur at slow and fast came from the pull-in of a ten-cycle run
        started 120 ps off, not from lock.
