@@ -28,41 +28,42 @@ wake the ring, divider and PFD restart together on a reference edge.
 Nothing is signed off yet. Every row that is not met stands in
 signoff/pending with its reason, and CI prints that list. The figures below
 name the run that made them. The CI run is one run of .ci/run on a clean
-clone of 0b9d752 with an empty HOME. Schematic means transistors with estimated wire
+clone of ebe9a33 with an empty HOME. Schematic means transistors with estimated wire
 loads and no layout, and model means the real-number SystemVerilog model
 fitted to schematic block benches.
 
 | Figure | Limit | Value | Corner | Run | Source |
 |---|---|---|---|---|---|
-| covered band | 400 to 600 MHz | 88.1 to 1179, 61.6 to 838.8, 118.5 to 1617 MHz | typical, slow, fast | dco bench, CI run | schematic |
-| overlap of adjacent ring counts | 10% or more | 136.4, 137.8, 139.3% | typical, slow, fast | dco bench, CI run | schematic |
-| fine span over the largest coarse step | 110% or more | 213.8, 128.0, 231.6% | typical, slow, fast | dco bench, CI run | schematic |
-| fine range over own ring step | 2.2 or more | 2.42, 2.41, 2.37 | typical, slow, fast | dco bench, CI run | schematic |
+| covered band | 400 to 600 MHz | 88.1 to 1177, 61.6 to 837.8, 118.5 to 1614 MHz | typical, slow, fast | dco bench, CI run | schematic |
+| overlap of adjacent ring counts | 10% or more | 134.9, 136.9, 138.9% | typical, slow, fast | dco bench, CI run | schematic |
+| fine span over the largest coarse step | 110% or more | 212.8, 127.6, 230.2% | typical, slow, fast | dco bench, CI run | schematic |
+| fine range over own ring step | 2.2 or more | 2.40, 2.40, 2.36 | typical, slow, fast | dco bench, CI run | schematic |
 | TDC outputs settled after stop | 1 ns or less | 0.640, 0.887, 0.412 ns | typical, slow, fast | tdc bench, CI run | schematic |
 | TDC codes, both signs to a reference period | no error | none wrong of 20 | typical, slow, fast | tdc bench, CI run | schematic |
 | TDC step | reported | 31.4, 45.0, 23.0 ps | typical, slow, fast | tdc bench, CI run | schematic |
-| lock error over the hold window, settling run | 150 ps or less | 72.2, 42.8, 77.7 ps | typical, slow, fast | loop bench, signoff sim, settling run | model DCO and divider, schematic refbuf, PFD, TDC, retime |
-| model against transistors, 40 cycles | 20% or less | 9.8, 17.4, 13.7% | typical, slow, fast | loop bench, signoff sim, against the settling run | model and schematic |
-| locked run: DCO count, read sign and first correction | no miss | none (12 DCO edges a divided period), first errors -48.5, -68.3, -36.1 ps against aims of -47.0, -67.5, -34.6 ps | typical, slow, fast | loop bench, signoff sim, locked run | schematic |
-| pairing and TDC read after hold is released | no error | none | typical, slow, fast | loop bench, signoff sim, locked run | schematic |
-| TDC read over every pairing in lock | no error | 4, 0, 1 wrong | typical, slow, fast | loop bench, signoff sim, locked run | schematic |
-| TIE peak to peak, 16 cycles of steady lock | 200 ps or less | 51.6, 126.7, 57.5 ps | typical, slow, fast | loop bench, signoff sim, locked run | schematic, TDC not drawn |
-| reference spur, 16 cycles of steady lock | -32 dBc or lower | -64.2, -50.0, -59.2 dBc | typical, slow, fast | loop bench, signoff sim, locked run | schematic, TDC not drawn |
-| supply power at 600 MHz | 22 mW or less | 2.26 mW (slow 1.79, fast 2.75 mW, reported) | typical | loop bench, signoff sim, locked run | schematic, logic not included |
-| model against the locked run's own 18 pairings | reported | 59.5, 90.4, 95.4% | typical, slow, fast | loop bench, signoff sim, locked run | model and schematic |
-| whole transistor loop from a 300 ps first error | 150 ps or less | 64.7 ps lock error, TIE 68.4 ps, spur -54.5 dBc, model error 18.4% | typical | make loop-whole, CI run of 0b9d752 | schematic |
-| bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.88 to 2.08, 1.86 to 2.00, 1.91 to 1.99 MHz | typical, slow, fast | model bench, CI run | model |
-| peaking after trim | 1.5 dB or less | 0.41, 0.41, 0.40 dB | typical, slow, fast | model bench, CI run | model |
-| cold start to 150 ps, worst ratio | 25 us or less | 19.47, 21.73, 18.25 us | typical, slow, fast | model bench, CI run | model |
-| relock after 20 C both ways | 5 us or less | 1.85, 1.21, 2.13 us | typical, slow, fast | model bench, CI run | model |
-| integrated jitter, 10 kHz to 25 MHz | 15 ps or less | 7.73 ps (7.21 ps with the ring equation as oscillator) | typical | model bench, CI run | model, an estimate from device noise |
-| ring equation less .noise and ISF at 1 MHz | reported | -15.2 dB | typical | model bench, CI run | schematic |
+| lock error over the hold window, settling run | 150 ps or less | 53.5, 61.2, 86.5 ps | typical, slow, fast | loop bench, CI run, settling run | model DCO and divider, schematic refbuf, PFD, TDC, retime |
+| model against transistors, 40 cycles | 20% or less | 10.3, 18.7, 9.1% | typical, slow, fast | loop bench, CI run, against the settling run | model and schematic |
+| locked run: DCO count, read sign and first correction | no miss | typical: one (second pairing at -26.1 ps, under one step, so its right-signed correction is undecided), slow and fast: none; 12 DCO edges a divided period throughout | typical, slow, fast | loop bench, CI run, locked run | schematic |
+| pairing and TDC read after hold is released | no error | none | typical, slow, fast | loop bench, CI run, locked run | schematic |
+| TDC read over every pairing in lock | no error | none | typical, slow, fast | loop bench, CI run, locked run | schematic |
+| TIE peak to peak, 16 cycles of steady lock | 200 ps or less | 35.3, 50.1, 35.6 ps | typical, slow, fast | loop bench, CI run, locked run | schematic, TDC not drawn |
+| reference spur, 16 cycles of steady lock | -32 dBc or lower | -57.0, -68.2, -60.8 dBc | typical, slow, fast | loop bench, CI run, locked run | schematic, TDC not drawn |
+| supply power at 600 MHz | 22 mW or less | 2.35 mW (slow 1.85, fast 2.90 mW, reported) | typical | loop bench, CI run, locked run | schematic, logic not included |
+| model against the locked run's own 18 pairings | reported | 68.8, 50.7, 114.2% | typical, slow, fast | loop bench, CI run, locked run | model and schematic |
+| whole transistor loop from a 300 ps first error | 150 ps or less | 64.7 ps lock error, TIE 68.4 ps, spur -54.5 dBc, model error 18.4% | typical | make loop-whole, CI run of 0b9d752, before the DCO bias fix | schematic |
+| bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.92 to 2.06, 1.90 to 2.01, 1.86 to 2.03 MHz | typical, slow, fast | model bench, CI run | model |
+| peaking after trim | 1.5 dB or less | 0.40, 0.41, 0.41 dB | typical, slow, fast | model bench, CI run | model |
+| cold start to 150 ps, worst ratio | 25 us or less | 20.83, 21.65, 21.39 us | typical, slow, fast | model bench, CI run | model |
+| relock after 20 C both ways | 5 us or less | 1.71, 1.21, 2.01 us | typical, slow, fast | model bench, CI run | model |
+| integrated jitter, 10 kHz to 25 MHz | 15 ps or less | 7.61 ps | typical | model bench, CI run | model, an estimate from device noise |
+| ring equation less .noise and ISF at 1 MHz | reported | -14.5 dB | typical | model bench, CI run | schematic |
 | logic bench failures | none | none of 46 cases | none | logic bench, CI run | model |
 | unknown outputs after reset | none | none | none | logic bench, CI run, Icarus | logic |
 | TDC tap spread under mismatch, 20 samples | reported | 2.7 to 8.9% | typical | tdc bench, CI run | schematic |
 
 The loop figures come from the specification's two-run form at every
-corner, because the whole transistor loop takes over an hour a corner. After
+corner, because the whole transistor loop takes 38 to 80 minutes a corner
+(make loop-whole at slow and fast, CI run of 0b9d752 at typical). After
 the fits (the DCO at its operating setting, the TDC step, and a restart of
 the whole analog top that is repeated at the preset's own code when the first
 one moves it by more than half a code), two runs go side by side. The
@@ -72,9 +73,10 @@ error and the model comparison over 40 cycles. The locked run is the whole
 transistor loop started from the fitted preset 1.5 TDC steps early, after a
 lead-in run of the same deck that sets its reference shift. Its release and
 first correction are judged, and TIE, spur and power come from the 16
-pairings after them. The loop bench took 31.1, 27.9 and 27.5 minutes at
-typical, slow and fast (signoff sim, one corner at a time), against 80 to
-105 minutes before. The whole loop from a 300 ps first error is the make
+pairings after them. In the CI run the loop bench took 47.6, 44.3 and 48.8
+minutes at typical, slow and fast, with every bench sharing the 8 cores
+(31 to 37 minutes by signoff sim with fewer benches beside them), against
+80 to 105 minutes before. The whole loop from a 300 ps first error is the make
 target loop-whole, whose last result is the CI run of 0b9d752 at typical.
 
 The model bench fits the model to the block benches at each corner before it
@@ -83,15 +85,16 @@ benches. The jitter takes the larger of the two oscillator estimates, because
 the ring equation reads 15 to 16 dB under .noise and the impulse sensitivity
 function. The DCO puts 600 MHz at 5 stages, 5 rings at typical (3 stages, 4
 rings at slow, 7 stages, 4 rings at fast) with an LSB of 0.90 MHz (1.17 MHz
-at fast), 1.82 mW and a drift at fixed codes of -0.120 %/C. The last CI job
-took 108 minutes on 8 cores (sign-off 90 minutes, faults 17), before the loop
-runs went side by side.
+at fast), 1.82 mW and a drift at fixed codes of -0.120 %/C. The CI run of ebe9a33 took
+57 minutes of wall time on 8 cores and 317 CPU minutes (sign-off checks 2,930 s,
+faults 473 s), against 108 minutes for the run before the loop's runs went
+side by side.
 
-![lock transient at typical, first cut](doc/plots/lock_typ.png)
+![lock transient at typical, settling run of the CI run of ebe9a33](doc/plots/lock_typ.png)
 
 ![DCO tuning curves](doc/plots/dco_tuning.png)
 
-![phase noise by source at typical, before the fine bank was widened](doc/plots/phase_noise.png)
+![phase noise by source at typical, model bench of the CI run of ebe9a33](doc/plots/phase_noise.png)
 
 ## Registers
 
@@ -114,12 +117,13 @@ its cycles. doc/sequencing.rst describes the sequences that they start.
 ## Running
 
 The project needs ngspice, xschem, Icarus Verilog, Verilator, Yosys, Python 3
-with numpy and scipy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off
+with numpy, scipy and matplotlib, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off
 command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list.
 
 | Command | Does |
 |---|---|
-| `make setup all && signoff sim signoff/pll.toml loop --corner typ` | builds the netlists and the logic, and runs the transistor loop at the typical corner (over an hour) |
+| `make setup all && signoff sim signoff/pll.toml loop --corner typ` | builds the netlists and the logic, and runs the loop bench's two runs at the typical corner (about 35 minutes) |
+| `make loop-whole CORNER=slow` | the whole transistor loop from a 300 ps first error at one corner (40 to 80 minutes) |
 | `make setup test` | tests of the measurement code, the logic and the model |
 | `.ci/run` | the whole CI job: build, tests, `signoff run` on every configuration, and the pending list |
