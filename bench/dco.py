@@ -2,6 +2,7 @@ import csv
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from time import monotonic
 from pathlib import Path
 
@@ -474,6 +475,37 @@ def gate(corner, kit, stages, rings, code, mhz):
     return delay, stop_delay(time, waves["hold"], waves["dco_clk"], vdd, 1 / (mhz * 1e6))
 
 
+def sweep_stages(corner, kit, stages):
+    """Codes 0, 128 and 255 at every ring count of one stage count, sized from this stage count's own runs."""
+    table, rows = {}, []
+    for rings in RINGS:
+        results = simulate(corner, kit, table, stages, rings, list(SWEEP_CODES), f"s{stages}_r{rings}")
+        table[(stages, rings)] = {item["code"]: item["mhz"] for item in results}
+        rows += [{"stages": stages, "rings": rings, **item} for item in results]
+    return table, rows
+
+
+def sweep(corner, kit):
+    """Tuning table of every setting, one stage count a thread.
+
+    Each stage count sizes its runs only from its own settings, so the table does not depend on
+    which thread finishes first.
+    """
+    table, rows = {}, []
+    with ThreadPoolExecutor(max_workers=len(STAGES)) as pool:
+        parts = list(pool.map(lambda stages: sweep_stages(corner, kit, stages), STAGES))
+    for part_table, part_rows in parts:
+        table.update(part_table)
+        rows += part_rows
+    for stages in STAGES:
+        for rings in RINGS:
+            points = table[(stages, rings)]
+            print(f"# {stages} stages, {rings} rings: "
+                  + ", ".join(f"{points[code]:.2f}" for code in SWEEP_CODES) + " MHz at codes 0, 128, 255",
+                  flush=True)
+    return table, rows
+
+
 def check_temperature(log, temp):
     text = Path(log).read_text()
     found = [float(value) for value in re.findall(r"analysis at TEMP = ([-+0-9.eE]+)", text)]
@@ -485,31 +517,27 @@ def main():
     began = monotonic()
     corner = Corner()
     kit = corner.kit()
-    table, rows = {}, []
-
-    for stages in STAGES:
-        for rings in RINGS:
-            results = simulate(corner, kit, table, stages, rings, list(SWEEP_CODES), f"s{stages}_r{rings}")
-            table[(stages, rings)] = {item["code"]: item["mhz"] for item in results}
-            rows += [{"stages": stages, "rings": rings, **item} for item in results]
-            print(f"# {stages} stages, {rings} rings: "
-                  + ", ".join(f"{item['mhz']:.1f}" for item in results) + " MHz at codes 0, 128, 255")
+    table, rows = sweep(corner, kit)
 
     used = used_settings(table)
     low, high = cover(table)
     stages, rings = band_setting(table, TARGET)
     code = code_for(table[(stages, rings)], TARGET)
     below, above = gain_codes(code)
-    extra = simulate(corner, kit, table, stages, rings, [code, below, above, *LINEARITY_CODES], "setting600")
+    delta = DRIFT_C.get(corner.name, 20.0)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        extra_run = pool.submit(simulate, corner, kit, table, stages, rings, [code, below, above, *LINEARITY_CODES],
+                                "setting600")
+        drift_run = pool.submit(simulate, corner, kit, table, stages, rings, [code], "drift", corner.temp + delta)
+        gate_run = pool.submit(gate, corner, kit, stages, rings, code, predict(table, stages, rings, [code],
+                                                                                corner.name)[0][0])
+        extra, shifted, (gate_start, gate_stop) = extra_run.result(), drift_run.result()[0], gate_run.result()
     measured = {item["code"]: item["mhz"] for item in extra}
     points = dict(table[(stages, rings)])
     points.update({point: measured[point] for point in LINEARITY_CODES})
     rows += [{"stages": stages, "rings": rings, **item} for item in extra]
     at_600 = extra[0]
 
-    delta = DRIFT_C.get(corner.name, 20.0)
-    shifted = simulate(corner, kit, table, stages, rings, [code], "drift", temp=corner.temp + delta)[0]
-    gate_start, gate_stop = gate(corner, kit, stages, rings, code, at_600["mhz"])
 
     with (corner.folder / TABLE).open("w", newline="") as handle:
         writer = csv.DictWriter(handle, ["stages", "rings", "code", "mhz", "mw", "delay_ps"])

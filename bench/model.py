@@ -4,6 +4,7 @@ import math
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -43,23 +44,14 @@ class BenchError(RuntimeError):
 
 # block fits
 
-def sweep_dco(corner, kit):
-    """Frequencies of every stage and ring count at codes 0, 128 and 255, as the DCO bench runs them."""
-    table = {}
-    for stages in dco.STAGES:
-        for rings in dco.RINGS:
-            results = dco.simulate(corner, kit, table, stages, rings, list(dco.SWEEP_CODES), f"s{stages}_r{rings}")
-            table[(stages, rings)] = {item["code"]: item["mhz"] for item in results}
-            print(f"# {stages} stages, {rings} rings: "
-                  + ", ".join(f"{item['mhz']:.2f}" for item in results) + " MHz at codes 0, 128, 255", flush=True)
-    return table
-
-
 def drift(corner, kit, table, stages, rings, code):
     """Drift at fixed codes from two runs of the same code, at the corner's temperature and 20 C away."""
     delta = dco.DRIFT_C.get(corner.name, 20.0)
-    nominal = dco.simulate(corner, kit, table, stages, rings, [code], "drift_nominal")[0]
-    shifted = dco.simulate(corner, kit, table, stages, rings, [code], "drift", temp=corner.temp + delta)[0]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        nominal_run = pool.submit(dco.simulate, corner, kit, table, stages, rings, [code], "drift_nominal")
+        shifted_run = pool.submit(dco.simulate, corner, kit, table, stages, rings, [code], "drift",
+                                  corner.temp + delta)
+        nominal, shifted = nominal_run.result()[0], shifted_run.result()[0]
     print(f"# drift: {nominal['mhz']:.3f} MHz at {corner.temp:g} C, {shifted['mhz']:.3f} MHz at "
           f"{corner.temp + delta:g} C, code {code}", flush=True)
     return dco.drift_pct_per_c(nominal["mhz"], shifted["mhz"], delta)
@@ -67,7 +59,7 @@ def drift(corner, kit, table, stages, rings, code):
 
 def fit_corner(corner):
     kit = corner.kit()
-    table = sweep_dco(corner, kit)
+    table, _ = dco.sweep(corner, kit)
     lines = fit.fit_lines(table)
 
     stages, rings = dco.band_setting(table, TARGET_MHZ)

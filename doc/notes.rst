@@ -352,7 +352,15 @@ time step for each code moved the frequencies by up to 0.5%, more than the
 figures' resolution, because a ring's frequency depends on its time points a
 period (7 stages, 1 ring, code 0 read 87.75, 88.16 and 88.29 MHz at 83, 129
 and 231 points), and the first period after a code change is up to 0.9%
-long. The bench still takes 16 to 19 minutes a corner.
+long. The bench still took 16 to 19 minutes a corner, and 13.9 to 14.9 in
+the CI run of ebe9a33.
+
+The sweep now runs one stage count a thread, each sized only from its own
+settings so that the table does not depend on which thread ends first, and the
+600 MHz setting, the drift run and the gate run go side by side after it. At
+typical the bench took 3.9 minutes of wall time and 9.3 of CPU (signoff sim,
+schematic, three other benches running), with every frequency as before. The
+model bench shares the same sweep.
 
 Ten-cycle run started off its aim
 ---------------------------------

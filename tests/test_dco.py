@@ -403,6 +403,28 @@ class Runs(unittest.TestCase):
         self.assertAlmostEqual(expected[0], 200.0)
         self.assertAlmostEqual(expected[1], 350.0)
 
+    def test_sweep_sizes_each_stage_count_from_its_own_runs(self):
+        table = linear_table()
+        seen = []
+
+        def simulate(corner, kit, known, stages, rings, codes, name, temp=None):
+            seen.append((stages, rings, sorted(known)))
+            return [{"code": code, "mhz": table[(stages, rings)][0] + code, "mw": 1.0, "delay_ps": 1.0}
+                    for code in codes]
+
+        saved = dco.simulate
+        dco.simulate = simulate
+        try:
+            swept, rows = dco.sweep(None, None)
+        finally:
+            dco.simulate = saved
+        self.assertEqual(len(seen), len(dco.STAGES) * len(dco.RINGS))
+        for stages, rings, known in seen:
+            self.assertEqual(known, [(stages, ring) for ring in range(1, rings)])
+        self.assertEqual(sorted(swept), sorted((s, r) for s in dco.STAGES for r in dco.RINGS))
+        self.assertEqual(swept[(3, 2)][255] - swept[(3, 2)][0], 255)
+        self.assertEqual([(row["stages"], row["rings"]) for row in rows[:3]], [(7, 1)] * 3)
+
     def test_split_by_frequency_spread(self):
         groups = dco.split([0, 128, 255], [100.0, 170.0, 250.0])
         self.assertEqual([codes for codes, _ in groups], [[0, 128], [255]])

@@ -344,7 +344,7 @@ class FitCorner(unittest.TestCase):
                 params, fitted, point = model.fit_corner(corner)
         finally:
             model.dco.simulate, model.setting.tdc_step, model.setting.restart = saved
-        self.assertEqual(temps[-1], 45.0)
+        self.assertEqual([temp for temp in temps if temp is not None], [45.0])
         self.assertAlmostEqual(params["drift_pct_per_c"], -0.12, places=9)
         self.assertAlmostEqual(params["step_ps"], 31.3)
         self.assertAlmostEqual(params["div_delay_ps"], 293.0)
