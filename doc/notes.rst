@@ -437,6 +437,17 @@ model from the transistors' own first error. The transistors also sat 50 to
 75 ps late over cycles 13 to 40 at a word 0.5 to 0.9 LSB above the preset,
 the DCO's slow drift after release, which the model does not carry yet.
 
+After the DCO bias fix the target ran again at both corners on the tree of
+6713c53 (make loop-whole, schematic, with three other benches beside it).
+Slow: 42.8 minutes, first error 307.9 ps, lock error 49.7 ps, TIE 82.0 ps,
+spur -54.4 dBc, 1.85 mW, model error 12.3% over 40 cycles. Fast: 52.2
+minutes, first error 298.5 ps, lock error 71.2 ps, TIE 110.6 ps, spur
+-55.2 dBc, 2.90 mW, model error 17.9%. Both model figures are now inside the
+20% that model_match asks of the settling run. The transistors hold the
+phase 10 to 15 ps early in steady lock at both corners, where the model
+centres on zero. The make target ends with an error, because the locked
+run's rows have no value in this form.
+
 TDC reads in lock
 -----------------
 

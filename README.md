@@ -50,6 +50,7 @@ fitted to schematic block benches.
 | reference spur, 16 cycles of steady lock | -32 dBc or lower | -57.0, -68.2, -60.8 dBc | typical, slow, fast | loop bench, CI run, locked run | schematic, TDC not drawn |
 | supply power at 600 MHz | 22 mW or less | 2.35 mW (slow 1.85, fast 2.90 mW, reported) | typical | loop bench, CI run, locked run | schematic, logic not included |
 | model against the locked run's own 18 pairings | reported | 68.8, 50.7, 114.2% | typical, slow, fast | loop bench, CI run, locked run | model and schematic |
+| whole transistor loop from a 300 ps first error | 150 ps or less | slow 49.7 ps lock error, TIE 82.0 ps, spur -54.4 dBc, model error 12.3%; fast 71.2 ps, TIE 110.6 ps, spur -55.2 dBc, model error 17.9% | slow, fast | make loop-whole on 6713c53 | schematic |
 | whole transistor loop from a 300 ps first error | 150 ps or less | 64.7 ps lock error, TIE 68.4 ps, spur -54.5 dBc, model error 18.4% | typical | make loop-whole, CI run of 0b9d752, before the DCO bias fix | schematic |
 | bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.92 to 2.06, 1.90 to 2.01, 1.86 to 2.03 MHz | typical, slow, fast | model bench, CI run | model |
 | peaking after trim | 1.5 dB or less | 0.40, 0.41, 0.41 dB | typical, slow, fast | model bench, CI run | model |
@@ -63,7 +64,7 @@ fitted to schematic block benches.
 
 The loop figures come from the specification's two-run form at every
 corner, because the whole transistor loop takes 38 to 80 minutes a corner
-(make loop-whole at slow and fast, CI run of 0b9d752 at typical). After
+(make loop-whole at slow and fast on 6713c53, CI run of 0b9d752 at typical). After
 the fits (the DCO at its operating setting, the TDC step, and a restart of
 the whole analog top that is repeated at the preset's own code when the first
 one moves it by more than half a code), two runs go side by side. The
@@ -124,6 +125,6 @@ OPEN means that everything that failed is on the pending list.
 | Command | Does |
 |---|---|
 | `make setup all && signoff sim signoff/pll.toml loop --corner typ` | builds the netlists and the logic, and runs the loop bench's two runs at the typical corner (about 35 minutes) |
-| `make loop-whole CORNER=slow` | the whole transistor loop from a 300 ps first error at one corner (40 to 80 minutes) |
+| `make loop-whole CORNER=slow` | the whole transistor loop from a 300 ps first error at one corner (40 to 80 minutes); it ends with an error because the locked run's rows have no value in this form |
 | `make setup test` | tests of the measurement code, the logic and the model |
 | `.ci/run` | the whole CI job: build, tests, `signoff run` on every configuration, and the pending list |
