@@ -64,8 +64,10 @@ SETTLE_TMAX = 3 * setting.TMAX
 RESTART_LIMIT = 0.5
 
 # steady lock on transistors, started from the settled state with the divided clock a step and
-# a half early, so that the first correction is decided; TIE, spur and power come after it
-LOCKED_STEPS = -1.5
+# a half late, so that the first correction is decided; TIE, spur and power come after it.
+# The preset's first cycle moves the phase late by 13 to 23 ps at every corner, which took an
+# early start under one step at typical.
+LOCKED_STEPS = 1.5
 LOCKED_SKIP = 2
 STEADY_CYCLES = 16
 LOCKED_CYCLES = LOCKED_SKIP + STEADY_CYCLES
@@ -342,9 +344,11 @@ def write_cycles(path, errors, words, model=None):
 
 def fits(corner):
     """Operating point, TDC step, restart timing and model parameters at this corner."""
-    point = setting.fit_operating_point(corner)
-    step = setting.tdc_step(corner)
-    point, timing = remeasured_restart(corner, point)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        measuring = pool.submit(setting.tdc_step, corner)
+        point = setting.fit_operating_point(corner)
+        point, timing = remeasured_restart(corner, point)
+        step = measuring.result()
     params = run_loop.write_params(corner.folder / "loop.params", model_params(point, step, timing))
     return point, step, timing, params
 
@@ -521,7 +525,7 @@ def lead_in(corner, point, latency):
 
 
 def locked_run(corner, point, step, timing, params, gains):
-    """The whole transistor loop from the fitted preset, a step and a half early, over its first pairings and steady lock."""
+    """The whole transistor loop from the fitted preset, a step and a half late, over its first pairings and steady lock."""
     folder = corner.folder
     word = point["word"]
     plusargs = run_loop.logic_plusargs(params, gains, word, setting.HOLD_EDGES)
@@ -657,9 +661,11 @@ def whole_loop(corner):
     vdd = corner.vdd
 
     # fits at this corner
-    point = setting.fit_operating_point(corner)
-    step = setting.tdc_step(corner)
-    point, timing = setting.restart(corner, point, settle=True)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        measuring = pool.submit(setting.tdc_step, corner)
+        point = setting.fit_operating_point(corner)
+        point, timing = setting.restart(corner, point, settle=True)
+        step = measuring.result()
     params = run_loop.write_params(folder / "loop.params", model_params(point, step, timing))
     gains = run_loop.design(params)
     word = point["word"]

@@ -506,3 +506,29 @@ settled frequency, and from the same preset, gains and reference shift the
 model's first 40 cycles moved by 11% of their RMS when the curve gave way to
 its local line (model runs). The model keeps one line a setting until the
 curve runs settle.
+
+Locked run started late
+-----------------------
+
+The locked run started 1.5 steps early left the typical corner's second
+pairing at -26.1 ps, under one step, because the preset's first cycle moves
+the phase late by 22.7 ps at typical, 14.8 ps at slow and 12.9 ps at fast (CI
+run of ebe9a33). Started 1.5 steps late, the first correction at typical was
+decided and right (+0.5 LSB for +69.1 ps), but the TDC read the late side
+high: the first pairing after release, +46.3 ps (1.48 steps), read count 2,
+and pairing 7, +8.1 ps, read count 1 (loop bench, signoff sim at typical,
+schematic). TIE rose to 90.5 ps and spur to -48.9 dBc over the 16 steady
+cycles, since the approach from the late side now falls inside them.
+
+In steady lock the phase sits 10 to 15 ps early at every corner, both here
+and in the whole loop. Over the locked run at typical a divided edge up to
+10 ps early read late, and one 1.3 ps late read count 0 while one 8.1 ps late
+read count 1, so in the loop the TDC's sign threshold lies near -11 ps and its
+count-1 threshold near +5 ps at the PFD pins. A TDC bench run with the same
+comparisons (typical, schematic, run outside CI) puts the sign threshold
+within 3 ps of zero and the count-1 threshold at 1.1 to 1.3 steps. The TDC
+bench drives the PFD's div input from a standard buffer whose edge takes
+39 ps from 20% to 80%, where the divider's output takes 61 ps in the loop,
+and it runs the PFD from a supply of its own. The offset is not yet traced to
+either, and both rows stay open until it is.
+
