@@ -229,15 +229,16 @@ part. Every pending entry also stands in signoff/pending.
        carry, was a bias time constant of about 60 ns and is removed in the
        circuit. The model's fine-code curve is still to come.
      - model_match at every corner from the settling run. The 40-cycle
-       whole loop at slow and fast (make loop-whole) ran once before the bias
-       fix, and it and the fine-code curve are listed in signoff/pending.
+       whole loop at slow and fast (make loop-whole) ran again after the bias
+       fix with model errors of 12.3% and 17.9%. The fine-code curve is
+       listed in signoff/pending.
    * - R20
      - TIE and spur at slow and fast came from the pull-in of a ten-cycle run
        started 120 ps off, not from lock.
      - serious
      - The locked run starts the whole transistor loop from the fitted
        settled state, measured again at the preset's own code, 1.5 steps
-       early. Its first pairings are judged for count, sign and the first
+       late. Its first pairings are judged for count, sign and the first
        correction, and TIE, spur and power come from the 16 pairings after
        that.
      - tie, spur and power rows at every corner from the locked run, with

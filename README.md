@@ -71,7 +71,7 @@ one moves it by more than half a code), two runs go side by side. The
 settling run has the fitted real-number DCO and divider around the
 transistor refbuf, PFD, TDC and retime, starts 300 ps off and gives the lock
 error and the model comparison over 40 cycles. The locked run is the whole
-transistor loop started from the fitted preset 1.5 TDC steps early, after a
+transistor loop started from the fitted preset 1.5 TDC steps late, after a
 lead-in run of the same deck that sets its reference shift. Its release and
 first correction are judged, and TIE, spur and power come from the 16
 pairings after them. In the CI run the loop bench took 47.6, 44.3 and 48.8
