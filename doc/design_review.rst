@@ -196,8 +196,8 @@ part. Every pending entry also stands in signoff/pending.
      - Counter: the count clock is delayed past the divider and PFD path, and
        the tdc bench checks 0.3, 1.0 and 2.5 ns of both signs with the real
        divider at every corner. Pending: the capture register (tdc_capture).
-       Built with one period of read latency, it cost the loop lock margin,
-       TIE and cold start (design notes), and was not taken.
+       Built with one period of read latency, it cost the settling run lock margin
+       and the cold start (design notes), and was not taken.
    * - R17
      - At typical, N = 10, 64-cycle counts of 51.99, 68.31, 60.06 and 69.07
        give a ring step of 113 to 159 LSB against a true 141. A move 20% off

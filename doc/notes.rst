@@ -545,20 +545,23 @@ schematic). The gains were redesigned with the extra period in the plant
 (Kp·G0 = 0.156, KI·G0 = 0.00291, 2.00 MHz and 0.80 dB), the trim's windows
 and parks wait a cycle, and the logic bench passed every case (model).
 
-The loop paid for it. With the crossing fix beside it, the loop bench
-(signoff sim at each corner, schematic) gave a settling-run lock error of
-79.4, 96.2 and 131.1 ps at typical, slow and fast, against 53.5, 61.2 and
-86.5 ps in the CI run of ebe9a33, TIE 97.6, 97.5 and 103.3 ps against 35.3,
-50.1 and 35.6 ps, and spur -49.1, -46.6 and -48.4 dBc against -57.0, -68.2
-and -60.8 dBc. The model bench's worst cold start rose to 24.37, 25.23 and
-22.05 us (model), over the 25 us limit at slow with N = 9, where the band
-search takes 6.7 us, the pull-in 4 us, the trim passes 10 us and the
-lock-window sweep after them 4 us with errors up to 1.9 ns. Since the stale
-read that the register removes occurs only outside lock, and relock after
-20 C both ways meets its row without it (1.21 to 2.01 us, model), the
-register is not taken. The next attempt keeps the in-lock latency short by
-clocking the loop filter from the capture strobe, so that the latency is
-fixed from the end of each comparison rather than from the divided edge.
+The loop paid for it in its settling and its cold start. With the crossing
+fix beside it, the loop bench (signoff sim at each corner, schematic) gave a
+settling-run lock error of 79.4, 96.2 and 131.1 ps at typical, slow and
+fast, against 53.5, 61.2 and 86.5 ps without the register (CI run of
+d703bc4), the fast corner's within 19 ps of the 150 ps limit. TIE and spur
+of the locked run, both started 1.5 steps late, changed little: 97.6, 97.5
+and 103.3 ps and -49.1, -46.6 and -48.4 dBc with it, 90.5, 100.1 and
+95.4 ps and -48.9, -48.7 and -48.5 dBc without. The model bench's worst
+cold start rose to 24.37, 25.23 and 22.05 us (model), over the 25 us limit
+at slow with N = 9, where the band search takes 6.7 us, the pull-in 4 us,
+the trim passes 10 us and the lock-window sweep after them 4 us with errors
+up to 1.9 ns. Since the stale read that the register removes occurs only
+outside lock, and relock after 20 C both ways meets its row without it
+(1.25 to 2.01 us, model), the register is not taken. The next attempt keeps
+the in-lock latency short by clocking the loop filter from the capture
+strobe, so that the latency is fixed from the end of each comparison rather
+than from the divided edge.
 The late-side TDC offset of the locked run appeared with the register too:
 at typical the first pairing after release, +46.4 ps, read count 2, and
 pairing 7, +14.6 ps, read count 1.

@@ -28,7 +28,7 @@ wake the ring, divider and PFD restart together on a reference edge.
 Nothing is signed off yet. Every row that is not met stands in
 signoff/pending with its reason, and CI prints that list. The figures below
 name the run that made them. The CI run is one run of .ci/run on a clean
-clone of ebe9a33 with an empty HOME. Schematic means transistors with estimated wire
+clone of d703bc4 with an empty HOME. Schematic means transistors with estimated wire
 loads and no layout, and model means the real-number SystemVerilog model
 fitted to schematic block benches.
 
@@ -43,19 +43,19 @@ fitted to schematic block benches.
 | TDC step | reported | 31.4, 45.0, 23.0 ps | typical, slow, fast | tdc bench, CI run | schematic |
 | lock error over the hold window, settling run | 150 ps or less | 53.5, 61.2, 86.5 ps | typical, slow, fast | loop bench, CI run, settling run | model DCO and divider, schematic refbuf, PFD, TDC, retime |
 | model against transistors, 40 cycles | 20% or less | 10.3, 18.7, 9.1% | typical, slow, fast | loop bench, CI run, against the settling run | model and schematic |
-| locked run: DCO count, read sign and first correction | no miss | typical: one (second pairing at -26.1 ps, under one step, so its right-signed correction is undecided), slow and fast: none; 12 DCO edges a divided period throughout | typical, slow, fast | loop bench, CI run, locked run | schematic |
-| pairing and TDC read after hold is released | no error | none | typical, slow, fast | loop bench, CI run, locked run | schematic |
-| TDC read over every pairing in lock | no error | none | typical, slow, fast | loop bench, CI run, locked run | schematic |
-| TIE peak to peak, 16 cycles of steady lock | 200 ps or less | 35.3, 50.1, 35.6 ps | typical, slow, fast | loop bench, CI run, locked run | schematic, TDC not drawn |
-| reference spur, 16 cycles of steady lock | -32 dBc or lower | -57.0, -68.2, -60.8 dBc | typical, slow, fast | loop bench, CI run, locked run | schematic, TDC not drawn |
+| locked run: DCO count, read sign and first correction | no miss | none; 12 DCO edges a divided period throughout | typical, slow, fast | loop bench, CI run, locked run | schematic |
+| pairing and TDC read after hold is released | no error | one at each corner: the first pairing, 1.48 to 1.50 steps late, reads count 2 | typical, slow, fast | loop bench, CI run, locked run | schematic |
+| TDC read over every pairing in lock | no error | 2, 3 and 1 late-side reads more than a step high | typical, slow, fast | loop bench, CI run, locked run | schematic |
+| TIE peak to peak, 16 cycles after the first correction | 200 ps or less | 90.5, 100.1, 95.4 ps | typical, slow, fast | loop bench, CI run, locked run | schematic, TDC not drawn |
+| reference spur, 16 cycles after the first correction | -32 dBc or lower | -48.9, -48.7, -48.5 dBc | typical, slow, fast | loop bench, CI run, locked run | schematic, TDC not drawn |
 | supply power at 600 MHz | 22 mW or less | 2.35 mW (slow 1.85, fast 2.90 mW, reported) | typical | loop bench, CI run, locked run | schematic, logic not included |
-| model against the locked run's own 18 pairings | reported | 68.8, 50.7, 114.2% | typical, slow, fast | loop bench, CI run, locked run | model and schematic |
+| model against the locked run's own 18 pairings | reported | 50.1, 64.9, 79.6% | typical, slow, fast | loop bench, CI run, locked run | model and schematic |
 | whole transistor loop from a 300 ps first error | 150 ps or less | slow 49.7 ps lock error, TIE 82.0 ps, spur -54.4 dBc, model error 12.3%; fast 71.2 ps, TIE 110.6 ps, spur -55.2 dBc, model error 17.9% | slow, fast | make loop-whole on 6713c53 | schematic |
 | whole transistor loop from a 300 ps first error | 150 ps or less | 64.7 ps lock error, TIE 68.4 ps, spur -54.5 dBc, model error 18.4% | typical | make loop-whole, CI run of 0b9d752, before the DCO bias fix | schematic |
-| bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.92 to 2.06, 1.90 to 2.01, 1.86 to 2.03 MHz | typical, slow, fast | model bench, CI run | model |
+| bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.92 to 2.06, 1.90 to 1.99, 1.86 to 2.03 MHz | typical, slow, fast | model bench, CI run | model |
 | peaking after trim | 1.5 dB or less | 0.40, 0.41, 0.41 dB | typical, slow, fast | model bench, CI run | model |
 | cold start to 150 ps, worst ratio | 25 us or less | 20.83, 21.65, 21.39 us | typical, slow, fast | model bench, CI run | model |
-| relock after 20 C both ways | 5 us or less | 1.71, 1.21, 2.01 us | typical, slow, fast | model bench, CI run | model |
+| relock after 20 C both ways | 5 us or less | 1.71, 1.25, 2.01 us | typical, slow, fast | model bench, CI run | model |
 | integrated jitter, 10 kHz to 25 MHz | 15 ps or less | 7.61 ps | typical | model bench, CI run | model, an estimate from device noise |
 | ring equation less .noise and ISF at 1 MHz | reported | -14.5 dB | typical | model bench, CI run | schematic |
 | logic bench failures | none | none of 46 cases | none | logic bench, CI run | model |
@@ -74,10 +74,13 @@ error and the model comparison over 40 cycles. The locked run is the whole
 transistor loop started from the fitted preset 1.5 TDC steps late, after a
 lead-in run of the same deck that sets its reference shift. Its release and
 first correction are judged, and TIE, spur and power come from the 16
-pairings after them. In the CI run the loop bench took 47.6, 44.3 and 48.8
-minutes at typical, slow and fast, with every bench sharing the 8 cores
-(31 to 37 minutes by signoff sim with fewer benches beside them), against
-80 to 105 minutes before. The whole loop from a 300 ps first error is the make
+pairings after them. The approach from the late side falls inside those 16
+pairings, so TIE and spur read 90.5 to 100.1 ps and -48.5 to -48.9 dBc,
+where the start 1.5 steps early gave 35.3 to 50.1 ps and -57.0 to -68.2 dBc
+in the CI run of ebe9a33 (design notes). In the CI run the loop bench took
+44.1, 39.3 and 46.0 minutes at typical, slow and fast, with every bench
+sharing the 8 cores, against 80 to 105 minutes before the runs went side by
+side. The whole loop from a 300 ps first error is the make
 target loop-whole, whose last result is the CI run of 0b9d752 at typical.
 
 The model bench fits the model to the block benches at each corner before it
@@ -86,10 +89,9 @@ benches. The jitter takes the larger of the two oscillator estimates, because
 the ring equation reads 15 to 16 dB under .noise and the impulse sensitivity
 function. The DCO puts 600 MHz at 5 stages, 5 rings at typical (3 stages, 4
 rings at slow, 7 stages, 4 rings at fast) with an LSB of 0.90 MHz (1.17 MHz
-at fast), 1.82 mW and a drift at fixed codes of -0.120 %/C. The CI run of ebe9a33 took
-57 minutes of wall time on 8 cores and 317 CPU minutes (sign-off checks 2,930 s,
-faults 473 s), against 108 minutes for the run before the loop's runs went
-side by side.
+at fast), 1.82 mW and a drift at fixed codes of -0.120 %/C. The CI run of d703bc4 took
+56 minutes of wall time on 8 cores and 323 CPU minutes (sign-off checks 2,759 s,
+faults 560 s). The DCO bench took 10.7 to 11.4 minutes a corner in it.
 
 ![lock transient at typical, settling run of the CI run of ebe9a33](doc/plots/lock_typ.png)
 
