@@ -516,44 +516,54 @@ the phase late by 22.7 ps at typical, 14.8 ps at slow and 12.9 ps at fast (CI
 run of ebe9a33). Started 1.5 steps late, the first correction at typical was
 decided and right (+0.5 LSB for +69.1 ps), but the TDC read the late side
 high: the first pairing after release, +46.3 ps (1.48 steps), read count 2,
-and pairing 7, +8.1 ps, read count 1 (loop bench, signoff sim at typical,
-schematic). TIE rose to 90.5 ps and spur to -48.9 dBc over the 16 steady
-cycles, since the approach from the late side now falls inside them.
+and pairing 7, +8.1 ps, read count 1 (loop bench, signoff sim at typical
+on the tree of 4a5aaff, schematic, read the same in the CI run of d703bc4).
+TIE rose to 90.5 ps and spur to -48.9 dBc over the 16 cycles after the first
+correction, since the approach from the late side now falls inside them.
 
 In steady lock the phase sits 10 to 15 ps early at every corner, both here
 and in the whole loop. Over the locked run at typical a divided edge up to
 10 ps early read late, and one 1.3 ps late read count 0 while one 8.1 ps late
 read count 1, so in the loop the TDC's sign threshold lies near -11 ps and its
 count-1 threshold near +5 ps at the PFD pins. A TDC bench run with the same
-comparisons (typical, schematic, run outside CI) puts the sign threshold
+comparisons (typical, schematic, a script of the bench's own functions run
+outside CI on 390e2d2) puts the sign threshold
 within 3 ps of zero and the count-1 threshold at 1.1 to 1.3 steps. The TDC
 bench drives the PFD's div input from a standard buffer whose edge takes
 39 ps from 20% to 80%, where the divider's output takes 61 ps in the loop,
-and it runs the PFD from a supply of its own. The offset is not yet traced to
-either, and both rows stay open until it is.
+and it runs the PFD from a supply of its own. On the branch tdc-offset the
+slow div edge alone reproduced the offset in a copy of the bench's deck, and
+the packaged supply changed no read (typical, schematic, 41a5602). A wider
+divider output stage is there, still without a locked run, so both rows stay
+open.
 
 Capture register with a period of read latency
 ----------------------------------------------
 
 A capture register of fourteen latches, loaded on a strobe that an RC delay
 (96 fF, 41 kOhm) places 3.3 to 5.4 ns after the load window, was built and
-measured on the branch tdc-capture. It is later than any clk_dig edge that
+measured on the branch tdc-capture (circuit and gains of 1102ba2 and
+067b585, merged with the crossing fix in 2596ebf). It is later than any
+clk_dig edge that
 follows the divided edge, so comparison k is read at the clk_dig edge after
 divided edge k+1 for either sign out to 14.6 ns of lead at slow. The tdc
-bench read every code at that latency at the three corners (signoff sim,
-schematic). The gains were redesigned with the extra period in the plant
+bench read every code at that latency at the three corners (signoff sim of
+1102ba2, schematic) and at typical with the crossing fix (signoff sim of
+2596ebf). The gains were redesigned with the extra period in the plant
 (Kp·G0 = 0.156, KI·G0 = 0.00291, 2.00 MHz and 0.80 dB), the trim's windows
 and parks wait a cycle, and the logic bench passed every case (model).
 
 The loop paid for it in its settling and its cold start. With the crossing
-fix beside it, the loop bench (signoff sim at each corner, schematic) gave a
+fix beside it, the loop bench (signoff sim of 2596ebf at each corner,
+schematic) gave a
 settling-run lock error of 79.4, 96.2 and 131.1 ps at typical, slow and
 fast, against 53.5, 61.2 and 86.5 ps without the register (CI run of
 d703bc4), the fast corner's within 19 ps of the 150 ps limit. TIE and spur
 of the locked run, both started 1.5 steps late, changed little: 97.6, 97.5
 and 103.3 ps and -49.1, -46.6 and -48.4 dBc with it, 90.5, 100.1 and
 95.4 ps and -48.9, -48.7 and -48.5 dBc without. The model bench's worst
-cold start rose to 24.37, 25.23 and 22.05 us (model), over the 25 us limit
+cold start rose to 24.37, 25.23 and 22.05 us (signoff sim of 2596ebf,
+model), over the 25 us limit
 at slow with N = 9, where the band search takes 6.7 us, the pull-in 4 us,
 the trim passes 10 us and the lock-window sweep after them 4 us with errors
 up to 1.9 ns. Since the stale read that the register removes occurs only
@@ -562,7 +572,8 @@ outside lock, and relock after 20 C both ways meets its row without it
 the in-lock latency short by clocking the loop filter from the capture
 strobe, so that the latency is fixed from the end of each comparison rather
 than from the divided edge.
+
 The late-side TDC offset of the locked run appeared with the register too:
 at typical the first pairing after release, +46.4 ps, read count 2, and
-pairing 7, +14.6 ps, read count 1.
+pairing 7, +14.6 ps, read count 1 (same runs).
 
