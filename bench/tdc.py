@@ -37,6 +37,9 @@ COARSE_POINTS = [0.18, -0.18, 0.6, -0.6, 1.5, -1.5]
 LONG_WINDOWS = [-10.5, 21.5]
 BURST = 14
 TMAX = 1 * NS
+# The sampling flops decide up to 250 ps after stop at ss, 1.14 V, -40 C. Short steps that ended
+# at 250 ps put that instant 15 ps late there.
+SETTLED = 450 * PS
 
 
 # waveform measurement
@@ -261,11 +264,11 @@ class Plan:
         start = first + d["start"]
         stop = last + d["stop"]
         if stop - start < 1 * NS:
-            self.spans.append((first - 0.05 * NS, stop + 0.25 * NS, fine))
+            self.spans.append((first - 0.05 * NS, stop + SETTLED, fine))
         else:
             self.spans.append((first - 0.05 * NS, start + 0.45 * NS, fine))
-            self.spans.append((last - 0.05 * NS, stop + 0.25 * NS, fine))
-        self.spans.append((stop + 0.25 * NS, stop + 0.9 * NS, 160 * PS))
+            self.spans.append((last - 0.05 * NS, stop + SETTLED, fine))
+        self.spans.append((stop + SETTLED, stop + 0.9 * NS, 160 * PS))
         window = {"ref": ref_pin, "div": div_pin, "ref_source": ref_at, "div_source": div_pin - d["div"],
                   "delta": delta, "start": start, "stop": stop}
         self.windows.append(window)
@@ -415,7 +418,7 @@ def sweep_plan(vdd, step, delays, divider_delay):
     power_span = None
     for index, steps in enumerate(FINE_POINTS):
         plan.reference(at)
-        window = plan.window(at, steps * step, 40 * PS)
+        window = plan.window(at, steps * step, 20 * PS)
         cause = window["div"] - divider_delay
         if index == 0:
             plan.clock(cause, window["start"], window["stop"], after=int(REFERENCE / DCO), marked=False)
@@ -425,7 +428,7 @@ def sweep_plan(vdd, step, delays, divider_delay):
         at += REFERENCE
     for periods in COARSE_POINTS + LONG_WINDOWS:
         plan.reference(at)
-        window = plan.window(at, periods * DCO, 40 * PS)
+        window = plan.window(at, periods * DCO, 20 * PS)
         plan.clock(window["div"] - divider_delay, window["start"], window["stop"])
         at += REFERENCE * (1 + math.floor(max(periods, 0) * DCO / REFERENCE))
     return plan, power_span, first_pairing

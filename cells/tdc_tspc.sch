@@ -34,18 +34,18 @@ C {devices/lab_pin.sym} 960 100 0 0 {name=l20 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 1000 130 0 0 {name=l21 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 1000 100 0 0 {name=l22 sig_type=std_logic lab=vdd}
 T {precharges y within the low phase} 920 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 100 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1260 70 0 0 {name=l23 sig_type=std_logic lab=y}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 100 0 0 {name=MN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1260 70 0 0 {name=l23 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 1220 100 0 0 {name=l24 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1260 130 0 0 {name=l25 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1260 130 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1260 100 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {y must fall before a late tap pulls x down} 1180 145 0 0 0.2 0.2 {}
+T {at the foot, so b is low before clk rises and y does not pull x down; narrow, so a light x keeps the sampling instant in step with the line over temperature} 1180 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=MN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1520 70 0 0 {name=l27 sig_type=std_logic lab=b}
+C {devices/lab_pin.sym} 1520 70 0 0 {name=l27 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 1480 100 0 0 {name=l28 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} 1520 130 0 0 {name=l29 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1520 130 0 0 {name=l29 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 1520 100 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {y must fall before a late tap pulls x down} 1440 145 0 0 0.2 0.2 {}
+T {on top, y falls as soon as clk turns it on} 1440 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=MP4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 220 270 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l32 sig_type=std_logic lab=y}

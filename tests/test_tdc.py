@@ -252,6 +252,18 @@ class Stimulus(unittest.TestCase):
         self.assertAlmostEqual(kept[0], 100 * PS)
         self.assertIn(0.53 * NS, [round(at, 15) for at in kept])
 
+    def test_short_steps_cover_the_sampling_flops(self):
+        for delta in (-0.3 * NS, 0.1 * NS, 2.5 * NS):
+            plan = tdc.Plan(VDD, {"ref": 0.0, "div": 0.0, "start": 50 * PS, "stop": 400 * PS, "dco": 0.0})
+            window = plan.window(5 * NS, delta, 20 * PS)
+            kept = np.array(tdc.marks(plan.spans))
+            inside = kept[(kept > window["stop"] - 0.3 * NS) & (kept < window["stop"] + 450 * PS)]
+            self.assertLessEqual(np.diff(inside).max(), 20.5 * PS)
+            self.assertGreater(inside[-1], window["stop"] + 420 * PS)
+            coarse = kept[kept > window["stop"] + 460 * PS]
+            self.assertGreaterEqual(coarse.size, 2)
+            self.assertGreater(np.diff(coarse).min(), 100 * PS)
+
 
 class Windows(unittest.TestCase):
     """A synthetic run with one window of known code read through check_windows."""
