@@ -23,28 +23,20 @@ xstage8 tap7 tapb7 tapb8 tap8 vdd vss tdc_stage
 xstage9 tapb8 tap8 taila tailb vdd vss tdc_stage
 
 * launch trim
-* Five line loads on each launch node delay tap 0 by half a step, which brings tap 0 to the
-* sampling instant for a comparison of zero.
+* Three line loads on each launch node delay tap 0 to the sampling instant for a comparison
+* of zero.
 xtrimp1a launchp1 vdd vss tdc_load
 xtrimp1b launchp1 vdd vss tdc_load
 xtrimp1c launchp1 vdd vss tdc_load
-xtrimp1d launchp1 vdd vss tdc_load
-xtrimp1e launchp1 vdd vss tdc_load
 xtrimm1a launchm1 vdd vss tdc_load
 xtrimm1b launchm1 vdd vss tdc_load
 xtrimm1c launchm1 vdd vss tdc_load
-xtrimm1d launchm1 vdd vss tdc_load
-xtrimm1e launchm1 vdd vss tdc_load
 xtrimp2a launchp2 vdd vss tdc_load
 xtrimp2b launchp2 vdd vss tdc_load
 xtrimp2c launchp2 vdd vss tdc_load
-xtrimp2d launchp2 vdd vss tdc_load
-xtrimp2e launchp2 vdd vss tdc_load
 xtrimm2a launchm2 vdd vss tdc_load
 xtrimm2b launchm2 vdd vss tdc_load
 xtrimm2c launchm2 vdd vss tdc_load
-xtrimm2d launchm2 vdd vss tdc_load
-xtrimm2e launchm2 vdd vss tdc_load
 
 * line ends and dummy loads
 xtaila taila vdd vss tdc_load
@@ -86,11 +78,9 @@ xtlead qns load loadb tlead vdd vss tdc_latch
 xctrl start stop dco_clk sclk0 gclk clr load loadb vdd vss tdc_ctrl
 
 * sampling clock
-* The flops' clock is rebuilt from the control block's copy of stop by two stages of the line's
-* own inverter, two and then four in parallel, so it rises as sharply as a tap at every corner. The
-* control block's own driver gave a 150 ps edge at ss, 1.14 V, -40 C, and the flops then decided
-* on its last tenth, later than the line by an amount that moved with temperature and with the
-* number of flops evaluating.
+* The flops are clocked from the control block's copy of stop through two stages of the line's
+* inverter, two and then four wide. The control block's own driver gave a 175 to 198 ps edge at
+* ss, 1.14 V, -40 C, slower as fewer taps had passed, and the flops decided late on it.
 xsclkb0 sclk0 sclkb vdd vss tdc_inv
 xsclkb1 sclk0 sclkb vdd vss tdc_inv
 xsclk0 sclkb sclk vdd vss tdc_inv
