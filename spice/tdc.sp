@@ -23,20 +23,24 @@ xstage8 tap7 tapb7 tapb8 tap8 vdd vss tdc_stage
 xstage9 tapb8 tap8 taila tailb vdd vss tdc_stage
 
 * launch trim
-* Three line loads on each launch node delay tap 0 to the sampling instant for a comparison
+* Four line loads on each launch node delay tap 0 to the sampling instant for a comparison
 * of zero.
 xtrimp1a launchp1 vdd vss tdc_load
 xtrimp1b launchp1 vdd vss tdc_load
 xtrimp1c launchp1 vdd vss tdc_load
+xtrimp1d launchp1 vdd vss tdc_load
 xtrimm1a launchm1 vdd vss tdc_load
 xtrimm1b launchm1 vdd vss tdc_load
 xtrimm1c launchm1 vdd vss tdc_load
+xtrimm1d launchm1 vdd vss tdc_load
 xtrimp2a launchp2 vdd vss tdc_load
 xtrimp2b launchp2 vdd vss tdc_load
 xtrimp2c launchp2 vdd vss tdc_load
+xtrimp2d launchp2 vdd vss tdc_load
 xtrimm2a launchm2 vdd vss tdc_load
 xtrimm2b launchm2 vdd vss tdc_load
 xtrimm2c launchm2 vdd vss tdc_load
+xtrimm2d launchm2 vdd vss tdc_load
 
 * line ends and dummy loads
 xtaila taila vdd vss tdc_load
