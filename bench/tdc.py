@@ -37,8 +37,8 @@ COARSE_POINTS = [0.18, -0.18, 0.6, -0.6, 1.5, -1.5]
 LONG_WINDOWS = [-10.5, 21.5]
 BURST = 14
 TMAX = 1 * NS
-# The sampling flops decide up to 250 ps after stop at ss, 1.14 V, -40 C. Short steps that ended
-# at 250 ps put that instant 15 ps late there.
+# Short steps are held this long after stop, because the sampling clock crosses half supply about
+# 212 ps after stop at ss, 1.14 V, -40 C and the flops decide after it.
 SETTLED = 450 * PS
 
 

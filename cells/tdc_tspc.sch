@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 1260 70 0 0 {name=l23 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 1220 100 0 0 {name=l24 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1260 130 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1260 100 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {at the foot, so b is low before clk rises and y does not pull x down; narrow, so a light x keeps the sampling instant in step with the line over temperature} 1180 145 0 0 0.2 0.2 {}
+T {at the foot, so b is low before clk rises and falling y does not pull x down; narrow, so a tap pulls the light x down as fast as the line moves} 1180 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 100 0 0 {name=MN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 70 0 0 {name=l27 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 1480 100 0 0 {name=l28 sig_type=std_logic lab=clk}
