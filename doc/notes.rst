@@ -292,13 +292,148 @@ retime flop and DCO start worked at every crossing: header drop 4.6 to
 as it was before the last change of its seven-stage bias, which only widens
 the seven-stage fine range. These blocks contain no kit
 resistor or capacitor, so the passive crossings matched the process corners.
+
 The TDC held every code at both passive crossings but missed at the other
-two. At ss, 1.14 V, -40 C the fine code reads a step high below 3.5 steps and
-one sampling flop resolves late (7 wrong codes, 1.05 ns to settle). At ff,
-1.14 V, 125 C a comparison of 8.5 steps reads 7. The sampling instant after
-stop that gives every code read moves with the length of the comparison, and
-its window shrinks to 0.4 ps at the hot crossing. The cause is not found, and
-both cases are listed as pending.
+two (tdc bench by signoff sim at the slow and fast corners with the
+temperature and supply set, schematic, commit 6713c53). At ss, 1.14 V,
+-40 C the fine code read a step high at 0.46 and 2.5 steps and at every
+negative point inside the line, and one sampling flop was still undecided
+1 ns after stop (7 wrong codes, 1.05 ns to settle). At ff, 1.14 V, 125 C a
+comparison of 8.5 steps read 7.
+
+Both came from the sampling flops and their clock. In the flop's second
+stage the 1 um x-gated nMOS sat on top with the clocked one at the foot, so
+b charged high while clk was low, and as clk rose the falling b and y pulled
+the floating x down through that device. y then fell slowly, and a tap that
+arrived after clk could still pull x down and be read as passed. The flops
+were clocked straight from the control block's driver of stop, whose edge
+took 165 to 198 ps from 10% to 90% at ss, 1.14 V, -40 C, longer when fewer
+taps had passed, because every flop still evaluating loads it (PFD and TDC
+alone with 2 ps steps, schematic, commit 6713c53). The codes of that run put
+the sampling instant more than half a step late for comparisons under a
+step and earlier for longer ones, so no single instant after stop gives
+every code. At the hot crossing the codes of the tdc bench allow an offset
+of -0.49 to 0.00 steps, so the instant sat half a step early and the
+8.5-step point missed tap 8.
+
+The clocked nMOS now sits on top and the x-gated one, 0.3 um wide, at the
+foot, so that b is already low when clk rises and y does not pull x down.
+The flops' clock is rebuilt from the control block's output by two stages
+of the line's own inverter, two and then four wide. At ss, 1.14 V, -40 C
+its edge takes 54 to 72 ps, and every code of 37 comparisons spread over
+the line fits an offset of -0.31 to -0.20 steps for positive and -0.17 to
+-0.08 steps for negative comparisons (PFD and TDC alone with 2 ps steps,
+schematic, commit e6a5991). The difference between the signs is mostly the
+PFD, whose stop follows a late ref about 3 ps later than a late div. The
+two stages move the clock from 147 to 153 ps after stop to 208 to 213 ps,
+and line loads on the four launch nodes delay tap 0 to match. With the
+rebuilt clock and trim but the earlier flop (commit 9a2e6d0 with the
+earlier flop), the cold crossing read the same 7 codes a step high as
+before, and the hot crossing read the -0.5-step point as 1. With the new
+flop on the control block's clock and no trim (commit 6713c53 with the new
+flop and bench), the cold crossing read 5 codes and the hot crossing 4, all
+a step low.
+
+The bench's fixed points leave the narrowest window at the cold crossing.
+There the 0.18-period point lies 0.20 steps above a code edge. The
+-0.5-step point reaches the PFD pins as 0.59 steps, the PFD lengthens it by
+a further 6 ps, and it lies 0.26 steps below a code edge. Five loads a node
+read the first as 6 (commit e6a5991), three left the second undecided
+1.04 ns after stop (commit c04d8d6), and four read both (commit 9a2e6d0).
+
+The tdc bench now holds 20 ps steps until 450 ps after stop, where it held
+40 ps steps until 250 ps. The rebuilt clock crosses half supply about
+212 ps after stop at the cold crossing, so the old steps ended while the
+flops were deciding. With the old steps (commit 9a2e6d0 with the earlier
+bench) the same circuit read the same codes and settled at the same
+0.910 ns at the cold crossing, but its step read 42.58 ps against 41.70 ps,
+where the PFD and TDC alone with 2 ps steps give 41.55 ps (commit e6a5991). The short steps are kept for the step, at 27%
+more time points in the sweep (13,563 against 10,638).
+
+The figures below come from the tdc bench by signoff sim, one run each on
+the schematic. The crossings are not rows of the sign-off and run as the
+slow and fast corners with the temperature and supply set (--at temp=-40
+--at vdd=1.14 and --at temp=125 --at vdd=1.14). The step at the slow corner
+stays under 50 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Commit
+     - Wrong codes
+     - Settled after stop
+     - Step
+   * - ss, 1.14 V, -40 C
+     - 6713c53
+     - 7
+     - 1.051 ns
+     - 42.6 ps
+   * - ss, 1.14 V, -40 C
+     - e6a5991
+     - 1
+     - 0.841 ns
+     - 41.7 ps
+   * - ss, 1.14 V, -40 C
+     - c04d8d6
+     - 1
+     - 1.037 ns
+     - 41.7 ps
+   * - ss, 1.14 V, -40 C
+     - 9a2e6d0
+     - 0
+     - 0.910 ns
+     - 41.7 ps
+   * - ff, 1.14 V, 125 C
+     - 6713c53
+     - 1
+     - 0.548 ns
+     - 28.9 ps
+   * - ff, 1.14 V, 125 C
+     - e6a5991
+     - 0
+     - 0.594 ns
+     - 29.1 ps
+   * - ff, 1.14 V, 125 C
+     - 9a2e6d0
+     - 0
+     - 0.660 ns
+     - 29.1 ps
+   * - typical
+     - e6a5991
+     - 0
+     - 0.584 ns
+     - 31.5 ps
+   * - typical
+     - 9a2e6d0
+     - 0
+     - 0.604 ns
+     - 31.4 ps
+   * - slow
+     - e6a5991
+     - 0
+     - 0.839 ns
+     - 44.1 ps
+   * - slow
+     - c04d8d6
+     - 0
+     - 0.947 ns
+     - 43.9 ps
+   * - slow
+     - 9a2e6d0
+     - 0
+     - 0.878 ns
+     - 44.0 ps
+   * - fast
+     - e6a5991
+     - 0
+     - 0.428 ns
+     - 23.0 ps
+   * - fast
+     - 9a2e6d0
+     - 0
+     - 0.446 ns
+     - 23.0 ps
 
 Gain trim at G = 1.5 and G = 3
 ------------------------------

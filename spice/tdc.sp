@@ -83,7 +83,7 @@ xctrl start stop dco_clk sclk0 gclk clr load loadb vdd vss tdc_ctrl
 
 * sampling clock
 * The flops are clocked from the control block's copy of stop through two stages of the line's
-* inverter, two and then four wide. The control block's own driver gave a 175 to 198 ps edge at
+* inverter, two and then four wide. The control block's own driver gave a 165 to 198 ps edge at
 * ss, 1.14 V, -40 C, slower as fewer taps had passed, and the flops decided late on it.
 xsclkb0 sclk0 sclkb vdd vss tdc_inv
 xsclkb1 sclk0 sclkb vdd vss tdc_inv
