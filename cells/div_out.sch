@@ -78,13 +78,13 @@ C {devices/lab_pin.sym} 780 490 0 1 {name=l42 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 550 0 1 {name=l43 sig_type=std_logic lab=qo}
 C {devices/lab_pin.sym} 780 520 0 1 {name=l44 sig_type=std_logic lab=vdd}
 T {output stage pull-up} 960 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 520 0 0 {name=MNO6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 520 0 0 {name=MNO6 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 520 0 0 {name=l45 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 1420 490 0 1 {name=l46 sig_type=std_logic lab=qo}
 C {devices/lab_pin.sym} 1420 550 0 1 {name=l47 sig_type=std_logic lab=fo4}
 C {devices/lab_pin.sym} 1420 520 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {output stage, weaker than the evaluate} 1600 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 680 0 0 {name=MNO7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 680 0 0 {name=MNO7 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 100 680 0 0 {name=l49 sig_type=std_logic lab=fo2}
 C {devices/lab_pin.sym} 140 650 0 1 {name=l50 sig_type=std_logic lab=fo4}
 C {devices/lab_pin.sym} 140 710 0 1 {name=l51 sig_type=std_logic lab=vss}
@@ -96,13 +96,13 @@ C {devices/lab_pin.sym} 780 650 0 1 {name=l54 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 710 0 1 {name=l55 sig_type=std_logic lab=qo}
 C {devices/lab_pin.sym} 780 680 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {reset to div = 0 while clk is held low} 960 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 680 0 0 {name=MP1 l=0.13u w=1.68u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 680 0 0 {name=MP1 l=0.13u w=3.36u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1380 680 0 0 {name=l57 sig_type=std_logic lab=qo}
 C {devices/lab_pin.sym} 1420 650 0 1 {name=l58 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 710 0 1 {name=l59 sig_type=std_logic lab=div}
 C {devices/lab_pin.sym} 1420 680 0 1 {name=l60 sig_type=std_logic lab=vdd}
 T {drives the pfd clock, the retime flop and 10 fF of route} 1600 670 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 120 840 0 0 {name=MN1 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 840 0 0 {name=MN1 l=0.13u w=1.68u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 100 840 0 0 {name=l61 sig_type=std_logic lab=qo}
 C {devices/lab_pin.sym} 140 810 0 1 {name=l62 sig_type=std_logic lab=div}
 C {devices/lab_pin.sym} 140 870 0 1 {name=l63 sig_type=std_logic lab=vss}
