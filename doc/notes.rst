@@ -622,3 +622,74 @@ settled frequency, and from the same preset, gains and reference shift the
 model's first 40 cycles moved by 11% of their RMS when the curve gave way to
 its local line (model runs). The model keeps one line a setting until the
 curve runs settle.
+
+TDC offset in the whole loop
+----------------------------
+
+In the locked run at typical the TDC read a late divided edge high. A
+divided edge 46.3 ps late (1.48 steps of 31.4 ps) read 2, one 8.1 ps late
+(0.26 steps) read 1, and a divided edge up to about 10 ps early read late.
+The tdc bench put the sign edge within 3 ps of zero and the edge to a count
+of 1 at 1.1 to 1.3 steps. The bench drove the PFD's div pin from a kit
+buffer with a 39 ps edge (20% to 80%), where the divider's own output stage
+gave 61 ps in the loop, and it ran the refbuf, PFD and TDC from supplies of
+their own, where the loop runs every block from the packaged vdd with the
+DCO switching on it.
+
+Each difference was put into the tdc bench's deck on its own, and the
+bench's calibration and reads were run with 12 comparisons between -1.9 and
++1.9 steps at typical (tt, 1.2 V, 25 C, schematic, commit 41a5602). The DCO
+ran through every window with one of its edges the divider's delay ahead of
+the divided edge, as in the loop. The packaged supply had the loop's bond
+wire, series resistance and decoupling, and a current of 0.3 to 2.9 mA in
+step with dco_clk stood in for the DCO. In the output stage case the kit
+buffer gave way to a kit inverter driving a copy of the divider's output
+inverter, with 6 fF more on its input in the second run. ref's edge at the
+PFD pin took 39 ps in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - PFD div pin
+     - Edge at the pin
+     - Read at -2.5 ps
+     - Read at 0.91 steps
+     - Read at 1.09 to 1.12 steps
+   * - kit buffer, own supplies
+     - 40 ps
+     - early
+     - 0
+     - 0
+   * - kit buffer, packaged supply and DCO current
+     - 39 ps
+     - early
+     - 0
+     - 0
+   * - copy of the output stage
+     - 50 ps
+     - late
+     - 1
+     - 1
+   * - copy of the output stage, 6 fF on its input
+     - 52 ps
+     - late
+     - 1
+     - 1
+
+The packaged supply changed no read at any of the 12 points. The slower
+edge moved the sign edge below -2.5 ps and the edge to a count of 1 from
+between 1.12 and 1.31 steps to between 0.50 and 0.90 steps, so a slow edge
+on div alone makes the late side read high. The PFD takes a slower div edge
+as a later one. The likely path is the pair of inverters at the div pin
+(divb and ckd), whose delay grows with the input edge. The divider's output edge is slow because qo falls through two 0.6 um
+nMOS in series before the output inverter.
+
+The clocked pull-down of qo (MNO6, MNO7) is now 1.2 um wide and the output
+inverter 3.36 um and 1.68 um, twice as wide as before. With the bench's
+15 fF on the divider output the rising edge takes 39.3 ps against 64 ps,
+the same as ref's at the PFD, and the divider's delay from dco_clk falls
+from 269.6 ps to 245.7 ps (tdc bench's deck by hand, typical, schematic,
+commit bc400d6). The locked run has not been repeated with the wider stage,
+and the retime flop, which samples div on dco_clk, has not been checked
+with div 24 ps earlier. Both must pass at the three corners before the
+offset can be called mended.
