@@ -644,45 +644,53 @@ the divided edge, as in the loop. The packaged supply had the loop's bond
 wire, series resistance and decoupling, and a current of 0.3 to 2.9 mA in
 step with dco_clk stood in for the DCO. In the output stage case the kit
 buffer gave way to a kit inverter driving a copy of the divider's output
-inverter, with 6 fF more on its input in the second run. ref's edge at the
-PFD pin took 39 ps in every run.
+inverter, with 6 fF or 25 fF more on its input. ref's edge at the PFD pin
+took 39 ps in every run. Each edge below lies between the two nearest
+comparisons that read differently.
 
 .. list-table::
    :header-rows: 1
 
    * - PFD div pin
      - Edge at the pin
-     - Read at -2.5 ps
-     - Read at 0.91 steps
-     - Read at 1.09 to 1.12 steps
+     - Sign edge
+     - Edge to a count of 1
    * - kit buffer, own supplies
      - 40 ps
-     - early
-     - 0
-     - 0
+     - -2.5 to +4.1 ps
+     - 1.12 to 1.31 steps
    * - kit buffer, packaged supply and DCO current
      - 39 ps
-     - early
-     - 0
-     - 0
+     - -1.8 to +4.6 ps
+     - 1.14 to 1.33 steps
    * - copy of the output stage
      - 50 ps
-     - late
-     - 1
-     - 1
+     - -8.6 to -2.2 ps
+     - 0.50 to 0.90 steps
    * - copy of the output stage, 6 fF on its input
      - 52 ps
-     - late
-     - 1
-     - 1
+     - -10.3 to -2.5 ps
+     - 0.50 to 0.91 steps
+   * - copy of the output stage, 25 fF on its input
+     - 65 ps
+     - -15.0 to -8.1 ps
+     - 0.53 to 0.92 steps
+   * - copy of the wider output stage, kit inverter of twice the width
+     - 31 ps
+     - -2.4 to +4.1 ps, read early at +4.1 ps
+     - 1.31 steps or more
 
-The packaged supply changed no read at any of the 12 points. The slower
-edge moved the sign edge below -2.5 ps and the edge to a count of 1 from
-between 1.12 and 1.31 steps to between 0.50 and 0.90 steps, so a slow edge
-on div alone makes the late side read high. The PFD takes a slower div edge
-as a later one. The likely path is the pair of inverters at the div pin
-(divb and ckd), whose delay grows with the input edge. The divider's output edge is slow because qo falls through two 0.6 um
-nMOS in series before the output inverter.
+The packaged supply changed no read at any of the 12 points, while a slower
+edge on div alone moved both edges to the late side. With an edge close to
+the loop's the sign edge lies where the locked run puts it (about -11 ps),
+and a comparison of 1.93 steps read 2. The edge to a count of 1 moved by
+0.2 to 0.8 steps, less than in the locked run, where 0.26 steps read 1, so
+the edge may not account for all of that offset. The PFD takes a slower div
+edge as a later one. The likely path is the pair of inverters at the div pin
+(divb and ckd), whose delay grows with the input edge. The divider's output
+edge is slow because qo falls through two 0.6 um nMOS in series before the
+output inverter. An edge faster than ref's (the last row) moves both edges to
+the early side, so the div edge must match ref's rather than only be fast.
 
 The clocked pull-down of qo (MNO6, MNO7) is now 1.2 um wide and the output
 inverter 3.36 um and 1.68 um, twice as wide as before. With the bench's
