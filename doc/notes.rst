@@ -786,7 +786,49 @@ inverter 3.36 um and 1.68 um, twice as wide as before. With the bench's
 15 fF on the divider output the rising edge takes 39.3 ps against 64 ps,
 the same as ref's at the PFD, and the divider's delay from dco_clk falls
 from 269.6 ps to 245.7 ps (tdc bench's deck by hand, typical, schematic,
-commit bc400d6). The locked run has not been repeated with the wider stage,
-and the retime flop, which samples div on dco_clk, has not been checked
-with div 24 ps earlier. Both must pass at the three corners before the
-offset can be called mended.
+commit bc400d6).
+
+With the wider stage and the crossing fix together, the loop bench read
+every pairing right at the three corners (signoff sim at each corner,
+schematic, commit a9dd886). The locked run's first pairing after release,
+46.7, 66.0 and 34.9 ps late at typical, slow and fast (1.48, 1.50 and 1.52
+steps), read count 1 at each, and no later pairing read more than a step off
+its phase. The retime flop gave 12 DCO edges in every divided period of the
+locked run at every corner, so the earlier divided edge costs it nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - loop bench, schematic, commit a9dd886
+     - typical
+     - slow
+     - fast
+   * - release and pairing errors
+     - 0
+     - 0
+     - 0
+   * - lock error, settling run
+     - 54.2 ps
+     - 60.6 ps
+     - 86.8 ps
+   * - model against the settling run
+     - 9.0%
+     - 18.4%
+     - 9.9%
+   * - TIE, 16 cycles of the locked run
+     - 80.3 ps
+     - 112.3 ps
+     - 92.9 ps
+   * - spur, same cycles
+     - -48.3 dBc
+     - -46.3 dBc
+     - -48.5 dBc
+   * - bench time, 8 cores shared with 3 corners
+     - 41.1 min
+     - 36.0 min
+     - 44.7 min
+
+TIE at slow rose from 100.1 to 112.3 ps. The likely cause is that the
+first pairings now read a count lower than before (80.9 ps, 1.84 steps,
+reads 1), so the late start is pulled in more slowly and more of the
+approach falls inside the 16 counted cycles.

@@ -41,15 +41,15 @@ fitted to schematic block benches.
 | TDC outputs settled after stop | 1 ns or less | 0.640, 0.887, 0.412 ns | typical, slow, fast | tdc bench, CI run | schematic |
 | TDC codes, both signs to a reference period | no error | none wrong of 20 | typical, slow, fast | tdc bench, CI run | schematic |
 | TDC step | reported | 31.4, 45.0, 23.0 ps | typical, slow, fast | tdc bench, CI run | schematic |
-| lock error over the hold window, settling run | 150 ps or less | 53.5, 61.2, 86.5 ps | typical, slow, fast | loop bench, CI run, settling run | model DCO and divider, schematic refbuf, PFD, TDC, retime |
-| model against transistors, 40 cycles | 20% or less | 10.3, 18.7, 9.1% | typical, slow, fast | loop bench, CI run, against the settling run | model and schematic |
-| locked run: DCO count, read sign and first correction | no miss | none; 12 DCO edges a divided period throughout | typical, slow, fast | loop bench, CI run, locked run | schematic |
-| pairing and TDC read after hold is released | no error | one at each corner: the first pairing, 1.48 to 1.50 steps late, reads count 2 | typical, slow, fast | loop bench, CI run, locked run | schematic |
-| TDC read over every pairing in lock | no error | 2, 3 and 1 late-side reads more than a step high | typical, slow, fast | loop bench, CI run, locked run | schematic |
-| TIE peak to peak, 16 cycles after the first correction | 200 ps or less | 90.5, 100.1, 95.4 ps | typical, slow, fast | loop bench, CI run, locked run | schematic, TDC not drawn |
-| reference spur, 16 cycles after the first correction | -32 dBc or lower | -48.9, -48.7, -48.5 dBc | typical, slow, fast | loop bench, CI run, locked run | schematic, TDC not drawn |
-| supply power at 600 MHz | 22 mW or less | 2.35 mW (slow 1.85, fast 2.90 mW, reported) | typical | loop bench, CI run, locked run | schematic, logic not included |
-| model against the locked run's own 18 pairings | reported | 50.1, 64.9, 79.6% | typical, slow, fast | loop bench, CI run, locked run | model and schematic |
+| lock error over the hold window, settling run | 150 ps or less | 54.2, 60.6, 86.8 ps | typical, slow, fast | loop bench, signoff sim at each corner on a9dd886, settling run | model DCO and divider, schematic refbuf, PFD, TDC, retime |
+| model against transistors, 40 cycles | 20% or less | 9.0, 18.4, 9.9% | typical, slow, fast | loop bench, signoff sim at each corner on a9dd886, against the settling run | model and schematic |
+| locked run: DCO count, read sign and first correction | no miss | none; 12 DCO edges a divided period throughout | typical, slow, fast | loop bench, signoff sim at each corner on a9dd886, locked run | schematic |
+| pairing and TDC read after hold is released | no error | none; the first pairing, 1.48 to 1.52 steps late, reads count 1 | typical, slow, fast | loop bench, signoff sim at each corner on a9dd886, locked run | schematic |
+| TDC read over every pairing in lock | no error | none | typical, slow, fast | loop bench, signoff sim at each corner on a9dd886, locked run | schematic |
+| TIE peak to peak, 16 cycles after the first correction | 200 ps or less | 80.3, 112.3, 92.9 ps | typical, slow, fast | loop bench, signoff sim at each corner on a9dd886, locked run | schematic, TDC not drawn |
+| reference spur, 16 cycles after the first correction | -32 dBc or lower | -48.3, -46.3, -48.5 dBc | typical, slow, fast | loop bench, signoff sim at each corner on a9dd886, locked run | schematic, TDC not drawn |
+| supply power at 600 MHz | 22 mW or less | 2.36 mW (slow 1.86, fast 2.91 mW, reported) | typical | loop bench, signoff sim at each corner on a9dd886, locked run | schematic, logic not included |
+| model against the locked run's own 18 pairings | reported | 44.5, 28.0, 74.8% | typical, slow, fast | loop bench, signoff sim at each corner on a9dd886, locked run | model and schematic |
 | whole transistor loop from a 300 ps first error | 150 ps or less | slow 49.7 ps lock error, TIE 82.0 ps, spur -54.4 dBc, model error 12.3%; fast 71.2 ps, TIE 110.6 ps, spur -55.2 dBc, model error 17.9% | slow, fast | make loop-whole on 6713c53 | schematic |
 | whole transistor loop from a 300 ps first error | 150 ps or less | 64.7 ps lock error, TIE 68.4 ps, spur -54.5 dBc, model error 18.4% | typical | make loop-whole, CI run of 0b9d752, before the DCO bias fix | schematic |
 | bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.92 to 2.06, 1.90 to 1.99, 1.86 to 2.03 MHz | typical, slow, fast | model bench, CI run | model |
@@ -75,7 +75,7 @@ transistor loop started from the fitted preset 1.5 TDC steps late, after a
 lead-in run of the same deck that sets its reference shift. Its release and
 first correction are judged, and TIE, spur and power come from the 16
 pairings after them. The approach from the late side falls inside those 16
-pairings, so TIE and spur read 90.5 to 100.1 ps and -48.5 to -48.9 dBc,
+pairings, so TIE and spur read 80.3 to 112.3 ps and -46.3 to -48.5 dBc,
 where the start 1.5 steps early gave 35.3 to 50.1 ps and -57.0 to -68.2 dBc
 in the CI run of ebe9a33 (design notes). In the CI run the loop bench took
 44.1, 39.3 and 46.0 minutes at typical, slow and fast, with every bench
