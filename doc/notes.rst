@@ -351,10 +351,13 @@ where the PFD and TDC alone with 2 ps steps give 41.55 ps (commit e6a5991). The 
 more time points in the sweep (13,563 against 10,638).
 
 The figures below come from the tdc bench by signoff sim, one run each on
-the schematic. The crossings are not rows of the sign-off and run as the
-slow and fast corners with the temperature and supply set (--at temp=-40
---at vdd=1.14 and --at temp=125 --at vdd=1.14). The step at the slow corner
-stays under 50 ps.
+the schematic, with the slow and fast corners at the crossing's temperature
+and supply (--at temp=-40 --at vdd=1.14 and --at temp=125 --at vdd=1.14).
+Both crossings are now rows of the sign-off (tdc_codes_cold and
+tdc_codes_hot_low). The step at the slow corner stays under 50 ps. The
+last two rows of each crossing add the divider's wider output stage, which
+drives the PFD's div input in this bench. At the cold crossing it took
+settling to 0.958 ns, within 42 ps of the 1 ns that binds at the corners.
 
 .. list-table::
    :header-rows: 1
@@ -396,6 +399,16 @@ stays under 50 ps.
      - 29.1 ps
    * - ff, 1.14 V, 125 C
      - 9a2e6d0
+     - 0
+     - 0.660 ns
+     - 29.1 ps
+   * - ss, 1.14 V, -40 C
+     - 8c6269b
+     - 0
+     - 0.958 ns
+     - 41.7 ps
+   * - ff, 1.14 V, 125 C
+     - 8c6269b
      - 0
      - 0.660 ns
      - 29.1 ps
