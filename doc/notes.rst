@@ -355,8 +355,8 @@ the schematic, with the slow and fast corners at the crossing's temperature
 and supply (--at temp=-40 --at vdd=1.14 and --at temp=125 --at vdd=1.14).
 Both crossings are now rows of the sign-off (tdc_codes_cold and
 tdc_codes_hot_low). The step at the slow corner stays under 50 ps. The
-last two rows of each crossing add the divider's wider output stage, which
-drives the PFD's div input in this bench. At the cold crossing it took
+rows of commit 8c6269b add the divider's wider output stage, which drives
+the PFD's div input in this bench. At the cold crossing it took
 settling to 0.958 ns, within 42 ps of the 1 ns that binds at the corners.
 
 .. list-table::
