@@ -40,7 +40,7 @@ BLOCKS := model/model_params.sv model/dco_model.sv model/divider_model.sv model/
 MODEL := $(BLOCKS) model/loop_tb.sv
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: logic lint tb logic-check model loop-design synth
+.PHONY: logic lint tb logic-check model loop-design synth flow
 
 logic: build/logic/loop_logic.vvp
 
@@ -66,6 +66,10 @@ lint:
 
 synth:
 	yosys -q -p 'read_slang $(PLL_RTL) --top pll_logic; synth -top pll_logic; tee -o build/pll_logic_stat.txt stat'
+
+# the logic through the kit's OpenROAD flow into build/flow, with its figures and wall time
+flow:
+	python3 bench/flow.py
 
 tb: build/logic/loop_core_tb.vvp
 	vvp -n $<

@@ -1,0 +1,36 @@
+current_design pll_logic
+
+# clocks
+create_clock -name clk_dig -period 10 [get_ports clk_dig]
+create_clock -name clk_ref -period 20 [get_ports clk_ref]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [all_clocks]
+}
+
+# The two domains meet only through the two-flop synchronisers (sync_bit), Gray-coded counts
+# and data that is held still while its flag crosses, so no path between them is timed.
+set_clock_groups -name domains -asynchronous -group clk_dig -group clk_ref
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# ports
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.010 [all_outputs]
+
+set tdc_inputs [get_ports {therm[*] tlead coarse[*]}]
+set_input_delay -clock clk_dig -max 2.0 $tdc_inputs
+set_input_delay -clock clk_dig -min 0.1 $tdc_inputs
+set dco_outputs [get_ports {fine[*] ring_en[*] stage_sel[*] lock}]
+set_output_delay -clock clk_dig -max 2.0 $dco_outputs
+set_output_delay -clock clk_dig -min 0.0 $dco_outputs
+
+set bus_inputs [get_ports {reg_write reg_addr[*] reg_wdata[*]}]
+set_input_delay -clock clk_ref -max 4.0 $bus_inputs
+set_input_delay -clock clk_ref -min 0.1 $bus_inputs
+set ref_outputs [get_ports {reg_rdata[*] ratio[*] hold sleep cal_fail}]
+set_output_delay -clock clk_ref -max 4.0 $ref_outputs
+set_output_delay -clock clk_ref -min 0.0 $ref_outputs
+
+# rst_n is asserted asynchronously and released through a synchroniser in each domain
+set_false_path -from [get_ports rst_n]
