@@ -790,3 +790,126 @@ commit bc400d6). The locked run has not been repeated with the wider stage,
 and the retime flop, which samples div on dco_clk, has not been checked
 with div 24 ps earlier. Both must pass at the three corners before the
 offset can be called mended.
+
+Logic through the stock flow
+----------------------------
+
+The logic (top pll_logic, every file in rtl/) goes through the kit's stock
+OpenROAD flow for ihp-sg13g2 by flow/run.sh, which runs the flow in
+build/flow, then times the routed block at the slow and fast corners
+(flow/timing.tcl) and takes its power at typical (flow/power.tcl). Yosys
+reads the RTL with its built-in read_slang. The flow bench (make flow, or
+signoff sim with the bench flow) runs the script and prints the figures.
+
+The flow needed these settings beyond the platform's own:
+
+- CORNERS of slow and fast with the platform's Liberty at 1.08 V, 125 C and
+  1.32 V, -40 C, and a hold margin of 0.05 ns, because the stock flow
+  otherwise repairs one corner only.
+- a clock tree with clusters of 8 and a buffer every 100 um, because
+  Liberty limits every pin to a fanout of 8.
+- routing tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5 and a
+  global-routing layer adjustment of 0.3, because the platform's tracks
+  miss the cells' grid.
+- timing repair after the clock tree in flow/post_cts.tcl, with the SDC read
+  again and clocks propagated (SKIP_CTS_REPAIR_TIMING), so that port and
+  hold budgets count from the built tree.
+- fill of sg13g2_fill_1 to sg13g2_fill_8 only, because decap cells break DRC
+  next to routed wires.
+- setup repair held to the worst 5% of endpoints with no last-gasp pass,
+  because the paths below cannot be repaired and full repair of them added
+  about ten minutes.
+
+The SDC (flow/pll_logic.sdc) clocks clk_dig at 10 ns and clk_ref at 20 ns,
+derates every cell and net by 5% early and late, and declares the two clocks
+asynchronous, because every crossing goes through a two-flop synchroniser,
+a Gray-coded count or data held still while its flag crosses. rst_n is a
+false path, because each domain releases it through its own synchroniser.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Clock
+     - Input or output delay, max and min
+   * - therm, tlead, coarse
+     - clk_dig
+     - 2.0 and 0.1 ns
+   * - fine, ring_en, stage_sel, lock
+     - clk_dig
+     - 2.0 and 0 ns
+   * - reg_write, reg_addr, reg_wdata
+     - clk_ref
+     - 4.0 and 0.1 ns
+   * - reg_rdata, ratio, hold, sleep, cal_fail
+     - clk_ref
+     - 4.0 and 0 ns
+
+Every input is driven by sg13g2_buf_4 and every output loaded with 10 fF.
+
+Results (flow bench, signoff sim signoff/pll.toml flow, commit acf394c,
+routed layout with OpenRCX parasitics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - cells after synthesis
+     - 13,291, of which 1,138 are flip-flops
+   * - worst setup slack, slow and fast
+     - -3.961 ns (-3.961 at slow, +3.099 at fast)
+   * - worst hold slack, slow and fast
+     - +0.091 ns (+0.224 at slow, +0.091 at fast)
+   * - detailed-route DRC and antenna violations
+     - 0 and 0
+   * - core area
+     - 385,640 um2
+   * - cell area
+     - 196,587 um2, 51% of the core
+   * - power at typical, both clocks at 50 MHz
+     - 12.84 mW
+   * - wall time on 2 cores
+     - 43.0 (detailed routing 32.3) minutes
+
+The logic has about six times the plan's 2,000 cells. Its 1,138 flip-flops
+have no clock gating, so the clock tree (3.09 mW) and the flip-flops
+(3.32 mW) take half of the power at the reference rate, against the plan's
+0.5 mW for the whole logic. The power uses OpenSTA's vectorless propagation with
+an activity of 0.2 a clock period on the TDC inputs and none on the
+register bus and reset.
+
+Setup fails at the slow corner in the clk_dig domain, 72 endpoints in all
+(clk_ref meets with 9.56 ns to spare). The loop filter computes each fine
+word in a single clk_dig cycle: the TDC code goes through the decoder, the
+gain multipliers, the integrator and output sums with their clamps and the
+dither's carry into the fine register. From the TDC ports this path arrives
+at 14.70 ns against 10.77 ns required, and from the filter's own registers
+it misses by 2.45 ns. Paths into calibration.shift and the serial divider's
+remainder miss by 0.72 and 0.28 ns. The fast corner meets 10 ns with
+3.10 ns to spare. An earlier hand run of flow/run.sh with setup repair on
+every endpoint (acf394c without the repair limit, stopped in detailed
+routing) spent 12.5 minutes in repair after the clock tree and global
+routing, against 2.7 minutes here, and still left 73 endpoints failing by up
+to 4.34 ns after global routing.
+
+The loop closes only once the band search has ended, and the fine word is
+preset until then, so the filter runs at the divided rate near 50 MHz and
+sees 100 MHz only while its result is discarded. Timing the filter at
+20 ns would be a multicycle exception on that argument and has not been
+made. Pipelining the filter adds a cycle of loop latency, which the gain
+design would have to include.
+
+Note that the SDC budgets the TDC inputs as arriving 2 ns after the clk_dig
+edge ahead of the one that reads them. The loop as designed reads each
+comparison at the clk_dig edge that follows it, one or two DCO periods after
+div, while the TDC outputs settle 1 ns after stop (the model's
+tdc_settle_ps). On silicon that leaves 0.7 to 4 ns for the path from the TDC
+ports, a whole period less than the SDC assumes. The path therefore needs a
+register on the TDC inputs, or a read on a strobe of its own, and the loop
+design must then carry the latency that this adds. The RTL is unchanged
+here, because the loop's clocking is being reworked with the TDC's capture
+register.
+
+Detailed routing takes three quarters of the run. It starts from about
+5,200 violations after its first pass and ends clean after its seventh.

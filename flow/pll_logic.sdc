@@ -18,6 +18,8 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
+# The TDC outputs are budgeted as launched by the clk_dig edge ahead of the one that reads them.
+# The loop as designed reads each comparison on the very next edge, which gives them far less.
 set tdc_inputs [get_ports {therm[*] tlead coarse[*]}]
 set_input_delay -clock clk_dig -max 2.0 $tdc_inputs
 set_input_delay -clock clk_dig -min 0.1 $tdc_inputs

@@ -48,7 +48,7 @@ fitted to schematic block benches.
 | TDC read over every pairing in lock | no error | 2, 3 and 1 late-side reads more than a step high | typical, slow, fast | loop bench, CI run, locked run | schematic |
 | TIE peak to peak, 16 cycles after the first correction | 200 ps or less | 90.5, 100.1, 95.4 ps | typical, slow, fast | loop bench, CI run, locked run | schematic, TDC not drawn |
 | reference spur, 16 cycles after the first correction | -32 dBc or lower | -48.9, -48.7, -48.5 dBc | typical, slow, fast | loop bench, CI run, locked run | schematic, TDC not drawn |
-| supply power at 600 MHz | 22 mW or less | 2.35 mW (slow 1.85, fast 2.90 mW, reported) | typical | loop bench, CI run, locked run | schematic, logic not included |
+| supply power at 600 MHz | 22 mW or less | 15.19 mW with the logic: 2.35 mW analog (slow 1.85, fast 2.90 mW, reported) and 12.84 mW logic | typical | loop bench, CI run, locked run; logic from the flow bench, signoff sim on acf394c | schematic; logic routed, both clocks at 50 MHz, vectorless with an activity of 0.2 on the TDC inputs |
 | model against the locked run's own 18 pairings | reported | 50.1, 64.9, 79.6% | typical, slow, fast | loop bench, CI run, locked run | model and schematic |
 | whole transistor loop from a 300 ps first error | 150 ps or less | slow 49.7 ps lock error, TIE 82.0 ps, spur -54.4 dBc, model error 12.3%; fast 71.2 ps, TIE 110.6 ps, spur -55.2 dBc, model error 17.9% | slow, fast | make loop-whole on 6713c53 | schematic |
 | whole transistor loop from a 300 ps first error | 150 ps or less | 64.7 ps lock error, TIE 68.4 ps, spur -54.5 dBc, model error 18.4% | typical | make loop-whole, CI run of 0b9d752, before the DCO bias fix | schematic |
@@ -60,6 +60,10 @@ fitted to schematic block benches.
 | ring equation less .noise and ISF at 1 MHz | reported | -14.5 dB | typical | model bench, CI run | schematic |
 | logic bench failures | none | none of 46 cases | none | logic bench, CI run | model |
 | unknown outputs after reset | none | none | none | logic bench, CI run, Icarus | logic |
+| logic setup slack, 5% derate | 0 ns or more | -3.961 ns (fast +3.099 ns) | slow, fast | flow bench, signoff sim on acf394c | routed logic, OpenRCX |
+| logic hold slack, 5% derate | 0 ns or more | +0.091 ns (slow +0.224 ns) | fast, slow | flow bench, signoff sim on acf394c | routed logic, OpenRCX |
+| routing and antenna violations | none | none (detailed-route DRC 0, antenna 0) | none | flow bench, signoff sim on acf394c | routed logic |
+| logic area | reported | 385,640 um2 core, 196,587 um2 of cells (13,291 cells after synthesis) | none | flow bench, signoff sim on acf394c | routed logic |
 | TDC tap spread under mismatch, 20 samples | reported | 2.7 to 8.9% | typical | tdc bench, CI run | schematic |
 
 The loop figures come from the specification's two-run form at every
