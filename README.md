@@ -48,7 +48,7 @@ fitted to schematic block benches.
 | TDC read over every pairing in lock | no error | none | typical, slow, fast | loop bench, signoff sim at each corner on a9dd886, locked run | schematic |
 | TIE peak to peak, 16 cycles after the first correction | 200 ps or less | 80.3, 112.3, 92.9 ps | typical, slow, fast | loop bench, signoff sim at each corner on a9dd886, locked run | schematic, TDC not drawn |
 | reference spur, 16 cycles after the first correction | -32 dBc or lower | -48.3, -46.3, -48.5 dBc | typical, slow, fast | loop bench, signoff sim at each corner on a9dd886, locked run | schematic, TDC not drawn |
-| supply power at 600 MHz | 22 mW or less | 2.36 mW (slow 1.86, fast 2.91 mW, reported) | typical | loop bench, signoff sim at each corner on a9dd886, locked run | schematic, logic not included |
+| supply power at 600 MHz | 22 mW or less | 15.20 mW with the logic: 2.36 mW analog (slow 1.86, fast 2.91 mW, reported) and 12.84 mW logic | typical | loop bench, signoff sim at each corner on a9dd886, locked run; logic from make flow on acf394c | schematic; logic routed, both clocks at 50 MHz, vectorless with an activity of 0.2 on the TDC inputs |
 | model against the locked run's own 18 pairings | reported | 44.5, 28.0, 74.8% | typical, slow, fast | loop bench, signoff sim at each corner on a9dd886, locked run | model and schematic |
 | whole transistor loop from a 300 ps first error | 150 ps or less | slow 49.7 ps lock error, TIE 82.0 ps, spur -54.4 dBc, model error 12.3%; fast 71.2 ps, TIE 110.6 ps, spur -55.2 dBc, model error 17.9% | slow, fast | make loop-whole on 6713c53 | schematic |
 | whole transistor loop from a 300 ps first error | 150 ps or less | 64.7 ps lock error, TIE 68.4 ps, spur -54.5 dBc, model error 18.4% | typical | make loop-whole, CI run of 0b9d752, before the DCO bias fix | schematic |
@@ -60,6 +60,10 @@ fitted to schematic block benches.
 | ring equation less .noise and ISF at 1 MHz | reported | -14.5 dB | typical | model bench, CI run | schematic |
 | logic bench failures | none | none of 46 cases | none | logic bench, CI run | model |
 | unknown outputs after reset | none | none | none | logic bench, CI run, Icarus | logic |
+| logic setup slack, 5% derate | 0 ns or more | -3.961 ns (fast +3.099 ns) | slow, fast | make flow on acf394c, outside the sign-off run | routed logic, OpenRCX |
+| logic hold slack, 5% derate | 0 ns or more | +0.091 ns (slow +0.224 ns) | fast, slow | make flow on acf394c, outside the sign-off run | routed logic, OpenRCX |
+| routing and antenna violations | none | none (detailed-route DRC 0, antenna 0) | none | make flow on acf394c, outside the sign-off run | routed logic |
+| logic area | reported | 385,640 um2 core, 196,587 um2 of cells (13,291 cells after synthesis) | none | make flow on acf394c, outside the sign-off run | routed logic |
 | TDC tap spread under mismatch, 20 samples | reported | 2.7 to 8.9% | typical | tdc bench, CI run | schematic |
 
 The loop figures come from the specification's two-run form at every
@@ -119,7 +123,7 @@ its cycles. doc/sequencing.rst describes the sequences that they start.
 
 ## Running
 
-The project needs ngspice, xschem, Icarus Verilog, Verilator, Yosys, Python 3
+The project needs ngspice, xschem, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, Python 3
 with numpy, scipy and matplotlib, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off
 command. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list.
@@ -128,5 +132,6 @@ OPEN means that everything that failed is on the pending list.
 |---|---|
 | `make setup all && signoff sim signoff/pll.toml loop --corner typ` | builds the netlists and the logic, and runs the loop bench's two runs at the typical corner (about 35 minutes) |
 | `make loop-whole CORNER=slow` | the whole transistor loop from a 300 ps first error at one corner (40 to 80 minutes); it ends with an error because the locked run's rows have no value in this form |
+| `make flow` | the logic through the kit's OpenROAD flow in build/flow, with slack at the slow and fast corners, violations, area, power and wall time (about 43 minutes on 2 cores) |
 | `make setup test` | tests of the measurement code, the logic and the model |
 | `.ci/run` | the whole CI job: build, tests, `signoff run` on every configuration, and the pending list |
