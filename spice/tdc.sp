@@ -1,4 +1,4 @@
-* 8-tap TDC with sign flop, output latches and coarse counter
+* 8-tap TDC with sign flop, output latches, coarse counter and capture register
 
 .subckt tdc start stop lead dco_clk therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 tlead
 + coarse0 coarse1 coarse2 coarse3 coarse4 vdd vss
@@ -46,15 +46,15 @@ xsample8 tap8 sclk q8 qn8 vdd vss tdc_tspc
 xsign lead sclk qs qns vdd vss tdc_tspc
 
 * output latches, open in the load window after the reset
-xtherm0 qn1 load loadb therm0 vdd vss tdc_latch
-xtherm1 qn2 load loadb therm1 vdd vss tdc_latch
-xtherm2 qn3 load loadb therm2 vdd vss tdc_latch
-xtherm3 qn4 load loadb therm3 vdd vss tdc_latch
-xtherm4 qn5 load loadb therm4 vdd vss tdc_latch
-xtherm5 qn6 load loadb therm5 vdd vss tdc_latch
-xtherm6 qn7 load loadb therm6 vdd vss tdc_latch
-xtherm7 qn8 load loadb therm7 vdd vss tdc_latch
-xtlead qns load loadb tlead vdd vss tdc_latch
+xtherm0 qn1 load loadb held0 vdd vss tdc_latch
+xtherm1 qn2 load loadb held1 vdd vss tdc_latch
+xtherm2 qn3 load loadb held2 vdd vss tdc_latch
+xtherm3 qn4 load loadb held3 vdd vss tdc_latch
+xtherm4 qn5 load loadb held4 vdd vss tdc_latch
+xtherm5 qn6 load loadb held5 vdd vss tdc_latch
+xtherm6 qn7 load loadb held6 vdd vss tdc_latch
+xtherm7 qn8 load loadb held7 vdd vss tdc_latch
+xtlead qns load loadb heldlead vdd vss tdc_latch
 
 * clocks, count gate, load window and clear
 xctrl start stop dco_clk sclk gclk clr load loadb vdd vss tdc_ctrl
@@ -65,11 +65,30 @@ xcount1 cb0 clr c1 cb1 vdd vss tdc_count
 xcount2 cb1 clr c2 cb2 vdd vss tdc_count
 xcount3 cb2 clr c3 cb3 vdd vss tdc_count
 xcount4 cb3 clr c4 cb4 vdd vss tdc_count
-xcoarse0 cb0 load loadb coarse0 vdd vss tdc_latch
-xcoarse1 cb1 load loadb coarse1 vdd vss tdc_latch
-xcoarse2 cb2 load loadb coarse2 vdd vss tdc_latch
-xcoarse3 cb3 load loadb coarse3 vdd vss tdc_latch
-xcoarse4 cb4 load loadb coarse4 vdd vss tdc_latch
+xcoarse0 cb0 load loadb heldcount0 vdd vss tdc_latch
+xcoarse1 cb1 load loadb heldcount1 vdd vss tdc_latch
+xcoarse2 cb2 load loadb heldcount2 vdd vss tdc_latch
+xcoarse3 cb3 load loadb heldcount3 vdd vss tdc_latch
+xcoarse4 cb4 load loadb heldcount4 vdd vss tdc_latch
+
+* capture register, loaded on a strobe a fixed delay after the load window closes
+* The strobe comes later than clk_dig after any divided edge that ended the comparison, so the logic
+* reads each comparison on the clk_dig edge after the next divided edge, whatever the sign of the error.
+xstrobe load capture captureb vdd vss tdc_strobe
+xcapture0 held0 capture captureb therm0 vdd vss tdc_capture
+xcapture1 held1 capture captureb therm1 vdd vss tdc_capture
+xcapture2 held2 capture captureb therm2 vdd vss tdc_capture
+xcapture3 held3 capture captureb therm3 vdd vss tdc_capture
+xcapture4 held4 capture captureb therm4 vdd vss tdc_capture
+xcapture5 held5 capture captureb therm5 vdd vss tdc_capture
+xcapture6 held6 capture captureb therm6 vdd vss tdc_capture
+xcapture7 held7 capture captureb therm7 vdd vss tdc_capture
+xcapture8 heldlead capture captureb tlead vdd vss tdc_capture
+xcapture9 heldcount0 capture captureb coarse0 vdd vss tdc_capture
+xcapture10 heldcount1 capture captureb coarse1 vdd vss tdc_capture
+xcapture11 heldcount2 capture captureb coarse2 vdd vss tdc_capture
+xcapture12 heldcount3 capture captureb coarse3 vdd vss tdc_capture
+xcapture13 heldcount4 capture captureb coarse4 vdd vss tdc_capture
 
 * estimated wire
 ctap0 tap0 vss 0.3f
@@ -95,4 +114,20 @@ cgclk gclk vss 1f
 cclr clr vss 3f
 cload load vss 6f
 cloadb loadb vss 6f
+cheld0 held0 vss 2f
+cheld1 held1 vss 2f
+cheld2 held2 vss 2f
+cheld3 held3 vss 2f
+cheld4 held4 vss 2f
+cheld5 held5 vss 2f
+cheld6 held6 vss 2f
+cheld7 held7 vss 2f
+cheldlead heldlead vss 2f
+cheldcount0 heldcount0 vss 2f
+cheldcount1 heldcount1 vss 2f
+cheldcount2 heldcount2 vss 2f
+cheldcount3 heldcount3 vss 2f
+cheldcount4 heldcount4 vss 2f
+ccapture capture vss 6f
+ccaptureb captureb vss 6f
 .ends
