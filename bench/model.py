@@ -74,7 +74,8 @@ def fit_corner(corner):
     code = dco.code_for(table[(stages, rings)], TARGET_MHZ)
     drift_pct = drift(corner, kit, table, stages, rings, code)
 
-    step = setting.tdc_step(corner)
+    detector = setting.tdc_timing(corner)
+    step = detector["step"]
 
     f0, kd, _ = lines[(stages, rings)]
     try:
@@ -88,7 +89,7 @@ def fit_corner(corner):
         "ref_mhz": REF_MHZ, "ratio": FIT_RATIO, "target_mhz": TARGET_MHZ,
         "operating_stages": stages, "operating_rings": rings,
         "step_ps": step / PS, "div_delay_ps": timing["div_delay"] / PS, "start_delay_ps": timing["first_dco"] / PS,
-        "retime_delay_ps": timing["retime_delay"] / PS, "tdc_settle_ps": loop.TDC_SETTLE / PS,
+        "retime_delay_ps": timing["retime_delay"] / PS, "tdc_settle_ps": detector["capture"] / PS,
         "update_delay_ps": loop.UPDATE_DELAY / PS, "drift_pct_per_c": drift_pct,
         "dco": {key: (value[0], value[1]) for key, value in lines.items()},
     }

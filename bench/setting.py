@@ -230,11 +230,17 @@ def fit_operating_point(corner):
 
 def tdc_step(corner):
     """TDC step t_T, measured by the TDC bench's own function at this corner."""
+    return tdc_timing(corner)["step"]
+
+
+def tdc_timing(corner):
+    """TDC step and the time from the second PFD edge to the settled capture register, measured by the
+    TDC bench's own function at this corner."""
     try:
         from bench import tdc
     except ImportError as error:
         raise SimulationError(f"no TDC bench to measure the step with ({error})") from None
-    return tdc.step(corner)
+    return tdc.timing(corner)
 
 
 def reference_edges(first, period, hold_edges, shift, stop):

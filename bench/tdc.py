@@ -16,7 +16,7 @@ NS = 1e-9
 DECK = "bench/tdc_loop.sp"
 COLUMNS = (["refin", "ref", "div", "hold", "start", "stop", "lead", "dco_clk", "divided"]
            + [f"therm{k}" for k in range(8)] + ["tlead"] + [f"coarse{k}" for k in range(5)]
-           + [f"tap{k}" for k in range(9)] + ["i_refbuf", "i_pfd", "i_tdc"])
+           + [f"tap{k}" for k in range(9)] + ["capture", "i_refbuf", "i_pfd", "i_tdc"])
 THERM = [f"therm{k}" for k in range(8)]
 COARSE = [f"coarse{k}" for k in range(5)]
 OUTPUTS = THERM + ["tlead"] + COARSE
@@ -27,16 +27,23 @@ REF_HIGH = 2 * NS
 DCO = 1 / 600e6
 EDGE = 100 * PS
 DIV_HIGH = 1.5 * NS
-READ_AFTER = 1 * NS
 GUARD = 400 * PS
 CALIBRATION_SPAN = 600 * PS
 CALIBRATION_PERIOD = 10 * NS
 FINE_POINTS = [0.5, -12.5, 2.5, -0.5, 4.5, -3.5, 6.5, -5.5, 8.5, -7.5, 12.5, -1.5]
 COUNT_EDGE_FROM = 10
 COARSE_POINTS = [0.18, -0.18, 0.6, -0.6, 1.5, -1.5]
-LONG_WINDOWS = [-10.5, 21.5]
+LONG_WINDOWS = [-8.5, 21.5]
 BURST = 14
 TMAX = 1 * NS
+
+# The logic reads comparison k on the clk_dig edge after divided edge k+1. clk_dig follows a divided
+# edge by a DCO period less the divider's delay plus the retime flop's: 1.54 to 3.00 ns over the
+# corners' fitted delays and 400 to 600 MHz with 4% and 2% of frequency error (model bench fits).
+CLK_DIG_AFTER_DIV = (1.54 * NS, 3.00 * NS)
+SETUP = 100 * PS
+HOLD = 100 * PS
+STROBE_SPAN = (2.5 * NS, 7.5 * NS)
 
 
 # waveform measurement
@@ -266,10 +273,11 @@ class Plan:
             self.spans.append((first - 0.05 * NS, start + 0.45 * NS, fine))
             self.spans.append((last - 0.05 * NS, stop + 0.25 * NS, fine))
         self.spans.append((stop + 0.25 * NS, stop + 0.9 * NS, 160 * PS))
+        self.spans.append((stop + STROBE_SPAN[0], stop + STROBE_SPAN[1], 60 * PS))
         window = {"ref": ref_pin, "div": div_pin, "ref_source": ref_at, "div_source": div_pin - d["div"],
                   "delta": delta, "start": start, "stop": stop}
         self.windows.append(window)
-        self.end = max(self.end, stop + 3 * NS)
+        self.end = max(self.end, stop + STROBE_SPAN[1], div_pin + REFERENCE + CLK_DIG_AFTER_DIV[1] + 1 * NS)
         return window
 
     def clock(self, first_edge, start, stop, before=1, after=1, marked=True):
@@ -408,55 +416,117 @@ def sweep_plan(vdd, step, delays, divider_delay):
 
     Wherever the DCO runs, one of its edges lies the divider's delay ahead of the divided edge, as in
     the loop. The first window keeps the DCO running for a whole reference period to read the power.
+    Each divided edge comes at least a reference period after the one before, as in the loop.
     """
     plan = Plan(vdd, delays)
     at = hold_and_release(plan, stale=True)
     first_pairing = at
     power_span = None
-    for index, steps in enumerate(FINE_POINTS):
+    points = [(steps * step, abs(steps) >= COUNT_EDGE_FROM) for steps in FINE_POINTS]
+    points += [(periods * DCO, True) for periods in COARSE_POINTS + LONG_WINDOWS]
+    for index, (delta, clocked) in enumerate(points):
         plan.reference(at)
-        window = plan.window(at, steps * step, 40 * PS)
+        window = plan.window(at, delta, 40 * PS)
         cause = window["div"] - divider_delay
         if index == 0:
             plan.clock(cause, window["start"], window["stop"], after=int(REFERENCE / DCO), marked=False)
             power_span = (at - 1 * NS, at + REFERENCE - 1 * NS)
-        elif abs(steps) >= COUNT_EDGE_FROM:
+        elif clocked:
             plan.clock(cause, window["start"], window["stop"])
-        at += REFERENCE
-    for periods in COARSE_POINTS + LONG_WINDOWS:
-        plan.reference(at)
-        window = plan.window(at, periods * DCO, 40 * PS)
-        plan.clock(window["div"] - divider_delay, window["start"], window["stop"])
-        at += REFERENCE * (1 + math.floor(max(periods, 0) * DCO / REFERENCE))
+        gap = REFERENCE * (1 + math.floor(max(delta, 0) / REFERENCE))
+        if index + 1 < len(points):
+            gap = max(gap, REFERENCE + delta - points[index + 1][0])
+        at += gap
     return plan, power_span, first_pairing
 
 
+def read_instants(div_pin, next_div):
+    """Earliest and latest clk_dig edge that can read the comparison ended by div_pin.
+
+    The reading edge follows the next divided edge, or where the run has none within a reference
+    period, the one the loop would make.
+    """
+    base = min(next_div, div_pin + REFERENCE)
+    return base + CLK_DIG_AFTER_DIV[0] - SETUP, base + CLK_DIG_AFTER_DIV[1] + HOLD
+
+
 def check_windows(data, plan, step, vdd, divider_delay):
-    """Reads every window of a run; returns the wrong points and the settle times."""
+    """Reads every window of a run at the fixed latency; returns the wrong points and their results.
+
+    A window is wrong when its code is wrong at the earliest or the latest reading edge, when no
+    capture strobe or more than one falls between the end of its comparison and the latest reading
+    edge, or when the captured outputs have not settled by the earliest one.
+    """
     time = data["time"]
-    edges = {name: crossings(time, data[name], vdd / 2, True) for name in ("ref", "div", "start", "stop", "dco_clk")}
-    wrong = []
-    settles = []
-    results = []
-    starts = [window["start"] for window in plan.windows] + [time[-1]]
-    for window, next_start in zip(plan.windows, starts[1:]):
+    edges = {name: crossings(time, data[name], vdd / 2, True)
+             for name in ("ref", "div", "start", "stop", "dco_clk", "capture")}
+    ends = crossings(time, data["start"], vdd / 2, False)
+    pins = []
+    for window in plan.windows:
         ref_pin = nearest(edges["ref"], window["ref"], 0.3 * NS)
         div_pin = nearest(edges["div"], window["div"], 0.3 * NS)
+        pins.append((ref_pin, div_pin))
+    wrong = []
+    results = []
+    for index, (window, (ref_pin, div_pin)) in enumerate(zip(plan.windows, pins)):
+        next_div = pins[index + 1][1] if index + 1 < len(pins) else math.inf
+        early, late = read_instants(div_pin, next_div)
+        if late > time[-1]:
+            raise SimulationError(f"the run ends before the read of the window at {window['ref'] / NS:.2f} ns")
         start = first_after(edges["start"], min(ref_pin, div_pin), 0.8 * NS)
         stop = first_after(edges["stop"], max(ref_pin, div_pin), 0.8 * NS)
+        end = first_after(ends, stop, 1.5 * NS)
         delta = div_pin - ref_pin
         count = count_divided(edges["dco_clk"], divider_delay, ref_pin, div_pin, GUARD)
-        at = stop + READ_AFTER
-        therm = read_bits(time, [data[name] for name in THERM], at, vdd)
-        lead = level(float(np.interp(at, time, data["tlead"])), vdd)
-        coarse = read_bits(time, [data[name] for name in COARSE], at, vdd)
-        bad = code_wrong(therm, lead, coarse, delta, step, count)
-        results.append((delta, therm, lead, coarse, count, bad))
+        strobes = edges["capture"][(edges["capture"] > end) & (edges["capture"] < late)]
+        reads = []
+        for at in (early, late):
+            therm = read_bits(time, [data[name] for name in THERM], at, vdd)
+            lead = level(float(np.interp(at, time, data["tlead"])), vdd)
+            coarse = read_bits(time, [data[name] for name in COARSE], at, vdd)
+            reads.append((therm, lead, coarse))
+        bad = any(code_wrong(*read, delta, step, count) for read in reads)
+        result = {"delta": delta, "ref": ref_pin, "div": div_pin, "end": end, "early": early, "late": late,
+                  "count": count, "read": reads[0], "strobe": math.nan, "settle": math.nan}
+        if strobes.size == 1 and strobes[0] < early:
+            result["strobe"] = float(strobes[0])
+            result["settle"] = max(settle_time(time, data[name], strobes[0], early, vdd) for name in OUTPUTS)
+            bad = bad or strobes[0] + result["settle"] > early
+        else:
+            bad = True
+        result["bad"] = bad
+        results.append(result)
         if bad:
             wrong.append(window)
-        end = min(next_start, time[-1]) - 0.2 * NS
-        settles.append(max(settle_time(time, data[name], stop, end, vdd) for name in OUTPUTS))
-    return wrong, settles, results
+    return wrong, results
+
+
+def captured_after(result):
+    """Time from the second edge at the PFD to the settled capture register."""
+    return result["strobe"] + result["settle"] - max(result["ref"], result["div"])
+
+
+def capture_figures(results):
+    """Strobe delay, settling and the margins of the fixed read latency, over the captured windows.
+
+    The usable lead is the largest lead of the divided clock whose comparison, ended by the reference
+    edge, still settles before the earliest reading edge a reference period after the divided edge.
+    """
+    captured = [result for result in results if math.isfinite(result["strobe"])]
+    if not captured:
+        raise SimulationError("no window was captured")
+    delays = [result["strobe"] - result["end"] for result in captured]
+    ready = max(captured_after(result) for result in captured)
+    return {
+        "capture_ns": float(np.mean([captured_after(result) for result in captured])) / NS,
+        "strobe_ns": min(delays) / NS,
+        "strobe_max_ns": max(delays) / NS,
+        "settle_ns": max(result["settle"] for result in captured) / NS,
+        "read_margin_ns": min(result["early"] - result["strobe"] - result["settle"] for result in captured) / NS,
+        "hold_margin_ns": min(result["strobe"] - result["div"] - CLK_DIG_AFTER_DIV[1] - HOLD
+                              for result in captured) / NS,
+        "usable_lead_ns": (REFERENCE + CLK_DIG_AFTER_DIV[0] - SETUP - ready) / NS,
+    }
 
 
 def hold_starts(data, first_pairing, vdd):
@@ -465,12 +535,22 @@ def hold_starts(data, first_pairing, vdd):
     return int(np.count_nonzero(starts < first_pairing - 0.2 * NS))
 
 
-def step(corner):
-    """Mean tap delay in seconds at this corner, from the calibration run alone."""
+def timing(corner):
+    """Mean tap delay and the time from the second edge to the settled capture register, in seconds,
+    at this corner from the calibration run alone."""
     folder = Path(corner.folder) / "tdc_step"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "kit.spice").write_text(f".include {corner.header}\n.include {corner.netlist}\n")
-    return calibrate(folder, corner.vdd, short=True)["step"]
+    calibration = calibrate(folder, corner.vdd, short=True)
+    wrong, results = check_windows(calibration["data"], calibration["plan"], calibration["step"], corner.vdd, 0.0)
+    if wrong:
+        raise SimulationError("the calibration window was read wrong")
+    return {"step": calibration["step"], "capture": captured_after(results[0])}
+
+
+def step(corner):
+    """Mean tap delay in seconds at this corner, from the calibration run alone."""
+    return timing(corner)["step"]
 
 
 def main():
@@ -486,27 +566,29 @@ def main():
     widths = list(calibration["widths"])
     divider_delay = calibration["divider_delay"]
     figures = {"step_ps": step_size / PS, "tap_sigma_pct": 100 * calibration["spread"]}
-    wrong, settles, _ = check_windows(calibration["data"], calibration["plan"], step_size, vdd, divider_delay)
+    wrong, results = check_windows(calibration["data"], calibration["plan"], step_size, vdd, divider_delay)
     errors = len(wrong)
     if not short:
         figures["divider_delay_ps"] = divider_delay / PS
         plan, power_span, first_pairing = sweep_plan(vdd, step_size, calibration["delays"], divider_delay)
         data = simulate(folder, plan, "tdc_sweep.log")
         figures["hold_errors"] = hold_starts(data, first_pairing, vdd)
-        wrong, sweep_settles, results = check_windows(data, plan, step_size, vdd, divider_delay)
+        wrong, sweep_results = check_windows(data, plan, step_size, vdd, divider_delay)
         errors += len(wrong)
-        settles += sweep_settles
+        results += sweep_results
         widths += list(pulse_widths(data["time"], data["stop"], vdd))
-        figures["points"] = len(results)
-        for index, (delta, therm, lead, coarse, count, bad) in enumerate(results):
-            print(f"# point {index}: delta {delta / PS:8.1f} ps, therm {''.join(str(bit) for bit in therm)}, "
+        figures["points"] = len(sweep_results)
+        for index, result in enumerate(sweep_results):
+            therm, lead, coarse = result["read"]
+            print(f"# point {index}: delta {result['delta'] / PS:8.1f} ps, therm {''.join(str(bit) for bit in therm)}, "
                   f"tlead {lead}, coarse {''.join(str(bit) for bit in reversed(coarse))} "
-                  f"for {count} edges{', wrong' if bad else ''}")
+                  f"for {result['count']} edges, strobe {(result['strobe'] - result['end']) / NS:.3f} ns after the "
+                  f"end{', wrong' if result['bad'] else ''}")
         for name, current in (("refbuf_uw", "i_refbuf"), ("pfd_uw", "i_pfd"), ("tdc_uw", "i_tdc")):
             figures[name] = mean_power(data["time"], data[current], vdd, *power_span) / 1e-6
 
     figures["code_errors"] = errors
-    figures["settle_ns"] = max(settles) / NS
+    figures.update(capture_figures(results))
     figures["reset_ps"] = min(widths) / PS
     figures["reset_max_ps"] = max(widths) / PS
     figures["minutes"] = (monotonic() - began) / 60

@@ -90,7 +90,7 @@ xread13 read13 readb13 vss coarse4 vdd vdd vss sg13g2_dfrbp_1
 + v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(tlead)
 + v(coarse0) v(coarse1) v(coarse2) v(coarse3) v(coarse4)
 + v(xtdc.tap0) v(xtdc.tap1) v(xtdc.tap2) v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap5) v(xtdc.tap6) v(xtdc.tap7) v(xtdc.tap8)
-+ i(vrefbuf) i(vpfd) i(vtdc)
++ v(xtdc.capture) i(vrefbuf) i(vpfd) i(vtdc)
 
 .control
 set num_threads=1
@@ -100,7 +100,7 @@ wrdata waves.txt v(refin) v(ref) v(div) v(hold) v(start) v(stop) v(lead) v(dco_c
 + v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(tlead)
 + v(coarse0) v(coarse1) v(coarse2) v(coarse3) v(coarse4)
 + v(xtdc.tap0) v(xtdc.tap1) v(xtdc.tap2) v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap5) v(xtdc.tap6) v(xtdc.tap7) v(xtdc.tap8)
-+ i(vrefbuf) i(vpfd) i(vtdc)
++ v(xtdc.capture) i(vrefbuf) i(vpfd) i(vtdc)
 quit
 .endc
 

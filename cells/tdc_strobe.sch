@@ -39,14 +39,14 @@ C {devices/lab_pin.sym} 1220 100 0 0 {name=l23 sig_type=std_logic lab=clear}
 C {devices/lab_pin.sym} 1260 130 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1260 100 0 0 {name=l25 sig_type=std_logic lab=vss}
 T {empties the ramp capacitor inside the shortest load window at the slow corner} 1180 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 100 0 0 {name=R1 w=0.5e-6 l=86e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 100 0 0 {name=R1 w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1500 70 0 0 {name=l26 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1500 130 0 0 {name=l27 sig_type=std_logic lab=ramp}
-T {ramp resistor, about 45 kOhm, polysilicon for a delay that moves less over corners than gates} 1440 145 0 0 0.2 0.2 {}
+T {ramp resistor, about 41 kOhm, polysilicon for a delay that moves less over corners than gates} 1440 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 300 0 0 {name=C1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 270 0 0 {name=l28 sig_type=std_logic lab=ramp}
 C {devices/lab_pin.sym} 200 330 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {ramp capacitor, about 96 fF, a time constant near 4.4 ns with R1} 140 345 0 0 0.2 0.2 {}
+T {ramp capacitor, about 96 fF, a time constant near 4 ns with R1} 140 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 300 0 0 {name=MN4 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 270 0 0 {name=l30 sig_type=std_logic lab=early}
 C {devices/lab_pin.sym} 440 300 0 0 {name=l31 sig_type=std_logic lab=ramp}

@@ -27,7 +27,7 @@ RANGES = {
     "div_delay_ps": (0.0, 2000.0),
     "start_delay_ps": (0.0, 5000.0),
     "retime_delay_ps": (0.0, 5000.0),
-    "tdc_settle_ps": (0.0, 5000.0),
+    "tdc_settle_ps": (2000.0, 15000.0),
     "update_delay_ps": (0.0, 10000.0),
     "drift_pct_per_c": (-1.0, 1.0),
 }

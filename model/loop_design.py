@@ -24,7 +24,11 @@ G_MAX = 4.4
 # two ramps in half steps is 4 G step
 TRIM_CYCLES = 16
 TRIM_SUM_PER_G = 4
-TRIMMED_ACQUISITION_KPG = 0.3
+TRIMMED_ACQUISITION_KPG = 0.25
+TRIMMED_ACQUISITION_DAMPING = 0.8
+
+# the logic reads each comparison on the clk_dig edge after the next divided edge
+READ_LATENCY = 1
 
 
 class DesignError(ValueError):
@@ -47,35 +51,39 @@ def update_fraction(fout_hz, fref_hz, retime_periods, update_s):
     return alpha
 
 
-def characteristic(kpg, kig, alpha):
-    """z(z-1)^2 + (alpha + (1-alpha) z)((KpG + KIG) z - KpG), highest power first."""
+def characteristic(kpg, kig, alpha, latency=READ_LATENCY):
+    """z^(1+L) (z-1)^2 + (alpha + (1-alpha) z)((KpG + KIG) z - KpG), highest power first.
+
+    L is the read latency in reference periods.
+    """
+    update = np.array([1 - alpha, alpha])
     if kig == 0:
         # the filter's pole at z = 1 goes with the integral path
-        return np.array([1.0, -1.0 + (1 - alpha) * kpg, alpha * kpg])
-    a = kpg + kig
-    b = kpg
-    return np.array([1.0, -2.0 + (1 - alpha) * a, 1.0 + alpha * a - (1 - alpha) * b, -alpha * b])
+        loop = np.polymul(np.poly1d([1.0] + [0.0] * (1 + latency)), [1.0, -1.0]).coeffs
+        return np.polyadd(loop, kpg * update)
+    loop = np.polymul(np.poly1d([1.0] + [0.0] * (1 + latency)), [1.0, -2.0, 1.0]).coeffs
+    return np.polyadd(loop, np.polymul(update, [kpg + kig, -kpg]))
 
 
-def closed_loop(kpg, kig, alpha, freq_hz, fref_hz):
+def closed_loop(kpg, kig, alpha, freq_hz, fref_hz, latency=READ_LATENCY):
     """Reference phase to divided phase."""
     z = np.exp(2j * np.pi * np.asarray(freq_hz, dtype=float) / fref_hz)
-    plant = (alpha + (1 - alpha) * z) / (z * (z - 1))
+    plant = (alpha + (1 - alpha) * z) / (z ** (1 + latency) * (z - 1))
     filter_ = kpg + kig * z / (z - 1)
     loop = filter_ * plant
     return loop / (1 + loop)
 
 
-def is_stable(kpg, kig, alpha):
-    return bool(np.all(np.abs(np.roots(characteristic(kpg, kig, alpha))) < 1))
+def is_stable(kpg, kig, alpha, latency=READ_LATENCY):
+    return bool(np.all(np.abs(np.roots(characteristic(kpg, kig, alpha, latency))) < 1))
 
 
-def bandwidth_peaking(kpg, kig, alpha, fref_hz, points=5000):
+def bandwidth_peaking(kpg, kig, alpha, fref_hz, points=5000, latency=READ_LATENCY):
     """-3 dB frequency of the closed loop and its peak in dB."""
-    if not is_stable(kpg, kig, alpha):
+    if not is_stable(kpg, kig, alpha, latency):
         raise DesignError(f"unstable loop at KpG={kpg:.4g}, KIG={kig:.4g}")
     freq = np.linspace(fref_hz / (2 * points), fref_hz / 2, points)
-    level = 20 * np.log10(np.abs(closed_loop(kpg, kig, alpha, freq, fref_hz)))
+    level = 20 * np.log10(np.abs(closed_loop(kpg, kig, alpha, freq, fref_hz, latency)))
     below = np.nonzero(level < -3.0)[0]
     if below.size == 0 or below[0] == 0:
         raise DesignError("no -3 dB point below half the reference")
@@ -86,9 +94,9 @@ def bandwidth_peaking(kpg, kig, alpha, fref_hz, points=5000):
     return bandwidth, max(0.0, float(level.max()))
 
 
-def damping(kpg, kig, alpha, fref_hz):
+def damping(kpg, kig, alpha, fref_hz, latency=READ_LATENCY):
     """Damping of the two slowest closed-loop poles, mapped to s by z = exp(s/f_R)."""
-    poles = np.roots(characteristic(kpg, kig, alpha)).astype(complex)
+    poles = np.roots(characteristic(kpg, kig, alpha, latency)).astype(complex)
     if np.any(poles == 0):
         poles = poles[poles != 0]
     s = np.log(poles) * fref_hz
@@ -102,14 +110,14 @@ def damping(kpg, kig, alpha, fref_hz):
     return -pole.real / abs(pole)
 
 
-def place(zeta, omega_n, alpha, fref_hz):
+def place(zeta, omega_n, alpha, fref_hz, latency=READ_LATENCY):
     """KpG and KIG that put two closed-loop poles at the s-plane pair (zeta, omega_n)."""
     if zeta == 1:
         zeta = 1 + 1e-9
     root = complex(zeta * zeta - 1) ** 0.5
     pair = [omega_n * (-zeta + root), omega_n * (-zeta - root)]
     p = [np.exp(s / fref_hz) for s in pair]
-    q = [-z * (z - 1) ** 2 / (alpha + (1 - alpha) * z) for z in p]
+    q = [-z ** (1 + latency) * (z - 1) ** 2 / (alpha + (1 - alpha) * z) for z in p]
     a = (q[0] - q[1]) / (p[0] - p[1])
     b = a * p[0] - q[0]
     return float(b.real), float((a - b).real)
@@ -148,14 +156,15 @@ def tracking(bandwidth_hz, peaking_db, alpha, fref_hz):
     return kpg, kig, zeta, omega
 
 
-def acquisition(gain_max, kpg_max, gain_min, alpha, fref_hz):
-    """Proportional gain held to kpg_max at the largest plant gain, integral for damping 1 at the least."""
+def acquisition(gain_max, kpg_max, gain_min, alpha, fref_hz, target=1.0):
+    """Proportional gain held to kpg_max at the largest plant gain, integral for the target damping at the
+    least."""
     kp = kpg_max / gain_max
 
     def overdamping(ki):
         return -damping(kp * gain_min, ki * gain_min, alpha, fref_hz)
 
-    ki = _bisect(overdamping, 1e-7, (kp * gain_min) ** 2 / gain_min, -1.0)
+    ki = _bisect(overdamping, 1e-7, (kp * gain_min) ** 2 / gain_min, -target)
     return kp, ki
 
 
@@ -202,12 +211,12 @@ def arguments(argv):
     parser.add_argument("--retime-periods", type=float, default=1.5, help="divided edge to clk_dig, DCO periods")
     parser.add_argument("--update-ns", type=float, default=2.0, help="clk_dig to the new code at the DCO")
     parser.add_argument("--bandwidth-mhz", type=float, default=2.0)
-    parser.add_argument("--peaking-db", type=float, default=0.4)
+    parser.add_argument("--peaking-db", type=float, default=0.8)
     parser.add_argument("--acquisition-max-gain", type=float, default=G_MAX)
     parser.add_argument("--acquisition-min-gain", type=float, default=0.3)
     parser.add_argument("--acquisition-damped-gain", type=float, default=1.0,
                         help="plant gain at which the untrimmed acquisition gear has a damping of 1")
-    parser.add_argument("--acquisition-kpg", type=float, default=0.45)
+    parser.add_argument("--acquisition-kpg", type=float, default=0.4)
     return parser.parse_args(argv)
 
 
@@ -223,14 +232,13 @@ def main(argv=None):
     print(f"update_fraction = {alpha:.4f}")
     print(f"steps_per_period = {steps_per_period:.2f}")
 
-    # plan's products, with a whole cycle of latency and with the real one
-    for label, latency in (("whole_cycle", 1.0), ("update", alpha)):
-        bandwidth, peak = bandwidth_peaking(0.17, 0.0014, latency, fref)
-        low, low_peak = bandwidth_peaking(0.17 * 0.75, 0.0014 * 0.75, latency, fref)
-        print(f"plan_{label}_bw_mhz = {bandwidth / 1e6:.3f}")
-        print(f"plan_{label}_peaking_db = {peak:.3f}")
-        print(f"plan_{label}_low_trim_bw_mhz = {low / 1e6:.3f}")
-        print(f"plan_{label}_low_trim_peaking_db = {low_peak:.3f}")
+    # plan's products with the read latency and the update
+    bandwidth, peak = bandwidth_peaking(0.17, 0.0014, alpha, fref)
+    low, low_peak = bandwidth_peaking(0.17 * 0.75, 0.0014 * 0.75, alpha, fref)
+    print(f"plan_bw_mhz = {bandwidth / 1e6:.3f}")
+    print(f"plan_peaking_db = {peak:.3f}")
+    print(f"plan_low_trim_bw_mhz = {low / 1e6:.3f}")
+    print(f"plan_low_trim_peaking_db = {low_peak:.3f}")
 
     # tracking gear
     kpg, kig, zeta, omega = tracking(args.bandwidth_mhz * 1e6, args.peaking_db, alpha, fref)
@@ -256,8 +264,9 @@ def main(argv=None):
         print(f"acq_{label}_gain_peaking_db = {peak:.3f}")
         print(f"acq_{label}_gain_damping = {damping(kp * plant, ki * plant, alpha, fref):.3f}")
 
-    # trimmed acquisition products, damping 1 at the measured gain
-    kpg_trim, kig_trim = acquisition(1.0, TRIMMED_ACQUISITION_KPG, 1.0, alpha, fref)
+    # Trimmed acquisition products at the measured gain. With the read latency a proportional product
+    # above 0.22 leaves no integral gain for a damping of 1, and 0.25 at 0.8 settles faster than 0.2 at 1.
+    kpg_trim, kig_trim = acquisition(1.0, TRIMMED_ACQUISITION_KPG, 1.0, alpha, fref, TRIMMED_ACQUISITION_DAMPING)
     print(f"trimmed_acq_kpg = {kpg_trim:.4f}")
     print(f"trimmed_acq_kig = {kig_trim:.5f}")
 

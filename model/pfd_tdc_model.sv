@@ -42,6 +42,9 @@ module pfd_tdc_model
         if (error_ps > 0.0 && periods > 0 && counted_time > div_time - div_delay_ps - 1.0) periods = periods - 1;
         steps = int'($floor($abs(error_ps) / step_ps));
         if (steps > TAPS) steps = TAPS;
+
+        // The capture register loads the result tdc_settle_ps after the second edge, later than the clk_dig
+        // edge that follows the divided edge, so the logic reads it on the clk_dig edge after the next one.
         therm <= #(tdc_settle_ps) 8'((16'd1 << steps) - 16'd1);
         tlead <= #(tdc_settle_ps) error_ps > 0.0;
         coarse <= #(tdc_settle_ps) 5'(periods > COUNT_TOP ? COUNT_TOP : periods);

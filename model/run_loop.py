@@ -24,7 +24,7 @@ DONE = re.compile(r"^done (\d+)$")
 
 # tracking and acquisition targets of the gain design
 BANDWIDTH_HZ = 2.0e6
-PEAKING_DB = 0.4
+PEAKING_DB = 0.8
 ACQUISITION_MAX_GAIN = 2.4
 ACQUISITION_KPG = 0.45
 ACQUISITION_MIN_GAIN = 0.3

@@ -29,7 +29,7 @@ OFFSET_CHECK = 1e6
 GRID_POINTS = 4001
 
 BANDWIDTH = 2.0e6
-PEAKING_DB = 0.4
+PEAKING_DB = 0.8
 FRACTION_BITS = 4
 
 # ring equation of Hajimiri, Limotyrakis and Lee (IEEE JSSC 1999, section IV)

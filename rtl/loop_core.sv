@@ -1,12 +1,12 @@
 `timescale 1ps/1ps
 
 module loop_core #(
-    parameter logic [15:0] TRACK_KP = 16'd1230,
-    parameter logic [15:0] TRACK_KI = 16'd936,
+    parameter logic [15:0] TRACK_KP = 16'd960,
+    parameter logic [15:0] TRACK_KI = 16'd1142,
     parameter logic [15:0] ACQ_KP = 16'd768,
-    parameter logic [15:0] ACQ_KI = 16'd716,
+    parameter logic [15:0] ACQ_KI = 16'd738,
     parameter logic [15:0] ACQ_KP_COARSE = 16'd2667,
-    parameter logic [15:0] ACQ_KI_COARSE = 16'd2487
+    parameter logic [15:0] ACQ_KI_COARSE = 16'd2563
 ) (
     input  logic        clk_dig,
     input  logic        rst_n,

@@ -1,18 +1,18 @@
 `timescale 1ps/1ps
 
 module pll_calibration #(
-    parameter logic [15:0] TRACK_KP = 16'd1230,
-    parameter logic [15:0] TRACK_KI = 16'd936,
-    parameter logic [15:0] ACQ_KP = 16'd419,
-    parameter logic [15:0] ACQ_KI = 16'd733,
-    parameter logic [15:0] ACQ_KP_COARSE = 16'd1455,
-    parameter logic [15:0] ACQ_KI_COARSE = 16'd2544,
-    parameter logic [19:0] TRIM_TRACK_KP = 20'd3281,
-    parameter logic [19:0] TRIM_TRACK_KI = 20'd2496,
-    parameter logic [19:0] TRIM_ACQ_KP = 20'd4915,
-    parameter logic [19:0] TRIM_ACQ_KI = 20'd29581,
-    parameter logic [19:0] TRIM_ACQ_KP_COARSE = 20'd17067,
-    parameter logic [19:0] TRIM_ACQ_KI_COARSE = 20'd102710,
+    parameter logic [15:0] TRACK_KP = 16'd960,
+    parameter logic [15:0] TRACK_KI = 16'd1142,
+    parameter logic [15:0] ACQ_KP = 16'd372,
+    parameter logic [15:0] ACQ_KI = 16'd607,
+    parameter logic [15:0] ACQ_KP_COARSE = 16'd1293,
+    parameter logic [15:0] ACQ_KI_COARSE = 16'd2108,
+    parameter logic [19:0] TRIM_TRACK_KP = 20'd2560,
+    parameter logic [19:0] TRIM_TRACK_KI = 20'd3046,
+    parameter logic [19:0] TRIM_ACQ_KP = 20'd4096,
+    parameter logic [19:0] TRIM_ACQ_KI = 20'd31763,
+    parameter logic [19:0] TRIM_ACQ_KP_COARSE = 20'd14222,
+    parameter logic [19:0] TRIM_ACQ_KI_COARSE = 20'd110289,
     parameter logic  [7:0] FIRST_STEP = 8'd3,
     parameter logic [15:0] RING_STEP_GUESS = 16'd1856
 ) (
@@ -75,6 +75,7 @@ module pll_calibration #(
     localparam logic [3:0] SWEEP = 4'd14;
 
     localparam int RAMP_CYCLES = 16;
+    localparam int READ_LATENCY = 1;
     localparam int PARK_CYCLES = 32;
     localparam int SETTLE_CYCLES = 32;
     localparam int FREEZE_CYCLES = 64;
@@ -204,10 +205,10 @@ module pll_calibration #(
 
     // a calibrating restart loads the untrimmed words, which the loop core takes on the same edge
     assign restart_gains = preset && calibrate;
-    // after a ring move the tracking gains run three times faster (Kp x3, KI x9, same damping) until
-    // the loop settles, which cuts the phase excursion of a step error by half
-    assign boosted_kp = {2'b0, track_kp} + {1'b0, track_kp, 1'b0};
-    assign boosted_ki = {4'b0, track_ki} + {1'b0, track_ki, 3'b0};
+    // After a ring move the tracking gains run twice as fast (Kp x2, KI x4) until the loop settles, which
+    // cuts the phase excursion of a step error. Three times as fast rings at 4 dB with the read latency.
+    assign boosted_kp = {1'b0, track_kp, 1'b0};
+    assign boosted_ki = {2'b0, track_ki, 2'b0};
     assign gain_track_kp = restart_gains ? TRACK_KP
                            : (boosting ? (boosted_kp[17:16] != 2'b0 ? 16'hffff : boosted_kp[15:0]) : track_kp);
     assign gain_track_ki = restart_gains ? TRACK_KI
@@ -669,20 +670,19 @@ module pll_calibration #(
                 end
 
                 // gain trim: drift, park high, ramp the code down, park low, ramp it up
-                // Readings start on the first edge that carries the new word. A rescaled step can arrive
-                // during the drift window, which then waits for it.
+                // The word changes on the first edge of a window, and the TDC code of the divided edge
+                // before it is read one edge later, so every reading runs READ_LATENCY edges behind the
+                // word. A rescaled step can arrive during the drift window, which then waits for it.
                 DRIFT: begin
-                    if (timer == 10'd0) begin
-                        ramp_start <= 8'(error);
-                        reached_end <= 1'b0;
-                    end
-                    if (timer == 10'(RAMP_CYCLES)) drift <= 8'(error) - ramp_start;
+                    if (timer == 10'd0) reached_end <= 1'b0;
+                    if (timer == 10'(READ_LATENCY)) ramp_start <= 8'(error);
+                    if (timer == 10'(RAMP_CYCLES + READ_LATENCY)) drift <= 8'(error) - ramp_start;
                     if (rescaling && !divide_busy && !divide_start) begin
                         step <= quotient < 16'd2 ? 8'd1
                                 : (quotient >= {7'd0, STEP_LIMIT, 1'b0} ? STEP_LIMIT : 8'((quotient + 16'd1) >> 1));
                         rescaling <= 1'b0;
                     end
-                    if (timer >= 10'(RAMP_CYCLES) + 10'd1) begin
+                    if (timer >= 10'(RAMP_CYCLES + READ_LATENCY) + 10'd1) begin
                         timer <= timer;
                         if (drift_large && repeats != 2'd3) begin
                             repeats <= repeats + 2'd1;
@@ -704,9 +704,9 @@ module pll_calibration #(
                 end
 
                 RAMP_UP: begin
-                    if (saturated) reached_end <= 1'b1;
-                    if (timer == 10'd0) ramp_start <= 8'(error);
-                    if (timer == 10'(RAMP_CYCLES)) begin
+                    if (saturated && timer >= 10'(READ_LATENCY)) reached_end <= 1'b1;
+                    if (timer == 10'(READ_LATENCY)) ramp_start <= 8'(error);
+                    if (timer == 10'(RAMP_CYCLES + READ_LATENCY)) begin
                         ramp_up <= ramp_start - 8'(error);
                         timer <= '0;
                         state <= PARK_DOWN;
@@ -721,9 +721,9 @@ module pll_calibration #(
                 end
 
                 RAMP_DOWN: begin
-                    if (saturated) reached_end <= 1'b1;
-                    if (timer == 10'd0) ramp_start <= 8'(error);
-                    if (timer == 10'(RAMP_CYCLES)) begin
+                    if (saturated && timer >= 10'(READ_LATENCY)) reached_end <= 1'b1;
+                    if (timer == 10'(READ_LATENCY)) ramp_start <= 8'(error);
+                    if (timer == 10'(RAMP_CYCLES + READ_LATENCY)) begin
                         ramp_down <= 8'(error) - ramp_start;
                         state <= EVALUATE;
                     end

@@ -1,18 +1,18 @@
 `timescale 1ps/1ps
 
 module pll_logic #(
-    parameter logic [15:0] TRACK_KP = 16'd1230,
-    parameter logic [15:0] TRACK_KI = 16'd936,
-    parameter logic [15:0] ACQ_KP = 16'd419,
-    parameter logic [15:0] ACQ_KI = 16'd733,
-    parameter logic [15:0] ACQ_KP_COARSE = 16'd1455,
-    parameter logic [15:0] ACQ_KI_COARSE = 16'd2544,
-    parameter logic [19:0] TRIM_TRACK_KP = 20'd3281,
-    parameter logic [19:0] TRIM_TRACK_KI = 20'd2496,
-    parameter logic [19:0] TRIM_ACQ_KP = 20'd4915,
-    parameter logic [19:0] TRIM_ACQ_KI = 20'd29581,
-    parameter logic [19:0] TRIM_ACQ_KP_COARSE = 20'd17067,
-    parameter logic [19:0] TRIM_ACQ_KI_COARSE = 20'd102710,
+    parameter logic [15:0] TRACK_KP = 16'd960,
+    parameter logic [15:0] TRACK_KI = 16'd1142,
+    parameter logic [15:0] ACQ_KP = 16'd372,
+    parameter logic [15:0] ACQ_KI = 16'd607,
+    parameter logic [15:0] ACQ_KP_COARSE = 16'd1293,
+    parameter logic [15:0] ACQ_KI_COARSE = 16'd2108,
+    parameter logic [19:0] TRIM_TRACK_KP = 20'd2560,
+    parameter logic [19:0] TRIM_TRACK_KI = 20'd3046,
+    parameter logic [19:0] TRIM_ACQ_KP = 20'd4096,
+    parameter logic [19:0] TRIM_ACQ_KI = 20'd31763,
+    parameter logic [19:0] TRIM_ACQ_KP_COARSE = 20'd14222,
+    parameter logic [19:0] TRIM_ACQ_KI_COARSE = 20'd110289,
     parameter logic  [7:0] FIRST_STEP = 8'd3,
     parameter logic [15:0] RING_STEP_GUESS = 16'd1856
 ) (
@@ -117,7 +117,8 @@ module pll_logic #(
     // hold clears the clk_dig control state at once, because clk_dig stops with it
     assign run_n = rst_dig_n && !hold;
 
-    // the first clk_dig edge after a release loads the preset and drops its TDC sample
+    // the first clk_dig edge after a release loads the preset and drops its TDC sample, which the capture
+    // register took before the hold
     always_ff @(posedge clk_dig or negedge run_n) begin
         if (!run_n) released <= 1'b0;
         else released <= 1'b1;

@@ -26,7 +26,7 @@ step_ps 30
 div_delay_ps 150
 start_delay_ps 200
 retime_delay_ps 60
-tdc_settle_ps 1000
+tdc_settle_ps 5510
 update_delay_ps 2000
 dco 5 6 523.2 0.6
 """
@@ -60,14 +60,24 @@ class ResponseTest(unittest.TestCase):
         # T = k / (z - 1 + k): |T| = 1/sqrt(2) where cos(wT) = (1 + (1-k)^2 - 2k^2) / (2 (1-k))
         k = 0.2
         expected = math.acos((1 + (1 - k) ** 2 - 2 * k * k) / (2 * (1 - k))) / (2 * math.pi) * FREF
-        bandwidth, peaking = loop_design.bandwidth_peaking(k, 0.0, 0.0, FREF)
+        bandwidth, peaking = loop_design.bandwidth_peaking(k, 0.0, 0.0, FREF, latency=0)
         self.assertAlmostEqual(bandwidth / expected, 1.0, delta=0.003)
         self.assertLess(peaking, 0.01)
 
     def test_latency_lowers_margin(self):
         # with a whole cycle of latency, KpG = 0.6 peaks; with none it does not
-        self.assertGreater(loop_design.bandwidth_peaking(0.6, 0.0, 1.0, FREF)[1], 1.0)
-        self.assertLess(loop_design.bandwidth_peaking(0.6, 0.0, 0.0, FREF)[1], 0.01)
+        self.assertGreater(loop_design.bandwidth_peaking(0.6, 0.0, 1.0, FREF, latency=0)[1], 1.0)
+        self.assertLess(loop_design.bandwidth_peaking(0.6, 0.0, 0.0, FREF, latency=0)[1], 0.01)
+        self.assertGreater(loop_design.bandwidth_peaking(0.6, 0.0, 0.0, FREF)[1], 1.0)
+
+    def test_read_latency_limit(self):
+        # a code update a whole period late gives z^3 - z^2 + KpG, stable up to KpG = (sqrt 5 - 1) / 2,
+        # and z^2 - z + KpG without the read latency, stable up to 1
+        limit = (math.sqrt(5) - 1) / 2
+        self.assertTrue(loop_design.is_stable(0.99 * limit, 0.0, 1.0))
+        self.assertFalse(loop_design.is_stable(1.01 * limit, 0.0, 1.0))
+        self.assertTrue(loop_design.is_stable(0.9, 0.0, 1.0, latency=0))
+        self.assertEqual(list(loop_design.characteristic(0.3, 0.0, 1.0)), [1.0, -1.0, 0.0, 0.3])
 
     def test_unstable_loop_fails(self):
         with self.assertRaises(loop_design.DesignError):
@@ -77,12 +87,12 @@ class ResponseTest(unittest.TestCase):
         # poles at 0.9 and 0.8 with no latency: z^2 - 1.7 z + 0.72
         s1, s2 = math.log(0.9), math.log(0.8)
         expected = -(s1 + s2) / (2 * math.sqrt(s1 * s2))
-        self.assertAlmostEqual(loop_design.damping(0.28, 0.02, 0.0, FREF), expected, places=6)
+        self.assertAlmostEqual(loop_design.damping(0.28, 0.02, 0.0, FREF, latency=0), expected, places=6)
 
     def test_damping_complex_pair(self):
         # poles at 0.9 +/- 0.1j: z^2 - 1.8 z + 0.82
         s = complex(math.log(abs(0.9 + 0.1j)), math.atan2(0.1, 0.9))
-        self.assertAlmostEqual(loop_design.damping(0.18, 0.02, 0.0, FREF), -s.real / abs(s), places=6)
+        self.assertAlmostEqual(loop_design.damping(0.18, 0.02, 0.0, FREF, latency=0), -s.real / abs(s), places=6)
 
     def test_place_round_trip(self):
         kpg, kig = loop_design.place(1.5, 2 * math.pi * 0.3e6, 0.2, FREF)
@@ -177,16 +187,16 @@ class FunctionsTest(unittest.TestCase):
         gains = run_loop.design(run_loop.read_params(CASES / "model_guesses.params"))
         self.assertAlmostEqual(gains["gain"], 2 / 3, places=9)
         self.assertAlmostEqual(gains["alpha"], (1 / 600e6 + 60e-12 - 150e-12 + 2e-9) * FREF, places=9)
-        self.assertEqual(gains["track"], {"kp": 1242, "ki": 958})
-        self.assertEqual(gains["acq"], {"kp": 768, "ki": 715, "kp_coarse": 2667, "ki_coarse": 2483})
+        self.assertEqual(gains["track"], {"kp": 967, "ki": 1165})
+        self.assertEqual(gains["acq"], {"kp": 768, "ki": 738, "kp_coarse": 2667, "ki_coarse": 2563})
 
     def test_design_scales_with_gain(self):
         # half the DCO gain doubles the tracking words
         with tempfile.TemporaryDirectory() as folder:
             params = run_loop.read_params(write(folder, "half.params", SHORT_PARAMS.replace("523.2 0.6", "523.2 0.3")))
         words = run_loop.design(params)["track"]
-        self.assertAlmostEqual(words["kp"] / 1242, 2, delta=0.002)
-        self.assertAlmostEqual(words["ki"] / 958, 2, delta=0.002)
+        self.assertAlmostEqual(words["kp"] / 967, 2, delta=0.002)
+        self.assertAlmostEqual(words["ki"] / 1165, 2, delta=0.002)
 
     def test_design_refuses_wrong_ratio(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -197,8 +207,8 @@ class FunctionsTest(unittest.TestCase):
     def test_logic_plusargs(self):
         params = run_loop.read_params(CASES / "model_guesses.params")
         arguments = run_loop.logic_plusargs(params, run_loop.design(params), 2048, 2)
-        self.assertEqual(arguments, {"fine": 2048, "rings": 6, "stages": 5, "track_kp": 1242, "track_ki": 958,
-                                     "acq_kp": 768, "acq_ki": 715, "acq_kp_coarse": 2667, "acq_ki_coarse": 2483,
+        self.assertEqual(arguments, {"fine": 2048, "rings": 6, "stages": 5, "track_kp": 967, "track_ki": 1165,
+                                     "acq_kp": 768, "acq_ki": 738, "acq_kp_coarse": 2667, "acq_ki_coarse": 2563,
                                      "hold_edges": 2, "acquire": 0})
 
 

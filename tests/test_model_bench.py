@@ -31,7 +31,7 @@ def known_lines():
 def params_of(lines):
     return {"ref_mhz": 50.0, "ratio": 12, "target_mhz": 600.0, "operating_stages": 5, "operating_rings": 5,
             "step_ps": 31.3, "div_delay_ps": 293.0, "start_delay_ps": 705.0, "retime_delay_ps": 433.0,
-            "tdc_settle_ps": 1070.0, "update_delay_ps": 285.0, "drift_pct_per_c": -0.12,
+            "tdc_settle_ps": 5070.0, "update_delay_ps": 285.0, "drift_pct_per_c": -0.12,
             "dco": {key: value[:2] for key, value in lines.items()}}
 
 
@@ -333,9 +333,9 @@ class FitCorner(unittest.TestCase):
             return [{"code": code, "mhz": (f0 + kd * code) * scale} for code in codes]
 
         timing = {"div_delay": 293e-12, "first_dco": 705e-12, "retime_delay": 433e-12, "latency": 1e-9}
-        saved = (model.dco.simulate, model.setting.tdc_step, model.setting.restart)
+        saved = (model.dco.simulate, model.setting.tdc_timing, model.setting.restart)
         model.dco.simulate = simulate
-        model.setting.tdc_step = lambda corner: 31.3e-12
+        model.setting.tdc_timing = lambda corner: {"step": 31.3e-12, "capture": 4.71e-9}
         model.setting.restart = lambda corner, point: dict(timing, point=point)
         try:
             with tempfile.TemporaryDirectory() as folder, contextlib.redirect_stdout(io.StringIO()):
@@ -343,8 +343,9 @@ class FitCorner(unittest.TestCase):
                                                kit=lambda: Path(folder) / "kit.spice")
                 params, fitted, point = model.fit_corner(corner)
         finally:
-            model.dco.simulate, model.setting.tdc_step, model.setting.restart = saved
+            model.dco.simulate, model.setting.tdc_timing, model.setting.restart = saved
         self.assertEqual(temps[-1], 45.0)
+        self.assertAlmostEqual(params["tdc_settle_ps"], 4710.0)
         self.assertAlmostEqual(params["drift_pct_per_c"], -0.12, places=9)
         self.assertAlmostEqual(params["step_ps"], 31.3)
         self.assertAlmostEqual(params["div_delay_ps"], 293.0)

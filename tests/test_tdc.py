@@ -254,37 +254,49 @@ class Stimulus(unittest.TestCase):
 
 
 class Windows(unittest.TestCase):
-    """A synthetic run with one window of known code read through check_windows."""
+    """A synthetic run with one window of known code read through check_windows at the fixed latency."""
 
-    def run_window(self, delta, code, lead, coarse, dco_edges, late=0.0):
+    divider_delay = 300 * PS
+
+    def run_window(self, delta, code, lead, coarse, dco_edges, late=0.0, strobe_delay=4 * NS, strobes=None,
+                   changes=()):
+        """changes: (time, code) pairs at which a later strobe loads another thermometer code."""
         step = 30 * PS
         plan = tdc.Plan(VDD, {"ref": 0.0, "div": 0.0, "start": 50 * PS, "stop": 50 * PS, "dco": 0.0})
         window = plan.window(2 * NS, delta, 40 * PS)
-        time = np.arange(0, 16 * NS, 2 * PS)
+        time = np.arange(0, 40 * NS, 2 * PS)
         data = {"time": time}
         ref, div = window["ref"], window["div"]
+        end = window["stop"] + 200 * PS
         data["ref"] = pulse_wave(time, [(ref, 3 * NS)])
         data["div"] = pulse_wave(time, [(div, 1.5 * NS)])
-        data["start"] = pulse_wave(time, [(window["start"], window["stop"] - window["start"] + 200 * PS)])
+        data["start"] = pulse_wave(time, [(window["start"], end - window["start"])])
         data["stop"] = pulse_wave(time, [(window["stop"], 200 * PS)])
         data["dco_clk"] = pulse_wave(time, [(at, 0.8 * NS) for at in dco_edges]) if dco_edges else np.zeros_like(time)
-        settle = window["stop"] + 500 * PS + late
+        if strobes is None:
+            strobes = [end + strobe_delay]
+        data["capture"] = pulse_wave(time, [(at, 1.5 * NS) for at in strobes])
+        settle = end + strobe_delay + 150 * PS + late
         bits = [1] * code + [0] * (8 - code)
         for index, bit in enumerate(bits):
-            data[f"therm{index}"] = ramp_wave(time, [settle]) if bit else np.zeros_like(time)
+            edges = [settle] if bit else []
+            for at, later in changes:
+                if int(index < later) != bit:
+                    edges.append(at)
+                    bit = int(index < later)
+            data[f"therm{index}"] = ramp_wave(time, edges)
         data["tlead"] = ramp_wave(time, [settle]) if lead else np.zeros_like(time)
         for index in range(5):
             on = (coarse >> index) & 1
             data[f"coarse{index}"] = ramp_wave(time, [settle]) if on else np.zeros_like(time)
         return tdc.check_windows(data, plan, step, VDD, self.divider_delay)
 
-    divider_delay = 300 * PS
-
     def test_right_code_passes_for_both_signs(self):
         for delta, lead in ((95 * PS, 1), (-95 * PS, 0)):
-            wrong, settles, _ = self.run_window(delta, 3, lead, 0, [])
+            wrong, results = self.run_window(delta, 3, lead, 0, [])
             self.assertEqual(wrong, [])
-            self.assertAlmostEqual(settles[0], 516 * PS, delta=2 * PS)
+            self.assertAlmostEqual(results[0]["settle"], 166 * PS, delta=2 * PS)
+            self.assertAlmostEqual(results[0]["strobe"] - results[0]["end"], 4 * NS, delta=2 * PS)
 
     def test_wrong_sign_code_or_count_is_caught(self):
         self.assertEqual(len(self.run_window(95 * PS, 3, 0, 0, [])[0]), 1)
@@ -308,20 +320,97 @@ class Windows(unittest.TestCase):
         self.assertEqual(self.run_window(delta, 8, 1, 0, edges)[0], [])
         self.assertEqual(len(self.run_window(delta, 8, 1, 1, edges)[0]), 1)
 
-    def test_late_output_is_read_wrong(self):
-        wrong, settles, _ = self.run_window(95 * PS, 3, 1, 0, [], late=600 * PS)
+    def test_output_settled_after_the_earliest_read_is_wrong(self):
+        # the read edge is 21.44 ns after the divided edge and the strobe 4.2 ns after it
+        wrong, results = self.run_window(95 * PS, 3, 1, 0, [], late=17.5 * NS)
         self.assertEqual(len(wrong), 1)
-        self.assertGreater(settles[0], 1 * NS)
+        self.assertTrue(results[0]["bad"])
+
+    def test_strobe_after_the_earliest_read_is_not_captured(self):
+        wrong, results = self.run_window(-95 * PS, 3, 0, 0, [], strobe_delay=21.5 * NS)
+        self.assertEqual(len(wrong), 1)
+        self.assertTrue(np.isnan(results[0]["strobe"]))
+
+    def test_missing_strobe_is_an_error(self):
+        self.assertEqual(len(self.run_window(95 * PS, 3, 1, 0, [], strobes=[])[0]), 1)
+
+    def test_next_strobe_before_the_latest_read_is_an_error(self):
+        # a second strobe 2.5 ns after the next divided edge, ahead of the latest clk_dig edge at 3.1 ns,
+        # loads the next comparison's code before every read of this one
+        early = 2 * NS + 20 * NS + 95 * PS + 2.5 * NS
+        end = 2 * NS + 95 * PS + 50 * PS + 200 * PS
+        wrong, _ = self.run_window(95 * PS, 3, 1, 0, [], strobes=[end + 4 * NS, early],
+                                   changes=[(early + 150 * PS, 5)])
+        self.assertEqual(len(wrong), 1)
+        wrong, _ = self.run_window(95 * PS, 3, 1, 0, [], strobes=[end + 4 * NS, early])
+        self.assertEqual(len(wrong), 1)
 
     def test_missing_window_fails(self):
         step = 30 * PS
         plan = tdc.Plan(VDD, {"ref": 0.0, "div": 0.0, "start": 50 * PS, "stop": 50 * PS, "dco": 0.0})
         plan.window(2 * NS, 95 * PS, 40 * PS)
-        time = np.arange(0, 8 * NS, 2 * PS)
+        time = np.arange(0, 30 * NS, 2 * PS)
         data = {name: np.zeros_like(time) for name in tdc.COLUMNS}
         data["time"] = time
         with self.assertRaises(SimulationError):
             tdc.check_windows(data, plan, step, VDD, 300 * PS)
+
+    def test_run_that_ends_before_the_read_fails(self):
+        plan = tdc.Plan(VDD, {"ref": 0.0, "div": 0.0, "start": 50 * PS, "stop": 50 * PS, "dco": 0.0})
+        window = plan.window(2 * NS, 95 * PS, 40 * PS)
+        time = np.arange(0, 12 * NS, 2 * PS)
+        data = {name: np.zeros_like(time) for name in tdc.COLUMNS}
+        data.update(time=time, ref=pulse_wave(time, [(window["ref"], 3 * NS)]),
+                    div=pulse_wave(time, [(window["div"], 1.5 * NS)]))
+        with self.assertRaises(SimulationError):
+            tdc.check_windows(data, plan, 30 * PS, VDD, 300 * PS)
+
+
+class Latency(unittest.TestCase):
+    def test_read_follows_the_next_divided_edge(self):
+        early, late = tdc.read_instants(10 * NS, 29 * NS)
+        self.assertAlmostEqual(early, 29 * NS + 1.44 * NS, delta=1e-15)
+        self.assertAlmostEqual(late, 29 * NS + 3.1 * NS, delta=1e-15)
+
+    def test_read_without_a_next_edge_is_a_period_later(self):
+        early, _ = tdc.read_instants(10 * NS, math.inf)
+        self.assertAlmostEqual(early, 31.44 * NS, delta=1e-15)
+        self.assertAlmostEqual(tdc.read_instants(10 * NS, 45 * NS)[0], early, delta=1e-15)
+
+    def result(self, strobe_delay, delta=-95 * PS):
+        ref = 2 * NS
+        div = ref + delta
+        end = max(ref, div) + 250 * PS
+        early, late = tdc.read_instants(div, math.inf)
+        return {"ref": ref, "div": div, "end": end, "strobe": end + strobe_delay, "settle": 166 * PS,
+                "early": early, "late": late}
+
+    def test_known_figures(self):
+        figures = tdc.capture_figures([self.result(4 * NS)])
+        self.assertAlmostEqual(figures["strobe_ns"], 4.0, places=6)
+        self.assertAlmostEqual(figures["settle_ns"], 0.166, places=6)
+        self.assertAlmostEqual(figures["usable_lead_ns"], 21.44 - 4.416, places=6)
+        self.assertAlmostEqual(figures["hold_margin_ns"], 4.25 + 0.095 - 3.1, places=6)
+        self.assertAlmostEqual(figures["read_margin_ns"], 21.44 - 0.095 - 4.416, places=6)
+
+    def test_capture_follows_the_second_edge(self):
+        # the reference is the second edge here, 250 ps before the end of the comparison
+        figures = tdc.capture_figures([self.result(4 * NS)])
+        self.assertAlmostEqual(figures["capture_ns"], 4.416, places=6)
+        later = tdc.capture_figures([self.result(4 * NS, delta=95 * PS)])
+        self.assertAlmostEqual(later["capture_ns"], 4.416, places=6)
+
+    def test_twice_the_strobe_delay_halves_the_lead_margin(self):
+        short = tdc.capture_figures([self.result(4 * NS)])
+        long = tdc.capture_figures([self.result(8 * NS)])
+        self.assertAlmostEqual(short["usable_lead_ns"] - long["usable_lead_ns"], 4.0, places=6)
+        self.assertAlmostEqual(long["strobe_max_ns"], 8.0, places=6)
+
+    def test_no_captured_window_fails(self):
+        result = self.result(4 * NS)
+        result["strobe"] = math.nan
+        with self.assertRaises(SimulationError):
+            tdc.capture_figures([result])
 
 
 class Files(unittest.TestCase):

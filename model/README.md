@@ -61,10 +61,10 @@ The results below come from `python3 model/loop_design.py` with its defaults (K_
 
 | Word or constant | Value |
 |---|---|
-| track_kp, track_ki at G = 0.667 (reset values) | 1230, 936 |
-| acq_kp, acq_ki, acq_kp_coarse, acq_ki_coarse, untrimmed | 419, 733, 1455, 2544 |
-| trim constants of track_kp, track_ki | 3281, 2496 |
-| trim constants of acq_kp, acq_ki, acq_kp_coarse, acq_ki_coarse | 4915, 29581, 17067, 102710 |
+| track_kp, track_ki at G = 0.667 (reset values) | 996, 572 |
+| acq_kp, acq_ki, acq_kp_coarse, acq_ki_coarse, untrimmed | 326, 457, 1131, 1588 |
+| trim constants of track_kp, track_ki | 2656, 1524 |
+| trim constants of acq_kp, acq_ki, acq_kp_coarse, acq_ki_coarse | 3277, 14330, 11378, 49756 |
 | first trim step | 3 sixteenths of an LSB |
 
 The plan's products reach 2.0 MHz only with a whole reference cycle of latency, and then give 1.37 MHz at a -25% trim error. With the code update at α = 0.225 they give 1.63 MHz, so the tracking products were raised to 0.200 and 0.00238. The words for trimmed gains over G = 0.3 to 4.4 keep these figures to within 0.01 MHz and 0.01 dB, and the script prints them for each G. A trimmed acquisition word that would pass 16 bits (acq_ki below G = 0.11, acq_ki_coarse below G = 0.39) is held at 65535.
