@@ -214,7 +214,7 @@ def arguments(argv):
     parser.add_argument("--peaking-db", type=float, default=0.8)
     parser.add_argument("--acquisition-max-gain", type=float, default=G_MAX)
     parser.add_argument("--acquisition-min-gain", type=float, default=0.3)
-    parser.add_argument("--acquisition-damped-gain", type=float, default=1.0,
+    parser.add_argument("--acquisition-damped-gain", type=float, default=1.5,
                         help="plant gain at which the untrimmed acquisition gear has a damping of 1")
     parser.add_argument("--acquisition-kpg", type=float, default=0.4)
     return parser.parse_args(argv)

@@ -4,9 +4,9 @@ module pll_calibration #(
     parameter logic [15:0] TRACK_KP = 16'd960,
     parameter logic [15:0] TRACK_KI = 16'd1142,
     parameter logic [15:0] ACQ_KP = 16'd372,
-    parameter logic [15:0] ACQ_KI = 16'd607,
+    parameter logic [15:0] ACQ_KI = 16'd977,
     parameter logic [15:0] ACQ_KP_COARSE = 16'd1293,
-    parameter logic [15:0] ACQ_KI_COARSE = 16'd2108,
+    parameter logic [15:0] ACQ_KI_COARSE = 16'd3393,
     parameter logic [19:0] TRIM_TRACK_KP = 20'd2560,
     parameter logic [19:0] TRIM_TRACK_KI = 20'd3046,
     parameter logic [19:0] TRIM_ACQ_KP = 20'd4096,
@@ -76,7 +76,7 @@ module pll_calibration #(
 
     localparam int RAMP_CYCLES = 16;
     localparam int READ_LATENCY = 1;
-    localparam int PARK_CYCLES = 32;
+    localparam int PARK_CYCLES = 48;
     localparam int SETTLE_CYCLES = 32;
     localparam int FREEZE_CYCLES = 64;
     localparam int LOCK_CYCLES = 32;
@@ -130,6 +130,7 @@ module pll_calibration #(
     logic        rescaling;
     logic [17:0] word_sum;
     logic  [7:0] park_step;
+    logic        park_wait;
     logic        drift_large;
     logic        trimmed;
     logic        acquisition_loaded;
@@ -281,8 +282,8 @@ module pll_calibration #(
             DRIFT: open_loop = 1'b1;
             PARK_UP: begin
                 open_loop = 1'b1;
-                open_word = error > 6'sd13 ? frozen + {4'd0, park_step}
-                            : (error < 6'sd11 ? frozen - {4'd0, park_step} : frozen);
+                if (!park_wait) open_word = error > 6'sd13 ? frozen + {4'd0, park_step}
+                                            : (error < 6'sd11 ? frozen - {4'd0, park_step} : frozen);
             end
             RAMP_UP: begin
                 open_loop = 1'b1;
@@ -290,8 +291,8 @@ module pll_calibration #(
             end
             PARK_DOWN: begin
                 open_loop = 1'b1;
-                open_word = error < -6'sd13 ? frozen - {4'd0, park_step}
-                            : (error > -6'sd11 ? frozen + {4'd0, park_step} : frozen);
+                if (!park_wait) open_word = error < -6'sd13 ? frozen - {4'd0, park_step}
+                                            : (error > -6'sd11 ? frozen + {4'd0, park_step} : frozen);
             end
             RAMP_DOWN: begin
                 open_loop = 1'b1;
@@ -562,6 +563,7 @@ module pll_calibration #(
             ramp_up <= '0;
             ramp_down <= '0;
             reached_end <= 1'b0;
+            park_wait <= 1'b0;
             rescaling <= 1'b0;
             trimmed <= 1'b0;
             acquisition_loaded <= 1'b0;
@@ -695,10 +697,13 @@ module pll_calibration #(
                     end
                 end
 
-                // each park holds the phase between 5.5 and 6.5 steps, from either side
+                // Each park holds the phase between 5.5 and 6.5 steps, from either side. A park step is
+                // followed by a cycle on the frozen word, so that the next reading shows the step.
                 PARK_UP: begin
-                    if ((error >= 6'sd11 && error <= 6'sd13) || timer == 10'(PARK_CYCLES)) begin
+                    park_wait <= !park_wait;
+                    if ((!park_wait && error >= 6'sd11 && error <= 6'sd13) || timer == 10'(PARK_CYCLES)) begin
                         timer <= '0;
+                        park_wait <= 1'b0;
                         state <= RAMP_UP;
                     end
                 end
@@ -714,8 +719,10 @@ module pll_calibration #(
                 end
 
                 PARK_DOWN: begin
-                    if ((error <= -6'sd11 && error >= -6'sd13) || timer == 10'(PARK_CYCLES)) begin
+                    park_wait <= !park_wait;
+                    if ((!park_wait && error <= -6'sd11 && error >= -6'sd13) || timer == 10'(PARK_CYCLES)) begin
                         timer <= '0;
+                        park_wait <= 1'b0;
                         state <= RAMP_DOWN;
                     end
                 end
