@@ -25,12 +25,12 @@ module loop_logic (
     int preset_fine = 2048;
     int rings = 6;
     int stages = 5;
-    int track_kp = 1230;
-    int track_ki = 936;
+    int track_kp = 967;
+    int track_ki = 1165;
     int acq_kp = 768;
-    int acq_ki = 716;
+    int acq_ki = 738;
     int acq_kp_coarse = 2667;
-    int acq_ki_coarse = 2487;
+    int acq_ki_coarse = 2563;
     int hold_edges = 2;
     int acquire = 0;
     int trace = 0;

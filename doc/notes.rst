@@ -30,7 +30,9 @@ give 1.37 MHz at a trim error of -25%, below the plan's own 1.4 MHz. The gain
 design (model/loop_design.py, linear z-domain) places the closed-loop poles
 with the update time included and uses Kp·G0 = 0.200 and KI·G0 = 0.00238:
 2.00 MHz and 0.40 dB at the design gain, 1.46 to 2.60 MHz and at most
-0.51 dB over a trim error of ±25%, damping at least 1.89.
+0.51 dB over a trim error of ±25%, damping at least 1.89. These products
+gave way to those of the read latency (TDC read before its comparison had
+ended).
 
 TDC error range
 ---------------
@@ -487,3 +489,120 @@ settled frequency, and from the same preset, gains and reference shift the
 model's first 40 cycles moved by 11% of their RMS when the curve gave way to
 its local line (model runs). The model keeps one line a setting until the
 curve runs settle.
+
+TDC read before its comparison had ended
+----------------------------------------
+
+The output latches open in a load window after the PFD's reset, and the logic
+sampled them on clk_dig, which follows the divided edge by a DCO period less
+the divider's delay plus the retime flop's (1.54 to 3.00 ns over the corners'
+fitted delays at 400 to 600 MHz). In lock the comparison had ended by then,
+but when the divided clock led by more than about 0.67 ns, clk_dig sampled
+before the reference edge had stopped the comparison and read the previous
+one, so the read latency changed with the sign and size of the error.
+
+The outputs now pass through a capture register of fourteen latches
+(tdc_capture), opened by a strobe (tdc_strobe) a fixed delay after the load
+window closes. The window empties a 96 fF MIM capacitor, which a 41 kOhm
+polysilicon resistor then charges, and an inverter near half the supply opens
+the strobe. A second inverter, with its threshold near 0.8 V, closes it about
+1.5 to 2.5 ns later (hand runs of the cell), long before the next window. The
+polysilicon resistor and the MIM capacitor hold the delay to 3.30 to 5.44 ns
+from fast to slow. The strobe comes after the latest clk_dig edge that
+can follow the divided edge, so comparison k is read on the clk_dig edge after
+divided edge k+1 for either sign of error. The read latency is one reference
+period plus the code update of about a fifth of a period. A comparison that
+the reference ends must settle in the register before the earliest clk_dig
+edge a period after the divided edge, so the usable lead of the divided clock
+is a reference period less the capture delay after the reference edge plus
+the earliest clk_dig delay, 14.6 ns at slow. A longer lead is read one period
+late. Beyond the lead, the sign and the coarse count stay right out to a
+reference period.
+
+The tdc bench reads every comparison at the earliest and the latest clk_dig
+edge after the next divided edge, and counts a wrong code at either, a
+comparison not captured before the earliest, or a second strobe before the
+latest as a code error. Its windows keep each divided edge at least a
+reference period after the one before, as in the loop, and its long lead is
+8.5 DCO periods (14.2 ns), inside the usable lead. settle_ns is now the time
+from the strobe to the settled outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tdc bench, schematic, signoff sim
+     - typical
+     - slow
+     - fast
+   * - code errors
+     - 0
+     - 0
+     - 0
+   * - strobe after the end of the comparison
+     - 4.20 ns
+     - 5.44 ns
+     - 3.30 ns
+   * - outputs settled after the strobe
+     - 0.255 ns
+     - 0.362 ns
+     - 0.189 ns
+   * - strobe after the latest clk_dig edge
+     - 1.81 ns
+     - 3.32 ns
+     - 0.71 ns
+   * - settled before the earliest reading edge
+     - 2.12 ns
+     - 0.48 ns
+     - 3.28 ns
+   * - second edge to the settled register
+     - 5.15 ns
+     - 6.78 ns
+     - 3.99 ns
+   * - usable lead of the divided clock
+     - 16.3 ns
+     - 14.6 ns
+     - 17.4 ns
+
+All three columns come from the circuit and bench of commit 1102ba2. The fast
+corner's margin after the latest clk_dig edge and the slow corner's before the
+earliest reading edge are the binding pair, and the resistor's length of
+78 um balances them. An 86 um resistor gave 0.05 ns before the earliest
+reading edge at slow (tdc bench, schematic, the circuit of commit 1205c37).
+With the capture register the TDC draws 144.7 uW at typical.
+
+The gain design (model/loop_design.py, linear z-domain) now has the plant
+(α + (1 - α) z) / (z² (z - 1)). With 0.4 dB of peaking the integral product
+fell to 0.00145, and the logic bench's warming case (model) held lock with
+the phase at 182.8 ps, because a type-II loop's error on a frequency ramp
+scales inversely with it. The tracking gains are now Kp·G0 = 0.156 and
+KI·G0 = 0.00291 for 2.00 MHz and 0.80 dB at the design gain, 1.38 to 2.78 MHz
+and at most 0.99 dB over a trim error of ±25%, and the warming case peaks at
+101.1 ps. A proportional loop is unstable above Kp·G = 0.95 with the read
+latency, so the untrimmed acquisition holds Kp·G to 0.4 at G = 4.4 (gain
+margin 2.4), with its integral sized for a damping of 1 at G = 1.5. The
+trimmed acquisition products are Kp·G = 0.25 and KI·G = 0.0303 for a damping
+of 0.8, because no integral gain gives a damping of 1 above Kp·G = 0.22.
+
+The logic changed in four places. The first read after a release now holds a
+comparison from before the hold, and the preset edge after the release drops
+it as before. The trim's drift and ramp windows read one edge later than the
+word that they measure, or G reads 16% low at the fast corner with N = 12
+(logic bench, model). A
+park step is followed by a cycle on the frozen word, because with the extra
+period the park overshot past the end of the fine line and the trim repeated
+its passes (five passes and lock at 32.5 us at G = 2.4 in a harness run
+during the choice of gains). The boost after a ring move in lock is now Kp x2 and KI x4, because
+x3 and x9 peak by 4.6 dB with the read latency. Lock detection, its window
+and the ring-step learning needed no change. The logic bench (signoff sim,
+model, commit 067b585) passes every case, with cold starts settled by
+20.77 us (G = 0.3) and relock in 1.47 to 1.53 us. Lock itself is declared
+at 24.37 us at G = 2.4 and at 24.91 us at the slow corner with N = 8 (harness
+runs of the bench's cases), close to the 25 us of the cold start, and in
+trials of the acquisition gains it moved by several microseconds with the
+count of trim passes.
+
+The real-number TDC loads its outputs tdc_settle_ps after the second edge,
+which bench/model.py now measures at each corner from the TDC bench's
+calibration run (the time from the second edge to the settled capture
+register).
+

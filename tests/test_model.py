@@ -261,6 +261,54 @@ class MeasureTest(unittest.TestCase):
             run_loop.lock_error([300.0, 200.0, 10.0, 5.0], 3, 3)
 
 
+CAPTURE_BENCH = """`timescale 1ps/1fs
+module capture_tb;
+    logic ref_clk = 0, div = 0, dco_clk = 0, hold = 0;
+    logic [7:0] therm;
+    logic tlead;
+    logic [4:0] coarse;
+    pfd_tdc_model detector (.ref_clk(ref_clk), .div(div), .dco_clk(dco_clk), .hold(hold), .therm(therm),
+                            .tlead(tlead), .coarse(coarse));
+    initial begin
+        #10000 ref_clk = 1; #1000 ref_clk = 0;
+        #19000 ref_clk = 1; #1000 ref_clk = 0;
+        #19000 ref_clk = 1; #1000 ref_clk = 0;
+    end
+    initial begin
+        #30300 div = 1; #1000 div = 0;
+        #18400 div = 1; #1000 div = 0;
+    end
+    initial begin
+        #35700 $display("read %0d %0d", therm, tlead);
+        #400 $display("read %0d %0d", therm, tlead);
+        #15800 $display("read %0d %0d", therm, tlead);
+        #3500 $display("read %0d %0d", therm, tlead);
+        #200 $display("read %0d %0d", therm, tlead);
+        $finish;
+    end
+endmodule
+"""
+
+
+class CaptureTest(unittest.TestCase):
+    """The model's capture register against the read instants of the logic."""
+
+    def test_result_is_held_until_the_capture_delay(self):
+        with tempfile.TemporaryDirectory() as folder:
+            source = Path(folder) / "capture_tb.sv"
+            source.write_text(CAPTURE_BENCH)
+            program = Path(folder) / "capture_tb.vvp"
+            subprocess.run(["iverilog", "-g2012", "-s", "capture_tb", "-o", str(program),
+                            str(ROOT / "model/model_params.sv"), str(ROOT / "model/pfd_tdc_model.sv"), str(source)],
+                           check=True, capture_output=True)
+            done = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True)
+        reads = [line.split()[1:] for line in done.stdout.splitlines() if line.startswith("read")]
+        # 300 ps late then 300 ps early, 10 steps each at the default 30 ps, captured 5.5 ns after the
+        # second edge: 35.7 and 36.1 ns straddle the first capture, 51.9 ns is the clk_dig edge after the
+        # next divided edge and still holds it, and 55.4 and 55.6 ns straddle the second capture
+        self.assertEqual(reads, [["0", "0"], ["255", "1"], ["255", "1"], ["255", "1"], ["255", "0"]])
+
+
 class ModelRunTest(unittest.TestCase):
     """Builds the model and runs it briefly from the typical parameters."""
 
