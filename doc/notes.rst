@@ -606,3 +606,11 @@ which bench/model.py now measures at each corner from the TDC bench's
 calibration run (the time from the second edge to the settled capture
 register).
 
+The model bench (signoff sim, model, commit fc72cc0 at typical and eb89b11 at
+slow and fast) meets every row with the capture delay that it measures
+(5.18, 6.80 and 3.99 ns at typical, slow and fast): cold start 24.43, 23.75
+and 22.05 us at the worst ratio, relock 1.83, 1.35 and 2.63 us, bandwidth
+1.75 to 2.12 MHz and peaking 0.76 to 0.84 dB over every ratio and corner, and
+8.08 ps of jitter at typical. The cold start at typical, N = 10, leaves only
+0.57 us to the 25 us limit.
+

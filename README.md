@@ -30,7 +30,10 @@ signoff/pending with its reason, and CI prints that list. The figures below
 name the run that made them. The CI run is one run of .ci/run on a clean
 clone of ebe9a33 with an empty HOME. Schematic means transistors with estimated wire
 loads and no layout, and model means the real-number SystemVerilog model
-fitted to schematic block benches.
+fitted to schematic block benches. The TDC's capture register added a
+reference period of read latency after that run. The rows that name a
+signoff sim come from runs of this design with it, one bench at one corner,
+and the loop bench's rows still come from the CI run, before it.
 
 | Figure | Limit | Value | Corner | Run | Source |
 |---|---|---|---|---|---|
@@ -38,9 +41,10 @@ fitted to schematic block benches.
 | overlap of adjacent ring counts | 10% or more | 134.9, 136.9, 138.9% | typical, slow, fast | dco bench, CI run | schematic |
 | fine span over the largest coarse step | 110% or more | 212.8, 127.6, 230.2% | typical, slow, fast | dco bench, CI run | schematic |
 | fine range over own ring step | 2.2 or more | 2.40, 2.40, 2.36 | typical, slow, fast | dco bench, CI run | schematic |
-| TDC outputs settled after stop | 1 ns or less | 0.640, 0.887, 0.412 ns | typical, slow, fast | tdc bench, CI run | schematic |
-| TDC codes, both signs to a reference period | no error | none wrong of 20 | typical, slow, fast | tdc bench, CI run | schematic |
-| TDC step | reported | 31.4, 45.0, 23.0 ps | typical, slow, fast | tdc bench, CI run | schematic |
+| TDC outputs settled after the capture strobe | 1 ns or less | 0.255, 0.362, 0.189 ns | typical, slow, fast | tdc bench, signoff sim of 1102ba2 | schematic |
+| TDC codes, both signs to a reference period, read at the fixed latency | no error | none wrong of 20 | typical, slow, fast | tdc bench, signoff sim of 1102ba2 | schematic |
+| TDC step | reported | 31.4, 45.0, 23.0 ps | typical, slow, fast | tdc bench, signoff sim of 1102ba2 | schematic |
+| usable lead of the divided clock at the fixed latency | reported | 16.3, 14.6, 17.4 ns | typical, slow, fast | tdc bench, signoff sim of 1102ba2 | schematic |
 | lock error over the hold window, settling run | 150 ps or less | 53.5, 61.2, 86.5 ps | typical, slow, fast | loop bench, CI run, settling run | model DCO and divider, schematic refbuf, PFD, TDC, retime |
 | model against transistors, 40 cycles | 20% or less | 10.3, 18.7, 9.1% | typical, slow, fast | loop bench, CI run, against the settling run | model and schematic |
 | locked run: DCO count, read sign and first correction | no miss | typical: one (second pairing at -26.1 ps, under one step, so its right-signed correction is undecided), slow and fast: none; 12 DCO edges a divided period throughout | typical, slow, fast | loop bench, CI run, locked run | schematic |
@@ -51,13 +55,13 @@ fitted to schematic block benches.
 | supply power at 600 MHz | 22 mW or less | 2.35 mW (slow 1.85, fast 2.90 mW, reported) | typical | loop bench, CI run, locked run | schematic, logic not included |
 | model against the locked run's own 18 pairings | reported | 68.8, 50.7, 114.2% | typical, slow, fast | loop bench, CI run, locked run | model and schematic |
 | whole transistor loop from a 300 ps first error | 150 ps or less | 64.7 ps lock error, TIE 68.4 ps, spur -54.5 dBc, model error 18.4% | typical | make loop-whole, CI run of 0b9d752, before the DCO bias fix | schematic |
-| bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.92 to 2.06, 1.90 to 2.01, 1.86 to 2.03 MHz | typical, slow, fast | model bench, CI run | model |
-| peaking after trim | 1.5 dB or less | 0.40, 0.41, 0.41 dB | typical, slow, fast | model bench, CI run | model |
-| cold start to 150 ps, worst ratio | 25 us or less | 20.83, 21.65, 21.39 us | typical, slow, fast | model bench, CI run | model |
-| relock after 20 C both ways | 5 us or less | 1.71, 1.21, 2.01 us | typical, slow, fast | model bench, CI run | model |
-| integrated jitter, 10 kHz to 25 MHz | 15 ps or less | 7.61 ps | typical | model bench, CI run | model, an estimate from device noise |
+| bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.75 to 2.08, 1.87 to 2.02, 1.91 to 2.12 MHz | typical, slow, fast | model bench, signoff sim of fc72cc0 (typical) and eb89b11 | model |
+| peaking after trim | 1.5 dB or less | 0.84, 0.81, 0.80 dB | typical, slow, fast | model bench, signoff sim of fc72cc0 (typical) and eb89b11 | model |
+| cold start to 150 ps, worst ratio | 25 us or less | 24.43, 23.75, 22.05 us | typical, slow, fast | model bench, signoff sim of fc72cc0 (typical) and eb89b11 | model |
+| relock after 20 C both ways | 5 us or less | 1.83, 1.35, 2.63 us | typical, slow, fast | model bench, signoff sim of fc72cc0 (typical) and eb89b11 | model |
+| integrated jitter, 10 kHz to 25 MHz | 15 ps or less | 8.08 ps | typical | model bench, signoff sim of fc72cc0 | model, an estimate from device noise |
 | ring equation less .noise and ISF at 1 MHz | reported | -14.5 dB | typical | model bench, CI run | schematic |
-| logic bench failures | none | none of 46 cases | none | logic bench, CI run | model |
+| logic bench failures | none | none of 46 cases | none | logic bench, signoff sim of eb89b11 | model |
 | unknown outputs after reset | none | none | none | logic bench, CI run, Icarus | logic |
 | TDC tap spread under mismatch, 20 samples | reported | 2.7 to 8.9% | typical | tdc bench, CI run | schematic |
 
