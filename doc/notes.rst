@@ -506,18 +506,17 @@ The outputs now pass through a capture register of fourteen latches
 window closes. The window empties a 96 fF MIM capacitor, which a 41 kOhm
 polysilicon resistor then charges, and an inverter near half the supply opens
 the strobe. A second inverter, with its threshold near 0.8 V, closes it about
-1.5 to 2.5 ns later (hand runs of the cell), long before the next window. The
-polysilicon resistor and the MIM capacitor hold the delay to 3.30 to 5.44 ns
-from fast to slow. The strobe comes after the latest clk_dig edge that
-can follow the divided edge, so comparison k is read on the clk_dig edge after
-divided edge k+1 for either sign of error. The read latency is one reference
+1.5 to 2.4 ns later (hand runs of the cell with an 86 um resistor), long
+before the next window. The polysilicon resistor and the MIM capacitor hold
+the delay to 3.30 to 5.44 ns from fast to slow. The strobe comes after the
+latest clk_dig edge that can follow the divided edge, so comparison k is read
+on the clk_dig edge after divided edge k+1 for either sign of error. The read latency is one reference
 period plus the code update of about a fifth of a period. A comparison that
 the reference ends must settle in the register before the earliest clk_dig
 edge a period after the divided edge, so the usable lead of the divided clock
 is a reference period less the capture delay after the reference edge plus
 the earliest clk_dig delay, 14.6 ns at slow. A longer lead is read one period
-late. Beyond the lead, the sign and the coarse count stay right out to a
-reference period.
+late, with its sign and coarse count still right.
 
 The tdc bench reads every comparison at the earliest and the latest clk_dig
 edge after the next divided edge, and counts a wrong code at either, a
