@@ -567,7 +567,11 @@ corner's margin after the latest clk_dig edge and the slow corner's before the
 earliest reading edge are the binding pair, and the resistor's length of
 78 um balances them. An 86 um resistor gave 0.05 ns before the earliest
 reading edge at slow (tdc bench, schematic, the circuit of commit 1205c37).
-With the capture register the TDC draws 144.7 uW at typical.
+With the capture register the TDC draws 144.7 uW at typical. Over 20
+mismatch samples at typical the calibration window read no wrong code, the
+strobe came 4.09 to 4.35 ns after the end of the comparison, and 1.70 to
+1.96 ns after the latest clk_dig edge (tdc bench, signoff sim, commit
+8a09236).
 
 The gain design (model/loop_design.py, linear z-domain) now has the plant
 (α + (1 - α) z) / (z² (z - 1)). With 0.4 dB of peaking the integral product

@@ -63,7 +63,7 @@ and the loop bench's rows still come from the CI run, before it.
 | ring equation less .noise and ISF at 1 MHz | reported | -14.5 dB | typical | model bench, CI run | schematic |
 | logic bench failures | none | none of 46 cases | none | logic bench, signoff sim of eb89b11 | model |
 | unknown outputs after reset | none | none | none | logic bench, CI run, Icarus | logic |
-| TDC tap spread under mismatch, 20 samples | reported | 2.7 to 8.9% | typical | tdc bench, CI run | schematic |
+| TDC tap spread under mismatch, 20 samples | reported | 2.7 to 8.9% | typical | tdc bench, signoff sim of 8a09236 | schematic |
 
 The loop figures come from the specification's two-run form at every
 corner, because the whole transistor loop takes 38 to 80 minutes a corner
