@@ -354,7 +354,15 @@ time step for each code moved the frequencies by up to 0.5%, more than the
 figures' resolution, because a ring's frequency depends on its time points a
 period (7 stages, 1 ring, code 0 read 87.75, 88.16 and 88.29 MHz at 83, 129
 and 231 points), and the first period after a code change is up to 0.9%
-long. The bench still takes 16 to 19 minutes a corner.
+long. The bench still took 16 to 19 minutes a corner, and 13.9 to 14.9 in
+the CI run of ebe9a33.
+
+The sweep now runs one stage count a thread, each sized only from its own
+settings so that the table does not depend on which thread ends first, and the
+600 MHz setting, the drift run and the gate run go side by side after it. At
+typical the bench took 3.9 minutes of wall time and 9.3 of CPU (signoff sim,
+schematic, three other benches running), with every frequency as before. The
+model bench shares the same sweep.
 
 Ten-cycle run started off its aim
 ---------------------------------
@@ -430,6 +438,17 @@ from 300 ps against the transistors' 204 ps, and the bench now starts the
 model from the transistors' own first error. The transistors also sat 50 to
 75 ps late over cycles 13 to 40 at a word 0.5 to 0.9 LSB above the preset,
 the DCO's slow drift after release, which the model does not carry yet.
+
+After the DCO bias fix the target ran again at both corners on the tree of
+6713c53 (make loop-whole, schematic, with three other benches beside it).
+Slow: 42.8 minutes, first error 307.9 ps, lock error 49.7 ps, TIE 82.0 ps,
+spur -54.4 dBc, 1.85 mW, model error 12.3% over 40 cycles. Fast: 52.2
+minutes, first error 298.5 ps, lock error 71.2 ps, TIE 110.6 ps, spur
+-55.2 dBc, 2.90 mW, model error 17.9%. Both model figures are now inside the
+20% that model_match asks of the settling run. The transistors hold the
+phase 10 to 15 ps early in steady lock at both corners, where the model
+centres on zero. The make target ends with an error, because the locked
+run's rows have no value in this form.
 
 TDC reads in lock
 -----------------
@@ -616,4 +635,29 @@ and 22.05 us at the worst ratio, relock 1.83, 1.35 and 2.63 us, bandwidth
 1.75 to 2.12 MHz and peaking 0.76 to 0.84 dB over every ratio and corner, and
 8.08 ps of jitter at typical. The cold start at typical, N = 10, leaves only
 0.57 us to the 25 us limit.
+
+Locked run started late
+-----------------------
+
+The locked run started 1.5 steps early left the typical corner's second
+pairing at -26.1 ps, under one step, because the preset's first cycle moves
+the phase late by 22.7 ps at typical, 14.8 ps at slow and 12.9 ps at fast (CI
+run of ebe9a33). Started 1.5 steps late, the first correction at typical was
+decided and right (+0.5 LSB for +69.1 ps), but the TDC read the late side
+high: the first pairing after release, +46.3 ps (1.48 steps), read count 2,
+and pairing 7, +8.1 ps, read count 1 (loop bench, signoff sim at typical,
+schematic). TIE rose to 90.5 ps and spur to -48.9 dBc over the 16 steady
+cycles, since the approach from the late side now falls inside them.
+
+In steady lock the phase sits 10 to 15 ps early at every corner, both here
+and in the whole loop. Over the locked run at typical a divided edge up to
+10 ps early read late, and one 1.3 ps late read count 0 while one 8.1 ps late
+read count 1, so in the loop the TDC's sign threshold lies near -11 ps and its
+count-1 threshold near +5 ps at the PFD pins. A TDC bench run with the same
+comparisons (typical, schematic, run outside CI) puts the sign threshold
+within 3 ps of zero and the count-1 threshold at 1.1 to 1.3 steps. The TDC
+bench drives the PFD's div input from a standard buffer whose edge takes
+39 ps from 20% to 80%, where the divider's output takes 61 ps in the loop,
+and it runs the PFD from a supply of its own. The offset is not yet traced to
+either, and both rows stay open until it is.
 

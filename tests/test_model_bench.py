@@ -344,7 +344,7 @@ class FitCorner(unittest.TestCase):
                 params, fitted, point = model.fit_corner(corner)
         finally:
             model.dco.simulate, model.setting.tdc_timing, model.setting.restart = saved
-        self.assertEqual(temps[-1], 45.0)
+        self.assertEqual([temp for temp in temps if temp is not None], [45.0])
         self.assertAlmostEqual(params["tdc_settle_ps"], 4710.0)
         self.assertAlmostEqual(params["drift_pct_per_c"], -0.12, places=9)
         self.assertAlmostEqual(params["step_ps"], 31.3)
