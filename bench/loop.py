@@ -46,7 +46,11 @@ COSIM_DELAY = 200 * PS
 DAC_EDGE = 50 * PS
 DRIVER_DELAY = 50 * PS
 UPDATE_DELAY = ADC_DELAY + COSIM_DELAY + DAC_EDGE / 2 + DRIVER_DELAY
-TDC_SETTLE = 1 * NS
+# the logic reads comparison k at the clk_dig edge after divided edge k + 1, which comes this
+# long after it at most
+READ_AFTER_DIVIDED = 5 * NS
+# the pairing judge reads the capture register this long after it has settled
+CAPTURE_MARGIN = 0.3 * NS
 
 # settling run: bridges between icarus and the transistor pfd, tdc and retime
 # The model's start and update delays are shortened by the bridges, so that the DCO edges
@@ -91,13 +95,14 @@ COLUMNS = ["ref", "div", "hold", "clk_out", "vpkg", "isupply", "code", "code_dco
 TRACE = re.compile(r"loop_logic (\d+) preset=([01]) therm=\S+ tlead=\S+ coarse=\S+ word=(\d+) fine=(\d+)")
 
 
-def model_params(point, step, timing, ratio=RATIO, period=PERIOD):
-    """Model parameters from the fits: the operating line, the TDC step and the measured restart delays."""
+def model_params(point, detector, timing, ratio=RATIO, period=PERIOD):
+    """Model parameters from the fits: the operating line, the TDC step and capture delay, and the measured restart delays."""
     return {
         "ref_mhz": 1e-6 / period, "ratio": ratio, "target_mhz": ratio * 1e-6 / period,
         "operating_stages": point["stages"], "operating_rings": point["rings"],
-        "step_ps": step / PS, "div_delay_ps": timing["div_delay"] / PS, "start_delay_ps": timing["first_dco"] / PS,
-        "retime_delay_ps": timing["retime_delay"] / PS, "tdc_settle_ps": TDC_SETTLE / PS,
+        "step_ps": detector["step"] / PS, "div_delay_ps": timing["div_delay"] / PS,
+        "start_delay_ps": timing["first_dco"] / PS, "retime_delay_ps": timing["retime_delay"] / PS,
+        "tdc_settle_ps": detector["capture"] / PS,
         "update_delay_ps": UPDATE_DELAY / PS,
         "dco": {(point["stages"], point["rings"]): (point["f0"] / 1e6, point["kd"] / 1e6)},
     }
@@ -251,12 +256,13 @@ def parse_reads(text):
 
 
 def reads_after(pairs, reads):
-    """The first traced read after the later edge of each pairing; a pairing with none raises."""
+    """The read of each pairing: the second traced read after its later edge, since the capture
+    register takes a comparison after the clk_dig edge that follows it. A pairing with none raises."""
     if not reads:
         raise ValueError("reads: empty")
     traced = np.array([entry[0] for entry in reads])
     later = waves._edges("pairings", [max(pair) for pair in pairs])
-    index = np.searchsorted(traced, later, side="right")
+    index = np.searchsorted(traced, later, side="right") + 1
     if np.any(index >= traced.size):
         raise ValueError(f"pairing at {later[index >= traced.size][0] / NS:.3f} ns has no read after it")
     if np.any(np.diff(index) != 1):
@@ -281,9 +287,11 @@ def locked_check(errors, reads, counts, preset, step, ratio=RATIO):
 
     A miss is a divided period whose DCO count is not ratio, a kept read whose sign
     disagrees with the measured error where |e| is at least one TDC step, or a first
-    correction whose sign is not that of the error it answers. The first pairing's read is
-    dropped by the logic, so the second is the first that the logic acts on. Its |e| must be
-    at least one step, or the correction is undecided and counts as a miss.
+    correction whose sign is not that of the error it answers. reads are the reads of the
+    pairings, each taken a clk_dig edge after the comparison. The read before the first of
+    them holds the capture register from before the release and loads the preset, so the
+    first pairing is the first that the logic acts on. Its |e| must be at least one step, or
+    the correction is undecided and counts as a miss.
     """
     errors = waves._series("errors", errors)
     counts = np.asarray(counts)
@@ -292,15 +300,15 @@ def locked_check(errors, reads, counts, preset, step, ratio=RATIO):
         raise ValueError(f"{errors.size} errors and {len(reads)} reads, two or more of each needed")
     if counts.ndim != 1 or counts.size == 0 or not np.issubdtype(counts.dtype, np.integer):
         raise ValueError("counts: expected a non-empty series of integers")
-    if reads[0][1] != 1 or any(read[1] != 0 for read in reads[1:]):
-        raise ValueError("reads: the first read must load the preset and no other")
+    if any(read[1] != 0 for read in reads):
+        raise ValueError("reads: a pairing's read loads the preset")
 
     count_misses = int(np.sum(counts != ratio))
     decided = np.abs(errors) >= step
     signs = np.array([read[3] for read in reads]) == 1
-    sign_misses = int(np.sum(decided[1:] & (signs[1:] != (errors[1:] > 0))))
-    correction = reads[1][4] - preset
-    if decided[1] and correction != 0 and (correction > 0) == (errors[1] > 0):
+    sign_misses = int(np.sum(decided & (signs != (errors > 0))))
+    correction = reads[0][4] - preset
+    if decided[0] and correction != 0 and (correction > 0) == (errors[0] > 0):
         correction_misses = 0
     else:
         correction_misses = 1
@@ -308,7 +316,7 @@ def locked_check(errors, reads, counts, preset, step, ratio=RATIO):
             "locked_count_misses": count_misses, "locked_sign_misses": sign_misses,
             "locked_correction_misses": correction_misses,
             "locked_count_min": int(counts.min()), "locked_count_max": int(counts.max()),
-            "locked_judged_error_ps": errors[1] / PS, "locked_correction_lsb": correction / 16}
+            "locked_judged_error_ps": errors[0] / PS, "locked_correction_lsb": correction / 16}
 
 
 def cpu_seconds():
@@ -345,12 +353,12 @@ def write_cycles(path, errors, words, model=None):
 def fits(corner):
     """Operating point, TDC step, restart timing and model parameters at this corner."""
     with ThreadPoolExecutor(max_workers=1) as pool:
-        measuring = pool.submit(setting.tdc_step, corner)
+        measuring = pool.submit(setting.tdc_timing, corner)
         point = setting.fit_operating_point(corner)
         point, timing = remeasured_restart(corner, point)
-        step = measuring.result()
-    params = run_loop.write_params(corner.folder / "loop.params", model_params(point, step, timing))
-    return point, step, timing, params
+        detector = measuring.result()
+    params = run_loop.write_params(corner.folder / "loop.params", model_params(point, detector, timing))
+    return point, detector, timing, params
 
 
 def remeasured_restart(corner, point, limit=RESTART_LIMIT):
@@ -537,7 +545,7 @@ def locked_run(corner, point, step, timing, params, gains):
     aim = LOCKED_STEPS * step
     shift = setting.reference_shift(latency, aim)
     release = setting.FIRST_EDGE + setting.HOLD_EDGES * PERIOD
-    stop = release + (LOCKED_CYCLES + 1) * PERIOD + shift + 1 * NS
+    stop = release + (LOCKED_CYCLES + 1) * PERIOD + shift + READ_AFTER_DIVIDED
     rising = setting.reference_edges(setting.FIRST_EDGE, PERIOD, setting.HOLD_EDGES, shift, stop)
     (folder / "reference.spice").write_text(
         setting.pwl_source("vref", "refsrc", setting.reference_pwl(rising, PERIOD, corner.vdd)))
@@ -565,9 +573,10 @@ def locked_run(corner, point, step, timing, params, gains):
     figures["locked_reference_shift_ps"] = shift / PS
 
     # pfd and tdc through the release and its first correction, then over every pairing
-    failures, _ = pairing.judge_release(data, corner.vdd, step, LOCKED_SKIP, PERIOD, PAIRING_LIMIT)
+    settle = timing["capture"] + CAPTURE_MARGIN
+    failures, _ = pairing.judge_release(data, corner.vdd, step, LOCKED_SKIP, PERIOD, PAIRING_LIMIT, settle)
     figures["release_pairing_errors"] = len(failures)
-    failures, _ = pairing.judge_release(data, corner.vdd, step, LOCKED_CYCLES, PERIOD, PAIRING_LIMIT)
+    failures, _ = pairing.judge_release(data, corner.vdd, step, LOCKED_CYCLES, PERIOD, PAIRING_LIMIT, settle)
     for line in failures:
         print(f"loop: pairing: {line}", file=sys.stderr)
     figures["pairing_errors"] = len(failures)
@@ -616,13 +625,16 @@ def run_folder(corner, name):
 def two_runs(corner):
     started = time_module.monotonic()
     corner.kit()
-    point, step, timing, params = fits(corner)
+    point, detector, timing, params = fits(corner)
+    step = detector["step"]
+    timing = dict(timing, capture=detector["capture"])
     gains = run_loop.design(params)
     show_run({
         "stages": point["stages"], "rings": point["rings"],
         "f0_mhz": point["f0"] / 1e6, "kd_mhz": point["kd"] / 1e6, "line_residual_mhz": point["residual"] / 1e6,
         "early_f0_mhz": point["early_f0"] / 1e6, "settled_mhz": point["settled"] / 1e6,
-        "tdc_step_ps": step / PS, "restart_latency_ns": timing["latency"] / NS,
+        "tdc_step_ps": step / PS, "tdc_capture_ns": timing["capture"] / NS,
+        "restart_latency_ns": timing["latency"] / NS,
         "model_restart_latency_ns": model_latency(params, point["word"]) / NS,
         "start_delay_ps": timing["first_dco"] / PS, "div_delay_ps": timing["div_delay"] / PS,
         "retime_delay_ps": timing["retime_delay"] / PS, "plant_gain": gains["gain"],
@@ -662,11 +674,12 @@ def whole_loop(corner):
 
     # fits at this corner
     with ThreadPoolExecutor(max_workers=1) as pool:
-        measuring = pool.submit(setting.tdc_step, corner)
+        measuring = pool.submit(setting.tdc_timing, corner)
         point = setting.fit_operating_point(corner)
         point, timing = setting.restart(corner, point, settle=True)
-        step = measuring.result()
-    params = run_loop.write_params(folder / "loop.params", model_params(point, step, timing))
+        detector = measuring.result()
+    step = detector["step"]
+    params = run_loop.write_params(folder / "loop.params", model_params(point, detector, timing))
     gains = run_loop.design(params)
     word = point["word"]
 

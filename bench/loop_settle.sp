@@ -64,6 +64,12 @@ aout [d_dco d_div d_hold] [dco_clk div h] pins_out
 .model pins_out dac_bridge(out_low=0 out_high={vdd} t_rise={dac_edge} t_fall={dac_edge})
 rh h hold 1k
 
+* the capture latches start at 0, so that no code reaches the logic between the rails
+.ic v(xtdc.xcapture0.m)=0 v(xtdc.xcapture1.m)=0 v(xtdc.xcapture2.m)=0 v(xtdc.xcapture3.m)=0
++ v(xtdc.xcapture4.m)=0 v(xtdc.xcapture5.m)=0 v(xtdc.xcapture6.m)=0 v(xtdc.xcapture7.m)=0
++ v(xtdc.xcapture8.m)=0 v(xtdc.xcapture9.m)=0 v(xtdc.xcapture10.m)=0 v(xtdc.xcapture11.m)=0
++ v(xtdc.xcapture12.m)=0 v(xtdc.xcapture13.m)=0
+
 .option method=trap klu
 .save v(ref) v(div) v(hold_d) v(dco_clk) v(clk_dig)
 .tran {tmax} {tstop} 0 {tmax}

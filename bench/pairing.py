@@ -288,7 +288,7 @@ def check_pairings(pairs, release, start_edges, stop_edges, hold_rise, hold_fall
     return failures
 
 
-def judge_release(data, vdd, step, cycles, period, limit):
+def judge_release(data, vdd, step, cycles, period, limit, settle=1e-9):
     """Failure lines of one release over cycles pairings, and its first phase error (divided edge minus reference).
 
     data holds sampled columns time, ref, div, hold, start, stop, therm0 to therm7 and tlead.
@@ -310,5 +310,6 @@ def judge_release(data, vdd, step, cycles, period, limit):
     release = release_edge(ref, falls[0])
     read_tdc = tdc_reader(time, [data[f"therm{tap}"] for tap in range(TAPS)], data["tlead"], vdd)
     failures = check_pairings(pairs, release, waves.edges(time, data["start"], level),
-                              waves.edges(time, data["stop"], level), hold_rise, falls[0], read_tdc, step, limit)
+                              waves.edges(time, data["stop"], level), hold_rise, falls[0], read_tdc, step, limit,
+                              settle)
     return failures, pairs[0][1] - pairs[0][0]

@@ -93,6 +93,12 @@ cspine clk_out 0 100f
 .ic v(xpll.xdco.n0)={vdd - 0.01} v(xpll.xdco.n1)=0 v(xpll.xdco.n2)={vdd - 0.01} v(xpll.xdco.n3)=0
 + v(xpll.xdco.n4)={vdd - 0.01} v(xpll.xdco.n5)=0 v(xpll.xdco.n6)={vdd - 0.01} v(xpll.xdco.n7)=0
 
+* the capture latches start at 0, so that no code reaches the logic between the rails
+.ic v(xpll.xtdc.xcapture0.m)=0 v(xpll.xtdc.xcapture1.m)=0 v(xpll.xtdc.xcapture2.m)=0 v(xpll.xtdc.xcapture3.m)=0
++ v(xpll.xtdc.xcapture4.m)=0 v(xpll.xtdc.xcapture5.m)=0 v(xpll.xtdc.xcapture6.m)=0 v(xpll.xtdc.xcapture7.m)=0
++ v(xpll.xtdc.xcapture8.m)=0 v(xpll.xtdc.xcapture9.m)=0 v(xpll.xtdc.xcapture10.m)=0 v(xpll.xtdc.xcapture11.m)=0
++ v(xpll.xtdc.xcapture12.m)=0 v(xpll.xtdc.xcapture13.m)=0
+
 * The fine slices' switched nodes float at the operating point. A 1e10 ohm shunt on every node
 * gives them a path and cuts the operating point from about 3,400 iterations to about 300,
 * while moving the frequency by under 1e-5.
