@@ -36,6 +36,9 @@ COARSE_POINTS = [0.18, -0.18, 0.6, -0.6, 1.5, -1.5]
 LONG_WINDOWS = [-8.5, 21.5]
 BURST = 14
 TMAX = 1 * NS
+# Short steps are held this long after stop, because the sampling clock crosses half supply about
+# 212 ps after stop at ss, 1.14 V, -40 C and the flops decide after it.
+SETTLED = 450 * PS
 
 # The logic reads comparison k on the clk_dig edge after divided edge k+1. clk_dig follows a divided
 # edge by a DCO period less the divider's delay plus the retime flop's: 1.54 to 3.00 ns over the
@@ -268,12 +271,17 @@ class Plan:
         start = first + d["start"]
         stop = last + d["stop"]
         if stop - start < 1 * NS:
-            self.spans.append((first - 0.05 * NS, stop + 0.25 * NS, fine))
+            self.spans.append((first - 0.05 * NS, stop + SETTLED, fine))
         else:
             self.spans.append((first - 0.05 * NS, start + 0.45 * NS, fine))
+<<<<<<< HEAD
             self.spans.append((last - 0.05 * NS, stop + 0.25 * NS, fine))
         self.spans.append((stop + 0.25 * NS, stop + 0.9 * NS, 160 * PS))
         self.spans.append((stop + STROBE_SPAN[0], stop + STROBE_SPAN[1], 60 * PS))
+=======
+            self.spans.append((last - 0.05 * NS, stop + SETTLED, fine))
+        self.spans.append((stop + SETTLED, stop + 0.9 * NS, 160 * PS))
+>>>>>>> tdc-cross
         window = {"ref": ref_pin, "div": div_pin, "ref_source": ref_at, "div_source": div_pin - d["div"],
                   "delta": delta, "start": start, "stop": stop}
         self.windows.append(window)
@@ -426,17 +434,30 @@ def sweep_plan(vdd, step, delays, divider_delay):
     points += [(periods * DCO, True) for periods in COARSE_POINTS + LONG_WINDOWS]
     for index, (delta, clocked) in enumerate(points):
         plan.reference(at)
+<<<<<<< HEAD
         window = plan.window(at, delta, 40 * PS)
+=======
+        window = plan.window(at, steps * step, 20 * PS)
+>>>>>>> tdc-cross
         cause = window["div"] - divider_delay
         if index == 0:
             plan.clock(cause, window["start"], window["stop"], after=int(REFERENCE / DCO), marked=False)
             power_span = (at - 1 * NS, at + REFERENCE - 1 * NS)
         elif clocked:
             plan.clock(cause, window["start"], window["stop"])
+<<<<<<< HEAD
         gap = REFERENCE * (1 + math.floor(max(delta, 0) / REFERENCE))
         if index + 1 < len(points):
             gap = max(gap, REFERENCE + delta - points[index + 1][0])
         at += gap
+=======
+        at += REFERENCE
+    for periods in COARSE_POINTS + LONG_WINDOWS:
+        plan.reference(at)
+        window = plan.window(at, periods * DCO, 20 * PS)
+        plan.clock(window["div"] - divider_delay, window["start"], window["stop"])
+        at += REFERENCE * (1 + math.floor(max(periods, 0) * DCO / REFERENCE))
+>>>>>>> tdc-cross
     return plan, power_span, first_pairing
 
 
