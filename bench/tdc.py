@@ -274,14 +274,9 @@ class Plan:
             self.spans.append((first - 0.05 * NS, stop + SETTLED, fine))
         else:
             self.spans.append((first - 0.05 * NS, start + 0.45 * NS, fine))
-<<<<<<< HEAD
-            self.spans.append((last - 0.05 * NS, stop + 0.25 * NS, fine))
-        self.spans.append((stop + 0.25 * NS, stop + 0.9 * NS, 160 * PS))
-        self.spans.append((stop + STROBE_SPAN[0], stop + STROBE_SPAN[1], 60 * PS))
-=======
             self.spans.append((last - 0.05 * NS, stop + SETTLED, fine))
         self.spans.append((stop + SETTLED, stop + 0.9 * NS, 160 * PS))
->>>>>>> tdc-cross
+        self.spans.append((stop + STROBE_SPAN[0], stop + STROBE_SPAN[1], 60 * PS))
         window = {"ref": ref_pin, "div": div_pin, "ref_source": ref_at, "div_source": div_pin - d["div"],
                   "delta": delta, "start": start, "stop": stop}
         self.windows.append(window)
@@ -434,30 +429,17 @@ def sweep_plan(vdd, step, delays, divider_delay):
     points += [(periods * DCO, True) for periods in COARSE_POINTS + LONG_WINDOWS]
     for index, (delta, clocked) in enumerate(points):
         plan.reference(at)
-<<<<<<< HEAD
-        window = plan.window(at, delta, 40 * PS)
-=======
-        window = plan.window(at, steps * step, 20 * PS)
->>>>>>> tdc-cross
+        window = plan.window(at, delta, 20 * PS)
         cause = window["div"] - divider_delay
         if index == 0:
             plan.clock(cause, window["start"], window["stop"], after=int(REFERENCE / DCO), marked=False)
             power_span = (at - 1 * NS, at + REFERENCE - 1 * NS)
         elif clocked:
             plan.clock(cause, window["start"], window["stop"])
-<<<<<<< HEAD
         gap = REFERENCE * (1 + math.floor(max(delta, 0) / REFERENCE))
         if index + 1 < len(points):
             gap = max(gap, REFERENCE + delta - points[index + 1][0])
         at += gap
-=======
-        at += REFERENCE
-    for periods in COARSE_POINTS + LONG_WINDOWS:
-        plan.reference(at)
-        window = plan.window(at, periods * DCO, 20 * PS)
-        plan.clock(window["div"] - divider_delay, window["start"], window["stop"])
-        at += REFERENCE * (1 + math.floor(max(periods, 0) * DCO / REFERENCE))
->>>>>>> tdc-cross
     return plan, power_span, first_pairing
 
 

@@ -260,7 +260,7 @@ class Stimulus(unittest.TestCase):
             inside = kept[(kept > window["stop"] - 0.3 * NS) & (kept < window["stop"] + 450 * PS)]
             self.assertLessEqual(np.diff(inside).max(), 20.5 * PS)
             self.assertGreater(inside[-1], window["stop"] + 420 * PS)
-            coarse = kept[kept > window["stop"] + 460 * PS]
+            coarse = kept[(kept > window["stop"] + 460 * PS) & (kept < window["stop"] + tdc.STROBE_SPAN[0])]
             self.assertGreaterEqual(coarse.size, 2)
             self.assertGreater(np.diff(coarse).min(), 100 * PS)
 
