@@ -202,7 +202,9 @@ part. Every pending entry also stands in signoff/pending.
        tdc_codes at every corner, 0 at typical, slow and fast on the
        schematic). The gain design includes the latency, and the logic bench
        (model) and the relock row at every corner run with the model's
-       capture delay measured by the tdc bench.
+       capture delay measured by the tdc bench. The capture register stands
+       in the pending list (tdc_capture) until its loop and model runs meet
+       the lock and cold-start rows.
    * - R17
      - At typical, N = 10, 64-cycle counts of 51.99, 68.31, 60.06 and 69.07
        give a ring step of 113 to 159 LSB against a true 141. A move 20% off

@@ -780,19 +780,142 @@ the phase late by 22.7 ps at typical, 14.8 ps at slow and 12.9 ps at fast (CI
 run of ebe9a33). Started 1.5 steps late, the first correction at typical was
 decided and right (+0.5 LSB for +69.1 ps), but the TDC read the late side
 high: the first pairing after release, +46.3 ps (1.48 steps), read count 2,
-and pairing 7, +8.1 ps, read count 1 (loop bench, signoff sim at typical,
-schematic). TIE rose to 90.5 ps and spur to -48.9 dBc over the 16 steady
-cycles, since the approach from the late side now falls inside them.
+and pairing 7, +8.1 ps, read count 1 (loop bench, signoff sim at typical
+on the tree of 4a5aaff, schematic, read the same in the CI run of d703bc4).
+TIE rose to 90.5 ps and spur to -48.9 dBc over the 16 cycles after the first
+correction, since the approach from the late side now falls inside them.
 
 In steady lock the phase sits 10 to 15 ps early at every corner, both here
 and in the whole loop. Over the locked run at typical a divided edge up to
 10 ps early read late, and one 1.3 ps late read count 0 while one 8.1 ps late
 read count 1, so in the loop the TDC's sign threshold lies near -11 ps and its
 count-1 threshold near +5 ps at the PFD pins. A TDC bench run with the same
-comparisons (typical, schematic, run outside CI) puts the sign threshold
+comparisons (typical, schematic, a script of the bench's own functions run
+outside CI on 390e2d2) puts the sign threshold
 within 3 ps of zero and the count-1 threshold at 1.1 to 1.3 steps. The TDC
 bench drives the PFD's div input from a standard buffer whose edge takes
 39 ps from 20% to 80%, where the divider's output takes 61 ps in the loop,
-and it runs the PFD from a supply of its own. The offset is not yet traced to
-either, and both rows stay open until it is.
+and it runs the PFD from a supply of its own. On the branch tdc-offset the
+slow div edge alone reproduced the offset in a copy of the bench's deck, and
+the packaged supply changed no read (typical, schematic, 41a5602). A wider
+divider output stage is there, still without a locked run, so both rows stay
+open.
 
+Capture register with a period of read latency
+----------------------------------------------
+
+A capture register of fourteen latches, loaded on a strobe that an RC delay
+(96 fF, 41 kOhm) places 3.3 to 5.4 ns after the load window, was built and
+measured on the branch tdc-capture (circuit and gains of 1102ba2 and
+067b585, merged with the crossing fix in 2596ebf). It is later than any
+clk_dig edge that
+follows the divided edge, so comparison k is read at the clk_dig edge after
+divided edge k+1 for either sign out to 14.6 ns of lead at slow. The tdc
+bench read every code at that latency at the three corners (signoff sim of
+1102ba2, schematic) and at typical with the crossing fix (signoff sim of
+2596ebf). The gains were redesigned with the extra period in the plant
+(Kp·G0 = 0.156, KI·G0 = 0.00291, 2.00 MHz and 0.80 dB), the trim's windows
+and parks wait a cycle, and the logic bench passed every case (model).
+
+The loop paid for it in its settling and its cold start. With the crossing
+fix beside it, the loop bench (signoff sim of 2596ebf at each corner,
+schematic) gave a
+settling-run lock error of 79.4, 96.2 and 131.1 ps at typical, slow and
+fast, against 53.5, 61.2 and 86.5 ps without the register (CI run of
+d703bc4), the fast corner's within 19 ps of the 150 ps limit. TIE and spur
+of the locked run, both started 1.5 steps late, changed little: 97.6, 97.5
+and 103.3 ps and -49.1, -46.6 and -48.4 dBc with it, 90.5, 100.1 and
+95.4 ps and -48.9, -48.7 and -48.5 dBc without. The model bench's worst
+cold start rose to 24.37, 25.23 and 22.05 us (signoff sim of 2596ebf,
+model), over the 25 us limit
+at slow with N = 9, where the band search takes 6.7 us, the pull-in 4 us,
+the trim passes 10 us and the lock-window sweep after them 4 us with errors
+up to 1.9 ns. Since the stale read that the register removes occurs only
+outside lock, and relock after 20 C both ways meets its row without it
+(1.25 to 2.01 us, model), the register is not taken. The next attempt keeps
+the in-lock latency short by clocking the loop filter from the capture
+strobe, so that the latency is fixed from the end of each comparison rather
+than from the divided edge.
+
+The late-side TDC offset of the locked run appeared with the register too:
+at typical the first pairing after release, +46.4 ps, read count 2, and
+pairing 7, +14.6 ps, read count 1 (same runs).
+
+TDC offset in the whole loop
+----------------------------
+
+In the locked run at typical the TDC read a late divided edge high. A
+divided edge 46.3 ps late (1.48 steps of 31.4 ps) read 2, one 8.1 ps late
+(0.26 steps) read 1, and a divided edge up to about 10 ps early read late.
+The tdc bench put the sign edge within 3 ps of zero and the edge to a count
+of 1 at 1.1 to 1.3 steps. The bench drove the PFD's div pin from a kit
+buffer with a 39 ps edge (20% to 80%), where the divider's own output stage
+gave 61 ps in the loop, and it ran the refbuf, PFD and TDC from supplies of
+their own, where the loop runs every block from the packaged vdd with the
+DCO switching on it.
+
+Each difference was put into the tdc bench's deck on its own, and the
+bench's calibration and reads were run with 12 comparisons between -1.9 and
++1.9 steps at typical (tt, 1.2 V, 25 C, schematic, commit 41a5602). The DCO
+ran through every window with one of its edges the divider's delay ahead of
+the divided edge, as in the loop. The packaged supply had the loop's bond
+wire, series resistance and decoupling, and a current of 0.3 to 2.9 mA in
+step with dco_clk stood in for the DCO. In the output stage case the kit
+buffer gave way to a kit inverter driving a copy of the divider's output
+inverter, with 6 fF or 25 fF more on its input. ref's edge at the PFD pin
+took 39 ps in every run. Each edge below lies between the two nearest
+comparisons that read differently.
+
+.. list-table::
+   :header-rows: 1
+
+   * - PFD div pin
+     - Edge at the pin
+     - Sign edge
+     - Edge to a count of 1
+   * - kit buffer, own supplies
+     - 40 ps
+     - -2.5 to +4.1 ps
+     - 1.12 to 1.31 steps
+   * - kit buffer, packaged supply and DCO current
+     - 39 ps
+     - -1.8 to +4.6 ps
+     - 1.14 to 1.33 steps
+   * - copy of the output stage
+     - 50 ps
+     - -8.6 to -2.2 ps
+     - 0.50 to 0.90 steps
+   * - copy of the output stage, 6 fF on its input
+     - 52 ps
+     - -10.3 to -2.5 ps
+     - 0.50 to 0.91 steps
+   * - copy of the output stage, 25 fF on its input
+     - 65 ps
+     - -15.0 to -8.1 ps
+     - 0.53 to 0.92 steps
+   * - copy of the wider output stage, kit inverter of twice the width
+     - 31 ps
+     - -2.4 to +4.1 ps, read early at +4.1 ps
+     - 1.31 steps or more
+
+The packaged supply changed no read at any of the 12 points, while a slower
+edge on div alone moved both edges to the late side. With an edge close to
+the loop's the sign edge lies where the locked run puts it (about -11 ps),
+and a comparison of 1.93 steps read 2. The edge to a count of 1 moved by
+0.2 to 0.8 steps, less than in the locked run, where 0.26 steps read 1, so
+the edge may not account for all of that offset. The PFD takes a slower div
+edge as a later one. The likely path is the pair of inverters at the div pin
+(divb and ckd), whose delay grows with the input edge. The divider's output
+edge is slow because qo falls through two 0.6 um nMOS in series before the
+output inverter. An edge faster than ref's (the last row) moves both edges to
+the early side, so the div edge must match ref's rather than only be fast.
+
+The clocked pull-down of qo (MNO6, MNO7) is now 1.2 um wide and the output
+inverter 3.36 um and 1.68 um, twice as wide as before. With the bench's
+15 fF on the divider output the rising edge takes 39.3 ps against 64 ps,
+the same as ref's at the PFD, and the divider's delay from dco_clk falls
+from 269.6 ps to 245.7 ps (tdc bench's deck by hand, typical, schematic,
+commit bc400d6). The locked run has not been repeated with the wider stage,
+and the retime flop, which samples div on dco_clk, has not been checked
+with div 24 ps earlier. Both must pass at the three corners before the
+offset can be called mended.

@@ -28,7 +28,7 @@ wake the ring, divider and PFD restart together on a reference edge.
 Nothing is signed off yet. Every row that is not met stands in
 signoff/pending with its reason, and CI prints that list. The figures below
 name the run that made them. The CI run is one run of .ci/run on a clean
-clone of ebe9a33 with an empty HOME. Schematic means transistors with estimated wire
+clone of d703bc4 with an empty HOME. Schematic means transistors with estimated wire
 loads and no layout, and model means the real-number SystemVerilog model
 fitted to schematic block benches. The TDC's capture register added a
 reference period of read latency after that run. The rows that name a
@@ -47,13 +47,13 @@ and the loop bench's rows still come from the CI run, before it.
 | usable lead of the divided clock at the fixed latency | reported | 16.3, 14.6, 17.4 ns | typical, slow, fast | tdc bench, signoff sim of 1102ba2 | schematic |
 | lock error over the hold window, settling run | 150 ps or less | 53.5, 61.2, 86.5 ps | typical, slow, fast | loop bench, CI run, settling run | model DCO and divider, schematic refbuf, PFD, TDC, retime |
 | model against transistors, 40 cycles | 20% or less | 10.3, 18.7, 9.1% | typical, slow, fast | loop bench, CI run, against the settling run | model and schematic |
-| locked run: DCO count, read sign and first correction | no miss | typical: one (second pairing at -26.1 ps, under one step, so its right-signed correction is undecided), slow and fast: none; 12 DCO edges a divided period throughout | typical, slow, fast | loop bench, CI run, locked run | schematic |
-| pairing and TDC read after hold is released | no error | none | typical, slow, fast | loop bench, CI run, locked run | schematic |
-| TDC read over every pairing in lock | no error | none | typical, slow, fast | loop bench, CI run, locked run | schematic |
-| TIE peak to peak, 16 cycles of steady lock | 200 ps or less | 35.3, 50.1, 35.6 ps | typical, slow, fast | loop bench, CI run, locked run | schematic, TDC not drawn |
-| reference spur, 16 cycles of steady lock | -32 dBc or lower | -57.0, -68.2, -60.8 dBc | typical, slow, fast | loop bench, CI run, locked run | schematic, TDC not drawn |
+| locked run: DCO count, read sign and first correction | no miss | none; 12 DCO edges a divided period throughout | typical, slow, fast | loop bench, CI run, locked run | schematic |
+| pairing and TDC read after hold is released | no error | one at each corner: the first pairing, 1.48 to 1.50 steps late, reads count 2 | typical, slow, fast | loop bench, CI run, locked run | schematic |
+| TDC read over every pairing in lock | no error | 2, 3 and 1 late-side reads more than a step high | typical, slow, fast | loop bench, CI run, locked run | schematic |
+| TIE peak to peak, 16 cycles after the first correction | 200 ps or less | 90.5, 100.1, 95.4 ps | typical, slow, fast | loop bench, CI run, locked run | schematic, TDC not drawn |
+| reference spur, 16 cycles after the first correction | -32 dBc or lower | -48.9, -48.7, -48.5 dBc | typical, slow, fast | loop bench, CI run, locked run | schematic, TDC not drawn |
 | supply power at 600 MHz | 22 mW or less | 2.35 mW (slow 1.85, fast 2.90 mW, reported) | typical | loop bench, CI run, locked run | schematic, logic not included |
-| model against the locked run's own 18 pairings | reported | 68.8, 50.7, 114.2% | typical, slow, fast | loop bench, CI run, locked run | model and schematic |
+| model against the locked run's own 18 pairings | reported | 50.1, 64.9, 79.6% | typical, slow, fast | loop bench, CI run, locked run | model and schematic |
 | whole transistor loop from a 300 ps first error | 150 ps or less | slow 49.7 ps lock error, TIE 82.0 ps, spur -54.4 dBc, model error 12.3%; fast 71.2 ps, TIE 110.6 ps, spur -55.2 dBc, model error 17.9% | slow, fast | make loop-whole on 6713c53 | schematic |
 | whole transistor loop from a 300 ps first error | 150 ps or less | 64.7 ps lock error, TIE 68.4 ps, spur -54.5 dBc, model error 18.4% | typical | make loop-whole, CI run of 0b9d752, before the DCO bias fix | schematic |
 | bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.75 to 2.08, 1.87 to 2.02, 1.91 to 2.12 MHz | typical, slow, fast | model bench, signoff sim of fc72cc0 (typical) and eb89b11 | model |
@@ -78,10 +78,13 @@ error and the model comparison over 40 cycles. The locked run is the whole
 transistor loop started from the fitted preset 1.5 TDC steps late, after a
 lead-in run of the same deck that sets its reference shift. Its release and
 first correction are judged, and TIE, spur and power come from the 16
-pairings after them. In the CI run the loop bench took 47.6, 44.3 and 48.8
-minutes at typical, slow and fast, with every bench sharing the 8 cores
-(31 to 37 minutes by signoff sim with fewer benches beside them), against
-80 to 105 minutes before. The whole loop from a 300 ps first error is the make
+pairings after them. The approach from the late side falls inside those 16
+pairings, so TIE and spur read 90.5 to 100.1 ps and -48.5 to -48.9 dBc,
+where the start 1.5 steps early gave 35.3 to 50.1 ps and -57.0 to -68.2 dBc
+in the CI run of ebe9a33 (design notes). In the CI run the loop bench took
+44.1, 39.3 and 46.0 minutes at typical, slow and fast, with every bench
+sharing the 8 cores, against 80 to 105 minutes before the runs went side by
+side. The whole loop from a 300 ps first error is the make
 target loop-whole, whose last result is the CI run of 0b9d752 at typical.
 
 The model bench fits the model to the block benches at each corner before it
@@ -90,10 +93,9 @@ benches. The jitter takes the larger of the two oscillator estimates, because
 the ring equation reads 15 to 16 dB under .noise and the impulse sensitivity
 function. The DCO puts 600 MHz at 5 stages, 5 rings at typical (3 stages, 4
 rings at slow, 7 stages, 4 rings at fast) with an LSB of 0.90 MHz (1.17 MHz
-at fast), 1.82 mW and a drift at fixed codes of -0.120 %/C. The CI run of ebe9a33 took
-57 minutes of wall time on 8 cores and 317 CPU minutes (sign-off checks 2,930 s,
-faults 473 s), against 108 minutes for the run before the loop's runs went
-side by side.
+at fast), 1.82 mW and a drift at fixed codes of -0.120 %/C. The CI run of d703bc4 took
+56 minutes of wall time on 8 cores and 323 CPU minutes (sign-off checks 2,759 s,
+faults 560 s). The DCO bench took 10.7 to 11.4 minutes a corner in it.
 
 ![lock transient at typical, settling run of the CI run of ebe9a33](doc/plots/lock_typ.png)
 
