@@ -46,9 +46,8 @@ COSIM_DELAY = 200 * PS
 DAC_EDGE = 50 * PS
 DRIVER_DELAY = 50 * PS
 UPDATE_DELAY = ADC_DELAY + COSIM_DELAY + DAC_EDGE / 2 + DRIVER_DELAY
-# the logic reads comparison k at the clk_dig edge after divided edge k + 1, which comes this
-# long after it at most
-READ_AFTER_DIVIDED = 5 * NS
+# the logic reads each comparison on the TDC's done edge, at most this long after the divided edge
+READ_AFTER_DIVIDED = 4 * NS
 # the pairing judge reads the capture register this long after it has settled
 CAPTURE_MARGIN = 0.3 * NS
 
@@ -123,7 +122,7 @@ def logic_model(plusargs, delay=COSIM_DELAY):
 
 
 def parse_trace(text):
-    """(time in s, preset, word) of every clk_dig edge that the logic traced, in order."""
+    """(time in s, preset, word) of every done edge that the logic traced, in order."""
     lines = [line for line in text.splitlines() if "loop_logic " in line and "preset=" in line]
     entries = []
     for line in lines:
@@ -132,7 +131,7 @@ def parse_trace(text):
             raise SimulationError(f"logic trace line not understood: {line.strip()}")
         entries.append((int(match.group(1)) * PS, int(match.group(2)), int(match.group(3))))
     if not entries:
-        raise SimulationError("the logic traced no clk_dig edge")
+        raise SimulationError("the logic traced no done edge")
     times = [time for time, _, _ in entries]
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise SimulationError("logic trace times are not increasing")
@@ -244,7 +243,7 @@ def settle_model(plusargs, delay=SETTLE_COSIM_DELAY):
 
 
 def parse_reads(text):
-    """(time in s, preset, ones in therm, tlead, word) of every clk_dig edge that the logic traced."""
+    """(time in s, preset, ones in therm, tlead, word) of every done edge that the logic traced."""
     entries = []
     for time, preset, word in parse_trace(text):
         match = [READ.search(line) for line in text.splitlines()
@@ -256,13 +255,12 @@ def parse_reads(text):
 
 
 def reads_after(pairs, reads):
-    """The read of each pairing: the second traced read after its later edge, since the capture
-    register takes a comparison after the clk_dig edge that follows it. A pairing with none raises."""
+    """The first traced read after the later edge of each pairing; a pairing with none raises."""
     if not reads:
         raise ValueError("reads: empty")
     traced = np.array([entry[0] for entry in reads])
     later = waves._edges("pairings", [max(pair) for pair in pairs])
-    index = np.searchsorted(traced, later, side="right") + 1
+    index = np.searchsorted(traced, later, side="right")
     if np.any(index >= traced.size):
         raise ValueError(f"pairing at {later[index >= traced.size][0] / NS:.3f} ns has no read after it")
     if np.any(np.diff(index) != 1):
@@ -287,11 +285,9 @@ def locked_check(errors, reads, counts, preset, step, ratio=RATIO):
 
     A miss is a divided period whose DCO count is not ratio, a kept read whose sign
     disagrees with the measured error where |e| is at least one TDC step, or a first
-    correction whose sign is not that of the error it answers. reads are the reads of the
-    pairings, each taken a clk_dig edge after the comparison. The read before the first of
-    them holds the capture register from before the release and loads the preset, so the
-    first pairing is the first that the logic acts on. Its |e| must be at least one step, or
-    the correction is undecided and counts as a miss.
+    correction whose sign is not that of the error it answers. The first pairing's read is
+    dropped by the logic, so the second is the first that the logic acts on. Its |e| must be
+    at least one step, or the correction is undecided and counts as a miss.
     """
     errors = waves._series("errors", errors)
     counts = np.asarray(counts)
@@ -300,15 +296,15 @@ def locked_check(errors, reads, counts, preset, step, ratio=RATIO):
         raise ValueError(f"{errors.size} errors and {len(reads)} reads, two or more of each needed")
     if counts.ndim != 1 or counts.size == 0 or not np.issubdtype(counts.dtype, np.integer):
         raise ValueError("counts: expected a non-empty series of integers")
-    if any(read[1] != 0 for read in reads):
-        raise ValueError("reads: a pairing's read loads the preset")
+    if reads[0][1] != 1 or any(read[1] != 0 for read in reads[1:]):
+        raise ValueError("reads: the first read must load the preset and no other")
 
     count_misses = int(np.sum(counts != ratio))
     decided = np.abs(errors) >= step
     signs = np.array([read[3] for read in reads]) == 1
-    sign_misses = int(np.sum(decided & (signs != (errors > 0))))
-    correction = reads[0][4] - preset
-    if decided[0] and correction != 0 and (correction > 0) == (errors[0] > 0):
+    sign_misses = int(np.sum(decided[1:] & (signs[1:] != (errors[1:] > 0))))
+    correction = reads[1][4] - preset
+    if decided[1] and correction != 0 and (correction > 0) == (errors[1] > 0):
         correction_misses = 0
     else:
         correction_misses = 1
@@ -316,7 +312,7 @@ def locked_check(errors, reads, counts, preset, step, ratio=RATIO):
             "locked_count_misses": count_misses, "locked_sign_misses": sign_misses,
             "locked_correction_misses": correction_misses,
             "locked_count_min": int(counts.min()), "locked_count_max": int(counts.max()),
-            "locked_judged_error_ps": errors[0] / PS, "locked_correction_lsb": correction / 16}
+            "locked_judged_error_ps": errors[1] / PS, "locked_correction_lsb": correction / 16}
 
 
 def cpu_seconds():
@@ -516,7 +512,7 @@ def lead_in(corner, point, latency):
 
     The reference is not shifted here. Nothing ahead of the first divided edge depends on the
     shift, because the DCO and divider restart on the releasing edge and the logic holds its
-    preset until the first clk_dig edge.
+    preset until the first done edge.
     """
     folder = corner.folder
     release = setting.FIRST_EDGE + setting.HOLD_EDGES * PERIOD

@@ -26,11 +26,12 @@ xpll refin sleep hold ratio_lo ratio_lo ratio_hi ratio_hi
 + stage_sel0 stage_sel1 stage_sel2 ring_en0 ring_en1 ring_en2 ring_en3 ring_en4 ring_en5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 + clk_ref clk_dig therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 tlead
-+ coarse0 coarse1 coarse2 coarse3 coarse4 clk_out vdd 0 pll
++ coarse0 coarse1 coarse2 coarse3 coarse4 clk_done clk_out vdd 0 pll
 
 * logic input pins and their routes
 cl_clk_ref clk_ref 0 20f
 cl_clk_dig clk_dig 0 50f
+cl_clk_done clk_done 0 50f
 cl_t0 therm0 0 32f
 cl_t1 therm1 0 32f
 cl_t2 therm2 0 32f
@@ -50,13 +51,13 @@ cl_c4 coarse4 0 32f
 cspine clk_out 0 100f
 
 * logic in icarus, sampled at mid-supply
-ain [clk_ref clk_dig therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 tlead
-+ coarse4 coarse3 coarse2 coarse1 coarse0] [d_clk_ref d_clk_dig d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
+ain [clk_ref clk_done therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 tlead
++ coarse4 coarse3 coarse2 coarse1 coarse0] [d_clk_ref d_clk_done d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
 + d_tlead d_c4 d_c3 d_c2 d_c1 d_c0] pins_in
 .model pins_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
 
 * the fine word outputs stay digital, for the trace
-alogic [d_clk_ref d_clk_dig d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_tlead d_c4 d_c3 d_c2 d_c1 d_c0]
+alogic [d_clk_ref d_clk_done d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_tlead d_c4 d_c3 d_c2 d_c1 d_c0]
 + [d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_r5 d_r4 d_r3 d_r2 d_r1 d_r0 d_s2 d_s1 d_s0 d_hold
 + d_w11 d_w10 d_w9 d_w8 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0] logic
 

@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 // d_cosim maps its node lists onto these vectors MSB first:
-//   in  = {clk_ref, clk_dig, therm[7:0], tlead, coarse[4:0]}
+//   in  = {clk_ref, clk_done, therm[7:0], tlead, coarse[4:0]}
 //   out = {fine[7:0], ring_en[5:0], stage_sel[2:0], hold, fine_word[11:0]}
 module loop_logic (
     input  logic [15:0] in,
@@ -9,7 +9,7 @@ module loop_logic (
 );
 
     logic        clk_ref;
-    logic        clk_dig;
+    logic        clk_done;
     logic  [7:0] therm;
     logic        tlead;
     logic  [4:0] coarse;
@@ -25,12 +25,12 @@ module loop_logic (
     int preset_fine = 2048;
     int rings = 6;
     int stages = 5;
-    int track_kp = 967;
-    int track_ki = 1165;
+    int track_kp = 1230;
+    int track_ki = 936;
     int acq_kp = 768;
-    int acq_ki = 738;
+    int acq_ki = 716;
     int acq_kp_coarse = 2667;
-    int acq_ki_coarse = 2563;
+    int acq_ki_coarse = 2487;
     int hold_edges = 2;
     int acquire = 0;
     int trace = 0;
@@ -40,7 +40,7 @@ module loop_logic (
     logic  [5:0] ring_code;
     logic  [2:0] stage_code;
 
-    assign {clk_ref, clk_dig, therm, tlead, coarse} = in;
+    assign {clk_ref, clk_done, therm, tlead, coarse} = in;
     assign out = {fine, ring_en, stage_sel, hold, fine_word};
 
     initial begin
@@ -77,13 +77,13 @@ module loop_logic (
         if (edges >= hold_edges) hold <= 1'b0;
     end
 
-    // the first clk_dig edge after release loads the preset and drops its TDC sample
-    always @(posedge clk_dig) begin
+    // the first done edge after release loads the preset and drops its TDC sample
+    always @(posedge clk_done) begin
         if (!hold) preset <= 1'b0;
     end
 
     // trace the sample and the word it produced
-    always @(posedge clk_dig) begin
+    always @(posedge clk_done) begin
         loading = preset;
         if (trace != 0) begin
             $strobe("loop_logic %0t preset=%0d therm=%b tlead=%b coarse=%0d word=%0d fine=%0d",
@@ -92,7 +92,7 @@ module loop_logic (
     end
 
     loop_core core (
-        .clk_dig              (clk_dig),
+        .clk_done             (clk_done),
         .rst_n                (rst_n),
         .therm                (therm),
         .tlead                (tlead),

@@ -19,7 +19,7 @@ xrefbuf refin ref clk_ref vdd 0 refbuf
 xdrv_hold hold_d hold vdd 0 sg13g2_buf_2
 xpfd ref div hold_d start stop lead vdd 0 pfd
 xtdc start stop lead dco_clk therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 tlead
-+ coarse0 coarse1 coarse2 coarse3 coarse4 vdd 0 tdc
++ coarse0 coarse1 coarse2 coarse3 coarse4 clk_done vdd 0 tdc
 xretime dco_clk div clk_dig vdd 0 retime
 
 * estimated wires between blocks
@@ -34,6 +34,7 @@ cw_lead lead 0 5f
 * logic input pins and their routes
 cl_clk_ref clk_ref 0 20f
 cl_clk_dig clk_dig 0 50f
+cl_clk_done clk_done 0 50f
 cl_t0 therm0 0 32f
 cl_t1 therm1 0 32f
 cl_t2 therm2 0 32f
@@ -50,12 +51,12 @@ cl_c3 coarse3 0 32f
 cl_c4 coarse4 0 32f
 
 * logic, dco and divider in icarus, sampled at mid-supply
-ain [ref clk_ref clk_dig therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 tlead
-+ coarse4 coarse3 coarse2 coarse1 coarse0] [d_ref d_clk_ref d_clk_dig d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
+ain [ref clk_ref clk_done therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 tlead
++ coarse4 coarse3 coarse2 coarse1 coarse0] [d_ref d_clk_ref d_clk_done d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0
 + d_tlead d_c4 d_c3 d_c2 d_c1 d_c0] pins_in
 .model pins_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay={adc_delay} fall_delay={adc_delay})
 
-asettle [d_ref d_clk_ref d_clk_dig d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_tlead d_c4 d_c3 d_c2 d_c1 d_c0]
+asettle [d_ref d_clk_ref d_clk_done d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_tlead d_c4 d_c3 d_c2 d_c1 d_c0]
 + [d_dco d_div d_hold d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0
 + d_w11 d_w10 d_w9 d_w8 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0] settle
 

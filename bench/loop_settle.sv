@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
 
 // d_cosim maps its node lists onto these vectors MSB first:
-//   in  = {ref, clk_ref, clk_dig, therm[7:0], tlead, coarse[4:0]}
+//   in  = {ref, clk_ref, clk_done, therm[7:0], tlead, coarse[4:0]}
 //   out = {dco_clk, div, hold, fine[7:0], fine_word[11:0]}
 module loop_settle
     import model_params::*;
@@ -12,7 +12,7 @@ module loop_settle
 
     logic        ref_clk;
     logic        clk_ref;
-    logic        clk_dig;
+    logic        clk_done;
     logic  [7:0] therm;
     logic        tlead;
     logic  [4:0] coarse;
@@ -27,7 +27,7 @@ module loop_settle
     // ngspice reads a plusarg with a file name as a parameter, so the file name is fixed
     string params = "settle.params";
 
-    assign {ref_clk, clk_ref, clk_dig, therm, tlead, coarse} = in;
+    assign {ref_clk, clk_ref, clk_done, therm, tlead, coarse} = in;
     assign out = {dco_clk, div, hold, fine, fine_word};
 
     // The model's 1 fs precision would make %t print femtoseconds, and the trace is read in ps.
@@ -37,7 +37,7 @@ module loop_settle
     end
 
     loop_logic logic_wrapper (
-        .in  ({clk_ref, clk_dig, therm, tlead, coarse}),
+        .in  ({clk_ref, clk_done, therm, tlead, coarse}),
         .out ({fine, ring_en, stage_sel, hold, fine_word})
     );
 

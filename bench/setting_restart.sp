@@ -65,11 +65,12 @@ xpll refin sleep hold ratio_lo ratio_lo ratio_hi ratio_hi
 + stage_sel0 stage_sel1 stage_sel2 ring_en0 ring_en1 ring_en2 ring_en3 ring_en4 ring_en5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 + clk_ref clk_dig therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 tlead
-+ coarse0 coarse1 coarse2 coarse3 coarse4 clk_out vdd 0 pll
++ coarse0 coarse1 coarse2 coarse3 coarse4 clk_done clk_out vdd 0 pll
 
 * logic input pins and their routes
 cl_clk_ref clk_ref 0 20f
 cl_clk_dig clk_dig 0 50f
+cl_clk_done clk_done 0 50f
 cl_t0 therm0 0 32f
 cl_t1 therm1 0 32f
 cl_t2 therm2 0 32f

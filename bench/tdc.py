@@ -16,7 +16,7 @@ NS = 1e-9
 DECK = "bench/tdc_loop.sp"
 COLUMNS = (["refin", "ref", "div", "hold", "start", "stop", "lead", "dco_clk", "divided"]
            + [f"therm{k}" for k in range(8)] + ["tlead"] + [f"coarse{k}" for k in range(5)]
-           + [f"tap{k}" for k in range(9)] + ["capture", "i_refbuf", "i_pfd", "i_tdc"])
+           + [f"tap{k}" for k in range(9)] + ["capture", "done", "i_refbuf", "i_pfd", "i_tdc"])
 THERM = [f"therm{k}" for k in range(8)]
 COARSE = [f"coarse{k}" for k in range(5)]
 OUTPUTS = THERM + ["tlead"] + COARSE
@@ -40,13 +40,10 @@ TMAX = 1 * NS
 # 212 ps after stop at ss, 1.14 V, -40 C and the flops decide after it.
 SETTLED = 450 * PS
 
-# The logic reads comparison k on the clk_dig edge after divided edge k+1. clk_dig follows a divided
-# edge by a DCO period less the divider's delay plus the retime flop's: 1.54 to 3.00 ns over the
-# corners' fitted delays and 400 to 600 MHz with 4% and 2% of frequency error (model bench fits).
-CLK_DIG_AFTER_DIV = (1.54 * NS, 3.00 * NS)
+# The logic reads each comparison on the TDC's own done edge, which rises as the capture strobe closes.
 SETUP = 100 * PS
 HOLD = 100 * PS
-STROBE_SPAN = (2.5 * NS, 7.5 * NS)
+STROBE_SPAN = (0.3 * NS, 4.0 * NS)
 
 
 # waveform measurement
@@ -280,7 +277,7 @@ class Plan:
         window = {"ref": ref_pin, "div": div_pin, "ref_source": ref_at, "div_source": div_pin - d["div"],
                   "delta": delta, "start": start, "stop": stop}
         self.windows.append(window)
-        self.end = max(self.end, stop + STROBE_SPAN[1], div_pin + REFERENCE + CLK_DIG_AFTER_DIV[1] + 1 * NS)
+        self.end = max(self.end, stop + STROBE_SPAN[1] + 1 * NS)
         return window
 
     def clock(self, first_edge, start, stop, before=1, after=1, marked=True):
@@ -443,26 +440,16 @@ def sweep_plan(vdd, step, delays, divider_delay):
     return plan, power_span, first_pairing
 
 
-def read_instants(div_pin, next_div):
-    """Earliest and latest clk_dig edge that can read the comparison ended by div_pin.
-
-    The reading edge follows the next divided edge, or where the run has none within a reference
-    period, the one the loop would make.
-    """
-    base = min(next_div, div_pin + REFERENCE)
-    return base + CLK_DIG_AFTER_DIV[0] - SETUP, base + CLK_DIG_AFTER_DIV[1] + HOLD
-
-
 def check_windows(data, plan, step, vdd, divider_delay):
-    """Reads every window of a run at the fixed latency; returns the wrong points and their results.
+    """Reads every window of a run on its done edge; returns the wrong points and their results.
 
-    A window is wrong when its code is wrong at the earliest or the latest reading edge, when no
-    capture strobe or more than one falls between the end of its comparison and the latest reading
-    edge, or when the captured outputs have not settled by the earliest one.
+    A window is wrong when its code is wrong just before or just after its done edge, when other than
+    one capture strobe and one done edge fall between the end of its comparison and the next window's
+    stop, or when the captured outputs have not settled a setup time ahead of the done edge.
     """
     time = data["time"]
     edges = {name: crossings(time, data[name], vdd / 2, True)
-             for name in ("ref", "div", "start", "stop", "dco_clk", "capture")}
+             for name in ("ref", "div", "start", "stop", "dco_clk", "capture", "done")}
     ends = crossings(time, data["start"], vdd / 2, False)
     pins = []
     for window in plan.windows:
@@ -472,31 +459,36 @@ def check_windows(data, plan, step, vdd, divider_delay):
     wrong = []
     results = []
     for index, (window, (ref_pin, div_pin)) in enumerate(zip(plan.windows, pins)):
-        next_div = pins[index + 1][1] if index + 1 < len(pins) else math.inf
-        early, late = read_instants(div_pin, next_div)
-        if late > time[-1]:
-            raise SimulationError(f"the run ends before the read of the window at {window['ref'] / NS:.2f} ns")
         start = first_after(edges["start"], min(ref_pin, div_pin), 0.8 * NS)
         stop = first_after(edges["stop"], max(ref_pin, div_pin), 0.8 * NS)
         end = first_after(ends, stop, 1.5 * NS)
+        following = time[-1]
+        if index + 1 < len(pins):
+            following = max(pins[index + 1]) + plan.delays["stop"]
         delta = div_pin - ref_pin
         count = count_divided(edges["dco_clk"], divider_delay, ref_pin, div_pin, GUARD)
-        strobes = edges["capture"][(edges["capture"] > end) & (edges["capture"] < late)]
-        reads = []
-        for at in (early, late):
-            therm = read_bits(time, [data[name] for name in THERM], at, vdd)
-            lead = level(float(np.interp(at, time, data["tlead"])), vdd)
-            coarse = read_bits(time, [data[name] for name in COARSE], at, vdd)
-            reads.append((therm, lead, coarse))
-        bad = any(code_wrong(*read, delta, step, count) for read in reads)
-        result = {"delta": delta, "ref": ref_pin, "div": div_pin, "end": end, "early": early, "late": late,
-                  "count": count, "read": reads[0], "strobe": math.nan, "settle": math.nan}
-        if strobes.size == 1 and strobes[0] < early:
-            result["strobe"] = float(strobes[0])
-            result["settle"] = max(settle_time(time, data[name], strobes[0], early, vdd) for name in OUTPUTS)
-            bad = bad or strobes[0] + result["settle"] > early
+        strobes = edges["capture"][(edges["capture"] > end) & (edges["capture"] < following)]
+        dones = edges["done"][(edges["done"] > end) & (edges["done"] < following)]
+        result = {"delta": delta, "ref": ref_pin, "div": div_pin, "end": end, "count": count,
+                  "read": None, "strobe": math.nan, "done": math.nan, "settle": math.nan}
+        bad = True
+        if dones.size == 1 and strobes.size == 1 and strobes[0] < dones[0]:
+            done = float(dones[0])
+            if done + HOLD > time[-1]:
+                raise SimulationError(f"the run ends before the done edge of the window at {window['ref'] / NS:.2f} ns")
+            reads = []
+            for at in (done - SETUP, done + HOLD):
+                therm = read_bits(time, [data[name] for name in THERM], at, vdd)
+                lead = level(float(np.interp(at, time, data["tlead"])), vdd)
+                coarse = read_bits(time, [data[name] for name in COARSE], at, vdd)
+                reads.append((therm, lead, coarse))
+            result.update(read=reads[0], strobe=float(strobes[0]), done=done)
+            result["settle"] = max(settle_time(time, data[name], strobes[0], done - SETUP, vdd) for name in OUTPUTS)
+            bad = (any(code_wrong(*read, delta, step, count) for read in reads)
+                   or strobes[0] + result["settle"] > done - SETUP)
         else:
-            bad = True
+            therm = read_bits(time, [data[name] for name in THERM], following, vdd)
+            result["read"] = (therm, None, [None] * len(COARSE))
         result["bad"] = bad
         results.append(result)
         if bad:
@@ -505,30 +497,25 @@ def check_windows(data, plan, step, vdd, divider_delay):
 
 
 def captured_after(result):
-    """Time from the second edge at the PFD to the settled capture register."""
-    return result["strobe"] + result["settle"] - max(result["ref"], result["div"])
+    """Time from the second edge at the PFD to the done edge that reads the comparison."""
+    return result["done"] - max(result["ref"], result["div"])
 
 
 def capture_figures(results):
-    """Strobe delay, settling and the margins of the fixed read latency, over the captured windows.
-
-    The usable lead is the largest lead of the divided clock whose comparison, ended by the reference
-    edge, still settles before the earliest reading edge a reference period after the divided edge.
-    """
-    captured = [result for result in results if math.isfinite(result["strobe"])]
+    """Strobe delay, settling, done edge and read margin over the captured windows."""
+    captured = [result for result in results if math.isfinite(result["done"])]
     if not captured:
         raise SimulationError("no window was captured")
     delays = [result["strobe"] - result["end"] for result in captured]
-    ready = max(captured_after(result) for result in captured)
+    after = [captured_after(result) for result in captured]
     return {
-        "capture_ns": float(np.mean([captured_after(result) for result in captured])) / NS,
+        "capture_ns": float(np.mean(after)) / NS,
+        "capture_max_ns": max(after) / NS,
         "strobe_ns": min(delays) / NS,
         "strobe_max_ns": max(delays) / NS,
         "settle_ns": max(result["settle"] for result in captured) / NS,
-        "read_margin_ns": min(result["early"] - result["strobe"] - result["settle"] for result in captured) / NS,
-        "hold_margin_ns": min(result["strobe"] - result["div"] - CLK_DIG_AFTER_DIV[1] - HOLD
+        "read_margin_ns": min(result["done"] - SETUP - result["strobe"] - result["settle"]
                               for result in captured) / NS,
-        "usable_lead_ns": (REFERENCE + CLK_DIG_AFTER_DIV[0] - SETUP - ready) / NS,
     }
 
 
@@ -539,8 +526,8 @@ def hold_starts(data, first_pairing, vdd):
 
 
 def timing(corner):
-    """Mean tap delay and the time from the second edge to the settled capture register, in seconds,
-    at this corner from the calibration run alone."""
+    """Mean tap delay and the time from the second edge to the done edge, in seconds, at this corner
+    from the calibration run alone."""
     folder = Path(corner.folder) / "tdc_step"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "kit.spice").write_text(f".include {corner.header}\n.include {corner.netlist}\n")

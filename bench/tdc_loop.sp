@@ -49,7 +49,7 @@ cstart start vss 3f
 cstop stop vss 3f
 clead lead vss 3f
 xtdc start stop lead dco_clk therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 tlead
-+ coarse0 coarse1 coarse2 coarse3 coarse4 vdd_tdc vss tdc
++ coarse0 coarse1 coarse2 coarse3 coarse4 done vdd_tdc vss tdc
 
 * route and logic input on every output
 * estimated wire
@@ -82,6 +82,11 @@ xread11 read11 readb11 vss coarse2 vdd vdd vss sg13g2_dfrbp_1
 xread12 read12 readb12 vss coarse3 vdd vdd vss sg13g2_dfrbp_1
 xread13 read13 readb13 vss coarse4 vdd vdd vss sg13g2_dfrbp_1
 
+* done clocks the loop: its route and a clock input
+* estimated wire
+cwiredone done vss 30f
+xdoneclock doneq doneqb done vss vdd vdd vss sg13g2_dfrbp_1
+
 * KLU, as in the loop deck, where it was 1.5 times faster than the default solver with
 * edge times equal to a femtosecond. It was not timed on this deck alone.
 .option method=trap klu
@@ -90,7 +95,7 @@ xread13 read13 readb13 vss coarse4 vdd vdd vss sg13g2_dfrbp_1
 + v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(tlead)
 + v(coarse0) v(coarse1) v(coarse2) v(coarse3) v(coarse4)
 + v(xtdc.tap0) v(xtdc.tap1) v(xtdc.tap2) v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap5) v(xtdc.tap6) v(xtdc.tap7) v(xtdc.tap8)
-+ v(xtdc.capture) i(vrefbuf) i(vpfd) i(vtdc)
++ v(xtdc.capture) v(done) i(vrefbuf) i(vpfd) i(vtdc)
 
 .control
 set num_threads=1
@@ -100,7 +105,7 @@ wrdata waves.txt v(refin) v(ref) v(div) v(hold) v(start) v(stop) v(lead) v(dco_c
 + v(therm0) v(therm1) v(therm2) v(therm3) v(therm4) v(therm5) v(therm6) v(therm7) v(tlead)
 + v(coarse0) v(coarse1) v(coarse2) v(coarse3) v(coarse4)
 + v(xtdc.tap0) v(xtdc.tap1) v(xtdc.tap2) v(xtdc.tap3) v(xtdc.tap4) v(xtdc.tap5) v(xtdc.tap6) v(xtdc.tap7) v(xtdc.tap8)
-+ v(xtdc.capture) i(vrefbuf) i(vpfd) i(vtdc)
++ v(xtdc.capture) v(done) i(vrefbuf) i(vpfd) i(vtdc)
 quit
 .endc
 

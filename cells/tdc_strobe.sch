@@ -7,6 +7,7 @@ E {}
 C {devices/ipin.sym} -200 0 0 0 {name=p1 lab=load}
 C {devices/opin.sym} -200 40 0 0 {name=p2 lab=en}
 C {devices/opin.sym} -200 80 0 0 {name=p3 lab=enb}
+C {devices/opin.sym} -200 200 0 0 {name=p6 lab=done}
 C {devices/iopin.sym} -200 120 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -39,14 +40,14 @@ C {devices/lab_pin.sym} 1220 100 0 0 {name=l23 sig_type=std_logic lab=clear}
 C {devices/lab_pin.sym} 1260 130 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1260 100 0 0 {name=l25 sig_type=std_logic lab=vss}
 T {empties the ramp capacitor inside the shortest load window at the slow corner} 1180 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1500 100 0 0 {name=R1 w=0.5e-6 l=78e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 100 0 0 {name=R1 w=0.5e-6 l=26e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1500 70 0 0 {name=l26 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1500 130 0 0 {name=l27 sig_type=std_logic lab=ramp}
-T {ramp resistor, about 41 kOhm, polysilicon for a delay that moves less over corners than gates} 1440 145 0 0 0.2 0.2 {}
+T {ramp resistor, about 14 kOhm, polysilicon for a delay that moves less over corners than gates} 1440 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 300 0 0 {name=C1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 270 0 0 {name=l28 sig_type=std_logic lab=ramp}
 C {devices/lab_pin.sym} 200 330 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {ramp capacitor, about 96 fF, a time constant near 4 ns with R1} 140 345 0 0 0.2 0.2 {}
+T {ramp capacitor, about 96 fF, a time constant near 1.3 ns with R1} 140 345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 300 0 0 {name=MN4 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 270 0 0 {name=l30 sig_type=std_logic lab=early}
 C {devices/lab_pin.sym} 440 300 0 0 {name=l31 sig_type=std_logic lab=ramp}
@@ -92,7 +93,7 @@ T {strobe between the two thresholds, drives fourteen p gates and the route} 400
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 500 0 0 {name=MN8 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 470 0 0 {name=l58 sig_type=std_logic lab=stack}
 C {devices/lab_pin.sym} 700 500 0 0 {name=l59 sig_type=std_logic lab=late}
-C {devices/lab_pin.sym} 740 530 0 0 {name=l60 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 740 530 0 0 {name=l60 sig_type=std_logic lab=stackload}
 C {devices/lab_pin.sym} 740 500 0 0 {name=l61 sig_type=std_logic lab=vss}
 T {strobe between the two thresholds, drives fourteen p gates and the route} 660 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 980 500 0 0 {name=MP7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -119,3 +120,27 @@ C {devices/lab_pin.sym} 180 700 0 0 {name=l75 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 220 730 0 0 {name=l76 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 220 700 0 0 {name=l77 sig_type=std_logic lab=vdd}
 T {drives fourteen n gates and the route} 140 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 700 0 0 {name=MN10 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 480 670 0 0 {name=l78 sig_type=std_logic lab=stackload}
+C {devices/lab_pin.sym} 440 700 0 0 {name=l79 sig_type=std_logic lab=loadn}
+C {devices/lab_pin.sym} 480 730 0 0 {name=l80 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 480 700 0 0 {name=l81 sig_type=std_logic lab=vss}
+T {blocks the strobe while the load window is open, where the ramp falls past both thresholds} 400 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 700 0 0 {name=MP10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 740 670 0 0 {name=l82 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 700 700 0 0 {name=l83 sig_type=std_logic lab=loadn}
+C {devices/lab_pin.sym} 740 730 0 0 {name=l84 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 740 700 0 0 {name=l85 sig_type=std_logic lab=vdd}
+T {blocks the strobe while the load window is open, where the ramp falls past both thresholds} 660 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 700 0 0 {name=MN11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1000 670 0 0 {name=l86 sig_type=std_logic lab=done}
+C {devices/lab_pin.sym} 960 700 0 0 {name=l87 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1000 730 0 0 {name=l88 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1000 700 0 0 {name=l89 sig_type=std_logic lab=vss}
+T {done rises as the strobe closes and clocks the loop, into the route and the logic's clock input} 920 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 700 0 0 {name=MP11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1260 670 0 0 {name=l90 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1220 700 0 0 {name=l91 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 1260 730 0 0 {name=l92 sig_type=std_logic lab=done}
+C {devices/lab_pin.sym} 1260 700 0 0 {name=l93 sig_type=std_logic lab=vdd}
+T {done rises as the strobe closes and clocks the loop, into the route and the logic's clock input} 1180 745 0 0 0.2 0.2 {}

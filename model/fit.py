@@ -27,7 +27,7 @@ RANGES = {
     "div_delay_ps": (0.0, 2000.0),
     "start_delay_ps": (0.0, 5000.0),
     "retime_delay_ps": (0.0, 5000.0),
-    "tdc_settle_ps": (2000.0, 15000.0),
+    "tdc_settle_ps": (500.0, 6000.0),
     "update_delay_ps": (0.0, 10000.0),
     "drift_pct_per_c": (-1.0, 1.0),
 }
@@ -137,10 +137,9 @@ def plant_gain(params, stages, rings, ratio):
 
 
 def update_fraction(params, ratio):
-    """Part of a reference period on the old code after a divided edge, as the gain design takes it."""
+    """Part of a reference period on the old code after the end of a comparison, as the gain design takes it."""
     fref = params["ref_mhz"] * 1e6
-    update = (params["retime_delay_ps"] - params["div_delay_ps"] + params["update_delay_ps"]) * 1e-12
-    return loop_design.update_fraction(ratio * fref, fref, 1.0, update)
+    return loop_design.update_fraction(fref, params["tdc_settle_ps"] * 1e-12, params["update_delay_ps"] * 1e-12)
 
 
 def closed_loop(track_kp, track_ki, gain, alpha, fref_hz):

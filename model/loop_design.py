@@ -24,11 +24,14 @@ G_MAX = 4.4
 # two ramps in half steps is 4 G step
 TRIM_CYCLES = 16
 TRIM_SUM_PER_G = 4
-TRIMMED_ACQUISITION_KPG = 0.25
-TRIMMED_ACQUISITION_DAMPING = 0.8
+TRIMMED_ACQUISITION_KPG = 0.3
+TRIMMED_ACQUISITION_DAMPING = 1.0
 
-# the logic reads each comparison on the clk_dig edge after the next divided edge
-READ_LATENCY = 1
+# the logic reads each comparison on the TDC's done edge that follows it
+READ_LATENCY = 0
+
+# second PFD edge to the done edge, tdc bench at typical
+DONE_NS = 3.5
 
 
 class DesignError(ValueError):
@@ -43,11 +46,15 @@ def plant_gain(kd_hz, step_s, fout_hz, fref_hz):
     return kd_hz / (step_s * fout_hz * fref_hz)
 
 
-def update_fraction(fout_hz, fref_hz, retime_periods, update_s):
-    """Part of a reference period that still runs on the old code after a divided edge."""
-    alpha = (retime_periods / fout_hz + update_s) * fref_hz
+def update_fraction(fref_hz, done_s, update_s):
+    """Part of a reference period that still runs on the old code after the end of a comparison in lock.
+
+    done_s runs from the second PFD edge to the TDC's done edge, update_s from there to the new code
+    at the DCO.
+    """
+    alpha = (done_s + update_s) * fref_hz
     if not 0 <= alpha <= 1:
-        raise DesignError(f"code update {alpha:.3f} of a reference period after the divided edge")
+        raise DesignError(f"code update {alpha:.3f} of a reference period after the end of the comparison")
     return alpha
 
 
@@ -208,15 +215,15 @@ def arguments(argv):
     parser.add_argument("--step-ps", type=float, default=30.0, help="TDC step")
     parser.add_argument("--fout-mhz", type=float, default=600.0)
     parser.add_argument("--fref-mhz", type=float, default=50.0)
-    parser.add_argument("--retime-periods", type=float, default=1.5, help="divided edge to clk_dig, DCO periods")
-    parser.add_argument("--update-ns", type=float, default=2.0, help="clk_dig to the new code at the DCO")
+    parser.add_argument("--done-ns", type=float, default=DONE_NS, help="second PFD edge to the TDC's done edge")
+    parser.add_argument("--update-ns", type=float, default=2.0, help="done edge to the new code at the DCO")
     parser.add_argument("--bandwidth-mhz", type=float, default=2.0)
-    parser.add_argument("--peaking-db", type=float, default=0.8)
+    parser.add_argument("--peaking-db", type=float, default=0.4)
     parser.add_argument("--acquisition-max-gain", type=float, default=G_MAX)
     parser.add_argument("--acquisition-min-gain", type=float, default=0.3)
-    parser.add_argument("--acquisition-damped-gain", type=float, default=1.5,
+    parser.add_argument("--acquisition-damped-gain", type=float, default=1.0,
                         help="plant gain at which the untrimmed acquisition gear has a damping of 1")
-    parser.add_argument("--acquisition-kpg", type=float, default=0.4)
+    parser.add_argument("--acquisition-kpg", type=float, default=0.45)
     return parser.parse_args(argv)
 
 
@@ -225,7 +232,7 @@ def main(argv=None):
     fref = args.fref_mhz * 1e6
     fout = args.fout_mhz * 1e6
     gain = plant_gain(args.kd_mhz * 1e6, args.step_ps * 1e-12, fout, fref)
-    alpha = update_fraction(fout, fref, args.retime_periods, args.update_ns * 1e-9)
+    alpha = update_fraction(fref, args.done_ns * 1e-9, args.update_ns * 1e-9)
     steps_per_period = 1 / (args.step_ps * 1e-12 * fout)
 
     print(f"plant_gain = {gain:.4f}")
@@ -264,8 +271,7 @@ def main(argv=None):
         print(f"acq_{label}_gain_peaking_db = {peak:.3f}")
         print(f"acq_{label}_gain_damping = {damping(kp * plant, ki * plant, alpha, fref):.3f}")
 
-    # Trimmed acquisition products at the measured gain. With the read latency a proportional product
-    # above 0.22 leaves no integral gain for a damping of 1, and 0.25 at 0.8 settles faster than 0.2 at 1.
+    # trimmed acquisition products, damping 1 at the measured gain
     kpg_trim, kig_trim = acquisition(1.0, TRIMMED_ACQUISITION_KPG, 1.0, alpha, fref, TRIMMED_ACQUISITION_DAMPING)
     print(f"trimmed_acq_kpg = {kpg_trim:.4f}")
     print(f"trimmed_acq_kig = {kig_trim:.5f}")

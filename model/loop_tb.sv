@@ -6,6 +6,7 @@ module loop_tb;
 
     logic        ref_clk = 1'b0;
     logic        clk_dig;
+    logic        clk_done;
     logic        dco_clk;
     logic        div;
     logic  [7:0] therm;
@@ -25,7 +26,7 @@ module loop_tb;
     int    assertion_failures = 0;
 
     loop_logic logic_wrapper (
-        .in  ({ref_clk, clk_dig, therm, tlead, coarse}),
+        .in  ({ref_clk, clk_done, therm, tlead, coarse}),
         .out ({fine, ring_en, stage_sel, hold, fine_word})
     );
 
@@ -54,7 +55,8 @@ module loop_tb;
         .hold    (hold),
         .therm   (therm),
         .tlead   (tlead),
-        .coarse  (coarse)
+        .coarse  (coarse),
+        .done    (clk_done)
     );
 
     // reference, shifted from the edge after the release edge on
@@ -76,12 +78,12 @@ module loop_tb;
         end
     end
 
-    always @(posedge clk_dig) begin
+    always @(posedge clk_done) begin
         if (!hold) released <= 1'b1;
     end
 
-    // checks once the first clk_dig edge has loaded the preset
-    always @(posedge clk_dig) begin
+    // checks once the first done edge has loaded the preset
+    always @(posedge clk_done) begin
         if (released) begin
             assert (!$isunknown(fine) && !$isunknown(fine_word) && !$isunknown(ring_en) && !$isunknown(stage_sel))
             else begin

@@ -8,7 +8,7 @@ package model_params;
     real div_delay_ps = 150.0;
     real start_delay_ps = 200.0;
     real retime_delay_ps = 60.0;
-    real tdc_settle_ps = 5500.0;
+    real tdc_settle_ps = 2500.0;
     real update_delay_ps = 2000.0;
     real drift_pct_per_c = 0.0;
     real temp_offset_c = 0.0;

@@ -9,7 +9,8 @@ module pfd_tdc_model
     input  logic       hold,
     output logic [7:0] therm,
     output logic       tlead,
-    output logic [4:0] coarse
+    output logic [4:0] coarse,
+    output logic       done
 );
 
     localparam int TAPS = 8;
@@ -30,6 +31,7 @@ module pfd_tdc_model
         therm = '0;
         tlead = 1'b0;
         coarse = '0;
+        done = 1'b1;
     end
 
     // error > 0 when the divided edge comes after the reference edge
@@ -43,11 +45,13 @@ module pfd_tdc_model
         steps = int'($floor($abs(error_ps) / step_ps));
         if (steps > TAPS) steps = TAPS;
 
-        // The capture register loads the result tdc_settle_ps after the second edge, later than the clk_dig
-        // edge that follows the divided edge, so the logic reads it on the clk_dig edge after the next one.
-        therm <= #(tdc_settle_ps) 8'((16'd1 << steps) - 16'd1);
-        tlead <= #(tdc_settle_ps) error_ps > 0.0;
-        coarse <= #(tdc_settle_ps) 5'(periods > COUNT_TOP ? COUNT_TOP : periods);
+        // The capture strobe opens halfway to the done edge, which rises tdc_settle_ps after the second edge
+        // as the strobe closes.
+        therm <= #(tdc_settle_ps / 2) 8'((16'd1 << steps) - 16'd1);
+        tlead <= #(tdc_settle_ps / 2) error_ps > 0.0;
+        coarse <= #(tdc_settle_ps / 2) 5'(periods > COUNT_TOP ? COUNT_TOP : periods);
+        done <= #(tdc_settle_ps / 2) 1'b0;
+        done <= #(tdc_settle_ps) 1'b1;
         ref_seen = 1'b0;
         div_seen = 1'b0;
         periods = 0;

@@ -7,6 +7,7 @@ module pll_tb;
     logic        ref_clk = 1'b0;
     logic        rst_n = 1'b1;
     logic        clk_dig;
+    logic        clk_done;
     logic        dco_clk;
     logic        div;
     logic  [7:0] therm;
@@ -50,6 +51,7 @@ module pll_tb;
     pll_logic dut (
         .clk_ref   (ref_clk),
         .clk_dig   (clk_dig),
+        .clk_done  (clk_done),
         .rst_n     (rst_n),
         .therm     (therm),
         .tlead     (tlead),
@@ -93,7 +95,8 @@ module pll_tb;
         .hold    (hold),
         .therm   (therm),
         .tlead   (tlead),
-        .coarse  (coarse)
+        .coarse  (coarse),
+        .done    (clk_done)
     );
 
     function automatic int stage_count(input logic [2:0] code);
@@ -268,7 +271,7 @@ module pll_tb;
         if (!$isunknown(ratio) && (ratio < 4'd8 || ratio > 4'd12)) fail($sformatf("ratio %0d outside 8 to 12", ratio));
     end
 
-    always @(posedge clk_dig) begin
+    always @(posedge clk_done) begin
         if (!hold && !dut.preset && !(fine == dut.fine_word[11:4] || fine == dut.fine_word[11:4] + 8'd1))
             fail($sformatf("fine code %0d does not follow the word %0d", fine, dut.fine_word));
     end

@@ -24,7 +24,7 @@ DONE = re.compile(r"^done (\d+)$")
 
 # tracking and acquisition targets of the gain design
 BANDWIDTH_HZ = 2.0e6
-PEAKING_DB = 0.8
+PEAKING_DB = 0.4
 ACQUISITION_MAX_GAIN = 2.4
 ACQUISITION_KPG = 0.45
 ACQUISITION_MIN_GAIN = 0.3
@@ -101,9 +101,7 @@ def design(params):
     step = params["step_ps"] * 1e-12
 
     gain = loop_design.plant_gain(kd * 1e6, step, fout, fref)
-    # clk_dig follows the DCO edge after the one that launched the divided edge
-    update_s = (params["retime_delay_ps"] - params["div_delay_ps"] + params["update_delay_ps"]) * 1e-12
-    alpha = loop_design.update_fraction(fout, fref, 1.0, update_s)
+    alpha = loop_design.update_fraction(fref, params["tdc_settle_ps"] * 1e-12, params["update_delay_ps"] * 1e-12)
     kpg, kig, _, _ = loop_design.tracking(BANDWIDTH_HZ, PEAKING_DB, alpha, fref)
     track = loop_design.gain_words(kpg / gain, kig / gain)
     kp_acq, ki_acq = loop_design.acquisition(ACQUISITION_MAX_GAIN, ACQUISITION_KPG, ACQUISITION_MIN_GAIN,

@@ -29,7 +29,7 @@ OFFSET_CHECK = 1e6
 GRID_POINTS = 4001
 
 BANDWIDTH = 2.0e6
-PEAKING_DB = 0.8
+PEAKING_DB = 0.4
 FRACTION_BITS = 4
 
 # ring equation of Hajimiri, Limotyrakis and Lee (IEEE JSSC 1999, section IV)
@@ -608,7 +608,7 @@ def noise_figures(header, netlist, workdir, corner, step=None, alpha=None, point
         raise NoiseError(f"TDC step {step * 1e12:.1f} ps is not a TDC step")
     if alpha is None:
         defaults = loop_design.arguments([])
-        alpha = loop_design.update_fraction(TARGET, REFERENCE, defaults.retime_periods, defaults.update_ns * 1e-9)
+        alpha = loop_design.update_fraction(REFERENCE, defaults.done_ns * 1e-9, defaults.update_ns * 1e-9)
     kpg, kig = loop_products(alpha)
 
     freq = grid()

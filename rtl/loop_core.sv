@@ -1,14 +1,14 @@
 `timescale 1ps/1ps
 
 module loop_core #(
-    parameter logic [15:0] TRACK_KP = 16'd960,
-    parameter logic [15:0] TRACK_KI = 16'd1142,
+    parameter logic [15:0] TRACK_KP = 16'd1230,
+    parameter logic [15:0] TRACK_KI = 16'd936,
     parameter logic [15:0] ACQ_KP = 16'd768,
-    parameter logic [15:0] ACQ_KI = 16'd738,
+    parameter logic [15:0] ACQ_KI = 16'd716,
     parameter logic [15:0] ACQ_KP_COARSE = 16'd2667,
-    parameter logic [15:0] ACQ_KI_COARSE = 16'd2563
+    parameter logic [15:0] ACQ_KI_COARSE = 16'd2487
 ) (
-    input  logic        clk_dig,
+    input  logic        clk_done,
     input  logic        rst_n,
     input  logic  [7:0] therm,
     input  logic        tlead,
@@ -63,7 +63,7 @@ module loop_core #(
     assign freeze = preset && keep;
 
     // codes and gains
-    always_ff @(posedge clk_dig or negedge rst_n) begin
+    always_ff @(posedge clk_done or negedge rst_n) begin
         if (!rst_n) begin
             ring <= 6'b000001;
             stage <= 3'b100;
@@ -106,7 +106,7 @@ module loop_core #(
     );
 
     loop_filter filter (
-        .clk           (clk_dig),
+        .clk           (clk_done),
         .rst_n         (rst_n),
         .preset        (load),
         .preset_word   (preset_fine),
@@ -130,7 +130,7 @@ module loop_core #(
     );
 
     fine_dither dither (
-        .clk       (clk_dig),
+        .clk       (clk_done),
         .rst_n     (rst_n),
         .preset    (load),
         .freeze    (freeze),
@@ -138,7 +138,7 @@ module loop_core #(
         .fine      (fine_dithered)
     );
 
-    // there is no clk_dig while the DCO is held, so the preset reaches the outputs directly
+    // there is no comparison while the DCO is held, so the preset reaches the outputs directly
     assign fine = load ? preset_fine[11:4] : fine_dithered;
     assign fine_word = load ? preset_fine : word;
     assign ring_en = load ? preset_ring : ring;

@@ -1,22 +1,22 @@
 `timescale 1ps/1ps
 
 module pll_calibration #(
-    parameter logic [15:0] TRACK_KP = 16'd960,
-    parameter logic [15:0] TRACK_KI = 16'd1142,
-    parameter logic [15:0] ACQ_KP = 16'd372,
-    parameter logic [15:0] ACQ_KI = 16'd977,
-    parameter logic [15:0] ACQ_KP_COARSE = 16'd1293,
-    parameter logic [15:0] ACQ_KI_COARSE = 16'd3393,
-    parameter logic [19:0] TRIM_TRACK_KP = 20'd2560,
-    parameter logic [19:0] TRIM_TRACK_KI = 20'd3046,
-    parameter logic [19:0] TRIM_ACQ_KP = 20'd4096,
-    parameter logic [19:0] TRIM_ACQ_KI = 20'd31763,
-    parameter logic [19:0] TRIM_ACQ_KP_COARSE = 20'd14222,
-    parameter logic [19:0] TRIM_ACQ_KI_COARSE = 20'd110289,
+    parameter logic [15:0] TRACK_KP = 16'd1218,
+    parameter logic [15:0] TRACK_KI = 16'd913,
+    parameter logic [15:0] ACQ_KP = 16'd419,
+    parameter logic [15:0] ACQ_KI = 16'd735,
+    parameter logic [15:0] ACQ_KP_COARSE = 16'd1455,
+    parameter logic [15:0] ACQ_KI_COARSE = 16'd2552,
+    parameter logic [19:0] TRIM_TRACK_KP = 20'd3247,
+    parameter logic [19:0] TRIM_TRACK_KI = 20'd2434,
+    parameter logic [19:0] TRIM_ACQ_KP = 20'd4915,
+    parameter logic [19:0] TRIM_ACQ_KI = 20'd29980,
+    parameter logic [19:0] TRIM_ACQ_KP_COARSE = 20'd17067,
+    parameter logic [19:0] TRIM_ACQ_KI_COARSE = 20'd104097,
     parameter logic  [7:0] FIRST_STEP = 8'd3,
     parameter logic [15:0] RING_STEP_GUESS = 16'd1856
 ) (
-    input  logic               clk_dig,
+    input  logic               clk_done,
     input  logic               rst_n,
     input  logic               run_n,
     input  logic               preset,
@@ -75,8 +75,7 @@ module pll_calibration #(
     localparam logic [3:0] SWEEP = 4'd14;
 
     localparam int RAMP_CYCLES = 16;
-    localparam int READ_LATENCY = 1;
-    localparam int PARK_CYCLES = 48;
+    localparam int PARK_CYCLES = 32;
     localparam int SETTLE_CYCLES = 32;
     localparam int FREEZE_CYCLES = 64;
     localparam int LOCK_CYCLES = 32;
@@ -130,7 +129,6 @@ module pll_calibration #(
     logic        rescaling;
     logic [17:0] word_sum;
     logic  [7:0] park_step;
-    logic        park_wait;
     logic        drift_large;
     logic        trimmed;
     logic        acquisition_loaded;
@@ -206,10 +204,10 @@ module pll_calibration #(
 
     // a calibrating restart loads the untrimmed words, which the loop core takes on the same edge
     assign restart_gains = preset && calibrate;
-    // After a ring move the tracking gains run twice as fast (Kp x2, KI x4) until the loop settles, which
-    // cuts the phase excursion of a step error. Three times as fast rings at 4 dB with the read latency.
-    assign boosted_kp = {1'b0, track_kp, 1'b0};
-    assign boosted_ki = {2'b0, track_ki, 2'b0};
+    // after a ring move the tracking gains run three times faster (Kp x3, KI x9, same damping) until
+    // the loop settles, which cuts the phase excursion of a step error by half
+    assign boosted_kp = {2'b0, track_kp} + {1'b0, track_kp, 1'b0};
+    assign boosted_ki = {4'b0, track_ki} + {1'b0, track_ki, 3'b0};
     assign gain_track_kp = restart_gains ? TRACK_KP
                            : (boosting ? (boosted_kp[17:16] != 2'b0 ? 16'hffff : boosted_kp[15:0]) : track_kp);
     assign gain_track_ki = restart_gains ? TRACK_KI
@@ -282,8 +280,8 @@ module pll_calibration #(
             DRIFT: open_loop = 1'b1;
             PARK_UP: begin
                 open_loop = 1'b1;
-                if (!park_wait) open_word = error > 6'sd13 ? frozen + {4'd0, park_step}
-                                            : (error < 6'sd11 ? frozen - {4'd0, park_step} : frozen);
+                open_word = error > 6'sd13 ? frozen + {4'd0, park_step}
+                            : (error < 6'sd11 ? frozen - {4'd0, park_step} : frozen);
             end
             RAMP_UP: begin
                 open_loop = 1'b1;
@@ -291,8 +289,8 @@ module pll_calibration #(
             end
             PARK_DOWN: begin
                 open_loop = 1'b1;
-                if (!park_wait) open_word = error < -6'sd13 ? frozen - {4'd0, park_step}
-                                            : (error > -6'sd11 ? frozen + {4'd0, park_step} : frozen);
+                open_word = error < -6'sd13 ? frozen - {4'd0, park_step}
+                            : (error > -6'sd11 ? frozen + {4'd0, park_step} : frozen);
             end
             RAMP_DOWN: begin
                 open_loop = 1'b1;
@@ -312,7 +310,7 @@ module pll_calibration #(
     end
 
     serial_divide divide (
-        .clk      (clk_dig),
+        .clk      (clk_done),
         .rst_n    (rst_n),
         .start    (divide_start || period_start),
         .constant (divide_constant),
@@ -373,7 +371,7 @@ module pll_calibration #(
     end
 
     // results, kept through hold
-    always_ff @(posedge clk_dig or negedge rst_n) begin
+    always_ff @(posedge clk_done or negedge rst_n) begin
         if (!rst_n) begin
             track_kp <= TRACK_KP;
             track_ki <= TRACK_KI;
@@ -435,7 +433,7 @@ module pll_calibration #(
     assign period_sum = $signed({7'd0, line_length, 7'd0}) + $signed({3'd0, run_length, 8'd0})
                         - $signed({4'd0, swing_total});
 
-    always_ff @(posedge clk_dig or negedge rst_n) begin
+    always_ff @(posedge clk_done or negedge rst_n) begin
         if (!rst_n) begin
             window_phase <= '0;
             window_known <= 1'b0;
@@ -505,7 +503,7 @@ module pll_calibration #(
     end
 
     // lock and loss-of-lock counters
-    always_ff @(posedge clk_dig or negedge run_n) begin
+    always_ff @(posedge clk_done or negedge run_n) begin
         if (!run_n) begin
             settled_count <= '0;
             word_sum <= '0;
@@ -542,7 +540,7 @@ module pll_calibration #(
     end
 
     // sequence
-    always_ff @(posedge clk_dig or negedge run_n) begin
+    always_ff @(posedge clk_done or negedge run_n) begin
         if (!run_n) begin
             state <= WAIT;
             learn_step <= '0;
@@ -563,7 +561,6 @@ module pll_calibration #(
             ramp_up <= '0;
             ramp_down <= '0;
             reached_end <= 1'b0;
-            park_wait <= 1'b0;
             rescaling <= 1'b0;
             trimmed <= 1'b0;
             acquisition_loaded <= 1'b0;
@@ -672,19 +669,20 @@ module pll_calibration #(
                 end
 
                 // gain trim: drift, park high, ramp the code down, park low, ramp it up
-                // The word changes on the first edge of a window, and the TDC code of the divided edge
-                // before it is read one edge later, so every reading runs READ_LATENCY edges behind the
-                // word. A rescaled step can arrive during the drift window, which then waits for it.
+                // Readings start on the first edge that carries the new word. A rescaled step can arrive
+                // during the drift window, which then waits for it.
                 DRIFT: begin
-                    if (timer == 10'd0) reached_end <= 1'b0;
-                    if (timer == 10'(READ_LATENCY)) ramp_start <= 8'(error);
-                    if (timer == 10'(RAMP_CYCLES + READ_LATENCY)) drift <= 8'(error) - ramp_start;
+                    if (timer == 10'd0) begin
+                        ramp_start <= 8'(error);
+                        reached_end <= 1'b0;
+                    end
+                    if (timer == 10'(RAMP_CYCLES)) drift <= 8'(error) - ramp_start;
                     if (rescaling && !divide_busy && !divide_start) begin
                         step <= quotient < 16'd2 ? 8'd1
                                 : (quotient >= {7'd0, STEP_LIMIT, 1'b0} ? STEP_LIMIT : 8'((quotient + 16'd1) >> 1));
                         rescaling <= 1'b0;
                     end
-                    if (timer >= 10'(RAMP_CYCLES + READ_LATENCY) + 10'd1) begin
+                    if (timer >= 10'(RAMP_CYCLES) + 10'd1) begin
                         timer <= timer;
                         if (drift_large && repeats != 2'd3) begin
                             repeats <= repeats + 2'd1;
@@ -697,21 +695,18 @@ module pll_calibration #(
                     end
                 end
 
-                // Each park holds the phase between 5.5 and 6.5 steps, from either side. A park step is
-                // followed by a cycle on the frozen word, so that the next reading shows the step.
+                // each park holds the phase between 5.5 and 6.5 steps, from either side
                 PARK_UP: begin
-                    park_wait <= !park_wait;
-                    if ((!park_wait && error >= 6'sd11 && error <= 6'sd13) || timer == 10'(PARK_CYCLES)) begin
+                    if ((error >= 6'sd11 && error <= 6'sd13) || timer == 10'(PARK_CYCLES)) begin
                         timer <= '0;
-                        park_wait <= 1'b0;
                         state <= RAMP_UP;
                     end
                 end
 
                 RAMP_UP: begin
-                    if (saturated && timer >= 10'(READ_LATENCY)) reached_end <= 1'b1;
-                    if (timer == 10'(READ_LATENCY)) ramp_start <= 8'(error);
-                    if (timer == 10'(RAMP_CYCLES + READ_LATENCY)) begin
+                    if (saturated) reached_end <= 1'b1;
+                    if (timer == 10'd0) ramp_start <= 8'(error);
+                    if (timer == 10'(RAMP_CYCLES)) begin
                         ramp_up <= ramp_start - 8'(error);
                         timer <= '0;
                         state <= PARK_DOWN;
@@ -719,18 +714,16 @@ module pll_calibration #(
                 end
 
                 PARK_DOWN: begin
-                    park_wait <= !park_wait;
-                    if ((!park_wait && error <= -6'sd11 && error >= -6'sd13) || timer == 10'(PARK_CYCLES)) begin
+                    if ((error <= -6'sd11 && error >= -6'sd13) || timer == 10'(PARK_CYCLES)) begin
                         timer <= '0;
-                        park_wait <= 1'b0;
                         state <= RAMP_DOWN;
                     end
                 end
 
                 RAMP_DOWN: begin
-                    if (saturated && timer >= 10'(READ_LATENCY)) reached_end <= 1'b1;
-                    if (timer == 10'(READ_LATENCY)) ramp_start <= 8'(error);
-                    if (timer == 10'(RAMP_CYCLES + READ_LATENCY)) begin
+                    if (saturated) reached_end <= 1'b1;
+                    if (timer == 10'd0) ramp_start <= 8'(error);
+                    if (timer == 10'(RAMP_CYCLES)) begin
                         ramp_down <= 8'(error) - ramp_start;
                         state <= EVALUATE;
                     end

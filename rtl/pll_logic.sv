@@ -1,23 +1,24 @@
 `timescale 1ps/1ps
 
 module pll_logic #(
-    parameter logic [15:0] TRACK_KP = 16'd960,
-    parameter logic [15:0] TRACK_KI = 16'd1142,
-    parameter logic [15:0] ACQ_KP = 16'd372,
-    parameter logic [15:0] ACQ_KI = 16'd977,
-    parameter logic [15:0] ACQ_KP_COARSE = 16'd1293,
-    parameter logic [15:0] ACQ_KI_COARSE = 16'd3393,
-    parameter logic [19:0] TRIM_TRACK_KP = 20'd2560,
-    parameter logic [19:0] TRIM_TRACK_KI = 20'd3046,
-    parameter logic [19:0] TRIM_ACQ_KP = 20'd4096,
-    parameter logic [19:0] TRIM_ACQ_KI = 20'd31763,
-    parameter logic [19:0] TRIM_ACQ_KP_COARSE = 20'd14222,
-    parameter logic [19:0] TRIM_ACQ_KI_COARSE = 20'd110289,
+    parameter logic [15:0] TRACK_KP = 16'd1218,
+    parameter logic [15:0] TRACK_KI = 16'd913,
+    parameter logic [15:0] ACQ_KP = 16'd419,
+    parameter logic [15:0] ACQ_KI = 16'd735,
+    parameter logic [15:0] ACQ_KP_COARSE = 16'd1455,
+    parameter logic [15:0] ACQ_KI_COARSE = 16'd2552,
+    parameter logic [19:0] TRIM_TRACK_KP = 20'd3247,
+    parameter logic [19:0] TRIM_TRACK_KI = 20'd2434,
+    parameter logic [19:0] TRIM_ACQ_KP = 20'd4915,
+    parameter logic [19:0] TRIM_ACQ_KI = 20'd29980,
+    parameter logic [19:0] TRIM_ACQ_KP_COARSE = 20'd17067,
+    parameter logic [19:0] TRIM_ACQ_KI_COARSE = 20'd104097,
     parameter logic  [7:0] FIRST_STEP = 8'd3,
     parameter logic [15:0] RING_STEP_GUESS = 16'd1856
 ) (
     input  logic        clk_ref,
     input  logic        clk_dig,
+    input  logic        clk_done,
     input  logic        rst_n,
     input  logic  [7:0] therm,
     input  logic        tlead,
@@ -38,6 +39,7 @@ module pll_logic #(
 
     logic        rst_ref_n;
     logic        rst_dig_n;
+    logic        rst_done_n;
     logic        run_n;
     logic        released;
     logic        preset;
@@ -113,13 +115,13 @@ module pll_logic #(
     // reset released synchronously in each domain
     sync_bit ref_reset (.clk(clk_ref), .rst_n(rst_n), .in(1'b1), .out(rst_ref_n));
     sync_bit dig_reset (.clk(clk_dig), .rst_n(rst_n), .in(1'b1), .out(rst_dig_n));
+    sync_bit done_reset (.clk(clk_done), .rst_n(rst_n), .in(1'b1), .out(rst_done_n));
 
-    // hold clears the clk_dig control state at once, because clk_dig stops with it
-    assign run_n = rst_dig_n && !hold;
+    // hold clears the loop's control state at once, because no comparison ends while it is high
+    assign run_n = rst_done_n && !hold;
 
-    // the first clk_dig edge after a release loads the preset and drops its TDC sample, which the capture
-    // register took before the hold
-    always_ff @(posedge clk_dig or negedge run_n) begin
+    // the first comparison after a release loads the preset, and its TDC sample is dropped
+    always_ff @(posedge clk_done or negedge run_n) begin
         if (!run_n) released <= 1'b0;
         else released <= 1'b1;
     end
@@ -183,7 +185,7 @@ module pll_logic #(
     // no lock is reported once calibration has failed
     assign lock = dig_lock && !cal_fail;
 
-    // clk_dig events into the clk_ref domain
+    // loop events into the clk_ref domain
     sync_bit lock_sync (.clk(clk_ref), .rst_n(rst_ref_n), .in(lock), .out(ref_lock));
     sync_bit done_sync (.clk(clk_ref), .rst_n(rst_ref_n), .in(done), .out(ref_done));
     sync_bit end_high_sync (.clk(clk_ref), .rst_n(rst_ref_n), .in(end_high), .out(ref_end_high));
@@ -234,9 +236,9 @@ module pll_logic #(
         end
     end
 
-    // results for the register block, copied every 16 clk_dig cycles
-    always_ff @(posedge clk_dig or negedge rst_dig_n) begin
-        if (!rst_dig_n) begin
+    // results for the register block, copied every 16 comparisons
+    always_ff @(posedge clk_done or negedge rst_done_n) begin
+        if (!rst_done_n) begin
             snapshot_timer <= '0;
             snapshot_flag <= 1'b0;
             snapshot_codes <= '0;
@@ -270,8 +272,8 @@ module pll_logic #(
         .ACQ_KP_COARSE (ACQ_KP_COARSE),
         .ACQ_KI_COARSE (ACQ_KI_COARSE)
     ) core (
-        .clk_dig              (clk_dig),
-        .rst_n                (rst_dig_n),
+        .clk_done             (clk_done),
+        .rst_n                (rst_done_n),
         .therm                (therm),
         .tlead                (tlead),
         .coarse               (coarse),
@@ -319,8 +321,8 @@ module pll_logic #(
         .FIRST_STEP         (FIRST_STEP),
         .RING_STEP_GUESS    (RING_STEP_GUESS)
     ) calibration (
-        .clk_dig            (clk_dig),
-        .rst_n              (rst_dig_n),
+        .clk_done           (clk_done),
+        .rst_n              (rst_done_n),
         .run_n              (run_n),
         .preset             (preset),
         .calibrate          (calibrate),
@@ -333,7 +335,7 @@ module pll_logic #(
         .one_ring           (!ring_en[1]),
         .rings              (present_rings),
         .three_stages       (!stage_sel[1] && !stage_sel[2]),
-        // the ratio moves only under hold, while clk_dig is stopped
+        // the ratio moves only under hold, while no comparison ends
         .ratio              (ratio),
         .acquire            (acquire),
         .open_loop          (open_loop),

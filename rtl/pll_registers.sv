@@ -56,7 +56,7 @@ module pll_registers (
         end
     end
 
-    // copies of the clk_dig results, taken while the snapshot is steady
+    // copies of the loop results, taken while the snapshot is steady
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             codes <= '0;

@@ -4,7 +4,7 @@
 + stage_sel0 stage_sel1 stage_sel2 ring_en0 ring_en1 ring_en2 ring_en3 ring_en4 ring_en5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 + clk_ref clk_dig therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 tlead
-+ coarse0 coarse1 coarse2 coarse3 coarse4 clk_out vdd vss
++ coarse0 coarse1 coarse2 coarse3 coarse4 clk_done clk_out vdd vss
 
 * reference and supply
 xrefbuf refin ref clk_ref vdd vss refbuf
@@ -38,7 +38,7 @@ xdco sel_d0 sel_d1 sel_d2 ring_d0 ring_d1 ring_d2 ring_d3 ring_d4 ring_d5
 * phase detection
 xpfd ref div hold_d start stop lead vdd vss pfd
 xtdc start stop lead dco_clk therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 tlead
-+ coarse0 coarse1 coarse2 coarse3 coarse4 vdd vss tdc
++ coarse0 coarse1 coarse2 coarse3 coarse4 clk_done vdd vss tdc
 
 * feedback and clocks
 xdiv dco_clk ref hold_d ratio0 ratio1 ratio2 ratio3 div vdd vss div

@@ -1,7 +1,7 @@
 * 8-tap TDC with sign flop, output latches, coarse counter and capture register
 
 .subckt tdc start stop lead dco_clk therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 tlead
-+ coarse0 coarse1 coarse2 coarse3 coarse4 vdd vss
++ coarse0 coarse1 coarse2 coarse3 coarse4 done vdd vss
 
 * launch and delay line
 * Start is split into two phases, pulled into step by the launch stages, and runs down two coupled
@@ -105,9 +105,9 @@ xcoarse3 cb3 load loadb heldcount3 vdd vss tdc_latch
 xcoarse4 cb4 load loadb heldcount4 vdd vss tdc_latch
 
 * capture register, loaded on a strobe a fixed delay after the load window closes
-* The strobe comes later than clk_dig after any divided edge that ended the comparison, so the logic
-* reads each comparison on the clk_dig edge after the next divided edge, whatever the sign of the error.
-xstrobe load capture captureb vdd vss tdc_strobe
+* done rises as the strobe closes and clocks the loop filter, so every comparison is read a fixed
+* time after it ends, whatever the sign of the error.
+xstrobe load capture captureb done vdd vss tdc_strobe
 xcapture0 held0 capture captureb therm0 vdd vss tdc_capture
 xcapture1 held1 capture captureb therm1 vdd vss tdc_capture
 xcapture2 held2 capture captureb therm2 vdd vss tdc_capture
@@ -165,4 +165,5 @@ cheldcount3 heldcount3 vss 2f
 cheldcount4 heldcount4 vss 2f
 ccapture capture vss 6f
 ccaptureb captureb vss 6f
+cdone done vss 2f
 .ends

@@ -42,7 +42,7 @@ module loop_core_tb;
     int checks = 0;
 
     loop_core dut (
-        .clk_dig              (clk_dig),
+        .clk_done             (clk_dig),
         .rst_n                (rst_n),
         .therm                (therm),
         .tlead                (tlead),

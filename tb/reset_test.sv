@@ -4,10 +4,12 @@ module reset_test;
 
     localparam int REF_HALF_PS = 10000;
     localparam int DIG_HALF_PS = 10370;
+    localparam int DONE_DELAY_PS = 2300;
     localparam int ADDRESSES = 16;
 
     logic        clk_ref = 1'b0;
     logic        clk_dig = 1'b0;
+    logic        clk_done;
     logic        rst_n;
     logic  [7:0] therm;
     logic        tlead;
@@ -34,6 +36,7 @@ module reset_test;
     pll_logic dut (
         .clk_ref   (clk_ref),
         .clk_dig   (clk_dig),
+        .clk_done  (clk_done),
         .rst_n     (rst_n),
         .therm     (therm),
         .tlead     (tlead),
@@ -55,6 +58,9 @@ module reset_test;
     // clk_dig runs off the reference on purpose, so edges of the two domains drift past each other
     always #(REF_HALF_PS) clk_ref = ~clk_ref;
     always #(DIG_HALF_PS) clk_dig = dig_running ? ~clk_dig : 1'b0;
+
+    // the done edge follows the comparison, and both stop while the DCO is held
+    assign #(DONE_DELAY_PS) clk_done = clk_dig;
 
     // detector inputs change away from the clk_dig edges
     always @(negedge clk_dig) begin
@@ -157,7 +163,8 @@ module reset_test;
         #1 check("running");
         #(4410) reset_and_release("again", 12830);
 
-        // clk_dig stops while hold is high, so its domain must leave reset with no edge of its own
+        // clk_dig and the done edges stop while hold is high, so their domains must leave reset with no
+        // edge of their own
         repeat (20) @(posedge clk_ref);
         dig_running = 1'b0;
         reset_and_release("stopped", 5550);

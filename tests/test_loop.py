@@ -274,8 +274,9 @@ loop_logic 113066 preset=0 therm=00000001 tlead=1 coarse=0 word=1524 fine=95
 """
 
 
-def reads(signs, words):
-    return [(70 * NS + 20 * NS * index, 0, 3, sign, word) for index, (sign, word) in enumerate(zip(signs, words))]
+def reads(signs, words, preset=1529):
+    return [(70 * NS + 20 * NS * index, int(index == 0), 3, sign, word)
+            for index, (sign, word) in enumerate(zip(signs, [preset] + list(words)))]
 
 
 class Reads(unittest.TestCase):
@@ -300,15 +301,12 @@ class Reads(unittest.TestCase):
     def test_reads_after(self):
         entries = loop.parse_reads(READ_TEXT)
         pairs = [(50 * NS, 50.1 * NS), (70.2 * NS, 70 * NS), (90 * NS, 90.05 * NS)]
-        # each comparison is read at the second clk_dig edge after its later edge
-        self.assertEqual([entry[4] for entry in loop.reads_after(pairs, entries)], [1517, 1520, 1524])
+        self.assertEqual([entry[4] for entry in loop.reads_after(pairs, entries)], [1529, 1517, 1520])
 
     def test_reads_after_missing_or_skipped(self):
         entries = loop.parse_reads(READ_TEXT)
         with self.assertRaises(ValueError):
             loop.reads_after([(120 * NS, 120.1 * NS)], entries)
-        with self.assertRaises(ValueError):
-            loop.reads_after([(100 * NS, 100.1 * NS)], entries)
         with self.assertRaises(ValueError):
             loop.reads_after([(50 * NS, 50.1 * NS), (90 * NS, 90.1 * NS)], entries)
         with self.assertRaises(ValueError):
@@ -388,15 +386,15 @@ class LockedDeckParams(unittest.TestCase):
 
 class TenCycles(unittest.TestCase):
     STEP = 40 * PS
-    ERRORS = np.array([-150, -110, -70, -40, -20, -5, 5, 3, 1, -2]) * PS
-    SIGNS = [0, 0, 0, 0, 0, 0, 1, 1, 1, 0]
-    WORDS = [1515, 1512, 1510, 1509, 1509, 1510, 1511, 1512, 1512, 1512]
+    ERRORS = np.array([-120, -150, -110, -70, -40, -20, -5, 5, 3, 1]) * PS
+    SIGNS = [0, 0, 0, 0, 0, 0, 0, 1, 1, 1]
+    WORDS = [1515, 1512, 1510, 1509, 1509, 1510, 1511, 1512, 1512]
     COUNTS = [12] * 10
 
     def check(self, errors=None, signs=None, words=None, counts=None, preset=1529):
         return loop.locked_check(self.ERRORS if errors is None else errors,
                                     reads(self.SIGNS if signs is None else signs,
-                                          self.WORDS if words is None else words),
+                                          self.WORDS if words is None else words, preset),
                                     self.COUNTS if counts is None else counts, preset, self.STEP)
 
     def test_clean(self):
@@ -420,7 +418,7 @@ class TenCycles(unittest.TestCase):
 
     def test_swapped_read_sign(self):
         figures = self.check(signs=[1 - sign for sign in self.SIGNS])
-        # four reads are at least one step out, and the correction stays right
+        # four reads are at least one step out after the dropped one, and the correction stays right
         self.assertEqual(figures["locked_sign_misses"], 4)
         self.assertEqual(figures["locked_errors"], 4)
 
@@ -435,7 +433,7 @@ class TenCycles(unittest.TestCase):
 
     def test_undecided_correction_is_a_miss(self):
         errors = self.ERRORS.copy()
-        errors[0] = -30 * PS
+        errors[1] = -30 * PS
         self.assertEqual(self.check(errors=errors)["locked_correction_misses"], 1)
         self.assertEqual(self.check(words=[1529] + self.WORDS[1:])["locked_correction_misses"], 1)
 
@@ -449,7 +447,7 @@ class TenCycles(unittest.TestCase):
         with self.assertRaises(ValueError):
             self.check(errors=np.append(self.ERRORS[:9], math.nan))
         with self.assertRaises(ValueError):
-            loop.locked_check(self.ERRORS, [(0.0, 1, 3, 0, 1529)] * 10, self.COUNTS, 1529, self.STEP)
+            loop.locked_check(self.ERRORS, [(0.0, 0, 3, 0, 1529)] * 10, self.COUNTS, 1529, self.STEP)
 
 
 class SettleParams(unittest.TestCase):

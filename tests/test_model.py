@@ -26,7 +26,7 @@ step_ps 30
 div_delay_ps 150
 start_delay_ps 200
 retime_delay_ps 60
-tdc_settle_ps 5510
+tdc_settle_ps 2500
 update_delay_ps 2000
 dco 5 6 523.2 0.6
 """
@@ -49,9 +49,10 @@ class PlantTest(unittest.TestCase):
             loop_design.plant_gain(0.6e6, 0.0, 600e6, FREF)
 
     def test_update_fraction(self):
-        self.assertAlmostEqual(loop_design.update_fraction(600e6, FREF, 1.5, 2e-9), 0.225, places=9)
+        self.assertAlmostEqual(loop_design.update_fraction(FREF, 2.5e-9, 2e-9), 0.225, places=9)
+        self.assertAlmostEqual(loop_design.update_fraction(FREF, 1e-9, 0.0), 0.05, places=9)
         with self.assertRaises(loop_design.DesignError):
-            loop_design.update_fraction(600e6, FREF, 1.5, 25e-9)
+            loop_design.update_fraction(FREF, 2.5e-9, 25e-9)
 
 
 class ResponseTest(unittest.TestCase):
@@ -68,16 +69,17 @@ class ResponseTest(unittest.TestCase):
         # with a whole cycle of latency, KpG = 0.6 peaks; with none it does not
         self.assertGreater(loop_design.bandwidth_peaking(0.6, 0.0, 1.0, FREF, latency=0)[1], 1.0)
         self.assertLess(loop_design.bandwidth_peaking(0.6, 0.0, 0.0, FREF, latency=0)[1], 0.01)
-        self.assertGreater(loop_design.bandwidth_peaking(0.6, 0.0, 0.0, FREF)[1], 1.0)
+        self.assertGreater(loop_design.bandwidth_peaking(0.6, 0.0, 0.0, FREF, latency=1)[1], 1.0)
 
     def test_read_latency_limit(self):
         # a code update a whole period late gives z^3 - z^2 + KpG, stable up to KpG = (sqrt 5 - 1) / 2,
         # and z^2 - z + KpG without the read latency, stable up to 1
         limit = (math.sqrt(5) - 1) / 2
-        self.assertTrue(loop_design.is_stable(0.99 * limit, 0.0, 1.0))
-        self.assertFalse(loop_design.is_stable(1.01 * limit, 0.0, 1.0))
-        self.assertTrue(loop_design.is_stable(0.9, 0.0, 1.0, latency=0))
-        self.assertEqual(list(loop_design.characteristic(0.3, 0.0, 1.0)), [1.0, -1.0, 0.0, 0.3])
+        self.assertTrue(loop_design.is_stable(0.99 * limit, 0.0, 1.0, latency=1))
+        self.assertFalse(loop_design.is_stable(1.01 * limit, 0.0, 1.0, latency=1))
+        self.assertTrue(loop_design.is_stable(0.9, 0.0, 1.0))
+        self.assertEqual(list(loop_design.characteristic(0.3, 0.0, 1.0, latency=1)), [1.0, -1.0, 0.0, 0.3])
+        self.assertEqual(list(loop_design.characteristic(0.3, 0.0, 1.0)), [1.0, -1.0, 0.3])
 
     def test_unstable_loop_fails(self):
         with self.assertRaises(loop_design.DesignError):
@@ -186,17 +188,17 @@ class FunctionsTest(unittest.TestCase):
     def test_design_at_typical_guesses(self):
         gains = run_loop.design(run_loop.read_params(CASES / "model_guesses.params"))
         self.assertAlmostEqual(gains["gain"], 2 / 3, places=9)
-        self.assertAlmostEqual(gains["alpha"], (1 / 600e6 + 60e-12 - 150e-12 + 2e-9) * FREF, places=9)
-        self.assertEqual(gains["track"], {"kp": 967, "ki": 1165})
-        self.assertEqual(gains["acq"], {"kp": 768, "ki": 738, "kp_coarse": 2667, "ki_coarse": 2563})
+        self.assertAlmostEqual(gains["alpha"], (2.5e-9 + 2e-9) * FREF, places=9)
+        self.assertEqual(gains["track"], {"kp": 1230, "ki": 936})
+        self.assertEqual(gains["acq"], {"kp": 768, "ki": 716, "kp_coarse": 2667, "ki_coarse": 2487})
 
     def test_design_scales_with_gain(self):
         # half the DCO gain doubles the tracking words
         with tempfile.TemporaryDirectory() as folder:
             params = run_loop.read_params(write(folder, "half.params", SHORT_PARAMS.replace("523.2 0.6", "523.2 0.3")))
         words = run_loop.design(params)["track"]
-        self.assertAlmostEqual(words["kp"] / 967, 2, delta=0.002)
-        self.assertAlmostEqual(words["ki"] / 1165, 2, delta=0.002)
+        self.assertAlmostEqual(words["kp"] / 1230, 2, delta=0.002)
+        self.assertAlmostEqual(words["ki"] / 936, 2, delta=0.002)
 
     def test_design_refuses_wrong_ratio(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -207,8 +209,8 @@ class FunctionsTest(unittest.TestCase):
     def test_logic_plusargs(self):
         params = run_loop.read_params(CASES / "model_guesses.params")
         arguments = run_loop.logic_plusargs(params, run_loop.design(params), 2048, 2)
-        self.assertEqual(arguments, {"fine": 2048, "rings": 6, "stages": 5, "track_kp": 967, "track_ki": 1165,
-                                     "acq_kp": 768, "acq_ki": 738, "acq_kp_coarse": 2667, "acq_ki_coarse": 2563,
+        self.assertEqual(arguments, {"fine": 2048, "rings": 6, "stages": 5, "track_kp": 1230, "track_ki": 936,
+                                     "acq_kp": 768, "acq_ki": 716, "acq_kp_coarse": 2667, "acq_ki_coarse": 2487,
                                      "hold_edges": 2, "acquire": 0})
 
 
@@ -267,8 +269,9 @@ module capture_tb;
     logic [7:0] therm;
     logic tlead;
     logic [4:0] coarse;
+    logic done;
     pfd_tdc_model detector (.ref_clk(ref_clk), .div(div), .dco_clk(dco_clk), .hold(hold), .therm(therm),
-                            .tlead(tlead), .coarse(coarse));
+                            .tlead(tlead), .coarse(coarse), .done(done));
     initial begin
         #10000 ref_clk = 1; #1000 ref_clk = 0;
         #19000 ref_clk = 1; #1000 ref_clk = 0;
@@ -278,22 +281,16 @@ module capture_tb;
         #30300 div = 1; #1000 div = 0;
         #18400 div = 1; #1000 div = 0;
     end
-    initial begin
-        #35700 $display("read %0d %0d", therm, tlead);
-        #400 $display("read %0d %0d", therm, tlead);
-        #15800 $display("read %0d %0d", therm, tlead);
-        #3500 $display("read %0d %0d", therm, tlead);
-        #200 $display("read %0d %0d", therm, tlead);
-        $finish;
-    end
+    always @(posedge done) if ($time > 0) $display("read %0t %0d %0d", $time, therm, tlead);
+    initial #60000 $finish;
 endmodule
 """
 
 
 class CaptureTest(unittest.TestCase):
-    """The model's capture register against the read instants of the logic."""
+    """The model's capture register and done edge against the second edge of each comparison."""
 
-    def test_result_is_held_until_the_capture_delay(self):
+    def test_result_is_read_on_the_done_edge(self):
         with tempfile.TemporaryDirectory() as folder:
             source = Path(folder) / "capture_tb.sv"
             source.write_text(CAPTURE_BENCH)
@@ -303,10 +300,9 @@ class CaptureTest(unittest.TestCase):
                            check=True, capture_output=True)
             done = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True)
         reads = [line.split()[1:] for line in done.stdout.splitlines() if line.startswith("read")]
-        # 300 ps late then 300 ps early, 10 steps each at the default 30 ps, captured 5.5 ns after the
-        # second edge: 35.7 and 36.1 ns straddle the first capture, 51.9 ns is the clk_dig edge after the
-        # next divided edge and still holds it, and 55.4 and 55.6 ns straddle the second capture
-        self.assertEqual(reads, [["0", "0"], ["255", "1"], ["255", "1"], ["255", "1"], ["255", "0"]])
+        # 300 ps late then 300 ps early, 10 steps each at the default 30 ps, each read on a done edge
+        # 2.5 ns after its second edge (30.3 and 50.0 ns)
+        self.assertEqual(reads, [["32800000", "255", "1"], ["52500000", "255", "0"]])
 
 
 class ModelRunTest(unittest.TestCase):

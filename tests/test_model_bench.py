@@ -31,7 +31,7 @@ def known_lines():
 def params_of(lines):
     return {"ref_mhz": 50.0, "ratio": 12, "target_mhz": 600.0, "operating_stages": 5, "operating_rings": 5,
             "step_ps": 31.3, "div_delay_ps": 293.0, "start_delay_ps": 705.0, "retime_delay_ps": 433.0,
-            "tdc_settle_ps": 5070.0, "update_delay_ps": 285.0, "drift_pct_per_c": -0.12,
+            "tdc_settle_ps": 2070.0, "update_delay_ps": 285.0, "drift_pct_per_c": -0.12,
             "dco": {key: value[:2] for key, value in lines.items()}}
 
 
@@ -259,8 +259,8 @@ class ClosedLoop(unittest.TestCase):
         kd = params["dco"][(5, 5)][1]
         self.assertAlmostEqual(fit.plant_gain(params, 5, 5, 12), kd * 1e6 / (31.3e-12 * 600e6 * 50e6))
         self.assertAlmostEqual(fit.plant_gain(params, 5, 5, 8) / fit.plant_gain(params, 5, 5, 12), 1.5)
-        # one DCO period plus retime less divider delay plus the update path, over 20 ns
-        expected = (1 / 600e6 + (433.0 - 293.0 + 285.0) * 1e-12) * 50e6
+        # second edge to the done edge plus the update path, over 20 ns
+        expected = (2070.0 + 285.0) * 1e-12 * 50e6
         self.assertAlmostEqual(fit.update_fraction(params, 12), expected)
 
     def test_codes_register_chooses_the_line(self):
@@ -304,7 +304,7 @@ class Noise(unittest.TestCase):
         def budget(header, netlist, workdir, corner, step, alpha, point):
             self.assertEqual(corner.name, "typ")
             self.assertAlmostEqual(step, 31.3e-12)
-            self.assertAlmostEqual(alpha, (1 / 600e6 + 425e-12) * 50e6)
+            self.assertAlmostEqual(alpha, (2070e-12 + 285e-12) * 50e6)
             self.assertEqual(point["word"], 2192)
             return {"jitter_ps": 7.25, "osc_noise_delta_db": -1.5, "dither_ps": 6.1}
         text = self.run_budget(types.SimpleNamespace(noise_figures=budget))
@@ -335,7 +335,7 @@ class FitCorner(unittest.TestCase):
         timing = {"div_delay": 293e-12, "first_dco": 705e-12, "retime_delay": 433e-12, "latency": 1e-9}
         saved = (model.dco.simulate, model.setting.tdc_timing, model.setting.restart)
         model.dco.simulate = simulate
-        model.setting.tdc_timing = lambda corner: {"step": 31.3e-12, "capture": 4.71e-9}
+        model.setting.tdc_timing = lambda corner: {"step": 31.3e-12, "capture": 2.21e-9}
         model.setting.restart = lambda corner, point: dict(timing, point=point)
         try:
             with tempfile.TemporaryDirectory() as folder, contextlib.redirect_stdout(io.StringIO()):
@@ -345,7 +345,7 @@ class FitCorner(unittest.TestCase):
         finally:
             model.dco.simulate, model.setting.tdc_timing, model.setting.restart = saved
         self.assertEqual([temp for temp in temps if temp is not None], [45.0])
-        self.assertAlmostEqual(params["tdc_settle_ps"], 4710.0)
+        self.assertAlmostEqual(params["tdc_settle_ps"], 2210.0)
         self.assertAlmostEqual(params["drift_pct_per_c"], -0.12, places=9)
         self.assertAlmostEqual(params["step_ps"], 31.3)
         self.assertAlmostEqual(params["div_delay_ps"], 293.0)

@@ -95,7 +95,7 @@ class TransferFunctions(unittest.TestCase):
         bandwidth, peak = budget.loop_design.bandwidth_peaking(self.kpg, self.kig, ALPHA, 50e6)
         self.assertAlmostEqual(bandwidth / 1e6, 2.0, delta=0.02)
         self.assertAlmostEqual(peak, budget.PEAKING_DB, delta=0.02)
-        self.assertAlmostEqual(peak, 0.8, delta=0.02)
+        self.assertAlmostEqual(peak, 0.4, delta=0.02)
 
 
 class Contributors(unittest.TestCase):

@@ -260,23 +260,25 @@ class Stimulus(unittest.TestCase):
             inside = kept[(kept > window["stop"] - 0.3 * NS) & (kept < window["stop"] + 450 * PS)]
             self.assertLessEqual(np.diff(inside).max(), 20.5 * PS)
             self.assertGreater(inside[-1], window["stop"] + 420 * PS)
-            coarse = kept[(kept > window["stop"] + 460 * PS) & (kept < window["stop"] + tdc.STROBE_SPAN[0])]
+            # after the flops have settled, the steps are the strobe's, three times longer
+            later = (window["stop"] + 460 * PS, window["stop"] + tdc.STROBE_SPAN[1])
+            coarse = kept[(kept > later[0]) & (kept < later[1])]
             self.assertGreaterEqual(coarse.size, 2)
-            self.assertGreater(np.diff(coarse).min(), 100 * PS)
+            self.assertLess(coarse.size, (later[1] - later[0]) / (40 * PS))
 
 
 class Windows(unittest.TestCase):
-    """A synthetic run with one window of known code read through check_windows at the fixed latency."""
+    """A synthetic run with one window of known code read through check_windows on its done edge."""
 
     divider_delay = 300 * PS
 
-    def run_window(self, delta, code, lead, coarse, dco_edges, late=0.0, strobe_delay=4 * NS, strobes=None,
-                   changes=()):
+    def run_window(self, delta, code, lead, coarse, dco_edges, late=0.0, strobe_delay=2 * NS, strobes=None,
+                   changes=(), length=40 * NS):
         """changes: (time, code) pairs at which a later strobe loads another thermometer code."""
         step = 30 * PS
         plan = tdc.Plan(VDD, {"ref": 0.0, "div": 0.0, "start": 50 * PS, "stop": 50 * PS, "dco": 0.0})
         window = plan.window(2 * NS, delta, 40 * PS)
-        time = np.arange(0, 40 * NS, 2 * PS)
+        time = np.arange(0, length, 2 * PS)
         data = {"time": time}
         ref, div = window["ref"], window["div"]
         end = window["stop"] + 200 * PS
@@ -287,7 +289,8 @@ class Windows(unittest.TestCase):
         data["dco_clk"] = pulse_wave(time, [(at, 0.8 * NS) for at in dco_edges]) if dco_edges else np.zeros_like(time)
         if strobes is None:
             strobes = [end + strobe_delay]
-        data["capture"] = pulse_wave(time, [(at, 1.5 * NS) for at in strobes])
+        data["capture"] = pulse_wave(time, [(at, 1 * NS) for at in strobes])
+        data["done"] = VDD - data["capture"]
         settle = end + strobe_delay + 150 * PS + late
         bits = [1] * code + [0] * (8 - code)
         for index, bit in enumerate(bits):
@@ -308,7 +311,8 @@ class Windows(unittest.TestCase):
             wrong, results = self.run_window(delta, 3, lead, 0, [])
             self.assertEqual(wrong, [])
             self.assertAlmostEqual(results[0]["settle"], 166 * PS, delta=2 * PS)
-            self.assertAlmostEqual(results[0]["strobe"] - results[0]["end"], 4 * NS, delta=2 * PS)
+            self.assertAlmostEqual(results[0]["strobe"] - results[0]["end"], 2 * NS, delta=2 * PS)
+            self.assertAlmostEqual(results[0]["done"] - results[0]["strobe"], 1 * NS, delta=2 * PS)
 
     def test_wrong_sign_code_or_count_is_caught(self):
         self.assertEqual(len(self.run_window(95 * PS, 3, 0, 0, [])[0]), 1)
@@ -332,29 +336,26 @@ class Windows(unittest.TestCase):
         self.assertEqual(self.run_window(delta, 8, 1, 0, edges)[0], [])
         self.assertEqual(len(self.run_window(delta, 8, 1, 1, edges)[0]), 1)
 
-    def test_output_settled_after_the_earliest_read_is_wrong(self):
-        # the read edge is 21.44 ns after the divided edge and the strobe 4.2 ns after it
-        wrong, results = self.run_window(95 * PS, 3, 1, 0, [], late=17.5 * NS)
+    def test_output_settled_after_the_done_edge_is_wrong(self):
+        # the done edge comes 1 ns after the strobe, the outputs 1.15 ns after it
+        wrong, results = self.run_window(95 * PS, 3, 1, 0, [], late=1 * NS)
         self.assertEqual(len(wrong), 1)
         self.assertTrue(results[0]["bad"])
-
-    def test_strobe_after_the_earliest_read_is_not_captured(self):
-        wrong, results = self.run_window(-95 * PS, 3, 0, 0, [], strobe_delay=21.5 * NS)
-        self.assertEqual(len(wrong), 1)
-        self.assertTrue(np.isnan(results[0]["strobe"]))
+        wrong, _ = self.run_window(95 * PS, 3, 1, 0, [], late=0.7 * NS)
+        self.assertEqual(wrong, [])
 
     def test_missing_strobe_is_an_error(self):
-        self.assertEqual(len(self.run_window(95 * PS, 3, 1, 0, [], strobes=[])[0]), 1)
-
-    def test_next_strobe_before_the_latest_read_is_an_error(self):
-        # a second strobe 2.5 ns after the next divided edge, ahead of the latest clk_dig edge at 3.1 ns,
-        # loads the next comparison's code before every read of this one
-        early = 2 * NS + 20 * NS + 95 * PS + 2.5 * NS
-        end = 2 * NS + 95 * PS + 50 * PS + 200 * PS
-        wrong, _ = self.run_window(95 * PS, 3, 1, 0, [], strobes=[end + 4 * NS, early],
-                                   changes=[(early + 150 * PS, 5)])
+        wrong, results = self.run_window(95 * PS, 3, 1, 0, [], strobes=[])
         self.assertEqual(len(wrong), 1)
-        wrong, _ = self.run_window(95 * PS, 3, 1, 0, [], strobes=[end + 4 * NS, early])
+        self.assertTrue(np.isnan(results[0]["done"]))
+
+    def test_second_strobe_is_an_error(self):
+        # a second strobe clocks the loop twice on one comparison, with or without a new code
+        end = 2 * NS + 95 * PS + 50 * PS + 200 * PS
+        wrong, _ = self.run_window(95 * PS, 3, 1, 0, [], strobes=[end + 2 * NS, end + 6 * NS],
+                                   changes=[(end + 6.15 * NS, 5)])
+        self.assertEqual(len(wrong), 1)
+        wrong, _ = self.run_window(95 * PS, 3, 1, 0, [], strobes=[end + 2 * NS, end + 6 * NS])
         self.assertEqual(len(wrong), 1)
 
     def test_missing_window_fails(self):
@@ -367,60 +368,45 @@ class Windows(unittest.TestCase):
         with self.assertRaises(SimulationError):
             tdc.check_windows(data, plan, step, VDD, 300 * PS)
 
-    def test_run_that_ends_before_the_read_fails(self):
-        plan = tdc.Plan(VDD, {"ref": 0.0, "div": 0.0, "start": 50 * PS, "stop": 50 * PS, "dco": 0.0})
-        window = plan.window(2 * NS, 95 * PS, 40 * PS)
-        time = np.arange(0, 12 * NS, 2 * PS)
-        data = {name: np.zeros_like(time) for name in tdc.COLUMNS}
-        data.update(time=time, ref=pulse_wave(time, [(window["ref"], 3 * NS)]),
-                    div=pulse_wave(time, [(window["div"], 1.5 * NS)]))
+    def test_run_that_ends_at_the_done_edge_fails(self):
+        # the done edge rises at 5.345 ns and the run ends 50 ps later, inside the hold time
         with self.assertRaises(SimulationError):
-            tdc.check_windows(data, plan, 30 * PS, VDD, 300 * PS)
+            self.run_window(95 * PS, 3, 1, 0, [], length=5.395 * NS)
 
 
-class Latency(unittest.TestCase):
-    def test_read_follows_the_next_divided_edge(self):
-        early, late = tdc.read_instants(10 * NS, 29 * NS)
-        self.assertAlmostEqual(early, 29 * NS + 1.44 * NS, delta=1e-15)
-        self.assertAlmostEqual(late, 29 * NS + 3.1 * NS, delta=1e-15)
-
-    def test_read_without_a_next_edge_is_a_period_later(self):
-        early, _ = tdc.read_instants(10 * NS, math.inf)
-        self.assertAlmostEqual(early, 31.44 * NS, delta=1e-15)
-        self.assertAlmostEqual(tdc.read_instants(10 * NS, 45 * NS)[0], early, delta=1e-15)
-
+class Capture(unittest.TestCase):
     def result(self, strobe_delay, delta=-95 * PS):
         ref = 2 * NS
         div = ref + delta
         end = max(ref, div) + 250 * PS
-        early, late = tdc.read_instants(div, math.inf)
-        return {"ref": ref, "div": div, "end": end, "strobe": end + strobe_delay, "settle": 166 * PS,
-                "early": early, "late": late}
+        strobe = end + strobe_delay
+        return {"ref": ref, "div": div, "end": end, "strobe": strobe, "settle": 166 * PS, "done": strobe + 1 * NS}
 
     def test_known_figures(self):
-        figures = tdc.capture_figures([self.result(4 * NS)])
-        self.assertAlmostEqual(figures["strobe_ns"], 4.0, places=6)
+        figures = tdc.capture_figures([self.result(2 * NS)])
+        self.assertAlmostEqual(figures["strobe_ns"], 2.0, places=6)
         self.assertAlmostEqual(figures["settle_ns"], 0.166, places=6)
-        self.assertAlmostEqual(figures["usable_lead_ns"], 21.44 - 4.416, places=6)
-        self.assertAlmostEqual(figures["hold_margin_ns"], 4.25 + 0.095 - 3.1, places=6)
-        self.assertAlmostEqual(figures["read_margin_ns"], 21.44 - 0.095 - 4.416, places=6)
+        self.assertAlmostEqual(figures["read_margin_ns"], 1.0 - 0.1 - 0.166, places=6)
 
-    def test_capture_follows_the_second_edge(self):
+    def test_done_follows_the_second_edge(self):
         # the reference is the second edge here, 250 ps before the end of the comparison
-        figures = tdc.capture_figures([self.result(4 * NS)])
-        self.assertAlmostEqual(figures["capture_ns"], 4.416, places=6)
-        later = tdc.capture_figures([self.result(4 * NS, delta=95 * PS)])
-        self.assertAlmostEqual(later["capture_ns"], 4.416, places=6)
+        figures = tdc.capture_figures([self.result(2 * NS)])
+        self.assertAlmostEqual(figures["capture_ns"], 3.25, places=6)
+        later = tdc.capture_figures([self.result(2 * NS, delta=95 * PS)])
+        self.assertAlmostEqual(later["capture_ns"], 3.25, places=6)
 
-    def test_twice_the_strobe_delay_halves_the_lead_margin(self):
-        short = tdc.capture_figures([self.result(4 * NS)])
-        long = tdc.capture_figures([self.result(8 * NS)])
-        self.assertAlmostEqual(short["usable_lead_ns"] - long["usable_lead_ns"], 4.0, places=6)
-        self.assertAlmostEqual(long["strobe_max_ns"], 8.0, places=6)
+    def test_mean_and_largest_in_both_orders(self):
+        short, long = self.result(2 * NS), self.result(4 * NS)
+        for order in ([short, long], [long, short]):
+            figures = tdc.capture_figures(order)
+            self.assertAlmostEqual(figures["capture_ns"], 4.25, places=6)
+            self.assertAlmostEqual(figures["capture_max_ns"], 5.25, places=6)
+            self.assertAlmostEqual(figures["strobe_ns"], 2.0, places=6)
+            self.assertAlmostEqual(figures["strobe_max_ns"], 4.0, places=6)
 
     def test_no_captured_window_fails(self):
-        result = self.result(4 * NS)
-        result["strobe"] = math.nan
+        result = self.result(2 * NS)
+        result["done"] = math.nan
         with self.assertRaises(SimulationError):
             tdc.capture_figures([result])
 

@@ -4,6 +4,7 @@
 module pll_logic (
     input  logic        clk_ref,
     input  logic        clk_dig,
+    input  logic        clk_done,
     input  logic        rst_n,
     input  logic  [7:0] therm,
     input  logic        tlead,
