@@ -1,5 +1,6 @@
 import csv
 import math
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -19,6 +20,9 @@ WAVES = "dco_sweep.txt"
 TABLE = "dco_tuning.csv"
 
 STAGES = (7, 5, 3)
+
+# ngspice runs at once, one a stage count unless NGSPICE_RUNS sets fewer for a shared machine
+RUNS = max(1, min(len(STAGES), int(os.environ.get("NGSPICE_RUNS", len(STAGES)))))
 RINGS = (1, 2, 3, 4, 5, 6)
 SWEEP_CODES = (0, 128, 255)
 LINEARITY_CODES = (32, 96, 160, 224)
@@ -492,7 +496,7 @@ def sweep(corner, kit):
     which thread finishes first.
     """
     table, rows = {}, []
-    with ThreadPoolExecutor(max_workers=len(STAGES)) as pool:
+    with ThreadPoolExecutor(max_workers=RUNS) as pool:
         parts = list(pool.map(lambda stages: sweep_stages(corner, kit, stages), STAGES))
     for part_table, part_rows in parts:
         table.update(part_table)
@@ -525,7 +529,7 @@ def main():
     code = code_for(table[(stages, rings)], TARGET)
     below, above = gain_codes(code)
     delta = DRIFT_C.get(corner.name, 20.0)
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=RUNS) as pool:
         extra_run = pool.submit(simulate, corner, kit, table, stages, rings, [code, below, above, *LINEARITY_CODES],
                                 "setting600")
         drift_run = pool.submit(simulate, corner, kit, table, stages, rings, [code], "drift", corner.temp + delta)

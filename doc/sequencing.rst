@@ -24,23 +24,19 @@ two ring counts' counts, with a guessed ring step of 116 LSB.
 
 Every search ends with a restart. Hold rises, and the next reference edge
 releases the ring, the divider and the PFD together, so the loop closes from
-a known phase. The logic reads each comparison on the clk_dig edge after the
-next divided edge, so the first read after every release holds a comparison
-from before the hold, and it is dropped. The loop settles in the acquisition
-gear, whose gains are sized for a plant gain of 4.4 (Kp·G = 0.4 there), with
-an integral damped at G = 1.5.
+a known phase. The first TDC sample after every release is dropped. The loop
+settles in the acquisition gear, whose gains are sized for a plant gain of
+4.4 (Kp·G = 0.45 there), with an integral damped at G = 1.
 
 Gain trim
 ---------
 
 Each pass starts from a settled loop, opens it, freezes the word averaged
 over 64 cycles, and parks the phase between 5.5 and 6.5 steps on the side
-that the step moves away from. Each park step is followed by a cycle on the
-frozen word, so that the next reading shows it, and the park holds the frozen
-word once the phase is inside that window, so that the loop's latency does
-not carry the phase past it. The drift and ramp windows read one cycle later
-than the word that they measure. The pass reads the drift over 16 reference
-cycles with no step, ramps the word up and reads the fall of the TDC code, then does the
+that the step moves away from. The park holds the frozen word once the phase
+is inside that window, so that the loop's one cycle of latency does not carry
+the phase past it. The pass reads the drift over 16 reference cycles with no
+step, ramps the word up and reads the fall of the TDC code, then does the
 same downwards from the other side, and averages the two ramps less the
 drift. The first step is 3/16 LSB. A pass in which a ramp reached an end is
 repeated with three quarters of its step (three repeats at most, which do
@@ -114,9 +110,9 @@ and seven stages (3/32 at three stages), at every corner, while a move in
 lock absorbs an error of only about 2 LSB. The shift for a pair that was
 measured is its own step less that slope times the word's rise since; for a
 pair not yet crossed it is the neighbouring pair's step less or plus 1/32.
-Until the loop settles after a move the tracking gains run twice as fast
-(Kp·2, KI·4), which cuts the phase excursion of a given step error. Three
-times as fast peaks by 4.6 dB with the read latency.
+Until the loop settles after a move the tracking gains run three times faster
+(Kp·3, KI·9, the same damping), which halves the phase excursion of a given
+step error.
 
 Lock, loss of lock and reruns
 -----------------------------
@@ -140,7 +136,7 @@ A standby request is taken in the locked and resume states and waits in any
 other. It freezes the PI state and the codes, raises hold and then sleep. Hold
 stops the ring, holds the divider and keeps the PFD in reset. Wake lowers
 sleep, waits 0.5 us for vdco, restores the codes and lowers hold. The next
-reference edge releases everything, the first read is dropped, and the loop
+reference edge releases everything, the first sample is dropped, and the loop
 resumes in the acquisition gear until lock, then in the tracking gear.
 
 Sequencer states

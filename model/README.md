@@ -25,7 +25,7 @@ The model reads one parameter file (`+params=FILE`). model/typ.params holds typi
 | div_delay_ps | 150 | DCO edge to divided edge |
 | start_delay_ps | 200 | releasing reference edge to the first DCO rising edge |
 | retime_delay_ps | 60 | DCO edge to clk_dig |
-| tdc_settle_ps | 5500 | second PFD edge to the settled capture register |
+| tdc_settle_ps | 1000 | second PFD edge to settled TDC outputs |
 | update_delay_ps | 2000 | clk_dig to the new code at the DCO |
 | drift_pct_per_c | 0 | frequency change at fixed codes in % per C, optional |
 | dco S R F0 KD | 5 6 523.2 0.6 | line for S stages and R rings, F0 in MHz and KD in MHz per LSB |
@@ -34,9 +34,9 @@ An unknown key, a short line or a missing line for the codes in use stops the ru
 
 ## Loop gains
 
-The plant gain is G = K_D / (t_T · f_out · f_R) TDC steps per fine LSB per reference cycle. model/loop_design.py places the two slow closed-loop poles directly in z, with the DCO's integration, the TDC's read latency of one reference period and the code update at the fraction α of a reference period after the clk_dig edge that reads the comparison. The plant is (α + (1 - α) z) / (z² (z - 1)). The tracking gains are solved for 2.0 MHz bandwidth and 0.8 dB peaking at the design gain. The coarse words are the acquisition words times the DCO period in TDC steps.
+The plant gain is G = K_D / (t_T · f_out · f_R) TDC steps per fine LSB per reference cycle. model/loop_design.py places the two slow closed-loop poles directly in z, with the DCO's integration and the code update at the fraction α of a reference period after the divided edge. The tracking gains are solved for 2.0 MHz bandwidth and 0.4 dB peaking at the design gain. The coarse words are the acquisition words times the DCO period in TDC steps.
 
-The product logic starts with untrimmed acquisition words sized for the largest plant gain G_MAX = 4.4 (the fast corner at N = 8 with the fine bank 40% wider, and 25% margin), so Kp · G stays at 0.4. With the read latency a proportional loop is unstable above Kp · G = 0.95 at α = 0.225, so this leaves a gain margin of 2.4. Their integral word gives a damping of 1 at G = 1.5. A damping of 1 at a lower gain puts the integral zero so low that the cold start at the slow corner and at G = 2.4 passes 25 us in the logic bench. The damping at G = 0.3 is 0.40. After the trim, every word is C · step / sum, where the sum of the two ramps in half steps is 4 · G · step. The tracking products are those above, and the trimmed acquisition products are Kp · G = 0.25 and KI · G = 0.0303 (damping 0.8 at the measured gain). With the read latency no integral gain gives a damping of 1 above Kp · G = 0.22, and 0.25 at a damping of 0.8 settles the ring-step learning faster than 0.2 at 1. The loop bench and run_loop.py keep their own preset words for G = 2.4.
+The product logic starts with untrimmed acquisition words sized for the largest plant gain G_MAX = 4.4 (the fast corner at N = 8 with the fine bank 40% wider, and 25% margin), so Kp · G stays at 0.45. Their integral word gives a damping of 1 at G = 1.0. A damping of 1 at G = 0.3 would put the integral zero so low that a band search's frequency error of 1.6% takes about 10 us to settle at the typical gain, which the cold start cannot afford. The damping at G = 0.3 is 0.53. After the trim, every word is C · step / sum, where the sum of the two ramps in half steps is 4 · G · step. The tracking products are those above, and the trimmed acquisition products are Kp · G = 0.3 and KI · G = 0.0282 (damping 1 at the measured gain). The loop bench and run_loop.py keep their own preset words for G = 2.4.
 
 | Word | Format | Unit |
 |---|---|---|
@@ -49,24 +49,25 @@ The results below come from `python3 model/loop_design.py` with its defaults (K_
 
 | Gains | KpG | KIG | Bandwidth | Peaking | Damping |
 |---|---|---|---|---|---|
-| Plan, with the read latency | 0.17 | 0.0014 | 2.14 MHz | 0.36 dB | 2.83 |
-| Tracking, trimmed, -25% | 0.117 | 0.00218 | 1.39 MHz | 0.98 dB | 1.39 |
-| Tracking, trimmed | 0.156 | 0.00291 | 2.00 MHz | 0.80 dB | 1.72 |
-| Tracking, trimmed, +25% | 0.195 | 0.00363 | 2.77 MHz | 0.68 dB | 2.14 |
-| Untrimmed acquisition at G = 0.3 | 0.027 | 0.00112 | 0.48 MHz | 4.65 dB | 0.40 |
-| Untrimmed acquisition at G = 1.5 | 0.136 | 0.00559 | 1.88 MHz | 1.76 dB | 1.00 |
-| Untrimmed acquisition at G = 4.4 | 0.40 | 0.0164 | 7.51 MHz | 2.74 dB | 0.47 |
-| Trimmed acquisition | 0.25 | 0.0303 | 4.88 MHz | 3.67 dB | 0.80 |
+| Plan, whole cycle of latency | 0.17 | 0.0014 | 2.01 MHz | 0.35 dB | |
+| Plan, α = 0.225 | 0.17 | 0.0014 | 1.63 MHz | 0.33 dB | |
+| Tracking, trimmed, -25% | 0.150 | 0.00179 | 1.46 MHz | 0.51 dB | 1.89 |
+| Tracking, trimmed | 0.200 | 0.00238 | 2.00 MHz | 0.40 dB | 2.23 |
+| Tracking, trimmed, +25% | 0.250 | 0.00298 | 2.60 MHz | 0.33 dB | 2.57 |
+| Untrimmed acquisition at G = 0.3 | 0.031 | 0.00084 | 0.44 MHz | 3.15 dB | 0.53 |
+| Untrimmed acquisition at G = 1.0 | 0.102 | 0.00280 | 1.11 MHz | 1.37 dB | 1.00 |
+| Untrimmed acquisition at G = 4.4 | 0.45 | 0.0123 | 5.92 MHz | 0.44 dB | 2.82 |
+| Trimmed acquisition | 0.300 | 0.0282 | 4.10 MHz | 1.72 dB | 1.00 |
 
 | Word or constant | Value |
 |---|---|
-| track_kp, track_ki at G = 0.667 (reset values) | 960, 1142 |
-| acq_kp, acq_ki, acq_kp_coarse, acq_ki_coarse, untrimmed | 372, 977, 1293, 3393 |
-| trim constants of track_kp, track_ki | 2560, 3046 |
-| trim constants of acq_kp, acq_ki, acq_kp_coarse, acq_ki_coarse | 4096, 31763, 14222, 110289 |
+| track_kp, track_ki at G = 0.667 (reset values) | 1230, 936 |
+| acq_kp, acq_ki, acq_kp_coarse, acq_ki_coarse, untrimmed | 419, 733, 1455, 2544 |
+| trim constants of track_kp, track_ki | 3281, 2496 |
+| trim constants of acq_kp, acq_ki, acq_kp_coarse, acq_ki_coarse | 4915, 29581, 17067, 102710 |
 | first trim step | 3 sixteenths of an LSB |
 
-With the read latency the plan's products give 2.14 MHz and 0.36 dB, close to its figures, because the plan assumed one reference cycle of latency. The tracking products were set for 0.8 dB of peaking rather than 0.4 dB, which doubles the integral product and keeps the phase within 150 ps in the logic bench's warming case (101.1 ps against 182.8 ps at 0.4 dB). Over a trim error of ±25% the bandwidth stays within 1.38 to 2.78 MHz and the peaking under 0.99 dB. The words for trimmed gains over G = 0.3 to 4.4 keep these figures to within 0.01 MHz and 0.01 dB, and the script prints them for each G. A trimmed acquisition word that would pass 16 bits (acq_ki below G = 0.12, acq_ki_coarse below G = 0.42) is held at 65535.
+The plan's products reach 2.0 MHz only with a whole reference cycle of latency, and then give 1.37 MHz at a -25% trim error. With the code update at α = 0.225 they give 1.63 MHz, so the tracking products were raised to 0.200 and 0.00238. The words for trimmed gains over G = 0.3 to 4.4 keep these figures to within 0.01 MHz and 0.01 dB, and the script prints them for each G. A trimmed acquisition word that would pass 16 bits (acq_ki below G = 0.11, acq_ki_coarse below G = 0.39) is held at 65535.
 
 ## Running
 
@@ -76,7 +77,7 @@ With the read latency the plan's products give 2.14 MHz and 0.36 dB, close to it
 | `make model` | builds build/model/loop_tb.vvp and runs model/run_loop.py |
 | `python3 model/run_loop.py --params FILE --error-ps E` | model run from another parameter file or first phase error |
 
-The runner designs the gains from the parameter file's K_D and t_T, presets the fine word that puts the operating line on the target frequency, and shifts the reference so that the first phase error is E (300 ps by default, positive when the divided clock is late). The logic drops its first TDC read, which the capture register took before the release. The runner prints the phase error of every reference cycle, the settling cycle (the first cycle after which |e| stays within 150 ps) and the lock error (the largest |e| over the last 32 cycles of the run).
+The runner designs the gains from the parameter file's K_D and t_T, presets the fine word that puts the operating line on the target frequency, and shifts the reference so that the first phase error is E (300 ps by default, positive when the divided clock is late). The logic drops the first TDC sample. The runner prints the phase error of every reference cycle, the settling cycle (the first cycle after which |e| stays within 150 ps) and the lock error (the largest |e| over the last 32 cycles of the run).
 
 | Figure (model, typical guesses, `make model`) | Value |
 |---|---|
