@@ -191,20 +191,20 @@ part. Every pending entry also stands in signoff/pending.
        the DCO edge that made the divided edge, so 0.3 ns reads as 1.67 ns.
      - major
      - A capture register takes each finished result on a strobe from the end
-       of the comparison, read with a fixed latency, and the counter ignores
+       of the comparison, and the strobe's done edge clocks the loop, so every
+       result is used a fixed time after its comparison. The counter ignores
        the edge that made the divided edge.
      - Counter: the count clock is delayed past the divider and PFD path, and
        the tdc bench checks 0.3, 1.0 and 2.5 ns of both signs with the real
        divider at every corner. Capture: the tdc bench reads every comparison
-       at the earliest and latest clk_dig edge after the next divided edge,
-       out to a lead of 8.5 DCO periods and a reference lead of 21.5, and
-       counts a wrong latency or an uncaptured result as a code error (row
-       tdc_codes at every corner, 0 at typical, slow and fast on the
-       schematic). The gain design includes the latency, and the logic bench
-       (model) and the relock row at every corner run with the model's
-       capture delay measured by the tdc bench. The capture register stands
-       in the pending list (tdc_capture) until its loop and model runs meet
-       the lock and cold-start rows.
+       just before and after its done edge, out to a lead of 8.5 DCO periods
+       and a reference lead of 21.5, and counts a second strobe or done edge
+       or an unsettled result as a code error (row tdc_codes). The gain
+       design takes the update from the done edge, and the logic bench
+       (model) and the relock row run with the done delay measured by the tdc
+       bench. The capture register stands in the pending list (tdc_capture)
+       until its loop and model runs meet the lock and cold-start rows at
+       every corner.
    * - R17
      - At typical, N = 10, 64-cycle counts of 51.99, 68.31, 60.06 and 69.07
        give a ring step of 113 to 159 LSB against a true 141. A move 20% off

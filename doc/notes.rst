@@ -841,6 +841,120 @@ The late-side TDC offset of the locked run appeared with the register too:
 at typical the first pairing after release, +46.4 ps, read count 2, and
 pairing 7, +14.6 ps, read count 1 (same runs).
 
+Loop clocked by the end of each comparison
+------------------------------------------
+
+The capture register stays, and its strobe now clocks the loop. The strobe's
+ramp resistor is 26 um long (about 14 kOhm, a time constant near 1.3 ns with
+the 96 fF capacitor), so the strobe opens about 2.1 ns after the load window
+closes and stays open about 1 ns. A device in series with the strobe's gate,
+driven by the inverse of the load window, keeps the strobe shut while the
+window is open, because the ramp then falls through both thresholds. An
+inverter on the strobe drives the TDC's new output done, which rises as the
+strobe closes.
+
+done clocks the TDC decode, the PI filter, the dither, the fine word
+register, the gain trim, lock detection, ring-step learning, ring moves and
+the register snapshot. Only the band search's edge counter stays on clk_dig.
+Each comparison is read on its own done edge, a fixed 3.5 ns after its
+second PFD edge at typical for either sign and any length, so the in-lock
+latency is a fraction of a period again. The logic is otherwise that of the
+design without the register: the trim's windows and parks read the word's
+own cycle, and the boost after a ring move is Kp x3 and KI x9.
+
+The gain design takes the update fraction from the end of the comparison,
+α = (t_done + t_update) · f_R. With 3.5 ns to the done edge and 2.0 ns of
+update, α is 0.275, and the tracking products are Kp·G0 = 0.198 and
+KI·G0 = 0.00232 for 2.00 MHz and 0.40 dB (1.45 to 2.61 MHz and at most
+0.51 dB over a trim error of ±25%, damping at least 1.89). The acquisition
+products are those of the design without the register. In the loop bench
+the update takes 0.29 ns, so α is 0.192 there.
+
+Hold and restart need no new path. No comparison ends while hold is high,
+so done has no edge then, as clk_dig had none. The preset reaches the codes
+directly, hold clears the released flag at once, and the first done edge
+after a release loads the preset and drops its sample. A comparison that
+hold cuts short has no stop edge, so it opens no load window and makes no
+strobe. The done domain leaves reset through two flops of its own.
+
+The fine word now changes at a time that is not tied to dco_clk. This is
+safe for the DCO, because a fine slice only changes the drive of a stage
+node, so a word that changes during an edge moves that edge and can neither
+add nor cut one. The worst case is a carry through all eight bits, whose
+drivers can skew by some tens of ps: at 0.9 MHz an LSB, 128 LSB held for
+50 ps move the phase by 5.8e-3 of a cycle, 9.6 ps at 600 MHz, once. A word
+that changed on clk_dig was not aligned to the stage nodes either.
+Consecutive done edges are at least the shorter of the reference and
+divided periods apart, because each comparison ends at its later edge, so
+the 10 ns at which clk_dig is timed also serves done.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - logic bench failures
+     - 0 of 46 cases, cold start settled by 21.69 us (G = 0.3), relock
+       1.27 to 1.69 us, warming and cooling within 114.9 ps
+     - signoff sim of 0cdbdea, model
+   * - TDC code errors, 20 comparisons of both signs
+     - 0
+     - tdc bench at typical, signoff sim of 0cdbdea, schematic
+   * - second PFD edge to the done edge
+     - 3.54 ns
+     - same
+   * - strobe after the end of the comparison
+     - 2.06 ns
+     - same
+   * - outputs settled after the strobe, margin to the done edge
+     - 0.261 ns, 0.427 ns
+     - same
+   * - TDC power
+     - 149.7 uW
+     - same
+   * - settling-run lock error
+     - 62.5 ps
+     - loop bench at typical, signoff sim of 0cdbdea, schematic TDC
+   * - locked run: locked_errors, release and pairing errors
+     - 0, 0, 0
+     - same
+   * - TIE and spur, 16 cycles after the first correction
+     - 88.6 ps, -48.3 dBc
+     - same
+   * - model against the settling run
+     - 11.0%
+     - same
+   * - cold start, worst ratio
+     - 21.99 us (N = 12), 19.55 to 21.99 us over N = 8 to 12
+     - model bench at slow, signoff sim of edb9131, model
+   * - relock after 20 C both ways
+     - 1.01 to 1.21 us
+     - same
+   * - bandwidth and peaking after trim
+     - 1.99 to 2.17 MHz, at most 0.40 dB
+     - same
+   * - second PFD edge to the done edge
+     - 4.92 ns
+     - same (its TDC fit)
+
+The settling run's lock error of 62.5 ps lies between the 53.5 ps of the
+design without the register (CI run of d703bc4) and the 79.4 ps of the
+register read a period late, and that run had neither the crossing fix nor
+the divider's faster output edge. The locked run read every pairing right,
+the first after release included, where the CI run of d703bc4 read the
+first pairing and two more a step high. The slow corner's cold start, 25.23 us
+with the period of read latency, is 21.99 us, within 0.34 us of the design
+without the register (21.65 us, CI run of d703bc4).
+
+Five of the tdc bench's 20 mismatch samples at typical stopped at the
+operating point (singular matrix at the sampling flop xsample7, transient
+operating point failed), so the tap spread row gave no value. The other 15
+read no wrong code, with the done edge 3.51 to 3.62 ns after the second edge
+and 0.39 to 0.54 ns of margin (same run). The last mismatch run before this
+one came before the crossing fix's sampling flop was merged (signoff sim of
+8a09236), so whether the new flop or the strobe causes it is not known.
+
 TDC offset in the whole loop
 ----------------------------
 

@@ -1,15 +1,19 @@
 Calibration and sequencing
 ==========================
 
-The logic (rtl/pll_logic.sv) has two clock domains. The clk_ref domain
+The logic (rtl/pll_logic.sv) has three clock domains. The clk_ref domain
 (rtl/pll_sequencer.sv, rtl/pll_registers.sv) runs from the reference and never
 stops. It holds the register block and the sequencer, which drives sleep,
-hold and the divider ratio. The clk_dig domain (rtl/pll_calibration.sv around
-rtl/loop_core.sv) runs the loop, the band-search edge counter, the gain trim,
-ring-step learning, ring moves and lock detection. clk_dig stops while hold is
-high, so the sequencer never waits for a clk_dig edge then. Control crosses
-through two-flop synchronisers, and the read-only registers are copies taken
-from clk_dig every 16 of its cycles.
+hold and the divider ratio. The done domain (rtl/pll_calibration.sv around
+rtl/loop_core.sv) runs on the TDC's done output, which rises a fixed time
+after every comparison ends, as the capture strobe closes. It holds the TDC
+decode, the PI filter, the dither, the fine word register, the gain trim,
+ring-step learning, ring moves and lock detection, so every TDC result is
+used a fixed time after its comparison, whatever its sign. The clk_dig domain
+holds only the band search's edge counter. Neither clk_dig nor done has an
+edge while hold is high, so the sequencer never waits for one then. Control
+crosses through two-flop synchronisers, and the read-only registers are
+copies taken in the done domain every 16 comparisons.
 
 Cold start
 ----------

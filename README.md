@@ -30,10 +30,10 @@ signoff/pending with its reason, and CI prints that list. The figures below
 name the run that made them. The CI run is one run of .ci/run on a clean
 clone of d703bc4 with an empty HOME. Schematic means transistors with estimated wire
 loads and no layout, and model means the real-number SystemVerilog model
-fitted to schematic block benches. The TDC's capture register added a
-reference period of read latency after that run. The rows that name a
-signoff sim come from runs of this design with it, one bench at one corner,
-and the loop bench's rows still come from the CI run, before it.
+fitted to schematic block benches. After that run the loop was clocked from
+the TDC's capture strobe (its done output). The rows that name a signoff sim
+of 0cdbdea or edb9131 come from runs of this design, one bench at one corner,
+and the rows of the CI run come from before it.
 
 | Figure | Limit | Value | Corner | Run | Source |
 |---|---|---|---|---|---|
@@ -41,30 +41,30 @@ and the loop bench's rows still come from the CI run, before it.
 | overlap of adjacent ring counts | 10% or more | 134.9, 136.9, 138.9% | typical, slow, fast | dco bench, CI run | schematic |
 | fine span over the largest coarse step | 110% or more | 212.8, 127.6, 230.2% | typical, slow, fast | dco bench, CI run | schematic |
 | fine range over own ring step | 2.2 or more | 2.40, 2.40, 2.36 | typical, slow, fast | dco bench, CI run | schematic |
-| TDC outputs settled after the capture strobe | 1 ns or less | 0.255, 0.362, 0.189 ns | typical, slow, fast | tdc bench, signoff sim of 1102ba2 | schematic |
-| TDC codes, both signs to a reference period, read at the fixed latency | no error | none wrong of 20 | typical, slow, fast | tdc bench, signoff sim of 1102ba2 | schematic |
-| TDC step | reported | 31.4, 45.0, 23.0 ps | typical, slow, fast | tdc bench, signoff sim of 1102ba2 | schematic |
-| usable lead of the divided clock at the fixed latency | reported | 16.3, 14.6, 17.4 ns | typical, slow, fast | tdc bench, signoff sim of 1102ba2 | schematic |
-| lock error over the hold window, settling run | 150 ps or less | 53.5, 61.2, 86.5 ps | typical, slow, fast | loop bench, CI run, settling run | model DCO and divider, schematic refbuf, PFD, TDC, retime |
-| model against transistors, 40 cycles | 20% or less | 10.3, 18.7, 9.1% | typical, slow, fast | loop bench, CI run, against the settling run | model and schematic |
-| locked run: DCO count, read sign and first correction | no miss | none; 12 DCO edges a divided period throughout | typical, slow, fast | loop bench, CI run, locked run | schematic |
-| pairing and TDC read after hold is released | no error | one at each corner: the first pairing, 1.48 to 1.50 steps late, reads count 2 | typical, slow, fast | loop bench, CI run, locked run | schematic |
-| TDC read over every pairing in lock | no error | 2, 3 and 1 late-side reads more than a step high | typical, slow, fast | loop bench, CI run, locked run | schematic |
-| TIE peak to peak, 16 cycles after the first correction | 200 ps or less | 90.5, 100.1, 95.4 ps | typical, slow, fast | loop bench, CI run, locked run | schematic, TDC not drawn |
-| reference spur, 16 cycles after the first correction | -32 dBc or lower | -48.9, -48.7, -48.5 dBc | typical, slow, fast | loop bench, CI run, locked run | schematic, TDC not drawn |
+| TDC outputs settled after the capture strobe | 1 ns or less | 0.261 ns | typical | tdc bench, signoff sim of 0cdbdea | schematic |
+| TDC codes, both signs to a reference period, read on the done edge | no error | none wrong of 20 | typical | tdc bench, signoff sim of 0cdbdea | schematic |
+| TDC step | reported | 31.4 ps (slow 45.0, fast 23.0 ps before the done edge) | typical | tdc bench, signoff sim of 0cdbdea (slow and fast of 1102ba2) | schematic |
+| second PFD edge to the done edge | reported | 3.54 ns (slow 4.92 ns, from the model bench's TDC fit) | typical | tdc bench, signoff sim of 0cdbdea (slow: model bench, signoff sim of edb9131) | schematic |
+| lock error over the hold window, settling run | 150 ps or less | 62.5 ps (slow 61.2, fast 86.5 ps in the CI run) | typical | loop bench, signoff sim of 0cdbdea, settling run | model DCO and divider, schematic refbuf, PFD, TDC, retime |
+| model against transistors, 40 cycles | 20% or less | 11.0% (slow 18.7, fast 9.1% in the CI run) | typical | loop bench, signoff sim of 0cdbdea, against the settling run | model and schematic |
+| locked run: DCO count, read sign and first correction | no miss | none; 12 DCO edges a divided period throughout | typical, slow, fast | loop bench, locked run, signoff sim of 0cdbdea (typical) and CI run | schematic |
+| pairing and TDC read after hold is released | no error | none at typical (signoff sim of 0cdbdea); one at slow and fast in the CI run, the first pairing, 1.48 to 1.50 steps late, reading count 2 | typical, slow, fast | loop bench, locked run | schematic |
+| TDC read over every pairing in lock | no error | none at typical (signoff sim of 0cdbdea); 3 and 1 late-side reads more than a step high at slow and fast in the CI run | typical, slow, fast | loop bench, locked run | schematic |
+| TIE peak to peak, 16 cycles after the first correction | 200 ps or less | 88.6 ps (slow 100.1, fast 95.4 ps in the CI run) | typical | loop bench, signoff sim of 0cdbdea, locked run | schematic, TDC not drawn |
+| reference spur, 16 cycles after the first correction | -32 dBc or lower | -48.3 dBc (slow -48.7, fast -48.5 dBc in the CI run) | typical | loop bench, signoff sim of 0cdbdea, locked run | schematic, TDC not drawn |
 | supply power at 600 MHz | 22 mW or less | 2.35 mW (slow 1.85, fast 2.90 mW, reported) | typical | loop bench, CI run, locked run | schematic, logic not included |
 | model against the locked run's own 18 pairings | reported | 50.1, 64.9, 79.6% | typical, slow, fast | loop bench, CI run, locked run | model and schematic |
 | whole transistor loop from a 300 ps first error | 150 ps or less | slow 49.7 ps lock error, TIE 82.0 ps, spur -54.4 dBc, model error 12.3%; fast 71.2 ps, TIE 110.6 ps, spur -55.2 dBc, model error 17.9% | slow, fast | make loop-whole on 6713c53 | schematic |
 | whole transistor loop from a 300 ps first error | 150 ps or less | 64.7 ps lock error, TIE 68.4 ps, spur -54.5 dBc, model error 18.4% | typical | make loop-whole, CI run of 0b9d752, before the DCO bias fix | schematic |
-| bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.75 to 2.08, 1.87 to 2.02, 1.91 to 2.12 MHz | typical, slow, fast | model bench, signoff sim of fc72cc0 (typical) and eb89b11 | model |
-| peaking after trim | 1.5 dB or less | 0.84, 0.81, 0.80 dB | typical, slow, fast | model bench, signoff sim of fc72cc0 (typical) and eb89b11 | model |
-| cold start to 150 ps, worst ratio | 25 us or less | 24.43, 23.75, 22.05 us | typical, slow, fast | model bench, signoff sim of fc72cc0 (typical) and eb89b11 | model |
-| relock after 20 C both ways | 5 us or less | 1.83, 1.35, 2.63 us | typical, slow, fast | model bench, signoff sim of fc72cc0 (typical) and eb89b11 | model |
-| integrated jitter, 10 kHz to 25 MHz | 15 ps or less | 8.08 ps | typical | model bench, signoff sim of fc72cc0 | model, an estimate from device noise |
+| bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.99 to 2.17 MHz (typical 1.92 to 2.06, fast 1.86 to 2.03 MHz in the CI run) | slow | model bench, signoff sim of edb9131 | model |
+| peaking after trim | 1.5 dB or less | 0.40 dB (typical 0.40, fast 0.41 dB in the CI run) | slow | model bench, signoff sim of edb9131 | model |
+| cold start to 150 ps, worst ratio | 25 us or less | 21.99 us (typical 20.83, fast 21.39 us in the CI run) | slow | model bench, signoff sim of edb9131 | model |
+| relock after 20 C both ways | 5 us or less | 1.21 us (typical 1.71, fast 2.01 us in the CI run) | slow | model bench, signoff sim of edb9131 | model |
+| integrated jitter, 10 kHz to 25 MHz | 15 ps or less | 7.61 ps | typical | model bench, CI run | model, an estimate from device noise |
 | ring equation less .noise and ISF at 1 MHz | reported | -14.5 dB | typical | model bench, CI run | schematic |
-| logic bench failures | none | none of 46 cases | none | logic bench, signoff sim of eb89b11 | model |
+| logic bench failures | none | none of 46 cases | none | logic bench, signoff sim of 0cdbdea | model |
 | unknown outputs after reset | none | none | none | logic bench, CI run, Icarus | logic |
-| TDC tap spread under mismatch, 20 samples | reported | 2.7 to 8.9% | typical | tdc bench, signoff sim of 8a09236 | schematic |
+| TDC tap spread under mismatch, 20 samples | reported | 2.7 to 8.9% (before the crossing fix; 5 of 20 samples find no operating point in the signoff sim of 0cdbdea) | typical | tdc bench, signoff sim of 8a09236 | schematic |
 
 The loop figures come from the specification's two-run form at every
 corner, because the whole transistor loop takes 38 to 80 minutes a corner
@@ -106,8 +106,8 @@ faults 560 s). The DCO bench took 10.7 to 11.4 minutes a corner in it.
 ## Registers
 
 The register block runs on clk_ref. A write is taken on a rising reference
-edge. Registers 3 to 8 are copies taken from the clk_dig domain every 16 of
-its cycles. doc/sequencing.rst describes the sequences that they start.
+edge. Registers 3 to 8 are copies taken from the loop's done domain every 16
+comparisons. doc/sequencing.rst describes the sequences that they start.
 
 | Address | Name | Access | Bits |
 |---|---|---|---|

@@ -8,7 +8,7 @@ The model places real-number SystemVerilog blocks around the synthesisable loop 
 | Divider | divider_model.sv | counts DCO rising edges from the start edge, divided edge div_delay_ps after every ratio-th edge, with the ratio from its port where that is driven and from the parameter file otherwise |
 | Code path | dco_path_model.sv | the DCO and the divider behind a copy of the codes that reaches the DCO update_delay_ps after each change. The model bench, the harness and the loop bench's settling run all use it. |
 | Retime | retime_model.sv | clk_dig is div sampled by the next DCO edge, retime_delay_ps later |
-| PFD and TDC | pfd_tdc_model.sv | held in reset with hold and released by the start edge, which it does not keep. therm has floor(\|e\| / step_ps) ones up to 8, tlead is high when the reference leads, and coarse counts DCO edges between the two edges up to 31, less the edge that made the divided edge. The outputs change tdc_settle_ps after the second edge. |
+| PFD and TDC | pfd_tdc_model.sv | held in reset with hold and released by the start edge, which it does not keep. therm has floor(\|e\| / step_ps) ones up to 8, tlead is high when the reference leads, and coarse counts DCO edges between the two edges up to 31, less the edge that made the divided edge. The outputs change halfway to the done edge, which rises tdc_settle_ps after the second edge and clocks the loop. |
 | Bench | loop_tb.sv | the loop core alone from preset codes, reference at ref_mhz shifted after its release edge to set the first phase error, with assertions on the codes and the phase error |
 | Harness | pll_tb.sv | the whole product logic (pll_logic) with its register writes, cold start, standby, ratio change, reset and temperature |
 
@@ -25,8 +25,8 @@ The model reads one parameter file (`+params=FILE`). model/typ.params holds typi
 | div_delay_ps | 150 | DCO edge to divided edge |
 | start_delay_ps | 200 | releasing reference edge to the first DCO rising edge |
 | retime_delay_ps | 60 | DCO edge to clk_dig |
-| tdc_settle_ps | 1000 | second PFD edge to settled TDC outputs |
-| update_delay_ps | 2000 | clk_dig to the new code at the DCO |
+| tdc_settle_ps | 2500 | second PFD edge to the TDC's done edge |
+| update_delay_ps | 2000 | done edge to the new code at the DCO |
 | drift_pct_per_c | 0 | frequency change at fixed codes in % per C, optional |
 | dco S R F0 KD | 5 6 523.2 0.6 | line for S stages and R rings, F0 in MHz and KD in MHz per LSB |
 
@@ -34,9 +34,9 @@ An unknown key, a short line or a missing line for the codes in use stops the ru
 
 ## Loop gains
 
-The plant gain is G = K_D / (t_T · f_out · f_R) TDC steps per fine LSB per reference cycle. model/loop_design.py places the two slow closed-loop poles directly in z, with the DCO's integration and the code update at the fraction α of a reference period after the divided edge. The tracking gains are solved for 2.0 MHz bandwidth and 0.4 dB peaking at the design gain. The coarse words are the acquisition words times the DCO period in TDC steps.
+The plant gain is G = K_D / (t_T · f_out · f_R) TDC steps per fine LSB per reference cycle. model/loop_design.py places the two slow closed-loop poles directly in z, with the DCO's integration and the code update at the fraction α of a reference period after the end of the comparison, which is the TDC's done edge plus the update delay. The tracking gains are solved for 2.0 MHz bandwidth and 0.4 dB peaking at the design gain. The coarse words are the acquisition words times the DCO period in TDC steps.
 
-The product logic starts with untrimmed acquisition words sized for the largest plant gain G_MAX = 4.4 (the fast corner at N = 8 with the fine bank 40% wider, and 25% margin), so Kp · G stays at 0.45. Their integral word gives a damping of 1 at G = 1.0. A damping of 1 at G = 0.3 would put the integral zero so low that a band search's frequency error of 1.6% takes about 10 us to settle at the typical gain, which the cold start cannot afford. The damping at G = 0.3 is 0.53. After the trim, every word is C · step / sum, where the sum of the two ramps in half steps is 4 · G · step. The tracking products are those above, and the trimmed acquisition products are Kp · G = 0.3 and KI · G = 0.0282 (damping 1 at the measured gain). The loop bench and run_loop.py keep their own preset words for G = 2.4.
+The product logic starts with untrimmed acquisition words sized for the largest plant gain G_MAX = 4.4 (the fast corner at N = 8 with the fine bank 40% wider, and 25% margin), so Kp · G stays at 0.45. Their integral word gives a damping of 1 at G = 1.0. A damping of 1 at G = 0.3 would put the integral zero so low that a band search's frequency error of 1.6% takes about 10 us to settle at the typical gain, which the cold start cannot afford. The damping at G = 0.3 is 0.53. After the trim, every word is C · step / sum, where the sum of the two ramps in half steps is 4 · G · step. The tracking products are those above, and the trimmed acquisition products are Kp · G = 0.3 and KI · G = 0.0286 (damping 1 at the measured gain). The loop bench and run_loop.py keep their own preset words for G = 2.4.
 
 | Word | Format | Unit |
 |---|---|---|
@@ -45,29 +45,29 @@ The product logic starts with untrimmed acquisition words sized for the largest 
 | acq_kp_coarse | unsigned 16 bits, 8 fractional | LSB per DCO period |
 | acq_ki_coarse | unsigned 16 bits, 14 fractional | LSB per DCO period per cycle |
 
-The results below come from `python3 model/loop_design.py` with its defaults (K_D = 0.6 MHz, t_T = 30 ps, 600 MHz, α = 0.225). They are linear z-domain figures, not simulations.
+The results below come from `python3 model/loop_design.py` with its defaults (K_D = 0.6 MHz, t_T = 30 ps, 600 MHz, 3.5 ns to the done edge and 2.0 ns of update, α = 0.275). They are linear z-domain figures, not simulations.
 
 | Gains | KpG | KIG | Bandwidth | Peaking | Damping |
 |---|---|---|---|---|---|
 | Plan, whole cycle of latency | 0.17 | 0.0014 | 2.01 MHz | 0.35 dB | |
-| Plan, α = 0.225 | 0.17 | 0.0014 | 1.63 MHz | 0.33 dB | |
-| Tracking, trimmed, -25% | 0.150 | 0.00179 | 1.46 MHz | 0.51 dB | 1.89 |
-| Tracking, trimmed | 0.200 | 0.00238 | 2.00 MHz | 0.40 dB | 2.23 |
-| Tracking, trimmed, +25% | 0.250 | 0.00298 | 2.60 MHz | 0.33 dB | 2.57 |
-| Untrimmed acquisition at G = 0.3 | 0.031 | 0.00084 | 0.44 MHz | 3.15 dB | 0.53 |
-| Untrimmed acquisition at G = 1.0 | 0.102 | 0.00280 | 1.11 MHz | 1.37 dB | 1.00 |
-| Untrimmed acquisition at G = 4.4 | 0.45 | 0.0123 | 5.92 MHz | 0.44 dB | 2.82 |
-| Trimmed acquisition | 0.300 | 0.0282 | 4.10 MHz | 1.72 dB | 1.00 |
+| Plan, α = 0.275 | 0.17 | 0.0014 | 1.65 MHz | 0.33 dB | |
+| Tracking, trimmed, -25% | 0.149 | 0.00174 | 1.45 MHz | 0.51 dB | 1.90 |
+| Tracking, trimmed | 0.198 | 0.00232 | 2.00 MHz | 0.40 dB | 2.25 |
+| Tracking, trimmed, +25% | 0.248 | 0.00290 | 2.61 MHz | 0.33 dB | 2.60 |
+| Untrimmed acquisition at G = 0.3 | 0.031 | 0.00084 | 0.44 MHz | 3.17 dB | 0.53 |
+| Untrimmed acquisition at G = 1.0 | 0.102 | 0.00280 | 1.12 MHz | 1.38 dB | 1.00 |
+| Untrimmed acquisition at G = 4.4 | 0.45 | 0.0123 | 6.09 MHz | 0.45 dB | 0.97 |
+| Trimmed acquisition | 0.300 | 0.0286 | 4.19 MHz | 1.77 dB | 1.00 |
 
 | Word or constant | Value |
 |---|---|
-| track_kp, track_ki at G = 0.667 (reset values) | 1230, 936 |
-| acq_kp, acq_ki, acq_kp_coarse, acq_ki_coarse, untrimmed | 419, 733, 1455, 2544 |
-| trim constants of track_kp, track_ki | 3281, 2496 |
-| trim constants of acq_kp, acq_ki, acq_kp_coarse, acq_ki_coarse | 4915, 29581, 17067, 102710 |
+| track_kp, track_ki at G = 0.667 (reset values) | 1218, 913 |
+| acq_kp, acq_ki, acq_kp_coarse, acq_ki_coarse, untrimmed | 419, 735, 1455, 2552 |
+| trim constants of track_kp, track_ki | 3247, 2434 |
+| trim constants of acq_kp, acq_ki, acq_kp_coarse, acq_ki_coarse | 4915, 29980, 17067, 104097 |
 | first trim step | 3 sixteenths of an LSB |
 
-The plan's products reach 2.0 MHz only with a whole reference cycle of latency, and then give 1.37 MHz at a -25% trim error. With the code update at α = 0.225 they give 1.63 MHz, so the tracking products were raised to 0.200 and 0.00238. The words for trimmed gains over G = 0.3 to 4.4 keep these figures to within 0.01 MHz and 0.01 dB, and the script prints them for each G. A trimmed acquisition word that would pass 16 bits (acq_ki below G = 0.11, acq_ki_coarse below G = 0.39) is held at 65535.
+The plan's products reach 2.0 MHz only with a whole reference cycle of latency, and then give 1.37 MHz at a -25% trim error. With the code update at α = 0.275 they give 1.65 MHz, so the tracking products were raised to 0.198 and 0.00232. The words for trimmed gains over G = 0.3 to 4.4 keep these figures to within 0.01 MHz and 0.01 dB, and the script prints them for each G. A trimmed acquisition word that would pass 16 bits (acq_ki below G = 0.11, acq_ki_coarse below G = 0.39) is held at 65535.
 
 ## Running
 
