@@ -10,7 +10,7 @@ removes the DCO's supply in standby while the logic keeps its codes, and on
 wake the ring, divider and PFD restart together on a reference edge.
 
 ```
-              ref            start, stop, lead    therm[7:0], tlead, coarse[4:0]
+              ref            start, stop, lead    therm[7:0], tlead, coarse[4:0], done
  refin --> refbuf --+--> pfd -------------> tdc ------------------------------> +-------+
              |      |     ^ div              ^ dco_clk                          |       |
              |      +--> div <------------ hold, ratio[3:0] ------------------- |       |
