@@ -925,6 +925,18 @@ the 10 ns at which clk_dig is timed also serves done.
    * - model against the settling run
      - 11.0%
      - same
+   * - settling-run lock error, slow
+     - 66.3 ps
+     - loop bench at slow, signoff sim of edb9131, schematic TDC
+   * - locked run at slow: locked_errors, release and pairing errors
+     - 0, 0, 0
+     - same
+   * - TIE and spur at slow
+     - 110.1 ps, -46.9 dBc
+     - same
+   * - model against the settling run at slow
+     - 18.0%
+     - same
    * - cold start, worst ratio
      - 21.99 us (N = 12), 19.55 to 21.99 us over N = 8 to 12
      - model bench at slow, signoff sim of edb9131, model
@@ -941,7 +953,9 @@ the 10 ns at which clk_dig is timed also serves done.
 The settling run's lock error of 62.5 ps lies between the 53.5 ps of the
 design without the register (CI run of d703bc4) and the 79.4 ps of the
 register read a period late, and that run had neither the crossing fix nor
-the divider's faster output edge. The locked run read every pairing right,
+the divider's faster output edge. At slow it is 66.3 ps, against 61.2 ps
+without the register and 96.2 ps with it read a period late. The locked runs
+at both corners read every pairing right,
 the first after release included, where the CI run of d703bc4 read the
 first pairing and two more a step high. The slow corner's cold start, 25.23 us
 with the period of read latency, is 21.99 us, within 0.34 us of the design

@@ -45,13 +45,13 @@ and the rows of the CI run come from before it.
 | TDC codes, both signs to a reference period, read on the done edge | no error | none wrong of 20 | typical | tdc bench, signoff sim of 0cdbdea | schematic |
 | TDC step | reported | 31.4 ps (slow 45.0, fast 23.0 ps before the done edge) | typical | tdc bench, signoff sim of 0cdbdea (slow and fast of 1102ba2) | schematic |
 | second PFD edge to the done edge | reported | 3.54 ns (slow 4.92 ns, from the model bench's TDC fit) | typical | tdc bench, signoff sim of 0cdbdea (slow: model bench, signoff sim of edb9131) | schematic |
-| lock error over the hold window, settling run | 150 ps or less | 62.5 ps (slow 61.2, fast 86.5 ps in the CI run) | typical | loop bench, signoff sim of 0cdbdea, settling run | model DCO and divider, schematic refbuf, PFD, TDC, retime |
-| model against transistors, 40 cycles | 20% or less | 11.0% (slow 18.7, fast 9.1% in the CI run) | typical | loop bench, signoff sim of 0cdbdea, against the settling run | model and schematic |
+| lock error over the hold window, settling run | 150 ps or less | 62.5, 66.3 ps (fast 86.5 ps in the CI run) | typical, slow | loop bench, signoff sim of 0cdbdea (typical) and edb9131 (slow), settling run | model DCO and divider, schematic refbuf, PFD, TDC, retime |
+| model against transistors, 40 cycles | 20% or less | 11.0, 18.0% (fast 9.1% in the CI run) | typical, slow | loop bench, signoff sim of 0cdbdea (typical) and edb9131 (slow), against the settling run | model and schematic |
 | locked run: DCO count, read sign and first correction | no miss | none; 12 DCO edges a divided period throughout | typical, slow, fast | loop bench, locked run, signoff sim of 0cdbdea (typical) and CI run | schematic |
-| pairing and TDC read after hold is released | no error | none at typical (signoff sim of 0cdbdea); one at slow and fast in the CI run, the first pairing, 1.48 to 1.50 steps late, reading count 2 | typical, slow, fast | loop bench, locked run | schematic |
-| TDC read over every pairing in lock | no error | none at typical (signoff sim of 0cdbdea); 3 and 1 late-side reads more than a step high at slow and fast in the CI run | typical, slow, fast | loop bench, locked run | schematic |
-| TIE peak to peak, 16 cycles after the first correction | 200 ps or less | 88.6 ps (slow 100.1, fast 95.4 ps in the CI run) | typical | loop bench, signoff sim of 0cdbdea, locked run | schematic, TDC not drawn |
-| reference spur, 16 cycles after the first correction | -32 dBc or lower | -48.3 dBc (slow -48.7, fast -48.5 dBc in the CI run) | typical | loop bench, signoff sim of 0cdbdea, locked run | schematic, TDC not drawn |
+| pairing and TDC read after hold is released | no error | none at typical and slow (signoff sim of 0cdbdea and edb9131); one at fast in the CI run, the first pairing, 1.48 to 1.50 steps late, reading count 2 | typical, slow, fast | loop bench, locked run | schematic |
+| TDC read over every pairing in lock | no error | none at typical and slow (signoff sim of 0cdbdea and edb9131); 1 late-side read more than a step high at fast in the CI run | typical, slow, fast | loop bench, locked run | schematic |
+| TIE peak to peak, 16 cycles after the first correction | 200 ps or less | 88.6, 110.1 ps (fast 95.4 ps in the CI run) | typical, slow | loop bench, signoff sim of 0cdbdea (typical) and edb9131 (slow), locked run | schematic, TDC not drawn |
+| reference spur, 16 cycles after the first correction | -32 dBc or lower | -48.3, -46.9 dBc (fast -48.5 dBc in the CI run) | typical, slow | loop bench, signoff sim of 0cdbdea (typical) and edb9131 (slow), locked run | schematic, TDC not drawn |
 | supply power at 600 MHz | 22 mW or less | 2.35 mW (slow 1.85, fast 2.90 mW, reported) | typical | loop bench, CI run, locked run | schematic, logic not included |
 | model against the locked run's own 18 pairings | reported | 50.1, 64.9, 79.6% | typical, slow, fast | loop bench, CI run, locked run | model and schematic |
 | whole transistor loop from a 300 ps first error | 150 ps or less | slow 49.7 ps lock error, TIE 82.0 ps, spur -54.4 dBc, model error 12.3%; fast 71.2 ps, TIE 110.6 ps, spur -55.2 dBc, model error 17.9% | slow, fast | make loop-whole on 6713c53 | schematic |
