@@ -950,16 +950,17 @@ the 10 ns at which clk_dig is timed also serves done.
      - 4.92 ns
      - same (its TDC fit)
 
-The settling run's lock error of 62.5 ps lies between the 53.5 ps of the
-design without the register (CI run of d703bc4) and the 79.4 ps of the
-register read a period late, and that run had neither the crossing fix nor
-the divider's faster output edge. At slow it is 66.3 ps, against 61.2 ps
-without the register and 96.2 ps with it read a period late. The locked runs
-at both corners read every pairing right,
-the first after release included, where the CI run of d703bc4 read the
-first pairing and two more a step high. The slow corner's cold start, 25.23 us
-with the period of read latency, is 21.99 us, within 0.34 us of the design
-without the register (21.65 us, CI run of d703bc4).
+The settling run's lock error of 62.5 ps at typical lies between the
+53.5 ps of the design without the register (CI run of d703bc4) and the
+79.4 ps of the register read a period late, and the CI run had neither the
+crossing fix nor the divider's faster output edge. At slow it is 66.3 ps,
+against 61.2 ps without the register and 96.2 ps with it read a period late.
+The locked runs at both corners read every pairing right, the first after
+release included, where the CI run of d703bc4 read the first pairing a step
+high and two more at typical, three more at slow. The slow corner's cold
+start, 25.23 us with the period of read latency, is 21.99 us, within 0.34 us
+of the design without the register (21.65 us, CI run of d703bc4). The fast
+corner's loop bench and the model bench at fast are not run on this design.
 
 Five of the tdc bench's 20 mismatch samples at typical stopped at the
 operating point (singular matrix at the sampling flop xsample7, transient
