@@ -949,6 +949,12 @@ the 10 ns at which clk_dig is timed also serves done.
    * - second PFD edge to the done edge
      - 4.92 ns
      - same (its TDC fit)
+   * - cold start, relock, at typical
+     - 21.39 us at the worst ratio, 1.79 us
+     - model bench at typical, signoff sim of edb9131, model
+   * - bandwidth, peaking and jitter at typical
+     - 1.91 to 2.05 MHz, at most 0.41 dB, 7.64 ps
+     - same, jitter an estimate from device noise
 
 The settling run's lock error of 62.5 ps at typical lies between the
 53.5 ps of the design without the register (CI run of d703bc4) and the
@@ -959,8 +965,9 @@ The locked runs at both corners read every pairing right, the first after
 release included, where the CI run of d703bc4 read the first pairing a step
 high and two more at typical, three more at slow. The slow corner's cold
 start, 25.23 us with the period of read latency, is 21.99 us, within 0.34 us
-of the design without the register (21.65 us, CI run of d703bc4). The fast
-corner's loop bench and the model bench at fast are not run on this design.
+of the design without the register (21.65 us, CI run of d703bc4), and at
+typical it is 21.39 us against 24.43 and 20.83 us. The fast corner's loop
+bench and the model bench at fast are not run on this design.
 
 Five of the tdc bench's 20 mismatch samples at typical stopped at the
 operating point (singular matrix at the sampling flop xsample7, transient

@@ -56,11 +56,11 @@ and the rows of the CI run come from before it.
 | model against the locked run's own 18 pairings | reported | 50.1, 64.9, 79.6% | typical, slow, fast | loop bench, CI run, locked run | model and schematic |
 | whole transistor loop from a 300 ps first error | 150 ps or less | slow 49.7 ps lock error, TIE 82.0 ps, spur -54.4 dBc, model error 12.3%; fast 71.2 ps, TIE 110.6 ps, spur -55.2 dBc, model error 17.9% | slow, fast | make loop-whole on 6713c53 | schematic |
 | whole transistor loop from a 300 ps first error | 150 ps or less | 64.7 ps lock error, TIE 68.4 ps, spur -54.5 dBc, model error 18.4% | typical | make loop-whole, CI run of 0b9d752, before the DCO bias fix | schematic |
-| bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.99 to 2.17 MHz (typical 1.92 to 2.06, fast 1.86 to 2.03 MHz in the CI run) | slow | model bench, signoff sim of edb9131 | model |
-| peaking after trim | 1.5 dB or less | 0.40 dB (typical 0.40, fast 0.41 dB in the CI run) | slow | model bench, signoff sim of edb9131 | model |
-| cold start to 150 ps, worst ratio | 25 us or less | 21.99 us (typical 20.83, fast 21.39 us in the CI run) | slow | model bench, signoff sim of edb9131 | model |
-| relock after 20 C both ways | 5 us or less | 1.21 us (typical 1.71, fast 2.01 us in the CI run) | slow | model bench, signoff sim of edb9131 | model |
-| integrated jitter, 10 kHz to 25 MHz | 15 ps or less | 7.61 ps | typical | model bench, CI run | model, an estimate from device noise |
+| bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.91 to 2.05, 1.99 to 2.17 MHz (fast 1.86 to 2.03 MHz in the CI run) | typical, slow | model bench, signoff sim of edb9131 | model |
+| peaking after trim | 1.5 dB or less | 0.41, 0.40 dB (fast 0.41 dB in the CI run) | typical, slow | model bench, signoff sim of edb9131 | model |
+| cold start to 150 ps, worst ratio | 25 us or less | 21.39, 21.99 us (fast 21.39 us in the CI run) | typical, slow | model bench, signoff sim of edb9131 | model |
+| relock after 20 C both ways | 5 us or less | 1.79, 1.21 us (fast 2.01 us in the CI run) | typical, slow | model bench, signoff sim of edb9131 | model |
+| integrated jitter, 10 kHz to 25 MHz | 15 ps or less | 7.64 ps | typical | model bench, signoff sim of edb9131 | model, an estimate from device noise |
 | ring equation less .noise and ISF at 1 MHz | reported | -14.5 dB | typical | model bench, CI run | schematic |
 | logic bench failures | none | none of 46 cases | none | logic bench, signoff sim of 0cdbdea | model |
 | unknown outputs after reset | none | none | none | logic bench, CI run, Icarus | logic |
