@@ -87,6 +87,12 @@ xread13 read13 readb13 vss coarse4 vdd vdd vss sg13g2_dfrbp_1
 cwiredone done vss 30f
 xdoneclock doneq doneqb done vss vdd vdd vss sg13g2_dfrbp_1
 
+* the capture latches start at 0, as in the loop decks, so that the operating point has one solution
+.ic v(xtdc.xcapture0.m)=0 v(xtdc.xcapture1.m)=0 v(xtdc.xcapture2.m)=0 v(xtdc.xcapture3.m)=0
++ v(xtdc.xcapture4.m)=0 v(xtdc.xcapture5.m)=0 v(xtdc.xcapture6.m)=0 v(xtdc.xcapture7.m)=0
++ v(xtdc.xcapture8.m)=0 v(xtdc.xcapture9.m)=0 v(xtdc.xcapture10.m)=0 v(xtdc.xcapture11.m)=0
++ v(xtdc.xcapture12.m)=0 v(xtdc.xcapture13.m)=0
+
 * KLU, as in the loop deck, where it was 1.5 times faster than the default solver with
 * edge times equal to a femtosecond. It was not timed on this deck alone.
 .option method=trap klu
