@@ -46,7 +46,10 @@ COSIM_DELAY = 200 * PS
 DAC_EDGE = 50 * PS
 DRIVER_DELAY = 50 * PS
 UPDATE_DELAY = ADC_DELAY + COSIM_DELAY + DAC_EDGE / 2 + DRIVER_DELAY
-TDC_SETTLE = 1 * NS
+# the logic reads each comparison on the TDC's done edge, at most this long after the divided edge
+READ_AFTER_DIVIDED = 4 * NS
+# the pairing judge reads the capture register this long after it has settled
+CAPTURE_MARGIN = 0.3 * NS
 
 # settling run: bridges between icarus and the transistor pfd, tdc and retime
 # The model's start and update delays are shortened by the bridges, so that the DCO edges
@@ -91,13 +94,14 @@ COLUMNS = ["ref", "div", "hold", "clk_out", "vpkg", "isupply", "code", "code_dco
 TRACE = re.compile(r"loop_logic (\d+) preset=([01]) therm=\S+ tlead=\S+ coarse=\S+ word=(\d+) fine=(\d+)")
 
 
-def model_params(point, step, timing, ratio=RATIO, period=PERIOD):
-    """Model parameters from the fits: the operating line, the TDC step and the measured restart delays."""
+def model_params(point, detector, timing, ratio=RATIO, period=PERIOD):
+    """Model parameters from the fits: the operating line, the TDC step and capture delay, and the measured restart delays."""
     return {
         "ref_mhz": 1e-6 / period, "ratio": ratio, "target_mhz": ratio * 1e-6 / period,
         "operating_stages": point["stages"], "operating_rings": point["rings"],
-        "step_ps": step / PS, "div_delay_ps": timing["div_delay"] / PS, "start_delay_ps": timing["first_dco"] / PS,
-        "retime_delay_ps": timing["retime_delay"] / PS, "tdc_settle_ps": TDC_SETTLE / PS,
+        "step_ps": detector["step"] / PS, "div_delay_ps": timing["div_delay"] / PS,
+        "start_delay_ps": timing["first_dco"] / PS, "retime_delay_ps": timing["retime_delay"] / PS,
+        "tdc_settle_ps": detector["capture"] / PS,
         "update_delay_ps": UPDATE_DELAY / PS,
         "dco": {(point["stages"], point["rings"]): (point["f0"] / 1e6, point["kd"] / 1e6)},
     }
@@ -118,7 +122,7 @@ def logic_model(plusargs, delay=COSIM_DELAY):
 
 
 def parse_trace(text):
-    """(time in s, preset, word) of every clk_dig edge that the logic traced, in order."""
+    """(time in s, preset, word) of every done edge that the logic traced, in order."""
     lines = [line for line in text.splitlines() if "loop_logic " in line and "preset=" in line]
     entries = []
     for line in lines:
@@ -127,7 +131,7 @@ def parse_trace(text):
             raise SimulationError(f"logic trace line not understood: {line.strip()}")
         entries.append((int(match.group(1)) * PS, int(match.group(2)), int(match.group(3))))
     if not entries:
-        raise SimulationError("the logic traced no clk_dig edge")
+        raise SimulationError("the logic traced no done edge")
     times = [time for time, _, _ in entries]
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise SimulationError("logic trace times are not increasing")
@@ -239,7 +243,7 @@ def settle_model(plusargs, delay=SETTLE_COSIM_DELAY):
 
 
 def parse_reads(text):
-    """(time in s, preset, ones in therm, tlead, word) of every clk_dig edge that the logic traced."""
+    """(time in s, preset, ones in therm, tlead, word) of every done edge that the logic traced."""
     entries = []
     for time, preset, word in parse_trace(text):
         match = [READ.search(line) for line in text.splitlines()
@@ -345,12 +349,12 @@ def write_cycles(path, errors, words, model=None):
 def fits(corner):
     """Operating point, TDC step, restart timing and model parameters at this corner."""
     with ThreadPoolExecutor(max_workers=1) as pool:
-        measuring = pool.submit(setting.tdc_step, corner)
+        measuring = pool.submit(setting.tdc_timing, corner)
         point = setting.fit_operating_point(corner)
         point, timing = remeasured_restart(corner, point)
-        step = measuring.result()
-    params = run_loop.write_params(corner.folder / "loop.params", model_params(point, step, timing))
-    return point, step, timing, params
+        detector = measuring.result()
+    params = run_loop.write_params(corner.folder / "loop.params", model_params(point, detector, timing))
+    return point, detector, timing, params
 
 
 def remeasured_restart(corner, point, limit=RESTART_LIMIT):
@@ -508,7 +512,7 @@ def lead_in(corner, point, latency):
 
     The reference is not shifted here. Nothing ahead of the first divided edge depends on the
     shift, because the DCO and divider restart on the releasing edge and the logic holds its
-    preset until the first clk_dig edge.
+    preset until the first done edge.
     """
     folder = corner.folder
     release = setting.FIRST_EDGE + setting.HOLD_EDGES * PERIOD
@@ -537,7 +541,7 @@ def locked_run(corner, point, step, timing, params, gains):
     aim = LOCKED_STEPS * step
     shift = setting.reference_shift(latency, aim)
     release = setting.FIRST_EDGE + setting.HOLD_EDGES * PERIOD
-    stop = release + (LOCKED_CYCLES + 1) * PERIOD + shift + 1 * NS
+    stop = release + (LOCKED_CYCLES + 1) * PERIOD + shift + READ_AFTER_DIVIDED
     rising = setting.reference_edges(setting.FIRST_EDGE, PERIOD, setting.HOLD_EDGES, shift, stop)
     (folder / "reference.spice").write_text(
         setting.pwl_source("vref", "refsrc", setting.reference_pwl(rising, PERIOD, corner.vdd)))
@@ -565,9 +569,10 @@ def locked_run(corner, point, step, timing, params, gains):
     figures["locked_reference_shift_ps"] = shift / PS
 
     # pfd and tdc through the release and its first correction, then over every pairing
-    failures, _ = pairing.judge_release(data, corner.vdd, step, LOCKED_SKIP, PERIOD, PAIRING_LIMIT)
+    settle = timing["capture"] + CAPTURE_MARGIN
+    failures, _ = pairing.judge_release(data, corner.vdd, step, LOCKED_SKIP, PERIOD, PAIRING_LIMIT, settle)
     figures["release_pairing_errors"] = len(failures)
-    failures, _ = pairing.judge_release(data, corner.vdd, step, LOCKED_CYCLES, PERIOD, PAIRING_LIMIT)
+    failures, _ = pairing.judge_release(data, corner.vdd, step, LOCKED_CYCLES, PERIOD, PAIRING_LIMIT, settle)
     for line in failures:
         print(f"loop: pairing: {line}", file=sys.stderr)
     figures["pairing_errors"] = len(failures)
@@ -616,13 +621,16 @@ def run_folder(corner, name):
 def two_runs(corner):
     started = time_module.monotonic()
     corner.kit()
-    point, step, timing, params = fits(corner)
+    point, detector, timing, params = fits(corner)
+    step = detector["step"]
+    timing = dict(timing, capture=detector["capture"])
     gains = run_loop.design(params)
     show_run({
         "stages": point["stages"], "rings": point["rings"],
         "f0_mhz": point["f0"] / 1e6, "kd_mhz": point["kd"] / 1e6, "line_residual_mhz": point["residual"] / 1e6,
         "early_f0_mhz": point["early_f0"] / 1e6, "settled_mhz": point["settled"] / 1e6,
-        "tdc_step_ps": step / PS, "restart_latency_ns": timing["latency"] / NS,
+        "tdc_step_ps": step / PS, "tdc_capture_ns": timing["capture"] / NS,
+        "restart_latency_ns": timing["latency"] / NS,
         "model_restart_latency_ns": model_latency(params, point["word"]) / NS,
         "start_delay_ps": timing["first_dco"] / PS, "div_delay_ps": timing["div_delay"] / PS,
         "retime_delay_ps": timing["retime_delay"] / PS, "plant_gain": gains["gain"],
@@ -662,11 +670,12 @@ def whole_loop(corner):
 
     # fits at this corner
     with ThreadPoolExecutor(max_workers=1) as pool:
-        measuring = pool.submit(setting.tdc_step, corner)
+        measuring = pool.submit(setting.tdc_timing, corner)
         point = setting.fit_operating_point(corner)
         point, timing = setting.restart(corner, point, settle=True)
-        step = measuring.result()
-    params = run_loop.write_params(folder / "loop.params", model_params(point, step, timing))
+        detector = measuring.result()
+    step = detector["step"]
+    params = run_loop.write_params(folder / "loop.params", model_params(point, detector, timing))
     gains = run_loop.design(params)
     word = point["word"]
 

@@ -65,11 +65,12 @@ xpll refin sleep hold ratio_lo ratio_lo ratio_hi ratio_hi
 + stage_sel0 stage_sel1 stage_sel2 ring_en0 ring_en1 ring_en2 ring_en3 ring_en4 ring_en5
 + fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7
 + clk_ref clk_dig therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 tlead
-+ coarse0 coarse1 coarse2 coarse3 coarse4 clk_out vdd 0 pll
++ coarse0 coarse1 coarse2 coarse3 coarse4 clk_done clk_out vdd 0 pll
 
 * logic input pins and their routes
 cl_clk_ref clk_ref 0 20f
 cl_clk_dig clk_dig 0 50f
+cl_clk_done clk_done 0 50f
 cl_t0 therm0 0 32f
 cl_t1 therm1 0 32f
 cl_t2 therm2 0 32f
@@ -92,6 +93,12 @@ cspine clk_out 0 100f
 * start from the held state (n0 high and the chain alternating below it).
 .ic v(xpll.xdco.n0)={vdd - 0.01} v(xpll.xdco.n1)=0 v(xpll.xdco.n2)={vdd - 0.01} v(xpll.xdco.n3)=0
 + v(xpll.xdco.n4)={vdd - 0.01} v(xpll.xdco.n5)=0 v(xpll.xdco.n6)={vdd - 0.01} v(xpll.xdco.n7)=0
+
+* the capture latches start at 0, so that no code reaches the logic between the rails
+.ic v(xpll.xtdc.xcapture0.m)=0 v(xpll.xtdc.xcapture1.m)=0 v(xpll.xtdc.xcapture2.m)=0 v(xpll.xtdc.xcapture3.m)=0
++ v(xpll.xtdc.xcapture4.m)=0 v(xpll.xtdc.xcapture5.m)=0 v(xpll.xtdc.xcapture6.m)=0 v(xpll.xtdc.xcapture7.m)=0
++ v(xpll.xtdc.xcapture8.m)=0 v(xpll.xtdc.xcapture9.m)=0 v(xpll.xtdc.xcapture10.m)=0 v(xpll.xtdc.xcapture11.m)=0
++ v(xpll.xtdc.xcapture12.m)=0 v(xpll.xtdc.xcapture13.m)=0
 
 * The fine slices' switched nodes float at the operating point. A 1e10 ohm shunt on every node
 * gives them a path and cuts the operating point from about 3,400 iterations to about 300,

@@ -30,7 +30,9 @@ give 1.37 MHz at a trim error of -25%, below the plan's own 1.4 MHz. The gain
 design (model/loop_design.py, linear z-domain) places the closed-loop poles
 with the update time included and uses Kp·G0 = 0.200 and KI·G0 = 0.00238:
 2.00 MHz and 0.40 dB at the design gain, 1.46 to 2.60 MHz and at most
-0.51 dB over a trim error of ±25%, damping at least 1.89.
+0.51 dB over a trim error of ±25%, damping at least 1.89. These products
+gave way to those of the read latency (TDC read before its comparison had
+ended).
 
 TDC error range
 ---------------
@@ -655,6 +657,133 @@ model's first 40 cycles moved by 11% of their RMS when the curve gave way to
 its local line (model runs). The model keeps one line a setting until the
 curve runs settle.
 
+TDC read before its comparison had ended
+----------------------------------------
+
+The output latches open in a load window after the PFD's reset, and the logic
+sampled them on clk_dig, which follows the divided edge by a DCO period less
+the divider's delay plus the retime flop's (1.54 to 3.00 ns over the corners'
+fitted delays at 400 to 600 MHz). In lock the comparison had ended by then,
+but when the divided clock led by more than about 0.67 ns, clk_dig sampled
+before the reference edge had stopped the comparison and read the previous
+one, so the read latency changed with the sign and size of the error.
+
+The outputs now pass through a capture register of fourteen latches
+(tdc_capture), opened by a strobe (tdc_strobe) a fixed delay after the load
+window closes. The window empties a 96 fF MIM capacitor, which a 41 kOhm
+polysilicon resistor then charges, and an inverter near half the supply opens
+the strobe. A second inverter, with its threshold near 0.8 V, closes it about
+1.5 to 2.4 ns later (hand runs of the cell with an 86 um resistor), long
+before the next window. The polysilicon resistor and the MIM capacitor hold
+the delay to 3.30 to 5.44 ns from fast to slow. The strobe comes after the
+latest clk_dig edge that can follow the divided edge, so comparison k is read
+on the clk_dig edge after divided edge k+1 for either sign of error. The read latency is one reference
+period plus the code update of about a fifth of a period. A comparison that
+the reference ends must settle in the register before the earliest clk_dig
+edge a period after the divided edge, so the usable lead of the divided clock
+is a reference period less the capture delay after the reference edge plus
+the earliest clk_dig delay, 14.6 ns at slow. A longer lead is read one period
+late, with its sign and coarse count still right.
+
+The tdc bench reads every comparison at the earliest and the latest clk_dig
+edge after the next divided edge, and counts a wrong code at either, a
+comparison not captured before the earliest, or a second strobe before the
+latest as a code error. Its windows keep each divided edge at least a
+reference period after the one before, as in the loop, and its long lead is
+8.5 DCO periods (14.2 ns), inside the usable lead. settle_ns is now the time
+from the strobe to the settled outputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tdc bench, schematic, signoff sim
+     - typical
+     - slow
+     - fast
+   * - code errors
+     - 0
+     - 0
+     - 0
+   * - strobe after the end of the comparison
+     - 4.20 ns
+     - 5.44 ns
+     - 3.30 ns
+   * - outputs settled after the strobe
+     - 0.255 ns
+     - 0.362 ns
+     - 0.189 ns
+   * - strobe after the latest clk_dig edge
+     - 1.81 ns
+     - 3.32 ns
+     - 0.71 ns
+   * - settled before the earliest reading edge
+     - 2.12 ns
+     - 0.48 ns
+     - 3.28 ns
+   * - second edge to the settled register
+     - 5.15 ns
+     - 6.78 ns
+     - 3.99 ns
+   * - usable lead of the divided clock
+     - 16.3 ns
+     - 14.6 ns
+     - 17.4 ns
+
+All three columns come from the circuit and bench of commit 1102ba2. The fast
+corner's margin after the latest clk_dig edge and the slow corner's before the
+earliest reading edge are the binding pair, and the resistor's length of
+78 um balances them. An 86 um resistor gave 0.05 ns before the earliest
+reading edge at slow (tdc bench, schematic, the circuit of commit 1205c37).
+With the capture register the TDC draws 144.7 uW at typical. Over 20
+mismatch samples at typical the calibration window read no wrong code, the
+strobe came 4.09 to 4.35 ns after the end of the comparison, and 1.70 to
+1.96 ns after the latest clk_dig edge (tdc bench, signoff sim, commit
+8a09236).
+
+The gain design (model/loop_design.py, linear z-domain) now has the plant
+(α + (1 - α) z) / (z² (z - 1)). With 0.4 dB of peaking the integral product
+fell to 0.00145, and the logic bench's warming case (model) held lock with
+the phase at 182.8 ps, because a type-II loop's error on a frequency ramp
+scales inversely with it. The tracking gains are now Kp·G0 = 0.156 and
+KI·G0 = 0.00291 for 2.00 MHz and 0.80 dB at the design gain, 1.38 to 2.78 MHz
+and at most 0.99 dB over a trim error of ±25%, and the warming case peaks at
+101.1 ps. A proportional loop is unstable above Kp·G = 0.95 with the read
+latency, so the untrimmed acquisition holds Kp·G to 0.4 at G = 4.4 (gain
+margin 2.4), with its integral sized for a damping of 1 at G = 1.5. The
+trimmed acquisition products are Kp·G = 0.25 and KI·G = 0.0303 for a damping
+of 0.8, because no integral gain gives a damping of 1 above Kp·G = 0.22.
+
+The logic changed in four places. The first read after a release now holds a
+comparison from before the hold, and the preset edge after the release drops
+it as before. The trim's drift and ramp windows read one edge later than the
+word that they measure, or G reads 16% low at the fast corner with N = 12
+(logic bench, model). A
+park step is followed by a cycle on the frozen word, because with the extra
+period the park overshot past the end of the fine line and the trim repeated
+its passes (five passes and lock at 32.5 us at G = 2.4 in a harness run
+during the choice of gains). The boost after a ring move in lock is now Kp x2 and KI x4, because
+x3 and x9 peak by 4.6 dB with the read latency. Lock detection, its window
+and the ring-step learning needed no change. The logic bench (signoff sim,
+model, commit 067b585) passes every case, with cold starts settled by
+20.77 us (G = 0.3) and relock in 1.47 to 1.53 us. Lock itself is declared
+at 24.37 us at G = 2.4 and at 24.91 us at the slow corner with N = 8 (harness
+runs of the bench's cases), close to the 25 us of the cold start, and in
+trials of the acquisition gains it moved by several microseconds with the
+count of trim passes.
+
+The real-number TDC loads its outputs tdc_settle_ps after the second edge,
+which bench/model.py now measures at each corner from the TDC bench's
+calibration run (the time from the second edge to the settled capture
+register).
+
+The model bench (signoff sim, model, commit fc72cc0 at typical and eb89b11 at
+slow and fast) meets every row with the capture delay that it measures
+(5.18, 6.80 and 3.99 ns at typical, slow and fast): cold start 24.43, 23.75
+and 22.05 us at the worst ratio, relock 1.83, 1.35 and 2.63 us, bandwidth
+1.75 to 2.12 MHz and peaking 0.76 to 0.84 dB over every ratio and corner, and
+8.08 ps of jitter at typical. The cold start at typical, N = 10, leaves only
+0.57 us to the 25 us limit.
+
 Locked run started late
 -----------------------
 
@@ -724,6 +853,142 @@ than from the divided edge.
 The late-side TDC offset of the locked run appeared with the register too:
 at typical the first pairing after release, +46.4 ps, read count 2, and
 pairing 7, +14.6 ps, read count 1 (same runs).
+
+Loop clocked by the end of each comparison
+------------------------------------------
+
+The capture register stays, and its strobe now clocks the loop. The strobe's
+ramp resistor is 26 um long (about 14 kOhm, a time constant near 1.3 ns with
+the 96 fF capacitor), so the strobe opens about 2.1 ns after the load window
+closes and stays open about 1 ns. A device in series with the strobe's gate,
+driven by the inverse of the load window, keeps the strobe shut while the
+window is open, because the ramp then falls through both thresholds. An
+inverter on the strobe drives the TDC's new output done, which rises as the
+strobe closes.
+
+done clocks the TDC decode, the PI filter, the dither, the fine word
+register, the gain trim, lock detection, ring-step learning, ring moves and
+the register snapshot. Only the band search's edge counter stays on clk_dig.
+Each comparison is read on its own done edge, a fixed 3.5 ns after its
+second PFD edge at typical for either sign and any length, so the in-lock
+latency is a fraction of a period again. The logic is otherwise that of the
+design without the register: the trim's windows and parks read the word's
+own cycle, and the boost after a ring move is Kp x3 and KI x9.
+
+The gain design takes the update fraction from the end of the comparison,
+α = (t_done + t_update) · f_R. With 3.5 ns to the done edge and 2.0 ns of
+update, α is 0.275, and the tracking products are Kp·G0 = 0.198 and
+KI·G0 = 0.00232 for 2.00 MHz and 0.40 dB (1.45 to 2.61 MHz and at most
+0.51 dB over a trim error of ±25%, damping at least 1.89). The acquisition
+products are those of the design without the register. In the loop bench
+the update takes 0.29 ns, so α is 0.192 there.
+
+Hold and restart need no new path. No comparison ends while hold is high,
+so done has no edge then, as clk_dig had none. The preset reaches the codes
+directly, hold clears the released flag at once, and the first done edge
+after a release loads the preset and drops its sample. A comparison that
+hold cuts short has no stop edge, so it opens no load window and makes no
+strobe. The done domain leaves reset through two flops of its own.
+
+The fine word now changes at a time that is not tied to dco_clk. This is
+safe for the DCO, because a fine slice only changes the drive of a stage
+node, so a word that changes during an edge moves that edge and can neither
+add nor cut one. The worst case is a carry through all eight bits, whose
+drivers can skew by some tens of ps: at 0.9 MHz an LSB, 128 LSB held for
+50 ps move the phase by 5.8e-3 of a cycle, 9.6 ps at 600 MHz, once. A word
+that changed on clk_dig was not aligned to the stage nodes either.
+Consecutive done edges are at least the shorter of the reference and
+divided periods apart, because each comparison ends at its later edge, so
+the 10 ns at which clk_dig is timed also serves done.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - logic bench failures
+     - 0 of 46 cases, cold start settled by 21.69 us (G = 0.3), relock
+       1.27 to 1.69 us, warming and cooling within 114.9 ps
+     - signoff sim of 0cdbdea, model
+   * - TDC code errors, 20 comparisons of both signs
+     - 0
+     - tdc bench at typical, signoff sim of 0cdbdea, schematic
+   * - second PFD edge to the done edge
+     - 3.54 ns
+     - same
+   * - strobe after the end of the comparison
+     - 2.06 ns
+     - same
+   * - outputs settled after the strobe, margin to the done edge
+     - 0.261 ns, 0.427 ns
+     - same
+   * - TDC power
+     - 149.7 uW
+     - same
+   * - settling-run lock error
+     - 62.5 ps
+     - loop bench at typical, signoff sim of 0cdbdea, schematic TDC
+   * - locked run: locked_errors, release and pairing errors
+     - 0, 0, 0
+     - same
+   * - TIE and spur, 16 cycles after the first correction
+     - 88.6 ps, -48.3 dBc
+     - same
+   * - model against the settling run
+     - 11.0%
+     - same
+   * - settling-run lock error, slow
+     - 66.3 ps
+     - loop bench at slow, signoff sim of edb9131, schematic TDC
+   * - locked run at slow: locked_errors, release and pairing errors
+     - 0, 0, 0
+     - same
+   * - TIE and spur at slow
+     - 110.1 ps, -46.9 dBc
+     - same
+   * - model against the settling run at slow
+     - 18.0%
+     - same
+   * - cold start, worst ratio
+     - 21.99 us (N = 12), 19.55 to 21.99 us over N = 8 to 12
+     - model bench at slow, signoff sim of edb9131, model
+   * - relock after 20 C both ways
+     - 1.01 to 1.21 us
+     - same
+   * - bandwidth and peaking after trim
+     - 1.99 to 2.17 MHz, at most 0.40 dB
+     - same
+   * - second PFD edge to the done edge
+     - 4.92 ns
+     - same (its TDC fit)
+   * - cold start, relock, at typical
+     - 21.39 us at the worst ratio, 1.79 us
+     - model bench at typical, signoff sim of edb9131, model
+   * - bandwidth, peaking and jitter at typical
+     - 1.91 to 2.05 MHz, at most 0.41 dB, 7.64 ps
+     - same, jitter an estimate from device noise
+
+The settling run's lock error of 62.5 ps at typical lies between the
+53.5 ps of the design without the register (CI run of d703bc4) and the
+79.4 ps of the register read a period late, and the CI run had neither the
+crossing fix nor the divider's faster output edge. At slow it is 66.3 ps,
+against 61.2 ps without the register and 96.2 ps with it read a period late.
+The locked runs at both corners read every pairing right, the first after
+release included, where the CI run of d703bc4 read the first pairing a step
+high and two more at typical, three more at slow. The slow corner's cold
+start, 25.23 us with the period of read latency, is 21.99 us, within 0.34 us
+of the design without the register (21.65 us, CI run of d703bc4), and at
+typical it is 21.39 us against 24.43 and 20.83 us. The fast corner's loop
+bench and the model bench at fast are not run on this design.
+
+Five of the tdc bench's 20 mismatch samples at typical stopped at the
+operating point (singular matrix at the sampling flop xsample7, transient
+operating point failed), so the tap spread row gave no value. The other 15
+read no wrong code, with the done edge 3.51 to 3.62 ns after the second edge
+and 0.39 to 0.54 ns of margin (same run). The last mismatch run before this
+one came before the crossing fix's sampling flop was merged (signoff sim of
+8a09236), so whether the new flop or the strobe causes it is not known.
 
 TDC offset in the whole loop
 ----------------------------

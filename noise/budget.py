@@ -608,7 +608,7 @@ def noise_figures(header, netlist, workdir, corner, step=None, alpha=None, point
         raise NoiseError(f"TDC step {step * 1e12:.1f} ps is not a TDC step")
     if alpha is None:
         defaults = loop_design.arguments([])
-        alpha = loop_design.update_fraction(TARGET, REFERENCE, defaults.retime_periods, defaults.update_ns * 1e-9)
+        alpha = loop_design.update_fraction(REFERENCE, defaults.done_ns * 1e-9, defaults.update_ns * 1e-9)
     kpg, kig = loop_products(alpha)
 
     freq = grid()

@@ -1,22 +1,22 @@
 `timescale 1ps/1ps
 
 module pll_calibration #(
-    parameter logic [15:0] TRACK_KP = 16'd1230,
-    parameter logic [15:0] TRACK_KI = 16'd936,
+    parameter logic [15:0] TRACK_KP = 16'd1218,
+    parameter logic [15:0] TRACK_KI = 16'd913,
     parameter logic [15:0] ACQ_KP = 16'd419,
-    parameter logic [15:0] ACQ_KI = 16'd733,
+    parameter logic [15:0] ACQ_KI = 16'd735,
     parameter logic [15:0] ACQ_KP_COARSE = 16'd1455,
-    parameter logic [15:0] ACQ_KI_COARSE = 16'd2544,
-    parameter logic [19:0] TRIM_TRACK_KP = 20'd3281,
-    parameter logic [19:0] TRIM_TRACK_KI = 20'd2496,
+    parameter logic [15:0] ACQ_KI_COARSE = 16'd2552,
+    parameter logic [19:0] TRIM_TRACK_KP = 20'd3247,
+    parameter logic [19:0] TRIM_TRACK_KI = 20'd2434,
     parameter logic [19:0] TRIM_ACQ_KP = 20'd4915,
-    parameter logic [19:0] TRIM_ACQ_KI = 20'd29581,
+    parameter logic [19:0] TRIM_ACQ_KI = 20'd29980,
     parameter logic [19:0] TRIM_ACQ_KP_COARSE = 20'd17067,
-    parameter logic [19:0] TRIM_ACQ_KI_COARSE = 20'd102710,
+    parameter logic [19:0] TRIM_ACQ_KI_COARSE = 20'd104097,
     parameter logic  [7:0] FIRST_STEP = 8'd3,
     parameter logic [15:0] RING_STEP_GUESS = 16'd1856
 ) (
-    input  logic               clk_dig,
+    input  logic               clk_done,
     input  logic               rst_n,
     input  logic               run_n,
     input  logic               preset,
@@ -310,7 +310,7 @@ module pll_calibration #(
     end
 
     serial_divide divide (
-        .clk      (clk_dig),
+        .clk      (clk_done),
         .rst_n    (rst_n),
         .start    (divide_start || period_start),
         .constant (divide_constant),
@@ -371,7 +371,7 @@ module pll_calibration #(
     end
 
     // results, kept through hold
-    always_ff @(posedge clk_dig or negedge rst_n) begin
+    always_ff @(posedge clk_done or negedge rst_n) begin
         if (!rst_n) begin
             track_kp <= TRACK_KP;
             track_ki <= TRACK_KI;
@@ -433,7 +433,7 @@ module pll_calibration #(
     assign period_sum = $signed({7'd0, line_length, 7'd0}) + $signed({3'd0, run_length, 8'd0})
                         - $signed({4'd0, swing_total});
 
-    always_ff @(posedge clk_dig or negedge rst_n) begin
+    always_ff @(posedge clk_done or negedge rst_n) begin
         if (!rst_n) begin
             window_phase <= '0;
             window_known <= 1'b0;
@@ -503,7 +503,7 @@ module pll_calibration #(
     end
 
     // lock and loss-of-lock counters
-    always_ff @(posedge clk_dig or negedge run_n) begin
+    always_ff @(posedge clk_done or negedge run_n) begin
         if (!run_n) begin
             settled_count <= '0;
             word_sum <= '0;
@@ -540,7 +540,7 @@ module pll_calibration #(
     end
 
     // sequence
-    always_ff @(posedge clk_dig or negedge run_n) begin
+    always_ff @(posedge clk_done or negedge run_n) begin
         if (!run_n) begin
             state <= WAIT;
             learn_step <= '0;

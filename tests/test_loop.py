@@ -24,20 +24,24 @@ No. of Data Rows : 15195
 """
 
 
+DETECTOR = {"step": 30 * PS, "capture": 4.71 * NS}
+
+
 class ModelParams(unittest.TestCase):
     def test_fitted_values(self):
-        params = loop.model_params(POINT, 30 * PS, TIMING)
+        params = loop.model_params(POINT, DETECTOR, TIMING)
         self.assertAlmostEqual(params["start_delay_ps"], 200.0, places=6)
         self.assertAlmostEqual(params["div_delay_ps"], 150.0, places=6)
         self.assertAlmostEqual(params["retime_delay_ps"], 60.0, places=6)
         self.assertAlmostEqual(params["step_ps"], 30.0, places=9)
+        self.assertAlmostEqual(params["tdc_settle_ps"], 4710.0, places=6)
         self.assertAlmostEqual(params["ref_mhz"], 50.0, places=9)
         self.assertAlmostEqual(params["target_mhz"], 600.0, places=9)
         self.assertEqual(params["dco"], {(5, 6): (523.2, 0.6)})
 
     def test_model_latency(self):
         # 12 periods at 523.2 + 0.6 * 128 = 600 MHz are 20 ns, plus the start and divider delays
-        params = loop.model_params(POINT, 30 * PS, TIMING)
+        params = loop.model_params(POINT, DETECTOR, TIMING)
         self.assertAlmostEqual(loop.model_latency(params, 2048) / PS, 20350.0, places=3)
         # the preset drives the integer code, so a fraction of an LSB does not move it
         self.assertAlmostEqual(loop.model_latency(params, 2048 + 15) / PS, 20350.0, places=3)

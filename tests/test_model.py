@@ -26,7 +26,7 @@ step_ps 30
 div_delay_ps 150
 start_delay_ps 200
 retime_delay_ps 60
-tdc_settle_ps 1000
+tdc_settle_ps 2500
 update_delay_ps 2000
 dco 5 6 523.2 0.6
 """
@@ -49,9 +49,10 @@ class PlantTest(unittest.TestCase):
             loop_design.plant_gain(0.6e6, 0.0, 600e6, FREF)
 
     def test_update_fraction(self):
-        self.assertAlmostEqual(loop_design.update_fraction(600e6, FREF, 1.5, 2e-9), 0.225, places=9)
+        self.assertAlmostEqual(loop_design.update_fraction(FREF, 2.5e-9, 2e-9), 0.225, places=9)
+        self.assertAlmostEqual(loop_design.update_fraction(FREF, 1e-9, 0.0), 0.05, places=9)
         with self.assertRaises(loop_design.DesignError):
-            loop_design.update_fraction(600e6, FREF, 1.5, 25e-9)
+            loop_design.update_fraction(FREF, 2.5e-9, 25e-9)
 
 
 class ResponseTest(unittest.TestCase):
@@ -60,14 +61,25 @@ class ResponseTest(unittest.TestCase):
         # T = k / (z - 1 + k): |T| = 1/sqrt(2) where cos(wT) = (1 + (1-k)^2 - 2k^2) / (2 (1-k))
         k = 0.2
         expected = math.acos((1 + (1 - k) ** 2 - 2 * k * k) / (2 * (1 - k))) / (2 * math.pi) * FREF
-        bandwidth, peaking = loop_design.bandwidth_peaking(k, 0.0, 0.0, FREF)
+        bandwidth, peaking = loop_design.bandwidth_peaking(k, 0.0, 0.0, FREF, latency=0)
         self.assertAlmostEqual(bandwidth / expected, 1.0, delta=0.003)
         self.assertLess(peaking, 0.01)
 
     def test_latency_lowers_margin(self):
         # with a whole cycle of latency, KpG = 0.6 peaks; with none it does not
-        self.assertGreater(loop_design.bandwidth_peaking(0.6, 0.0, 1.0, FREF)[1], 1.0)
-        self.assertLess(loop_design.bandwidth_peaking(0.6, 0.0, 0.0, FREF)[1], 0.01)
+        self.assertGreater(loop_design.bandwidth_peaking(0.6, 0.0, 1.0, FREF, latency=0)[1], 1.0)
+        self.assertLess(loop_design.bandwidth_peaking(0.6, 0.0, 0.0, FREF, latency=0)[1], 0.01)
+        self.assertGreater(loop_design.bandwidth_peaking(0.6, 0.0, 0.0, FREF, latency=1)[1], 1.0)
+
+    def test_read_latency_limit(self):
+        # a code update a whole period late gives z^3 - z^2 + KpG, stable up to KpG = (sqrt 5 - 1) / 2,
+        # and z^2 - z + KpG without the read latency, stable up to 1
+        limit = (math.sqrt(5) - 1) / 2
+        self.assertTrue(loop_design.is_stable(0.99 * limit, 0.0, 1.0, latency=1))
+        self.assertFalse(loop_design.is_stable(1.01 * limit, 0.0, 1.0, latency=1))
+        self.assertTrue(loop_design.is_stable(0.9, 0.0, 1.0))
+        self.assertEqual(list(loop_design.characteristic(0.3, 0.0, 1.0, latency=1)), [1.0, -1.0, 0.0, 0.3])
+        self.assertEqual(list(loop_design.characteristic(0.3, 0.0, 1.0)), [1.0, -1.0, 0.3])
 
     def test_unstable_loop_fails(self):
         with self.assertRaises(loop_design.DesignError):
@@ -77,12 +89,12 @@ class ResponseTest(unittest.TestCase):
         # poles at 0.9 and 0.8 with no latency: z^2 - 1.7 z + 0.72
         s1, s2 = math.log(0.9), math.log(0.8)
         expected = -(s1 + s2) / (2 * math.sqrt(s1 * s2))
-        self.assertAlmostEqual(loop_design.damping(0.28, 0.02, 0.0, FREF), expected, places=6)
+        self.assertAlmostEqual(loop_design.damping(0.28, 0.02, 0.0, FREF, latency=0), expected, places=6)
 
     def test_damping_complex_pair(self):
         # poles at 0.9 +/- 0.1j: z^2 - 1.8 z + 0.82
         s = complex(math.log(abs(0.9 + 0.1j)), math.atan2(0.1, 0.9))
-        self.assertAlmostEqual(loop_design.damping(0.18, 0.02, 0.0, FREF), -s.real / abs(s), places=6)
+        self.assertAlmostEqual(loop_design.damping(0.18, 0.02, 0.0, FREF, latency=0), -s.real / abs(s), places=6)
 
     def test_place_round_trip(self):
         kpg, kig = loop_design.place(1.5, 2 * math.pi * 0.3e6, 0.2, FREF)
@@ -176,17 +188,17 @@ class FunctionsTest(unittest.TestCase):
     def test_design_at_typical_guesses(self):
         gains = run_loop.design(run_loop.read_params(CASES / "model_guesses.params"))
         self.assertAlmostEqual(gains["gain"], 2 / 3, places=9)
-        self.assertAlmostEqual(gains["alpha"], (1 / 600e6 + 60e-12 - 150e-12 + 2e-9) * FREF, places=9)
-        self.assertEqual(gains["track"], {"kp": 1242, "ki": 958})
-        self.assertEqual(gains["acq"], {"kp": 768, "ki": 715, "kp_coarse": 2667, "ki_coarse": 2483})
+        self.assertAlmostEqual(gains["alpha"], (2.5e-9 + 2e-9) * FREF, places=9)
+        self.assertEqual(gains["track"], {"kp": 1230, "ki": 936})
+        self.assertEqual(gains["acq"], {"kp": 768, "ki": 716, "kp_coarse": 2667, "ki_coarse": 2487})
 
     def test_design_scales_with_gain(self):
         # half the DCO gain doubles the tracking words
         with tempfile.TemporaryDirectory() as folder:
             params = run_loop.read_params(write(folder, "half.params", SHORT_PARAMS.replace("523.2 0.6", "523.2 0.3")))
         words = run_loop.design(params)["track"]
-        self.assertAlmostEqual(words["kp"] / 1242, 2, delta=0.002)
-        self.assertAlmostEqual(words["ki"] / 958, 2, delta=0.002)
+        self.assertAlmostEqual(words["kp"] / 1230, 2, delta=0.002)
+        self.assertAlmostEqual(words["ki"] / 936, 2, delta=0.002)
 
     def test_design_refuses_wrong_ratio(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -197,8 +209,8 @@ class FunctionsTest(unittest.TestCase):
     def test_logic_plusargs(self):
         params = run_loop.read_params(CASES / "model_guesses.params")
         arguments = run_loop.logic_plusargs(params, run_loop.design(params), 2048, 2)
-        self.assertEqual(arguments, {"fine": 2048, "rings": 6, "stages": 5, "track_kp": 1242, "track_ki": 958,
-                                     "acq_kp": 768, "acq_ki": 715, "acq_kp_coarse": 2667, "acq_ki_coarse": 2483,
+        self.assertEqual(arguments, {"fine": 2048, "rings": 6, "stages": 5, "track_kp": 1230, "track_ki": 936,
+                                     "acq_kp": 768, "acq_ki": 716, "acq_kp_coarse": 2667, "acq_ki_coarse": 2487,
                                      "hold_edges": 2, "acquire": 0})
 
 
@@ -249,6 +261,48 @@ class MeasureTest(unittest.TestCase):
             run_loop.lock_error([1.0, 2.0], 3, 1)
         with self.assertRaises(run_loop.ModelError):
             run_loop.lock_error([300.0, 200.0, 10.0, 5.0], 3, 3)
+
+
+CAPTURE_BENCH = """`timescale 1ps/1fs
+module capture_tb;
+    logic ref_clk = 0, div = 0, dco_clk = 0, hold = 0;
+    logic [7:0] therm;
+    logic tlead;
+    logic [4:0] coarse;
+    logic done;
+    pfd_tdc_model detector (.ref_clk(ref_clk), .div(div), .dco_clk(dco_clk), .hold(hold), .therm(therm),
+                            .tlead(tlead), .coarse(coarse), .done(done));
+    initial begin
+        #10000 ref_clk = 1; #1000 ref_clk = 0;
+        #19000 ref_clk = 1; #1000 ref_clk = 0;
+        #19000 ref_clk = 1; #1000 ref_clk = 0;
+    end
+    initial begin
+        #30300 div = 1; #1000 div = 0;
+        #18400 div = 1; #1000 div = 0;
+    end
+    always @(posedge done) if ($time > 0) $display("read %0t %0d %0d", $time, therm, tlead);
+    initial #60000 $finish;
+endmodule
+"""
+
+
+class CaptureTest(unittest.TestCase):
+    """The model's capture register and done edge against the second edge of each comparison."""
+
+    def test_result_is_read_on_the_done_edge(self):
+        with tempfile.TemporaryDirectory() as folder:
+            source = Path(folder) / "capture_tb.sv"
+            source.write_text(CAPTURE_BENCH)
+            program = Path(folder) / "capture_tb.vvp"
+            subprocess.run(["iverilog", "-g2012", "-s", "capture_tb", "-o", str(program),
+                            str(ROOT / "model/model_params.sv"), str(ROOT / "model/pfd_tdc_model.sv"), str(source)],
+                           check=True, capture_output=True)
+            done = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True)
+        reads = [line.split()[1:] for line in done.stdout.splitlines() if line.startswith("read")]
+        # 300 ps late then 300 ps early, 10 steps each at the default 30 ps, each read on a done edge
+        # 2.5 ns after its second edge (30.3 and 50.0 ns)
+        self.assertEqual(reads, [["32800000", "255", "1"], ["52500000", "255", "0"]])
 
 
 class ModelRunTest(unittest.TestCase):

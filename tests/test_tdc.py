@@ -260,43 +260,59 @@ class Stimulus(unittest.TestCase):
             inside = kept[(kept > window["stop"] - 0.3 * NS) & (kept < window["stop"] + 450 * PS)]
             self.assertLessEqual(np.diff(inside).max(), 20.5 * PS)
             self.assertGreater(inside[-1], window["stop"] + 420 * PS)
-            coarse = kept[kept > window["stop"] + 460 * PS]
+            # after the flops have settled, the steps are the strobe's, three times longer
+            later = (window["stop"] + 460 * PS, window["stop"] + tdc.STROBE_SPAN[1])
+            coarse = kept[(kept > later[0]) & (kept < later[1])]
             self.assertGreaterEqual(coarse.size, 2)
-            self.assertGreater(np.diff(coarse).min(), 100 * PS)
+            self.assertLess(coarse.size, (later[1] - later[0]) / (40 * PS))
 
 
 class Windows(unittest.TestCase):
-    """A synthetic run with one window of known code read through check_windows."""
+    """A synthetic run with one window of known code read through check_windows on its done edge."""
 
-    def run_window(self, delta, code, lead, coarse, dco_edges, late=0.0):
+    divider_delay = 300 * PS
+
+    def run_window(self, delta, code, lead, coarse, dco_edges, late=0.0, strobe_delay=2 * NS, strobes=None,
+                   changes=(), length=40 * NS):
+        """changes: (time, code) pairs at which a later strobe loads another thermometer code."""
         step = 30 * PS
         plan = tdc.Plan(VDD, {"ref": 0.0, "div": 0.0, "start": 50 * PS, "stop": 50 * PS, "dco": 0.0})
         window = plan.window(2 * NS, delta, 40 * PS)
-        time = np.arange(0, 16 * NS, 2 * PS)
+        time = np.arange(0, length, 2 * PS)
         data = {"time": time}
         ref, div = window["ref"], window["div"]
+        end = window["stop"] + 200 * PS
         data["ref"] = pulse_wave(time, [(ref, 3 * NS)])
         data["div"] = pulse_wave(time, [(div, 1.5 * NS)])
-        data["start"] = pulse_wave(time, [(window["start"], window["stop"] - window["start"] + 200 * PS)])
+        data["start"] = pulse_wave(time, [(window["start"], end - window["start"])])
         data["stop"] = pulse_wave(time, [(window["stop"], 200 * PS)])
         data["dco_clk"] = pulse_wave(time, [(at, 0.8 * NS) for at in dco_edges]) if dco_edges else np.zeros_like(time)
-        settle = window["stop"] + 500 * PS + late
+        if strobes is None:
+            strobes = [end + strobe_delay]
+        data["capture"] = pulse_wave(time, [(at, 1 * NS) for at in strobes])
+        data["done"] = VDD - data["capture"]
+        settle = end + strobe_delay + 150 * PS + late
         bits = [1] * code + [0] * (8 - code)
         for index, bit in enumerate(bits):
-            data[f"therm{index}"] = ramp_wave(time, [settle]) if bit else np.zeros_like(time)
+            edges = [settle] if bit else []
+            for at, later in changes:
+                if int(index < later) != bit:
+                    edges.append(at)
+                    bit = int(index < later)
+            data[f"therm{index}"] = ramp_wave(time, edges)
         data["tlead"] = ramp_wave(time, [settle]) if lead else np.zeros_like(time)
         for index in range(5):
             on = (coarse >> index) & 1
             data[f"coarse{index}"] = ramp_wave(time, [settle]) if on else np.zeros_like(time)
         return tdc.check_windows(data, plan, step, VDD, self.divider_delay)
 
-    divider_delay = 300 * PS
-
     def test_right_code_passes_for_both_signs(self):
         for delta, lead in ((95 * PS, 1), (-95 * PS, 0)):
-            wrong, settles, _ = self.run_window(delta, 3, lead, 0, [])
+            wrong, results = self.run_window(delta, 3, lead, 0, [])
             self.assertEqual(wrong, [])
-            self.assertAlmostEqual(settles[0], 516 * PS, delta=2 * PS)
+            self.assertAlmostEqual(results[0]["settle"], 166 * PS, delta=2 * PS)
+            self.assertAlmostEqual(results[0]["strobe"] - results[0]["end"], 2 * NS, delta=2 * PS)
+            self.assertAlmostEqual(results[0]["done"] - results[0]["strobe"], 1 * NS, delta=2 * PS)
 
     def test_wrong_sign_code_or_count_is_caught(self):
         self.assertEqual(len(self.run_window(95 * PS, 3, 0, 0, [])[0]), 1)
@@ -320,20 +336,79 @@ class Windows(unittest.TestCase):
         self.assertEqual(self.run_window(delta, 8, 1, 0, edges)[0], [])
         self.assertEqual(len(self.run_window(delta, 8, 1, 1, edges)[0]), 1)
 
-    def test_late_output_is_read_wrong(self):
-        wrong, settles, _ = self.run_window(95 * PS, 3, 1, 0, [], late=600 * PS)
+    def test_output_settled_after_the_done_edge_is_wrong(self):
+        # the done edge comes 1 ns after the strobe, the outputs 1.15 ns after it
+        wrong, results = self.run_window(95 * PS, 3, 1, 0, [], late=1 * NS)
         self.assertEqual(len(wrong), 1)
-        self.assertGreater(settles[0], 1 * NS)
+        self.assertTrue(results[0]["bad"])
+        wrong, _ = self.run_window(95 * PS, 3, 1, 0, [], late=0.7 * NS)
+        self.assertEqual(wrong, [])
+
+    def test_missing_strobe_is_an_error(self):
+        wrong, results = self.run_window(95 * PS, 3, 1, 0, [], strobes=[])
+        self.assertEqual(len(wrong), 1)
+        self.assertTrue(np.isnan(results[0]["done"]))
+
+    def test_second_strobe_is_an_error(self):
+        # a second strobe clocks the loop twice on one comparison, with or without a new code
+        end = 2 * NS + 95 * PS + 50 * PS + 200 * PS
+        wrong, _ = self.run_window(95 * PS, 3, 1, 0, [], strobes=[end + 2 * NS, end + 6 * NS],
+                                   changes=[(end + 6.15 * NS, 5)])
+        self.assertEqual(len(wrong), 1)
+        wrong, _ = self.run_window(95 * PS, 3, 1, 0, [], strobes=[end + 2 * NS, end + 6 * NS])
+        self.assertEqual(len(wrong), 1)
 
     def test_missing_window_fails(self):
         step = 30 * PS
         plan = tdc.Plan(VDD, {"ref": 0.0, "div": 0.0, "start": 50 * PS, "stop": 50 * PS, "dco": 0.0})
         plan.window(2 * NS, 95 * PS, 40 * PS)
-        time = np.arange(0, 8 * NS, 2 * PS)
+        time = np.arange(0, 30 * NS, 2 * PS)
         data = {name: np.zeros_like(time) for name in tdc.COLUMNS}
         data["time"] = time
         with self.assertRaises(SimulationError):
             tdc.check_windows(data, plan, step, VDD, 300 * PS)
+
+    def test_run_that_ends_at_the_done_edge_fails(self):
+        # the done edge rises at 5.345 ns and the run ends 50 ps later, inside the hold time
+        with self.assertRaises(SimulationError):
+            self.run_window(95 * PS, 3, 1, 0, [], length=5.395 * NS)
+
+
+class Capture(unittest.TestCase):
+    def result(self, strobe_delay, delta=-95 * PS):
+        ref = 2 * NS
+        div = ref + delta
+        end = max(ref, div) + 250 * PS
+        strobe = end + strobe_delay
+        return {"ref": ref, "div": div, "end": end, "strobe": strobe, "settle": 166 * PS, "done": strobe + 1 * NS}
+
+    def test_known_figures(self):
+        figures = tdc.capture_figures([self.result(2 * NS)])
+        self.assertAlmostEqual(figures["strobe_ns"], 2.0, places=6)
+        self.assertAlmostEqual(figures["settle_ns"], 0.166, places=6)
+        self.assertAlmostEqual(figures["read_margin_ns"], 1.0 - 0.1 - 0.166, places=6)
+
+    def test_done_follows_the_second_edge(self):
+        # the reference is the second edge here, 250 ps before the end of the comparison
+        figures = tdc.capture_figures([self.result(2 * NS)])
+        self.assertAlmostEqual(figures["capture_ns"], 3.25, places=6)
+        later = tdc.capture_figures([self.result(2 * NS, delta=95 * PS)])
+        self.assertAlmostEqual(later["capture_ns"], 3.25, places=6)
+
+    def test_mean_and_largest_in_both_orders(self):
+        short, long = self.result(2 * NS), self.result(4 * NS)
+        for order in ([short, long], [long, short]):
+            figures = tdc.capture_figures(order)
+            self.assertAlmostEqual(figures["capture_ns"], 4.25, places=6)
+            self.assertAlmostEqual(figures["capture_max_ns"], 5.25, places=6)
+            self.assertAlmostEqual(figures["strobe_ns"], 2.0, places=6)
+            self.assertAlmostEqual(figures["strobe_max_ns"], 4.0, places=6)
+
+    def test_no_captured_window_fails(self):
+        result = self.result(2 * NS)
+        result["done"] = math.nan
+        with self.assertRaises(SimulationError):
+            tdc.capture_figures([result])
 
 
 class Files(unittest.TestCase):

@@ -10,7 +10,7 @@ removes the DCO's supply in standby while the logic keeps its codes, and on
 wake the ring, divider and PFD restart together on a reference edge.
 
 ```
-              ref            start, stop, lead    therm[7:0], tlead, coarse[4:0]
+              ref            start, stop, lead    therm[7:0], tlead, coarse[4:0], done
  refin --> refbuf --+--> pfd -------------> tdc ------------------------------> +-------+
              |      |     ^ div              ^ dco_clk                          |       |
              |      +--> div <------------ hold, ratio[3:0] ------------------- |       |
@@ -30,7 +30,10 @@ signoff/pending with its reason, and CI prints that list. The figures below
 name the run that made them. The CI run is one run of .ci/run on a clean
 clone of d703bc4 with an empty HOME. Schematic means transistors with estimated wire
 loads and no layout, and model means the real-number SystemVerilog model
-fitted to schematic block benches.
+fitted to schematic block benches. After that run the loop was clocked from
+the TDC's capture strobe (its done output). The rows that name a signoff sim
+of 0cdbdea or edb9131 come from runs of this design, one bench at one corner,
+and the rows of the CI run come from before it.
 
 | Figure | Limit | Value | Corner | Run | Source |
 |---|---|---|---|---|---|
@@ -38,27 +41,28 @@ fitted to schematic block benches.
 | overlap of adjacent ring counts | 10% or more | 134.9, 136.9, 138.9% | typical, slow, fast | dco bench, CI run | schematic |
 | fine span over the largest coarse step | 110% or more | 212.8, 127.6, 230.2% | typical, slow, fast | dco bench, CI run | schematic |
 | fine range over own ring step | 2.2 or more | 2.40, 2.40, 2.36 | typical, slow, fast | dco bench, CI run | schematic |
-| TDC outputs settled after stop | 1 ns or less | 0.640, 0.887, 0.412 ns | typical, slow, fast | tdc bench, CI run | schematic |
-| TDC codes, both signs to a reference period | no error | none wrong of 20 | typical, slow, fast | tdc bench, CI run | schematic |
-| TDC step | reported | 31.4, 45.0, 23.0 ps | typical, slow, fast | tdc bench, CI run | schematic |
-| lock error over the hold window, settling run | 150 ps or less | 54.2, 60.6, 86.8 ps | typical, slow, fast | loop bench, signoff sim at each corner on a9dd886, settling run | model DCO and divider, schematic refbuf, PFD, TDC, retime |
-| model against transistors, 40 cycles | 20% or less | 9.0, 18.4, 9.9% | typical, slow, fast | loop bench, signoff sim at each corner on a9dd886, against the settling run | model and schematic |
-| locked run: DCO count, read sign and first correction | no miss | none; 12 DCO edges a divided period throughout | typical, slow, fast | loop bench, signoff sim at each corner on a9dd886, locked run | schematic |
-| pairing and TDC read after hold is released | no error | none; the first pairing, 1.48 to 1.52 steps late, reads count 1 | typical, slow, fast | loop bench, signoff sim at each corner on a9dd886, locked run | schematic |
-| TDC read over every pairing in lock | no error | none | typical, slow, fast | loop bench, signoff sim at each corner on a9dd886, locked run | schematic |
-| TIE peak to peak, 16 cycles after the first correction | 200 ps or less | 80.3, 112.3, 92.9 ps | typical, slow, fast | loop bench, signoff sim at each corner on a9dd886, locked run | schematic, TDC not drawn |
-| reference spur, 16 cycles after the first correction | -32 dBc or lower | -48.3, -46.3, -48.5 dBc | typical, slow, fast | loop bench, signoff sim at each corner on a9dd886, locked run | schematic, TDC not drawn |
-| supply power at 600 MHz | 22 mW or less | 15.20 mW with the logic: 2.36 mW analog (slow 1.86, fast 2.91 mW, reported) and 12.84 mW logic | typical | loop bench, signoff sim at each corner on a9dd886, locked run; logic from make flow on acf394c | schematic; logic routed, both clocks at 50 MHz, vectorless with an activity of 0.2 on the TDC inputs |
-| model against the locked run's own 18 pairings | reported | 44.5, 28.0, 74.8% | typical, slow, fast | loop bench, signoff sim at each corner on a9dd886, locked run | model and schematic |
+| TDC outputs settled after the capture strobe | 1 ns or less | 0.261 ns | typical | tdc bench, signoff sim of 0cdbdea | schematic |
+| TDC codes, both signs to a reference period, read on the done edge | no error | none wrong of 20 | typical | tdc bench, signoff sim of 0cdbdea | schematic |
+| TDC step | reported | 31.4 ps (slow 45.0, fast 23.0 ps before the done edge) | typical | tdc bench, signoff sim of 0cdbdea (slow and fast of 1102ba2) | schematic |
+| second PFD edge to the done edge | reported | 3.54 ns (slow 4.92 ns, from the model bench's TDC fit) | typical | tdc bench, signoff sim of 0cdbdea (slow: model bench, signoff sim of edb9131) | schematic |
+| lock error over the hold window, settling run | 150 ps or less | 62.5, 66.3 ps (fast 86.5 ps in the CI run) | typical, slow | loop bench, signoff sim of 0cdbdea (typical) and edb9131 (slow), settling run | model DCO and divider, schematic refbuf, PFD, TDC, retime |
+| model against transistors, 40 cycles | 20% or less | 11.0, 18.0% (fast 9.1% in the CI run) | typical, slow | loop bench, signoff sim of 0cdbdea (typical) and edb9131 (slow), against the settling run | model and schematic |
+| locked run: DCO count, read sign and first correction | no miss | none; 12 DCO edges a divided period throughout | typical, slow, fast | loop bench, locked run, signoff sim of 0cdbdea (typical) and CI run | schematic |
+| pairing and TDC read after hold is released | no error | none at typical and slow (signoff sim of 0cdbdea and edb9131); one at fast in the CI run, the first pairing, 1.48 to 1.50 steps late, reading count 2 | typical, slow, fast | loop bench, locked run | schematic |
+| TDC read over every pairing in lock | no error | none at typical and slow (signoff sim of 0cdbdea and edb9131); 1 late-side read more than a step high at fast in the CI run | typical, slow, fast | loop bench, locked run | schematic |
+| TIE peak to peak, 16 cycles after the first correction | 200 ps or less | 88.6, 110.1 ps (fast 95.4 ps in the CI run) | typical, slow | loop bench, signoff sim of 0cdbdea (typical) and edb9131 (slow), locked run | schematic, TDC not drawn |
+| reference spur, 16 cycles after the first correction | -32 dBc or lower | -48.3, -46.9 dBc (fast -48.5 dBc in the CI run) | typical, slow | loop bench, signoff sim of 0cdbdea (typical) and edb9131 (slow), locked run | schematic, TDC not drawn |
+| supply power at 600 MHz | 22 mW or less | 2.35 mW (slow 1.85, fast 2.90 mW, reported) | typical | loop bench, CI run, locked run | schematic, logic not included |
+| model against the locked run's own 18 pairings | reported | 50.1, 64.9, 79.6% | typical, slow, fast | loop bench, CI run, locked run | model and schematic |
 | whole transistor loop from a 300 ps first error | 150 ps or less | slow 49.7 ps lock error, TIE 82.0 ps, spur -54.4 dBc, model error 12.3%; fast 71.2 ps, TIE 110.6 ps, spur -55.2 dBc, model error 17.9% | slow, fast | make loop-whole on 6713c53 | schematic |
 | whole transistor loop from a 300 ps first error | 150 ps or less | 64.7 ps lock error, TIE 68.4 ps, spur -54.5 dBc, model error 18.4% | typical | make loop-whole, CI run of 0b9d752, before the DCO bias fix | schematic |
-| bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.92 to 2.06, 1.90 to 1.99, 1.86 to 2.03 MHz | typical, slow, fast | model bench, CI run | model |
-| peaking after trim | 1.5 dB or less | 0.40, 0.41, 0.41 dB | typical, slow, fast | model bench, CI run | model |
-| cold start to 150 ps, worst ratio | 25 us or less | 20.83, 21.65, 21.39 us | typical, slow, fast | model bench, CI run | model |
-| relock after 20 C both ways | 5 us or less | 1.71, 1.25, 2.01 us | typical, slow, fast | model bench, CI run | model |
-| integrated jitter, 10 kHz to 25 MHz | 15 ps or less | 7.61 ps | typical | model bench, CI run | model, an estimate from device noise |
+| bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.91 to 2.05, 1.99 to 2.17 MHz (fast 1.86 to 2.03 MHz in the CI run) | typical, slow | model bench, signoff sim of edb9131 | model |
+| peaking after trim | 1.5 dB or less | 0.41, 0.40 dB (fast 0.41 dB in the CI run) | typical, slow | model bench, signoff sim of edb9131 | model |
+| cold start to 150 ps, worst ratio | 25 us or less | 21.39, 21.99 us (fast 21.39 us in the CI run) | typical, slow | model bench, signoff sim of edb9131 | model |
+| relock after 20 C both ways | 5 us or less | 1.79, 1.21 us (fast 2.01 us in the CI run) | typical, slow | model bench, signoff sim of edb9131 | model |
+| integrated jitter, 10 kHz to 25 MHz | 15 ps or less | 7.64 ps | typical | model bench, signoff sim of edb9131 | model, an estimate from device noise |
 | ring equation less .noise and ISF at 1 MHz | reported | -14.5 dB | typical | model bench, CI run | schematic |
-| logic bench failures | none | none of 46 cases | none | logic bench, CI run | model |
+| logic bench failures | none | none of 46 cases | none | logic bench, signoff sim of 0cdbdea | model |
 | unknown outputs after reset | none | none | none | logic bench, CI run, Icarus | logic |
 | logic setup slack, 5% derate | 0 ns or more | -3.961 ns (fast +3.099 ns) | slow, fast | make flow on acf394c, outside the sign-off run | routed logic, OpenRCX |
 | logic hold slack, 5% derate | 0 ns or more | +0.091 ns (slow +0.224 ns) | fast, slow | make flow on acf394c, outside the sign-off run | routed logic, OpenRCX |
@@ -106,8 +110,8 @@ faults 560 s). The DCO bench took 10.7 to 11.4 minutes a corner in it.
 ## Registers
 
 The register block runs on clk_ref. A write is taken on a rising reference
-edge. Registers 3 to 8 are copies taken from the clk_dig domain every 16 of
-its cycles. doc/sequencing.rst describes the sequences that they start.
+edge. Registers 3 to 8 are copies taken from the loop's done domain every 16
+comparisons. doc/sequencing.rst describes the sequences that they start.
 
 | Address | Name | Access | Bits |
 |---|---|---|---|
