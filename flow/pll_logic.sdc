@@ -2,6 +2,7 @@ current_design pll_logic
 
 # clocks
 create_clock -name clk_dig -period 10 [get_ports clk_dig]
+create_clock -name clk_done -period 10 [get_ports clk_done]
 create_clock -name clk_ref -period 20 [get_ports clk_ref]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]
@@ -9,7 +10,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 
 # The two domains meet only through the two-flop synchronisers (sync_bit), Gray-coded counts
 # and data that is held still while its flag crosses, so no path between them is timed.
-set_clock_groups -name domains -asynchronous -group clk_dig -group clk_ref
+set_clock_groups -name domains -asynchronous -group clk_dig -group clk_done -group clk_ref
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
@@ -18,14 +19,14 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
-# The TDC outputs are budgeted as launched by the clk_dig edge ahead of the one that reads them.
-# The loop as designed reads each comparison on the very next edge, which gives them far less.
+# The capture register's outputs settle 0.43 ns before the done edge that reads them (tdc bench, typical) and
+# hold until the next strobe, about a period less 1 ns after it.
 set tdc_inputs [get_ports {therm[*] tlead coarse[*]}]
-set_input_delay -clock clk_dig -max 2.0 $tdc_inputs
-set_input_delay -clock clk_dig -min 0.1 $tdc_inputs
+set_input_delay -clock clk_done -max 9.57 $tdc_inputs
+set_input_delay -clock clk_done -min 9.0 $tdc_inputs
 set dco_outputs [get_ports {fine[*] ring_en[*] stage_sel[*] lock}]
-set_output_delay -clock clk_dig -max 2.0 $dco_outputs
-set_output_delay -clock clk_dig -min 0.0 $dco_outputs
+set_output_delay -clock clk_done -max 2.0 $dco_outputs
+set_output_delay -clock clk_done -min 0.0 $dco_outputs
 
 set bus_inputs [get_ports {reg_write reg_addr[*] reg_wdata[*]}]
 set_input_delay -clock clk_ref -max 4.0 $bus_inputs

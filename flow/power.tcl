@@ -2,8 +2,9 @@ source $::env(SCRIPTS_DIR)/load.tcl
 load_design 6_final.odb 6_final.sdc
 read_spef $::env(RESULTS_DIR)/6_final.spef
 
-# In lock clk_dig is the divided clock, so both domains run at the reference rate.
+# In lock clk_dig is the divided clock and done follows each comparison, so every domain runs at the reference rate.
 create_clock -name clk_dig -period 20 [get_ports clk_dig]
+create_clock -name clk_done -period 20 [get_ports clk_done]
 create_clock -name clk_ref -period 20 [get_ports clk_ref]
 set_propagated_clock [all_clocks]
 
