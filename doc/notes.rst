@@ -969,26 +969,82 @@ the 10 ns at which clk_dig is timed also serves done.
      - 1.91 to 2.05 MHz, at most 0.41 dB, 7.64 ps
      - same, jitter an estimate from device noise
 
-The settling run's lock error of 62.5 ps at typical lies between the
-53.5 ps of the design without the register (CI run of d703bc4) and the
-79.4 ps of the register read a period late, and the CI run had neither the
-crossing fix nor the divider's faster output edge. At slow it is 66.3 ps,
-against 61.2 ps without the register and 96.2 ps with it read a period late.
-The locked runs at both corners read every pairing right, the first after
-release included, where the CI run of d703bc4 read the first pairing a step
-high and two more at typical, three more at slow. The slow corner's cold
-start, 25.23 us with the period of read latency, is 21.99 us, within 0.34 us
-of the design without the register (21.65 us, CI run of d703bc4), and at
-typical it is 21.39 us against 24.43 and 20.83 us. The fast corner's loop
-bench and the model bench at fast are not run on this design.
+The fast corner and the TDC bench's other corners were run on the merged
+tree of the done clock, the crossing fix and the divider's faster edge
+(signoff sim, schematic, commit c37e9d7 of the done clock's branch). The
+design without the capture register below is the same tree without it
+(loop bench, signoff sim at each corner on a9dd886).
 
-Five of the tdc bench's 20 mismatch samples at typical stopped at the
-operating point (singular matrix at the sampling flop xsample7, transient
-operating point failed), so the tap spread row gave no value. The other 15
-read no wrong code, with the done edge 3.51 to 3.62 ns after the second edge
-and 0.39 to 0.54 ns of margin (same run). The last mismatch run before this
-one came before the crossing fix's sampling flop was merged (signoff sim of
-8a09236), so whether the new flop or the strobe causes it is not known.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - settling-run lock error, done clock
+     - 62.5 ps
+     - 66.3 ps
+     - 102.4 ps
+   * - the same without the capture register
+     - 54.2 ps
+     - 60.6 ps
+     - 86.8 ps
+   * - locked run: locked, release and pairing errors
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * - TIE and spur, 16 cycles after the first correction
+     - 88.6 ps, -48.3 dBc
+     - 110.1 ps, -46.9 dBc
+     - 93.7 ps, -48.3 dBc
+   * - model against the settling run
+     - 11.0%
+     - 18.0%
+     - 8.4%
+   * - cold start at the worst ratio, relock (model)
+     - 21.39 us, 1.79 us
+     - 21.99 us, 1.21 us
+     - 21.21 us, 2.03 us
+   * - TDC code errors, settled after the strobe
+     - 0, 0.26 ns
+     - 0, 0.38 ns
+     - 0, 0.19 ns
+   * - second PFD edge to the done edge
+     - 3.54 ns
+     - 4.89 ns
+     - 2.68 ns
+
+The fast column's loop and model figures come from signoff sim of 6fd5db0,
+and the TDC's slow and fast columns from c37e9d7. At the crossings the TDC
+read every code, settled 0.40 ns after the strobe at ss, 1.14 V, -40 C and
+0.25 ns at ff, 1.14 V, 125 C (tdc bench, signoff sim of c37e9d7).
+
+The done clock costs 6 to 16 ps of settling-run lock error against the
+design without the register and leaves the fast corner 47.6 ps inside the
+150 ps limit, where reading the register a period late left 19 ps. The
+cold start is within 0.6 us of the design without the register at every
+corner. The register is taken.
+
+Five of the tdc bench's 20 mismatch samples at typical first failed at the
+transient's operating point (timestep too small after gmin stepping, signoff
+sim of 0cdbdea). The capture latches are bistable and had no initial state
+in the tdc bench's deck, where the loop decks set them to 0. With the same
+initial state in the tdc bench's deck (commit c37e9d7) every sample ran, and
+without the register the same flop gave 20 good samples (tdc bench at
+typical, signoff sim of 963675b).
+
+The update time of the gain design does not hold for the synthesised
+logic. The PI filter forms the fine word from the TDC inputs in one cycle
+of its clock, and the flow's timing of that path at the slow corner is
+14.7 ns from the ports (make flow on acf394c, before the done clock), while
+the capture register's outputs settle only 0.43 ns ahead of the done edge
+that reads them. In the loop bench the logic is a zero-delay simulation, so
+the fine word changes 0.29 ns after done. A register for the TDC inputs on
+the done edge and a second clock for the fine word after the filter's worst
+path would make the latency real, and the gains must then be designed for
+it. The flow's constraints now carry the done clock, but the flow has not
+been run with them.
 
 TDC offset in the whole loop
 ----------------------------
