@@ -28,47 +28,46 @@ wake the ring, divider and PFD restart together on a reference edge.
 Nothing is signed off yet. Every row that is not met stands in
 signoff/pending with its reason, and CI prints that list. The figures below
 name the run that made them. The CI run is one run of .ci/run on a clean
-clone of d703bc4 with an empty HOME. Schematic means transistors with estimated wire
-loads and no layout, and model means the real-number SystemVerilog model
-fitted to schematic block benches. After that run the loop was clocked from
-the TDC's capture strobe (its done output). The rows that name a signoff sim
-of 0cdbdea or edb9131 come from runs of this design, one bench at one corner,
-and the rows of the CI run come from before it.
+clone of 7cddfe9 with an empty HOME. Schematic means transistors with
+estimated wire loads and no layout, and model means the real-number
+SystemVerilog model fitted to schematic block benches. The loop is clocked
+by the TDC's done output, which follows the capture strobe after each
+comparison.
 
 | Figure | Limit | Value | Corner | Run | Source |
 |---|---|---|---|---|---|
 | covered band | 400 to 600 MHz | 88.1 to 1177, 61.6 to 837.8, 118.5 to 1614 MHz | typical, slow, fast | dco bench, CI run | schematic |
-| overlap of adjacent ring counts | 10% or more | 134.9, 136.9, 138.9% | typical, slow, fast | dco bench, CI run | schematic |
-| fine span over the largest coarse step | 110% or more | 212.8, 127.6, 230.2% | typical, slow, fast | dco bench, CI run | schematic |
+| overlap of adjacent ring counts | 10% or more | 134.8, 136.8, 138.9% | typical, slow, fast | dco bench, CI run | schematic |
+| fine span over the largest coarse step | 110% or more | 212.7, 127.6, 230.3% | typical, slow, fast | dco bench, CI run | schematic |
 | fine range over own ring step | 2.2 or more | 2.40, 2.40, 2.36 | typical, slow, fast | dco bench, CI run | schematic |
-| TDC outputs settled after the capture strobe | 1 ns or less | 0.261 ns | typical | tdc bench, signoff sim of 0cdbdea | schematic |
-| TDC codes, both signs to a reference period, read on the done edge | no error | none wrong of 20 | typical | tdc bench, signoff sim of 0cdbdea | schematic |
-| TDC step | reported | 31.4 ps (slow 45.0, fast 23.0 ps before the done edge) | typical | tdc bench, signoff sim of 0cdbdea (slow and fast of 1102ba2) | schematic |
-| second PFD edge to the done edge | reported | 3.54 ns (slow 4.92 ns, from the model bench's TDC fit) | typical | tdc bench, signoff sim of 0cdbdea (slow: model bench, signoff sim of edb9131) | schematic |
-| lock error over the hold window, settling run | 150 ps or less | 62.5, 66.3 ps (fast 86.5 ps in the CI run) | typical, slow | loop bench, signoff sim of 0cdbdea (typical) and edb9131 (slow), settling run | model DCO and divider, schematic refbuf, PFD, TDC, retime |
-| model against transistors, 40 cycles | 20% or less | 11.0, 18.0% (fast 9.1% in the CI run) | typical, slow | loop bench, signoff sim of 0cdbdea (typical) and edb9131 (slow), against the settling run | model and schematic |
-| locked run: DCO count, read sign and first correction | no miss | none; 12 DCO edges a divided period throughout | typical, slow, fast | loop bench, locked run, signoff sim of 0cdbdea (typical) and CI run | schematic |
-| pairing and TDC read after hold is released | no error | none at typical and slow (signoff sim of 0cdbdea and edb9131); one at fast in the CI run, the first pairing, 1.48 to 1.50 steps late, reading count 2 | typical, slow, fast | loop bench, locked run | schematic |
-| TDC read over every pairing in lock | no error | none at typical and slow (signoff sim of 0cdbdea and edb9131); 1 late-side read more than a step high at fast in the CI run | typical, slow, fast | loop bench, locked run | schematic |
-| TIE peak to peak, 16 cycles after the first correction | 200 ps or less | 88.6, 110.1 ps (fast 95.4 ps in the CI run) | typical, slow | loop bench, signoff sim of 0cdbdea (typical) and edb9131 (slow), locked run | schematic, TDC not drawn |
-| reference spur, 16 cycles after the first correction | -32 dBc or lower | -48.3, -46.9 dBc (fast -48.5 dBc in the CI run) | typical, slow | loop bench, signoff sim of 0cdbdea (typical) and edb9131 (slow), locked run | schematic, TDC not drawn |
-| supply power at 600 MHz | 22 mW or less | 2.35 mW (slow 1.85, fast 2.90 mW, reported) | typical | loop bench, CI run, locked run | schematic, logic not included |
-| model against the locked run's own 18 pairings | reported | 50.1, 64.9, 79.6% | typical, slow, fast | loop bench, CI run, locked run | model and schematic |
-| whole transistor loop from a 300 ps first error | 150 ps or less | slow 49.7 ps lock error, TIE 82.0 ps, spur -54.4 dBc, model error 12.3%; fast 71.2 ps, TIE 110.6 ps, spur -55.2 dBc, model error 17.9% | slow, fast | make loop-whole on 6713c53 | schematic |
-| whole transistor loop from a 300 ps first error | 150 ps or less | 64.7 ps lock error, TIE 68.4 ps, spur -54.5 dBc, model error 18.4% | typical | make loop-whole, CI run of 0b9d752, before the DCO bias fix | schematic |
-| bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.91 to 2.05, 1.99 to 2.17 MHz (fast 1.86 to 2.03 MHz in the CI run) | typical, slow | model bench, signoff sim of edb9131 | model |
-| peaking after trim | 1.5 dB or less | 0.41, 0.40 dB (fast 0.41 dB in the CI run) | typical, slow | model bench, signoff sim of edb9131 | model |
-| cold start to 150 ps, worst ratio | 25 us or less | 21.39, 21.99 us (fast 21.39 us in the CI run) | typical, slow | model bench, signoff sim of edb9131 | model |
-| relock after 20 C both ways | 5 us or less | 1.79, 1.21 us (fast 2.01 us in the CI run) | typical, slow | model bench, signoff sim of edb9131 | model |
-| integrated jitter, 10 kHz to 25 MHz | 15 ps or less | 7.64 ps | typical | model bench, signoff sim of edb9131 | model, an estimate from device noise |
+| TDC outputs settled after the capture strobe | 1 ns or less | 0.261, 0.380, 0.190 ns | typical, slow, fast | tdc bench, CI run | schematic |
+| TDC codes, both signs to a reference period, read on the done edge | no error | none wrong of 20 | typical, slow, fast | tdc bench, CI run | schematic |
+| TDC codes at the crossings | no error | none wrong of 20 | ss, 1.14 V, -40 C; ff, 1.14 V, 125 C | tdc bench, CI run | schematic |
+| TDC step | reported | 31.4, 44.0, 23.0 ps | typical, slow, fast | tdc bench, CI run | schematic |
+| second PFD edge to the done edge | reported | 3.54, 4.89, 2.68 ns | typical, slow, fast | tdc bench, CI run | schematic |
+| lock error over the hold window, settling run | 150 ps or less | 62.5, 66.3, 102.4 ps | typical, slow, fast | loop bench, CI run, settling run | model DCO and divider, schematic refbuf, PFD, TDC, retime |
+| model against transistors, 40 cycles | 20% or less | 11.0, 18.0, 8.4% | typical, slow, fast | loop bench, CI run, against the settling run | model and schematic |
+| locked run: DCO count, read sign and first correction | no miss | none | typical, slow, fast | loop bench, CI run, locked run | schematic |
+| pairing and TDC read after hold is released | no error | none | typical, slow, fast | loop bench, CI run, locked run | schematic |
+| TDC read over every pairing in lock | no error | none | typical, slow, fast | loop bench, CI run, locked run | schematic |
+| TIE peak to peak, 16 cycles after the first correction | 200 ps or less | 88.6, 110.1, 93.7 ps | typical, slow, fast | loop bench, CI run, locked run | schematic, TDC not drawn |
+| reference spur, 16 cycles after the first correction | -32 dBc or lower | -48.3, -46.9, -48.3 dBc | typical, slow, fast | loop bench, CI run, locked run | schematic, TDC not drawn |
+| supply power at 600 MHz | 22 mW or less | 15.22 mW with the logic: 2.38 mW analog (slow 1.88, fast 2.94 mW, reported) and 12.84 mW logic | typical | loop bench, CI run, locked run; logic from make flow on acf394c, before the done clock | schematic; logic routed, both clocks at 50 MHz, vectorless with an activity of 0.2 on the TDC inputs |
+| model against the locked run's own 18 pairings | reported | 27.8, 18.4, 67.2% | typical, slow, fast | loop bench, CI run, locked run | model and schematic |
+| whole transistor loop from a 300 ps first error | 150 ps or less | slow 49.7 ps lock error, TIE 82.0 ps, spur -54.4 dBc, model error 12.3%; fast 71.2 ps, TIE 110.6 ps, spur -55.2 dBc, model error 17.9% | slow, fast | make loop-whole on 6713c53, before the done clock | schematic |
+| bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.91 to 2.05, 1.99 to 2.17, 1.93 to 2.01 MHz | typical, slow, fast | model bench, CI run | model |
+| peaking after trim | 1.5 dB or less | 0.41, 0.40, 0.40 dB | typical, slow, fast | model bench, CI run | model |
+| cold start to 150 ps, worst ratio | 25 us or less | 21.39, 21.99, 21.21 us | typical, slow, fast | model bench, CI run | model |
+| relock after 20 C both ways | 5 us or less | 1.79, 1.21, 2.03 us | typical, slow, fast | model bench, CI run | model |
+| integrated jitter, 10 kHz to 25 MHz | 15 ps or less | 7.64 ps | typical | model bench, CI run | model, an estimate from device noise |
 | ring equation less .noise and ISF at 1 MHz | reported | -14.5 dB | typical | model bench, CI run | schematic |
-| logic bench failures | none | none of 46 cases | none | logic bench, signoff sim of 0cdbdea | model |
+| logic bench failures | none | none of 46 cases | none | logic bench, CI run | model |
 | unknown outputs after reset | none | none | none | logic bench, CI run, Icarus | logic |
-| logic setup slack, 5% derate | 0 ns or more | -3.961 ns (fast +3.099 ns) | slow, fast | make flow on acf394c, outside the sign-off run | routed logic, OpenRCX |
-| logic hold slack, 5% derate | 0 ns or more | +0.091 ns (slow +0.224 ns) | fast, slow | make flow on acf394c, outside the sign-off run | routed logic, OpenRCX |
-| routing and antenna violations | none | none (detailed-route DRC 0, antenna 0) | none | make flow on acf394c, outside the sign-off run | routed logic |
-| logic area | reported | 385,640 um2 core, 196,587 um2 of cells (13,291 cells after synthesis) | none | make flow on acf394c, outside the sign-off run | routed logic |
-| TDC tap spread under mismatch, 20 samples | reported | 2.7 to 8.9% | typical | tdc bench, CI run | schematic |
+| logic setup slack, 5% derate | 0 ns or more | -3.961 ns (fast +3.099 ns) | slow, fast | make flow on acf394c, outside the sign-off run, before the done clock | routed logic, OpenRCX |
+| logic hold slack, 5% derate | 0 ns or more | +0.091 ns (slow +0.224 ns) | fast, slow | make flow on acf394c, outside the sign-off run, before the done clock | routed logic, OpenRCX |
+| routing and antenna violations | none | none (detailed-route DRC 0, antenna 0) | none | make flow on acf394c, outside the sign-off run, before the done clock | routed logic |
+| logic area | reported | 385,640 um2 core, 196,587 um2 of cells (13,291 cells after synthesis) | none | make flow on acf394c, outside the sign-off run, before the done clock | routed logic |
+| TDC tap spread under mismatch, 20 samples | reported | 2.0 to 10.9% | typical | tdc bench, CI run | schematic |
 
 The loop figures come from the specification's two-run form at every
 corner, because the whole transistor loop takes 38 to 80 minutes a corner
@@ -83,12 +82,11 @@ transistor loop started from the fitted preset 1.5 TDC steps late, after a
 lead-in run of the same deck that sets its reference shift. Its release and
 first correction are judged, and TIE, spur and power come from the 16
 pairings after them. The approach from the late side falls inside those 16
-pairings, so TIE and spur read 80.3 to 112.3 ps and -46.3 to -48.5 dBc,
+pairings, so TIE and spur read 88.6 to 110.1 ps and -46.9 to -48.3 dBc,
 where the start 1.5 steps early gave 35.3 to 50.1 ps and -57.0 to -68.2 dBc
 in the CI run of ebe9a33 (design notes). In the CI run the loop bench took
-44.1, 39.3 and 46.0 minutes at typical, slow and fast, with every bench
-sharing the 8 cores, against 80 to 105 minutes before the runs went side by
-side. The whole loop from a 300 ps first error is the make
+57.0, 53.6 and 59.9 minutes at typical, slow and fast, its fits 21.0 to
+21.7 of them, with every bench sharing the 8 cores. The whole loop from a 300 ps first error is the make
 target loop-whole, whose last result is the CI run of 0b9d752 at typical.
 
 The model bench fits the model to the block benches at each corner before it
@@ -96,10 +94,11 @@ runs, and the logic bench runs on the model with the typical fit of the same
 benches. The jitter takes the larger of the two oscillator estimates, because
 the ring equation reads 15 to 16 dB under .noise and the impulse sensitivity
 function. The DCO puts 600 MHz at 5 stages, 5 rings at typical (3 stages, 4
-rings at slow, 7 stages, 4 rings at fast) with an LSB of 0.90 MHz (1.17 MHz
-at fast), 1.82 mW and a drift at fixed codes of -0.120 %/C. The CI run of d703bc4 took
-56 minutes of wall time on 8 cores and 323 CPU minutes (sign-off checks 2,759 s,
-faults 560 s). The DCO bench took 10.7 to 11.4 minutes a corner in it.
+rings at slow, 7 stages, 4 rings at fast) with a mean LSB of 0.81 MHz
+(1.09 MHz at fast), 1.91 mW and a drift at fixed codes of -0.120 %/C at
+typical (dco bench, CI run). The CI run took 72 minutes of wall time on 8 cores and 455 CPU minutes
+(sign-off checks 3,597 s, faults 723 s), over the hour that CI is held to. The DCO bench took 11.4 to 12.4 minutes
+a corner in it and the TDC bench 20.7 to 22.9.
 
 ![lock transient at typical, settling run of the CI run of ebe9a33](doc/plots/lock_typ.png)
 
