@@ -1,6 +1,5 @@
 import json
 import math
-import os
 import re
 import subprocess
 import sys
@@ -89,17 +88,6 @@ def read(path):
         raise FlowError(f"missing {path.relative_to(ROOT)}") from None
 
 
-def signoff_files():
-    """signoff hands every command bench its header and netlist; both must be readable."""
-    if not os.environ.get("SIGNOFF_DIR"):
-        return
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        path = os.environ.get(name)
-        if not path:
-            raise FlowError(f"{name} unset")
-        Path(path).read_text()
-
-
 def figures():
     """Each figure with its value, or None where its report is missing or unreadable."""
     values = {}
@@ -133,7 +121,6 @@ def figures():
 
 def main():
     started = time.monotonic()
-    signoff_files()
     run = subprocess.run([str(ROOT / "flow/run.sh")], cwd=ROOT)
     minutes = (time.monotonic() - started) / 60
     broken = run.returncode != 0
