@@ -8,7 +8,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [all_clocks]
 }
 
-# The two domains meet only through the two-flop synchronisers (sync_bit), Gray-coded counts
+# The domains meet only through the two-flop synchronisers (sync_bit), Gray-coded counts
 # and data that is held still while its flag crosses, so no path between them is timed.
 set_clock_groups -name domains -asynchronous -group clk_dig -group clk_done -group clk_ref
 
@@ -19,8 +19,8 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
-# The capture register's outputs settle 0.43 ns before the done edge that reads them (tdc bench, typical) and
-# hold until the next strobe, about a period less 1 ns after it.
+# The TDC outputs settle 0.43 ns ahead of the done edge that registers them (tdc bench, schematic,
+# slow corner) and hold until the next comparison's strobe, about a period less 1 ns after that edge.
 set tdc_inputs [get_ports {therm[*] tlead coarse[*]}]
 set_input_delay -clock clk_done -max 9.57 $tdc_inputs
 set_input_delay -clock clk_done -min 9.0 $tdc_inputs
@@ -37,3 +37,13 @@ set_output_delay -clock clk_ref -min 0.0 $ref_outputs
 
 # rst_n is asserted asynchronously and released through a synchroniser in each domain
 set_false_path -from [get_ports rst_n]
+
+# Hold, from the clk_ref domain, clears the done domain's capture register and release count
+# asynchronously and blocks the word load. It falls a reference edge and a whole comparison before
+# the next done edge, so its release is not timed against done. The register is found from the hold
+# port's fan-in, because synthesis renames it.
+set hold_register [get_fanin -to [get_ports hold] -startpoints_only -only_cells]
+if {[llength $hold_register] != 1} {
+    error "pll_logic.sdc: [llength $hold_register] registers drive hold, not one"
+}
+set_false_path -from $hold_register -to [get_clocks clk_done]

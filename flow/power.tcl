@@ -8,9 +8,13 @@ create_clock -name clk_done -period 20 [get_ports clk_done]
 create_clock -name clk_ref -period 20 [get_ports clk_ref]
 set_propagated_clock [all_clocks]
 
-# TDC code and bus activity in lock
-set_power_activity -input -activity 0.2
-set_power_activity -input_ports [get_ports {reg_write reg_addr[*] reg_wdata[*] rst_n}] -activity 0
+# activity of a logic bench run in lock
+read_vcd -scope pll_tb/dut $::env(LOGIC_VCD)
+
+# Synthesis flattens the hierarchy and renames the nets inside it, so the VCD reaches only the ports,
+# and the activity of the rest is propagated from them.
+report_activity_annotation > $::env(REPORTS_DIR)/logic_activity.rpt
+report_activity_annotation
 
 report_power -digits 6 > $::env(REPORTS_DIR)/logic_power.rpt
 report_power -digits 6

@@ -2,14 +2,13 @@
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=$root/build/flow
-rm -rf "$work"
+work=${LOGIC_WORK:-$root/build/flow}
 mkdir -p "$work"
 cd "$work"
 
 orfs() {
     make -f "$FLOW_HOME/Makefile" FLOW_HOME="$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" \
-        WORK_HOME="$work" NUM_CORES=2 OPENROAD_EXE="$(command -v openroad)" \
+        WORK_HOME="$work" NUM_CORES="${NUM_CORES:-2}" OPENROAD_EXE="$(command -v openroad)" \
         YOSYS_EXE="$(command -v yosys)" "$@"
 }
 

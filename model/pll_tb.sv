@@ -294,4 +294,18 @@ module pll_tb;
         $finish;
     end
 
+    // switching activity of the logic for the flow's power, with +vcd=FILE from +vcd_from_us
+    initial begin
+        string vcd_file;
+        real   vcd_from_us;
+
+        vcd_from_us = 0.0;
+        if ($value$plusargs("vcd=%s", vcd_file)) begin
+            void'($value$plusargs("vcd_from_us=%f", vcd_from_us));
+            #(vcd_from_us * 1e6);
+            $dumpfile(vcd_file);
+            $dumpvars(0, dut);
+        end
+    end
+
 endmodule
