@@ -34,6 +34,18 @@ def bench_minutes(folder):
     return rows
 
 
+# figures that give a bench's whole time at one corner, not a part of it
+WHOLE = ("minutes", "corner_minutes")
+
+
+def longest_bench(rows):
+    """(bench, corner, minutes) of the longest whole bench run, the critical path inside a check."""
+    whole = [(bench, corner, minutes) for bench, corner, figure, minutes in rows if figure in WHOLE]
+    if not whole:
+        raise ValueError("no bench printed its minutes")
+    return max(whole, key=lambda row: row[2])
+
+
 def main(reports):
     if not reports:
         raise ValueError("no report given")
@@ -42,8 +54,11 @@ def main(reports):
         print(f"{folder.name}:")
         for name, seconds in check_seconds(report):
             print(f"  check {name:12s} {seconds:8.0f} s")
-        for bench, corner, figure, minutes in bench_minutes(folder):
+        rows = bench_minutes(folder)
+        for bench, corner, figure, minutes in rows:
             print(f"  bench {bench:12s} {corner:6s} {figure} = {minutes:.1f}")
+        bench, corner, minutes = longest_bench(rows)
+        print(f"  critical path: {bench} at {corner}, {minutes:.1f} min")
 
 
 if __name__ == "__main__":

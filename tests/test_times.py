@@ -18,6 +18,15 @@ class TimesTest(unittest.TestCase):
         self.assertIn(("loop", "slow", "fit_minutes", 4.25), rows)
         self.assertEqual(len(rows), 4)
 
+    def test_longest_bench(self):
+        rows = [("dco", "typ", "minutes", 16.9), ("loop", "slow", "fit_minutes", 40.0),
+                ("loop", "slow", "corner_minutes", 38.5), ("tdc", "fast", "minutes", 20.0)]
+        self.assertEqual(times.longest_bench(rows), ("loop", "slow", 38.5))
+        self.assertEqual(times.longest_bench(list(reversed(rows))), ("loop", "slow", 38.5))
+        self.assertEqual(times.longest_bench(rows[:1] + rows[3:]), ("tdc", "fast", 20.0))
+        with self.assertRaises(ValueError):
+            times.longest_bench([("loop", "slow", "fit_minutes", 4.0)])
+
     def test_missing_seconds_fail(self):
         with self.assertRaises(ValueError):
             times.check_seconds(CASES / "times_no_seconds.json")
