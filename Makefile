@@ -33,8 +33,8 @@ clean:
 
 # loop logic, its unit bench, the d_cosim wrapper and the real-number model
 RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/fine_dither.sv rtl/loop_core.sv
-PLL_RTL := $(RTL) rtl/sync_bit.sv rtl/serial_divide.sv rtl/pll_calibration.sv rtl/pll_sequencer.sv \
-	rtl/pll_registers.sv rtl/pll_logic.sv
+PLL_RTL := $(RTL) rtl/sync_bit.sv rtl/serial_divide.sv rtl/band_search.sv rtl/gain_trim.sv \
+	rtl/ring_learning.sv rtl/lock_detect.sv rtl/pll_sequencer.sv rtl/pll_registers.sv rtl/pll_logic.sv
 BLOCKS := model/model_params.sv model/dco_model.sv model/divider_model.sv model/dco_path_model.sv \
 	model/retime_model.sv model/pfd_tdc_model.sv
 MODEL := $(BLOCKS) model/loop_tb.sv

@@ -31,11 +31,12 @@ SIMULATION_SECONDS = 300
 
 PHASES_PS = (0, 7100, 14300)
 G_SWEEP = ("0.30", "0.65", "1.5", "2.4", "3.0")
+SETTLE_PS = (2700, 4900)
 
 EVENTS = {"enable", "standby", "wake", "ratio", "reset", "lock", "unlock", "cal_fail", "end"}
 CYCLE_KEYS = ("cycle", "t_ns", "e_ps", "word", "fine", "rings", "stages", "lock", "state", "temp_c")
 CYCLE_TYPES = (int, float, float, float, int, int, int, int, int, float)
-REGISTER_KEYS = ("status", "codes", "ring_step", "track_kp", "track_ki", "gain")
+REGISTER_KEYS = ("status", "codes", "ring_step", "mantissa", "exponent", "gain")
 WINDOW_KEYS = ("steps", "period", "t_ns")
 LARGEST_WINDOW = 7
 STATUS_LOCK = 1 << 0
@@ -101,6 +102,7 @@ class Trace:
 class Verdict:
     passed: bool
     text: str
+    gain_error: float = None
 
 
 def number(text, kind):
@@ -269,12 +271,13 @@ def settle_check(trace, start_ns, limit_us, what):
 
 
 def gain_check(trace, params, ratio, lock_ns):
+    """Whether the trim's G is within the tolerance, a text, and its relative error."""
     cycle = setting_at(trace, lock_ns)
     expected = params.plant_gain(cycle.stages, cycle.rings, ratio, cycle.temp_c)
     measured = measured_gain(trace)
     error = measured / expected - 1
     text = f"G {measured:.3f} against {expected:.3f} ({100 * error:+.1f}%, limit {100 * GAIN_TOLERANCE:g}%)"
-    return abs(error) <= GAIN_TOLERANCE, text
+    return abs(error) <= GAIN_TOLERANCE, text, error
 
 
 def locked_phase(trace, params):
@@ -318,13 +321,13 @@ def cold_start(trace, params, ratio, after_ns=-math.inf):
         return Verdict(False, f"lock not declared by {COLD_START_US:g} us")
     if trace.first("cal_fail", enable) is not None or trace.registers["status"] & STATUS_CAL_FAIL:
         return Verdict(False, "cal_fail raised")
-    good, text = gain_check(trace, params, ratio, lock)
+    good, text, error = gain_check(trace, params, ratio, lock)
     if not good:
-        return Verdict(False, text)
+        return Verdict(False, text, error)
     wrong = frequency_check(trace, params, ratio)
     if wrong:
-        return wrong
-    return Verdict(True, f"settled at {settled:.2f} us (limit {COLD_START_US:g}), {text}")
+        return Verdict(False, wrong.text, error)
+    return Verdict(True, f"settled at {settled:.2f} us (limit {COLD_START_US:g}), {text}", error)
 
 
 def between_settings(trace, params, ratio):
@@ -373,7 +376,7 @@ def ratio_change(trace, params, ratio, new_ratio):
     lost = held_after(trace, lock)
     if lost:
         return Verdict(False, lost)
-    good, text = gain_check(trace, params, new_ratio, lock)
+    good, text, _ = gain_check(trace, params, new_ratio, lock)
     if not good:
         return Verdict(False, text)
     wrong = frequency_check(trace, params, new_ratio)
@@ -520,6 +523,7 @@ class Case:
     extra: dict = field(default_factory=dict)
     reference: str = None
     sequence: str = None
+    trim_figure: bool = False
 
     def place(self, trace):
         """Reset time from the reference run's own sequence."""
@@ -532,7 +536,8 @@ class Case:
 
     def arguments(self):
         params = self.params.relative_to(ROOT) if self.params.is_relative_to(ROOT) else self.params
-        values = {"params": params, "ratio": self.ratio, "run_us": self.run_us, "windows": 1, **self.plusargs}
+        values = {"params": params, "ratio": self.ratio, "run_us": self.run_us, "windows": 1, "stale_error": 1,
+                  **self.plusargs}
         return [f"+{key}={value}" for key, value in values.items()]
 
     def judge(self, trace):
@@ -541,8 +546,8 @@ class Case:
         verdict = self.rule(trace, params, self.ratio, **self.extra)
         broken, summary = locked_phase(trace, params)
         if broken:
-            return Verdict(False, f"{broken}; {verdict.text}")
-        return Verdict(verdict.passed, f"{verdict.text}; {summary}")
+            return Verdict(False, f"{broken}; {verdict.text}", verdict.gain_error)
+        return Verdict(verdict.passed, f"{verdict.text}; {summary}", verdict.gain_error)
 
 
 def case_file(name):
@@ -592,6 +597,12 @@ def cases():
     found.append(Case("cal_out_of_reach", calibration_fails, case_file("reach"), run_us=60))
     found.append(Case("cal_gain_low", calibration_fails, case_file("g0.05"), run_us=60))
     found.append(Case("cal_gain_high", calibration_fails, case_file("g10"), run_us=60))
+
+    # the trim's reading of G at the least and largest gains with the done edge early and late
+    for gain in ("0.30", "3.0"):
+        for settle in SETTLE_PS:
+            found.append(Case(f"trim_g{gain}_{settle}ps", cold_start, case_file(f"g{gain}"),
+                              plusargs={"tdc_settle_ps": settle}, trim_figure=True))
 
     # At 550 MHz the learning has a neighbour inside the fine range at typical, and at 600 MHz it has none.
     found.append(Case("cold_typ_0ps", cold_start))
@@ -667,6 +678,7 @@ def main(selected=()):
     failures = 0
     broken = False
     traces = {}
+    trim_errors = []
     chosen = cases()
     if selected:
         names = set(selected) | {case.reference for case in chosen if case.name in selected}
@@ -685,6 +697,8 @@ def main(selected=()):
             verdict = Verdict(False, f"undecided: {error}")
             broken = True
         failures += not verdict.passed
+        if case.trim_figure:
+            trim_errors.append(verdict.gain_error)
         print(f"{case.name:<24} {'pass' if verdict.passed else 'fail'}  {verdict.text}", flush=True)
 
     try:
@@ -697,6 +711,11 @@ def main(selected=()):
         broken = True
 
     print(f"failures = {failures}")
+    if trim_errors and None not in trim_errors:
+        print(f"trim_gain_error_pct = {100 * max(abs(error) for error in trim_errors):.2f}")
+    elif trim_errors:
+        print("trim gain error: a trim case gave no reading of G", file=sys.stderr)
+        broken = True
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
     print(f"minutes = {(time.monotonic() - started) / 60:.2f}")

@@ -27,6 +27,11 @@ module pfd_tdc_model
     int   pairs = 0;
     event paired;
 
+    // a full reference period on the outputs, set by the logic bench's harness: on every comparison
+    // while saturate is high, and with a done edge of its own as hold rises when stale is set
+    bit   saturate = 1'b0;
+    bit   stale = 1'b0;
+
     initial begin
         therm = '0;
         tlead = 1'b0;
@@ -47,9 +52,15 @@ module pfd_tdc_model
 
         // The capture strobe opens halfway to the done edge, which rises tdc_settle_ps after the second edge
         // as the strobe closes.
-        therm <= #(tdc_settle_ps / 2) 8'((16'd1 << steps) - 16'd1);
-        tlead <= #(tdc_settle_ps / 2) error_ps > 0.0;
-        coarse <= #(tdc_settle_ps / 2) 5'(periods > COUNT_TOP ? COUNT_TOP : periods);
+        if (saturate) begin
+            therm <= #(tdc_settle_ps / 2) 8'hff;
+            tlead <= #(tdc_settle_ps / 2) 1'b1;
+            coarse <= #(tdc_settle_ps / 2) 5'(COUNT_TOP);
+        end else begin
+            therm <= #(tdc_settle_ps / 2) 8'((16'd1 << steps) - 16'd1);
+            tlead <= #(tdc_settle_ps / 2) error_ps > 0.0;
+            coarse <= #(tdc_settle_ps / 2) 5'(periods > COUNT_TOP ? COUNT_TOP : periods);
+        end
         done <= #(tdc_settle_ps / 2) 1'b0;
         done <= #(tdc_settle_ps) 1'b1;
         ref_seen = 1'b0;
@@ -65,6 +76,13 @@ module pfd_tdc_model
         ref_seen = 1'b0;
         div_seen = 1'b0;
         periods = 0;
+        if (stale && done) begin
+            therm = 8'hff;
+            tlead = 1'b1;
+            coarse = 5'(COUNT_TOP);
+            done = 1'b0;
+            done <= #(100.0) 1'b1;
+        end
     end
 
     always @(posedge ref_clk) begin

@@ -44,6 +44,8 @@ module pll_tb;
     real   temp_step_c = 0.0;
     real   ratio_us = -1.0;
     real   reset_us = -1.0;
+    int    stale_error = 0;
+    real   settle_ps = -1.0;
     logic  ramp_stops = 1'b0;
     int    failures = 0;
     real   period;
@@ -145,7 +147,11 @@ module pll_tb;
         void'($value$plusargs("new_ratio=%d", new_ratio));
         void'($value$plusargs("ratio_us=%f", ratio_us));
         void'($value$plusargs("reset_us=%f", reset_us));
+        void'($value$plusargs("stale_error=%d", stale_error));
+        void'($value$plusargs("tdc_settle_ps=%f", settle_ps));
         read_params(params);
+        if (settle_ps > 0.0) tdc_settle_ps = settle_ps;
+        pfd.stale = stale_error != 0;
         temp_offset_c = temp_start_c;
         period = 1e6 / ref_mhz;
         if (run_us <= 0.0 || run_us > 5000.0) $fatal(1, "pll_tb: run_us=%f outside 0 to 5000", run_us);
@@ -276,9 +282,54 @@ module pll_tb;
             fail($sformatf("fine code %0d does not follow the word %0d", fine, dut.fine_word));
     end
 
+    // With +stale_error=1 every comparison of the open search reads a whole reference period, and so does
+    // the TDC as hold rises. Neither may reach the word on the first two done edges after a release,
+    // which keep the preset or the kept word.
+    always @(dut.search or hold) pfd.saturate = stale_error != 0 && dut.search && !hold;
+
+    int          released_edges = 3;
+    logic [11:0] held_word;
+    logic        kept;
+
+    always @(negedge hold) begin
+        if (rst_n) begin
+            released_edges = 0;
+            kept = dut.keep && !dut.search;
+            held_word = dut.core.word;
+        end
+    end
+
+    always @(posedge clk_done) begin
+        if (!hold && rst_n && released_edges < 2) begin
+            released_edges++;
+            #1;
+            if (kept && dut.fine_word != held_word)
+                fail($sformatf("word %0d on done edge %0d after a release, not the kept %0d", dut.fine_word,
+                               released_edges, held_word));
+            if (!kept && dut.fine_word != dut.code_fine)
+                fail($sformatf("word %0d on done edge %0d after a release, not the preset %0d", dut.fine_word,
+                               released_edges, dut.code_fine));
+        end
+    end
+
+    // a ring move in lock loads the word that carries its shift on the same done edge
+    logic  [5:0] ring_before = '0;
+    logic [11:0] word_before = '0;
+    int          jump;
+
+    always @(posedge clk_done) begin
+        #1;
+        jump = int'(dut.fine_word) - int'(word_before);
+        if (!hold && lock && !dut.preset && ((ring_en != ring_before) != (jump > 256 || jump < -256)))
+            fail($sformatf("ring_en %b to %b with a word step of %.2f LSB on one done edge", ring_before, ring_en,
+                           real'(jump) / 16.0));
+        ring_before = ring_en;
+        word_before = dut.fine_word;
+    end
+
     // end of the run: registers, then the verdict
     initial begin
-        int values[6];
+        int values[5];
 
         #(run_us * 1e6);
         if (oscillator.dco.early_starts != 0) fail($sformatf("DCO started %0d times before vdco settled", oscillator.dco.early_starts));
@@ -288,8 +339,8 @@ module pll_tb;
             values[index] = int'(reg_rdata);
         end
         $display("event end t_ns %.3f", $realtime / 1000.0);
-        $display("regs status %0d codes %0d ring_step %0d track_kp %0d track_ki %0d gain %0d",
-                 values[0], values[1], values[2], values[3], values[4], values[5]);
+        $display("regs status %0d codes %0d ring_step %0d mantissa %0d exponent %0d gain %0d",
+                 values[0], values[1], values[2], values[3] % 8, values[3] / 16, values[4]);
         if (failures != 0) $fatal(1, "pll_tb: %0d assertions failed", failures);
         $finish;
     end

@@ -2,20 +2,17 @@
 
 module pll_sequencer #(
     parameter int VDCO_CYCLES = 25,
-    parameter int WINDOW_CYCLES = 64,
-    parameter int WINDOW_SETTLE = 3,
     parameter int HOLD_CYCLES = 3,
-    parameter int RERUN_LIMIT = 8,
-    parameter logic [7:0] RING_STEP_GUESS = 8'd116
+    parameter int RERUN_LIMIT = 8
 ) (
     input  logic       clk_ref,
     input  logic       rst_n,
     input  logic       enable,
     input  logic       standby,
     input  logic [3:0] ratio_value,
-    input  logic [9:0] edge_count,
     input  logic [2:0] present_rings,
-    input  logic [2:0] present_stage,
+    input  logic       search_found,
+    input  logic       search_failed,
     input  logic       dig_lock,
     input  logic       dig_done,
     input  logic       dig_end_high,
@@ -27,9 +24,11 @@ module pll_sequencer #(
     output logic       search,
     output logic       keep,
     output logic       calibrate,
-    output logic [2:0] code_rings,
-    output logic [2:0] code_stage,
-    output logic [11:0] code_fine,
+    output logic       slowest,
+    output logic       begin_search,
+    output logic       step_rings,
+    output logic       step_up,
+    output logic       keep_present,
     output logic       cal_fail,
     output logic       busy,
     output logic [3:0] state
@@ -48,49 +47,17 @@ module pll_sequencer #(
     localparam logic [3:0] RESUME = 4'd10;
     localparam logic [3:0] RATIO = 4'd11;
     localparam logic [3:0] FAIL = 4'd12;
-    localparam logic [3:0] INTERPOLATE = 4'd13;
 
-    localparam logic [9:0] TARGET = 10'(WINDOW_CYCLES);
-    localparam logic [6:0] WINDOW_END = 7'(WINDOW_SETTLE + WINDOW_CYCLES);
-
-    logic [6:0] timer;
-    logic [9:0] window_start;
-    logic [9:0] count;
-    logic       stage_search;
-    logic [2:0] low;
-    logic [2:0] high;
-    logic [9:0] count_low;
-    logic [9:0] count_high;
+    logic [4:0] timer;
     logic [3:0] after_restart;
     logic       rerun_up;
     logic [3:0] reruns;
     logic       ratio_change;
     logic       request_end;
-    logic       divide_start;
-    logic [7:0] divide_factor;
-    logic [7:0] divide_divisor;
-    logic [15:0] quotient;
-    logic       divide_busy;
-    logic       fine_down;
-    logic [11:0] offset;
 
-    assign count = edge_count - window_start;
     assign ratio_change = ratio_value != ratio;
     assign request_end = dig_end_high || dig_end_low;
     assign busy = !(state == OFF || state == LOCKED || state == SLEEP || state == FAIL);
-    assign offset = quotient > 16'd95 ? 12'd1520 : {quotient[7:0], 4'd0};
-
-    // fine word between the two ring counts around the target, from their counts and a guessed ring step
-    serial_divide #(.CONSTANT_BITS(8)) interpolation (
-        .clk      (clk_ref),
-        .rst_n    (rst_n),
-        .start    (divide_start),
-        .constant (RING_STEP_GUESS),
-        .factor   (divide_factor),
-        .divisor  (divide_divisor),
-        .quotient (quotient),
-        .busy     (divide_busy)
-    );
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -101,21 +68,13 @@ module pll_sequencer #(
             search <= 1'b1;
             keep <= 1'b0;
             calibrate <= 1'b1;
-            code_rings <= 3'd1;
-            code_stage <= 3'b100;
             cal_fail <= 1'b0;
-            code_fine <= 12'd2048;
-            divide_start <= 1'b0;
-            divide_factor <= '0;
-            divide_divisor <= '0;
-            fine_down <= 1'b0;
+            slowest <= 1'b0;
+            begin_search <= 1'b0;
+            step_rings <= 1'b0;
+            step_up <= 1'b0;
+            keep_present <= 1'b0;
             timer <= '0;
-            window_start <= '0;
-            stage_search <= 1'b1;
-            low <= '0;
-            high <= '0;
-            count_low <= '0;
-            count_high <= '0;
             after_restart <= CALIBRATE;
             rerun_up <= 1'b0;
             reruns <= '0;
@@ -126,9 +85,16 @@ module pll_sequencer #(
             search <= 1'b1;
             keep <= 1'b0;
             calibrate <= 1'b1;
+            slowest <= 1'b0;
+            begin_search <= 1'b0;
+            step_rings <= 1'b0;
+            keep_present <= 1'b0;
         end else begin
-            timer <= timer + 7'd1;
-            divide_start <= 1'b0;
+            timer <= timer + 5'd1;
+            slowest <= 1'b0;
+            begin_search <= 1'b0;
+            step_rings <= 1'b0;
+            keep_present <= 1'b0;
 
             case (state)
                 // header on, slowest codes, wait for vdco
@@ -138,80 +104,29 @@ module pll_sequencer #(
                     ratio <= ratio_value;
                     cal_fail <= 1'b0;
                     reruns <= '0;
-                    code_rings <= 3'd1;
-                    code_stage <= 3'b100;
+                    slowest <= 1'b1;
                     timer <= '0;
                 end
 
                 POWER: begin
-                    if (timer == 7'(VDCO_CYCLES)) begin
+                    if (timer == 5'(VDCO_CYCLES)) begin
                         state <= SEARCH;
-                        code_rings <= 3'd6;
-                        stage_search <= 1'b1;
-                        code_fine <= 12'd2048;
+                        begin_search <= 1'b1;
                         calibrate <= 1'b1;
-                        timer <= '0;
                     end
                 end
 
-                // counts of clk_dig edges: stage count at six rings, then a binary search of the rings
+                // the search runs with the loop open, and ends with a restart from its codes
                 SEARCH: begin
                     hold <= 1'b0;
-                    if (timer == 7'(WINDOW_SETTLE)) window_start <= edge_count;
-                    if (timer == WINDOW_END) begin
-                        timer <= '0;
-                        if (stage_search) begin
-                            if (count >= TARGET) begin
-                                stage_search <= 1'b0;
-                                low <= 3'd0;
-                                high <= 3'd6;
-                                count_high <= count;
-                                code_rings <= 3'd3;
-                            end else if (code_stage != 3'b001) begin
-                                code_stage <= {1'b0, code_stage[2:1]};
-                            end else begin
-                                // no setting reaches the target, so the DCO stays held rather than slip cycles
-                                cal_fail <= 1'b1;
-                                hold <= 1'b1;
-                                state <= FAIL;
-                            end
-                        end else begin
-                            if (count >= TARGET) begin
-                                high <= code_rings;
-                                count_high <= count;
-                            end else begin
-                                low <= code_rings;
-                                count_low <= count;
-                            end
-                            if (count >= TARGET ? (code_rings - low > 3'd1) : (high - code_rings > 3'd1)) begin
-                                code_rings <= count >= TARGET ? 3'(({1'b0, low} + {1'b0, code_rings}) >> 1)
-                                                              : 3'(({1'b0, code_rings} + {1'b0, high}) >> 1);
-                            end else begin
-                                if (count >= TARGET) begin
-                                    fine_down <= low == 3'd0 || count - TARGET <= TARGET - count_low;
-                                    code_rings <= (low == 3'd0 || count - TARGET <= TARGET - count_low) ? code_rings : low;
-                                    divide_factor <= low == 3'd0 ? 8'd0
-                                                     : (count - TARGET <= TARGET - count_low ? 8'(count - TARGET) : 8'(TARGET - count_low));
-                                    divide_divisor <= low == 3'd0 ? 8'd1 : 8'(count - count_low);
-                                end else begin
-                                    fine_down <= count_high - TARGET <= TARGET - count;
-                                    code_rings <= (count_high - TARGET <= TARGET - count) ? high : code_rings;
-                                    divide_factor <= (count_high - TARGET <= TARGET - count)
-                                                     ? 8'(count_high - TARGET) : 8'(TARGET - count);
-                                    divide_divisor <= 8'(count_high - count);
-                                end
-                                divide_start <= 1'b1;
-                                after_restart <= CALIBRATE;
-                                state <= INTERPOLATE;
-                            end
-                        end
-                    end
-                end
-
-                INTERPOLATE: begin
                     timer <= '0;
-                    if (!divide_busy && !divide_start) begin
-                        code_fine <= fine_down ? 12'd2048 - offset : 12'd2048 + offset;
+                    if (search_failed) begin
+                        // no setting reaches the target, so the DCO stays held rather than slip cycles
+                        cal_fail <= 1'b1;
+                        hold <= 1'b1;
+                        state <= FAIL;
+                    end else if (search_found) begin
+                        after_restart <= CALIBRATE;
                         state <= RESTART;
                     end
                 end
@@ -219,9 +134,9 @@ module pll_sequencer #(
                 // hold, then release on the next reference edge from the new codes
                 RESTART: begin
                     hold <= 1'b1;
-                    if (timer == 7'(HOLD_CYCLES)) begin
+                    if (timer == 5'(HOLD_CYCLES)) begin
                         search <= 1'b0;
-                    end else if (timer == 7'(HOLD_CYCLES + 1)) begin
+                    end else if (timer == 5'(HOLD_CYCLES + 1)) begin
                         hold <= 1'b0;
                         state <= after_restart;
                     end
@@ -272,28 +187,23 @@ module pll_sequencer #(
                 // one ring towards the end that was reached, or the whole search past six or one ring
                 RERUN: begin
                     keep <= 1'b0;
-                    if (timer == 7'(HOLD_CYCLES)) begin
+                    if (timer == 5'(HOLD_CYCLES)) begin
                         timer <= '0;
                         reruns <= reruns + 4'd1;
-                        code_stage <= present_stage;
                         if (reruns == 4'(RERUN_LIMIT)) begin
                             cal_fail <= 1'b1;
-                            code_rings <= present_rings;
+                            keep_present <= 1'b1;
                             after_restart <= FAIL;
                             state <= RESTART;
                         end else if (rerun_up ? present_rings == 3'd6 : present_rings == 3'd1) begin
                             search <= 1'b1;
                             calibrate <= 1'b1;
-                            stage_search <= 1'b1;
-                            code_fine <= 12'd2048;
-                        code_fine <= 12'd2048;
-                            code_rings <= 3'd6;
-                            code_stage <= 3'b100;
+                            begin_search <= 1'b1;
                             state <= SEARCH;
                         end else begin
                             search <= 1'b1;
-                            code_fine <= 12'd2048;
-                            code_rings <= rerun_up ? present_rings + 3'd1 : present_rings - 3'd1;
+                            step_rings <= 1'b1;
+                            step_up <= rerun_up;
                             after_restart <= calibrate ? CALIBRATE : RESUME;
                             state <= RESTART;
                         end
@@ -315,7 +225,7 @@ module pll_sequencer #(
                 end
 
                 WAKE: begin
-                    if (timer == 7'(VDCO_CYCLES)) begin
+                    if (timer == 5'(VDCO_CYCLES)) begin
                         hold <= 1'b0;
                         state <= RESUME;
                     end
@@ -325,16 +235,12 @@ module pll_sequencer #(
                 RATIO: begin
                     hold <= 1'b1;
                     keep <= 1'b0;
-                    if (timer == 7'(HOLD_CYCLES)) begin
+                    if (timer == 5'(HOLD_CYCLES)) begin
                         ratio <= ratio_value;
                         search <= 1'b1;
                         calibrate <= 1'b1;
-                        stage_search <= 1'b1;
-                        code_fine <= 12'd2048;
-                        code_rings <= 3'd6;
-                        code_stage <= 3'b100;
+                        begin_search <= 1'b1;
                         reruns <= '0;
-                        timer <= '0;
                         state <= SEARCH;
                     end
                 end

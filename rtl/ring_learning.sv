@@ -1,0 +1,342 @@
+`timescale 1ps/1ps
+
+module ring_learning #(
+    parameter logic [11:0] RING_STEP_GUESS = 12'd1856
+) (
+    input  logic               clk_done,
+    input  logic               rst_n,
+    input  logic               run_n,
+    input  logic               restart,
+    input  logic               live,
+    input  logic               calibrate,
+    input  logic        [11:0] integral_word,
+    input  logic               six_rings,
+    input  logic               one_ring,
+    input  logic         [2:0] rings,
+    input  logic               three_stages,
+    input  logic               settled,
+    input  logic               frozen_ready,
+    input  logic               lock,
+    input  logic               end_seen,
+    input  logic               trim_again,
+    input  logic               trim_passed,
+    input  logic               trim_failed,
+    input  logic               scale_ready,
+    input  logic               sweep_done,
+    input  logic               sweep_fail,
+    input  logic               window_known,
+    input  logic         [2:0] lock_window,
+    output logic               trim_start,
+    output logic               sweep_start,
+    output logic               acquire,
+    output logic               boost,
+    output logic               ring_up,
+    output logic               ring_down,
+    output logic signed [15:0] shift,
+    output logic        [11:0] ring_step,
+    output logic               lock_allowed,
+    output logic               end_allowed,
+    output logic               done,
+    output logic               trim_fail
+);
+
+    localparam logic [3:0] WAIT = 4'd0;
+    localparam logic [3:0] SETTLE = 4'd1;
+    localparam logic [3:0] TRIM = 4'd2;
+    localparam logic [3:0] SWEEP = 4'd3;
+    localparam logic [3:0] CLOSE = 4'd4;
+    localparam logic [3:0] FINISH = 4'd5;
+    localparam logic [3:0] ACQUIRE = 4'd6;
+    localparam logic [3:0] TRACK = 4'd7;
+    localparam logic [3:0] FAILED = 4'd8;
+
+    localparam int SETTLE_LIMIT = 1023;
+    localparam int LEARN_LIMIT = 255;
+    localparam int REFINE_LIMIT = 255;
+    localparam logic [11:0] CENTRE = 12'd2048;
+    localparam logic [11:0] EDGE_MARGIN = 12'd128;
+
+    logic  [3:0] state;
+    logic  [9:0] timer;
+    logic  [1:0] learn_step;
+    logic        moved_up;
+    logic        refining;
+    logic        trimmed;
+    logic        settled_now;
+    logic [11:0] integral_before;
+    logic signed [12:0] distance;
+    logic       [12:0] distance_magnitude;
+    logic signed [12:0] distance_before;
+    logic       [12:0] before_magnitude;
+    logic       [12:0] hysteresis;
+    logic signed [13:0] measured_step;
+    logic        step_in_range;
+    logic        learned;
+    logic        room_below;
+    logic        room_above;
+
+    // Ring step of each pair of ring counts, indexed by the lower count, with the lower ring's word
+    // where it was measured. The step falls by about 1/32 from each pair to the next and by 1/32 of
+    // the word's rise at five and seven stages, 3/32 at three (the DCO's fitted lines at every
+    // corner), and a move in lock absorbs an error of only about 2 LSB.
+    logic       [11:0] pair_step [1:5];
+    logic       [11:0] pair_word [1:5];
+    logic        [5:1] pair_known;
+    logic        [2:0] measured_pair;
+    logic       [11:0] measured_word;
+    logic        [2:0] move_pair;
+    logic        [2:0] near_pair;
+    logic              near_ok;
+    logic       [11:0] base_step;
+    logic       [11:0] base_word;
+    logic signed [13:0] lower_word;
+    logic signed [13:0] word_rise;
+    logic signed [13:0] slope_term;
+    logic signed [14:0] corrected_step;
+    logic       [11:0] predicted_step;
+
+    assign acquire = state != TRACK;
+    assign boost = refining;
+    assign settled_now = settled && !ring_up && !ring_down;
+    assign lock_allowed = state == FINISH || state == ACQUIRE || state == TRACK;
+    assign end_allowed = state != FAILED && !(state == SETTLE && trimmed);
+
+    // ring moves in lock
+    assign distance = $signed({1'b0, integral_word}) - $signed({1'b0, CENTRE});
+    assign distance_magnitude = distance < 0 ? 13'(-distance) : 13'(distance);
+    assign distance_before = $signed({1'b0, integral_before}) - $signed({1'b0, CENTRE});
+    assign before_magnitude = distance_before < 0 ? 13'(-distance_before) : 13'(distance_before);
+    assign hysteresis = {2'b0, ring_step[11:1]} + 13'd256;
+    assign measured_step = moved_up ? $signed({2'b0, integral_before}) - $signed({2'b0, integral_word})
+                                    : $signed({2'b0, integral_word}) - $signed({2'b0, integral_before});
+    assign step_in_range = measured_step >= 14'sd512 && measured_step <= 14'sd4095;
+    assign room_below = {1'b0, integral_word} >= {1'b0, ring_step} + {1'b0, EDGE_MARGIN};
+    assign room_above = {1'b0, integral_word} + {1'b0, ring_step} <= {1'b0, 12'd4095 - EDGE_MARGIN};
+    assign learned = ((state == SETTLE && learn_step == 2'd1) || (state == TRACK && refining)) && settled_now
+                     && step_in_range;
+
+    // the pair just crossed and its lower ring's word, and the pair a move from here would cross
+    assign measured_pair = moved_up ? rings - 3'd1 : rings;
+    assign measured_word = moved_up ? integral_before : integral_word;
+    assign move_pair = distance > 0 ? rings : rings - 3'd1;
+    assign near_pair = distance > 0 ? move_pair - 3'd1 : move_pair + 3'd1;
+    assign near_ok = near_pair >= 3'd1 && near_pair <= 3'd5 && pair_known[near_pair];
+    assign lower_word = distance > 0 ? $signed({2'b0, integral_word})
+                                     : $signed({2'b0, integral_word}) + $signed({2'b0, ring_step});
+
+    // a known pair gives its own step, an unknown one its neighbour's less or plus 1/32
+    always_comb begin
+        if (move_pair >= 3'd1 && move_pair <= 3'd5 && pair_known[move_pair]) begin
+            base_step = pair_step[move_pair];
+            base_word = pair_word[move_pair];
+        end else if (near_ok) begin
+            base_step = distance > 0 ? pair_step[near_pair] - (pair_step[near_pair] >> 5)
+                                     : pair_step[near_pair] + (pair_step[near_pair] >> 5);
+            base_word = pair_word[near_pair];
+        end else begin
+            base_step = ring_step;
+            base_word = 12'(lower_word);
+        end
+    end
+    assign word_rise = lower_word - $signed({2'b0, base_word});
+    assign slope_term = three_stages ? (word_rise + (word_rise <<< 1)) >>> 5 : word_rise >>> 5;
+    assign corrected_step = $signed({3'b0, base_step}) - 15'(slope_term);
+    assign predicted_step = corrected_step < 15'sd512 ? 12'd512
+                            : (corrected_step > 15'sd4095 ? 12'd4095 : 12'(corrected_step));
+
+    // steps, kept through hold and forgotten by a calibrating restart
+    always_ff @(posedge clk_done or negedge rst_n) begin
+        if (!rst_n) begin
+            ring_step <= RING_STEP_GUESS;
+            pair_known <= '0;
+            for (int pair = 1; pair <= 5; pair++) begin
+                pair_step[pair] <= '0;
+                pair_word[pair] <= '0;
+            end
+        end else if (restart) begin
+            pair_known <= '0;
+        end else if (learned) begin
+            ring_step <= 12'(measured_step);
+            if (measured_pair >= 3'd1 && measured_pair <= 3'd5) begin
+                pair_step[measured_pair] <= 12'(measured_step);
+                pair_word[measured_pair] <= measured_word;
+                pair_known[measured_pair] <= 1'b1;
+            end
+        end
+    end
+
+    // sequence: settle, trim, sweep, learn the ring step, then track
+    always_ff @(posedge clk_done or negedge run_n) begin
+        if (!run_n) begin
+            state <= WAIT;
+            timer <= '0;
+            learn_step <= '0;
+            moved_up <= 1'b0;
+            refining <= 1'b0;
+            trimmed <= 1'b0;
+            integral_before <= '0;
+            ring_up <= 1'b0;
+            ring_down <= 1'b0;
+            shift <= '0;
+            trim_start <= 1'b0;
+            sweep_start <= 1'b0;
+            done <= 1'b0;
+            trim_fail <= 1'b0;
+        end else begin
+            ring_up <= 1'b0;
+            ring_down <= 1'b0;
+            shift <= '0;
+            trim_start <= 1'b0;
+            sweep_start <= 1'b0;
+            timer <= timer + 10'd1;
+
+            case (state)
+                WAIT: begin
+                    timer <= '0;
+                    if (live) state <= calibrate ? SETTLE : ACQUIRE;
+                end
+
+                // settle, learn the ring step, keep the ring count nearer the centre
+                SETTLE: begin
+                    if (timer == 10'(SETTLE_LIMIT)) begin
+                        trim_fail <= 1'b1;
+                        state <= FAILED;
+                    end else if (trimmed && learn_step == 2'd1 && !ring_up && !ring_down
+                                 && (timer == 10'(LEARN_LIMIT) || end_seen)) begin
+                        // the neighbour cannot reach the target, so go back and keep the guessed step
+                        timer <= '0;
+                        learn_step <= 2'd2;
+                        if (moved_up) begin
+                            ring_down <= 1'b1;
+                            shift <= 16'(ring_step);
+                        end else begin
+                            ring_up <= 1'b1;
+                            shift <= -16'(ring_step);
+                        end
+                    end else if (frozen_ready && !trimmed) begin
+                        trim_start <= 1'b1;
+                        state <= TRIM;
+                    end else if (settled_now && trimmed) begin
+                        timer <= '0;
+                        case (learn_step)
+                            2'd0: begin
+                                integral_before <= integral_word;
+                                learn_step <= 2'd1;
+                                if (!six_rings && integral_word >= CENTRE && room_below) begin
+                                    moved_up <= 1'b1;
+                                    ring_up <= 1'b1;
+                                    shift <= -16'(ring_step);
+                                end else if (!one_ring && room_above) begin
+                                    moved_up <= 1'b0;
+                                    ring_down <= 1'b1;
+                                    shift <= 16'(ring_step);
+                                end else if (!six_rings && room_below) begin
+                                    moved_up <= 1'b1;
+                                    ring_up <= 1'b1;
+                                    shift <= -16'(ring_step);
+                                end else begin
+                                    learn_step <= 2'd2;
+                                    state <= FINISH;
+                                end
+                            end
+                            2'd1: begin
+                                learn_step <= 2'd2;
+                                // the way back uses the step just measured, which ring_step takes on this edge
+                                if (distance_magnitude > before_magnitude) begin
+                                    if (moved_up) begin
+                                        ring_down <= 1'b1;
+                                        shift <= step_in_range ? 16'(measured_step) : 16'(ring_step);
+                                    end else begin
+                                        ring_up <= 1'b1;
+                                        shift <= step_in_range ? -16'(measured_step) : -16'(ring_step);
+                                    end
+                                end else begin
+                                    state <= FINISH;
+                                end
+                            end
+                            default: state <= FINISH;
+                        endcase
+                    end
+                end
+
+                TRIM: begin
+                    timer <= '0;
+                    if (trim_failed) begin
+                        trim_fail <= 1'b1;
+                        state <= FAILED;
+                    end else if (trim_passed) begin
+                        trimmed <= 1'b1;
+                        sweep_start <= 1'b1;
+                        state <= SWEEP;
+                    end else if (trim_again) begin
+                        state <= SETTLE;
+                    end
+                end
+
+                SWEEP: begin
+                    timer <= '0;
+                    if (sweep_fail) begin
+                        trim_fail <= 1'b1;
+                        state <= FAILED;
+                    end else if (sweep_done) begin
+                        state <= CLOSE;
+                    end
+                end
+
+                // loop closed in the untrimmed gear until the trimmed scale is in
+                CLOSE: begin
+                    timer <= '0;
+                    if (scale_ready) state <= SETTLE;
+                end
+
+                // a step so coarse that no code lies inside 150 ps fails the calibration
+                FINISH: begin
+                    if (window_known && lock_window == 3'd0) begin
+                        trim_fail <= 1'b1;
+                        state <= FAILED;
+                    end else if (scale_ready && lock) begin
+                        done <= 1'b1;
+                        state <= TRACK;
+                    end
+                end
+
+                ACQUIRE: begin
+                    if (lock) begin
+                        done <= 1'b1;
+                        state <= TRACK;
+                    end
+                end
+
+                // tracking gear, ring moves towards the centre and refinement of the ring step
+                TRACK: begin
+                    if (!lock) begin
+                        refining <= 1'b0;
+                        state <= ACQUIRE;
+                    end else if (refining) begin
+                        if (settled_now || timer == 10'(REFINE_LIMIT)) refining <= 1'b0;
+                    end else if (distance_magnitude > hysteresis) begin
+                        integral_before <= integral_word;
+                        refining <= 1'b1;
+                        timer <= '0;
+                        if (distance > 0 && !six_rings) begin
+                            moved_up <= 1'b1;
+                            ring_up <= 1'b1;
+                            shift <= -16'(predicted_step);
+                        end else if (distance < 0 && !one_ring) begin
+                            moved_up <= 1'b0;
+                            ring_down <= 1'b1;
+                            shift <= 16'(predicted_step);
+                        end else begin
+                            refining <= 1'b0;
+                        end
+                    end
+                end
+
+                FAILED: ;
+
+                default: state <= WAIT;
+            endcase
+        end
+    end
+
+endmodule
