@@ -236,7 +236,9 @@ module pll_logic #(
     assign open_loop = trim_open || sweep_open;
     assign open_word = sweep_open ? sweep_word : trim_word;
 
-    loop_core core (
+    loop_core #(
+        .FAST_KI_SHIFT (5)
+    ) core (
         .clk_done        (clk_done),
         .rst_n           (rst_done_n),
         .hold            (hold),

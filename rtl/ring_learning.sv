@@ -70,6 +70,7 @@ module ring_learning #(
     logic       [12:0] before_magnitude;
     logic       [12:0] hysteresis;
     logic signed [13:0] measured_step;
+    logic signed [12:0] restore;
     logic        step_in_range;
     logic        learned;
     logic        room_below;
@@ -109,6 +110,7 @@ module ring_learning #(
     assign hysteresis = {2'b0, ring_step[11:1]} + 13'd256;
     assign measured_step = moved_up ? $signed({2'b0, integral_before}) - $signed({2'b0, integral_word})
                                     : $signed({2'b0, integral_word}) - $signed({2'b0, integral_before});
+    assign restore = $signed({1'b0, integral_before}) - $signed({1'b0, integral_word});
     assign step_in_range = measured_step >= 14'sd512 && measured_step <= 14'sd4095;
     assign room_below = {1'b0, integral_word} >= {1'b0, ring_step} + {1'b0, EDGE_MARGIN};
     assign room_above = {1'b0, integral_word} + {1'b0, ring_step} <= {1'b0, 12'd4095 - EDGE_MARGIN};
@@ -203,16 +205,13 @@ module ring_learning #(
                         state <= FAILED;
                     end else if (trimmed && learn_step == 2'd1 && !ring_up && !ring_down
                                  && (timer == 10'(LEARN_LIMIT) || end_seen)) begin
-                        // the neighbour cannot reach the target, so go back and keep the guessed step
+                        // The neighbour cannot reach the target, so go back and keep the guessed step. The
+                        // shift restores the integrator settled before the move, whatever the guess was.
                         timer <= '0;
                         learn_step <= 2'd2;
-                        if (moved_up) begin
-                            ring_down <= 1'b1;
-                            shift <= 16'(ring_step);
-                        end else begin
-                            ring_up <= 1'b1;
-                            shift <= -16'(ring_step);
-                        end
+                        shift <= 16'(restore);
+                        if (moved_up) ring_down <= 1'b1;
+                        else ring_up <= 1'b1;
                     end else if (frozen_ready && !trimmed) begin
                         trim_start <= 1'b1;
                         state <= TRIM;
