@@ -327,12 +327,6 @@ module pll_tb;
         word_before = dut.fine_word;
     end
 
-    int debug = 0;
-    initial void'($value$plusargs("debug=%d", debug));
-    always @(dut.learning.state or dut.trim.state or dut.lock_check.sweep_state)
-        if (debug) $display("debug t_ns %.1f learning %0d trim %0d sweep %0d step %0d", $realtime / 1000.0,
-                            dut.learning.state, dut.trim.state, dut.lock_check.sweep_state, dut.trim.step);
-
     // end of the run: registers, then the verdict
     initial begin
         int values[5];

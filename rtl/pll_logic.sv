@@ -237,7 +237,8 @@ module pll_logic #(
     assign open_word = sweep_open ? sweep_word : trim_word;
 
     loop_core #(
-        .FAST_KI_SHIFT (5)
+        .TRACK_KI_SHIFT (6),
+        .FAST_KI_SHIFT  (5)
     ) core (
         .clk_done        (clk_done),
         .rst_n           (rst_done_n),
