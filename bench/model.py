@@ -162,16 +162,16 @@ def relock(params_path, ratio, step_c, standby_us):
 
 
 def loop_figures(params, regs, ratio):
-    """Bandwidth and peaking with the logic's trimmed words at the fitted plant gain of the codes in use."""
+    """Bandwidth and peaking with the logic's trimmed scale at the fitted plant gain of the codes in use."""
     rings = (regs["codes"] >> 8) & 7
     stages = {1: 3, 2: 5, 3: 7}.get((regs["codes"] >> 12) & 3)
     if stages is None or not 1 <= rings <= 6:
         raise BenchError(f"ratio {ratio}: codes register {regs['codes']} holds no setting")
     gain = fit.plant_gain(params, stages, rings, ratio)
     alpha = fit.update_fraction(params, ratio)
-    bandwidth, peaking = fit.closed_loop(regs["track_kp"], regs["track_ki"], gain, alpha, params["ref_mhz"] * 1e6)
+    bandwidth, peaking = fit.closed_loop(regs["mantissa"], regs["exponent"], gain, alpha, params["ref_mhz"] * 1e6)
     print(f"# ratio {ratio}: {stages} stages, {rings} rings, G {gain:.3f}, alpha {alpha:.3f}, "
-          f"track_kp {regs['track_kp']}, track_ki {regs['track_ki']}, trim's G {regs['gain'] / 4096:.3f}")
+          f"mantissa {regs['mantissa']}, exponent {regs['exponent']}, trim's G {regs['gain'] / 4096:.3f}")
     return bandwidth, peaking
 
 

@@ -40,7 +40,7 @@ CYCLE = re.compile(
     rf"^cycle (\d+) t_ns ({NUMBER}) e_ps ({NUMBER}) word ({NUMBER}) fine (\d+) rings (\d+) stages (\d+) "
     rf"lock ([01]) state (\d+) temp_c ({NUMBER})$")
 EVENT = re.compile(rf"^event (\w+) t_ns ({NUMBER})$")
-REGS = re.compile(r"^regs status (\d+) codes (\d+) ring_step (\d+) track_kp (\d+) track_ki (\d+) gain (\d+)$")
+REGS = re.compile(r"^regs status (\d+) codes (\d+) ring_step (\d+) mantissa (\d+) exponent (\d+) gain (\d+)$")
 EVENTS = ("enable", "standby", "wake", "ratio", "reset", "lock", "unlock", "cal_fail", "end")
 # lines that Icarus itself prints
 SIMULATOR = re.compile(r"^(\S+:\d+: \$finish called at \d+ \(\S+\)|VCD info: .*)$")
@@ -142,14 +142,17 @@ def update_fraction(params, ratio):
     return loop_design.update_fraction(fref, params["tdc_settle_ps"] * 1e-12, params["update_delay_ps"] * 1e-12)
 
 
-def closed_loop(track_kp, track_ki, gain, alpha, fref_hz):
-    """Bandwidth in MHz and peaking in dB of the tracking loop with the logic's words at plant gain G."""
-    for name, value in (("track_kp", track_kp), ("track_ki", track_ki)):
-        if isinstance(value, bool) or int(value) != value or not 0 < value < 1 << loop_design.WORD_BITS:
-            raise FitError(f"{name} word {value} is not a 16-bit word above zero")
-    kp, ki = loop_design.word_gains({"kp": track_kp, "ki": track_ki})
+def closed_loop(mantissa, exponent, gain, alpha, fref_hz):
+    """Bandwidth in MHz and peaking in dB of the tracking loop with the logic's trimmed scale at plant gain G.
+
+    The word reaches the DCO one whole period plus the fraction alpha after its comparison.
+    """
+    for name, value in (("mantissa", mantissa), ("exponent", exponent)):
+        if isinstance(value, bool) or int(value) != value or not 0 <= value <= 7:
+            raise FitError(f"{name} {value} is not a 3-bit value")
+    kp, ki = loop_design.scale_gains(int(mantissa), int(exponent))
     try:
-        bandwidth, peaking = loop_design.bandwidth_peaking(kp * gain, ki * gain, alpha, fref_hz)
+        bandwidth, peaking = loop_design.bandwidth_peaking(kp * gain, ki * gain, alpha, fref_hz, latency=1)
     except loop_design.DesignError as error:
         raise FitError(str(error)) from None
     return bandwidth / 1e6, peaking
@@ -182,7 +185,7 @@ def parse_harness(text):
             continue
         match = REGS.match(line)
         if match and regs is None:
-            regs = dict(zip(("status", "codes", "ring_step", "track_kp", "track_ki", "gain"),
+            regs = dict(zip(("status", "codes", "ring_step", "mantissa", "exponent", "gain"),
                             (int(value) for value in match.groups())))
             continue
         raise HarnessError(f"line {number} not understood: {line[:120]}")

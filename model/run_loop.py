@@ -130,14 +130,28 @@ def reference_shift(params, word, error_ps):
     return shift
 
 
+def scale(kp):
+    """Mantissa and exponent of the logic's gain scale nearest to Kp, (1 + mantissa / 8) 2^-exponent, as the
+    gain trim rounds it."""
+    if not kp > 0:
+        raise ModelError(f"Kp {kp} must be positive")
+    exponent = -math.floor(math.log2(kp))
+    mantissa = round((kp * 2 ** exponent - 1) * 8)
+    if mantissa == 8:
+        mantissa, exponent = 0, exponent - 1
+    if exponent < 0:
+        return 7, 0
+    if exponent > 7:
+        return 0, 7
+    return mantissa, exponent
+
+
 def logic_plusargs(params, gains, word, hold_edges, acquire=False):
-    """Plusargs of bench/loop_logic.sv that preset the codes and the gains."""
+    """Plusargs of bench/loop_logic.sv that preset the codes and the gain scale."""
+    mantissa, exponent = scale(loop_design.word_gains(gains["track"])[0])
     return {
         "fine": word, "rings": int(params["operating_rings"]), "stages": int(params["operating_stages"]),
-        "track_kp": gains["track"]["kp"], "track_ki": gains["track"]["ki"],
-        "acq_kp": gains["acq"]["kp"], "acq_ki": gains["acq"]["ki"],
-        "acq_kp_coarse": gains["acq"]["kp_coarse"], "acq_ki_coarse": gains["acq"]["ki_coarse"],
-        "hold_edges": hold_edges, "acquire": int(acquire),
+        "mantissa": mantissa, "exponent": exponent, "hold_edges": hold_edges, "acquire": int(acquire),
     }
 
 

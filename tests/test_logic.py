@@ -31,7 +31,7 @@ def trace_text(cycles, events, gain=G_UNIT, status=1, end_ns=None, windows=()):
     lines = [line for _, line in sorted(merged, key=lambda entry: entry[0])]
     end = end_ns if end_ns is not None else (cycles[-1]["time_ns"] + 10 if cycles else 0)
     lines.append(f"event end t_ns {end:.3f}")
-    lines.append(f"regs status {status} codes 0 ring_step 2667 track_kp 1230 track_ki 936 "
+    lines.append(f"regs status {status} codes 0 ring_step 2667 mantissa 2 exponent 3 "
                  f"gain {round(gain * 4096)}")
     lines.append("model/pll_tb.sv:200: $finish called at 40000000000 (1fs)")
     return "\n".join(lines) + "\n"
@@ -99,7 +99,7 @@ class Parser(unittest.TestCase):
         for line in garbled:
             with self.subTest(line=line), self.assertRaises(BenchError):
                 logic.parse_trace(f"{line}\nevent end t_ns 30.0\nregs status 0 codes 0 ring_step 0 "
-                                  "track_kp 0 track_ki 0 gain 0\n")
+                                  "mantissa 0 exponent 0 gain 0\n")
 
     def test_missing_end_or_registers(self):
         text = trace_text(cold_cycles(5000, 8000), [("enable", 1000)])
@@ -114,7 +114,7 @@ class Parser(unittest.TestCase):
         lines = [cycle_line(0, 40.0, 1.0), cycle_line(1, 20.0, 1.0)]
         with self.assertRaises(BenchError):
             logic.parse_trace("\n".join(lines) + "\nevent end t_ns 50\nregs status 0 codes 0 ring_step 0 "
-                              "track_kp 0 track_ki 0 gain 0\n")
+                              "mantissa 0 exponent 0 gain 0\n")
 
     def test_window_lines(self):
         trace = logic.parse_trace((CASES / "logic_lock_good.txt").read_text())
@@ -124,7 +124,7 @@ class Parser(unittest.TestCase):
         self.assertIsNone(trace.window_at(0.0))
 
     def test_garbled_window_lines(self):
-        end = "event end t_ns 30.0\nregs status 0 codes 0 ring_step 0 track_kp 0 track_ki 0 gain 0\n"
+        end = "event end t_ns 30.0\nregs status 0 codes 0 ring_step 0 mantissa 0 exponent 0 gain 0\n"
         garbled = [
             "window steps 3 period 45.5",
             "window steps 3 period 45.5 t_ns 10.0 extra 1",
@@ -647,7 +647,7 @@ class ResetTest(unittest.TestCase):
 class Cases(unittest.TestCase):
     PLUSARGS = {"params", "ratio", "run_us", "ref_phase_ps", "temp_c", "temp_rate", "ramp_us", "ramp_stop_c",
                 "standby_us", "wake_us", "temp_step_c", "new_ratio", "ratio_us", "reset_us", "ramp_reverse",
-                "hold_at_unlock", "windows"}
+                "hold_at_unlock", "windows", "stale_error", "tdc_settle_ps"}
 
     def test_cases(self):
         cases = logic.cases()

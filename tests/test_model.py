@@ -209,9 +209,19 @@ class FunctionsTest(unittest.TestCase):
     def test_logic_plusargs(self):
         params = run_loop.read_params(CASES / "model_guesses.params")
         arguments = run_loop.logic_plusargs(params, run_loop.design(params), 2048, 2)
-        self.assertEqual(arguments, {"fine": 2048, "rings": 6, "stages": 5, "track_kp": 1230, "track_ki": 936,
-                                     "acq_kp": 768, "acq_ki": 716, "acq_kp_coarse": 2667, "acq_ki_coarse": 2487,
+        # Kp of 1230/4096 = 0.300 is 1.2 2^-2, the nearest scale 1.25 2^-2
+        self.assertEqual(arguments, {"fine": 2048, "rings": 6, "stages": 5, "mantissa": 2, "exponent": 2,
                                      "hold_edges": 2, "acquire": 0})
+
+    def test_scale_known_answers(self):
+        self.assertEqual(run_loop.scale(0.25), (0, 2))
+        self.assertEqual(run_loop.scale(0.0469), (4, 5))
+        self.assertEqual(run_loop.scale(0.49), (0, 1))
+        self.assertEqual(run_loop.scale(0.187), (4, 3))
+        self.assertEqual(run_loop.scale(3.0), (7, 0))
+        self.assertEqual(run_loop.scale(0.001), (0, 7))
+        with self.assertRaises(run_loop.ModelError):
+            run_loop.scale(0.0)
 
 
 class MeasureTest(unittest.TestCase):
@@ -321,7 +331,7 @@ class ModelRunTest(unittest.TestCase):
 
     def run_model(self, params, shift_ps, cycles=6):
         command = ["vvp", "-n", str(self.vvp), f"+params={params}", "+fine=2048", "+rings=6", "+stages=5",
-                   "+track_kp=1242", "+track_ki=958", f"+ref_shift_ps={shift_ps}", f"+cycles={cycles}"]
+                   "+mantissa=2", "+exponent=2", f"+ref_shift_ps={shift_ps}", f"+cycles={cycles}"]
         return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
     def test_late_start_is_corrected(self):
@@ -329,22 +339,25 @@ class ModelRunTest(unittest.TestCase):
         self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
         errors = run_loop.parse_run(done.stdout)
         self.assertAlmostEqual(errors[0], 300.0, delta=1.0)
+        # the first sample is dropped and the word loads a whole comparison after the second
         self.assertAlmostEqual(errors[1], errors[0], delta=1.0)
-        self.assertLess(errors[2], errors[1] - 15.0)
-        self.assertLess(errors[5], errors[2])
+        self.assertAlmostEqual(errors[2], errors[1], delta=1.0)
+        self.assertLess(errors[3], errors[2] - 15.0)
+        self.assertLess(errors[5], errors[3])
 
     def test_early_start_is_corrected(self):
         done = self.run_model(CASES / "model_guesses.params", 650.0)
         self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
         errors = run_loop.parse_run(done.stdout)
         self.assertAlmostEqual(errors[0], -300.0, delta=1.0)
-        self.assertGreater(errors[2], errors[1] + 15.0)
+        self.assertAlmostEqual(errors[2], errors[1], delta=1.0)
+        self.assertGreater(errors[3], errors[2] + 15.0)
 
     def test_short_code_path_reaches_the_dco_at_its_start(self):
         # a code path shorter than the restart leaves the time-zero preset as the only code change
         params = ROOT / "tests/cases/fitted_timing.params"
         command = ["vvp", "-n", str(self.vvp), f"+params={params}", "+fine=2107", "+rings=5", "+stages=5",
-                   "+track_kp=1090", "+track_ki=858", "+ref_shift_ps=714.4", "+cycles=4"]
+                   "+mantissa=1", "+exponent=2", "+ref_shift_ps=714.4", "+cycles=4"]
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
         errors = run_loop.parse_run(done.stdout)
