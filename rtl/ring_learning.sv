@@ -76,18 +76,17 @@ module ring_learning #(
     logic        room_below;
     logic        room_above;
 
-    // Ring step of each pair of ring counts, indexed by the lower count, with the lower ring's word
-    // where it was measured. The step falls by about 1/32 from each pair to the next and by 1/32 of
-    // the word's rise at five and seven stages, 3/32 at three (the DCO's fitted lines at every
-    // corner), and a move in lock absorbs an error of only about 2 LSB.
-    logic       [11:0] pair_step [1:5];
-    logic       [11:0] pair_word [1:5];
-    logic        [5:1] pair_known;
+    // The ring step S of the pair of ring counts crossed last, with that pair and its lower ring's word.
+    // On the DCO's fitted lines the step falls by about 1/32 from each pair to the next and by 1/32 of
+    // the word's rise at five and seven stages, 3/32 at three, at every corner, and a move in lock
+    // absorbs an error of only about 2 LSB.
+    logic              step_known;
+    logic        [2:0] step_pair;
+    logic       [11:0] step_word;
     logic        [2:0] measured_pair;
     logic       [11:0] measured_word;
     logic        [2:0] move_pair;
     logic        [2:0] near_pair;
-    logic              near_ok;
     logic       [11:0] base_step;
     logic       [11:0] base_word;
     logic signed [13:0] lower_word;
@@ -122,22 +121,18 @@ module ring_learning #(
     assign measured_word = moved_up ? integral_before : integral_word;
     assign move_pair = distance > 0 ? rings : rings - 3'd1;
     assign near_pair = distance > 0 ? move_pair - 3'd1 : move_pair + 3'd1;
-    assign near_ok = near_pair >= 3'd1 && near_pair <= 3'd5 && pair_known[near_pair];
     assign lower_word = distance > 0 ? $signed({2'b0, integral_word})
                                      : $signed({2'b0, integral_word}) + $signed({2'b0, ring_step});
 
-    // a known pair gives its own step, an unknown one its neighbour's less or plus 1/32
+    // the pair measured last gives its own step, its neighbour that step less or plus 1/32
     always_comb begin
-        if (move_pair >= 3'd1 && move_pair <= 3'd5 && pair_known[move_pair]) begin
-            base_step = pair_step[move_pair];
-            base_word = pair_word[move_pair];
-        end else if (near_ok) begin
-            base_step = distance > 0 ? pair_step[near_pair] - (pair_step[near_pair] >> 5)
-                                     : pair_step[near_pair] + (pair_step[near_pair] >> 5);
-            base_word = pair_word[near_pair];
-        end else begin
-            base_step = ring_step;
-            base_word = 12'(lower_word);
+        base_step = ring_step;
+        base_word = 12'(lower_word);
+        if (step_known && step_pair == move_pair) begin
+            base_word = step_word;
+        end else if (step_known && step_pair == near_pair) begin
+            base_step = distance > 0 ? ring_step - (ring_step >> 5) : ring_step + (ring_step >> 5);
+            base_word = step_word;
         end
     end
     assign word_rise = lower_word - $signed({2'b0, base_word});
@@ -146,24 +141,20 @@ module ring_learning #(
     assign predicted_step = corrected_step < 15'sd512 ? 12'd512
                             : (corrected_step > 15'sd4095 ? 12'd4095 : 12'(corrected_step));
 
-    // steps, kept through hold and forgotten by a calibrating restart
+    // step, kept through hold and forgotten by a calibrating restart
     always_ff @(posedge clk_done or negedge rst_n) begin
         if (!rst_n) begin
             ring_step <= RING_STEP_GUESS;
-            pair_known <= '0;
-            for (int pair = 1; pair <= 5; pair++) begin
-                pair_step[pair] <= '0;
-                pair_word[pair] <= '0;
-            end
+            step_known <= 1'b0;
+            step_pair <= '0;
+            step_word <= '0;
         end else if (restart) begin
-            pair_known <= '0;
+            step_known <= 1'b0;
         end else if (learned) begin
             ring_step <= 12'(measured_step);
-            if (measured_pair >= 3'd1 && measured_pair <= 3'd5) begin
-                pair_step[measured_pair] <= 12'(measured_step);
-                pair_word[measured_pair] <= measured_word;
-                pair_known[measured_pair] <= 1'b1;
-            end
+            step_known <= 1'b1;
+            step_pair <= measured_pair;
+            step_word <= measured_word;
         end
     end
 
