@@ -9,6 +9,7 @@ module band_search #(
     input  logic        clk_dig,
     input  logic        rst_n,
     input  logic        rst_dig_n,
+    input  logic        search,
     input  logic        slowest,
     input  logic        begin_search,
     input  logic        step_rings,
@@ -23,45 +24,47 @@ module band_search #(
     output logic        failed
 );
 
-    localparam logic [9:0] TARGET = 10'(WINDOW_CYCLES);
+    localparam logic [7:0] TARGET = 8'(WINDOW_CYCLES);
     localparam logic [6:0] WINDOW_START = 7'(WINDOW_SETTLE);
     localparam logic [6:0] WINDOW_END = 7'(WINDOW_SETTLE + WINDOW_CYCLES);
 
-    logic  [9:0] edge_binary;
-    logic  [9:0] edge_gray;
-    logic  [9:0] gray_first;
-    logic  [9:0] gray_second;
-    logic  [9:0] edge_count;
+    logic  [7:0] edge_binary;
+    logic  [7:0] edge_gray;
+    logic  [7:0] gray_first;
+    logic  [7:0] gray_second;
+    logic  [7:0] edge_count;
 
     logic        running;
     logic        interpolating;
     logic        stage_search;
     logic  [6:0] timer;
-    logic  [9:0] window_start;
-    logic  [9:0] count;
+    logic  [7:0] window_start;
+    logic  [7:0] count;
     logic  [2:0] low;
     logic  [2:0] high;
-    logic  [9:0] count_low;
-    logic  [9:0] count_high;
+    logic  [7:0] count_low;
+    logic  [7:0] count_high;
     logic        reached;
     logic        nearer_high;
     logic        nearer_low;
     logic        fine_down;
-    logic        divide_start;
-    logic  [7:0] divide_factor;
-    logic  [7:0] divide_divisor;
-    logic [15:0] quotient;
-    logic        divide_busy;
+    logic  [7:0] remainder;
+    logic  [8:0] trial;
+    logic  [7:0] delta;
+    logic  [5:0] ratio;
+    logic  [2:0] ratio_bits;
+    logic [13:0] product;
     logic [11:0] offset;
 
-    // divided-clock edges, crossing to clk_ref in Gray code
+    // Divided-clock edges, crossing to clk_ref in Gray code. The count stops outside the search, and
+    // search itself changes only under hold, while clk_dig has no edges, so it needs no synchroniser.
     always_ff @(posedge clk_dig or negedge rst_dig_n) begin
         if (!rst_dig_n) begin
             edge_binary <= '0;
             edge_gray <= '0;
-        end else begin
-            edge_binary <= edge_binary + 10'd1;
-            edge_gray <= (edge_binary + 10'd1) ^ ((edge_binary + 10'd1) >> 1);
+        end else if (search) begin
+            edge_binary <= edge_binary + 8'd1;
+            edge_gray <= (edge_binary + 8'd1) ^ ((edge_binary + 8'd1) >> 1);
         end
     end
 
@@ -78,7 +81,7 @@ module band_search #(
     always_comb begin
         logic parity;
         parity = 1'b0;
-        for (int bit_index = 9; bit_index >= 0; bit_index--) begin
+        for (int bit_index = 7; bit_index >= 0; bit_index--) begin
             parity = parity ^ gray_second[bit_index];
             edge_count[bit_index] = parity;
         end
@@ -88,19 +91,11 @@ module band_search #(
     assign reached = count >= TARGET;
     assign nearer_high = low == 3'd0 || count - TARGET <= TARGET - count_low;
     assign nearer_low = count_high - TARGET > TARGET - count;
-    assign offset = quotient > 16'd95 ? 12'd1520 : {quotient[7:0], 4'd0};
-
-    // fine word between the two ring counts around the target, from their counts and a guessed ring step
-    serial_divide #(.CONSTANT_BITS(8)) interpolation (
-        .clk      (clk_ref),
-        .rst_n    (rst_n),
-        .start    (divide_start),
-        .constant (RING_STEP_GUESS),
-        .factor   (divide_factor),
-        .divisor  (divide_divisor),
-        .quotient (quotient),
-        .busy     (divide_busy)
-    );
+    // The fine word lies between the two ring counts' mid codes in proportion to their counts, with a
+    // guessed ring step. The ratio, at most a half, is taken to 1/64 by restoring division.
+    assign trial = {remainder[7:0], 1'b0};
+    assign product = {6'd0, RING_STEP_GUESS} * {8'd0, ratio};
+    assign offset = 12'((product + 14'd2) >> 2);
 
     // Counts over 64 reference cycles: the stage count at six rings from seven stages down, then a
     // binary search of the ring count. The codes change only while the loop is held or open.
@@ -119,14 +114,14 @@ module band_search #(
             count_low <= '0;
             count_high <= '0;
             fine_down <= 1'b0;
-            divide_start <= 1'b0;
-            divide_factor <= '0;
-            divide_divisor <= '0;
+            remainder <= '0;
+            delta <= '0;
+            ratio <= '0;
+            ratio_bits <= '0;
             found <= 1'b0;
             failed <= 1'b0;
         end else begin
-            timer <= timer + 7'd1;
-            divide_start <= 1'b0;
+            if (running) timer <= timer + 7'd1;
             found <= 1'b0;
             failed <= 1'b0;
 
@@ -151,10 +146,19 @@ module band_search #(
                 code_stage <= present_stage;
                 code_rings <= present_rings;
             end else if (interpolating) begin
-                if (!divide_busy && !divide_start) begin
+                if (ratio_bits == 3'd6) begin
                     interpolating <= 1'b0;
                     code_fine <= fine_down ? 12'd2048 - offset : 12'd2048 + offset;
                     found <= 1'b1;
+                end else begin
+                    ratio_bits <= ratio_bits + 3'd1;
+                    if (trial >= {1'b0, delta}) begin
+                        remainder <= 8'(trial - {1'b0, delta});
+                        ratio <= {ratio[4:0], 1'b1};
+                    end else begin
+                        remainder <= trial[7:0];
+                        ratio <= {ratio[4:0], 1'b0};
+                    end
                 end
             end else if (running) begin
                 if (timer == WINDOW_START) window_start <= edge_count;
@@ -187,18 +191,17 @@ module band_search #(
                         end else begin
                             running <= 1'b0;
                             interpolating <= 1'b1;
-                            divide_start <= 1'b1;
+                            ratio_bits <= '0;
                             if (reached) begin
                                 fine_down <= nearer_high;
                                 code_rings <= nearer_high ? code_rings : low;
-                                divide_factor <= low == 3'd0 ? 8'd0
-                                                 : (count - TARGET <= TARGET - count_low ? 8'(count - TARGET) : 8'(TARGET - count_low));
-                                divide_divisor <= low == 3'd0 ? 8'd1 : 8'(count - count_low);
+                                remainder <= low == 3'd0 ? 8'd0 : (nearer_high ? count - TARGET : TARGET - count_low);
+                                delta <= low == 3'd0 ? 8'd1 : count - count_low;
                             end else begin
                                 fine_down <= !nearer_low;
                                 code_rings <= nearer_low ? code_rings : high;
-                                divide_factor <= nearer_low ? 8'(TARGET - count) : 8'(count_high - TARGET);
-                                divide_divisor <= 8'(count_high - count);
+                                remainder <= nearer_low ? TARGET - count : count_high - TARGET;
+                                delta <= count_high - count;
                             end
                         end
                     end

@@ -186,6 +186,7 @@ module pll_logic #(
         .clk_dig       (clk_dig),
         .rst_n         (rst_ref_n),
         .rst_dig_n     (rst_dig_n),
+        .search        (search),
         .slowest       (slowest),
         .begin_search  (begin_search),
         .step_rings    (step_rings),
