@@ -94,6 +94,7 @@ module ring_learning #(
     logic signed [13:0] slope_term;
     logic signed [14:0] corrected_step;
     logic       [11:0] predicted_step;
+    logic       [11:0] next_step;
 
     assign acquire = state != TRACK;
     assign boost = refining;
@@ -138,8 +139,15 @@ module ring_learning #(
     assign word_rise = lower_word - $signed({2'b0, base_word});
     assign slope_term = three_stages ? (word_rise + (word_rise <<< 1)) >>> 5 : word_rise >>> 5;
     assign corrected_step = $signed({3'b0, base_step}) - 15'(slope_term);
-    assign predicted_step = corrected_step < 15'sd512 ? 12'd512
-                            : (corrected_step > 15'sd4095 ? 12'd4095 : 12'(corrected_step));
+    assign next_step = corrected_step < 15'sd512 ? 12'd512
+                       : (corrected_step > 15'sd4095 ? 12'd4095 : 12'(corrected_step));
+
+    // The step for a move is formed a done edge ahead, which keeps the chain from the integrator through
+    // the prediction inside one interval. The word moves by far less than an LSB in that edge.
+    always_ff @(posedge clk_done or negedge rst_n) begin
+        if (!rst_n) predicted_step <= RING_STEP_GUESS;
+        else predicted_step <= next_step;
+    end
 
     // step, kept through hold and forgotten by a calibrating restart
     always_ff @(posedge clk_done or negedge rst_n) begin
