@@ -15,37 +15,23 @@ module serial_divide #(
 
     localparam int WIDTH = CONSTANT_BITS + 8;
 
-    logic [WIDTH-1:0] numerator;
-    logic [WIDTH-1:0] bits;
+    logic [WIDTH-1:0] value;
     logic       [7:0] remainder;
-    logic       [7:0] remainder_middle;
-    logic       [7:0] remainder_next;
-    logic             quotient_high;
-    logic             quotient_low;
     logic       [7:0] multiplier;
     logic       [4:0] count;
     logic             multiplying;
     logic             overflow;
-    logic [WIDTH-1:0] partial;
+    logic       [8:0] trial;
+    logic             fits;
 
-    // two restoring steps a cycle
-    function automatic logic [8:0] restore(input logic [7:0] left, input logic next_bit, input logic [7:0] by);
-        logic [8:0] trial;
-        trial = {left, next_bit};
-        if (trial >= {1'b0, by}) return {1'b1, 8'(trial - {1'b0, by})};
-        return {1'b0, trial[7:0]};
-    endfunction
-
-    assign {quotient_high, remainder_middle} = restore(remainder, numerator[WIDTH-1], divisor);
-    assign {quotient_low, remainder_next} = restore(remainder_middle, numerator[WIDTH-2], divisor);
-
-    // constant times two factor bits a cycle, which cannot overflow WIDTH
-    assign partial = numerator + (multiplier[0] ? bits : '0) + (multiplier[1] ? {bits[WIDTH-2:0], 1'b0} : '0);
+    // constant times factor a bit a cycle, from the top, then a restoring division a bit a cycle,
+    // with the quotient shifting in where the product shifts out
+    assign trial = {remainder, value[WIDTH-1]};
+    assign fits = trial >= {1'b0, divisor};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            numerator <= '0;
-            bits <= '0;
+            value <= '0;
             remainder <= '0;
             multiplier <= '0;
             count <= '0;
@@ -53,37 +39,33 @@ module serial_divide #(
             overflow <= 1'b0;
             busy <= 1'b0;
         end else if (start) begin
-            numerator <= '0;
-            bits <= WIDTH'(constant);
+            value <= '0;
             remainder <= '0;
             multiplier <= factor;
-            count <= 5'd4;
+            count <= 5'd8;
             multiplying <= 1'b1;
             overflow <= divisor == 8'd0;
             busy <= 1'b1;
         end else if (busy && multiplying) begin
-            numerator <= partial;
-            bits <= bits << 2;
-            multiplier <= multiplier >> 2;
+            value <= (value << 1) + (multiplier[7] ? WIDTH'(constant) : '0);
+            multiplier <= multiplier << 1;
             count <= count - 5'd1;
             if (count == 5'd1) begin
                 multiplying <= 1'b0;
-                count <= 5'(WIDTH / 2);
-                bits <= '0;
+                count <= 5'(WIDTH);
             end
         end else if (busy) begin
-            remainder <= remainder_next;
-            bits <= {bits[WIDTH-3:0], quotient_high, quotient_low};
-            numerator <= numerator << 2;
+            remainder <= fits ? 8'(trial - {1'b0, divisor}) : trial[7:0];
+            value <= {value[WIDTH-2:0], fits};
             count <= count - 5'd1;
             if (count == 5'd1) busy <= 1'b0;
         end
     end
 
     if (WIDTH > 16) begin : saturate
-        assign quotient = (overflow || bits[WIDTH-1:16] != '0) ? 16'hffff : bits[15:0];
+        assign quotient = (overflow || value[WIDTH-1:16] != '0) ? 16'hffff : value[15:0];
     end else begin : saturate
-        assign quotient = overflow ? 16'hffff : bits[15:0];
+        assign quotient = overflow ? 16'hffff : value[15:0];
     end
 
 endmodule
