@@ -54,9 +54,11 @@ module pll_sequencer #(
     logic [3:0] reruns;
     logic       ratio_change;
     logic       request_end;
+    logic       timing;
 
     assign ratio_change = ratio_value != ratio;
     assign request_end = dig_end_high || dig_end_low;
+    assign timing = state == POWER || state == RESTART || state == RERUN || state == WAKE || state == RATIO;
     assign busy = !(state == OFF || state == LOCKED || state == SLEEP || state == FAIL);
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -90,7 +92,7 @@ module pll_sequencer #(
             step_rings <= 1'b0;
             keep_present <= 1'b0;
         end else begin
-            timer <= timer + 5'd1;
+            if (timing) timer <= timer + 5'd1;
             slowest <= 1'b0;
             begin_search <= 1'b0;
             step_rings <= 1'b0;

@@ -189,7 +189,7 @@ module ring_learning #(
             shift <= '0;
             trim_start <= 1'b0;
             sweep_start <= 1'b0;
-            timer <= timer + 10'd1;
+            if (state == SETTLE || refining) timer <= timer + 10'd1;
 
             case (state)
                 WAIT: begin
