@@ -13,6 +13,8 @@ module gain_trim #(
     input  logic        [11:0] settled_word,
     input  logic signed  [5:0] error,
     input  logic               saturated,
+    input  logic               sweep_open,
+    input  logic               sweep_rise,
     input  logic               window_start,
     input  logic               window_owns,
     input  logic        [19:0] window_constant,
@@ -22,8 +24,6 @@ module gain_trim #(
     output logic               divide_idle,
     output logic               open_loop,
     output logic        [11:0] open_word,
-    output logic        [11:0] word_low,
-    output logic        [11:0] word_high,
     output logic               again,
     output logic               passed,
     output logic               failed,
@@ -92,6 +92,9 @@ module gain_trim #(
     logic  [3:0] fraction;
     logic  [3:0] rounded;
     logic signed [5:0] shifts;
+    logic  [7:0] amount;
+    logic        raise;
+    logic        lower;
 
     serial_divide divide (
         .clk      (clk_done),
@@ -119,8 +122,6 @@ module gain_trim #(
     assign park_step = step < 8'd6 ? 8'd6 : step;
     assign drift_large = drift > 8'sd6 || drift < -8'sd6;
 
-    assign word_low = frozen - {4'd0, step};
-    assign word_high = frozen + {4'd0, step};
 
     // operands: a rescaled step, then G, then the tracking Kp
     always_comb begin
@@ -149,19 +150,36 @@ module gain_trim #(
         shifts = $signed({2'd0, leading}) - 6'sd3 - $signed({5'd0, rounded[3]});
     end
 
+    // One adder forms every open-loop word, the frozen word plus or less the step or the park step, for
+    // the trim's passes and for the lock window's sweep after them.
     always_comb begin
-        open_loop = state != IDLE;
-        open_word = frozen;
+        amount = step;
+        raise = 1'b0;
+        lower = 1'b0;
         case (state)
-            PARK_UP: open_word = error > 6'sd13 ? frozen + {4'd0, park_step}
-                                 : (error < 6'sd11 ? frozen - {4'd0, park_step} : frozen);
-            RAMP_UP: open_word = word_high;
-            PARK_DOWN: open_word = error < -6'sd13 ? frozen - {4'd0, park_step}
-                                   : (error > -6'sd11 ? frozen + {4'd0, park_step} : frozen);
-            RAMP_DOWN: open_word = word_low;
+            PARK_UP: begin
+                amount = park_step;
+                raise = error > 6'sd13;
+                lower = error < 6'sd11;
+            end
+            RAMP_UP: raise = 1'b1;
+            PARK_DOWN: begin
+                amount = park_step;
+                raise = error > -6'sd11;
+                lower = error < -6'sd13;
+            end
+            RAMP_DOWN: lower = 1'b1;
             default: ;
         endcase
+        if (sweep_open) begin
+            amount = step;
+            raise = !sweep_rise;
+            lower = sweep_rise;
+        end
     end
+
+    assign open_loop = state != IDLE || sweep_open;
+    assign open_word = frozen + (lower ? 12'(-{4'd0, amount}) : (raise ? {4'd0, amount} : 12'd0));
 
     // results, kept through hold and cleared by a calibrating restart
     always_ff @(posedge clk_done or negedge rst_n) begin

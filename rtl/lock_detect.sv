@@ -17,8 +17,6 @@ module lock_detect (
     input  logic         [3:0] ratio,
     input  logic        [15:0] plant_gain,
     input  logic               sweep_start,
-    input  logic        [11:0] word_low,
-    input  logic        [11:0] word_high,
     input  logic        [15:0] quotient,
     input  logic               divide_idle,
     output logic               window_start,
@@ -27,7 +25,7 @@ module lock_detect (
     output logic         [7:0] window_factor,
     output logic         [7:0] window_divisor,
     output logic               sweep_open,
-    output logic        [11:0] sweep_word,
+    output logic               sweep_rise,
     output logic               sweep_done,
     output logic               sweep_fail,
     output logic               settled,
@@ -136,7 +134,7 @@ module lock_detect (
     // sees the new word must still be late and saturated, so that the line is timed on that word alone.
     // The count may be read a cycle late, so the run leaves out two cycles.
     assign sweep_open = sweep_state != IDLE;
-    assign sweep_word = sweep_state == RISE ? word_low : word_high;
+    assign sweep_rise = sweep_state == RISE;
 
     always_ff @(posedge clk_done or negedge run_n) begin
         if (!run_n) begin

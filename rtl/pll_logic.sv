@@ -69,10 +69,6 @@ module pll_logic #(
     logic  [2:0] exponent;
 
     logic        trim_start;
-    logic        trim_open;
-    logic [11:0] trim_word;
-    logic [11:0] word_low;
-    logic [11:0] word_high;
     logic        trim_again;
     logic        trim_passed;
     logic        trim_failed;
@@ -89,7 +85,7 @@ module pll_logic #(
 
     logic        sweep_start;
     logic        sweep_open;
-    logic [11:0] sweep_word;
+    logic        sweep_rise;
     logic        sweep_done;
     logic        sweep_fail;
     logic        settled;
@@ -232,10 +228,8 @@ module pll_logic #(
     end
 
     // The sequencer's codes and controls are set while hold is high and stay steady across the
-    // release, so the done domain reads them directly: done has no edge to synchronise them with.
+    // release, so the done domain reads them directly, since done has no edge while hold is high.
     assign restart = preset && calibrate;
-    assign open_loop = trim_open || sweep_open;
-    assign open_word = sweep_open ? sweep_word : trim_word;
 
     loop_core #(
         .TRACK_KI_SHIFT (6),
@@ -324,6 +318,8 @@ module pll_logic #(
         .settled_word    (settled_word),
         .error           (error),
         .saturated       (saturated),
+        .sweep_open      (sweep_open),
+        .sweep_rise      (sweep_rise),
         .window_start    (window_start),
         .window_owns     (window_owns),
         .window_constant (window_constant),
@@ -331,10 +327,8 @@ module pll_logic #(
         .window_divisor  (window_divisor),
         .quotient        (quotient),
         .divide_idle     (divide_idle),
-        .open_loop       (trim_open),
-        .open_word       (trim_word),
-        .word_low        (word_low),
-        .word_high       (word_high),
+        .open_loop       (open_loop),
+        .open_word       (open_word),
         .again           (trim_again),
         .passed          (trim_passed),
         .failed          (trim_failed),
@@ -362,8 +356,6 @@ module pll_logic #(
         .ratio           (ratio),
         .plant_gain      (plant_gain),
         .sweep_start     (sweep_start),
-        .word_low        (word_low),
-        .word_high       (word_high),
         .quotient        (quotient),
         .divide_idle     (divide_idle),
         .window_start    (window_start),
@@ -372,7 +364,7 @@ module pll_logic #(
         .window_factor   (window_factor),
         .window_divisor  (window_divisor),
         .sweep_open      (sweep_open),
-        .sweep_word      (sweep_word),
+        .sweep_rise      (sweep_rise),
         .sweep_done      (sweep_done),
         .sweep_fail      (sweep_fail),
         .settled         (settled),
