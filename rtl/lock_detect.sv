@@ -75,7 +75,6 @@ module lock_detect (
     logic  [8:0] run_length;
     logic  [2:0] window_phase;
     logic  [8:0] swing;
-    logic [15:0] swing_total;
     logic signed [19:0] period_sum;
 
     // phase within 3 steps, error in half steps
@@ -223,8 +222,10 @@ module lock_detect (
     // codes below 3 N period / 400 steps, which keeps them inside 150 ps of the 20 ns reference period.
     // The three products and quotients share the trim's divider once the trim's own are done.
     assign swing = 9'((({3'd0, plant_gain} * 19'd5) + 19'd1023) >> 10);
+    // The swing's total waits in the period register, which the period replaces once the divider has
+    // taken the sum.
     assign period_sum = $signed({7'd0, line_length, 7'd0}) + $signed({3'd0, run_length, 8'd0})
-                        - $signed({4'd0, swing_total});
+                        - $signed({4'd0, period});
     assign window_owns = window_phase == 3'd2 || window_phase == 3'd4 || window_phase == 3'd5;
 
     // swing times the sweep's cycles, the period in 1/16 step, then 3 N period / 200
@@ -253,14 +254,12 @@ module lock_detect (
             window_known <= 1'b0;
             lock_window <= '0;
             period <= '0;
-            swing_total <= '0;
             window_start <= 1'b0;
         end else if (restart) begin
             window_phase <= '0;
             window_known <= 1'b0;
             lock_window <= '0;
             period <= '0;
-            swing_total <= '0;
             window_start <= 1'b0;
         end else begin
             window_start <= 1'b0;
@@ -282,13 +281,14 @@ module lock_detect (
 
                 3'd2: begin
                     if (divide_idle && !window_start) begin
-                        swing_total <= quotient;
+                        period <= quotient;
                         window_phase <= 3'd3;
                     end
                 end
 
                 3'd3: begin
                     if (period_sum <= 0) begin
+                        period <= '0;
                         window_known <= 1'b1;
                         window_phase <= 3'd0;
                     end else begin
