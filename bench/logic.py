@@ -307,6 +307,15 @@ def locked_phase(trace, params):
                   f"({widest * step_ps:.1f} ps)")
 
 
+def trim_gain_error_pct(errors):
+    """Worst |error| in percent of the trim's G over the trim cases; a case with no reading raises."""
+    if not errors:
+        raise BenchError("no trim case")
+    if any(error is None for error in errors):
+        raise BenchError("a trim case gave no reading of G")
+    return 100 * max(abs(error) for error in errors)
+
+
 # rules, one a case kind
 
 def cold_start(trace, params, ratio, after_ns=-math.inf):
@@ -711,11 +720,12 @@ def main(selected=()):
         broken = True
 
     print(f"failures = {failures}")
-    if trim_errors and None not in trim_errors:
-        print(f"trim_gain_error_pct = {100 * max(abs(error) for error in trim_errors):.2f}")
-    elif trim_errors:
-        print("trim gain error: a trim case gave no reading of G", file=sys.stderr)
-        broken = True
+    if any(case.trim_figure for case in chosen):
+        try:
+            print(f"trim_gain_error_pct = {trim_gain_error_pct(trim_errors):.2f}")
+        except BenchError as error:
+            print(f"trim gain error: {error}", file=sys.stderr)
+            broken = True
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
     print(f"minutes = {(time.monotonic() - started) / 60:.2f}")

@@ -330,6 +330,39 @@ class ColdStart(unittest.TestCase):
             judge(logic.cold_start, trace_text(cold_cycles(15000, 30000), [("lock", 15640)]))
 
 
+class TrimFigure(unittest.TestCase):
+    def test_worst_in_both_orders(self):
+        for errors in ([0.02, -0.05, 0.01], [-0.05, 0.02, 0.01], [0.01, 0.02, 0.05]):
+            with self.subTest(errors=errors):
+                self.assertAlmostEqual(logic.trim_gain_error_pct(errors), 5.0)
+
+    def test_missing_reading_fails(self):
+        with self.assertRaises(BenchError):
+            logic.trim_gain_error_pct([0.02, None])
+        with self.assertRaises(BenchError):
+            logic.trim_gain_error_pct([])
+
+    def test_cold_start_carries_the_error(self):
+        for factor in (1.08, 0.9):
+            with self.subTest(factor=factor):
+                text = trace_text(cold_cycles(15000, 30000), ColdStart.EVENTS, gain=G_UNIT * factor)
+                verdict = judge(logic.cold_start, text)
+                self.assertAlmostEqual(verdict.gain_error, factor - 1, delta=0.001)
+        text = trace_text(cold_cycles(15000, 30000), ColdStart.EVENTS, gain=G_UNIT * 2)
+        verdict = judge(logic.cold_start, text)
+        self.assertFalse(verdict.passed)
+        self.assertAlmostEqual(verdict.gain_error, 1.0, delta=0.001)
+
+    def test_trim_cases(self):
+        cases = [case for case in logic.cases() if case.trim_figure]
+        settings = {(case.params.name, argument) for case in cases for argument in case.arguments()
+                    if argument.startswith("+tdc_settle_ps=")}
+        self.assertEqual(settings, {(f"logic_g{gain}.params", f"+tdc_settle_ps={settle}")
+                                    for gain in ("0.30", "3.0") for settle in (2700, 4900)})
+        for case in logic.cases():
+            self.assertIn("+stale_error=1", case.arguments())
+
+
 class BetweenSettings(unittest.TestCase):
     # 550 MHz is word 211.33 with 5 rings and 44.67 with 6
     def run_case(self, rings, word=None):
