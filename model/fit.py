@@ -150,6 +150,8 @@ def closed_loop(mantissa, exponent, gain, alpha, fref_hz):
     for name, value in (("mantissa", mantissa), ("exponent", exponent)):
         if isinstance(value, bool) or int(value) != value or not 0 <= value <= 7:
             raise FitError(f"{name} {value} is not a 3-bit value")
+    if not hasattr(loop_design, "scale_gains"):
+        raise FitError("loop_design has no scale_gains, so the trimmed scale has no gains")
     kp, ki = loop_design.scale_gains(int(mantissa), int(exponent))
     try:
         bandwidth, peaking = loop_design.bandwidth_peaking(kp * gain, ki * gain, alpha, fref_hz, latency=1)

@@ -261,6 +261,15 @@ class ClosedLoop(unittest.TestCase):
         larger, _ = fit.closed_loop(0, 1, gain, 0.18, 50e6)
         self.assertAlmostEqual(larger, double)
 
+    def test_no_scale_gains_fails(self):
+        saved = loop_design.scale_gains
+        del loop_design.scale_gains
+        try:
+            with self.assertRaises(fit.FitError):
+                fit.closed_loop(0, 2, 0.68, 0.18, 50e6)
+        finally:
+            loop_design.scale_gains = saved
+
     def test_bad_scale_fails(self):
         for mantissa, exponent in ((8, 2), (2, -1), (2.5, 2), (True, 2), (2, 9)):
             with self.subTest((mantissa, exponent)), self.assertRaises(fit.FitError):
