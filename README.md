@@ -109,8 +109,10 @@ a corner in it and the TDC bench 20.7 to 22.9.
 ## Registers
 
 The register block runs on clk_ref. A write is taken on a rising reference
-edge. Registers 3 to 8 are copies taken from the loop's done domain every 16
-comparisons. doc/sequencing.rst describes the sequences that they start.
+edge. Register 3 reads a snapshot of the codes that the done domain takes every
+16 comparisons, and registers 4 to 7 read the done domain's results directly,
+which change only during calibration and after a ring move in lock.
+doc/sequencing.rst describes the sequences that the registers start.
 
 | Address | Name | Access | Bits |
 |---|---|---|---|
@@ -118,11 +120,10 @@ comparisons. doc/sequencing.rst describes the sequences that they start.
 | 1 | ratio | rw | [3:0] N from 8 to 12, reset 12. Other values are refused and set status bit 3 until the next valid write. A change while enabled reruns the whole search and the trim |
 | 2 | status | ro | [0] lock, [1] cal_fail, [2] busy, [3] ratio refused, [7:4] sequencer state, [10:8] counted trim passes of the last trim |
 | 3 | codes | ro | [7:0] integer part of the fine word, [10:8] ring count, [13:12] stages (1 three, 2 five, 3 seven) |
-| 4 | ring_step | ro | ring step S in LSB of the pair of ring counts crossed last, 12 integer and 4 fractional bits, 116 LSB until learned |
-| 5 | track_kp | ro | trimmed tracking kp word, 12 fractional bits, LSB per TDC step |
-| 6 | track_ki | ro | trimmed tracking ki word, 18 fractional bits |
-| 7 | gain | ro | plant gain G from the trim, 4 integer and 12 fractional bits |
-| 8 | lock_window | ro | [11:0] lower bound of the DCO period in TDC steps from the sweep after the trim, 8 integer and 4 fractional bits (4095 above 255.9 steps), [14:12] lock window in TDC steps (lock counts codes below it). Both 0 until measured |
+| 4 | ring_step | ro | [11:0] ring step S in LSB of the pair of ring counts crossed last, 8 integer and 4 fractional bits, 116 LSB until learned |
+| 5 | scale | ro | [2:0] mantissa m and [6:4] exponent e of the trimmed tracking gain Kp = (1 + m/8) · 2^-e LSB per TDC step, m 4 and e 5 until trimmed |
+| 6 | gain | ro | plant gain G from the trim, 4 integer and 12 fractional bits, 0 until trimmed |
+| 7 | lock_window | ro | [11:0] lower bound of the DCO period in TDC steps from the sweep after the trim, 8 integer and 4 fractional bits (4095 above 255.9 steps), [14:12] lock window in TDC steps (lock counts codes below it). Both 0 until measured |
 
 ## Running
 

@@ -36,7 +36,7 @@ An unknown key, a short line or a missing line for the codes in use stops the ru
 
 The plant gain is G = K_D / (t_T · f_out · f_R) TDC steps per fine LSB per reference cycle. model/loop_design.py places the two slow closed-loop poles directly in z, with the DCO's integration and the code update at the fraction α of a reference period after the end of the comparison, which is the TDC's done edge plus the update delay. The tracking gains are solved for 2.0 MHz bandwidth and 0.4 dB peaking at the design gain. The coarse words are the acquisition words times the DCO period in TDC steps.
 
-The product logic starts with untrimmed acquisition words sized for the largest plant gain G_MAX = 4.4 (the fast corner at N = 8 with the fine bank 40% wider, and 25% margin), so Kp · G stays at 0.45. Their integral word gives a damping of 1 at G = 1.0. A damping of 1 at G = 0.3 would put the integral zero so low that a band search's frequency error of 1.6% takes about 10 us to settle at the typical gain, which the cold start cannot afford. The damping at G = 0.3 is 0.53. After the trim, every word is C · step / sum, where the sum of the two ramps in half steps is 4 · G · step. The tracking products are those above, and the trimmed acquisition products are Kp · G = 0.3 and KI · G = 0.0286 (damping 1 at the measured gain). The loop bench and run_loop.py keep their own preset words for G = 2.4.
+The product logic applies its gains by shifts and adds of a scale, Kp = (1 + m/8) · 2^-e LSB per TDC step, with KI = Kp/64 in the tracking gear and 2 Kp with 2 Kp/32 in the fast gear. It starts from the untrimmed scale m = 4, e = 5 (Kp = 0.047, so the fast gear gives Kp · G = 0.41 at G_MAX = 4.4). After the trim the tracking Kp is 0.17/G, rounded to the nearest scale. doc/sequencing.rst gives the trim and the reasons for the integral gains. The words below belong to run_loop.py and the loop bench, which turn their tracking word into the nearest scale for bench/loop_logic.sv.
 
 | Word | Format | Unit |
 |---|---|---|
@@ -58,14 +58,6 @@ The results below come from `python3 model/loop_design.py` with its defaults (K_
 | Untrimmed acquisition at G = 1.0 | 0.102 | 0.00280 | 1.12 MHz | 1.38 dB | 1.00 |
 | Untrimmed acquisition at G = 4.4 | 0.45 | 0.0123 | 6.09 MHz | 0.45 dB | 0.97 |
 | Trimmed acquisition | 0.300 | 0.0286 | 4.19 MHz | 1.77 dB | 1.00 |
-
-| Word or constant | Value |
-|---|---|
-| track_kp, track_ki at G = 0.667 (reset values) | 1218, 913 |
-| acq_kp, acq_ki, acq_kp_coarse, acq_ki_coarse, untrimmed | 419, 735, 1455, 2552 |
-| trim constants of track_kp, track_ki | 3247, 2434 |
-| trim constants of acq_kp, acq_ki, acq_kp_coarse, acq_ki_coarse | 4915, 29980, 17067, 104097 |
-| first trim step | 3 sixteenths of an LSB |
 
 The plan's products reach 2.0 MHz only with a whole reference cycle of latency, and then give 1.37 MHz at a -25% trim error. With the code update at α = 0.275 they give 1.65 MHz, so the tracking products were raised to 0.198 and 0.00232. The words for trimmed gains over G = 0.3 to 4.4 keep these figures to within 0.01 MHz and 0.01 dB, and the script prints them for each G. A trimmed acquisition word that would pass 16 bits (acq_ki below G = 0.11, acq_ki_coarse below G = 0.39) is held at 65535.
 
@@ -105,40 +97,31 @@ model/pll_tb.sv closes every loop of pll_logic around the blocks above and drive
 | +temp_step_c=D | 0 | offset added at the standby write |
 | +new_ratio=M, +ratio_us=C | none | ratio write at C |
 | +reset_us=R | none | rst_n low for two reference periods at R, then the ratio and enable writes again |
+| +stale_error=1 | 0 | every comparison of the open band search, and the TDC as hold rises (with a done edge of its own), reads a full reference period: therm all ones, tlead high, coarse 31 |
+| +tdc_settle_ps=T | from the file | second PFD edge to the done edge, in place of the file's value |
+| +windows=1 | 0 | a line for every lock window the logic sets |
 
 The bench prints one line for every paired PFD comparison, one line for every event, and the registers at the end. e_ps is positive when the divided clock is late, and word is the fine word in LSB with its four fractional bits.
 
 ```
 cycle K t_ns T e_ps E word W fine F rings R stages S lock L state Q temp_c C
 event NAME t_ns T
-regs status X codes X ring_step X track_kp X track_ki X gain X
+regs status X codes X ring_step X mantissa X exponent X gain X
 ```
 
-Event names are enable, standby, wake, ratio, reset, lock, unlock, cal_fail and end. The bench exits non-zero after the end line when any assertion failed, and prints each failure as an `assertion` line. It asserts that every output is known from the reset release on, that ring_en is a thermometer code and stage_sel one-hot while hold is low, that ratio moves only while hold is high and stays inside 8 to 12, that the fine code follows the fine word, that no DCO start comes before vdco has settled, and that a comparison of the closed loop stays inside one reference period.
+Event names are enable, standby, wake, ratio, reset, lock, unlock, cal_fail and end. The bench exits non-zero after the end line when any assertion failed, and prints each failure as an `assertion` line. It asserts that every output is known from the reset release on, that ring_en is a thermometer code and stage_sel one-hot while hold is low, that ratio moves only while hold is high and stays inside 8 to 12, that the fine code follows the fine word, that no DCO start comes before vdco has settled, and that a comparison of the closed loop stays inside one reference period. It also asserts that the word on the first two done edges after every release is the preset word, or the word before hold when keep is set, and that in lock the ring code and a word step of more than 16 LSB come on the same done edge.
 
 ### Runs of the harness
 
-Every figure below comes from the model: build/model/pll_tb.vvp run with the listed arguments, with the parameter files in tests/cases (typical guesses whose kd column and TDC step are scaled to set G, and pll_drift.params with the fast corner's drift). The cold start is timed from the enable write to the first reference cycle after which |e| stays within 150 ps to the end of the run, and the relock from the wake write. Every search ends with a restart on a reference edge, so the starting phase (+ref_phase_ps) moves no figure.
+The figures below come from the harness run the way bench/model.py runs it (cold start at every ratio, standby and a wake 20 C warmer and colder), with the committed model/typ.params, slow.params and fast.params, and the bandwidth and peaking of the trimmed scale at the fitted plant gain with α = 0.139 and a whole period of latency.
 
-| Case | Arguments | Result |
-|---|---|---|
-| cold start, typical guesses, G = 0.67 | none | 16.2 us, G read 0.647, two passes, learning fell back to the guessed step |
-| cold start, G = 0.30 | +params=tests/cases/pll_gain_0p3.params | 18.3 us, G read 0.278, two passes |
-| cold start, G = 0.93 | +params=tests/cases/pll_wide.params | 19.0 us, G read 0.954, two passes, S read 119.06 LSB (119.05 in the file) |
-| cold start, G = 3.0 | +params=tests/cases/pll_gain_3.params | 19.4 us, G read 3.00, two passes |
-| cold start at N = 8, 9, 10, G = 0.93 | pll_wide.params +ratio=8, 9, 10 | 18.4, 15.7 and 17.5 us |
-| 550 MHz, typical guesses | +ratio=11 | 18.6 us, S read 166.75 LSB, no ring move in lock |
-| standby with 20 C of heating | pll_drift.params +standby_us=26 +wake_us=29 +temp_step_c=20 +run_us=34 | relock 0.93 us after the wake write |
-| standby with 20 C of cooling | the same with +temp_step_c=-20 | relock 1.35 us |
-| wake 60 C colder | the same with +temp_step_c=-60 +run_us=45 | relock 1.33 us, then one ring move in lock |
-| wake 100 C colder, word at 0 | the same with +temp_step_c=-100 | search rerun one ring lower, relock 1.99 us after the wake write |
-| ratio 12 to 8 in lock | pll_wide.params +new_ratio=8 +ratio_us=26 +run_us=60 | settled 13.2 us after the write, search and trim rerun |
-| warming and cooling through 165 C at 0.25 C/us | pll_drift.params +temp_c=-67 +temp_rate=0.25 +ramp_us=22 +ramp_stop_c=98 +ramp_reverse=1 +run_us=1350 | lock held from 16.6 us to the end, \|e\| at most 126 ps after 25 us, ring moves at 268.6 us and 1211.3 us |
-| rings running out at six | pll_drift.params +temp_rate=0.2 +ramp_us=22 +ramp_stop_c=130 +run_us=700 | \|e\| at most 107 ps until the word reached 255 at six rings (569.8 us, 109.6 C), then a whole search to 3 stages, whose trim failed under the running ramp (cal_fail at 596.2 us) |
-| calibration that cannot succeed, G = 0.02 | +params=tests/cases/pll_gain_0p02.params | cal_fail at 35.2 us after the fourth pass read 1.5 steps with the largest step |
-| reset during the trim | pll_wide.params +reset_us=12 +run_us=45 | cold start again, 19.0 us from the second enable |
+| Corner | Worst cold start | Worst relock | Bandwidth, ratios 8 to 12 | Peaking |
+|---|---|---|---|---|
+| typical | 20.91 us (N = 9) | 2.51 us (N = 8, -20 C) | 1.98 to 2.21 MHz | 0.67 dB |
+| slow | 22.17 us (N = 10) | 1.45 us (N = 12, -20 C) | 1.85 to 2.40 MHz | 0.69 dB |
+| fast | 21.51 us (N = 9) | 2.87 us (N = 9, +20 C) | 2.03 to 2.27 MHz | 0.66 dB |
 
-Runs from a starting phase of 7 ns (typical guesses, G = 3) and 14 ns (G = 0.30) gave the same times and readings as phase 0. No run printed an assertion. These runs were made before the TDC model stopped counting the DCO edge that made the divided edge, as the repaired TDC counter does. With that change the logic bench's cold start at G = 1.5 ends in a calibration failure in the trim.
+The trim read G within 6.7% of the fitted plant gain in every one of these runs. The logic bench (python3 bench/logic.py) runs the harness over its 50 cases.
 
 ## Limits
 
@@ -148,4 +131,4 @@ The ring-step learning needs a fine range of at least 2.2 ring steps. The typica
 
 A ring move tracks temperature only while the tracking loop can follow the drift. At the fast corner's drift a ramp of 0.25 C/us keeps the phase within 131 ps, while at 2 C/us the linear tracking error is about 19 TDC steps.
 
-The gain trim read G from 7.5% low to 3% high in these runs. A trim that runs while the temperature still ramps (as after the rings run out) can fail, because the drift of each pass then changes during the pass.
+The gain trim read G from 3.8% low to 6.7% high in the runs above. A trim that runs while the temperature still ramps (as after the rings run out) can fail, because the drift of each pass then changes during the pass.
