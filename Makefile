@@ -67,6 +67,22 @@ lint:
 synth:
 	yosys -q -p 'read_slang $(PLL_RTL) --top pll_logic; synth -top pll_logic; tee -o build/pll_logic_stat.txt stat'
 
+# cells of each block mapped to the kit's typical Liberty, one report a block in build/logic_cells
+LOGIC_BLOCKS := loop_core band_search gain_trim serial_divide ring_learning lock_detect pll_sequencer pll_registers pll_logic
+TYPICAL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+.PHONY: logic-cells
+logic-cells:
+	@mkdir -p build/logic_cells
+	@for block in $(LOGIC_BLOCKS); do \
+		TMPDIR=/tmp yosys -q -p "read_slang $(PLL_RTL) --top $$block; synth -flatten -top $$block; \
+			dfflibmap -liberty $(TYPICAL_LIB); abc -liberty $(TYPICAL_LIB); opt_clean; \
+			tee -q -o build/logic_cells/$$block.txt stat -liberty $(TYPICAL_LIB)" || exit 1; \
+		awk -v block=$$block '/ cells$$/ && !cells {cells = $$1} /Chip area/ {area = $$NF} \
+			/sg13g2_(df|sdf|dl)/ {flops += $$1} END {if (!cells) exit 1; \
+			printf "%-14s %6d cells %5d flops %10.0f um2\n", block, cells, flops, area}' build/logic_cells/$$block.txt || exit 1; \
+	done
+
 # the logic through the kit's OpenROAD flow into build/flow, with its figures and wall time
 flow:
 	python3 bench/flow.py

@@ -283,27 +283,28 @@ dither, and the gain trim includes the shared divider.
      - 144
      - 17,988
    * - ring_learning
-     - 1,216
+     - 1,167
      - 95
-     - 14,940
+     - 15,092
    * - lock_detect
-     - 881
+     - 887
      - 111
-     - 12,716
+     - 12,969
    * - pll_sequencer
-     - 253
+     - 248
      - 32
-     - 3,697
+     - 3,627
    * - pll_registers
      - 108
      - 7
      - 1,363
    * - pll_logic
-     - 5,573
-     - 620
-     - 77,600
+     - 5,471
+     - 612
+     - 76,996
 
-In lock only the filter, the dither, the lock counters, the codes snapshot
-and the synchronisers toggle. The timers, the trim, the sweep and the band
+In lock only the decode, the filter, the dither, the codes snapshot and the
+synchronisers toggle (a 5 us window of a typical cold start in the harness).
+The lock counters sit at their ends, and the timers, the trim, the sweep and the band
 search's counter stand still, and every calibration register holds by its
 enable.
