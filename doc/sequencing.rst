@@ -303,8 +303,8 @@ dither, and the gain trim includes the shared divider.
      - 612
      - 76,996
 
-In lock only the decode, the filter, the dither, the codes snapshot and the
-synchronisers toggle (a 5 us window of a typical cold start in the harness).
-The lock counters sit at their ends, and the timers, the trim, the sweep and the band
-search's counter stand still, and every calibration register holds by its
-enable.
+In a 5 us window of lock in a typical cold start in the harness, only the
+decode, the filter, the dither, the codes snapshot and the synchronisers
+toggled. The lock counters sit at their ends, the timers, the trim, the sweep
+and the band search's counter stand still, and every calibration register
+holds by its enable.
