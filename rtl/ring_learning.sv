@@ -91,10 +91,12 @@ module ring_learning #(
     logic       [11:0] base_word;
     logic signed [13:0] lower_word;
     logic signed [13:0] word_rise;
-    logic signed [13:0] slope_term;
+    logic signed [10:0] slope_term;
     logic signed [14:0] corrected_step;
     logic       [11:0] predicted_step;
     logic       [11:0] next_step;
+    logic       [11:0] base_held;
+    logic signed [10:0] slope_held;
 
     assign acquire = state != TRACK;
     assign boost = refining;
@@ -137,16 +139,24 @@ module ring_learning #(
         end
     end
     assign word_rise = lower_word - $signed({2'b0, base_word});
-    assign slope_term = three_stages ? (word_rise + (word_rise <<< 1)) >>> 5 : word_rise >>> 5;
-    assign corrected_step = $signed({3'b0, base_step}) - 15'(slope_term);
+    assign slope_term = 11'(three_stages ? (word_rise + (word_rise <<< 1)) >>> 5 : word_rise >>> 5);
+    assign corrected_step = $signed({3'b0, base_held}) - 15'(slope_held);
     assign next_step = corrected_step < 15'sd512 ? 12'd512
                        : (corrected_step > 15'sd4095 ? 12'd4095 : 12'(corrected_step));
 
-    // The step for a move is formed a done edge ahead, which keeps the chain from the integrator through
-    // the prediction inside one interval. The word moves by far less than an LSB in that edge.
+    // The step for a move is formed over two done edges ahead of it, which keeps the chain from the
+    // integrator through the prediction inside one interval each. The word moves by far less than an LSB
+    // in that time.
     always_ff @(posedge clk_done or negedge rst_n) begin
-        if (!rst_n) predicted_step <= RING_STEP_GUESS;
-        else predicted_step <= next_step;
+        if (!rst_n) begin
+            base_held <= RING_STEP_GUESS;
+            slope_held <= '0;
+            predicted_step <= RING_STEP_GUESS;
+        end else begin
+            base_held <= base_step;
+            slope_held <= slope_term;
+            predicted_step <= next_step;
+        end
     end
 
     // step, kept through hold and forgotten by a calibrating restart
