@@ -7,7 +7,8 @@ show with a failing case. A second reading of the plan and the specification
 added five cases on calibration and sequencing (R9 to R13). The sequencing
 was then revised, and a review of the revised sequencing against the first
 cut's measured DCO tables added R14 to R17. A review of the closed loop on
-transistors at every corner added R18 to R22. R14 replaced the first fix of R10,
+transistors at every corner added R18 to R22, and a review of the loop at its
+real latency added R23 to R25 on the logic. R14 replaced the first fix of R10,
 and R9 with R14 replaced the re-centring window of R5. The table keeps
 each case, its severity, the fix, and the test or run that covers it. Where
 the covering part is not built yet the entry says "pending" and names that
@@ -269,4 +270,36 @@ part. Every pending entry also stands in signoff/pending.
      - The extracted tdc carries its leaves, and a leaf that a bench
        instantiates on its own stays listed.
      - Pending: the TDC layout (tdc_layout).
-
+   * - R23
+     - A ring move in lock landed a cycle before its integrator shift. A ring
+       of 72 MHz at typical, left a period ahead of its word, throws the
+       divided edge 2.9 ns.
+     - serious
+     - The ring code is a register of the loop core, loaded on the same done
+       edge as the word that carries the shift. The band search and the
+       sequencer write codes only while hold is high or the loop is open.
+     - Logic bench. The harness fails a run where, in lock, the ring code
+       and a word step of more than 16 LSB do not come on the same done
+       edge, and the warming and cooling cases keep the phase inside 150 ps
+       through every move.
+   * - R24
+     - The first done edges after a release used an error left from before
+       hold.
+     - serious
+     - Hold clears the capture register and the count of done edges at once.
+       The first edge loads the preset or keeps every state, the second
+       changes nothing, and the controls set during hold are read directly.
+     - Logic bench. Every case runs with a full reference period on the TDC
+       through the open search and as hold rises, and the harness fails a run
+       whose word on the first two done edges after any release is not the
+       preset or the kept word.
+   * - R25
+     - The gain trim read G low by the pipeline's latency, 7 to 8% with
+       16-cycle ramps.
+     - serious
+     - Every ramp and drift reading starts two done edges after its
+       command, on the last comparison before the whole-period run, and the
+       sweep needs three late samples up to the first comparison on its new
+       word.
+     - Logic bench, figure trim_gain_error_pct over the trim at G = 0.3 and
+       3 with 2.7 and 4.9 ns to the done edge.

@@ -1289,3 +1289,40 @@ it is until the loop's clocking takes the TDC's capture register.
 
 Detailed routing takes three quarters of the run. It starts from about
 5,200 violations after its first pass and ends clean after its seventh.
+
+Logic at the loop's real latency
+--------------------------------
+
+The calibration left rtl/pll_calibration.sv for gain_trim, ring_learning and
+lock_detect, and the band search left the sequencer for band_search, each on
+the loop core that registers the raw TDC outputs and loads the word on the
+next done edge. With the plan's integral gains (Kp/128 in tracking, 2 Kp/64
+in the fast gear) the logic bench failed 15 of 50 cases. A wrong guessed ring
+step after a restart or a learning move left a frequency error that the fast
+gear's integral pulled in over several microseconds, between the saturated
+fine line and the first coarse count, so cold starts at G = 2.4 and 3, at the
+slow corner at N = 8 and the rings running out passed 25 us. The warming case
+then held lock with the phase at 199 ps, because the tracking integral lagged
+the 0.2 C/us ramp by about 4.3 steps. pll_logic now sets the loop core's
+integral shifts to 6 and 5 (KI = Kp/64 and 2 Kp/32), which gives 2.2 MHz and
+0.64 dB at the design product, and every case passes. A learning move that
+cannot settle now goes back with a shift that restores the integrator
+settled before it, where it used the guess again.
+
+Yosys with OpenSTA at the slow corner, unplaced, with a 5% derate, puts the
+blocks written here inside the done interval: ring_learning at 6.8 ns, after
+its move step was formed over two edges ahead, gain_trim at 6.3 ns and
+lock_detect at 5.0 ns. The loop core's path from the capture register
+through the decode, the scale, both integrator sums, the clamps and the
+dither's carry into the fine register is 19.3 ns against 9.7 ns. A sum of
+three in carry-save form took it to 17.4 ns and a Kogge-Stone adder to
+16.4 ns, so it needs a shorter structure than either, and it is left open
+with the loop core's owners.
+
+The logic maps to 5,482 cells on the typical Liberty (make logic-cells),
+against about 2,000. One measured ring step in place of a table of five
+pairs, a divider a bit a cycle, the band search's own short division, one
+adder for every open-loop word and 8-bit counts took it from 7,095. The rest
+is spread over the calibration blocks, whose registers and adders each serve
+one step of the sequence. In lock only the decode, the filter, the dither,
+the codes snapshot and the synchronisers toggle.
