@@ -1316,8 +1316,7 @@ lock_detect at 5.0 ns. The loop core's path from the capture register
 through the decode, the scale, both integrator sums, the clamps and the
 dither's carry into the fine register is 19.3 ns against 9.7 ns. A sum of
 three in carry-save form took it to 17.4 ns and a Kogge-Stone adder to
-16.4 ns, so it needs a shorter structure than either, and it is left open
-with the loop core's owners.
+16.4 ns, so it needs a shorter structure than either, which is still open.
 
 The logic maps to 5,482 cells on the typical Liberty (make logic-cells),
 against about 2,000. One measured ring step in place of a table of five
