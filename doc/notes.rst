@@ -1309,10 +1309,9 @@ integral shifts to 6 and 5 (KI = Kp/64 and 2 Kp/32), which gives 2.2 MHz and
 cannot settle now goes back with a shift that restores the integrator
 settled before it, where it used the guess again.
 
-Yosys with OpenSTA at the slow corner, unplaced, with a 5% derate, puts the
-blocks written here inside the done interval: ring_learning at 6.8 ns, after
-its move step was formed over two edges ahead, gain_trim at 6.3 ns and
-lock_detect at 5.0 ns. The loop core's path from the capture register
+Yosys with OpenSTA at the slow corner, unplaced, with a 5% derate, puts
+ring_learning at 6.8 ns once its move step is formed over two edges ahead,
+gain_trim at 6.3 ns and lock_detect at 5.0 ns, all inside the done interval. The loop core's path from the capture register
 through the decode, the scale, both integrator sums, the clamps and the
 dither's carry into the fine register is 19.3 ns against 9.7 ns. A sum of
 three in carry-save form took it to 17.4 ns and a Kogge-Stone adder to

@@ -27,8 +27,8 @@ module pfd_tdc_model
     int   pairs = 0;
     event paired;
 
-    // a full reference period on the outputs, set by the logic bench's harness: on every comparison
-    // while saturate is high, and with a done edge of its own as hold rises when stale is set
+    // A full reference period on the outputs for the logic bench's harness, on every comparison while
+    // saturate is high, and with a done edge of its own as hold rises when stale is set.
     bit   saturate = 1'b0;
     bit   stale = 1'b0;
 

@@ -97,8 +97,8 @@ module band_search #(
     assign product = {6'd0, RING_STEP_GUESS} * {8'd0, ratio};
     assign offset = 12'((product + 14'd2) >> 2);
 
-    // Counts over 64 reference cycles: the stage count at six rings from seven stages down, then a
-    // binary search of the ring count. The codes change only while the loop is held or open.
+    // Counts over 64 reference cycles choose the stage count at six rings from seven stages down, and
+    // then a binary search chooses the ring count. The codes change only while the loop is held or open.
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             code_rings <= 3'd1;

@@ -123,7 +123,7 @@ module gain_trim #(
     assign drift_large = drift > 8'sd6 || drift < -8'sd6;
 
 
-    // operands: a rescaled step, then G, then the tracking Kp
+    // operands of a rescaled step, of G and of the tracking Kp
     always_comb begin
         trim_constant = 20'd80;
         trim_factor = step;

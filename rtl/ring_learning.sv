@@ -176,7 +176,7 @@ module ring_learning #(
         end
     end
 
-    // sequence: settle, trim, sweep, learn the ring step, then track
+    // settle, trim, sweep, learning and tracking in turn
     always_ff @(posedge clk_done or negedge run_n) begin
         if (!run_n) begin
             state <= WAIT;

@@ -113,7 +113,7 @@ module loop_core_tb;
         coarse = 5'(periods);
     endtask
 
-    // hold, then the first two done edges of a release: the preset, then the dropped sample
+    // hold, then the preset edge and the edge of the dropped sample
     task automatic restart(input int word, input int scale_mantissa = 0, input int scale_exponent = 0);
         hold = 1'b1;
         preset_fine = 12'(word);
@@ -228,13 +228,13 @@ module loop_core_tb;
         tick(2);
         check("half step", fine_word, 2048 + 8);
 
-        // the scale: (1 + 4 / 8) 2^-3 gives 3/16 LSB a step
+        // (1 + 4 / 8) 2^-3 gives 3/16 LSB a step
         tdc(8, 1'b1);
         restart(2048, 4, 3);
         tick(2);
         check("scaled", fine_word, 2048 + 25);
 
-        // fast gears: twice Kp and KI = 2 Kp / 64, with the coarse count only in acquisition
+        // fast gears with twice Kp and KI = 2 Kp / 64, and the coarse count only in acquisition
         tdc(8, 1'b1, 3);
         acquire = 1'b1;
         restart(2048, 0, 4);
@@ -264,7 +264,7 @@ module loop_core_tb;
         check("bottom word", fine_word, 0);
         check("bottom fine", fine, 0);
 
-        // dither: 5/16 gives five carries in sixteen, never two in a row
+        // dither of 5/16 gives five carries in sixteen, never two in a row
         tdc(0, 1'b1);
         restart(16 * 100 + 5, 0, 7);
         sum = 0;
@@ -298,7 +298,7 @@ module loop_core_tb;
         end
         check("no fraction no dither", sum, 16 * 77);
 
-        // open loop: the word follows open_word and the integrator stays frozen
+        // open loop, where the word follows open_word and the integrator stays frozen
         tdc(8, 1'b1);
         restart(1600);
         open_word = 12'd2000;
