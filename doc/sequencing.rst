@@ -283,9 +283,9 @@ dither, and the gain trim includes the shared divider.
      - 144
      - 17,988
    * - ring_learning
-     - 1,167
-     - 95
-     - 15,092
+     - 1,217
+     - 116
+     - 16,290
    * - lock_detect
      - 887
      - 111
@@ -299,9 +299,9 @@ dither, and the gain trim includes the shared divider.
      - 7
      - 1,363
    * - pll_logic
-     - 5,471
-     - 612
-     - 76,996
+     - 5,482
+     - 633
+     - 77,829
 
 In a 5 us window of lock in a typical cold start in the harness, only the
 decode, the filter, the dither, the codes snapshot and the synchronisers
