@@ -39,8 +39,9 @@ LOCK_THRESHOLD = 150 * PS
 WHOLE = "LOOP_WHOLE"
 
 # logic timing in the deck, and the code path that the model's update delay stands for
-# The kit driver's delay is an estimate. The run measures the whole code path from the
-# bridge to the DCO pin and prints it beside the value used.
+# The logic's clock-to-output and the kit driver's delay are estimates until the flow gives the
+# routed figure. The whole-loop run measures the code path from the bridge to the DCO pin and
+# prints it beside the value used.
 ADC_DELAY = 10 * PS
 COSIM_DELAY = 200 * PS
 DAC_EDGE = 50 * PS
@@ -70,8 +71,10 @@ RESTART_LIMIT = 0.5
 # a half late, so that the first correction is decided; TIE, spur and power come after it.
 # The preset's first cycle moves the phase late by 13 to 23 ps at every corner, which took an
 # early start under one step at typical.
+# The logic drops the first sample and loads the word a done edge after its sample, so the first
+# correction comes on the third done edge, inside the third pairing, which is skipped as well.
 LOCKED_STEPS = 1.5
-LOCKED_SKIP = 2
+LOCKED_SKIP = 3
 STEADY_CYCLES = 16
 LOCKED_CYCLES = LOCKED_SKIP + STEADY_CYCLES
 PAIRING_LIMIT = 600 * PS
@@ -86,12 +89,14 @@ SETTLE_COLUMNS = ["ref", "div", "hold", "dco_clk", "clk_dig"]
 REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!")
 LOCKED_RUN = "locked run: whole loop on transistors, started in lock"
 SETTLE_RUN = "settling run: model DCO and divider, transistor refbuf, PFD, TDC and retime"
-READ = re.compile(r"loop_logic (\d+) preset=([01]) therm=([01]{8}) tlead=([01]) coarse=\d+ word=(\d+) fine=\d+")
+READ = re.compile(r"loop_logic (\d+) edge=\d+ preset=([01]) live=([01]) therm=([01]{8}) tlead=([01]) coarse=\d+ "
+                  r"answers=(-?\d+) word=(\d+) fine=\d+")
 
 LOGIC_SOURCES = ("bench/loop_logic.sv", "rtl/tdc_decode.sv", "rtl/loop_filter.sv", "rtl/fine_dither.sv",
                  "rtl/loop_core.sv")
 COLUMNS = ["ref", "div", "hold", "clk_out", "vpkg", "isupply", "code", "code_dco"]
-TRACE = re.compile(r"loop_logic (\d+) preset=([01]) therm=\S+ tlead=\S+ coarse=\S+ word=(\d+) fine=(\d+)")
+TRACE = re.compile(r"loop_logic (\d+) edge=\d+ preset=([01]) live=[01] therm=\S+ tlead=\S+ coarse=\S+ answers=\S+ "
+                   r"word=(\d+) fine=(\d+)")
 
 
 def model_params(point, detector, timing, ratio=RATIO, period=PERIOD):
@@ -243,15 +248,26 @@ def settle_model(plusargs, delay=SETTLE_COSIM_DELAY):
 
 
 def parse_reads(text):
-    """(time in s, preset, ones in therm, tlead, word) of every done edge that the logic traced."""
+    """(time in s, preset, ones in therm, tlead, word, live, answers) of every done edge that the logic traced.
+
+    therm and tlead are the sample that the edge registers, and answers is the error in half steps
+    that the edge's word answers, the sample of the edge before.
+    """
     entries = []
-    for time, preset, word in parse_trace(text):
+    for time, _, _ in parse_trace(text):
         match = [READ.search(line) for line in text.splitlines()
                  if f"loop_logic {round(time / PS)} " in line]
         if len(match) != 1 or match[0] is None:
             raise SimulationError(f"logic trace at {time / NS:.3f} ns not understood")
-        entries.append((time, preset, match[0].group(3).count("1"), int(match[0].group(4)), word))
+        fields = match[0]
+        entries.append((time, int(fields.group(2)), fields.group(4).count("1"), int(fields.group(5)),
+                        int(fields.group(7)), int(fields.group(3)), int(fields.group(6))))
     return entries
+
+
+def decoded(ones, tlead):
+    """The logic's error in half steps for a registered sample."""
+    return (2 * ones + 1) * (1 if tlead else -1)
 
 
 def reads_after(pairs, reads):
@@ -284,33 +300,39 @@ def locked_check(errors, reads, counts, preset, step, ratio=RATIO):
     """Misses of the locked run on transistors, with the figures that show them.
 
     A miss is a divided period whose DCO count is not ratio, a kept read whose sign
-    disagrees with the measured error where |e| is at least one TDC step, or a first
-    correction whose sign is not that of the error it answers. The first pairing's read is
-    dropped by the logic, so the second is the first that the logic acts on. Its |e| must be
-    at least one step, or the correction is undecided and counts as a miss.
+    disagrees with the measured error where |e| is at least one TDC step, a word other than
+    the preset on the first two done edges, or a first correction whose sign is not that of
+    the error it answers. The logic drops the first pairing's read and loads each word a done
+    edge after its sample, so the word of the third edge is the first correction and answers
+    the second pairing. Its |e| must be at least one step, or the correction is undecided and
+    counts as a miss, and so does a word that answers another sample.
     """
     errors = waves._series("errors", errors)
     counts = np.asarray(counts)
     step = waves._positive("step", step)
-    if errors.size < 2 or len(reads) != errors.size:
-        raise ValueError(f"{errors.size} errors and {len(reads)} reads, two or more of each needed")
+    if errors.size < 3 or len(reads) != errors.size:
+        raise ValueError(f"{errors.size} errors and {len(reads)} reads, three or more of each needed")
     if counts.ndim != 1 or counts.size == 0 or not np.issubdtype(counts.dtype, np.integer):
         raise ValueError("counts: expected a non-empty series of integers")
     if reads[0][1] != 1 or any(read[1] != 0 for read in reads[1:]):
         raise ValueError("reads: the first read must load the preset and no other")
+    if any(read[5] != 0 for read in reads[:2]) or any(read[5] != 1 for read in reads[2:]):
+        raise ValueError("reads: the loop must be live from the third read on and not before")
 
     count_misses = int(np.sum(counts != ratio))
     decided = np.abs(errors) >= step
     signs = np.array([read[3] for read in reads]) == 1
     sign_misses = int(np.sum(decided[1:] & (signs[1:] != (errors[1:] > 0))))
-    correction = reads[1][4] - preset
-    if decided[1] and correction != 0 and (correction > 0) == (errors[1] > 0):
+    preset_misses = sum(read[4] != preset for read in reads[:2])
+    correction = reads[2][4] - preset
+    answered = reads[2][6] == decoded(reads[1][2], reads[1][3])
+    if answered and decided[1] and correction != 0 and (correction > 0) == (errors[1] > 0):
         correction_misses = 0
     else:
         correction_misses = 1
-    return {"locked_errors": count_misses + sign_misses + correction_misses,
+    return {"locked_errors": count_misses + sign_misses + preset_misses + correction_misses,
             "locked_count_misses": count_misses, "locked_sign_misses": sign_misses,
-            "locked_correction_misses": correction_misses,
+            "locked_preset_misses": preset_misses, "locked_correction_misses": correction_misses,
             "locked_count_min": int(counts.min()), "locked_count_max": int(counts.max()),
             "locked_judged_error_ps": errors[1] / PS, "locked_correction_lsb": correction / 16}
 
@@ -602,11 +624,11 @@ def locked_run(corner, point, step, timing, params, gains):
     show_run(figures, LOCKED_RUN)
     with open(folder / "loop_locked_cycles.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["cycle", "error_ps", "model_ps", "ones", "tlead", "word", "dco_edges"])
+        writer.writerow(["cycle", "error_ps", "model_ps", "ones", "tlead", "answers", "word", "dco_edges"])
         for index, (error, read) in enumerate(zip(errors, kept)):
             edges = counts[index] if index < counts.size else ""
             writer.writerow([index + 1, f"{error / PS:.3f}", f"{model_errors[index] / PS:.3f}", read[2], read[3],
-                             read[4], edges])
+                             read[6], read[4], edges])
 
 
 def run_folder(corner, name):
@@ -636,8 +658,8 @@ def two_runs(corner):
         "retime_delay_ps": timing["retime_delay"] / PS, "plant_gain": gains["gain"],
         "update_fraction": gains["alpha"], "preset_word": point["word"],
         "restart_runs": point["restart_runs"], "preset_moved_lsb": point["preset_moved_lsb"],
-        **{f"track_{name}": value for name, value in gains["track"].items()},
-        **{f"acq_{name}": value for name, value in gains["acq"].items()},
+        **{f"track_{name}": gains[name] for name in ("mantissa", "exponent", "kpg", "kig")},
+        "logic_clock_to_output_ps": COSIM_DELAY / PS, "code_update_ps": UPDATE_DELAY / PS,
         "fit_minutes": (time_module.monotonic() - started) / 60,
     }, "fits: DCO, TDC and restart benches on transistors")
 
@@ -689,8 +711,8 @@ def whole_loop(corner):
         "model_restart_latency_ns": model_latency(params, word) / NS, "start_delay_ps": timing["first_dco"] / PS,
         "div_delay_ps": timing["div_delay"] / PS, "retime_delay_ps": timing["retime_delay"] / PS,
         "plant_gain": gains["gain"], "update_fraction": gains["alpha"], "preset_word": word,
-        **{f"track_{name}": value for name, value in gains["track"].items()},
-        **{f"acq_{name}": value for name, value in gains["acq"].items()},
+        **{f"track_{name}": gains[name] for name in ("mantissa", "exponent", "kpg", "kig")},
+        "logic_clock_to_output_ps": COSIM_DELAY / PS, "code_update_ps": UPDATE_DELAY / PS,
         "reference_shift_ps": shift / PS, "settle_cycles": SETTLE_CYCLES,
     })
 

@@ -17,25 +17,25 @@ module loop_logic (
     logic [11:0] fine_word;
     logic  [5:0] ring_en;
     logic  [2:0] stage_sel;
-    logic        hold = 1'b1;
-    logic        preset = 1'b1;
-    logic        rst_n = 1'b0;
+    logic        hold = 1'b0;
+    logic        rst_n = 1'b1;
+    logic        started = 1'b0;
+    logic        preset;
+    logic        live;
     logic        loading;
+    logic        updating;
+    logic signed [5:0] answered;
 
     int preset_fine = 2048;
     int rings = 6;
     int stages = 5;
-    int track_kp = 1230;
-    int track_ki = 936;
-    int acq_kp = 768;
-    int acq_ki = 716;
-    int acq_kp_coarse = 2667;
-    int acq_ki_coarse = 2487;
+    int mantissa = 4;
+    int exponent = 5;
     int hold_edges = 2;
     int acquire = 0;
     int trace = 0;
     int edges = 0;
-    int gains[6];
+    int done_edges = 0;
 
     logic  [5:0] ring_code;
     logic  [2:0] stage_code;
@@ -47,23 +47,25 @@ module loop_logic (
         void'($value$plusargs("fine=%d", preset_fine));
         void'($value$plusargs("rings=%d", rings));
         void'($value$plusargs("stages=%d", stages));
-        void'($value$plusargs("track_kp=%d", track_kp));
-        void'($value$plusargs("track_ki=%d", track_ki));
-        void'($value$plusargs("acq_kp=%d", acq_kp));
-        void'($value$plusargs("acq_ki=%d", acq_ki));
-        void'($value$plusargs("acq_kp_coarse=%d", acq_kp_coarse));
-        void'($value$plusargs("acq_ki_coarse=%d", acq_ki_coarse));
+        void'($value$plusargs("mantissa=%d", mantissa));
+        void'($value$plusargs("exponent=%d", exponent));
         void'($value$plusargs("hold_edges=%d", hold_edges));
         void'($value$plusargs("acquire=%d", acquire));
         void'($value$plusargs("trace=%d", trace));
-        gains = '{track_kp, track_ki, acq_kp, acq_ki, acq_kp_coarse, acq_ki_coarse};
         if (preset_fine < 0 || preset_fine > 4095) $fatal(1, "loop_logic: fine=%0d is not an 8.4 word", preset_fine);
         if (rings < 1 || rings > 6) $fatal(1, "loop_logic: rings=%0d outside 1 to 6", rings);
         if (stages != 3 && stages != 5 && stages != 7) $fatal(1, "loop_logic: stages=%0d is not 3, 5 or 7", stages);
-        foreach (gains[index]) begin
-            if (gains[index] < 0 || gains[index] > 65535) $fatal(1, "loop_logic: gain word %0d outside 16 bits", gains[index]);
+        if (mantissa < 0 || mantissa > 7 || exponent < 0 || exponent > 7) begin
+            $fatal(1, "loop_logic: scale %0d %0d outside 0 to 7", mantissa, exponent);
         end
         if (hold_edges < 1) $fatal(1, "loop_logic: hold_edges=%0d", hold_edges);
+
+        // Reset and hold start with a falling edge, because a value that is low from time zero
+        // clears no register that resets on its edge.
+        #1 rst_n = 1'b0;
+        hold = 1'b1;
+        started = 1'b1;
+        done_edges = 0;
         #1000 rst_n = 1'b1;
     end
 
@@ -77,39 +79,36 @@ module loop_logic (
         if (edges >= hold_edges) hold <= 1'b0;
     end
 
-    // the first done edge after release loads the preset and drops its TDC sample
+    // Each line gives the sample that this edge registers and the error that its word answers, which
+    // is the sample of the edge before. The error is read ahead of the edge's register updates.
     always @(posedge clk_done) begin
-        if (!hold) preset <= 1'b0;
-    end
-
-    // trace the sample and the word it produced
-    always @(posedge clk_done) begin
+        done_edges = hold ? 0 : done_edges + 1;
         loading = preset;
-        if (trace != 0) begin
-            $strobe("loop_logic %0t preset=%0d therm=%b tlead=%b coarse=%0d word=%0d fine=%0d",
-                    $time, loading, therm, tlead, coarse, fine_word, fine);
+        updating = live;
+        answered = core.error;
+        if (trace != 0 && started) begin
+            $strobe("loop_logic %0t edge=%0d preset=%0d live=%0d therm=%b tlead=%b coarse=%0d answers=%0d word=%0d fine=%0d",
+                    $time, done_edges, loading, updating, core.decode.therm_held, core.decode.tlead_held,
+                    core.decode.coarse_held, answered, fine_word, fine);
         end
     end
 
     loop_core core (
         .clk_done             (clk_done),
         .rst_n                (rst_n),
+        .hold                 (hold),
         .therm                (therm),
         .tlead                (tlead),
         .coarse               (coarse),
-        .acquire              (acquire != 0),
-        .preset               (preset),
+        .search               (1'b0),
         .keep                 (1'b0),
         .preset_fine          (12'(preset_fine)),
         .preset_ring          (ring_code),
         .preset_stage         (stage_code),
-        .preset_track_kp      (16'(track_kp)),
-        .preset_track_ki      (16'(track_ki)),
-        .preset_acq_kp        (16'(acq_kp)),
-        .preset_acq_ki        (16'(acq_ki)),
-        .preset_acq_kp_coarse (16'(acq_kp_coarse)),
-        .preset_acq_ki_coarse (16'(acq_ki_coarse)),
-        .load_gains           (1'b0),
+        .acquire              (acquire != 0),
+        .boost                (1'b0),
+        .mantissa             (3'(mantissa)),
+        .exponent             (3'(exponent)),
         .open_loop            (1'b0),
         .open_word            (12'd0),
         .ring_up              (1'b0),
@@ -122,6 +121,8 @@ module loop_logic (
         .error                (),
         .error_saturated      (),
         .coarse_active        (),
+        .preset               (preset),
+        .live                 (live),
         .integral_word        ()
     );
 

@@ -1,4 +1,4 @@
-loop_logic d_cosim check: hold, preset load, release and the sign of each correction
+loop_logic d_cosim check: hold, preset load, release, the dropped sample and the sign of each correction
 
 .param vdd=1.2
 
@@ -10,10 +10,10 @@ vref ref_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 rref ref_src clk_ref 50
 cref clk_ref 0 20f
 
-* retimed divided clock, first edge 3 ns after the release
-vdig dig_src 0 pulse(0 {vdd} 53n 100p 100p 9.9n 20n)
-rdig dig_src clk_dig 50
-cdig clk_dig 0 20f
+* TDC done clock, first edge 3 ns after the release
+vdone done_src 0 pulse(0 {vdd} 53n 100p 100p 9.9n 20n)
+rdone done_src clk_done 50
+cdone clk_done 0 20f
 
 * TDC code: divided clock late by four steps, then early by eight
 vlow low_src 0 {vdd}
@@ -27,16 +27,16 @@ rlead lead_src tlead 50
 clead tlead 0 20f
 rcoarse coarse 0 1k
 
-aadc [clk_ref clk_dig therm_high therm_high therm_high therm_high therm_low therm_low therm_low therm_low
+aadc [clk_ref clk_done therm_high therm_high therm_high therm_high therm_low therm_low therm_low therm_low
 + tlead coarse coarse coarse coarse coarse]
-+ [d_ref d_dig d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_lead d_c4 d_c3 d_c2 d_c1 d_c0] adc
++ [d_ref d_done d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_lead d_c4 d_c3 d_c2 d_c1 d_c0] adc
 .model adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 
-adut [d_ref d_dig d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_lead d_c4 d_c3 d_c2 d_c1 d_c0]
+adut [d_ref d_done d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_lead d_c4 d_c3 d_c2 d_c1 d_c0]
 + [d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_r5 d_r4 d_r3 d_r2 d_r1 d_r0 d_s2 d_s1 d_s0 d_hold
 + d_w11 d_w10 d_w9 d_w8 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0] null logic
 .model logic d_cosim simulation="ivlng" delay=100p
-+ sim_args=["loop_logic.vvp" "+fine=2048" "+rings=6" "+stages=5" "+track_kp=1230" "+track_ki=936" "+hold_edges=2"]
++ sim_args=["loop_logic.vvp" "+fine=2048" "+rings=6" "+stages=5" "+mantissa=0" "+exponent=2" "+hold_edges=2"]
 
 adac [d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_r5 d_r4 d_r3 d_r2 d_r1 d_r0 d_s2 d_s1 d_s0 d_hold
 + d_w11 d_w10 d_w9 d_w8 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0]
@@ -95,10 +95,10 @@ let rings_held = -1
 let stages_held = -1
 let word_released = -1
 let word_loaded = -1
+let word_dropped = -1
 let word_late_1 = -1
 let word_late_2 = -1
 let word_early_1 = -1
-let word_early_2 = -1
 meas tran hold_early find held at=20n
 meas tran hold_late find held at=45n
 meas tran word_held find word at=20n
@@ -107,10 +107,10 @@ meas tran rings_held find rings at=20n
 meas tran stages_held find stages at=20n
 meas tran word_released find word at=45n
 meas tran word_loaded find word at=63n
-meas tran word_late_1 find word at=83n
-meas tran word_late_2 find word at=103n
-meas tran word_early_1 find word at=123n
-meas tran word_early_2 find word at=143n
+meas tran word_dropped find word at=83n
+meas tran word_late_1 find word at=103n
+meas tran word_late_2 find word at=123n
+meas tran word_early_1 find word at=143n
 
 let failures = 0
 if abs(hold_early - 1) > 0.01
@@ -138,30 +138,30 @@ if abs(stages_held - 2) > 0.5
   let failures = failures + 1
 end
 if abs(word_released - 2048) > 0.5
-  echo "FAIL word moved before clk_dig"
+  echo "FAIL word moved before the first done edge"
   let failures = failures + 1
 end
 if abs(word_loaded - 2048) > 0.5
-  echo "FAIL first clk_dig edge did not drop its sample"
+  echo "FAIL first done edge did not load the preset"
   let failures = failures + 1
 end
-if abs(word_late_1 - 2069) > 0.5
+if abs(word_dropped - 2048) > 0.5
+  echo "FAIL second done edge moved the word"
+  let failures = failures + 1
+end
+if abs(word_late_1 - 2066) > 0.5
   echo "FAIL late correction 1"
   let failures = failures + 1
 end
-if abs(word_late_2 - 2070) > 0.5
+if abs(word_late_2 - 2066) > 0.5
   echo "FAIL late correction 2"
   let failures = failures + 1
 end
-if abs(word_early_1 - 2007) > 0.5
-  echo "FAIL early correction 1"
+if abs(word_early_1 - 2014) > 0.5
+  echo "FAIL early correction a done edge after the early sample"
   let failures = failures + 1
 end
-if abs(word_early_2 - 2006) > 0.5
-  echo "FAIL early correction 2"
-  let failures = failures + 1
-end
-print hold_early hold_late word_held fine_held word_loaded word_late_1 word_late_2 word_early_1 word_early_2
+print hold_early hold_late word_held fine_held word_loaded word_dropped word_late_1 word_late_2 word_early_1
 echo "failures = $&failures"
 if failures > 0
   quit 1

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""PI gains of the loop filter, placed directly on the closed loop in z."""
+"""PI gains of the loop filter, placed directly on the closed loop in z with the loop's whole latency."""
 
 import argparse
 import math
@@ -7,31 +7,35 @@ import sys
 
 import numpy as np
 
-KP_FRACTION = 12
-KI_FRACTION = 18
-COARSE_KP_FRACTION = 8
-COARSE_KI_FRACTION = 14
-WORD_BITS = 16
+# the fine word loads on the done edge after the one that registered its comparison
+LATENCY = 1
 
+# Kp = (1 + mantissa / 8) 2^-exponent fine LSB per TDC step
+MANTISSA_STEPS = 8
+SCALE_CODES = 8
+UNTRIMMED = (4, 5)
+TRACK_KI_SHIFT = 7
+FAST_KI_SHIFT = 6
+
+# a coarse count is one DCO period, which the filter weighs as 64 TDC steps
+COARSE_STEPS = 64
+
+DESIGN_GAIN = 0.65
 TRIM_ERROR = 0.25
 SWEEP_GAINS = (0.3, 0.45, 0.65, 1.0, 1.5, 2.0, 2.4, 3.0, 4.4)
 
 # largest plant gain over corners, ratios and settings with 25% margin, for the fast corner at N = 8
 # with the fine bank 40% wider than on the first cut
 G_MAX = 4.4
+FAST_KPG_MAX = 0.5
 
-# the trim measures G over 16 cycles and scales words as constant * step / sum, where the sum of the
-# two ramps in half steps is 4 G step
-TRIM_CYCLES = 16
+# the trim measures G over two 16-cycle ramps and takes Kp = constant * step / sum, where the sum in
+# half steps is 4 G step
 TRIM_SUM_PER_G = 4
-TRIMMED_ACQUISITION_KPG = 0.3
-TRIMMED_ACQUISITION_DAMPING = 1.0
 
-# the logic reads each comparison on the TDC's done edge that follows it
-READ_LATENCY = 0
-
-# second PFD edge to the done edge, tdc bench at typical
+# second PFD edge to the done edge (tdc bench, typical), then the word register and code drivers
 DONE_NS = 3.5
+UPDATE_NS = 0.3
 
 
 class DesignError(ValueError):
@@ -47,21 +51,21 @@ def plant_gain(kd_hz, step_s, fout_hz, fref_hz):
 
 
 def update_fraction(fref_hz, done_s, update_s):
-    """Part of a reference period that still runs on the old code after the end of a comparison in lock.
+    """Part of the period after the whole period of latency that still runs on the old code.
 
-    done_s runs from the second PFD edge to the TDC's done edge, update_s from there to the new code
-    at the DCO.
+    done_s runs from the second PFD edge to the TDC's done edge, update_s from that edge to the new
+    code at the DCO. The word reaches the DCO LATENCY periods plus this fraction after its sample.
     """
-    alpha = (done_s + update_s) * fref_hz
-    if not 0 <= alpha <= 1:
-        raise DesignError(f"code update {alpha:.3f} of a reference period after the end of the comparison")
-    return alpha
+    fraction = (done_s + update_s) * fref_hz
+    if not 0 <= fraction <= 1:
+        raise DesignError(f"code update {fraction:.3f} of a reference period after the done edge")
+    return fraction
 
 
-def characteristic(kpg, kig, alpha, latency=READ_LATENCY):
+def characteristic(kpg, kig, alpha, latency=LATENCY):
     """z^(1+L) (z-1)^2 + (alpha + (1-alpha) z)((KpG + KIG) z - KpG), highest power first.
 
-    L is the read latency in reference periods.
+    alpha is the fraction inside the period and L the whole periods of latency.
     """
     update = np.array([1 - alpha, alpha])
     if kig == 0:
@@ -72,7 +76,7 @@ def characteristic(kpg, kig, alpha, latency=READ_LATENCY):
     return np.polyadd(loop, np.polymul(update, [kpg + kig, -kpg]))
 
 
-def closed_loop(kpg, kig, alpha, freq_hz, fref_hz, latency=READ_LATENCY):
+def closed_loop(kpg, kig, alpha, freq_hz, fref_hz, latency=LATENCY):
     """Reference phase to divided phase."""
     z = np.exp(2j * np.pi * np.asarray(freq_hz, dtype=float) / fref_hz)
     plant = (alpha + (1 - alpha) * z) / (z ** (1 + latency) * (z - 1))
@@ -81,16 +85,16 @@ def closed_loop(kpg, kig, alpha, freq_hz, fref_hz, latency=READ_LATENCY):
     return loop / (1 + loop)
 
 
-def is_stable(kpg, kig, alpha, latency=READ_LATENCY):
+def is_stable(kpg, kig, alpha, latency=LATENCY):
     return bool(np.all(np.abs(np.roots(characteristic(kpg, kig, alpha, latency))) < 1))
 
 
-def bandwidth_peaking(kpg, kig, alpha, fref_hz, points=5000, latency=READ_LATENCY):
+def bandwidth_peaking(kpg, kig, alpha_fraction, fref_hz, latency=LATENCY, points=5000):
     """-3 dB frequency of the closed loop and its peak in dB."""
-    if not is_stable(kpg, kig, alpha, latency):
+    if not is_stable(kpg, kig, alpha_fraction, latency):
         raise DesignError(f"unstable loop at KpG={kpg:.4g}, KIG={kig:.4g}")
     freq = np.linspace(fref_hz / (2 * points), fref_hz / 2, points)
-    level = 20 * np.log10(np.abs(closed_loop(kpg, kig, alpha, freq, fref_hz, latency)))
+    level = 20 * np.log10(np.abs(closed_loop(kpg, kig, alpha_fraction, freq, fref_hz, latency)))
     below = np.nonzero(level < -3.0)[0]
     if below.size == 0 or below[0] == 0:
         raise DesignError("no -3 dB point below half the reference")
@@ -101,7 +105,7 @@ def bandwidth_peaking(kpg, kig, alpha, fref_hz, points=5000, latency=READ_LATENC
     return bandwidth, max(0.0, float(level.max()))
 
 
-def damping(kpg, kig, alpha, fref_hz, latency=READ_LATENCY):
+def damping(kpg, kig, alpha, fref_hz, latency=LATENCY):
     """Damping of the two slowest closed-loop poles, mapped to s by z = exp(s/f_R)."""
     poles = np.roots(characteristic(kpg, kig, alpha, latency)).astype(complex)
     if np.any(poles == 0):
@@ -117,20 +121,7 @@ def damping(kpg, kig, alpha, fref_hz, latency=READ_LATENCY):
     return -pole.real / abs(pole)
 
 
-def place(zeta, omega_n, alpha, fref_hz, latency=READ_LATENCY):
-    """KpG and KIG that put two closed-loop poles at the s-plane pair (zeta, omega_n)."""
-    if zeta == 1:
-        zeta = 1 + 1e-9
-    root = complex(zeta * zeta - 1) ** 0.5
-    pair = [omega_n * (-zeta + root), omega_n * (-zeta - root)]
-    p = [np.exp(s / fref_hz) for s in pair]
-    q = [-z ** (1 + latency) * (z - 1) ** 2 / (alpha + (1 - alpha) * z) for z in p]
-    a = (q[0] - q[1]) / (p[0] - p[1])
-    b = a * p[0] - q[0]
-    return float(b.real), float((a - b).real)
-
-
-def _bisect(function, low, high, target, count=40):
+def _bisect(function, low, high, target, count=50):
     """The argument where an increasing function reaches target."""
     f_low, f_high = function(low) - target, function(high) - target
     if f_low > 0 or f_high < 0:
@@ -144,69 +135,73 @@ def _bisect(function, low, high, target, count=40):
     return 0.5 * (low + high)
 
 
-def tracking(bandwidth_hz, peaking_db, alpha, fref_hz):
-    """Pole pair that gives the bandwidth and peaking asked for at the design gain."""
+def tracking(bandwidth_hz, alpha, fref_hz, latency=LATENCY):
+    """KpG and KIG = KpG 2^-7 of the tracking gear for the bandwidth asked for at the design gain."""
 
-    def gains(zeta):
-        def bandwidth_of(omega):
-            return bandwidth_peaking(*place(zeta, omega, alpha, fref_hz), alpha, fref_hz)[0]
+    def bandwidth_of(kpg):
+        return bandwidth_peaking(kpg, kpg / (1 << TRACK_KI_SHIFT), alpha, fref_hz, latency)[0]
 
-        # above about 2 pi BW / zeta the placed pair stops being the slowest and the bandwidth folds back
-        omega = _bisect(bandwidth_of, 2 * math.pi * 1e4, 2 * math.pi * bandwidth_hz / zeta, bandwidth_hz)
-        return omega, place(zeta, omega, alpha, fref_hz)
-
-    def flatness(zeta):
-        return -bandwidth_peaking(*gains(zeta)[1], alpha, fref_hz)[1]
-
-    zeta = _bisect(flatness, 0.8, 5.0, -peaking_db)
-    omega, (kpg, kig) = gains(zeta)
-    return kpg, kig, zeta, omega
+    kpg = _bisect(bandwidth_of, 0.01, 0.4, bandwidth_hz)
+    return kpg, kpg / (1 << TRACK_KI_SHIFT)
 
 
-def acquisition(gain_max, kpg_max, gain_min, alpha, fref_hz, target=1.0):
-    """Proportional gain held to kpg_max at the largest plant gain, integral for the target damping at the
-    least."""
-    kp = kpg_max / gain_max
-
-    def overdamping(ki):
-        return -damping(kp * gain_min, ki * gain_min, alpha, fref_hz)
-
-    ki = _bisect(overdamping, 1e-7, (kp * gain_min) ** 2 / gain_min, -target)
-    return kp, ki
+def _code(name, value):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < SCALE_CODES:
+        raise DesignError(f"{name} {value!r} is not a code from 0 to {SCALE_CODES - 1}")
+    return int(value)
 
 
-def word(value, fraction, name):
-    code = round(value * (1 << fraction))
-    if not 0 < code < (1 << WORD_BITS):
-        raise DesignError(f"{name} = {value:.6g} does not fit a {WORD_BITS}-bit word with {fraction} fractional bits")
-    return code
+def scale_gains(mantissa, exponent, fast=False):
+    """Kp and KI of a gear in fine LSB per TDC step, KI per cycle, as the filter's shifts and adds give them.
+
+    The fast gear doubles Kp and takes KI = 2 Kp 2^-6.
+    """
+    kp = (1 + _code("mantissa", mantissa) / MANTISSA_STEPS) / (1 << _code("exponent", exponent))
+    if fast:
+        return 2 * kp, 2 * kp / (1 << FAST_KI_SHIFT)
+    return kp, kp / (1 << TRACK_KI_SHIFT)
 
 
-def gain_words(kp, ki, steps_per_period=None):
-    words = {"kp": word(kp, KP_FRACTION, "Kp"), "ki": word(ki, KI_FRACTION, "KI")}
-    if steps_per_period is not None:
-        words["kp_coarse"] = word(kp * steps_per_period, COARSE_KP_FRACTION, "Kp per DCO period")
-        words["ki_coarse"] = word(ki * steps_per_period, COARSE_KI_FRACTION, "KI per DCO period")
-    return words
+def _scales():
+    return [(scale_gains(mantissa, exponent)[0], mantissa, exponent)
+            for exponent in range(SCALE_CODES) for mantissa in range(SCALE_CODES)]
 
 
-def word_gains(words):
-    return words["kp"] / (1 << KP_FRACTION), words["ki"] / (1 << KI_FRACTION)
+def nearest_scale(kp):
+    """(mantissa, exponent) whose tracking Kp is nearest to kp in log terms."""
+    try:
+        kp = float(kp)
+    except (TypeError, ValueError):
+        raise DesignError(f"Kp {kp!r} is not a number") from None
+    scales = _scales()
+    lowest = min(value for value, _, _ in scales)
+    highest = max(value for value, _, _ in scales)
+    if not lowest <= kp <= highest:
+        raise DesignError(f"Kp {kp:.5g} is outside the trimmed scale's {lowest:.5g} to {highest:.5g}")
+    _, mantissa, exponent = min(scales, key=lambda scale: (abs(math.log(scale[0] / kp)), scale[0]))
+    return mantissa, exponent
 
 
-def sweep(kpg, kig, alpha, fref_hz, gains=SWEEP_GAINS, trim_error=TRIM_ERROR):
-    """Each plant gain G, trimmed to the design gain through its fixed-point words, at -, 0 and + trim error."""
+def sweep(kpg, alpha, fref_hz, gains=SWEEP_GAINS, trim_error=TRIM_ERROR, fast=False):
+    """Each plant gain G, trimmed through the nearest scale, at -, 0 and + trim error."""
     rows = []
     for gain in gains:
-        words = gain_words(kpg / gain, kig / gain)
-        kp, ki = word_gains(words)
+        mantissa, exponent = nearest_scale(kpg / gain)
+        kp, ki = scale_gains(mantissa, exponent, fast)
         for error in (-trim_error, 0.0, trim_error):
             actual = gain * (1 + error)
             bandwidth, peak = bandwidth_peaking(kp * actual, ki * actual, alpha, fref_hz)
-            rows.append({"gain": gain, "error": error, "kp": words["kp"], "ki": words["ki"],
-                         "bandwidth": bandwidth, "peaking": peak,
+            rows.append({"gain": gain, "error": error, "mantissa": mantissa, "exponent": exponent,
+                         "kpg": kp * actual, "bandwidth": bandwidth, "peaking": peak,
                          "damping": damping(kp * actual, ki * actual, alpha, fref_hz)})
     return rows
+
+
+def gear(kp, ki, gain, alpha, fref_hz):
+    """KpG, KIG, bandwidth, peaking and damping of one gear at plant gain G."""
+    bandwidth, peak = bandwidth_peaking(kp * gain, ki * gain, alpha, fref_hz)
+    return {"kpg": kp * gain, "kig": ki * gain, "bandwidth": bandwidth, "peaking": peak,
+            "damping": damping(kp * gain, ki * gain, alpha, fref_hz)}
 
 
 def arguments(argv):
@@ -216,15 +211,25 @@ def arguments(argv):
     parser.add_argument("--fout-mhz", type=float, default=600.0)
     parser.add_argument("--fref-mhz", type=float, default=50.0)
     parser.add_argument("--done-ns", type=float, default=DONE_NS, help="second PFD edge to the TDC's done edge")
-    parser.add_argument("--update-ns", type=float, default=2.0, help="done edge to the new code at the DCO")
+    parser.add_argument("--update-ns", type=float, default=UPDATE_NS, help="done edge to the new code at the DCO")
     parser.add_argument("--bandwidth-mhz", type=float, default=2.0)
-    parser.add_argument("--peaking-db", type=float, default=0.4)
-    parser.add_argument("--acquisition-max-gain", type=float, default=G_MAX)
-    parser.add_argument("--acquisition-min-gain", type=float, default=0.3)
-    parser.add_argument("--acquisition-damped-gain", type=float, default=1.0,
-                        help="plant gain at which the untrimmed acquisition gear has a damping of 1")
-    parser.add_argument("--acquisition-kpg", type=float, default=0.45)
+    parser.add_argument("--design-gain", type=float, default=DESIGN_GAIN)
     return parser.parse_args(argv)
+
+
+def show_gear(label, figures):
+    print(f"{label}_kpg = {figures['kpg']:.4f}")
+    print(f"{label}_kig = {figures['kig']:.6f}")
+    print(f"{label}_bw_mhz = {figures['bandwidth'] / 1e6:.3f}")
+    print(f"{label}_peaking_db = {figures['peaking']:.3f}")
+    print(f"{label}_damping = {figures['damping']:.3f}")
+
+
+def show_sweep(rows):
+    print(f"{'G':>5} {'m':>2} {'e':>2} {'trim':>5} {'KpG':>6} {'bw MHz':>7} {'peak dB':>8} {'damping':>8}")
+    for row in rows:
+        print(f"{row['gain']:5.2f} {row['mantissa']:2d} {row['exponent']:2d} {row['error']:+5.2f} {row['kpg']:6.3f} "
+              f"{row['bandwidth'] / 1e6:7.3f} {row['peaking']:8.3f} {row['damping']:8.3f}")
 
 
 def main(argv=None):
@@ -233,82 +238,55 @@ def main(argv=None):
     fout = args.fout_mhz * 1e6
     gain = plant_gain(args.kd_mhz * 1e6, args.step_ps * 1e-12, fout, fref)
     alpha = update_fraction(fref, args.done_ns * 1e-9, args.update_ns * 1e-9)
-    steps_per_period = 1 / (args.step_ps * 1e-12 * fout)
+    design_gain = args.design_gain
 
     print(f"plant_gain = {gain:.4f}")
-    print(f"update_fraction = {alpha:.4f}")
-    print(f"steps_per_period = {steps_per_period:.2f}")
+    print(f"latency_periods = {LATENCY + alpha:.4f}")
+    print(f"steps_per_period = {1 / (args.step_ps * 1e-12 * fout):.2f}")
 
-    # plan's products with the read latency and the update
-    bandwidth, peak = bandwidth_peaking(0.17, 0.0014, alpha, fref)
-    low, low_peak = bandwidth_peaking(0.17 * 0.75, 0.0014 * 0.75, alpha, fref)
-    print(f"plan_bw_mhz = {bandwidth / 1e6:.3f}")
-    print(f"plan_peaking_db = {peak:.3f}")
-    print(f"plan_low_trim_bw_mhz = {low / 1e6:.3f}")
-    print(f"plan_low_trim_peaking_db = {low_peak:.3f}")
+    # tracking gear at the design gain
+    kpg, kig = tracking(args.bandwidth_mhz * 1e6, alpha, fref)
+    print(f"design_gain = {design_gain}")
+    show_gear("track", gear(kpg / design_gain, kig / design_gain, design_gain, alpha, fref))
+    for label, error in (("track_low_trim", -TRIM_ERROR), ("track_high_trim", TRIM_ERROR)):
+        show_gear(label, gear(kpg / design_gain, kig / design_gain, design_gain * (1 + error), alpha, fref))
+    print(f"plan_kpg = 0.17 gives {bandwidth_peaking(0.17, 0.17 / 128, alpha, fref)[0] / 1e6:.3f} MHz")
 
-    # tracking gear
-    kpg, kig, zeta, omega = tracking(args.bandwidth_mhz * 1e6, args.peaking_db, alpha, fref)
-    track = gain_words(kpg / gain, kig / gain)
-    print(f"kpg = {kpg:.5f}")
-    print(f"kig = {kig:.6f}")
-    print(f"pair_damping = {zeta:.3f}")
-    print(f"pair_natural_mhz = {omega / (2 * math.pi * 1e6):.4f}")
-    print(f"track_kp = {track['kp']}")
-    print(f"track_ki = {track['ki']}")
+    # fast gear at the trimmed scale
+    show_gear("fast", gear(2 * kpg, 2 * kpg / (1 << FAST_KI_SHIFT), 1.0, alpha, fref))
 
-    # untrimmed acquisition gear
-    kp_acq, ki_acq = acquisition(args.acquisition_max_gain, args.acquisition_kpg,
-                                 args.acquisition_damped_gain, alpha, fref)
-    acq = gain_words(kp_acq, ki_acq, steps_per_period)
-    for name, value in acq.items():
-        print(f"acq_{name} = {value}")
-    kp, ki = word_gains(acq)
-    for label, plant in (("min", args.acquisition_min_gain), ("damped", args.acquisition_damped_gain),
-                         ("max", args.acquisition_max_gain)):
-        bandwidth, peak = bandwidth_peaking(kp * plant, ki * plant, alpha, fref)
-        print(f"acq_{label}_gain_bw_mhz = {bandwidth / 1e6:.3f}")
-        print(f"acq_{label}_gain_peaking_db = {peak:.3f}")
-        print(f"acq_{label}_gain_damping = {damping(kp * plant, ki * plant, alpha, fref):.3f}")
+    # trim: Kp = constant * step / sum, then the nearest scale
+    print(f"trim_constant = {TRIM_SUM_PER_G * kpg:.4f}")
+    mantissa, exponent = nearest_scale(kpg / design_gain)
+    print(f"design_scale = {mantissa} {exponent}")
 
-    # trimmed acquisition products, damping 1 at the measured gain
-    kpg_trim, kig_trim = acquisition(1.0, TRIMMED_ACQUISITION_KPG, 1.0, alpha, fref, TRIMMED_ACQUISITION_DAMPING)
-    print(f"trimmed_acq_kpg = {kpg_trim:.4f}")
-    print(f"trimmed_acq_kig = {kig_trim:.5f}")
-
-    # constants of the trim: word = constant * step / sum
-    scale = TRIM_SUM_PER_G
-    constants = {
-        "track_kp": kpg * (1 << KP_FRACTION) * scale,
-        "track_ki": kig * (1 << KI_FRACTION) * scale,
-        "acq_kp": kpg_trim * (1 << KP_FRACTION) * scale,
-        "acq_ki": kig_trim * (1 << KI_FRACTION) * scale,
-        "acq_kp_coarse": kpg_trim * steps_per_period * (1 << COARSE_KP_FRACTION) * scale,
-        "acq_ki_coarse": kig_trim * steps_per_period * (1 << COARSE_KI_FRACTION) * scale,
-    }
-    for name, value in constants.items():
-        code = round(value)
-        if not 0 < code < (1 << 20):
-            raise DesignError(f"trim constant {name} = {value:.1f} does not fit 20 bits")
-        print(f"trim_{name} = {code}")
-    print(f"trim_first_step = {max(1, round(12 * TRIM_CYCLES / 16 / args.acquisition_max_gain))}")
-
-    # trimmed tracking gains over the plant's range
+    # trimmed gears through the quantised scale over the plant's range
     print()
-    print(f"{'G':>5} {'kp':>6} {'ki':>6} {'trim':>5} {'bw MHz':>7} {'peak dB':>8} {'damping':>8}")
-    rows = sweep(kpg, kig, alpha, fref)
-    for row in rows:
-        print(f"{row['gain']:5.2f} {row['kp']:6d} {row['ki']:6d} {row['error']:+5.2f} "
-              f"{row['bandwidth'] / 1e6:7.3f} {row['peaking']:8.3f} {row['damping']:8.3f}")
-    worst_low = min(row["bandwidth"] for row in rows)
-    worst_high = max(row["bandwidth"] for row in rows)
-    worst_peak = max(row["peaking"] for row in rows)
-    least_damping = min(row["damping"] for row in rows)
+    rows = sweep(kpg, alpha, fref)
+    show_sweep(rows)
     print()
-    print(f"trimmed_bw_min_mhz = {worst_low / 1e6:.3f}")
-    print(f"trimmed_bw_max_mhz = {worst_high / 1e6:.3f}")
-    print(f"trimmed_peaking_max_db = {worst_peak:.3f}")
-    print(f"trimmed_damping_min = {least_damping:.3f}")
+    print(f"trimmed_bw_min_mhz = {min(row['bandwidth'] for row in rows) / 1e6:.3f}")
+    print(f"trimmed_bw_max_mhz = {max(row['bandwidth'] for row in rows) / 1e6:.3f}")
+    print(f"trimmed_peaking_max_db = {max(row['peaking'] for row in rows):.3f}")
+    print(f"trimmed_damping_min = {min(row['damping'] for row in rows):.3f}")
+    fast = sweep(kpg, alpha, fref, fast=True)
+    print(f"trimmed_fast_kpg_max = {max(row['kpg'] for row in fast):.3f}")
+    print(f"trimmed_fast_peaking_max_db = {max(row['peaking'] for row in fast):.3f}")
+    print(f"trimmed_fast_damping_min = {min(row['damping'] for row in fast):.3f}")
+
+    # untrimmed fast gear, from the band search to the trim
+    print()
+    kp, ki = scale_gains(*UNTRIMMED, fast=True)
+    print(f"{'G':>5} {'KpG':>6} {'bw MHz':>7} {'peak dB':>8} {'damping':>8}")
+    for plant in SWEEP_GAINS:
+        figures = gear(kp, ki, plant, alpha, fref)
+        print(f"{plant:5.2f} {figures['kpg']:6.3f} {figures['bandwidth'] / 1e6:7.3f} {figures['peaking']:8.3f} "
+              f"{figures['damping']:8.3f}")
+    highest = kp * G_MAX
+    print()
+    print(f"untrimmed_fast_kpg_max = {highest:.4f}")
+    if highest >= FAST_KPG_MAX:
+        raise DesignError(f"untrimmed fast gear KpG {highest:.3f} at G = {G_MAX} is not under {FAST_KPG_MAX}")
     return 0
 
 

@@ -22,12 +22,8 @@ SOURCES = ("model/model_params.sv", "model/dco_model.sv", "model/divider_model.s
 CYCLE = re.compile(r"^cycle (\d+) error_ps (\S+) word (\d+) fine (\d+)$")
 DONE = re.compile(r"^done (\d+)$")
 
-# tracking and acquisition targets of the gain design
+# tracking bandwidth of the gain design
 BANDWIDTH_HZ = 2.0e6
-PEAKING_DB = 0.4
-ACQUISITION_MAX_GAIN = 2.4
-ACQUISITION_KPG = 0.45
-ACQUISITION_MIN_GAIN = 0.3
 
 
 class ModelError(RuntimeError):
@@ -92,7 +88,7 @@ def operating_line(params):
 
 
 def design(params):
-    """Plant gain, update fraction and gain words for the parameters, as the logic is preset with them."""
+    """Plant gain, update fraction and the trimmed scale for the parameters, as the logic is preset with them."""
     f0, kd = operating_line(params)
     fref = params["ref_mhz"] * 1e6
     fout = params["target_mhz"] * 1e6
@@ -102,12 +98,11 @@ def design(params):
 
     gain = loop_design.plant_gain(kd * 1e6, step, fout, fref)
     alpha = loop_design.update_fraction(fref, params["tdc_settle_ps"] * 1e-12, params["update_delay_ps"] * 1e-12)
-    kpg, kig, _, _ = loop_design.tracking(BANDWIDTH_HZ, PEAKING_DB, alpha, fref)
-    track = loop_design.gain_words(kpg / gain, kig / gain)
-    kp_acq, ki_acq = loop_design.acquisition(ACQUISITION_MAX_GAIN, ACQUISITION_KPG, ACQUISITION_MIN_GAIN,
-                                             alpha, fref)
-    acq = loop_design.gain_words(kp_acq, ki_acq, 1 / (step * fout))
-    return {"gain": gain, "alpha": alpha, "track": track, "acq": acq}
+    kpg, _ = loop_design.tracking(BANDWIDTH_HZ, alpha, fref)
+    mantissa, exponent = loop_design.nearest_scale(kpg / gain)
+    kp, ki = loop_design.scale_gains(mantissa, exponent)
+    return {"gain": gain, "alpha": alpha, "mantissa": mantissa, "exponent": exponent, "kpg": kp * gain,
+            "kig": ki * gain}
 
 
 def preset_word(f0_mhz, kd_mhz, target_mhz):
@@ -131,12 +126,10 @@ def reference_shift(params, word, error_ps):
 
 
 def logic_plusargs(params, gains, word, hold_edges, acquire=False):
-    """Plusargs of bench/loop_logic.sv that preset the codes and the gains."""
+    """Plusargs of bench/loop_logic.sv that preset the codes and the trimmed scale."""
     return {
         "fine": word, "rings": int(params["operating_rings"]), "stages": int(params["operating_stages"]),
-        "track_kp": gains["track"]["kp"], "track_ki": gains["track"]["ki"],
-        "acq_kp": gains["acq"]["kp"], "acq_ki": gains["acq"]["ki"],
-        "acq_kp_coarse": gains["acq"]["kp_coarse"], "acq_ki_coarse": gains["acq"]["ki_coarse"],
+        "mantissa": gains["mantissa"], "exponent": gains["exponent"],
         "hold_edges": hold_edges, "acquire": int(acquire),
     }
 
@@ -226,7 +219,7 @@ def arguments(argv):
     parser.add_argument("--window", type=int, default=32)
     parser.add_argument("--threshold-ps", type=float, default=150.0)
     parser.add_argument("--hold-edges", type=int, default=2)
-    parser.add_argument("--acquire", action="store_true", help="run in the acquisition gear")
+    parser.add_argument("--acquire", action="store_true", help="run in the fast gear with the coarse count")
     return parser.parse_args(argv)
 
 
@@ -247,10 +240,8 @@ def main(argv=None):
     print(f"plant_gain = {gains['gain']:.4f}")
     print(f"update_fraction = {gains['alpha']:.4f}")
     print(f"preset_word = {word}")
-    for name, value in gains["track"].items():
-        print(f"track_{name} = {value}")
-    for name, value in gains["acq"].items():
-        print(f"acq_{name} = {value}")
+    for name in ("mantissa", "exponent", "kpg", "kig"):
+        print(f"{name} = {gains[name]:.6g}")
     print(f"first_error_ps = {errors[0]:.2f}")
     print(f"settle_cycle = {settled}")
     print(f"lock_error_ps = {lock_error(errors, args.window, settled):.2f}")

@@ -17,9 +17,9 @@ TIMING = {"latency": 20.35 * NS, "first_dco": 200 * PS, "div_delay": 150 * PS, "
 
 TRACE_TEXT = """\
 Initial Transient Solution
- Reference value :  3.00126e-08loop_logic 53066 preset=1 therm=00001111 tlead=1 coarse=0 word=2048 fine=128
-loop_logic 73066 preset=0 therm=00001111 tlead=1 coarse=0 word=2069 fine=129
-loop_logic 93066 preset=0 therm=11111111 tlead=0 coarse=0 word=2007 fine=126
+ Reference value :  3.00126e-08loop_logic 53066 edge=1 preset=1 live=0 therm=00001111 tlead=1 coarse=0 answers=-1 word=2048 fine=128
+loop_logic 73066 edge=2 preset=0 live=0 therm=00001111 tlead=1 coarse=0 answers=9 word=2048 fine=128
+loop_logic 93066 edge=3 preset=0 live=1 therm=11111111 tlead=0 coarse=0 answers=9 word=2069 fine=129
 No. of Data Rows : 15195
 """
 
@@ -58,7 +58,7 @@ class LogicModel(unittest.TestCase):
 class Trace(unittest.TestCase):
     def test_parse(self):
         entries = loop.parse_trace(TRACE_TEXT)
-        self.assertEqual([word for _, _, word in entries], [2048, 2069, 2007])
+        self.assertEqual([word for _, _, word in entries], [2048, 2048, 2069])
         self.assertEqual([preset for _, preset, _ in entries], [1, 0, 0])
         self.assertAlmostEqual(entries[1][0] / NS, 73.066, places=9)
 
@@ -66,7 +66,8 @@ class Trace(unittest.TestCase):
         cases = {
             "empty": "",
             "unknown word": TRACE_TEXT.replace("word=2069", "word=x"),
-            "cut line": TRACE_TEXT.replace(" word=2007 fine=126", ""),
+            "cut line": TRACE_TEXT.replace(" word=2069 fine=129", ""),
+            "old line without the pipeline": TRACE_TEXT.replace("edge=2 preset=0 live=0 ", "preset=0 "),
             "out of order": TRACE_TEXT.replace("loop_logic 93066", "loop_logic 63066"),
         }
         for name, text in cases.items():
@@ -75,8 +76,8 @@ class Trace(unittest.TestCase):
 
     def test_words_at(self):
         trace = loop.parse_trace(TRACE_TEXT)
-        times = np.array([33.0, 53.066, 60.0, 80.0, 100.0]) * NS
-        self.assertEqual(loop.words_at(times, trace, 2048), [2048, 2048, 2048, 2069, 2007])
+        times = np.array([33.0, 53.0, 60.0, 80.0, 100.0]) * NS
+        self.assertEqual(loop.words_at(times, trace, 2000), [2000, 2000, 2048, 2048, 2069])
 
     def test_words_at_preset_is_used(self):
         trace = [(70 * NS, 0, 2100)]
@@ -267,16 +268,20 @@ class Corners(unittest.TestCase):
 
 
 READ_TEXT = """\
-loop_logic 53066 preset=1 therm=00000111 tlead=0 coarse=0 word=1529 fine=95
-loop_logic 73066 preset=0 therm=00000111 tlead=0 coarse=0 word=1517 fine=94
-loop_logic 93066 preset=0 therm=00000011 tlead=0 coarse=0 word=1520 fine=95
-loop_logic 113066 preset=0 therm=00000001 tlead=1 coarse=0 word=1524 fine=95
+loop_logic 53066 edge=1 preset=1 live=0 therm=00000111 tlead=0 coarse=0 answers=-1 word=1529 fine=95
+loop_logic 73066 edge=2 preset=0 live=0 therm=00000111 tlead=0 coarse=0 answers=-7 word=1529 fine=95
+loop_logic 93066 edge=3 preset=0 live=1 therm=00000011 tlead=0 coarse=0 answers=-7 word=1517 fine=94
+loop_logic 113066 edge=4 preset=0 live=1 therm=00000001 tlead=1 coarse=0 answers=-5 word=1520 fine=95
 """
 
 
 def reads(signs, words, preset=1529):
-    return [(70 * NS + 20 * NS * index, int(index == 0), 3, sign, word)
-            for index, (sign, word) in enumerate(zip(signs, [preset] + list(words)))]
+    """Reads of three ones each, every word answering the read before it."""
+    entries = []
+    for index, (sign, word) in enumerate(zip(signs, [preset] + list(words))):
+        answers = loop.decoded(3, signs[index - 1]) if index else -1
+        entries.append((70 * NS + 20 * NS * index, int(index == 0), 3, sign, word, int(index >= 2), answers))
+    return entries
 
 
 class Reads(unittest.TestCase):
@@ -284,8 +289,16 @@ class Reads(unittest.TestCase):
         entries = loop.parse_reads(READ_TEXT)
         self.assertEqual([entry[2] for entry in entries], [3, 3, 2, 1])
         self.assertEqual([entry[3] for entry in entries], [0, 0, 0, 1])
-        self.assertEqual([entry[4] for entry in entries], [1529, 1517, 1520, 1524])
+        self.assertEqual([entry[4] for entry in entries], [1529, 1529, 1517, 1520])
+        self.assertEqual([entry[5] for entry in entries], [0, 0, 1, 1])
+        self.assertEqual([entry[6] for entry in entries], [-1, -7, -7, -5])
         self.assertAlmostEqual(entries[3][0] / NS, 113.066, places=9)
+
+    def test_decoded(self):
+        self.assertEqual(loop.decoded(3, 1), 7)
+        self.assertEqual(loop.decoded(3, 0), -7)
+        self.assertEqual(loop.decoded(0, 0), -1)
+        self.assertEqual(loop.decoded(8, 1), 17)
 
     def test_garbled(self):
         cases = {
@@ -293,6 +306,7 @@ class Reads(unittest.TestCase):
             "unknown therm bit": READ_TEXT.replace("therm=00000011", "therm=0000x011"),
             "short therm": READ_TEXT.replace("therm=00000011", "therm=0011"),
             "unknown sign": READ_TEXT.replace("tlead=1", "tlead=x"),
+            "unknown answer": READ_TEXT.replace("answers=-5", "answers=x"),
         }
         for name, text in cases.items():
             with self.subTest(name), self.assertRaises(SimulationError):
@@ -301,7 +315,7 @@ class Reads(unittest.TestCase):
     def test_reads_after(self):
         entries = loop.parse_reads(READ_TEXT)
         pairs = [(50 * NS, 50.1 * NS), (70.2 * NS, 70 * NS), (90 * NS, 90.05 * NS)]
-        self.assertEqual([entry[4] for entry in loop.reads_after(pairs, entries)], [1529, 1517, 1520])
+        self.assertEqual([entry[4] for entry in loop.reads_after(pairs, entries)], [1529, 1529, 1517])
 
     def test_reads_after_missing_or_skipped(self):
         entries = loop.parse_reads(READ_TEXT)
@@ -388,7 +402,7 @@ class TenCycles(unittest.TestCase):
     STEP = 40 * PS
     ERRORS = np.array([-120, -150, -110, -70, -40, -20, -5, 5, 3, 1]) * PS
     SIGNS = [0, 0, 0, 0, 0, 0, 0, 1, 1, 1]
-    WORDS = [1515, 1512, 1510, 1509, 1509, 1510, 1511, 1512, 1512]
+    WORDS = [1529, 1515, 1512, 1510, 1509, 1509, 1510, 1511, 1512]
     COUNTS = [12] * 10
 
     def check(self, errors=None, signs=None, words=None, counts=None, preset=1529):
@@ -435,7 +449,23 @@ class TenCycles(unittest.TestCase):
         errors = self.ERRORS.copy()
         errors[1] = -30 * PS
         self.assertEqual(self.check(errors=errors)["locked_correction_misses"], 1)
-        self.assertEqual(self.check(words=[1529] + self.WORDS[1:])["locked_correction_misses"], 1)
+        self.assertEqual(self.check(words=[1529, 1529] + self.WORDS[2:])["locked_correction_misses"], 1)
+
+    def test_word_moved_before_the_third_edge(self):
+        figures = self.check(words=[1520] + self.WORDS[1:])
+        self.assertEqual(figures["locked_preset_misses"], 1)
+        self.assertEqual(figures["locked_errors"], 1)
+        # a correction on the second edge is one edge early
+        figures = self.check(words=[1515] + self.WORDS[1:])
+        self.assertEqual(figures["locked_preset_misses"], 1)
+        self.assertEqual(figures["locked_correction_misses"], 0)
+
+    def test_correction_of_another_sample_is_a_miss(self):
+        entries = reads(self.SIGNS, self.WORDS)
+        entries[2] = entries[2][:6] + (-5,)
+        figures = loop.locked_check(self.ERRORS, entries, self.COUNTS, 1529, self.STEP)
+        self.assertEqual(figures["locked_correction_misses"], 1)
+        self.assertEqual(figures["locked_errors"], 1)
 
     def test_bad_input(self):
         with self.assertRaises(ValueError):
@@ -447,7 +477,13 @@ class TenCycles(unittest.TestCase):
         with self.assertRaises(ValueError):
             self.check(errors=np.append(self.ERRORS[:9], math.nan))
         with self.assertRaises(ValueError):
-            loop.locked_check(self.ERRORS, [(0.0, 0, 3, 0, 1529)] * 10, self.COUNTS, 1529, self.STEP)
+            loop.locked_check(self.ERRORS, [(0.0, 0, 3, 0, 1529, 1, -7)] * 10, self.COUNTS, 1529, self.STEP)
+        with self.assertRaises(ValueError):
+            self.check(errors=self.ERRORS[:2], counts=[12, 12])
+        entries = reads(self.SIGNS, self.WORDS)
+        entries[1] = entries[1][:5] + (1, -7)
+        with self.assertRaises(ValueError):
+            loop.locked_check(self.ERRORS, entries, self.COUNTS, 1529, self.STEP)
 
 
 class SettleParams(unittest.TestCase):
