@@ -29,7 +29,6 @@ OFFSET_CHECK = 1e6
 GRID_POINTS = 4001
 
 BANDWIDTH = 2.0e6
-PEAKING_DB = 0.4
 FRACTION_BITS = 4
 
 # ring equation of Hajimiri, Limotyrakis and Lee (IEEE JSSC 1999, section IV)
@@ -70,10 +69,9 @@ class NoiseError(SimulationError):
 # loop transfer functions, in time error at the output
 
 @functools.lru_cache(maxsize=8)
-def loop_products(alpha, reference=REFERENCE, bandwidth=BANDWIDTH, peaking_db=PEAKING_DB):
+def loop_products(alpha, reference=REFERENCE, bandwidth=BANDWIDTH):
     """Kp*G0 and KI*G0 of the tracking gear after the trim, as the gain design places them."""
-    kpg, kig, _, _ = loop_design.tracking(bandwidth, peaking_db, alpha, reference)
-    return kpg, kig
+    return loop_design.tracking(bandwidth, alpha, reference)
 
 
 def reference_transfer(freq, kpg, kig, alpha, reference=REFERENCE):

@@ -77,9 +77,9 @@ class ResponseTest(unittest.TestCase):
         limit = (math.sqrt(5) - 1) / 2
         self.assertTrue(loop_design.is_stable(0.99 * limit, 0.0, 1.0, latency=1))
         self.assertFalse(loop_design.is_stable(1.01 * limit, 0.0, 1.0, latency=1))
-        self.assertTrue(loop_design.is_stable(0.9, 0.0, 1.0))
-        self.assertEqual(list(loop_design.characteristic(0.3, 0.0, 1.0, latency=1)), [1.0, -1.0, 0.0, 0.3])
-        self.assertEqual(list(loop_design.characteristic(0.3, 0.0, 1.0)), [1.0, -1.0, 0.3])
+        self.assertTrue(loop_design.is_stable(0.9, 0.0, 1.0, latency=0))
+        self.assertEqual(list(loop_design.characteristic(0.3, 0.0, 1.0)), [1.0, -1.0, 0.0, 0.3])
+        self.assertEqual(list(loop_design.characteristic(0.3, 0.0, 1.0, latency=0)), [1.0, -1.0, 0.3])
 
     def test_unstable_loop_fails(self):
         with self.assertRaises(loop_design.DesignError):
@@ -96,35 +96,80 @@ class ResponseTest(unittest.TestCase):
         s = complex(math.log(abs(0.9 + 0.1j)), math.atan2(0.1, 0.9))
         self.assertAlmostEqual(loop_design.damping(0.18, 0.02, 0.0, FREF, latency=0), -s.real / abs(s), places=6)
 
-    def test_place_round_trip(self):
-        kpg, kig = loop_design.place(1.5, 2 * math.pi * 0.3e6, 0.2, FREF)
-        self.assertAlmostEqual(loop_design.damping(kpg, kig, 0.2, FREF), 1.5, places=4)
+    def test_default_latency_is_a_whole_period(self):
+        self.assertEqual(loop_design.bandwidth_peaking(0.17, 0.17 / 128, 0.19, FREF),
+                         loop_design.bandwidth_peaking(0.17, 0.17 / 128, 0.19, FREF, latency=1))
+        self.assertNotAlmostEqual(loop_design.bandwidth_peaking(0.17, 0.17 / 128, 0.19, FREF)[0],
+                                  loop_design.bandwidth_peaking(0.17, 0.17 / 128, 0.19, FREF, latency=0)[0], delta=1e5)
 
 
 class DesignTest(unittest.TestCase):
 
     def test_tracking_meets_targets(self):
-        kpg, kig, _, _ = loop_design.tracking(2.0e6, 0.4, 0.2, FREF)
-        bandwidth, peaking = loop_design.bandwidth_peaking(kpg, kig, 0.2, FREF)
-        self.assertAlmostEqual(bandwidth / 2.0e6, 1.0, delta=0.01)
-        self.assertAlmostEqual(peaking, 0.4, delta=0.02)
-        self.assertGreaterEqual(loop_design.damping(0.75 * kpg, 0.75 * kig, 0.2, FREF), 1.0)
+        kpg, kig = loop_design.tracking(2.0e6, 0.19, FREF)
+        bandwidth, peaking = loop_design.bandwidth_peaking(kpg, kig, 0.19, FREF)
+        self.assertAlmostEqual(bandwidth / 2.0e6, 1.0, delta=0.005)
+        self.assertAlmostEqual(peaking, 0.35, delta=0.02)
+        self.assertAlmostEqual(kpg, 0.164, delta=0.003)
+        self.assertEqual(kig, kpg / 128)
+        self.assertGreaterEqual(loop_design.damping(0.75 * kpg, 0.75 * kig, 0.19, FREF), 1.0)
 
-    def test_acquisition_limits(self):
-        kp, ki = loop_design.acquisition(2.4, 0.45, 0.3, 0.2, FREF)
-        self.assertAlmostEqual(kp * 2.4, 0.45, places=9)
-        self.assertAlmostEqual(loop_design.damping(kp * 0.3, ki * 0.3, 0.2, FREF), 1.0, delta=0.01)
+    def test_plan_products(self):
+        bandwidth, peaking = loop_design.bandwidth_peaking(0.17, 0.17 / 128, 0.18, FREF)
+        self.assertAlmostEqual(bandwidth / 1e6, 2.1, delta=0.02)
+        self.assertAlmostEqual(peaking, 0.34, delta=0.02)
 
-    def test_gain_words(self):
-        words = loop_design.gain_words(0.25, 1 / 1024, steps_per_period=64)
-        self.assertEqual(words, {"kp": 1024, "ki": 256, "kp_coarse": 4096, "ki_coarse": 1024})
-        self.assertEqual(loop_design.word_gains(words), (0.25, 1 / 1024))
+    def test_scale_gains(self):
+        self.assertEqual(loop_design.scale_gains(0, 2), (0.25, 0.25 / 128))
+        self.assertEqual(loop_design.scale_gains(4, 0), (1.5, 1.5 / 128))
+        self.assertEqual(loop_design.scale_gains(2, 0), (1.25, 1.25 / 128))
+        self.assertEqual(loop_design.scale_gains(0, 2, fast=True), (0.5, 0.5 / 64))
+        self.assertEqual(loop_design.scale_gains(4, 5, fast=True), (0.09375, 0.09375 / 64))
+        self.assertEqual(loop_design.scale_gains(7, 7), (1.875 / 128, 1.875 / 128 / 128))
 
-    def test_gain_words_out_of_range(self):
-        with self.assertRaises(loop_design.DesignError):
-            loop_design.gain_words(20.0, 0.001)
-        with self.assertRaises(loop_design.DesignError):
-            loop_design.gain_words(0.2, 0.0)
+    def test_scale_gains_refuses_other_codes(self):
+        for mantissa, exponent in ((8, 0), (-1, 0), (0, 8), (1.5, 0), (True, 0), (0, "2")):
+            with self.subTest((mantissa, exponent)), self.assertRaises(loop_design.DesignError):
+                loop_design.scale_gains(mantissa, exponent)
+
+    def test_nearest_scale(self):
+        self.assertEqual(loop_design.nearest_scale(0.25), (0, 2))
+        self.assertEqual(loop_design.nearest_scale(0.26), (0, 2))
+        self.assertEqual(loop_design.nearest_scale(0.275), (1, 2))
+        self.assertEqual(loop_design.nearest_scale(1.5), (4, 0))
+        self.assertEqual(loop_design.nearest_scale(0.17 / 0.65), (0, 2))
+        for mantissa in range(8):
+            for exponent in range(8):
+                kp, _ = loop_design.scale_gains(mantissa, exponent)
+                self.assertEqual(loop_design.nearest_scale(kp), (mantissa, exponent))
+
+    def test_nearest_scale_outside_the_range(self):
+        for kp in (2.0, 0.007, 0.0, -0.25, math.nan, "x", None):
+            with self.subTest(kp), self.assertRaises(loop_design.DesignError):
+                loop_design.nearest_scale(kp)
+
+    def test_untrimmed_fast_gear(self):
+        kp, ki = loop_design.scale_gains(*loop_design.UNTRIMMED, fast=True)
+        self.assertAlmostEqual(kp * loop_design.G_MAX, 0.4125, places=9)
+        self.assertLess(kp * loop_design.G_MAX, loop_design.FAST_KPG_MAX)
+        self.assertTrue(loop_design.is_stable(kp * loop_design.G_MAX, ki * loop_design.G_MAX, 0.19))
+
+    def test_trimmed_sweep(self):
+        kpg, _ = loop_design.tracking(2.0e6, 0.19, FREF)
+        rows = loop_design.sweep(kpg, 0.19, FREF)
+        self.assertEqual(len(rows), 3 * len(loop_design.SWEEP_GAINS))
+        self.assertGreaterEqual(min(row["damping"] for row in rows), 1.0)
+        self.assertGreater(min(row["bandwidth"] for row in rows), 1.0e6)
+        self.assertLess(max(row["bandwidth"] for row in rows), 4.0e6)
+        self.assertLess(max(row["peaking"] for row in rows), 0.6)
+        fast = loop_design.sweep(kpg, 0.19, FREF, fast=True)
+        self.assertLess(max(row["kpg"] for row in fast), loop_design.FAST_KPG_MAX)
+
+    def test_design_script(self):
+        done = subprocess.run([sys.executable, str(ROOT / "model/loop_design.py")], capture_output=True, text=True)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn("track_bw_mhz = 2.000", done.stdout)
+        self.assertIn("untrimmed_fast_kpg_max = 0.4125", done.stdout)
 
 
 class ParamsTest(unittest.TestCase):
@@ -189,16 +234,17 @@ class FunctionsTest(unittest.TestCase):
         gains = run_loop.design(run_loop.read_params(CASES / "model_guesses.params"))
         self.assertAlmostEqual(gains["gain"], 2 / 3, places=9)
         self.assertAlmostEqual(gains["alpha"], (2.5e-9 + 2e-9) * FREF, places=9)
-        self.assertEqual(gains["track"], {"kp": 1230, "ki": 936})
-        self.assertEqual(gains["acq"], {"kp": 768, "ki": 716, "kp_coarse": 2667, "ki_coarse": 2487})
+        self.assertEqual((gains["mantissa"], gains["exponent"]), (0, 2))
+        self.assertAlmostEqual(gains["kpg"], 0.25 * 2 / 3, places=9)
+        self.assertAlmostEqual(gains["kig"], 0.25 * 2 / 3 / 128, places=9)
 
     def test_design_scales_with_gain(self):
-        # half the DCO gain doubles the tracking words
+        # half the DCO gain doubles Kp, one exponent step down
         with tempfile.TemporaryDirectory() as folder:
             params = run_loop.read_params(write(folder, "half.params", SHORT_PARAMS.replace("523.2 0.6", "523.2 0.3")))
-        words = run_loop.design(params)["track"]
-        self.assertAlmostEqual(words["kp"] / 1230, 2, delta=0.002)
-        self.assertAlmostEqual(words["ki"] / 936, 2, delta=0.002)
+        gains = run_loop.design(params)
+        self.assertEqual((gains["mantissa"], gains["exponent"]), (0, 1))
+        self.assertAlmostEqual(gains["kpg"], 0.5 / 3, places=9)
 
     def test_design_refuses_wrong_ratio(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -209,8 +255,7 @@ class FunctionsTest(unittest.TestCase):
     def test_logic_plusargs(self):
         params = run_loop.read_params(CASES / "model_guesses.params")
         arguments = run_loop.logic_plusargs(params, run_loop.design(params), 2048, 2)
-        self.assertEqual(arguments, {"fine": 2048, "rings": 6, "stages": 5, "track_kp": 1230, "track_ki": 936,
-                                     "acq_kp": 768, "acq_ki": 716, "acq_kp_coarse": 2667, "acq_ki_coarse": 2487,
+        self.assertEqual(arguments, {"fine": 2048, "rings": 6, "stages": 5, "mantissa": 0, "exponent": 2,
                                      "hold_edges": 2, "acquire": 0})
 
 
@@ -321,7 +366,7 @@ class ModelRunTest(unittest.TestCase):
 
     def run_model(self, params, shift_ps, cycles=6):
         command = ["vvp", "-n", str(self.vvp), f"+params={params}", "+fine=2048", "+rings=6", "+stages=5",
-                   "+track_kp=1242", "+track_ki=958", f"+ref_shift_ps={shift_ps}", f"+cycles={cycles}"]
+                   "+mantissa=0", "+exponent=2", f"+ref_shift_ps={shift_ps}", f"+cycles={cycles}"]
         return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
 
     def test_late_start_is_corrected(self):
@@ -329,22 +374,25 @@ class ModelRunTest(unittest.TestCase):
         self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
         errors = run_loop.parse_run(done.stdout)
         self.assertAlmostEqual(errors[0], 300.0, delta=1.0)
+        # the first sample is dropped and its answer comes a done edge later, so three cycles run on the preset
         self.assertAlmostEqual(errors[1], errors[0], delta=1.0)
-        self.assertLess(errors[2], errors[1] - 15.0)
-        self.assertLess(errors[5], errors[2])
+        self.assertAlmostEqual(errors[2], errors[0], delta=1.0)
+        self.assertLess(errors[3], errors[2] - 15.0)
+        self.assertLess(errors[5], errors[3])
 
     def test_early_start_is_corrected(self):
         done = self.run_model(CASES / "model_guesses.params", 650.0)
         self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
         errors = run_loop.parse_run(done.stdout)
         self.assertAlmostEqual(errors[0], -300.0, delta=1.0)
-        self.assertGreater(errors[2], errors[1] + 15.0)
+        self.assertAlmostEqual(errors[2], errors[0], delta=1.0)
+        self.assertGreater(errors[3], errors[2] + 15.0)
 
     def test_short_code_path_reaches_the_dco_at_its_start(self):
         # a code path shorter than the restart leaves the time-zero preset as the only code change
         params = ROOT / "tests/cases/fitted_timing.params"
         command = ["vvp", "-n", str(self.vvp), f"+params={params}", "+fine=2107", "+rings=5", "+stages=5",
-                   "+track_kp=1090", "+track_ki=858", "+ref_shift_ps=714.4", "+cycles=4"]
+                   "+mantissa=6", "+exponent=3", "+ref_shift_ps=714.4", "+cycles=4"]
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
         errors = run_loop.parse_run(done.stdout)

@@ -94,8 +94,17 @@ class TransferFunctions(unittest.TestCase):
     def test_designed_bandwidth(self):
         bandwidth, peak = budget.loop_design.bandwidth_peaking(self.kpg, self.kig, ALPHA, 50e6)
         self.assertAlmostEqual(bandwidth / 1e6, 2.0, delta=0.02)
-        self.assertAlmostEqual(peak, budget.PEAKING_DB, delta=0.02)
-        self.assertAlmostEqual(peak, 0.4, delta=0.02)
+        self.assertAlmostEqual(peak, 0.35, delta=0.02)
+        self.assertAlmostEqual(self.kig, self.kpg / 128, places=12)
+
+    def test_transfer_has_the_whole_period_of_latency(self):
+        # the same gains without the period of latency give a narrower and flatter loop
+        freq = np.geomspace(1e5, 2.5e7, 400)
+        with_latency = np.abs(budget.reference_transfer(freq, self.kpg, self.kig, ALPHA))
+        without = np.abs(budget.loop_design.closed_loop(self.kpg, self.kig, ALPHA, freq, 50e6, latency=0))
+        self.assertGreater(with_latency.max(), without.max())
+        self.assertLess(budget.loop_design.bandwidth_peaking(self.kpg, self.kig, ALPHA, 50e6, latency=0)[0],
+                        0.85 * budget.loop_design.bandwidth_peaking(self.kpg, self.kig, ALPHA, 50e6)[0])
 
 
 class Contributors(unittest.TestCase):
