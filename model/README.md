@@ -1,6 +1,6 @@
 # Loop model
 
-The model places real-number SystemVerilog blocks around the synthesisable loop logic in rtl/. It runs the same d_cosim wrapper (bench/loop_logic.sv) that the transistor loop bench loads into ngspice, so the preset, hold and release sequence is identical in both. The DCO integrates its phase exactly between events, and a code change acts from the moment it reaches the DCO. That moment is update_delay_ps after clk_dig, which is a few nanoseconds after the divided edge, so a new code acts on most of the current reference period rather than the next one.
+The model places real-number SystemVerilog blocks around the synthesisable loop logic in rtl/. It runs the same d_cosim wrapper (bench/loop_logic.sv) that the transistor loop bench loads into ngspice, so the preset, hold and release sequence is identical in both. The DCO integrates its phase exactly between events, and a code change acts from the moment it reaches the DCO. The logic registers each comparison on the TDC's done edge and loads the word that answers it on the next done edge, so a new code reaches the DCO one reference period plus tdc_settle_ps and update_delay_ps after the end of the comparison it answers.
 
 | Block | File | Behaviour |
 |---|---|---|
@@ -34,40 +34,32 @@ An unknown key, a short line or a missing line for the codes in use stops the ru
 
 ## Loop gains
 
-The plant gain is G = K_D / (t_T · f_out · f_R) TDC steps per fine LSB per reference cycle. model/loop_design.py places the two slow closed-loop poles directly in z, with the DCO's integration and the code update at the fraction α of a reference period after the end of the comparison, which is the TDC's done edge plus the update delay. The tracking gains are solved for 2.0 MHz bandwidth and 0.4 dB peaking at the design gain. The coarse words are the acquisition words times the DCO period in TDC steps.
+The plant gain is G = K_D / (t_T · f_out · f_R) TDC steps per fine LSB per reference cycle. model/loop_design.py places the closed loop directly in z, with the DCO's integration, one whole reference period of latency and the code update at the fraction α of the next period, which is the TDC's done edge plus the code path's update delay. The total latency is 1 + α periods, 1.19 at the defaults. The integral gain is tied to the proportional gain by the filter's shifts, KI = Kp · 2^-7 in the tracking gear, so the design has one free product, Kp · G0, solved for a 2.0 MHz bandwidth at the design gain G0 = 0.65.
 
-The product logic starts with untrimmed acquisition words sized for the largest plant gain G_MAX = 4.4 (the fast corner at N = 8 with the fine bank 40% wider, and 25% margin), so Kp · G stays at 0.45. Their integral word gives a damping of 1 at G = 1.0. A damping of 1 at G = 0.3 would put the integral zero so low that a band search's frequency error of 1.6% takes about 10 us to settle at the typical gain, which the cold start cannot afford. The damping at G = 0.3 is 0.53. After the trim, every word is C · step / sum, where the sum of the two ramps in half steps is 4 · G · step. The tracking products are those above, and the trimmed acquisition products are Kp · G = 0.3 and KI · G = 0.0286 (damping 1 at the measured gain). The loop bench and run_loop.py keep their own preset words for G = 2.4.
+The logic sets both gears from a trimmed scale of a 3-bit mantissa and a 3-bit exponent, Kp = (1 + mantissa / 8) · 2^-exponent fine LSB per TDC step. The fast gear doubles Kp and takes KI = 2 Kp · 2^-6. With acquire it uses the coarse count, which weighs 64 TDC steps a DCO period, whenever the count is valid. The calibration loads the untrimmed scale (mantissa 4, exponent 5) before the trim, and the trim computes Kp = C · step / sum, where the sum of the two 16-cycle ramps in half steps is 4 · G · step and C = 4 · Kp · G0, and takes the nearest scale in log terms. The nearest scale is within 6% of the computed Kp.
 
-| Word | Format | Unit |
-|---|---|---|
-| track_kp, acq_kp | unsigned 16 bits, 12 fractional | LSB per TDC step |
-| track_ki, acq_ki | unsigned 16 bits, 18 fractional | LSB per TDC step per cycle |
-| acq_kp_coarse | unsigned 16 bits, 8 fractional | LSB per DCO period |
-| acq_ki_coarse | unsigned 16 bits, 14 fractional | LSB per DCO period per cycle |
-
-The results below come from `python3 model/loop_design.py` with its defaults (K_D = 0.6 MHz, t_T = 30 ps, 600 MHz, 3.5 ns to the done edge and 2.0 ns of update, α = 0.275). They are linear z-domain figures, not simulations.
-
-| Gains | KpG | KIG | Bandwidth | Peaking | Damping |
-|---|---|---|---|---|---|
-| Plan, whole cycle of latency | 0.17 | 0.0014 | 2.01 MHz | 0.35 dB | |
-| Plan, α = 0.275 | 0.17 | 0.0014 | 1.65 MHz | 0.33 dB | |
-| Tracking, trimmed, -25% | 0.149 | 0.00174 | 1.45 MHz | 0.51 dB | 1.90 |
-| Tracking, trimmed | 0.198 | 0.00232 | 2.00 MHz | 0.40 dB | 2.25 |
-| Tracking, trimmed, +25% | 0.248 | 0.00290 | 2.61 MHz | 0.33 dB | 2.60 |
-| Untrimmed acquisition at G = 0.3 | 0.031 | 0.00084 | 0.44 MHz | 3.17 dB | 0.53 |
-| Untrimmed acquisition at G = 1.0 | 0.102 | 0.00280 | 1.12 MHz | 1.38 dB | 1.00 |
-| Untrimmed acquisition at G = 4.4 | 0.45 | 0.0123 | 6.09 MHz | 0.45 dB | 0.97 |
-| Trimmed acquisition | 0.300 | 0.0286 | 4.19 MHz | 1.77 dB | 1.00 |
-
-| Word or constant | Value |
+| Function | Returns |
 |---|---|
-| track_kp, track_ki at G = 0.667 (reset values) | 1218, 913 |
-| acq_kp, acq_ki, acq_kp_coarse, acq_ki_coarse, untrimmed | 419, 735, 1455, 2552 |
-| trim constants of track_kp, track_ki | 3247, 2434 |
-| trim constants of acq_kp, acq_ki, acq_kp_coarse, acq_ki_coarse | 4915, 29980, 17067, 104097 |
-| first trim step | 3 sixteenths of an LSB |
+| scale_gains(mantissa, exponent, fast=False) | Kp in fine LSB per TDC step and KI per cycle, as the filter's shifts and adds give them |
+| nearest_scale(kp) | the (mantissa, exponent) nearest to a tracking Kp in log terms, or DesignError outside 2^-7 to 1.875 |
+| bandwidth_peaking(kpg, kig, alpha_fraction, fref_hz, latency=1) | -3 dB frequency in Hz and the peak in dB of the closed loop |
+| update_fraction(fref, done_s, update_s) | α, the part of the period after the whole period of latency |
+| tracking(bandwidth_hz, alpha, fref_hz) | Kp · G and KI · G of the tracking gear for the bandwidth |
 
-The plan's products reach 2.0 MHz only with a whole reference cycle of latency, and then give 1.37 MHz at a -25% trim error. With the code update at α = 0.275 they give 1.65 MHz, so the tracking products were raised to 0.198 and 0.00232. The words for trimmed gains over G = 0.3 to 4.4 keep these figures to within 0.01 MHz and 0.01 dB, and the script prints them for each G. A trimmed acquisition word that would pass 16 bits (acq_ki below G = 0.11, acq_ki_coarse below G = 0.39) is held at 65535.
+The results below come from `python3 model/loop_design.py` with its defaults (K_D = 0.6 MHz, t_T = 30 ps, 600 MHz, 3.5 ns to the done edge and 0.3 ns of update, α = 0.19). They are linear z-domain figures, not simulations. The trim error is the plant gain against the one that the trim read.
+
+| Gear | KpG | KIG | Bandwidth | Peaking | Damping |
+|---|---|---|---|---|---|
+| Tracking at G0, trim 25% low | 0.123 | 0.00096 | 1.35 MHz | 0.44 dB | 2.25 |
+| Tracking at G0 | 0.164 | 0.00128 | 2.00 MHz | 0.35 dB | 2.79 |
+| Tracking at G0, trim 25% high | 0.205 | 0.00160 | 2.84 MHz | 0.29 dB | 3.57 |
+| Products of 0.17 and 0.17 / 128 | 0.170 | 0.00133 | 2.11 MHz | 0.34 dB | 2.89 |
+| Fast gear at the trimmed scale | 0.328 | 0.00512 | 6.06 MHz | 0.63 dB | 0.64 |
+| Untrimmed fast gear at G = 0.3 | 0.028 | 0.00044 | 0.35 MHz | 2.36 dB | 0.67 |
+| Untrimmed fast gear at G = 1.0 | 0.094 | 0.00146 | 1.05 MHz | 1.00 dB | 1.32 |
+| Untrimmed fast gear at G = 4.4 | 0.413 | 0.00645 | 7.72 MHz | 2.18 dB | 0.47 |
+
+Through the nearest scale at G from 0.3 to 4.4 the tracking gear spans 1.34 to 3.07 MHz over a trim error of ±25%, with at most 0.44 dB of peaking and a damping of at least 2.23. The fast gear at the trimmed scale stays at Kp · G of at most 0.43 there. The script prints the gear and its figures for each G, and the trim's constant C = 0.656.
 
 ## Running
 
@@ -77,14 +69,14 @@ The plan's products reach 2.0 MHz only with a whole reference cycle of latency, 
 | `make model` | builds build/model/loop_tb.vvp and runs model/run_loop.py |
 | `python3 model/run_loop.py --params FILE --error-ps E` | model run from another parameter file or first phase error |
 
-The runner designs the gains from the parameter file's K_D and t_T, presets the fine word that puts the operating line on the target frequency, and shifts the reference so that the first phase error is E (300 ps by default, positive when the divided clock is late). The logic drops the first TDC sample. The runner prints the phase error of every reference cycle, the settling cycle (the first cycle after which |e| stays within 150 ps) and the lock error (the largest |e| over the last 32 cycles of the run).
+The runner designs the tracking product from the parameter file's K_D, t_T and timing, takes the nearest scale for its G, presets the fine word that puts the operating line on the target frequency, and shifts the reference so that the first phase error is E (300 ps by default, positive when the divided clock is late). The logic drops the first TDC sample and answers each later one a done edge after it, so the first three cycles run on the preset word. The runner prints the phase error of every reference cycle, the settling cycle (the first cycle after which |e| stays within 150 ps) and the lock error (the largest |e| over the last 32 cycles of the run).
 
 | Figure (model, typical guesses, `make model`) | Value |
 |---|---|
-| first phase error | 299.99 ps |
-| settling cycle | 6 |
-| lock error over cycles 69 to 100 | 19.35 ps |
-| gains used (α = 0.179) | track_kp 1242, track_ki 958 |
+| first phase error | 300.01 ps |
+| settling cycle | 8 |
+| lock error over cycles 69 to 100 | 17.70 ps |
+| scale used (G = 0.865, α = 0.139) | mantissa 4, exponent 3, Kp · G = 0.162 |
 
 ## Harness of the product logic
 
@@ -142,7 +134,7 @@ Runs from a starting phase of 7 ns (typical guesses, G = 3) and 14 ns (G = 0.30)
 
 ## Limits
 
-The preset acquisition words of run_loop.py are sized for G = 2.4, so they are slow at the typical G. From a first error of 2 ns it settles at cycle 52, and from 9 ns it is not settled after 150 cycles. When the divided edge leads by more than about 0.6 ns, clk_dig samples the TDC before its outputs have settled and the logic acts on the previous cycle's code.
+With --acquire the runner uses the fast gear at the trimmed scale and the coarse count.
 
 The ring-step learning needs a fine range of at least 2.2 ring steps. The typical guesses give 1.53, so the move to a neighbour runs the word to an end, and the logic returns to its ring count and keeps the guessed step of 116 LSB. The first ring move in lock then throws the phase by the error of that guess (51 LSB with the typical guesses, which loses lock), and its measurement replaces the guess.
 
