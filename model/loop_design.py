@@ -250,7 +250,10 @@ def main(argv=None):
     show_gear("track", gear(kpg / design_gain, kig / design_gain, design_gain, alpha, fref))
     for label, error in (("track_low_trim", -TRIM_ERROR), ("track_high_trim", TRIM_ERROR)):
         show_gear(label, gear(kpg / design_gain, kig / design_gain, design_gain * (1 + error), alpha, fref))
-    print(f"plan_kpg = 0.17 gives {bandwidth_peaking(0.17, 0.17 / 128, alpha, fref)[0] / 1e6:.3f} MHz")
+    plan = gear(0.17, 0.17 / (1 << TRACK_KI_SHIFT), 1.0, alpha, fref)
+    print(f"plan_kpg = {plan['kpg']:.2f}")
+    print(f"plan_bw_mhz = {plan['bandwidth'] / 1e6:.3f}")
+    print(f"plan_peaking_db = {plan['peaking']:.3f}")
 
     # fast gear at the trimmed scale
     show_gear("fast", gear(2 * kpg, 2 * kpg / (1 << FAST_KI_SHIFT), 1.0, alpha, fref))
@@ -258,7 +261,8 @@ def main(argv=None):
     # trim: Kp = constant * step / sum, then the nearest scale
     print(f"trim_constant = {TRIM_SUM_PER_G * kpg:.4f}")
     mantissa, exponent = nearest_scale(kpg / design_gain)
-    print(f"design_scale = {mantissa} {exponent}")
+    print(f"design_mantissa = {mantissa}")
+    print(f"design_exponent = {exponent}")
 
     # trimmed gears through the quantised scale over the plant's range
     print()
