@@ -1289,3 +1289,31 @@ it is until the loop's clocking takes the TDC's capture register.
 
 Detailed routing takes three quarters of the run. It starts from about
 5,200 violations after its first pass and ends clean after its seventh.
+
+Gains at a whole period of latency
+----------------------------------
+
+With the raw TDC outputs registered on the done edge and the word loaded on
+the next one, a word reaches the DCO one reference period plus t_done and
+the code path after its sample, 1.19 periods at typical. The gains that
+assumed an update 2 ns after done gave too wide a loop once clocked this
+way. The gain design (model/loop_design.py, linear z-domain) now carries one
+whole period of latency and the update fraction inside the next, and ties
+KI to Kp by the filter's shift (KI = Kp/128). Solved for 2.0 MHz at G0 =
+0.65 it gives Kp·G0 = 0.164 and KI·G0 = 0.00128, 0.35 dB of peaking and a
+damping of 2.79. Through the nearest trimmed scale over G from 0.3 to 4.4 and
+a trim error of ±25% the tracking gear spans 1.34 to 3.07 MHz with at most
+0.44 dB of peaking and a damping of at least 2.23. The untrimmed fast gear
+(mantissa 4, exponent 5) reaches Kp·G = 0.41 at G = 4.4.
+
+The logic drops the first sample after a release and answers the second on
+the third done edge, so the first three cycles run on the preset codes. The
+fine code of a preset is the whole part of the word, and the dither does not
+run on the two preset edges, so a preset's fraction is lost for those three
+cycles. In the loop bench at typical (signoff sim, schematic) the preset word
+96.81 ran at code 96 and the phase moved 24 to 30 ps late a cycle until the
+first correction. The settling run from 300 ps peaked at 359.3 ps in cycle 3
+and first came within 150 ps at cycle 9 (123.5 ps), the first cycle of the
+hold window, against cycle 6 with the earlier clocking. The locked run skips
+three pairings instead of two before its 16 steady ones, because its first
+correction now comes inside the third.
