@@ -1311,9 +1311,9 @@ the third done edge, so the first three cycles run on the preset codes. The
 fine code of a preset is the whole part of the word, and the dither does not
 run on the two preset edges, so a preset's fraction is lost for those three
 cycles. In the loop bench at typical (signoff sim, schematic) the preset word
-96.81 ran at code 96 and the phase moved 24 to 30 ps late a cycle until the
+96.81 ran at code 96 and the phase moved 23 to 30 ps late a cycle until the
 first correction. The settling run from 300 ps peaked at 359.3 ps in cycle 3
 and first came within 150 ps at cycle 9 (123.5 ps), the first cycle of the
-hold window, against cycle 6 with the earlier clocking. The locked run skips
+hold window, so the lock row has 26.5 ps to spare. The locked run skips
 three pairings instead of two before its 16 steady ones, because its first
 correction now comes inside the third.
