@@ -17,19 +17,25 @@ module loop_logic (
     logic [11:0] fine_word;
     logic  [5:0] ring_en;
     logic  [2:0] stage_sel;
-    logic        hold = 1'b1;
-    logic        rst_n = 1'b0;
+    logic        hold = 1'b0;
+    logic        rst_n = 1'b1;
+    logic        started = 1'b0;
+    logic        preset;
+    logic        live;
     logic        loading;
+    logic        updating;
+    logic signed [5:0] answered;
 
     int preset_fine = 2048;
     int rings = 6;
     int stages = 5;
-    int mantissa = -1;
-    int exponent = -1;
+    int mantissa = 4;
+    int exponent = 5;
     int hold_edges = 2;
     int acquire = 0;
     int trace = 0;
     int edges = 0;
+    int done_edges = 0;
 
     logic  [5:0] ring_code;
     logic  [2:0] stage_code;
@@ -49,9 +55,17 @@ module loop_logic (
         if (preset_fine < 0 || preset_fine > 4095) $fatal(1, "loop_logic: fine=%0d is not an 8.4 word", preset_fine);
         if (rings < 1 || rings > 6) $fatal(1, "loop_logic: rings=%0d outside 1 to 6", rings);
         if (stages != 3 && stages != 5 && stages != 7) $fatal(1, "loop_logic: stages=%0d is not 3, 5 or 7", stages);
-        if (mantissa < 0 || mantissa > 7 || exponent < 0 || exponent > 7)
-            $fatal(1, "loop_logic: +mantissa and +exponent from 0 to 7 are required, got %0d and %0d", mantissa, exponent);
+        if (mantissa < 0 || mantissa > 7 || exponent < 0 || exponent > 7) begin
+            $fatal(1, "loop_logic: scale %0d %0d outside 0 to 7", mantissa, exponent);
+        end
         if (hold_edges < 1) $fatal(1, "loop_logic: hold_edges=%0d", hold_edges);
+
+        // Reset and hold start with a falling edge, because a value that is low from time zero
+        // clears no register that resets on its edge.
+        #1 rst_n = 1'b0;
+        hold = 1'b1;
+        started = 1'b1;
+        done_edges = 0;
         #1000 rst_n = 1'b1;
     end
 
@@ -65,49 +79,51 @@ module loop_logic (
         if (edges >= hold_edges) hold <= 1'b0;
     end
 
-    // trace the sample and the word it produced
+    // Each line gives the sample that this edge registers and the error that its word answers, which
+    // is the sample of the edge before. The error is read ahead of the edge's register updates.
     always @(posedge clk_done) begin
-        loading = core.preset;
-        if (trace != 0) begin
-            $strobe("loop_logic %0t preset=%0d therm=%b tlead=%b coarse=%0d word=%0d fine=%0d",
-                    $time, loading, therm, tlead, coarse, fine_word, fine);
+        done_edges = hold ? 0 : done_edges + 1;
+        loading = preset;
+        updating = live;
+        answered = core.error;
+        if (trace != 0 && started) begin
+            $strobe("loop_logic %0t edge=%0d preset=%0d live=%0d therm=%b tlead=%b coarse=%0d answers=%0d word=%0d fine=%0d",
+                    $time, done_edges, loading, updating, core.decode.therm_held, core.decode.tlead_held,
+                    core.decode.coarse_held, answered, fine_word, fine);
         end
     end
 
-    loop_core #(
-        .TRACK_KI_SHIFT (6),
-        .FAST_KI_SHIFT  (5)
-    ) core (
-        .clk_done        (clk_done),
-        .rst_n           (rst_n),
-        .hold            (hold),
-        .therm           (therm),
-        .tlead           (tlead),
-        .coarse          (coarse),
-        .search          (1'b0),
-        .keep            (1'b0),
-        .preset_fine     (12'(preset_fine)),
-        .preset_ring     (ring_code),
-        .preset_stage    (stage_code),
-        .acquire         (acquire != 0),
-        .boost           (1'b0),
-        .mantissa        (3'(mantissa)),
-        .exponent        (3'(exponent)),
-        .open_loop       (1'b0),
-        .open_word       (12'd0),
-        .ring_up         (1'b0),
-        .ring_down       (1'b0),
-        .shift           (16'sd0),
-        .fine            (fine),
-        .fine_word       (fine_word),
-        .ring_en         (ring_en),
-        .stage_sel       (stage_sel),
-        .error           (),
-        .error_saturated (),
-        .coarse_active   (),
-        .preset          (),
-        .live            (),
-        .integral_word   ()
+    loop_core core (
+        .clk_done             (clk_done),
+        .rst_n                (rst_n),
+        .hold                 (hold),
+        .therm                (therm),
+        .tlead                (tlead),
+        .coarse               (coarse),
+        .search               (1'b0),
+        .keep                 (1'b0),
+        .preset_fine          (12'(preset_fine)),
+        .preset_ring          (ring_code),
+        .preset_stage         (stage_code),
+        .acquire              (acquire != 0),
+        .boost                (1'b0),
+        .mantissa             (3'(mantissa)),
+        .exponent             (3'(exponent)),
+        .open_loop            (1'b0),
+        .open_word            (12'd0),
+        .ring_up              (1'b0),
+        .ring_down            (1'b0),
+        .shift                (16'sd0),
+        .fine                 (fine),
+        .fine_word            (fine_word),
+        .ring_en              (ring_en),
+        .stage_sel            (stage_sel),
+        .error                (),
+        .error_saturated      (),
+        .coarse_active        (),
+        .preset               (preset),
+        .live                 (live),
+        .integral_word        ()
     );
 
 endmodule

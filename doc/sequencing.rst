@@ -107,18 +107,19 @@ Gains and gears
 The gains come from a scale of mantissa m and exponent e,
 Kp = (1 + m/8) · 2^-e LSB per TDC step, applied by shifts and adds. The
 untrimmed scale is m = 4, e = 5 (Kp = 0.047), and every calibrating restart
-loads it. pll_logic sets the loop core's integral shifts to 6 in tracking and
-5 in the fast gear, so the tracking gear has KI = Kp/64 and the fast gear
-2 Kp and 2 Kp/32.
+loads it. The loop core's integral shifts are 6 in tracking and 5 in the
+fast gear, so the tracking gear has KI = Kp/64 and the fast gear 2 Kp and
+2 Kp/32.
 
 These integral gains are twice those of the plan (Kp/128 and 2 Kp/64). With
 the plan's tracking integral the phase lagged the logic bench's warming ramp
 (0.2 C/us at -0.17 %/C) by about 4.3 steps, and lock was high with the phase
 at 200 ps. With the plan's fast gear a ring move or a restart with a wrong
 guessed step took so long to pull in that cold starts at G = 2.4 and 3 and at
-the slow corner at N = 8 went past 25 us. At the trimmed Kp·G = 0.17 the
-tracking loop then has 2.2 MHz and 0.64 dB (1.5 to 3.2 MHz and under 0.8 dB
-over a trim error of ±25%), and damping 2.0.
+the slow corner at N = 8 went past 25 us. The direct design with KI = Kp/64
+puts Kp·G0 at 0.159 for 2.0 MHz and 0.67 dB, with 1.38 to 2.79 MHz, under
+0.84 dB and a damping of at least 1.54 over a trim error of ±25%
+(model/loop_design.py at its defaults).
 
 The fast gear serves acquisition, where the coarse count replaces the fine
 error while it is valid (64 steps a DCO period), and the boost after a ring
@@ -147,7 +148,7 @@ failure.
 
 The sum of the two ramps less the drift is 4 · G · step half steps. The
 shared divider forms G = 1024 · sum / step (register 6) and then the tracking
-Kp = 2785 · step / sum in 1/4096 LSB, which is 0.17/G. A leading-one search
+Kp = 2606 · step / sum in 1/4096 LSB, which is 0.159/G. A leading-one search
 turns that into the nearest scale, and the scale is loaded while the loop is
 still open for the sweep.
 

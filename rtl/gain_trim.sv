@@ -59,8 +59,8 @@ module gain_trim #(
     // the largest step reads a 10-step ramp down to G = 0.125, so a plant far below every corner fails
     localparam logic [7:0] STEP_LIMIT = 8'd80;
 
-    // the two ramps sum to 4 G step half steps, and Kp G0 = 0.17 gives Kp = 0.68 step / sum
-    localparam logic [19:0] SCALE_CONSTANT = 20'd2785;
+    // the two ramps sum to 4 G step half steps, and Kp G0 = 0.159 gives Kp = 0.636 step / sum
+    localparam logic [19:0] SCALE_CONSTANT = 20'd2606;
 
     logic  [2:0] state;
     logic  [5:0] timer;

@@ -1,8 +1,8 @@
 `timescale 1ps/1ps
 
 module loop_filter #(
-    parameter int TRACK_KI_SHIFT = 7,
-    parameter int FAST_KI_SHIFT = 6
+    parameter int TRACK_KI_SHIFT = 6,
+    parameter int FAST_KI_SHIFT = 5
 ) (
     input  logic               clk,
     input  logic               rst_n,

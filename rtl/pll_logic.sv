@@ -231,10 +231,7 @@ module pll_logic #(
     // release, so the done domain reads them directly, since done has no edge while hold is high.
     assign restart = preset && calibrate;
 
-    loop_core #(
-        .TRACK_KI_SHIFT (6),
-        .FAST_KI_SHIFT  (5)
-    ) core (
+    loop_core core (
         .clk_done        (clk_done),
         .rst_n           (rst_done_n),
         .hold            (hold),
