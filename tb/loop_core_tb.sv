@@ -240,23 +240,23 @@ module loop_core_tb;
         tick();
         check("early 8.5 steps on the next edge", fine_word, 2048 - 34 - 1);
 
-        // Kp = 3/2 LSB per step and KI = Kp / 128: 128 edges at 8.5 steps add 12.75 LSB to the integrator
+        // Kp = 3/2 LSB per step and KI = Kp / 64: 64 edges at 8.5 steps add 12.75 LSB to the integrator
         tdc(8, 1'b1);
         restart_live(2048, 4, 0);
         tick();
-        check("proportional 12.75 LSB", fine_word, 2048 + 204 + 1);
-        tick(127);
+        check("proportional 12.75 LSB", fine_word, 2048 + 204 + 3);
+        tick(63);
         check("integral 12.75 LSB", integral_word, 2048 + 204);
         check("integral and proportional", fine_word, 2048 + 204 + 204);
 
-        // fast gear after a ring move: 2 Kp, and KI = 2 Kp / 64
+        // fast gear after a ring move: 2 Kp, and KI = 2 Kp / 32
         boost = 1'b1;
         tdc(4, 1'b1);
         restart_live(2048, 0, 2);
         tick();
-        check("fast proportional", fine_word, 2048 + 36);
+        check("fast proportional", fine_word, 2048 + 36 + 1);
         tick();
-        check("fast integral", fine_word, 2048 + 36 + 1);
+        check("fast integral", fine_word, 2048 + 36 + 2);
         boost = 1'b0;
 
         // acquisition: the fine code inside the line, the count of DCO periods past it
@@ -264,14 +264,14 @@ module loop_core_tb;
         tdc(4, 1'b1, 1);
         restart_live(2048, 0, 2);
         tick();
-        check("acquisition inside the line", fine_word, 2048 + 36);
+        check("acquisition inside the line", fine_word, 2048 + 36 + 1);
         tdc(8, 1'b1, 3);
         restart_live(2048, 0, 2);
         tdc(8, 1'b0, 2);
         tick();
-        check("three periods late", fine_word, 2048 + 1536 + 24);
+        check("three periods late", fine_word, 2048 + 1536 + 48);
         tick();
-        check("two periods early", fine_word, 2048 + 24 - 16 - 1024);
+        check("two periods early", fine_word, 2048 + 48 - 32 - 1024);
         acquire = 1'b0;
         tdc(8, 1'b1, 3);
         restart_live(2048, 0, 2);
@@ -287,7 +287,7 @@ module loop_core_tb;
         check("top integrator", integral_word, 4095);
         tdc(8, 1'b0);
         tick(2);
-        check("leaves the top", fine_word, 4095 - 204 - 1);
+        check("leaves the top", fine_word, 4095 - 204 - 3);
         tdc(8, 1'b0);
         restart_live(100, 4, 0);
         tick(100);
@@ -296,7 +296,7 @@ module loop_core_tb;
         check("bottom integrator", integral_word, 0);
         tdc(8, 1'b1);
         tick(2);
-        check("leaves the bottom", fine_word, 204 + 1);
+        check("leaves the bottom", fine_word, 204 + 3);
 
         // ring moves with their shift on one edge, only when live
         tdc(0, 1'b1);

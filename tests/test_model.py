@@ -109,9 +109,9 @@ class DesignTest(unittest.TestCase):
         kpg, kig = loop_design.tracking(2.0e6, 0.19, FREF)
         bandwidth, peaking = loop_design.bandwidth_peaking(kpg, kig, 0.19, FREF)
         self.assertAlmostEqual(bandwidth / 2.0e6, 1.0, delta=0.005)
-        self.assertAlmostEqual(peaking, 0.35, delta=0.02)
-        self.assertAlmostEqual(kpg, 0.164, delta=0.003)
-        self.assertEqual(kig, kpg / 128)
+        self.assertAlmostEqual(peaking, 0.67, delta=0.02)
+        self.assertAlmostEqual(kpg, 0.159, delta=0.003)
+        self.assertEqual(kig, kpg / 64)
         self.assertGreaterEqual(loop_design.damping(0.75 * kpg, 0.75 * kig, 0.19, FREF), 1.0)
 
     def test_plan_products(self):
@@ -120,12 +120,12 @@ class DesignTest(unittest.TestCase):
         self.assertAlmostEqual(peaking, 0.34, delta=0.02)
 
     def test_scale_gains(self):
-        self.assertEqual(loop_design.scale_gains(0, 2), (0.25, 0.25 / 128))
-        self.assertEqual(loop_design.scale_gains(4, 0), (1.5, 1.5 / 128))
-        self.assertEqual(loop_design.scale_gains(2, 0), (1.25, 1.25 / 128))
-        self.assertEqual(loop_design.scale_gains(0, 2, fast=True), (0.5, 0.5 / 64))
-        self.assertEqual(loop_design.scale_gains(4, 5, fast=True), (0.09375, 0.09375 / 64))
-        self.assertEqual(loop_design.scale_gains(7, 7), (1.875 / 128, 1.875 / 128 / 128))
+        self.assertEqual(loop_design.scale_gains(0, 2), (0.25, 0.25 / 64))
+        self.assertEqual(loop_design.scale_gains(4, 0), (1.5, 1.5 / 64))
+        self.assertEqual(loop_design.scale_gains(2, 0), (1.25, 1.25 / 64))
+        self.assertEqual(loop_design.scale_gains(0, 2, fast=True), (0.5, 0.5 / 32))
+        self.assertEqual(loop_design.scale_gains(4, 5, fast=True), (0.09375, 0.09375 / 32))
+        self.assertEqual(loop_design.scale_gains(7, 7), (1.875 / 128, 1.875 / 128 / 64))
 
     def test_scale_gains_refuses_other_codes(self):
         for mantissa, exponent in ((8, 0), (-1, 0), (0, 8), (1.5, 0), (True, 0), (0, "2")):
@@ -161,7 +161,7 @@ class DesignTest(unittest.TestCase):
         self.assertGreaterEqual(min(row["damping"] for row in rows), 1.0)
         self.assertGreater(min(row["bandwidth"] for row in rows), 1.0e6)
         self.assertLess(max(row["bandwidth"] for row in rows), 4.0e6)
-        self.assertLess(max(row["peaking"] for row in rows), 0.6)
+        self.assertLess(max(row["peaking"] for row in rows), 0.9)
         fast = loop_design.sweep(kpg, 0.19, FREF, fast=True)
         self.assertLess(max(row["kpg"] for row in fast), loop_design.FAST_KPG_MAX)
 
@@ -234,17 +234,18 @@ class FunctionsTest(unittest.TestCase):
         gains = run_loop.design(run_loop.read_params(CASES / "model_guesses.params"))
         self.assertAlmostEqual(gains["gain"], 2 / 3, places=9)
         self.assertAlmostEqual(gains["alpha"], (2.5e-9 + 2e-9) * FREF, places=9)
-        self.assertEqual((gains["mantissa"], gains["exponent"]), (0, 2))
-        self.assertAlmostEqual(gains["kpg"], 0.25 * 2 / 3, places=9)
-        self.assertAlmostEqual(gains["kig"], 0.25 * 2 / 3 / 128, places=9)
+        # Kp of 0.159 / (2/3) = 0.239 is nearest to 1.875 2^-3
+        self.assertEqual((gains["mantissa"], gains["exponent"]), (7, 3))
+        self.assertAlmostEqual(gains["kpg"], 0.234375 * 2 / 3, places=9)
+        self.assertAlmostEqual(gains["kig"], 0.234375 * 2 / 3 / 64, places=9)
 
     def test_design_scales_with_gain(self):
         # half the DCO gain doubles Kp, one exponent step down
         with tempfile.TemporaryDirectory() as folder:
             params = run_loop.read_params(write(folder, "half.params", SHORT_PARAMS.replace("523.2 0.6", "523.2 0.3")))
         gains = run_loop.design(params)
-        self.assertEqual((gains["mantissa"], gains["exponent"]), (0, 1))
-        self.assertAlmostEqual(gains["kpg"], 0.5 / 3, places=9)
+        self.assertEqual((gains["mantissa"], gains["exponent"]), (7, 2))
+        self.assertAlmostEqual(gains["kpg"], 0.46875 / 3, places=9)
 
     def test_design_refuses_wrong_ratio(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -255,7 +256,7 @@ class FunctionsTest(unittest.TestCase):
     def test_logic_plusargs(self):
         params = run_loop.read_params(CASES / "model_guesses.params")
         arguments = run_loop.logic_plusargs(params, run_loop.design(params), 2048, 2)
-        self.assertEqual(arguments, {"fine": 2048, "rings": 6, "stages": 5, "mantissa": 0, "exponent": 2,
+        self.assertEqual(arguments, {"fine": 2048, "rings": 6, "stages": 5, "mantissa": 7, "exponent": 3,
                                      "hold_edges": 2, "acquire": 0})
 
 

@@ -94,8 +94,8 @@ class TransferFunctions(unittest.TestCase):
     def test_designed_bandwidth(self):
         bandwidth, peak = budget.loop_design.bandwidth_peaking(self.kpg, self.kig, ALPHA, 50e6)
         self.assertAlmostEqual(bandwidth / 1e6, 2.0, delta=0.02)
-        self.assertAlmostEqual(peak, 0.35, delta=0.02)
-        self.assertAlmostEqual(self.kig, self.kpg / 128, places=12)
+        self.assertAlmostEqual(peak, 0.67, delta=0.02)
+        self.assertAlmostEqual(self.kig, self.kpg / 64, places=12)
 
     def test_transfer_has_the_whole_period_of_latency(self):
         # the same gains without the period of latency give a narrower and flatter loop
