@@ -1289,3 +1289,66 @@ it is until the loop's clocking takes the TDC's capture register.
 
 Detailed routing takes three quarters of the run. It starts from about
 5,200 violations after its first pass and ends clean after its seventh.
+
+Logic at the loop's real latency
+--------------------------------
+
+The calibration left rtl/pll_calibration.sv for gain_trim, ring_learning and
+lock_detect, and the band search left the sequencer for band_search, each on
+the loop core that registers the raw TDC outputs and loads the word on the
+next done edge. With the plan's integral gains (Kp/128 in tracking, 2 Kp/64
+in the fast gear) the logic bench failed 15 of 50 cases. A wrong guessed ring
+step after a restart or a learning move left a frequency error that the fast
+gear's integral pulled in over several microseconds, between the saturated
+fine line and the first coarse count, so cold starts at G = 2.4 and 3, at the
+slow corner at N = 8 and the rings running out passed 25 us. The warming case
+then held lock with the phase at 199 ps, because the tracking integral lagged
+the 0.2 C/us ramp by about 4.3 steps. pll_logic now sets the loop core's
+integral shifts to 6 and 5 (KI = Kp/64 and 2 Kp/32), which gives 2.2 MHz and
+0.64 dB at the design product, and every case passes. A learning move that
+cannot settle now goes back with a shift that restores the integrator
+settled before it, where it used the guess again.
+
+Yosys with OpenSTA at the slow corner, unplaced, with a 5% derate, puts
+ring_learning at 6.8 ns once its move step is formed over two edges ahead,
+gain_trim at 6.3 ns and lock_detect at 5.0 ns, all inside the done interval. The loop core's path from the capture register
+through the decode, the scale, both integrator sums, the clamps and the
+dither's carry into the fine register is 19.3 ns against 9.7 ns. A sum of
+three in carry-save form took it to 17.4 ns and a Kogge-Stone adder to
+16.4 ns, so it needs a shorter structure than either, which is still open.
+
+The logic maps to 5,482 cells on the typical Liberty (make logic-cells),
+against about 2,000. One measured ring step in place of a table of five
+pairs, a divider a bit a cycle, the band search's own short division, one
+adder for every open-loop word and 8-bit counts took it from 7,095. The rest
+is spread over the calibration blocks, whose registers and adders each serve
+one step of the sequence. In lock only the decode, the filter, the dither,
+the codes snapshot and the synchronisers toggle.
+
+Gains at a whole period of latency
+----------------------------------
+
+With the raw TDC outputs registered on the done edge and the word loaded on
+the next one, a word reaches the DCO one reference period plus t_done and
+the code path after its sample, 1.19 periods at typical. The gains that
+assumed an update 2 ns after done gave too wide a loop once clocked this
+way. The gain design (model/loop_design.py, linear z-domain) now carries one
+whole period of latency and the update fraction inside the next, and ties
+KI to Kp by the filter's shift (KI = Kp/128). Solved for 2.0 MHz at G0 =
+0.65 it gives Kp·G0 = 0.164 and KI·G0 = 0.00128, 0.35 dB of peaking and a
+damping of 2.79. Through the nearest trimmed scale over G from 0.3 to 4.4 and
+a trim error of ±25% the tracking gear spans 1.34 to 3.07 MHz with at most
+0.44 dB of peaking and a damping of at least 2.23. The untrimmed fast gear
+(mantissa 4, exponent 5) reaches Kp·G = 0.41 at G = 4.4.
+
+The logic drops the first sample after a release and answers the second on
+the third done edge, so the first three cycles run on the preset codes. The
+fine code of a preset is the whole part of the word, and the dither does not
+run on the two preset edges, so a preset's fraction is lost for those three
+cycles. In the loop bench at typical (signoff sim, schematic) the preset word
+96.81 ran at code 96 and the phase moved 23 to 30 ps late a cycle until the
+first correction. The settling run from 300 ps peaked at 359.3 ps in cycle 3
+and first came within 150 ps at cycle 9 (123.5 ps), the first cycle of the
+hold window, so the lock row has 26.5 ps to spare. The locked run skips
+three pairings instead of two before its 16 steady ones, because its first
+correction now comes inside the third.
