@@ -1174,8 +1174,8 @@ The logic (top pll_logic, every file in rtl/) goes through the kit's stock
 OpenROAD flow for ihp-sg13g2 by flow/run.sh, which runs the flow in
 build/flow, then times the routed block at the slow and fast corners
 (flow/timing.tcl) and takes its power at typical (flow/power.tcl). Yosys
-reads the RTL with its built-in read_slang. The flow bench (make flow) runs the script and prints the figures. It is
-not yet a bench of the sign-off run, because it takes 43 minutes on 2 cores
+reads the RTL with its built-in read_slang. The flow bench (make flow) runs the script and prints the figures. It was
+then kept out of the sign-off run, because it took 43 minutes on 2 cores
 and the sign-off run must stay within CI's hour.
 
 The flow needed these settings beyond the platform's own:
@@ -1352,3 +1352,91 @@ and first came within 150 ps at cycle 9 (123.5 ps), the first cycle of the
 hold window, so the lock row has 26.5 ps to spare. The locked run skips
 three pairings instead of two before its 16 steady ones, because its first
 correction now comes inside the third.
+
+Flow bench in the sign-off run
+------------------------------
+
+The flow is the bench flow of signoff/pll.toml (python3 bench/flow.py, with
+no corners), so the setup, hold and routing rows are judged in every CI run.
+It works in a folder of its own (flow under the bench's folder, or
+build/flow for make flow) and runs the stock flow on NUM_CORES cores, 2
+unless the environment sets another count. It prints setup_slack_ns,
+hold_slack_ns, violations, core_area_um2, cells (after synthesis), power_mw,
+annotated_pct and minutes. A missing report or a line it cannot read leaves
+that figure out, and the bench then exits non-zero.
+
+The SDC clocks done and clk_dig at 10 ns and clk_ref at 20 ns in three
+asynchronous groups. The TDC outputs settle 0.43 ns ahead of the done edge
+that registers them (TDC bench, schematic, slow corner) and hold until the
+next comparison's strobe, about 1 ns before the next done edge. Hold clears
+the capture register and the release count asynchronously and blocks the word
+load. It falls a reference edge and a whole comparison before the next done
+edge, so the path from the hold register into the done domain is a false
+path. The SDC finds that register from the fan-in of the hold port, because
+synthesis renames it, and stops the flow if it finds other than one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Clock
+     - Input or output delay, max and min
+   * - therm, tlead, coarse
+     - clk_done
+     - 9.57 and 9.0 ns
+   * - fine, ring_en, stage_sel, lock
+     - clk_done
+     - 2.0 and 0 ns
+   * - reg_write, reg_addr, reg_wdata
+     - clk_ref
+     - 4.0 and 0.1 ns
+   * - reg_rdata, ratio, hold, sleep, cal_fail
+     - clk_ref
+     - 4.0 and 0 ns
+
+The power is taken at typical from the routed netlist with the switching
+activity of a logic bench run in lock, with every clock at 50 MHz. The run is
+the model's typical cold start at N = 12, which locks at 21.3 us, and the
+harness dumps the logic from 30 us to the end at 35 us (+vcd and
++vcd_from_us). OpenROAD's read_vcd warns when a clock in the VCD runs off
+its period, and such a warning leaves the power figure out. Synthesis
+flattens the hierarchy and renames the nets inside it, so the VCD annotates
+only the 80 port pins, 0.28% of the routed netlist's pins. OpenSTA
+propagates the activity of every other pin from the ports through the cells'
+functions and the flip-flops.
+
+Results (signoff sim signoff/pll.toml flow with NUM_CORES=3, RTL of d1040ce,
+routed layout with OpenRCX parasitics):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - cells after synthesis
+     - 8,072, of which 633 are flip-flops and 1,115 buffers
+   * - worst setup slack, slow and fast
+     - -1.821 ns (-1.821 at slow, +0.630 at fast)
+   * - worst hold slack, slow and fast
+     - +0.116 ns (+0.218 at slow, +0.116 at fast)
+   * - detailed-route DRC and antenna violations
+     - 0 and 0
+   * - core area
+     - 224,532 um2
+   * - power at typical in lock
+     - 4.233 mW (clock tree 1.741, flip-flops 1.686, other cells 0.807)
+   * - pins annotated from the VCD
+     - 0.28%
+   * - wall time on 3 cores
+     - 18.1 minutes, 13.2 of them in detailed routing
+
+Setup fails at the slow corner on the loop core's path from the capture
+register (core.decode.therm_held) through the decode, the scale, the
+integrator sums and the clamps into the dither's fine register, the path
+that the entry on the logic at the loop's real latency leaves open. Every
+flip-flop sees its clock in lock, because no register is clock-gated, so the
+clock tree and the flip-flops take 81% of the power, against a budget of
+0.5 mW for the whole logic. The row logic_power holds the logic to that
+budget. The same bench on the RTL of ee1b70d (13,366 cells) took 24.4
+minutes on 3 cores and failed setup by 11.12 ns, because that RTL decoded the
+TDC ports in the cycle that read them.
