@@ -1,30 +1,49 @@
 `timescale 1ps/1ps
 
 module fine_dither (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic        preset,
-    input  logic        freeze,
-    input  logic [11:0] word_next,
-    output logic  [7:0] fine
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic               load,
+    input  logic               closed,
+    input  logic        [23:0] integral,
+    input  logic signed [31:0] addend,
+    input  logic signed [31:0] proportional,
+    input  logic        [11:0] word,
+    output logic         [7:0] fine
 );
 
-    logic [4:0] sum;
-    logic [3:0] residue;
+    logic        [3:0] residue;
+    logic        [3:0] start;
+    logic signed [31:0] closed_sum;
+    logic       [12:0] word_sum;
+    logic        [7:0] fine_next;
+    logic        [3:0] residue_next;
 
-    // first-order delta-sigma: the carry of the fraction accumulator adds one LSB
-    assign sum = {1'b0, residue} + {1'b0, word_next[3:0]};
+    // First-order delta-sigma: the fine code is the integer part of the word plus the residue left
+    // by the edges before. A preset starts the residue at half an LSB, so its first code is rounded.
+    assign start = load ? 4'd0 : residue;
+
+    // in closed loop the filter's three terms are summed here again, so that the dither does not wait for the word
+    assign closed_sum = $signed({8'd0, integral}) + addend + proportional + $signed({16'd0, residue, 12'd0});
+    assign word_sum = {1'b0, word} + {9'd0, start};
+
+    always_comb begin
+        if (closed) begin
+            if (closed_sum < 0) {fine_next, residue_next} = '0;
+            else if (closed_sum[31:24] != '0) {fine_next, residue_next} = '1;
+            else {fine_next, residue_next} = closed_sum[23:12];
+        end else begin
+            {fine_next, residue_next} = word_sum[12] ? '1 : word_sum[11:0];
+        end
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             residue <= 4'd0;
             fine <= 8'd128;
-        end else if (preset) begin
-            residue <= 4'd0;
-            fine <= word_next[11:4];
-        end else if (!freeze) begin
-            residue <= sum[3:0];
-            fine <= (sum[4] && word_next[11:4] != 8'hff) ? word_next[11:4] + 8'd1 : word_next[11:4];
+        end else begin
+            residue <= residue_next;
+            fine <= fine_next;
         end
     end
 

@@ -39,10 +39,12 @@ module loop_core #(
     logic              clear_n;
     logic        [1:0] released;
     logic signed [5:0] error_half;
-    logic signed [5:0] error_coarse;
     logic              coarse_valid;
-    logic       [11:0] word_next;
     logic       [11:0] word;
+    logic       [23:0] integral;
+    logic signed [31:0] addend;
+    logic signed [31:0] proportional;
+    logic signed [5:0] error_coarse;
     logic        [7:0] fine_dithered;
     logic        [5:0] ring;
     logic        [2:0] stage;
@@ -110,18 +112,25 @@ module loop_core #(
         .error_half    (error_half),
         .error_coarse  (error_coarse),
         .coarse_valid  (coarse_valid),
-        .word_next     (word_next),
+        .integral      (integral),
+        .addend        (addend),
+        .proportional  (proportional),
         .word          (word),
         .integral_word (integral_word)
     );
 
+    // The dither runs on every edge, on the held word where the loop does not update, so the
+    // preset's fraction is not lost on the edges after a release.
     fine_dither dither (
-        .clk       (clk_done),
-        .rst_n     (rst_n),
-        .preset    (load),
-        .freeze    (!update),
-        .word_next (word_next),
-        .fine      (fine_dithered)
+        .clk          (clk_done),
+        .rst_n        (rst_n),
+        .load         (load),
+        .closed       (update && !open_loop),
+        .integral     (integral),
+        .addend       (addend),
+        .proportional (proportional),
+        .word         (load ? preset_fine : (update ? open_word : word)),
+        .fine         (fine_dithered)
     );
 
     // there is no comparison while the DCO is held, so the preset reaches the outputs directly

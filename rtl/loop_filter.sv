@@ -19,28 +19,27 @@ module loop_filter #(
     input  logic signed  [5:0] error_half,
     input  logic signed  [5:0] error_coarse,
     input  logic               coarse_valid,
-    output logic        [11:0] word_next,
+    output logic        [23:0] integral,
+    output logic signed [31:0] addend,
+    output logic signed [31:0] proportional,
     output logic        [11:0] word,
     output logic        [11:0] integral_word
 );
 
     // integrator of 8 integer and 16 fractional LSB bits
     localparam int STATE = 24;
-    localparam int WIDE = 27;
+    localparam int WIDE = 32;
 
     logic                    use_coarse;
     logic                    moving;
     logic signed       [5:0] error;
     logic signed       [9:0] product;
     logic signed      [19:0] scaled;
-    logic signed      [30:0] shifted;
-    logic signed  [WIDE-2:0] proportional;
-    logic signed  [WIDE-2:0] increment;
     logic signed  [WIDE-1:0] integral_sum;
-    logic signed  [WIDE-1:0] output_sum;
-    logic        [STATE-1:0] integral;
+    logic signed  [WIDE-1:0] word_sum;
     logic        [STATE-1:0] integral_next;
     logic             [11:0] word_clamped;
+    logic             [11:0] word_next;
 
     assign use_coarse = acquire && coarse_valid;
     assign error = use_coarse ? error_coarse : error_half;
@@ -52,25 +51,23 @@ module loop_filter #(
 
     // fast gear doubles Kp, and a coarse count weighs 64 steps a DCO period
     always_comb begin
-        shifted = 31'(scaled) <<< 3;
-        if (fast) shifted = shifted <<< 1;
-        if (use_coarse) shifted = shifted <<< 7;
+        proportional = WIDE'(scaled) <<< 3;
+        if (fast) proportional = proportional <<< 1;
+        if (use_coarse) proportional = proportional <<< 7;
     end
-
-    // anything past the fine range saturates the word anyway
-    assign proportional = shifted[30:WIDE-2] == '0 || shifted[30:WIDE-2] == '1 ? shifted[WIDE-2:0]
-                          : {shifted[30], {(WIDE - 2){!shifted[30]}}};
-    assign increment = fast ? proportional >>> FAST_KI_SHIFT : proportional >>> TRACK_KI_SHIFT;
 
     // A ring move shifts the integrator by the ring step, given in 1/16 LSB, in place of that cycle's
     // increment, so that one adder serves both.
     assign moving = shift != 16'sd0;
-    assign integral_sum = $signed({3'd0, integral}) + (moving ? WIDE'(shift) <<< 12 : WIDE'(increment));
-    assign integral_next = integral_sum[WIDE-1] ? '0 : (integral_sum[WIDE-2:STATE] != '0 ? '1 : integral_sum[STATE-1:0]);
+    assign addend = moving ? WIDE'(shift) <<< 12
+                           : (fast ? proportional >>> FAST_KI_SHIFT : proportional >>> TRACK_KI_SHIFT);
+    assign integral_sum = $signed({8'd0, integral}) + addend;
+    assign integral_next = integral_sum < 0 ? '0 : (integral_sum[WIDE-1:STATE] != '0 ? '1 : integral_sum[STATE-1:0]);
 
-    // word inside 0 .. 256 LSB
-    assign output_sum = $signed({3'd0, integral_next}) + WIDE'(proportional);
-    assign word_clamped = output_sum[WIDE-1] ? '0 : (output_sum[WIDE-2:STATE] != '0 ? '1 : output_sum[STATE-1 -: 12]);
+    // The word adds all three terms in one sum, so that no adder waits for another, and so does the
+    // dither with its residue. The two clamps differ from clamping the integral first only at the rails.
+    assign word_sum = $signed({8'd0, integral}) + addend + proportional;
+    assign word_clamped = word_sum < 0 ? '0 : (word_sum[WIDE-1:STATE] != '0 ? '1 : word_sum[STATE-1 -: 12]);
     assign word_next = load ? preset_word : (open_loop ? open_word : word_clamped);
     assign integral_word = integral[STATE-1 -: 12];
 

@@ -39,12 +39,13 @@ module tdc_decode (
         end
     end
 
-    // error in half steps, +(2 count + 1) when the divided clock is late
-    assign magnitude  = {1'b0, count, 1'b1};
-    assign error_half = tlead_held ? $signed(magnitude) : -$signed(magnitude);
+    // error in half steps, +(2 count + 1) when the divided clock is late, and -(2 count + 1), which is
+    // the complement of 2 count, when it is early
+    assign magnitude  = {1'b0, count, 1'b0};
+    assign error_half = tlead_held ? $signed(magnitude | 6'd1) : $signed(~magnitude);
 
     // the counter also sees short errors that straddle a DCO edge, so trust it only past the fine line
-    assign coarse_valid = (count == 4'd8) && (coarse_held != 5'd0);
+    assign coarse_valid = (&therm_held) && (coarse_held != 5'd0);
     assign error_coarse = tlead_held ? $signed({1'b0, coarse_held}) : -$signed({1'b0, coarse_held});
 
 endmodule
