@@ -7,8 +7,9 @@ show with a failing case. A second reading of the plan and the specification
 added five cases on calibration and sequencing (R9 to R13). The sequencing
 was then revised, and a review of the revised sequencing against the first
 cut's measured DCO tables added R14 to R17. A review of the closed loop on
-transistors at every corner added R18 to R22, and a review of the loop at its
-real latency added R23 to R25 on the logic. R14 replaced the first fix of R10,
+transistors at every corner added R18 to R22, a review of the loop at its
+real latency added R23 to R26, and a review of the TDC's capture path added
+R27 and R28. R14 replaced the first fix of R10,
 and R9 with R14 replaced the re-centring window of R5. The table keeps
 each case, its severity, the fix, and the test or run that covers it. Where
 the covering part is not built yet the entry says "pending" and names that
@@ -303,3 +304,48 @@ part. Every pending entry also stands in signoff/pending.
        word.
      - Logic bench, figure trim_gain_error_pct over the trim at G = 0.3 and
        3 with 2.7 and 4.9 ns to the done edge.
+   * - R26
+     - A run that needs a fixed stop time cannot wait for an open-ended
+       approach. TIE from 16 cycles after an approach budgeted at the lock
+       rule's 32 cycles makes a 52-cycle run, 125 minutes at the fast corner.
+     - serious
+     - Fixed-length runs side by side: a ten-cycle check run from about 1.5
+       steps off, and a steady run from the model's settled state with two
+       cycles discarded and 16 measured. CI prints the critical path and the
+       core-minutes.
+     - Pending: the check run and the steady run (steady_run). CI's printed
+       critical path and core-minutes are in place.
+   * - R27
+     - The capture strobe's width comes from an RC ramp, while the settling
+       of what it captures follows the gates. At ss, 1.14 V, -40 C the read
+       margin is 0.218 ns, and with best-case passives there about zero.
+     - serious
+     - The strobe closes, and done rises, from a replica of the capture
+       path's settling, or the RC sets only the opening. The locked TDC
+       limits add the corner slow_fast_rc.
+     - Pending: the replica strobe and the TDC's own configuration
+       (tdc_strobe_replica, tdc_layout).
+   * - R28
+     - Hold raised inside the load window cuts it short and can leave a
+       runt strobe and a runt done edge.
+     - serious
+     - A latch set by the load window holds the ramp's clear until the ramp
+       is below its first threshold, and the logic accepts one done edge
+       after hold rises.
+     - Pending: the latch and the TDC bench cases with hold inside and just
+       after the load window (tdc_hold_window).
+
+Clocking of the logic
+---------------------
+
+The specification says that the logic runs on the retimed divided clock.
+The loop's registers run instead on the TDC's done edge, which follows the
+end of every comparison by a fixed delay, and only the band search's edge
+counter stays on clk_dig. The case that forces this is R16: clk_dig follows
+the divided edge by one or two DCO periods, so whenever the divided clock
+leads the reference by more than about 0.67 ns at 600 MHz, clk_dig samples
+the TDC before the reference edge has stopped the comparison, and the loop
+reads the previous result or a half-finished one. After a wake 20 C colder
+the DCO is 2% fast and this happens from the second cycle on. On the done
+edge every comparison of either sign out to a reference period is read a
+fixed time after its later edge, and the gain design includes that delay.
