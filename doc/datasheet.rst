@@ -67,6 +67,24 @@ would pass six or one reruns the whole search and the trim. A ratio write in
 lock does the same. A calibration that cannot succeed raises cal_fail and
 keeps lock low.
 
+Clocking of the logic
+---------------------
+
+The logic has three clock domains. The register block and the sequencers
+run on the reference. The loop runs on the TDC's done edge, which follows
+the end of every comparison by 2.7 to 4.9 ns: the raw TDC outputs are
+registered on one done edge and the fine word loads on the next, so a phase
+sample reaches the DCO one reference period plus the done delay after it
+was taken, and the loop gains are designed for that delay. Only the band
+search's edge counter runs on the retimed divided clock.
+
+This departs from the specification, which has the logic on the retimed
+divided clock. That clock follows the divided edge by one or two DCO
+periods, so whenever the divided clock leads the reference by more than
+about 0.67 ns at 600 MHz it samples the TDC before the comparison has ended.
+After a wake 20 C colder the DCO is 2% fast and that happens from the
+second cycle on.
+
 Characteristics
 ---------------
 
