@@ -29,7 +29,9 @@ PERIOD = setting.REFERENCE_PERIOD
 RATIO = setting.RATIO
 
 FIRST_ERROR = 300 * PS
-SETTLE_CYCLES = 8
+# The settling window counts eight cycles from the first correction, which the logic makes on the
+# third done edge after the release, a cycle after the first sample that it keeps.
+SETTLE_CYCLES = 9
 HOLD_CYCLES = 32
 COMPARE_CYCLES = 40
 LOCK_THRESHOLD = 150 * PS
