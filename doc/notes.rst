@@ -1396,16 +1396,16 @@ synthesis renames it, and stops the flow if it finds other than one.
 
 The power is taken at typical from the routed netlist with the switching
 activity of a logic bench run in lock, with every clock at 50 MHz. The run is
-the model's typical cold start at N = 12, which locks at 21.3 us, and the
+the model's typical cold start at N = 12, which locks at 20.9 us, and the
 harness dumps the logic from 30 us to the end at 35 us (+vcd and
 +vcd_from_us). OpenROAD's read_vcd warns when a clock in the VCD runs off
 its period, and such a warning leaves the power figure out. Synthesis
 flattens the hierarchy and renames the nets inside it, so the VCD annotates
-only the 80 port pins, 0.28% of the routed netlist's pins. OpenSTA
+only the 80 port pins, 0.29% of the routed netlist's pins. OpenSTA
 propagates the activity of every other pin from the ports through the cells'
 functions and the flip-flops.
 
-Results (signoff sim signoff/pll.toml flow with NUM_CORES=3, RTL of d1040ce,
+Results (signoff sim signoff/pll.toml flow with NUM_CORES=3, RTL of 262e2c1,
 routed layout with OpenRCX parasitics):
 
 .. list-table::
@@ -1414,29 +1414,58 @@ routed layout with OpenRCX parasitics):
    * - Figure
      - Value
    * - cells after synthesis
-     - 8,072, of which 633 are flip-flops and 1,115 buffers
+     - 7,926, of which 633 are flip-flops and 1,089 buffers
    * - worst setup slack, slow and fast
-     - -1.821 ns (-1.821 at slow, +0.630 at fast)
+     - -1.148 ns (-1.148 at slow, +0.638 at fast)
    * - worst hold slack, slow and fast
-     - +0.116 ns (+0.218 at slow, +0.116 at fast)
+     - +0.040 ns (+0.040 at slow, +0.056 at fast)
    * - detailed-route DRC and antenna violations
      - 0 and 0
    * - core area
-     - 224,532 um2
+     - 220,711 um2
    * - power at typical in lock
-     - 4.233 mW (clock tree 1.741, flip-flops 1.686, other cells 0.807)
+     - 4.520 mW (clock tree 1.766, flip-flops 1.792, other cells 0.961)
    * - pins annotated from the VCD
-     - 0.28%
+     - 0.29%
    * - wall time on 3 cores
-     - 18.1 minutes, 13.2 of them in detailed routing
+     - 13.3 minutes, 9.2 of them in detailed routing
 
 Setup fails at the slow corner on the loop core's path from the capture
-register (core.decode.therm_held) through the decode, the scale, the
-integrator sums and the clamps into the dither's fine register, the path
-that the entry on the logic at the loop's real latency leaves open. Every
-flip-flop sees its clock in lock, because no register is clock-gated, so the
-clock tree and the flip-flops take 81% of the power, against a budget of
-0.5 mW for the whole logic. The row logic_power holds the logic to that
-budget. The same bench on the RTL of ee1b70d (13,366 cells) took 24.4
-minutes on 3 cores and failed setup by 11.12 ns, because that RTL decoded the
-TDC ports in the cycle that read them.
+register (core.decode.therm_held) through the decode and the filter's sum
+into the dither's fine and residue registers. Every flip-flop sees its clock
+in lock, because no register is clock-gated, so the clock tree and the
+flip-flops take 79% of the power, against a budget of 0.5 mW for the whole
+logic. The row logic_power holds the logic to that budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RTL
+     - Cells
+     - Setup, hold
+     - Power
+     - Wall time
+   * - ee1b70d
+     - 13,366
+     - -11.115, +0.078 ns
+     - 11.153 mW
+     - 24.4 minutes on 3 cores
+   * - d1040ce
+     - 8,072
+     - -1.821, +0.116 ns
+     - 4.233 mW
+     - 18.1 minutes on 3 cores, 23.1 on 2 (make flow)
+   * - 262e2c1
+     - 7,926
+     - -1.148, +0.040 ns
+     - 4.520 mW
+     - 13.3 minutes on 3 cores
+
+The RTL of ee1b70d decoded the TDC ports in the cycle that read them, so
+its setup failed from the ports. Detailed routing takes about 70% of the
+run. It leaves 2,845 violations after its first pass, most of them shorts
+and spacing on Metal2, and ends clean after its fifth, while global routing
+fills only 34% of Metal2. With a placement density of 0.50 in place of 0.60,
+an earlier run on the RTL of d1040ce routed in 608 s in place of 790 s. That
+setting has not been taken, because its run stopped after routing and its
+slack was not read.

@@ -136,6 +136,6 @@ OPEN means that everything that failed is on the pending list.
 |---|---|
 | `make setup all && signoff sim signoff/pll.toml loop --corner typ` | builds the netlists and the logic, and runs the loop bench's two runs at the typical corner (about 35 minutes) |
 | `make loop-whole CORNER=slow` | the whole transistor loop from a 300 ps first error at one corner (40 to 80 minutes); it ends with an error because the locked run's rows have no value in this form |
-| `make flow` | the logic through the kit's OpenROAD flow in build/flow, with slack at the slow and fast corners, violations, area, power and wall time (about 43 minutes on 2 cores) |
+| `make flow` | the flow bench outside the sign-off run: the logic through the kit's OpenROAD flow in build/flow, with slack at the slow and fast corners, violations, area, cells, power from a logic bench run in lock and wall time (23.1 minutes on 2 cores at 8,072 cells; NUM_CORES sets the cores) |
 | `make setup test` | tests of the measurement code, the logic and the model |
 | `.ci/run` | the whole CI job: build, tests, `signoff run` on every configuration, and the pending list |
