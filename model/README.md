@@ -34,9 +34,9 @@ An unknown key, a short line or a missing line for the codes in use stops the ru
 
 ## Loop gains
 
-The plant gain is G = K_D / (t_T · f_out · f_R) TDC steps per fine LSB per reference cycle. model/loop_design.py places the closed loop directly in z, with the DCO's integration, one whole reference period of latency and the code update at the fraction α of the next period, which is the TDC's done edge plus the code path's update delay. The total latency is 1 + α periods, 1.19 at the defaults. The integral gain is tied to the proportional gain by the filter's shifts, KI = Kp · 2^-7 in the tracking gear, so the design has one free product, Kp · G0, solved for a 2.0 MHz bandwidth at the design gain G0 = 0.65.
+The plant gain is G = K_D / (t_T · f_out · f_R) TDC steps per fine LSB per reference cycle. model/loop_design.py places the closed loop directly in z, with the DCO's integration, one whole reference period of latency and the code update at the fraction α of the next period, which is the TDC's done edge plus the code path's update delay. The total latency is 1 + α periods, 1.19 at the defaults. The integral gain is tied to the proportional gain by the filter's shifts, KI = Kp · 2^-6 in the tracking gear, so the design has one free product, Kp · G0, solved for a 2.0 MHz bandwidth at the design gain G0 = 0.65.
 
-The logic sets both gears from a trimmed scale of a 3-bit mantissa and a 3-bit exponent, Kp = (1 + mantissa / 8) · 2^-exponent fine LSB per TDC step. The fast gear doubles Kp and takes KI = 2 Kp · 2^-6. With acquire it uses the coarse count, which weighs 64 TDC steps a DCO period, whenever the count is valid. The calibration loads the untrimmed scale (mantissa 4, exponent 5) before the trim, and the trim computes Kp = C · step / sum, where the sum of the two 16-cycle ramps in half steps is 4 · G · step and C = 4 · Kp · G0, and takes the nearest scale in log terms. The nearest scale is within 6% of the computed Kp.
+The logic sets both gears from a trimmed scale of a 3-bit mantissa and a 3-bit exponent, Kp = (1 + mantissa / 8) · 2^-exponent fine LSB per TDC step. The fast gear doubles Kp and takes KI = 2 Kp · 2^-5. The integral shifts are twice the plan's (Kp/128 and 2 Kp/64), because with those the tracking integral lagged the logic bench's warming ramp by about 4.3 steps and the fast gear's pull-in after a restart or a learning move took cold starts past 25 us (doc/sequencing.rst). With acquire it uses the coarse count, which weighs 64 TDC steps a DCO period, whenever the count is valid. The calibration loads the untrimmed scale (mantissa 4, exponent 5) before the trim, and the trim computes Kp = C · step / sum, where the sum of the two 16-cycle ramps in half steps is 4 · G · step and C = 4 · Kp · G0, and takes the nearest scale in log terms. The nearest scale is within 6% of the computed Kp.
 
 | Function | Returns |
 |---|---|
@@ -50,16 +50,16 @@ The results below come from `python3 model/loop_design.py` with its defaults (K_
 
 | Gear | KpG | KIG | Bandwidth | Peaking | Damping |
 |---|---|---|---|---|---|
-| Tracking at G0, trim 25% low | 0.123 | 0.00096 | 1.35 MHz | 0.44 dB | 2.25 |
-| Tracking at G0 | 0.164 | 0.00128 | 2.00 MHz | 0.35 dB | 2.79 |
-| Tracking at G0, trim 25% high | 0.205 | 0.00160 | 2.84 MHz | 0.29 dB | 3.57 |
-| Products of 0.17 and 0.17 / 128 | 0.170 | 0.00133 | 2.11 MHz | 0.34 dB | 2.89 |
-| Fast gear at the trimmed scale | 0.328 | 0.00512 | 6.06 MHz | 0.63 dB | 0.64 |
-| Untrimmed fast gear at G = 0.3 | 0.028 | 0.00044 | 0.35 MHz | 2.36 dB | 0.67 |
-| Untrimmed fast gear at G = 1.0 | 0.094 | 0.00146 | 1.05 MHz | 1.00 dB | 1.32 |
-| Untrimmed fast gear at G = 4.4 | 0.413 | 0.00645 | 7.72 MHz | 2.18 dB | 0.47 |
+| Tracking at G0, trim 25% low | 0.119 | 0.00186 | 1.38 MHz | 0.83 dB | 1.54 |
+| Tracking at G0 | 0.159 | 0.00249 | 2.00 MHz | 0.67 dB | 1.90 |
+| Tracking at G0, trim 25% high | 0.199 | 0.00311 | 2.79 MHz | 0.57 dB | 2.37 |
+| Products of 0.17 and 0.17 / 64 | 0.170 | 0.00266 | 2.20 MHz | 0.64 dB | 2.01 |
+| Fast gear at the trimmed scale | 0.318 | 0.00994 | 5.92 MHz | 0.99 dB | 0.66 |
+| Untrimmed fast gear at G = 0.3 | 0.028 | 0.00088 | 0.44 MHz | 3.82 dB | 0.47 |
+| Untrimmed fast gear at G = 1.0 | 0.094 | 0.00293 | 1.18 MHz | 1.78 dB | 0.91 |
+| Untrimmed fast gear at G = 4.4 | 0.413 | 0.01289 | 7.76 MHz | 2.58 dB | 0.46 |
 
-Through the nearest scale at G from 0.3 to 4.4 the tracking gear spans 1.34 to 3.07 MHz over a trim error of ±25%, with at most 0.44 dB of peaking and a damping of at least 2.23. The fast gear at the trimmed scale stays at Kp · G of at most 0.43 there. The script prints the gear and its figures for each G, and the trim's constant C = 0.656.
+Through the nearest scale at G from 0.3 to 4.4 the tracking gear spans 1.29 to 2.93 MHz over a trim error of ±25%, with at most 0.87 dB of peaking and a damping of at least 1.48. The fast gear at the trimmed scale stays at Kp · G of at most 0.41 there, with at most 2.53 dB of peaking. The script prints the gear and its figures for each G, and the trim's constant C = 0.636.
 
 ## Running
 
