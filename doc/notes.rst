@@ -1293,65 +1293,152 @@ Detailed routing takes three quarters of the run. It starts from about
 Logic at the loop's real latency
 --------------------------------
 
-The calibration left rtl/pll_calibration.sv for gain_trim, ring_learning and
-lock_detect, and the band search left the sequencer for band_search, each on
-the loop core that registers the raw TDC outputs and loads the word on the
-next done edge. With the plan's integral gains (Kp/128 in tracking, 2 Kp/64
-in the fast gear) the logic bench failed 15 of 50 cases. A wrong guessed ring
-step after a restart or a learning move left a frequency error that the fast
-gear's integral pulled in over several microseconds, between the saturated
-fine line and the first coarse count, so cold starts at G = 2.4 and 3, at the
-slow corner at N = 8 and the rings running out passed 25 us. The warming case
-then held lock with the phase at 199 ps, because the tracking integral lagged
-the 0.2 C/us ramp by about 4.3 steps. pll_logic now sets the loop core's
-integral shifts to 6 and 5 (KI = Kp/64 and 2 Kp/32), which gives 2.2 MHz and
-0.64 dB at the design product, and every case passes. A learning move that
-cannot settle now goes back with a shift that restores the integrator
-settled before it, where it used the guess again.
+The loop on the done clock had met every row in simulation only because the
+logic in the loop bench had no delay. Routed, the PI filter formed the fine
+word from the TDC ports in one cycle (14.7 ns at slow) while the gains assumed
+a word 2 ns after done. The loop core now registers the raw TDC outputs on
+each done edge and loads the word on the next one, so every loop path has a
+whole done interval and a phase sample reaches the DCO one reference period
+plus t_done after it was taken. The calibration left rtl/pll_calibration.sv
+for gain_trim, ring_learning and lock_detect, and the band search left the
+sequencer for band_search. The six 16-bit gain words, held twice, became a
+trimmed scale of a 3-bit mantissa and a 3-bit exponent applied by shifts and
+adds.
 
-Yosys with OpenSTA at the slow corner, unplaced, with a 5% derate, puts
-ring_learning at 6.8 ns once its move step is formed over two edges ahead,
-gain_trim at 6.3 ns and lock_detect at 5.0 ns, all inside the done interval. The loop core's path from the capture register
-through the decode, the scale, both integrator sums, the clamps and the
-dither's carry into the fine register is 19.3 ns against 9.7 ns. A sum of
-three in carry-save form took it to 17.4 ns and a Kogge-Stone adder to
-16.4 ns, so it needs a shorter structure than either, which is still open.
+With the plan's integral gains (Kp/128 in tracking, 2 Kp/64 in the fast
+gear) the logic bench failed 15 of 50 cases. A wrong guessed ring step after
+a restart or a learning move left a frequency error that the fast gear's
+integral pulled in over several microseconds, so cold starts at G = 2.4 and
+3, at the slow corner at N = 8 and the rings running out passed 25 us, and
+the warming case held lock with the phase at 199 ps, because the tracking
+integral lagged the 0.2 C/us ramp by about 4.3 steps. The integral shifts are
+now 6 and 5 (KI = Kp/64 and 2 Kp/32), and the direct design puts Kp·G0 at
+0.159 for 2.0 MHz (Gains at a whole period of latency). Every case passes.
 
-The logic maps to 5,482 cells on the typical Liberty (make logic-cells),
-against about 2,000. One measured ring step in place of a table of five
-pairs, a divider a bit a cycle, the band search's own short division, one
-adder for every open-loop word and 8-bit counts took it from 7,095. The rest
-is spread over the calibration blocks, whose registers and adders each serve
-one step of the sequence. In lock only the decode, the filter, the dither,
-the codes snapshot and the synchronisers toggle.
+Timing of the loop core
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The path from the capture register through the decode, the scale, the
+integrator and output sums with their clamps and the dither into the fine
+register decides the setup slack at the slow corner. Three structures were
+tried.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Datapath
+     - Worst setup slack at slow, 10 ns, 5% derate
+     - Run
+   * - product, then the integrator sum and its clamp, then the word's sum,
+       then the dither's carry
+     - 19.3 ns of path against 9.7 ns; -1.821 ns once routed
+     - Yosys and OpenSTA unplaced; flow bench on d1040ce
+   * - every term of the word in one sum, the dither's sum beside it on the
+       filter's terms, the error's sign by complement
+     - -1.148 ns
+     - flow bench on 262e2c1, routed
+   * - the same sums at the word's 1/16 LSB instead of 2^-16
+     - +0.65 ns before placement (from -0.83 ns for the one-sum datapath)
+     - ORFS synthesis of loop_core alone and OpenSTA, not routed
+
+The third was not taken. Its truncation moves the word by at most 1/16 LSB,
+and the loop removes that bias, but it changed the gain trim's readings
+enough to need a third trim pass at the slow corner at N = 8, and three logic
+bench cases there declared lock after 25 us. The one-sum datapath stays, with
+the dither held on the second edge after a release and cleared on a preset,
+so it is bit for bit the first datapath away from the rails. Running the
+dither on the held word at the second edge, which keeps the preset's
+fraction, had the same effect: model cold start at the slow corner at N = 8
+with the TDC bench's done delay of 4.89 ns went from 23.73 to 28.29 us
+(harness on model/slow.params, committed fits). setup_slack stays on the
+pending list with these three attempts.
+
+The cold start at the slow corner is the logic's most fragile figure. It is
+ruled by the number of trim passes, each about 3 us with its settling, and
+the count follows the first pass's quantised reading. The first pass's step is
+sized for the largest G, so at G near 0.5 its ramps cross under two steps,
+and a reading of up to one step then multiplies the step by 12 for the second
+pass, whose ramps reach the end of the fine line. The worst model cold starts
+with each corner's done delay (3.54, 4.89 and 2.68 ns) are 21.65, 23.73 and
+21.45 us (harness on the committed fits).
+
+Cells
+~~~~~
+
+Yosys on the typical Liberty (make logic-cells, main of a11a7f4):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Cells
+     - Flip-flops
+   * - loop_core (tdc_decode, loop_filter, fine_dither)
+     - 1,002
+     - 73
+   * - band_search
+     - 850
+     - 117
+   * - gain_trim with serial_divide
+     - 1,292 (divider 401)
+     - 144
+   * - ring_learning
+     - 1,217
+     - 116
+   * - lock_detect
+     - 887
+     - 111
+   * - pll_sequencer
+     - 248
+     - 32
+   * - pll_registers
+     - 108
+     - 7
+   * - pll_logic
+     - 5,475
+     - 633
+
+The flow's synthesis gives 7,926 cells (flow bench), because it maps adders
+to Kogge-Stone trees and buffers for the fanout limit. One measured ring step
+in place of a table of five pairs, a divider a bit a cycle, the band search's
+own short division, one adder for every open-loop word and 8-bit counts took
+the first split from 7,095. The rest is spread over the calibration blocks,
+whose registers and adders each serve one step of the sequence. In lock only
+the decode, the filter, the dither, the codes snapshot and the synchronisers
+toggle, but no register is clock-gated yet, so the clock tree still runs to
+every flip-flop.
 
 Gains at a whole period of latency
 ----------------------------------
 
 With the raw TDC outputs registered on the done edge and the word loaded on
-the next one, a word reaches the DCO one reference period plus t_done and
-the code path after its sample, 1.19 periods at typical. The gains that
-assumed an update 2 ns after done gave too wide a loop once clocked this
-way. The gain design (model/loop_design.py, linear z-domain) now carries one
-whole period of latency and the update fraction inside the next, and ties
-KI to Kp by the filter's shift (KI = Kp/128). Solved for 2.0 MHz at G0 =
-0.65 it gives Kp·G0 = 0.164 and KI·G0 = 0.00128, 0.35 dB of peaking and a
-damping of 2.79. Through the nearest trimmed scale over G from 0.3 to 4.4 and
-a trim error of ±25% the tracking gear spans 1.34 to 3.07 MHz with at most
-0.44 dB of peaking and a damping of at least 2.23. The untrimmed fast gear
-(mantissa 4, exponent 5) reaches Kp·G = 0.41 at G = 4.4.
+the next one, a word reaches the DCO one reference period plus t_done and the
+code path after its sample, 1.19 periods at typical. The gain design
+(model/loop_design.py, linear z-domain) carries one whole period of latency
+and the update fraction inside the next, and ties KI to Kp by the filter's
+shift. With KI = Kp/64 it gives Kp·G0 = 0.159 and KI·G0 = 0.00249 for 2.0 MHz
+at G0 = 0.65, 0.67 dB of peaking and a damping of 1.90, and 1.38 to 2.79 MHz
+with a damping of at least 1.54 over a trim error of ±25%. The trim's
+constant is 4·Kp·G0 = 0.636 (2606 in 1/4096).
 
 The logic drops the first sample after a release and answers the second on
-the third done edge, so the first three cycles run on the preset codes. The
-fine code of a preset is the whole part of the word, and the dither does not
-run on the two preset edges, so a preset's fraction is lost for those three
-cycles. In the loop bench at typical (signoff sim, schematic) the preset word
-96.81 ran at code 96 and the phase moved 23 to 30 ps late a cycle until the
-first correction. The settling run from 300 ps peaked at 359.3 ps in cycle 3
-and first came within 150 ps at cycle 9 (123.5 ps), the first cycle of the
-hold window, so the lock row has 26.5 ps to spare. The locked run skips
-three pairings instead of two before its 16 steady ones, because its first
-correction now comes inside the third.
+the third done edge, so the first three cycles run on the preset codes and
+the settling run's approach takes a cycle longer. In the loop bench at
+typical on the first datapath (signoff sim, schematic, settling window of 8
+cycles) the settling run from 300 ps peaked at 359.3 ps in cycle 3 and was at
+123.5 ps in cycle 9, the first cycle of the hold window. The settling window
+now counts eight cycles from the first correction, nine from the release.
+The locked run skips three pairings instead of two before its 16 steady
+ones, because its first correction comes inside the third.
+
+The loop bench at slow and fast on the one-sum datapath with the dither
+running on the second edge (signoff sim on 699acdd, schematic, settling
+window of 8 cycles) met every row: lock error 100.8 and 138.4 ps, model error
+12.4 and 10.7% against the settling run, TIE 97.7 and 72.2 ps, spur -47.5 and
+-51.9 dBc, no locked, release or pairing error, 1.88 and 2.94 mW. The fast
+corner's lock error came from cycle 9 of a run that reached 334 ps in cycle
+3, because the TDC saturates at 8.5 steps and the tracking gear corrects
+0.75 LSB a cycle there.
 
 Flow bench in the sign-off run
 ------------------------------
