@@ -205,9 +205,11 @@ part. Every pending entry also stands in signoff/pending.
        design takes the update from the done edge, and the logic bench
        (model) and the relock row run with the done delay measured by the tdc
        bench. The loop and model benches meet the lock, locked-run,
-       cold-start and relock rows at every corner with it. The update time
-       that the gain design assumes after the done edge is not yet met by
-       the synthesised logic (setup_slack in the pending list).
+       cold-start and relock rows at every corner with it. The raw TDC
+       outputs are registered on the done edge and the word loads on the
+       next one, and the gain design includes that whole period. The routed
+       logic's path into the fine register is still 1.148 ns over the 10 ns
+       done interval at the slow corner (setup_slack in the pending list).
    * - R17
      - At typical, N = 10, 64-cycle counts of 51.99, 68.31, 60.06 and 69.07
        give a ring step of 113 to 159 LSB against a true 141. A move 20% off
