@@ -1440,6 +1440,32 @@ corner's lock error came from cycle 9 of a run that reached 334 ps in cycle
 3, because the TDC saturates at 8.5 steps and the tracking gear corrects
 0.75 LSB a cycle there.
 
+Lock error at the fast corner at the real latency
+-------------------------------------------------
+
+The settling run at the fast corner missed the lock row in the CI run of
+a11a7f4: 158.3 ps at cycle 10, the first cycle of the hold window, against
+150 ps (102.4 ps in the CI run of 7cddfe9, before the word waited a whole
+period). The run starts 300 ps late, which at the fast corner's 23 ps step is
+13 steps, outside the 8.5-step fine line. The logic drops the first sample
+and answers the second on the third done edge, and the two edges after the
+release keep the preset's whole part, so the phase grows to 334 ps by cycle 3,
+and the tracking gear then corrects 0.75 LSB a cycle while the TDC is
+saturated: 317, 299, 278, 254, 200, 175, 158, 135 and 74 ps in cycles 4 to 12
+(settling run, CI run of a11a7f4). Typical and slow meet the row at 87.3 and
+84.4 ps.
+
+Running the dither on the held word at the second edge keeps the preset's
+fraction and gave 138.4 ps at cycle 9 (loop bench at fast by signoff sim on
+699acdd, settling window of eight cycles). It was taken back because it also
+changes the gain trim's readings at every restart, and the model's cold start
+at the slow corner at N = 8 with a 4.89 ns done delay went from 23.73 to
+28.29 us (harness on the committed fits). A fix has to shorten the approach
+without moving the trim: the preset's fraction applied at the release (a
+rounded preset code), or the acquisition gear's coarse count in the
+settling run as in the product after a restart, each checked against both
+rows. The row stands on the pending list until then.
+
 Flow bench in the sign-off run
 ------------------------------
 

@@ -28,11 +28,12 @@ wake the ring, divider and PFD restart together on a reference edge.
 Nothing is signed off yet. Every row that is not met stands in
 signoff/pending with its reason, and CI prints that list. The figures below
 name the run that made them. The CI run is one run of .ci/run on a clean
-clone of 7cddfe9 with an empty HOME. Schematic means transistors with
+clone of a11a7f4 with an empty HOME. Schematic means transistors with
 estimated wire loads and no layout, and model means the real-number
-SystemVerilog model fitted to schematic block benches. The loop is clocked
-by the TDC's done output, which follows the capture strobe after each
-comparison.
+SystemVerilog model fitted to schematic block benches. The loop's logic
+registers the raw TDC outputs on the TDC's done edge and loads the fine word
+on the next one, so a phase sample reaches the DCO one reference period plus
+the done delay after it was taken, and the gains are designed for that.
 
 | Figure | Limit | Value | Corner | Run | Source |
 |---|---|---|---|---|---|
@@ -44,61 +45,58 @@ comparison.
 | TDC codes, both signs to a reference period, read on the done edge | no error | none wrong of 20 | typical, slow, fast | tdc bench, CI run | schematic |
 | TDC codes at the crossings | no error | none wrong of 20 | ss, 1.14 V, -40 C; ff, 1.14 V, 125 C | tdc bench, CI run | schematic |
 | TDC step | reported | 31.4, 44.0, 23.0 ps | typical, slow, fast | tdc bench, CI run | schematic |
-| second PFD edge to the done edge | reported | 3.54, 4.89, 2.68 ns | typical, slow, fast | tdc bench, CI run | schematic |
-| lock error over the hold window, settling run | 150 ps or less | 62.5, 66.3, 102.4 ps | typical, slow, fast | loop bench, CI run, settling run | model DCO and divider, schematic refbuf, PFD, TDC, retime |
-| model against transistors, 40 cycles | 20% or less | 11.0, 18.0, 8.4% | typical, slow, fast | loop bench, CI run, against the settling run | model and schematic |
+| second PFD edge to the done edge | reported | 3.55, 4.91, 2.68 ns | typical, slow, fast | loop bench fits, CI run | schematic |
+| lock error over the hold window, settling run | 150 ps or less | 87.3, 84.4, **158.3** ps (fast missed, on the pending list) | typical, slow, fast | loop bench, CI run, settling run | model DCO and divider, schematic refbuf, PFD, TDC, retime |
+| model against transistors, 40 cycles | 20% or less | 11.4, 11.1, 9.3% | typical, slow, fast | loop bench, CI run, against the settling run | model and schematic |
 | locked run: DCO count, read sign and first correction | no miss | none | typical, slow, fast | loop bench, CI run, locked run | schematic |
 | pairing and TDC read after hold is released | no error | none | typical, slow, fast | loop bench, CI run, locked run | schematic |
 | TDC read over every pairing in lock | no error | none | typical, slow, fast | loop bench, CI run, locked run | schematic |
-| TIE peak to peak, 16 cycles after the first correction | 200 ps or less | 88.6, 110.1, 93.7 ps | typical, slow, fast | loop bench, CI run, locked run | schematic, TDC not drawn |
-| reference spur, 16 cycles after the first correction | -32 dBc or lower | -48.3, -46.9, -48.3 dBc | typical, slow, fast | loop bench, CI run, locked run | schematic, TDC not drawn |
-| supply power at 600 MHz | 22 mW or less | 15.22 mW with the logic: 2.38 mW analog (slow 1.88, fast 2.94 mW, reported) and 12.84 mW logic | typical | loop bench, CI run, locked run; logic from make flow on acf394c, before the done clock | schematic; logic routed, both clocks at 50 MHz, vectorless with an activity of 0.2 on the TDC inputs |
-| model against the locked run's own 18 pairings | reported | 27.8, 18.4, 67.2% | typical, slow, fast | loop bench, CI run, locked run | model and schematic |
+| TIE peak to peak, 16 cycles after the first correction | 200 ps or less | 111.7, 120.5, 107.1 ps | typical, slow, fast | loop bench, CI run, locked run | schematic, TDC not drawn |
+| reference spur, 16 cycles after the first correction | -32 dBc or lower | -46.1, -45.4, -48.1 dBc | typical, slow, fast | loop bench, CI run, locked run | schematic, TDC not drawn |
+| supply power at 600 MHz | 22 mW or less | 6.51 mW: 2.38 mW analog and 4.13 mW logic (slow analog 1.88, fast analog 2.94 mW, reported) | typical | analog from the loop bench's locked run, logic from the flow bench, both CI run | analog schematic; logic routed, activity propagated from a logic bench run in lock |
+| logic power in lock | 0.5 mW or less (the project's own row) | 4.13 mW (missed, on the pending list) | typical | flow bench, CI run | routed logic |
+| model against the locked run's own 19 pairings | reported | 21.1, 15.9, 58.1% | typical, slow, fast | loop bench, CI run, locked run | model and schematic |
 | whole transistor loop from a 300 ps first error | 150 ps or less | slow 49.7 ps lock error, TIE 82.0 ps, spur -54.4 dBc, model error 12.3%; fast 71.2 ps, TIE 110.6 ps, spur -55.2 dBc, model error 17.9% | slow, fast | make loop-whole on 6713c53, before the done clock | schematic |
-| bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.91 to 2.05, 1.99 to 2.17, 1.93 to 2.01 MHz | typical, slow, fast | model bench, CI run | model |
-| peaking after trim | 1.5 dB or less | 0.41, 0.40, 0.40 dB | typical, slow, fast | model bench, CI run | model |
-| cold start to 150 ps, worst ratio | 25 us or less | 21.39, 21.99, 21.21 us | typical, slow, fast | model bench, CI run | model |
-| relock after 20 C both ways | 5 us or less | 1.79, 1.21, 2.03 us | typical, slow, fast | model bench, CI run | model |
-| integrated jitter, 10 kHz to 25 MHz | 15 ps or less | 7.64 ps | typical | model bench, CI run | model, an estimate from device noise |
+| bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.97 to 2.11, 1.94 to 2.07, 1.94 to 2.11 MHz | typical, slow, fast | model bench, CI run | model |
+| peaking after trim | 1.5 dB or less | 0.67, 0.69, 0.70 dB | typical, slow, fast | model bench, CI run | model |
+| cold start to 150 ps, worst ratio | 25 us or less | 21.95, 22.17, 22.71 us | typical, slow, fast | model bench, CI run | model |
+| relock after 20 C both ways | 5 us or less | 2.49, 1.45, 2.87 us | typical, slow, fast | model bench, CI run | model |
+| integrated jitter, 10 kHz to 25 MHz | 15 ps or less | 8.09 ps | typical | model bench, CI run | model, an estimate from device noise |
 | ring equation less .noise and ISF at 1 MHz | reported | -14.5 dB | typical | model bench, CI run | schematic |
-| logic bench failures | none | none of 46 cases | none | logic bench, CI run | model |
+| logic bench failures | none | none of 50 cases; trim's G error at most 2.83% | none | logic bench, CI run | model |
 | unknown outputs after reset | none | none | none | logic bench, CI run, Icarus | logic |
-| logic setup slack, 5% derate | 0 ns or more | -3.961 ns (fast +3.099 ns) | slow, fast | make flow on acf394c, outside the sign-off run, before the done clock | routed logic, OpenRCX |
-| logic hold slack, 5% derate | 0 ns or more | +0.091 ns (slow +0.224 ns) | fast, slow | make flow on acf394c, outside the sign-off run, before the done clock | routed logic, OpenRCX |
-| routing and antenna violations | none | none (detailed-route DRC 0, antenna 0) | none | make flow on acf394c, outside the sign-off run, before the done clock | routed logic |
-| logic area | reported | 385,640 um2 core, 196,587 um2 of cells (13,291 cells after synthesis) | none | make flow on acf394c, outside the sign-off run, before the done clock | routed logic |
+| logic setup slack, 10 ns on done, 5% derate | 0 ns or more | -1.000 ns at slow (missed, on the pending list) | slow, fast | flow bench, CI run | routed logic, OpenRCX |
+| logic hold slack, 5% derate | 0 ns or more | +0.106 ns | slow, fast | flow bench, CI run | routed logic, OpenRCX |
+| routing and antenna violations | none | none | none | flow bench, CI run | routed logic |
+| logic area | reported | 217,815 um2 core, 7,813 cells after the flow's synthesis (5,475 on the typical Liberty by make logic-cells, against a budget of about 2,000) | none | flow bench, CI run | routed logic |
 | TDC tap spread under mismatch, 20 samples | reported | 2.0 to 10.9% | typical | tdc bench, CI run | schematic |
 
 The loop figures come from the specification's two-run form at every
-corner, because the whole transistor loop takes 38 to 80 minutes a corner
-(make loop-whole at slow and fast on 6713c53, CI run of 0b9d752 at typical). After
-the fits (the DCO at its operating setting, the TDC step, and a restart of
-the whole analog top that is repeated at the preset's own code when the first
-one moves it by more than half a code), two runs go side by side. The
-settling run has the fitted real-number DCO and divider around the
+corner, because the whole transistor loop takes 38 to 80 minutes a corner.
+After the fits (the DCO at its operating setting, the TDC step, and a
+restart of the whole analog top that is repeated at the preset's own code
+when the first one moves it by more than half a code), two runs go side by
+side. The settling run has the fitted real-number DCO and divider around the
 transistor refbuf, PFD, TDC and retime, starts 300 ps off and gives the lock
-error and the model comparison over 40 cycles. The locked run is the whole
-transistor loop started from the fitted preset 1.5 TDC steps late, after a
-lead-in run of the same deck that sets its reference shift. Its release and
-first correction are judged, and TIE, spur and power come from the 16
-pairings after them. The approach from the late side falls inside those 16
-pairings, so TIE and spur read 88.6 to 110.1 ps and -46.9 to -48.3 dBc,
-where the start 1.5 steps early gave 35.3 to 50.1 ps and -57.0 to -68.2 dBc
-in the CI run of ebe9a33 (design notes). In the CI run the loop bench took
-57.0, 53.6 and 59.9 minutes at typical, slow and fast, its fits 21.0 to
-21.7 of them, with every bench sharing the 8 cores. The whole loop from a 300 ps first error is the make
-target loop-whole, whose last result is the CI run of 0b9d752 at typical.
+error over the 32 cycles after a settling window of nine, and the model
+comparison over 40 cycles. The locked run is the whole transistor loop
+started from the fitted preset 1.5 TDC steps late. Its release and first
+correction are judged, and TIE, spur and power come from the 16 pairings
+after them, approach included.
+
+The lock row misses at the fast corner by 8.3 ps. The word now answers each
+sample a whole period later, and the two done edges after a release keep
+the preset's whole part, so at the fast corner, where 300 ps is 13 TDC steps
+and outside the 8.5-step fine line, the settling run is still at 158.3 ps at
+cycle 10. The design notes give the attempt that met it and why it was taken
+back.
 
 The model bench fits the model to the block benches at each corner before it
-runs, and the logic bench runs on the model with the typical fit of the same
-benches. The jitter takes the larger of the two oscillator estimates, because
-the ring equation reads 15 to 16 dB under .noise and the impulse sensitivity
-function. The DCO puts 600 MHz at 5 stages, 5 rings at typical (3 stages, 4
-rings at slow, 7 stages, 4 rings at fast) with a mean LSB of 0.81 MHz
-(1.09 MHz at fast), 1.91 mW and a drift at fixed codes of -0.120 %/C at
-typical (dco bench, CI run). The CI run took 72 minutes of wall time on 8 cores and 455 CPU minutes
-(sign-off checks 3,597 s, faults 723 s), over the hour that CI is held to. The DCO bench took 11.4 to 12.4 minutes
-a corner in it and the TDC bench 20.7 to 22.9.
+runs, and the logic bench runs on the model with the committed fits. The
+jitter takes the larger of the two oscillator estimates. The flow bench
+takes the logic through the kit's stock OpenROAD flow inside the sign-off
+run; its power uses the activity of a logic bench run in lock, which
+annotates only the logic's ports, so OpenSTA propagates the rest.
 
 ![lock transient at typical, settling run of the CI run of ebe9a33](doc/plots/lock_typ.png)
 
@@ -136,6 +134,6 @@ OPEN means that everything that failed is on the pending list.
 |---|---|
 | `make setup all && signoff sim signoff/pll.toml loop --corner typ` | builds the netlists and the logic, and runs the loop bench's two runs at the typical corner (about 35 minutes) |
 | `make loop-whole CORNER=slow` | the whole transistor loop from a 300 ps first error at one corner (40 to 80 minutes); it ends with an error because the locked run's rows have no value in this form |
-| `make flow` | the flow bench outside the sign-off run: the logic through the kit's OpenROAD flow in build/flow, with slack at the slow and fast corners, violations, area, cells, power from a logic bench run in lock and wall time (23.1 minutes on 2 cores at 8,072 cells; NUM_CORES sets the cores) |
+| `make flow` | the flow bench outside the sign-off run: the logic through the kit's OpenROAD flow in build/flow, with slack at the slow and fast corners, violations, area, cells, power from a logic bench run in lock and wall time (23.4 minutes on 2 cores at 7,813 cells in the CI run; NUM_CORES sets the cores) |
 | `make setup test` | tests of the measurement code, the logic and the model |
 | `.ci/run` | the whole CI job: build, tests, `signoff run` on every configuration, and the pending list |
