@@ -91,6 +91,13 @@ and outside the 8.5-step fine line, the settling run is still at 158.3 ps at
 cycle 10. The design notes give the attempt that met it and why it was taken
 back.
 
+The CI run took 72.7 minutes of wall time on 8 cores and 447 core-minutes
+(sign-off checks 3,412 s, faults 924 s, both faults caught). Its critical path
+is the loop bench at the fast corner, 56.9 minutes. The loop bench took
+53.7, 49.7 and 56.9 minutes at typical, slow and fast, the TDC bench 18.4 to
+20.7 a corner, the DCO bench 9.4 to 10.6, the flow bench 23.4 on 2 cores and
+the logic bench 1.1.
+
 The model bench fits the model to the block benches at each corner before it
 runs, and the logic bench runs on the model with the committed fits. The
 jitter takes the larger of the two oscillator estimates. The flow bench
