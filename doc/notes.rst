@@ -1340,6 +1340,9 @@ tried.
    * - the same sums at the word's 1/16 LSB instead of 2^-16
      - +0.65 ns before placement (from -0.83 ns for the one-sum datapath)
      - ORFS synthesis of loop_core alone and OpenSTA, not routed
+   * - the one-sum datapath with the dither held on the second edge (taken)
+     - -1.000 ns
+     - flow bench, CI run of a11a7f4, routed
 
 The third was not taken. Its truncation moves the word by at most 1/16 LSB,
 and the loop removes that bias, but it changed the gain trim's readings
@@ -1365,7 +1368,7 @@ with each corner's done delay (3.54, 4.89 and 2.68 ns) are 21.65, 23.73 and
 Cells
 ~~~~~
 
-Yosys on the typical Liberty (make logic-cells, main of a11a7f4):
+Yosys on the typical Liberty (make logic-cells on the RTL of a11a7f4):
 
 .. list-table::
    :header-rows: 1
@@ -1374,7 +1377,7 @@ Yosys on the typical Liberty (make logic-cells, main of a11a7f4):
      - Cells
      - Flip-flops
    * - loop_core (tdc_decode, loop_filter, fine_dither)
-     - 1,002
+     - 991
      - 73
    * - band_search
      - 850
@@ -1395,7 +1398,7 @@ Yosys on the typical Liberty (make logic-cells, main of a11a7f4):
      - 108
      - 7
    * - pll_logic
-     - 5,475
+     - 5,497
      - 633
 
 The flow's synthesis gives 7,926 cells (flow bench), because it maps adders

@@ -68,7 +68,7 @@ the done delay after it was taken, and the gains are designed for that.
 | logic setup slack, 10 ns on done, 5% derate | 0 ns or more | -1.000 ns at slow (missed, on the pending list) | slow, fast | flow bench, CI run | routed logic, OpenRCX |
 | logic hold slack, 5% derate | 0 ns or more | +0.106 ns | slow, fast | flow bench, CI run | routed logic, OpenRCX |
 | routing and antenna violations | none | none | none | flow bench, CI run | routed logic |
-| logic area | reported | 217,815 um2 core, 7,813 cells after the flow's synthesis (5,475 on the typical Liberty by make logic-cells, against a budget of about 2,000) | none | flow bench, CI run | routed logic |
+| logic area | reported | 217,815 um2 core, 7,813 cells after the flow's synthesis (5,497 on the typical Liberty by make logic-cells, against a budget of about 2,000) | none | flow bench, CI run | routed logic |
 | TDC tap spread under mismatch, 20 samples | reported | 2.0 to 10.9% | typical | tdc bench, CI run | schematic |
 
 The loop figures come from the specification's two-run form at every
