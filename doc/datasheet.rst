@@ -72,7 +72,8 @@ Clocking of the logic
 
 The logic has three clock domains. The register block and the sequencers
 run on the reference. The loop runs on the TDC's done edge, which follows
-the end of every comparison by 2.7 to 4.9 ns: the raw TDC outputs are
+the end of every comparison by 2.68 to 4.91 ns (fast to slow, schematic,
+loop bench fits of the CI run of a11a7f4): the raw TDC outputs are
 registered on one done edge and the fine word loads on the next, so a phase
 sample reaches the DCO one reference period plus the done delay after it
 was taken, and the loop gains are designed for that delay. Only the band
