@@ -4,7 +4,6 @@ module fine_dither (
     input  logic               clk,
     input  logic               rst_n,
     input  logic               load,
-    input  logic               freeze,
     input  logic               closed,
     input  logic        [23:0] integral,
     input  logic signed [31:0] addend,
@@ -14,16 +13,19 @@ module fine_dither (
 );
 
     logic        [3:0] residue;
+    logic        [3:0] start;
     logic signed [31:0] closed_sum;
     logic       [12:0] word_sum;
     logic        [7:0] fine_next;
     logic        [3:0] residue_next;
 
     // First-order delta-sigma: the fine code is the integer part of the word plus the residue left by
-    // the edges before. In closed loop the filter's three terms are summed here again, so that the
-    // dither does not wait for the word.
+    // the edges before. A preset starts from no residue, and its fraction carries from the next edge.
+    assign start = load ? 4'd0 : residue;
+
+    // in closed loop the filter's three terms are summed here again, so that the dither does not wait for the word
     assign closed_sum = $signed({8'd0, integral}) + addend + proportional + $signed({16'd0, residue, 12'd0});
-    assign word_sum = {1'b0, word} + {9'd0, residue};
+    assign word_sum = {1'b0, word} + {9'd0, start};
 
     always_comb begin
         if (closed) begin
@@ -39,10 +41,7 @@ module fine_dither (
         if (!rst_n) begin
             residue <= 4'd0;
             fine <= 8'd128;
-        end else if (load) begin
-            residue <= 4'd0;
-            fine <= word[11:4];
-        end else if (!freeze) begin
+        end else begin
             residue <= residue_next;
             fine <= fine_next;
         end

@@ -119,16 +119,17 @@ module loop_core #(
         .integral_word (integral_word)
     );
 
+    // The dither runs on every edge, on the held word where the loop does not update, so the
+    // preset's fraction is not lost on the edges after a release.
     fine_dither dither (
         .clk          (clk_done),
         .rst_n        (rst_n),
         .load         (load),
-        .freeze       (!update),
         .closed       (update && !open_loop),
         .integral     (integral),
         .addend       (addend),
         .proportional (proportional),
-        .word         (load ? preset_fine : open_word),
+        .word         (load ? preset_fine : (update ? open_word : word)),
         .fine         (fine_dithered)
     );
 

@@ -221,7 +221,7 @@ module loop_core_tb;
         check("edge 2 not live", live, 0);
         tick();
         check("edge 2 keeps the word", fine_word, 1608);
-        check("edge 2 keeps the fine code", fine, 100);
+        check("edge 2 dithers the held word", fine, 101);
         check("edge 2 keeps the integrator", integral_word, 1608);
         check("edge 3 live", live, 1);
         tick();
