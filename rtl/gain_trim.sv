@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 module gain_trim #(
-    parameter logic [7:0] FIRST_STEP = 8'd3,
+    parameter logic [7:0] FIRST_STEP = 8'd4,
     parameter logic [2:0] UNTRIMMED_MANTISSA = 3'd4,
     parameter logic [2:0] UNTRIMMED_EXPONENT = 3'd5
 ) (
@@ -54,26 +54,30 @@ module gain_trim #(
     // edges after the command, on the last comparison that ends before the whole-period run.
     localparam int LEAD = 2;
     localparam logic [5:0] FIRST_READ = 6'(LEAD);
-    localparam logic [5:0] LAST_READ = 6'(LEAD + RAMP_CYCLES);
+    localparam logic [5:0] SECOND_HALF = 6'(LEAD + RAMP_CYCLES / 2);
+    localparam logic [5:0] LAST_READ = 6'(LEAD + RAMP_CYCLES - 1);
 
     // the largest step reads a 10-step ramp down to G = 0.125, so a plant far below every corner fails
     localparam logic [7:0] STEP_LIMIT = 8'd80;
 
-    // the two ramps sum to 4 G step half steps, and Kp G0 = 0.159 gives Kp = 0.636 step / sum
-    localparam logic [19:0] SCALE_CONSTANT = 20'd2606;
+    // Readings are in quarter steps. The two ramps sum to 8 G step quarter steps, and Kp G0 = 0.159
+    // gives Kp = 1.272 step / sum.
+    localparam logic [19:0] SCALE_CONSTANT = 20'd5212;
 
     logic  [2:0] state;
     logic  [5:0] timer;
     logic  [7:0] step;
     logic  [1:0] repeats;
     logic [11:0] frozen;
-    logic signed [7:0] drift;
-    logic signed [7:0] ramp_start;
-    logic signed [7:0] ramp_up;
-    logic signed [7:0] ramp_down;
-    logic signed [7:0] corrected_up;
-    logic signed [7:0] corrected_down;
-    logic signed [8:0] ramp_sum;
+    logic signed [9:0] halves;
+    logic signed [9:0] halves_next;
+    logic signed [8:0] rise;
+    logic signed [8:0] drift;
+    logic signed [8:0] ramp_up;
+    logic signed [8:0] ramp_down;
+    logic signed [9:0] corrected_up;
+    logic signed [9:0] corrected_down;
+    logic signed [10:0] ramp_sum;
     logic  [7:0] sum_clipped;
     logic  [7:0] park_step;
     logic        reached_end;
@@ -110,27 +114,33 @@ module gain_trim #(
     assign divide_idle = !pending && !divide_busy && !divide_start;
     assign scale_ready = !pending;
 
+    // Each window reads the rise of the phase as the second half's readings less the first half's.
+    // Over a ramp of 16 readings that is four times the rise from end to end, and because the phase
+    // sweeps the codes, it resolves a ramp of one or two steps far better than two single readings.
+    assign halves_next = timer < SECOND_HALF ? halves - 10'(error) : halves + 10'(error);
+    assign rise = 9'(halves_next >>> 1);
+
     // readings
-    assign corrected_up = ramp_up + drift;
-    assign corrected_down = ramp_down - drift;
-    assign ramp_sum = 9'(corrected_up) + 9'(corrected_down);
-    assign sum_clipped = ramp_sum <= 0 ? 8'd0 : (ramp_sum > 9'sd255 ? 8'd255 : ramp_sum[7:0]);
-    assign counted_pass = !(reached_end && ramp_sum >= 9'sd24 && repeats != 2'd3);
+    assign corrected_up = 10'(ramp_up) + 10'(drift);
+    assign corrected_down = 10'(ramp_down) - 10'(drift);
+    assign ramp_sum = 11'(corrected_up) + 11'(corrected_down);
+    assign sum_clipped = ramp_sum <= 0 ? 8'd0 : (ramp_sum > 11'sd255 ? 8'd255 : ramp_sum[7:0]);
+    assign counted_pass = !(reached_end && ramp_sum >= 11'sd48 && repeats != 2'd3);
     assign reading = timer >= FIRST_READ && timer <= LAST_READ;
 
     // parking outruns a frozen-integrator drift of about a third of an LSB at the first step
     assign park_step = step < 8'd6 ? 8'd6 : step;
-    assign drift_large = drift > 8'sd6 || drift < -8'sd6;
+    assign drift_large = drift > 9'sd12 || drift < -9'sd12;
 
 
     // operands of a rescaled step, of G and of the tracking Kp
     always_comb begin
-        trim_constant = 20'd80;
+        trim_constant = 20'd160;
         trim_factor = step;
         trim_divisor = sum_clipped;
         case (operation)
             GAIN: begin
-                trim_constant = 20'd1024;
+                trim_constant = 20'd512;
                 trim_factor = sum_clipped;
                 trim_divisor = step;
             end
@@ -222,7 +232,7 @@ module gain_trim #(
             repeats <= '0;
             frozen <= '0;
             drift <= '0;
-            ramp_start <= '0;
+            halves <= '0;
             ramp_up <= '0;
             ramp_down <= '0;
             reached_end <= 1'b0;
@@ -260,11 +270,12 @@ module gain_trim #(
 
                 // A rescaled step can arrive during the drift window, which then waits for it.
                 DRIFT: begin
+                    if (reading) halves <= halves_next;
                     if (timer == FIRST_READ) begin
-                        ramp_start <= 8'(error);
+                        halves <= -10'(error);
                         reached_end <= 1'b0;
                     end
-                    if (timer == LAST_READ) drift <= 8'(error) - ramp_start;
+                    if (timer == LAST_READ) drift <= rise;
                     if (rescaling && !divide_busy && !divide_start) begin
                         step <= quotient < 16'd2 ? 8'd1
                                 : (quotient >= {7'd0, STEP_LIMIT, 1'b0} ? STEP_LIMIT : 8'((quotient + 16'd1) >> 1));
@@ -293,9 +304,10 @@ module gain_trim #(
 
                 RAMP_UP: begin
                     if (reading && saturated) reached_end <= 1'b1;
-                    if (timer == FIRST_READ) ramp_start <= 8'(error);
+                    if (reading) halves <= halves_next;
+                    if (timer == FIRST_READ) halves <= -10'(error);
                     if (timer == LAST_READ) begin
-                        ramp_up <= ramp_start - 8'(error);
+                        ramp_up <= -rise;
                         timer <= '0;
                         state <= PARK_DOWN;
                     end
@@ -310,32 +322,33 @@ module gain_trim #(
 
                 RAMP_DOWN: begin
                     if (reading && saturated) reached_end <= 1'b1;
-                    if (timer == FIRST_READ) ramp_start <= 8'(error);
+                    if (reading) halves <= halves_next;
+                    if (timer == FIRST_READ) halves <= -10'(error);
                     if (timer == LAST_READ) begin
-                        ramp_down <= 8'(error) - ramp_start;
+                        ramp_down <= rise;
                         state <= EVALUATE;
                     end
                 end
 
-                // A ramp of 8 to 14 steps is 32 to 56 in the sum of two ramps in half steps, and a rescaled
-                // pass aims at 10 steps to leave room for drift inside the 15 steps of the fine line. A short
-                // ramp that met an end was carried there by drift, so it is rescaled as usual.
+                // A ramp of 8 to 14 steps is 64 to 112 in the sum of two ramps in quarter steps, and a
+                // rescaled pass aims at 10 steps to leave room for drift inside the 15 steps of the fine
+                // line. A short ramp that met an end was carried there by drift, so it is rescaled as usual.
                 default: begin
                     timer <= '0;
                     state <= IDLE;
-                    if (reached_end && ramp_sum >= 9'sd24 && repeats != 2'd3) begin
+                    if (reached_end && ramp_sum >= 11'sd48 && repeats != 2'd3) begin
                         repeats <= repeats + 2'd1;
                         step <= step > 8'd1 ? step - {2'd0, step[7:2]} : 8'd1;
                         again <= 1'b1;
-                    end else if (!reached_end && ramp_sum >= 9'sd32 && ramp_sum <= 9'sd56
-                                 && corrected_up >= 8'sd16 && corrected_down >= 8'sd16) begin
+                    end else if (!reached_end && ramp_sum >= 11'sd64 && ramp_sum <= 11'sd112
+                                 && corrected_up >= 10'sd32 && corrected_down >= 10'sd32) begin
                         operation <= GAIN;
                         divide_start <= 1'b1;
                         pending <= 1'b1;
                         passed <= 1'b1;
                     end else if (trim_passes == 3'd3) begin
                         failed <= 1'b1;
-                    end else if (ramp_sum <= 9'sd4) begin
+                    end else if (ramp_sum <= 11'sd2) begin
                         step <= (12'({4'd0, step} * 12'd12) > {4'd0, STEP_LIMIT}) ? STEP_LIMIT : 8'({4'd0, step} * 12'd12);
                         again <= 1'b1;
                     end else begin

@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 
 module pll_logic #(
-    parameter logic  [7:0] FIRST_STEP = 8'd3,
+    parameter logic  [7:0] FIRST_STEP = 8'd4,
     parameter logic [11:0] RING_STEP_GUESS = 12'd1856
 ) (
     input  logic        clk_ref,
