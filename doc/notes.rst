@@ -1356,14 +1356,71 @@ with the TDC bench's done delay of 4.89 ns went from 23.73 to 28.29 us
 (harness on model/slow.params, committed fits). setup_slack stays on the
 pending list with these three attempts.
 
-The cold start at the slow corner is the logic's most fragile figure. It is
-ruled by the number of trim passes, each about 3 us with its settling, and
-the count follows the first pass's quantised reading. The first pass's step is
-sized for the largest G, so at G near 0.5 its ramps cross under two steps,
-and a reading of up to one step then multiplies the step by 12 for the second
-pass, whose ramps reach the end of the fine line. The worst model cold starts
-with each corner's done delay (3.54, 4.89 and 2.68 ns) are 21.65, 23.73 and
-21.45 us (harness on the committed fits).
+On the RTL of 5324acd, ORFS synthesis of loop_core alone and OpenSTA on the
+slow Liberty with the 5% derate give -0.58 ns, from the capture register
+(decode.therm_held) to the dither's fine register. With the trim no longer
+hanging on one reading, the sums at 1/16 LSB can be tried again, but they
+have not yet been rerun or routed.
+
+The cold start at the slow corner was the logic's most fragile figure. It
+is ruled by the number of trim passes, each about 3 us with its settling, and
+the count followed the first pass's quantised reading. A ramp was read from
+two single readings, each one step coarse, and the first step of 3 LSB was
+sized for the largest G, so at G near 0.5 its ramps crossed under two steps.
+A reading of up to one step then multiplied the step by 12 for the second
+pass, whose ramps reached the end of the fine line. Any change to the phase
+at the start of a pass, such as the dither at the second edge, could add one
+or two passes.
+
+Trim reading over the whole ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim now reads each window from all 16 readings: the sum of the second
+eight less the sum of the first eight, which over a linear ramp is four
+times its rise. Because the phase sweeps the codes during the ramp, the
+halves resolve a ramp of one or two steps to about a quarter step, and the
+readings, sums and the trim's constants are kept in quarter steps. The first
+step is 4 LSB. At G = 3.0 its ramps span 12 steps and still fit the line,
+while at G = 0.52 they span 2.1 steps and read within about 15%, so every
+second pass lands inside the accepted window of 8 to 14 steps a ramp. A
+first step of 5 also gave two passes at every corner, but at G = 3.0 its
+15-step ramps met the compressed end of the line and read G 8.4% low, so 4
+was taken.
+
+Model cold start, worst over N = 8 to 12, with the done delays of 3.54,
+4.89 and 2.68 ns (harness on the committed fits):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Logic
+     - Typical
+     - Slow
+     - Fast
+     - Trim passes
+   * - two-reading trim, dither held on the second edge (e7f4429)
+     - 21.65 us
+     - 23.73 us
+     - 21.45 us
+     - 2, and 3 at slow, N = 8
+   * - two-reading trim, dither on the held word at the second edge
+     - 21.19 us
+     - 28.29 us
+     - 21.63 us
+     - 2, and 4 at slow, N = 8
+   * - trim over the whole ramp, dither on the held word (5324acd)
+     - 21.05 us
+     - 22.47 us
+     - 21.47 us
+     - 2, and 1 at fast, N = 8
+
+With the new trim the second passes read sums of 73 to 97 quarter steps
+against a window of 64 to 112 at every corner and ratio. On 5324acd the
+model's relock is at most 2.59, 1.49 and 2.87 us, the bandwidth 1.90 to
+2.22, 1.90 to 2.09 and 1.77 to 2.23 MHz and the peaking at most 0.69, 0.70
+and 0.71 dB at typical, slow and fast (model figures of bench/model.py on
+the fits with the same done delays). The logic bench passes all 50 cases,
+with a worst trim error of G of 2.34% against 2.83% before.
 
 Cells
 ~~~~~
@@ -1460,14 +1517,31 @@ saturated: 317, 299, 278, 254, 200, 175, 158, 135 and 74 ps in cycles 4 to 12
 
 Running the dither on the held word at the second edge keeps the preset's
 fraction and gave 138.4 ps at cycle 9 (loop bench at fast by signoff sim on
-699acdd, settling window of eight cycles). It was taken back because it also
-changes the gain trim's readings at every restart, and the model's cold start
-at the slow corner at N = 8 with a 4.89 ns done delay went from 23.73 to
-28.29 us (harness on the committed fits). A fix has to shorten the approach
-without moving the trim: the preset's fraction applied at the release (a
-rounded preset code), or the acquisition gear's coarse count in the
-settling run as in the product after a restart, each checked against both
-rows. The row stands on the pending list until then.
+699acdd). It was taken back then because it moved the trim's readings and
+the model's cold start at the slow corner and N = 8 from 23.73 to 28.29 us.
+With the trim reading over the whole ramp (Trim reading over the whole ramp)
+the same dither leaves the cold start at 20.87 us there, and it is taken
+again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Loop bench at fast, schematic, signoff sim on b5efa0b
+     - Value
+   * - lock error of the settling run
+     - 117.0 ps
+   * - model against the settling run
+     - 10.7%
+   * - TIE, spur
+     - 72.2 ps, -51.9 dBc
+   * - release, pairing and locked-start errors
+     - 0, 0, 0
+   * - power
+     - 2.94 mW
+
+The loop bench runs the loop core alone, so the trim's change after b5efa0b
+does not reach it. Typical and slow have not been run with this dither. At
+slow the same dither gave 100.8 ps on 699acdd.
 
 Flow bench in the sign-off run
 ------------------------------
