@@ -89,13 +89,14 @@ flow:
 
 # the routed netlist of make flow in a lock run, with the kit's cell models, dumped from 30 us
 CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-ROUTED := build/flow/results/ihp-sg13g2/pll_logic/base/6_final.v
+FLOW_WORK ?= build/flow
+ROUTED := $(FLOW_WORK)/results/ihp-sg13g2/pll_logic/base/6_final.v
 
 .PHONY: gate-activity
 gate-activity: $(ROUTED)
-	iverilog -g2012 -s pll_gate_tb -o build/flow/pll_gate.vvp $(BLOCKS) tb/pll_gate_tb.sv \
+	iverilog -g2012 -s pll_gate_tb -o $(FLOW_WORK)/pll_gate.vvp $(BLOCKS) tb/pll_gate_tb.sv \
 		$(CELL_MODELS)/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v $(ROUTED)
-	vvp -n build/flow/pll_gate.vvp +params=model/typ.params +vcd=build/flow/pll_gate.vcd
+	vvp -n $(FLOW_WORK)/pll_gate.vvp +params=model/typ.params +vcd=$(FLOW_WORK)/pll_gate.vcd
 
 tb: build/logic/loop_core_tb.vvp
 	vvp -n $<

@@ -127,13 +127,13 @@ module pll_gate_tb;
     always @(negedge lock) if (rst_n) $display("event unlock t_ns %.3f", $realtime / 1000.0);
     always @(posedge cal_fail) if (rst_n) $display("event cal_fail t_ns %.3f", $realtime / 1000.0);
 
-    // the netlist's own nets only, without the cell models' insides
+    // OpenSTA matches a VCD to pins, not nets, so each cell's ports are dumped one level down
     initial begin
         #1;
         if (vcd_file != "") begin
             #(vcd_from_us * 1e6);
             $dumpfile(vcd_file);
-            $dumpvars(1, dut);
+            $dumpvars(2, dut);
         end
     end
 
