@@ -1654,17 +1654,23 @@ OpenRCX parasitics):
      - 0 and 0
    * - core area
      - 224,305 um2
-   * - power at typical in lock
-     - 4.207 mW (clock 1.883, flip-flops 1.624, other cells 0.701)
-   * - pins annotated from the VCD
-     - 80 of 28,320, 0.28%
+   * - power at typical in lock, activity of the routed netlist
+     - 2.588 mW (clock 1.224, flip-flops 1.028, other cells 0.336)
+   * - pins annotated from that VCD
+     - 28,317 of 28,320, 99.99%
+   * - power with the activity propagated from the 80 ports
+     - 4.207 mW
 
-The routed netlist also runs in lock with the kit's cell models (make
-gate-activity, tb/pll_gate_tb.sv). It locks at 21.33 us against 20.9 us in
-the logic bench and dumps the 8,456 nets of the netlist from 30 to 35 us.
-OpenSTA's read_vcd still annotated only the 80 ports from that VCD, the same
-as from the RTL's, so the power above is propagated from the ports, and
-OpenSTA carries the enables' default activity through the gates. The gates'
-saving is therefore not measured yet. A truthful figure needs the netlist's
-nets matched to the VCD, or the toggle rate of each net set on its driver
-with set_power_activity.
+The power now comes from the routed netlist itself, run in lock with the
+kit's cell models (make gate-activity, tb/pll_gate_tb.sv, the model's typical
+cold start at N = 12). It locks at 21.33 us against 20.9 us in the logic
+bench, with zero-delay cells, and is dumped from 30 to 35 us. OpenSTA's
+read_vcd matches the VCD to pins, not to nets, so the harness dumps each
+cell's ports one level below the netlist. Dumped at the netlist's own level,
+the same run annotated only the 80 ports. The flow bench leaves the power out
+if less than 99% of the pins are annotated or if the netlist does not stay
+locked. The 2.588 mW is from the power step run by hand on the routed layout
+above. The whole flow bench has not yet run with it.
+
+The clock still takes 47% and the flip-flops 40%, because ring_learning,
+lock_detect, the loop core and the sequencer see every edge in lock.
