@@ -34,7 +34,7 @@ clean:
 # loop logic, its unit bench, the d_cosim wrapper and the real-number model
 RTL := rtl/tdc_decode.sv rtl/loop_filter.sv rtl/fine_dither.sv rtl/loop_core.sv
 PLL_RTL := $(RTL) rtl/sync_bit.sv rtl/serial_divide.sv rtl/band_search.sv rtl/gain_trim.sv \
-	rtl/ring_learning.sv rtl/lock_detect.sv rtl/pll_sequencer.sv rtl/pll_registers.sv rtl/clock_gate.sv rtl/pll_logic.sv
+	rtl/ring_learning.sv rtl/lock_detect.sv rtl/pll_sequencer.sv rtl/pll_registers.sv rtl/pll_logic.sv
 BLOCKS := model/model_params.sv model/dco_model.sv model/divider_model.sv model/dco_path_model.sv \
 	model/retime_model.sv model/pfd_tdc_model.sv
 MODEL := $(BLOCKS) model/loop_tb.sv
@@ -62,10 +62,10 @@ build/model/pll_tb.vvp: $(BLOCKS) model/pll_tb.sv $(PLL_RTL)
 
 lint:
 	verilator --lint-only -Wall --top-module pll_logic $(PLL_RTL)
-	yosys -q -p 'read_liberty -lib $(TYPICAL_LIB); read_slang $(PLL_RTL) --top pll_logic; hierarchy -check -top pll_logic'
+	yosys -q -p 'read_slang $(PLL_RTL) --top pll_logic; hierarchy -check -top pll_logic'
 
 synth:
-	yosys -q -p 'read_liberty -lib $(TYPICAL_LIB); read_slang $(PLL_RTL) --top pll_logic; synth -top pll_logic; tee -o build/pll_logic_stat.txt stat'
+	yosys -q -p 'read_slang $(PLL_RTL) --top pll_logic; synth -top pll_logic; tee -o build/pll_logic_stat.txt stat'
 
 # cells of each block mapped to the kit's typical Liberty, one report a block in build/logic_cells
 LOGIC_BLOCKS := loop_core band_search gain_trim serial_divide ring_learning lock_detect pll_sequencer pll_registers pll_logic
@@ -75,7 +75,7 @@ TYPICAL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell
 logic-cells:
 	@mkdir -p build/logic_cells
 	@for block in $(LOGIC_BLOCKS); do \
-		TMPDIR=/tmp yosys -q -p "read_liberty -lib $(TYPICAL_LIB); read_slang $(PLL_RTL) --top $$block; synth -flatten -top $$block; \
+		TMPDIR=/tmp yosys -q -p "read_slang $(PLL_RTL) --top $$block; synth -flatten -top $$block; \
 			dfflibmap -liberty $(TYPICAL_LIB); abc -liberty $(TYPICAL_LIB); opt_clean; \
 			tee -q -o build/logic_cells/$$block.txt stat -liberty $(TYPICAL_LIB)" || exit 1; \
 		awk -v block=$$block '/ cells$$/ && !cells {cells = $$1} /Chip area/ {area = $$NF} \
@@ -86,17 +86,6 @@ logic-cells:
 # the logic through the kit's OpenROAD flow into build/flow, with its figures and wall time
 flow:
 	python3 bench/flow.py
-
-# the routed netlist of make flow in a lock run, with the kit's cell models, dumped from 30 us
-CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-FLOW_WORK ?= build/flow
-ROUTED := $(FLOW_WORK)/results/ihp-sg13g2/pll_logic/base/6_final.v
-
-.PHONY: gate-activity
-gate-activity: $(ROUTED)
-	iverilog -g2012 -s pll_gate_tb -o $(FLOW_WORK)/pll_gate.vvp $(BLOCKS) tb/pll_gate_tb.sv \
-		$(CELL_MODELS)/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v $(ROUTED)
-	vvp -n $(FLOW_WORK)/pll_gate.vvp +params=model/typ.params +vcd=$(FLOW_WORK)/pll_gate.vcd
 
 tb: build/logic/loop_core_tb.vvp
 	vvp -n $<

@@ -1659,92 +1659,3 @@ fills only 34% of Metal2. With a placement density of 0.50 in place of 0.60,
 an earlier run on the RTL of d1040ce routed in 608 s in place of 790 s. That
 setting has not been taken, because its run stopped after routing and its
 slack was not read.
-
-Clock gates in lock
--------------------
-
-Registers that change only during calibration or on a register write now
-take their clock through clock_gate, which is the kit's sg13g2_slgcp_1 in
-synthesis (SCE tied low) and a latch with an AND gate in simulation. Yosys
-defines SYNTHESIS in read_slang, so make lint, make synth and make
-logic-cells read the typical Liberty as black boxes first.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Gate
-     - Clock
-     - Registers
-     - Enable
-   * - search_ref_gate
-     - clk_ref
-     - band_search's search and interpolation
-     - search, slowest, begin_search, step_rings or keep_present
-   * - search_dig_gate
-     - clk_dig
-     - band_search's edge counter
-     - search
-   * - trim_gate
-     - done
-     - gain_trim with serial_divide
-     - open_loop, a divide under way, trim_start, window_start, a trim
-       result or restart
-   * - snapshot_gate
-     - done
-     - codes
-     - snapshot_timer at zero
-   * - write_gate
-     - clk_ref
-     - pll_registers' writes
-     - reg_write
-
-Search changes only while hold stops clk_dig, so it gates clk_dig without a
-synchroniser. The trim's enable covers every condition under which one of
-its registers or the divider's can change, so an edge that the gate removes
-is one on which nothing would have been loaded. The logic bench (50 cases
-and the reset test) printed the same lines before and after, and the model's
-cold start at typical gave the same harness output, line for line, at N = 8
-to 12 (19.87, 20.91, 20.51, 18.55 and 19.75 us).
-
-ring_learning and lock_detect keep their clock in lock, because the ring
-moves, their step prediction and the lock count run there, and their idle
-registers can be gated only inside those blocks.
-
-Results (flow/run.sh by hand on 960be9d with NUM_CORES=1, routed layout with
-OpenRCX parasitics):
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Value
-   * - cells after synthesis
-     - 8,025, with 5 clock gates
-   * - worst setup slack, slow and fast
-     - -0.673 ns (-0.673 at slow, +0.723 at fast)
-   * - worst hold slack, slow and fast
-     - +0.080 ns (+0.118 at slow, +0.080 at fast)
-   * - detailed-route DRC and antenna violations
-     - 0 and 0
-   * - core area
-     - 224,305 um2
-   * - power at typical in lock, activity of the routed netlist
-     - 2.588 mW (clock 1.224, flip-flops 1.028, other cells 0.336)
-   * - pins annotated from that VCD
-     - 28,317 of 28,320, 99.99%
-   * - power with the activity propagated from the 80 ports
-     - 4.207 mW
-
-The power now comes from the routed netlist itself, run in lock with the
-kit's cell models (make gate-activity, tb/pll_gate_tb.sv, the model's typical
-cold start at N = 12). It locks at 21.33 us against 20.9 us in the logic
-bench, with zero-delay cells, and is dumped from 30 to 35 us. OpenSTA's
-read_vcd matches the VCD to pins, not to nets, so the harness dumps each
-cell's ports one level below the netlist. Dumped at the netlist's own level,
-the same run annotated only the 80 ports. The flow bench leaves the power out
-if less than 99% of the pins are annotated or if the netlist does not stay
-locked. The 2.588 mW is from the power step run by hand on the routed layout
-above. The whole flow bench has not yet run with it.
-
-The clock still takes 47% and the flip-flops 40%, because ring_learning,
-lock_detect, the loop core and the sequencer see every edge in lock.

@@ -9,7 +9,7 @@ create_clock -name clk_ref -period 20 [get_ports clk_ref]
 set_propagated_clock [all_clocks]
 
 # activity of a logic bench run in lock
-read_vcd -scope pll_gate_tb/dut $::env(LOGIC_VCD)
+read_vcd -scope pll_tb/dut $::env(LOGIC_VCD)
 
 # Synthesis flattens the hierarchy and renames the nets inside it, so the VCD reaches only the ports,
 # and the activity of the rest is propagated from them.

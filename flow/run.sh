@@ -15,8 +15,5 @@ orfs() {
 orfs finish > "$work/flow.log" 2>&1 || { tail -n 30 "$work/flow.log" >&2; exit 1; }
 orfs run RUN_SCRIPT="$root/flow/timing.tcl" RUN_LOG_NAME_STEM=logic_timing > "$work/timing.log" 2>&1
 
-# the routed netlist in lock, whose VCD gives the power its activity
-make -C "$root" --no-print-directory gate-activity FLOW_WORK="$work" > "$work/activity.log" 2>&1
-
 # power at the typical corner alone
-LOGIC_VCD="$work/pll_gate.vcd" orfs run RUN_SCRIPT="$root/flow/power.tcl" RUN_LOG_NAME_STEM=logic_power CORNERS= > "$work/power.log" 2>&1
+orfs run RUN_SCRIPT="$root/flow/power.tcl" RUN_LOG_NAME_STEM=logic_power CORNERS= > "$work/power.log" 2>&1

@@ -113,12 +113,6 @@ module pll_logic #(
     logic  [3:0] snapshot_timer;
     logic [13:0] codes;
 
-    logic        write_clock;
-    logic        search_ref_clock;
-    logic        search_dig_clock;
-    logic        trim_clock;
-    logic        snapshot_clock;
-
     // reset released synchronously in each domain
     sync_bit ref_reset (.clk(clk_ref), .rst_n(rst_n), .in(1'b1), .out(rst_ref_n));
     sync_bit dig_reset (.clk(clk_dig), .rst_n(rst_n), .in(1'b1), .out(rst_dig_n));
@@ -127,12 +121,8 @@ module pll_logic #(
     // hold clears the done domain's sequence at once, because no comparison ends while it is high
     assign run_n = rst_done_n && !hold;
 
-    // Registers that change only in calibration or on a write get their clock only when a change is due,
-    // so that in lock the clock reaches the loop core, the lock count, the ring moves and the synchronisers.
-    clock_gate write_gate (.clock(clk_ref), .enable(reg_write), .gated(write_clock));
-
     pll_registers registers (
-        .clk_ref     (write_clock),
+        .clk_ref     (clk_ref),
         .rst_n       (rst_ref_n),
         .reg_write   (reg_write),
         .reg_addr    (reg_addr),
@@ -185,19 +175,11 @@ module pll_logic #(
         .state         (state)
     );
 
-    // Search, and with it clk_dig's enable, changes only while hold stops clk_dig.
-    clock_gate search_ref_gate (
-        .clock  (clk_ref),
-        .enable (search || slowest || begin_search || step_rings || keep_present),
-        .gated  (search_ref_clock)
-    );
-    clock_gate search_dig_gate (.clock(clk_dig), .enable(search), .gated(search_dig_clock));
-
     band_search #(
         .RING_STEP_GUESS (RING_STEP_GUESS[11:4])
     ) band (
-        .clk_ref       (search_ref_clock),
-        .clk_dig       (search_dig_clock),
+        .clk_ref       (clk_ref),
+        .clk_dig       (clk_dig),
         .rst_n         (rst_ref_n),
         .rst_dig_n     (rst_dig_n),
         .search        (search),
@@ -235,15 +217,14 @@ module pll_logic #(
 
     // codes for the register block, steady for 16 comparisons at a time
     always_ff @(posedge clk_done or negedge rst_done_n) begin
-        if (!rst_done_n) snapshot_timer <= '0;
-        else snapshot_timer <= snapshot_timer + 4'd1;
-    end
-
-    clock_gate snapshot_gate (.clock(clk_done), .enable(snapshot_timer == 4'd0), .gated(snapshot_clock));
-
-    always_ff @(posedge snapshot_clock or negedge rst_done_n) begin
-        if (!rst_done_n) codes <= '0;
-        else codes <= {stage_sel[2] ? 2'd3 : (stage_sel[1] ? 2'd2 : 2'd1), 1'b0, present_rings, fine_word[11:4]};
+        if (!rst_done_n) begin
+            snapshot_timer <= '0;
+            codes <= '0;
+        end else begin
+            snapshot_timer <= snapshot_timer + 4'd1;
+            if (snapshot_timer == 4'd0)
+                codes <= {stage_sel[2] ? 2'd3 : (stage_sel[1] ? 2'd2 : 2'd1), 1'b0, present_rings, fine_word[11:4]};
+        end
     end
 
     // The sequencer's codes and controls are set while hold is high and stay steady across the
@@ -323,19 +304,10 @@ module pll_logic #(
         .trim_fail     (trim_fail)
     );
 
-    // The trim and the divider hold still once the trim is idle, its results are in and the lock window
-    // no longer divides.
-    clock_gate trim_gate (
-        .clock  (clk_done),
-        .enable (open_loop || !divide_idle || trim_start || window_start || trim_again || trim_passed
-                 || trim_failed || restart),
-        .gated  (trim_clock)
-    );
-
     gain_trim #(
         .FIRST_STEP (FIRST_STEP)
     ) trim (
-        .clk_done        (trim_clock),
+        .clk_done        (clk_done),
         .rst_n           (rst_done_n),
         .run_n           (run_n),
         .restart         (restart),

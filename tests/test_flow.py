@@ -4,7 +4,7 @@ import unittest
 from pathlib import Path
 from unittest import mock
 
-from bench import flow
+from bench import flow, logic
 from bench.flow import FlowError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -107,26 +107,37 @@ class Annotation(unittest.TestCase):
                 flow.vcd_clock_check(text)
 
 
-LOCKED_RUN = "event enable t_ns 220.000\nevent lock t_ns 21332.502\nVCD info: dumpfile x opened\nevent end t_ns 35000.001\n"
+def cycles(times_ns, lock):
+    return [logic.Cycle(index, time, 0.0, 128.0, 128, 4, 5, lock(time), 0, 0.0)
+            for index, time in enumerate(times_ns)]
 
 
-class GateLock(unittest.TestCase):
+class ActivityWindow(unittest.TestCase):
+    def trace(self, lock_ns, unlock_ns=None, end_ns=35000.0):
+        trace = logic.Trace()
+        trace.cycles = cycles(range(20, int(end_ns), 20),
+                              lambda time: int(time >= lock_ns and (unlock_ns is None or time < unlock_ns)))
+        trace.events = [("enable", 220.0), ("lock", lock_ns)]
+        if unlock_ns is not None:
+            trace.events.append(("unlock", unlock_ns))
+        trace.events.append(("end", end_ns))
+        return trace
+
     def test_locked_run_passes(self):
-        flow.gate_lock_check(LOCKED_RUN)
+        flow.activity_window(self.trace(20500.0), 30000.0)
 
     def test_late_lock_fails(self):
         with self.assertRaises(FlowError):
-            flow.gate_lock_check(LOCKED_RUN.replace("21332.502", "31000.000"))
+            flow.activity_window(self.trace(31000.0), 30000.0)
 
     def test_lost_lock_fails(self):
-        for name in ("unlock", "cal_fail"):
-            with self.subTest(name), self.assertRaises(FlowError):
-                flow.gate_lock_check(LOCKED_RUN + f"event {name} t_ns 32000.000\n")
+        for unlock in (25000.0, 32000.0):
+            with self.subTest(unlock), self.assertRaises(FlowError):
+                flow.activity_window(self.trace(20500.0, unlock), 30000.0)
 
-    def test_cut_or_garbled_run_fails(self):
-        for text in (LOCKED_RUN.replace("event end t_ns 35000.001\n", ""), "", LOCKED_RUN.replace("21332.502", "2x")):
-            with self.assertRaises(FlowError):
-                flow.gate_lock_check(text)
+    def test_run_ending_before_the_dump_fails(self):
+        with self.assertRaises(FlowError):
+            flow.activity_window(self.trace(20500.0, end_ns=29000.0), 30000.0)
 
 
 class Figures(unittest.TestCase):
@@ -144,8 +155,7 @@ class Figures(unittest.TestCase):
         shutil.copy(CASES / "flow_route_good.json", self.logs / "5_2_route.json")
         shutil.copy(CASES / "flow_power_good.rpt", self.reports / "logic_power.rpt")
         shutil.copy(CASES / "flow_synth_stat_good.txt", self.reports / "synth_stat.txt")
-        shutil.copy(CASES / "flow_activity_full.rpt", self.reports / "logic_activity.rpt")
-        (self.work / "activity.log").write_text(LOCKED_RUN)
+        shutil.copy(CASES / "flow_activity_good.rpt", self.reports / "logic_activity.rpt")
 
     def test_every_figure_from_known_reports(self):
         self.place_every_report()
@@ -156,19 +166,7 @@ class Figures(unittest.TestCase):
         self.assertEqual(values["core_area_um2"], 385000.0)
         self.assertEqual(values["cells"], 2187)
         self.assertAlmostEqual(values["power_mw"], 0.4123, places=6)
-        self.assertAlmostEqual(values["annotated_pct"], 99.5, places=9)
-
-    def test_ports_only_annotation_gives_no_power(self):
-        self.place_every_report()
-        shutil.copy(CASES / "flow_activity_good.rpt", self.reports / "logic_activity.rpt")
-        values = flow.figures(self.work)
-        self.assertIsNone(values["power_mw"])
-        self.assertIsNone(values["annotated_pct"])
-
-    def test_unlocked_gate_run_gives_no_power(self):
-        self.place_every_report()
-        (self.work / "activity.log").write_text(LOCKED_RUN + "event unlock t_ns 33000.000\n")
-        self.assertIsNone(flow.figures(self.work)["power_mw"])
+        self.assertAlmostEqual(values["annotated_pct"], 0.8, places=9)
 
     def test_missing_reports_give_no_figure(self):
         values = flow.figures(self.work)

@@ -53,8 +53,8 @@ the done delay after it was taken, and the gains are designed for that.
 | TDC read over every pairing in lock | no error | none | typical, slow, fast | loop bench, CI run, locked run | schematic |
 | TIE peak to peak, 16 cycles after the first correction | 200 ps or less | 111.7, 120.5, 107.1 ps | typical, slow, fast | loop bench, CI run, locked run | schematic, TDC not drawn |
 | reference spur, 16 cycles after the first correction | -32 dBc or lower | -46.1, -45.4, -48.1 dBc | typical, slow, fast | loop bench, CI run, locked run | schematic, TDC not drawn |
-| supply power at 600 MHz | 22 mW or less | 4.97 mW: 2.38 mW analog and 2.59 mW logic (slow analog 1.88, fast analog 2.94 mW, reported) | typical | analog from the loop bench's locked run (CI run), logic from the power step by hand on the routed layout of 960be9d | analog schematic; logic routed, with the activity of the routed netlist in lock |
-| logic power in lock | 0.5 mW or less (the project's own row) | 2.59 mW (missed, on the pending list) | typical | power step by hand on the routed layout of 960be9d (4.13 mW in the flow bench of the CI run, propagated from the ports) | routed logic, 99.99% of pins annotated |
+| supply power at 600 MHz | 22 mW or less | 6.51 mW: 2.38 mW analog and 4.13 mW logic (slow analog 1.88, fast analog 2.94 mW, reported) | typical | analog from the loop bench's locked run, logic from the flow bench, both CI run | analog schematic; logic routed, activity propagated from a logic bench run in lock |
+| logic power in lock | 0.5 mW or less (the project's own row) | 4.13 mW (missed, on the pending list) | typical | flow bench, CI run | routed logic |
 | model against the locked run's own 19 pairings | reported | 21.1, 15.9, 58.1% | typical, slow, fast | loop bench, CI run, locked run | model and schematic |
 | whole transistor loop from a 300 ps first error | 150 ps or less | slow 49.7 ps lock error, TIE 82.0 ps, spur -54.4 dBc, model error 12.3%; fast 71.2 ps, TIE 110.6 ps, spur -55.2 dBc, model error 17.9% | slow, fast | make loop-whole on 6713c53, before the done clock | schematic |
 | bandwidth after trim, ratios 8 to 12 | 1.0 to 4.0 MHz | 1.97 to 2.11, 1.94 to 2.07, 1.94 to 2.11 MHz | typical, slow, fast | model bench, CI run | model |
