@@ -64,17 +64,29 @@ module ring_learning #(
     logic        trimmed;
     logic        settled_now;
     logic [11:0] integral_before;
-    logic signed [12:0] distance;
-    logic       [12:0] distance_magnitude;
-    logic signed [12:0] distance_before;
-    logic       [12:0] before_magnitude;
-    logic       [12:0] hysteresis;
-    logic signed [13:0] measured_step;
-    logic signed [12:0] restore;
+    logic        above_centre;
+    logic        outside_hysteresis;
+    logic       [10:0] centre_offset;
+    logic       [11:0] hysteresis;
+    logic       [11:0] minuend;
+    logic       [11:0] subtrahend;
+    logic signed [12:0] measured_step;
+    logic        word_rose;
+    logic        word_fell;
+    logic        give_up;
+    logic        use_measured;
+    logic       [12:0] word_sum;
+    logic        farther;
     logic        step_in_range;
     logic        learned;
+    logic        learning_move;
+    logic       [12:0] above_word;
     logic        room_below;
     logic        room_above;
+    logic       [11:0] move_step;
+    logic signed [12:0] step_down;
+    logic signed [12:0] step_up;
+    logic signed [12:0] shift_value;
 
     // The ring step S of the pair of ring counts crossed last, with that pair and its lower ring's word.
     // On the DCO's fitted lines the step falls by about 1/32 from each pair to the next and by 1/32 of
@@ -85,10 +97,11 @@ module ring_learning #(
     logic       [11:0] step_word;
     logic        [2:0] measured_pair;
     logic       [11:0] measured_word;
-    logic        [2:0] move_pair;
-    logic        [2:0] near_pair;
+    logic              pair_here;
+    logic              pair_below;
+    logic              same_pair;
+    logic              near_pair;
     logic       [11:0] base_step;
-    logic       [11:0] base_word;
     logic signed [13:0] lower_word;
     logic signed [13:0] word_rise;
     logic signed [10:0] slope_term;
@@ -103,42 +116,59 @@ module ring_learning #(
     assign settled_now = settled && !ring_up && !ring_down;
     assign lock_allowed = state == FINISH || state == ACQUIRE || state == TRACK;
     assign end_allowed = state != FAILED && !(state == SETTLE && trimmed);
+    assign shift = 16'(shift_value);
 
-    // ring moves in lock
-    assign distance = $signed({1'b0, integral_word}) - $signed({1'b0, CENTRE});
-    assign distance_magnitude = distance < 0 ? 13'(-distance) : 13'(distance);
-    assign distance_before = $signed({1'b0, integral_before}) - $signed({1'b0, CENTRE});
-    assign before_magnitude = distance_before < 0 ? 13'(-distance_before) : 13'(distance_before);
-    assign hysteresis = {2'b0, ring_step[11:1]} + 13'd256;
-    assign measured_step = moved_up ? $signed({2'b0, integral_before}) - $signed({2'b0, integral_word})
-                                    : $signed({2'b0, integral_word}) - $signed({2'b0, integral_before});
-    assign restore = $signed({1'b0, integral_before}) - $signed({1'b0, integral_word});
-    assign step_in_range = measured_step >= 14'sd512 && measured_step <= 14'sd4095;
-    assign room_below = {1'b0, integral_word} >= {1'b0, ring_step} + {1'b0, EDGE_MARGIN};
-    assign room_above = {1'b0, integral_word} + {1'b0, ring_step} <= {1'b0, 12'd4095 - EDGE_MARGIN};
+    // distance of the word from the centre against the hysteresis, without a subtractor
+    assign above_centre = integral_word[11] && integral_word[10:0] != '0;
+    assign centre_offset = integral_word[11] ? integral_word[10:0] : ~integral_word[10:0];
+    assign hysteresis = {1'b0, ring_step[11:1]} + 12'd256;
+    assign outside_hysteresis = {1'b0, centre_offset, !integral_word[11]} > {hysteresis, 1'b0};
+
+    // The word lies farther from the centre than before the move when the difference of the two words
+    // and the sum of their distances from the centre have the same sign.
+    assign minuend = moved_up && !learning_move ? integral_before : integral_word;
+    assign subtrahend = learning_move ? ring_step : (moved_up ? integral_word : integral_before);
+    assign measured_step = $signed({1'b0, minuend}) - $signed({1'b0, subtrahend});
+    assign step_in_range = measured_step >= 13'sd512;
+    assign word_rose = moved_up ? measured_step < 0 : measured_step > 0;
+    assign word_fell = moved_up ? measured_step > 0 : measured_step < 0;
+    assign word_sum = {1'b0, integral_before} + {1'b0, integral_word};
+    assign farther = word_rose ? word_sum > 13'd4096 : (word_fell && !word_sum[12]);
     assign learned = ((state == SETTLE && learn_step == 2'd1) || (state == TRACK && refining)) && settled_now
                      && step_in_range;
 
-    // the pair just crossed and its lower ring's word, and the pair a move from here would cross
+    // Room for the learning move. The difference serves the room below before the move, and the upper
+    // sum is the prediction's.
+    assign learning_move = state == SETTLE && learn_step == 2'd0;
+    assign above_word = {1'b0, integral_word} + {1'b0, ring_step};
+    assign room_below = measured_step >= $signed({1'b0, EDGE_MARGIN});
+    assign room_above = above_word <= {1'b0, 12'd4095 - EDGE_MARGIN};
+
+    // The way back after the learning move takes the step just measured, which restores the integrator
+    // settled before the move. Every other move takes the ring step, or the predicted one in tracking.
+    assign give_up = trimmed && learn_step == 2'd1 && !ring_up && !ring_down
+                     && (timer == 10'(LEARN_LIMIT) || end_seen);
+    assign use_measured = state == SETTLE && learn_step == 2'd1 && (give_up || step_in_range);
+    assign move_step = state == TRACK ? predicted_step : ring_step;
+    assign step_down = use_measured ? measured_step : $signed({1'b0, move_step});
+    assign step_up = -step_down;
+
+    // the pair just crossed and its lower ring's word, and the pairs around the present ring count
     assign measured_pair = moved_up ? rings - 3'd1 : rings;
     assign measured_word = moved_up ? integral_before : integral_word;
-    assign move_pair = distance > 0 ? rings : rings - 3'd1;
-    assign near_pair = distance > 0 ? move_pair - 3'd1 : move_pair + 3'd1;
-    assign lower_word = distance > 0 ? $signed({2'b0, integral_word})
-                                     : $signed({2'b0, integral_word}) + $signed({2'b0, ring_step});
+    assign pair_here = step_known && step_pair == rings;
+    assign pair_below = step_known && step_pair == rings - 3'd1;
+    assign same_pair = above_centre ? pair_here : pair_below;
+    assign near_pair = above_centre ? pair_below : pair_here;
+    assign lower_word = above_centre ? $signed({2'b0, integral_word}) : $signed({1'b0, above_word});
 
     // the pair measured last gives its own step, its neighbour that step less or plus 1/32
     always_comb begin
         base_step = ring_step;
-        base_word = 12'(lower_word);
-        if (step_known && step_pair == move_pair) begin
-            base_word = step_word;
-        end else if (step_known && step_pair == near_pair) begin
-            base_step = distance > 0 ? ring_step - (ring_step >> 5) : ring_step + (ring_step >> 5);
-            base_word = step_word;
-        end
+        if (near_pair) base_step = above_centre ? ring_step - (ring_step >> 5) : ring_step + (ring_step >> 5);
     end
-    assign word_rise = lower_word - $signed({2'b0, base_word});
+    assign word_rise = (same_pair || near_pair) ? lower_word - $signed({2'b0, step_word})
+                                                : $signed({1'b0, lower_word[12], 12'd0});
     assign slope_term = 11'(three_stages ? (word_rise + (word_rise <<< 1)) >>> 5 : word_rise >>> 5);
     assign corrected_step = $signed({3'b0, base_held}) - 15'(slope_held);
     assign next_step = corrected_step < 15'sd512 ? 12'd512
@@ -169,7 +199,7 @@ module ring_learning #(
         end else if (restart) begin
             step_known <= 1'b0;
         end else if (learned) begin
-            ring_step <= 12'(measured_step);
+            ring_step <= measured_step[11:0];
             step_known <= 1'b1;
             step_pair <= measured_pair;
             step_word <= measured_word;
@@ -188,7 +218,7 @@ module ring_learning #(
             integral_before <= '0;
             ring_up <= 1'b0;
             ring_down <= 1'b0;
-            shift <= '0;
+            shift_value <= '0;
             trim_start <= 1'b0;
             sweep_start <= 1'b0;
             done <= 1'b0;
@@ -196,7 +226,7 @@ module ring_learning #(
         end else begin
             ring_up <= 1'b0;
             ring_down <= 1'b0;
-            shift <= '0;
+            shift_value <= '0;
             trim_start <= 1'b0;
             sweep_start <= 1'b0;
             if (state == SETTLE || refining) timer <= timer + 10'd1;
@@ -212,13 +242,11 @@ module ring_learning #(
                     if (timer == 10'(SETTLE_LIMIT)) begin
                         trim_fail <= 1'b1;
                         state <= FAILED;
-                    end else if (trimmed && learn_step == 2'd1 && !ring_up && !ring_down
-                                 && (timer == 10'(LEARN_LIMIT) || end_seen)) begin
-                        // The neighbour cannot reach the target, so go back and keep the guessed step. The
-                        // shift restores the integrator settled before the move, whatever the guess was.
+                    end else if (give_up) begin
+                        // the neighbour cannot reach the target, so go back and keep the guessed step
                         timer <= '0;
                         learn_step <= 2'd2;
-                        shift <= 16'(restore);
+                        shift_value <= moved_up ? step_down : step_up;
                         if (moved_up) ring_down <= 1'b1;
                         else ring_up <= 1'b1;
                     end else if (frozen_ready && !trimmed) begin
@@ -233,15 +261,15 @@ module ring_learning #(
                                 if (!six_rings && integral_word >= CENTRE && room_below) begin
                                     moved_up <= 1'b1;
                                     ring_up <= 1'b1;
-                                    shift <= -16'(ring_step);
+                                    shift_value <= step_up;
                                 end else if (!one_ring && room_above) begin
                                     moved_up <= 1'b0;
                                     ring_down <= 1'b1;
-                                    shift <= 16'(ring_step);
+                                    shift_value <= step_down;
                                 end else if (!six_rings && room_below) begin
                                     moved_up <= 1'b1;
                                     ring_up <= 1'b1;
-                                    shift <= -16'(ring_step);
+                                    shift_value <= step_up;
                                 end else begin
                                     learn_step <= 2'd2;
                                     state <= FINISH;
@@ -249,15 +277,10 @@ module ring_learning #(
                             end
                             2'd1: begin
                                 learn_step <= 2'd2;
-                                // the way back uses the step just measured, which ring_step takes on this edge
-                                if (distance_magnitude > before_magnitude) begin
-                                    if (moved_up) begin
-                                        ring_down <= 1'b1;
-                                        shift <= step_in_range ? 16'(measured_step) : 16'(ring_step);
-                                    end else begin
-                                        ring_up <= 1'b1;
-                                        shift <= step_in_range ? -16'(measured_step) : -16'(ring_step);
-                                    end
+                                if (farther) begin
+                                    shift_value <= moved_up ? step_down : step_up;
+                                    if (moved_up) ring_down <= 1'b1;
+                                    else ring_up <= 1'b1;
                                 end else begin
                                     state <= FINISH;
                                 end
@@ -322,18 +345,18 @@ module ring_learning #(
                         state <= ACQUIRE;
                     end else if (refining) begin
                         if (settled_now || timer == 10'(REFINE_LIMIT)) refining <= 1'b0;
-                    end else if (distance_magnitude > hysteresis) begin
+                    end else if (outside_hysteresis) begin
                         integral_before <= integral_word;
                         refining <= 1'b1;
                         timer <= '0;
-                        if (distance > 0 && !six_rings) begin
+                        if (above_centre && !six_rings) begin
                             moved_up <= 1'b1;
                             ring_up <= 1'b1;
-                            shift <= -16'(predicted_step);
-                        end else if (distance < 0 && !one_ring) begin
+                            shift_value <= step_up;
+                        end else if (!integral_word[11] && !one_ring) begin
                             moved_up <= 1'b0;
                             ring_down <= 1'b1;
-                            shift <= 16'(predicted_step);
+                            shift_value <= step_down;
                         end else begin
                             refining <= 1'b0;
                         end
