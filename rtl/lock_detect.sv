@@ -67,14 +67,14 @@ module lock_detect (
     logic        late_end;
 
     logic  [2:0] sweep_state;
-    logic  [6:0] sweep_timer;
+    logic  [8:0] sweep_count;
     logic  [1:0] late_count;
-    logic  [5:0] line_cycles;
-    logic  [8:0] run_cycles;
     logic  [5:0] line_length;
     logic  [8:0] run_length;
     logic  [2:0] window_phase;
     logic  [8:0] swing;
+    logic [12:0] swing_low;
+    logic [10:0] cycle_sum;
     logic signed [19:0] period_sum;
 
     // phase within 3 steps, error in half steps
@@ -116,7 +116,8 @@ module lock_detect (
             else if (!frozen_ready) word_sum <= word_sum + {6'd0, word};
             lock_count <= !in_lock_window ? 6'd0
                           : (lock_count == 6'(LOCK_CYCLES) ? lock_count : lock_count + 6'd1);
-            coarse_count <= !coarse_active ? 3'd0 : (coarse_count == 3'(LOSS_CYCLES) ? coarse_count : coarse_count + 3'd1);
+            coarse_count <= !coarse_active ? 3'd0
+                            : (coarse_count == 3'(LOSS_CYCLES) ? coarse_count : coarse_count + 3'd1);
             end_count <= !at_end ? 3'd0 : (end_count == 3'(LOSS_CYCLES) ? end_count : end_count + 3'd1);
             if (coarse_count == 3'(LOSS_CYCLES) || end_count == 3'(LOSS_CYCLES)) lock <= 1'b0;
             else if (lock_count == 6'(LOCK_CYCLES) && lock_allowed) lock <= 1'b1;
@@ -131,17 +132,16 @@ module lock_detect (
     // carries the phase across the 16 steps of the line and on to the first coarse count on the early
     // side, which comes less than one DCO period out. The three samples up to the first comparison that
     // sees the new word must still be late and saturated, so that the line is timed on that word alone.
-    // The count may be read a cycle late, so the run leaves out two cycles.
+    // The count may be read a cycle late, so the run leaves out two cycles. One counter times the rise,
+    // the line and the run in turn.
     assign sweep_open = sweep_state != IDLE;
     assign sweep_rise = sweep_state == RISE;
 
     always_ff @(posedge clk_done or negedge run_n) begin
         if (!run_n) begin
             sweep_state <= IDLE;
-            sweep_timer <= '0;
+            sweep_count <= '0;
             late_count <= '0;
-            line_cycles <= '0;
-            run_cycles <= '0;
             line_length <= '0;
             run_length <= '0;
             sweep_done <= 1'b0;
@@ -149,10 +149,10 @@ module lock_detect (
         end else begin
             sweep_done <= 1'b0;
             sweep_fail <= 1'b0;
-            if (sweep_timer != 7'(RISE_LIMIT)) sweep_timer <= sweep_timer + 7'd1;
+            if (sweep_state >= LINE || sweep_count != 9'(RISE_LIMIT)) sweep_count <= sweep_count + 9'd1;
             case (sweep_state)
                 IDLE: begin
-                    sweep_timer <= '0;
+                    sweep_count <= '0;
                     late_count <= '0;
                     if (sweep_start) sweep_state <= RISE;
                 end
@@ -162,7 +162,7 @@ module lock_detect (
                     if (late_end && late_count == 2'd1) begin
                         late_count <= '0;
                         sweep_state <= LATE;
-                    end else if (sweep_timer == 7'(RISE_LIMIT)) begin
+                    end else if (sweep_count == 9'(RISE_LIMIT)) begin
                         sweep_fail <= 1'b1;
                         sweep_state <= IDLE;
                     end
@@ -180,35 +180,33 @@ module lock_detect (
 
                 LEAVE: begin
                     if (!saturated) begin
-                        line_cycles <= 6'd1;
+                        sweep_count <= 9'd1;
                         sweep_state <= LINE;
                     end
                 end
 
                 LINE: begin
-                    line_cycles <= line_cycles + 6'd1;
                     if (saturated && error < 6'sd0) begin
-                        line_length <= line_cycles + 6'd1;
-                        run_cycles <= '0;
+                        line_length <= sweep_count[5:0] + 6'd1;
+                        sweep_count <= '0;
                         sweep_state <= RUN;
                         if (coarse_active) begin
                             run_length <= '0;
                             sweep_done <= 1'b1;
                             sweep_state <= IDLE;
                         end
-                    end else if (line_cycles == 6'(LINE_LIMIT)) begin
+                    end else if (sweep_count == 9'(LINE_LIMIT)) begin
                         sweep_fail <= 1'b1;
                         sweep_state <= IDLE;
                     end
                 end
 
                 default: begin
-                    run_cycles <= run_cycles + 9'd1;
                     if (coarse_active && error < 6'sd0) begin
-                        run_length <= run_cycles == 9'd0 ? 9'd0 : run_cycles - 9'd1;
+                        run_length <= sweep_count == 9'd0 ? 9'd0 : sweep_count - 9'd1;
                         sweep_done <= 1'b1;
                         sweep_state <= IDLE;
-                    end else if (run_cycles == 9'(RUN_LIMIT)) begin
+                    end else if (sweep_count == 9'(RUN_LIMIT)) begin
                         sweep_fail <= 1'b1;
                         sweep_state <= IDLE;
                     end
@@ -220,12 +218,16 @@ module lock_detect (
     // Lock window from the sweep. The DCO period in steps is at least 8 - g + (16 - g) run / line, where
     // g bounds the dither's phase swing by 1.25 times the trimmed G, all in 1/16 step. Lock may then count
     // codes below 3 N period / 400 steps, which keeps them inside 150 ps of the 20 ns reference period.
-    // The three products and quotients share the trim's divider once the trim's own are done.
-    assign swing = 9'((({3'd0, plant_gain} * 19'd5) + 19'd1023) >> 10);
+    // The three products and quotients share the trim's divider once the trim's own are done. The
+    // swing, 5 G / 1024 rounded up, is summed from the gain's upper six bits and its lower ten.
+    assign swing_low = {3'd0, plant_gain[9:0]} + {1'b0, plant_gain[9:0], 2'b0};
+    assign swing = {3'd0, plant_gain[15:10]} + {1'b0, plant_gain[15:10], 2'b0} + {6'd0, swing_low[12:10]}
+                   + {8'd0, swing_low[9:0] != '0};
     // The swing's total waits in the period register, which the period replaces once the divider has
     // taken the sum.
-    assign period_sum = $signed({7'd0, line_length, 7'd0}) + $signed({3'd0, run_length, 8'd0})
-                        - $signed({4'd0, period});
+    assign cycle_sum = {5'd0, line_length}
+                       + (window_phase == 3'd2 ? {2'd0, run_length} : {1'b0, run_length, 1'b0});
+    assign period_sum = $signed({2'd0, cycle_sum, 7'd0}) - $signed({4'd0, period});
     assign window_owns = window_phase == 3'd2 || window_phase == 3'd4 || window_phase == 3'd5;
 
     // swing times the sweep's cycles, the period in 1/16 step, then 3 N period / 200
@@ -235,7 +237,7 @@ module lock_detect (
         window_divisor = {2'd0, line_length};
         case (window_phase)
             3'd2: begin
-                window_constant = {10'd0, {4'd0, line_length} + {1'b0, run_length}};
+                window_constant = {9'd0, cycle_sum};
                 window_factor = swing[7:0];
                 window_divisor = 8'd1;
             end
