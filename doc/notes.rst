@@ -1368,7 +1368,7 @@ with each corner's done delay (3.54, 4.89 and 2.68 ns) are 21.65, 23.73 and
 Cells
 ~~~~~
 
-Yosys on the typical Liberty (make logic-cells on the RTL of a11a7f4):
+Yosys on the typical Liberty (make logic-cells on the RTL of 3b78b16):
 
 .. list-table::
    :header-rows: 1
@@ -1386,11 +1386,11 @@ Yosys on the typical Liberty (make logic-cells on the RTL of a11a7f4):
      - 1,292 (divider 401)
      - 144
    * - ring_learning
-     - 1,217
+     - 1,103
      - 116
    * - lock_detect
-     - 887
-     - 111
+     - 790
+     - 98
    * - pll_sequencer
      - 248
      - 32
@@ -1398,8 +1398,8 @@ Yosys on the typical Liberty (make logic-cells on the RTL of a11a7f4):
      - 108
      - 7
    * - pll_logic
-     - 5,497
-     - 633
+     - 5,377
+     - 620
 
 The flow's synthesis gives 7,926 cells (flow bench), because it maps adders
 to Kogge-Stone trees and buffers for the fanout limit. One measured ring step
