@@ -46,7 +46,7 @@ the done delay after it was taken, and the gains are designed for that.
 | TDC codes at the crossings | no error | none wrong of 20 | ss, 1.14 V, -40 C; ff, 1.14 V, 125 C | tdc bench, CI run | schematic |
 | TDC step | reported | 31.4, 44.0, 23.0 ps | typical, slow, fast | tdc bench, CI run | schematic |
 | second PFD edge to the done edge | reported | 3.55, 4.91, 2.68 ns | typical, slow, fast | loop bench fits, CI run | schematic |
-| lock error over the hold window, settling run | 150 ps or less | 87.3, 84.4, **158.3** ps (fast missed, on the pending list) | typical, slow, fast | loop bench, CI run, settling run | model DCO and divider, schematic refbuf, PFD, TDC, retime |
+| lock error over the hold window, settling run | 150 ps or less | 56.9 ps at typical (signoff sim on 40b107e), 84.4 ps at slow (CI run of a11a7f4, before the dither change; 100.8 ps with it on 699acdd), 117.0 ps at fast (signoff sim on b5efa0b) | typical, slow, fast | loop bench, settling run | model DCO and divider, schematic refbuf, PFD, TDC, retime |
 | model against transistors, 40 cycles | 20% or less | 11.4, 11.1, 9.3% | typical, slow, fast | loop bench, CI run, against the settling run | model and schematic |
 | locked run: DCO count, read sign and first correction | no miss | none | typical, slow, fast | loop bench, CI run, locked run | schematic |
 | pairing and TDC read after hold is released | no error | none | typical, slow, fast | loop bench, CI run, locked run | schematic |
@@ -84,12 +84,12 @@ started from the fitted preset 1.5 TDC steps late. Its release and first
 correction are judged, and TIE, spur and power come from the 16 pairings
 after them, approach included.
 
-The lock row misses at the fast corner by 8.3 ps. The word now answers each
-sample a whole period later, and the two done edges after a release keep
-the preset's whole part, so at the fast corner, where 300 ps is 13 TDC steps
-and outside the 8.5-step fine line, the settling run is still at 158.3 ps at
-cycle 10. The design notes give the attempt that met it and why it was taken
-back.
+The lock row is met again at the fast corner. The dither now runs on the held
+word at the second done edge after a release, so the preset's fraction reaches
+the first codes, and the gain trim reads each ramp from all 16 of its readings,
+so that change no longer moves the model's cold start. The settling run at fast
+gave 117.0 ps (loop bench by signoff sim on b5efa0b, schematic) and at typical
+56.9 ps (on 40b107e). The slow corner was not run on this logic.
 
 The CI run took 72.7 minutes of wall time on 8 cores and 447 core-minutes
 (sign-off checks 3,412 s, faults 924 s, both faults caught). Its critical path
