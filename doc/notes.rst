@@ -1425,7 +1425,10 @@ with a worst trim error of G of 2.34% against 2.83% before.
 Cells
 ~~~~~
 
-Yosys on the typical Liberty (make logic-cells on the RTL of 3b78b16):
+Yosys on the typical Liberty (make logic-cells on the RTL of 3b78b16). That
+RTL had the two-reading gain trim. The trim over the whole ramp is 1,383
+cells with 154 flip-flops (make logic-cells on 5324acd), so the merged logic
+is about 5,468 cells.
 
 .. list-table::
    :header-rows: 1
@@ -1540,8 +1543,10 @@ again.
      - 2.94 mW
 
 The loop bench runs the loop core alone, so the trim's change after b5efa0b
-does not reach it. Typical and slow have not been run with this dither. At
-slow the same dither gave 100.8 ps on 699acdd.
+does not reach it. At typical the settling run gave 56.9 ps, with TIE 81.6
+ps, spur -48.3 dBc, a model error of 11.4% and 2.38 mW (loop bench by signoff
+sim at typical on 40b107e, schematic). Slow has not been run with this
+dither. There the same dither gave 100.8 ps on 699acdd.
 
 Flow bench in the sign-off run
 ------------------------------
